@@ -1,0 +1,71 @@
+PDK_ROOT ?= /opt/pdk
+PDK := ihp-sg13g2
+PYTHON_EXE ?= python3
+export PDK_ROOT PDK
+
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
+
+CELLS := gm_cell
+BENCHES := gm cmshare
+SIZES := sizes/bpf.tcl
+
+.PHONY: all test params annotate netlist benches layout views signoff clean
+
+all: signoff
+
+test:
+	tclsh sizer/tests/all.tcl
+	tclsh layout/tests/all.tcl
+	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py'
+
+params: build/params/bpf.param
+
+build/params/bpf.param: $(SIZES) sizer/params.tcl sizer/sizes.tcl
+	tclsh sizer/params.tcl $(SIZES) $@
+
+# writes the sizes into the committed schematics; views checks them
+annotate:
+	tclsh sizer/annotate.tcl $(SIZES) xschem xschem
+
+netlist: $(CELLS:%=build/netlist/%.spice) $(BENCHES:%=build/benches/%.sp)
+
+# xschem fails at random without its user folder
+build/netlist/%.spice: xschem/%.sch xschem/%.sym
+	mkdir -p build/netlist $(HOME)/.xschem
+	rm -f $@
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o build/netlist -N $*.spice $<
+	test -s $@
+
+build/benches/%.sp: xschem/tb_%.sch $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.sym)
+	mkdir -p build/benches $(HOME)/.xschem
+	rm -f $@ build/benches/tb_$*.spice
+	$(XSCHEM) -o build/benches -N tb_$*.spice $<
+	sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/benches/tb_$*.spice > $@
+	grep -q '^\.control' $@
+
+# copies the netlisted testbenches over the committed decks
+benches: $(BENCHES:%=build/benches/%.sp)
+	for bench in $(BENCHES); do cp build/benches/$$bench.sp benches/$$bench.sp; done
+
+layout: $(CELLS:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.py $(SIZES) sizer/sizes.tcl
+	mkdir -p build/gds build/mag
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< < /dev/null > build/mag/$*.out 2>&1 || (tail -20 build/mag/$*.out; exit 1)
+	@if grep -q '^Error' build/mag/$*.out; then grep '^Error' build/mag/$*.out; rm -f $@; exit 1; fi
+	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the annotator's output beside the committed schematics, for [[rebuilt]]
+views: $(CELLS:%=build/annotate/%.sch)
+
+build/annotate/%.sch: $(SIZES) xschem/%.sch sizer/annotate.tcl sizer/sizes.tcl
+	tclsh sizer/annotate.tcl $(SIZES) xschem build/annotate
+
+signoff: params netlist layout views
+	signoff run signoff/bpf.toml
+
+clean:
+	rm -rf build spec

@@ -1,0 +1,14 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set failed 0
+proc tcltest::cleanupTestsHook {} {
+    variable numTests
+    incr ::failed $numTests(Failed)
+}
+
+set scratch [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] layout-tests-[pid]]
+configure -testdir [file dirname [file normalize [info script]]] -tmpdir $scratch {*}$argv
+set status [runAllTests]
+file delete -force $scratch
+exit [expr {$failed > 0 || $status eq "1"}]

@@ -1,0 +1,74 @@
+import os
+import subprocess
+import sys
+import tempfile
+import unittest
+
+import klayout.db as db
+
+SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "extblock.py")
+
+
+def resistor_gds(path, with_marker=True):
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell("top")
+    poly = layout.layer(5, 0)
+    top.shapes(poly).insert(db.Box(-500, 6000, 500, 6430))
+    top.shapes(poly).insert(db.Box(-500, -6430, 500, -6000))
+    if with_marker:
+        top.shapes(layout.layer(128, 0)).insert(db.Box(-500, -6000, 500, 6000))
+    top.shapes(poly).insert(db.Box(5000, 0, 5130, 2000))
+    layout.write(path)
+
+
+def run(path):
+    return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
+
+
+def extblock(path):
+    layout = db.Layout()
+    layout.read(path)
+    # merged() copies the shapes out, so the region outlives the layout
+    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(111, 0))).merged()
+
+
+class ExtBlockTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = os.path.join(self.folder.name, "cell.gds")
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def test_encloses_body_and_heads_by_0_18(self):
+        resistor_gds(self.path)
+        self.assertEqual(run(self.path).returncode, 0)
+        region = extblock(self.path)
+        self.assertEqual(region.count(), 1)
+        self.assertEqual(region.bbox(), db.Box(-680, -6610, 680, 6610))
+
+    def test_leaves_a_gate_alone(self):
+        resistor_gds(self.path)
+        run(self.path)
+        gate = db.Region(db.Box(5000, 0, 5130, 2000))
+        self.assertTrue((extblock(self.path) & gate).is_empty())
+
+    def test_no_resistor_no_marker(self):
+        resistor_gds(self.path, with_marker=False)
+        result = run(self.path)
+        self.assertEqual(result.returncode, 0)
+        self.assertIn("no rppd", result.stdout)
+        self.assertTrue(extblock(self.path).is_empty())
+
+    def test_missing_file_fails(self):
+        self.assertNotEqual(run(self.path).returncode, 0)
+
+    def test_garbled_file_fails(self):
+        with open(self.path, "w") as handle:
+            handle.write("not a layout\n")
+        self.assertNotEqual(run(self.path).returncode, 0)
+
+
+if __name__ == "__main__":
+    unittest.main()

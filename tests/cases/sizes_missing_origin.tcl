@@ -1,0 +1,5 @@
+gm_cell {
+    design {
+        gm_us 100.0
+    }
+}

@@ -142,6 +142,10 @@ box values [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $rin
 sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
     [dict merge $sg13g2::ruleset {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub diff_width 0.6}]
 
+# the tail sources also straight down to the ring, so that the mirror sees
+# the same ground as its reference
+lay::drop vss {MCT1 MT MCT2} $ring_bottom
+
 # the ring's generator fills its inside with substrate, so the well comes after it
 lay::rect nwell [expr {$load_left - 1.0}] [expr {$y_load - [finger ML1] / 2.0 - 1.0}] \
     [expr {$load_right + 1.0}] [expr {$y_tap + 1.2}]

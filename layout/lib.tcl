@@ -7,6 +7,7 @@ namespace eval lay {
     variable row_y {}
     variable lanes [dict create]
     variable trunks [dict create]
+    variable placed [dict create]
 }
 
 # kit devices
@@ -188,6 +189,7 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
         set cursor [expr {$cursor + 2 * $hw + $device_gap}]
         set cell [device [dict get $item model] $w $l $nf]
         place $cell $name $cx $y
+        dict set ::lay::placed $name [dict merge $item [dict create x $cx y $y finger $fw]]
         set pad_height [expr {$y + [pad_y $fw]}]
         set pad_half [expr {($l - 0.22) / 2.0}]
 
@@ -228,4 +230,26 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
         strap $net [dict get $gate_y $net] [lindex $extent 0] [lindex $extent 1]
     }
     return $extent
+}
+
+# runs every diffusion column of a net in the named devices straight down
+# in Metal2 to a Metal1 line at y, such as the substrate ring
+proc lay::drop {net names y} {
+    variable placed
+    foreach name $names {
+        set item [dict get $placed $name]
+        set l [dict get $item l]
+        set nf [dict get $item nf]
+        set bottom [expr {[dict get $item y] + [column_bottom [dict get $item finger]]}]
+        set k 0
+        foreach column [dict get $item nets] {
+            if {$column eq $net} {
+                set x [expr {[dict get $item x] + [column_x $l $nf $k]}]
+                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $bottom
+                rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
+                via 1 2 $x $y
+            }
+            incr k
+        }
+    }
 }

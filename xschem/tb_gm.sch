@@ -53,8 +53,12 @@ C {code_shown.sym} -200 300 0 0 {name=measure only_toplevel=false value="
 op
 let cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
 let idd_ua = -1e6 * i(vdd)
+let tail_v = v(x1.tail)
+let cmc_v = v(cmc)
 print cm_error_mv
 print idd_ua
+print tail_v
+print cmc_v
 ac lin 1 10meg 10meg
 let gm_us = 1e6 * mag(i(vmp) - i(vmn)) / 2
 let gm_phase_deg = 180 / pi * cph(i(vmp) - i(vmn))

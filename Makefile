@@ -15,8 +15,7 @@ SIZES := sizes/bpf.tcl
 all: signoff
 
 test:
-	tclsh sizer/tests/all.tcl
-	tclsh layout/tests/all.tcl
+	tclsh tests/run.tcl sizer/tests layout/tests
 	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py'
 
 params: build/params/bpf.param

@@ -43,7 +43,7 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | benches/ | ngspice decks netlisted from the testbench schematics |
 | layout/ | Magic Tcl layout generators, their shared procedures and the EXTBlock step |
 | signoff/ | bpf.toml, the locked limits files and pending |
-| tests/cases/ | test inputs written for the unit tests |
-| docs/ | the design notes and the review table |
+| tests/ | run.tcl, the tcltest runner, and cases/, the test inputs written for the unit tests |
+| docs/ | the design notes, the review table and the CI time record |
 
 build/ holds everything produced and is never committed.

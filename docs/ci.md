@@ -1,0 +1,9 @@
+# CI time
+
+`.ci/run` prints the CPU time of the whole run (user plus system, the shell and all its children) on its last lines. Every landing records it here. The budget is 100 CPU-minutes and 60 minutes of wall time.
+
+| commit | date | machine | wall time | CPU time | largest parts |
+| --- | --- | --- | --- | --- | --- |
+| 660bd53 | 2026-12-21 | 8 cores | 29 s | 2.6 min | signoff spec (gm and cmshare benches, 30 mismatch samples) 23 s, drc 8 s |
+
+The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.

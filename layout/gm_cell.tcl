@@ -98,18 +98,16 @@ lay::strap vdd $y_tap $load_left $load_right
 # trunks in two channels beside the rows
 set channel_left [expr {$left - 1.2}]
 set channel_right [expr {$right + 1.2}]
-set i 0
-foreach net {vbn tail sp c1 inp outn cmx vcm} {
+set left_trunks {vbn tail sp c1 inp outn cmx vcm}
+set right_trunks {vdd c2 sn inn outp cmc}
+foreach net $left_trunks i [lsearch -all $left_trunks *] {
     lay::trunk $net [expr {$channel_left - 0.8 * $i}]
-    incr i
 }
-set i 0
-foreach net {vdd c2 sn inn outp cmc} {
+foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
-    incr i
 }
-set ring_left [expr {$channel_left - 0.8 * 7 - 2.0}]
-set ring_right [expr {$channel_right + 0.8 * 5 + 2.0}]
+set ring_left [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1) - 2.0}]
+set ring_right [expr {$channel_right + 0.8 * ([llength $right_trunks] - 1) + 2.0}]
 set ring_bottom [expr {$y_tail - [finger MT] / 2.0 - 2.0}]
 set ring_top [expr {$y_tap + 3.0}]
 set ports {inp inn outp outn vbn vcm cmc vdd}

@@ -4,7 +4,6 @@ namespace eval lay {
     variable lane_width 0.3
     variable trunk_width 0.4
     variable device_gap 0.6
-    variable row_y {}
     variable lanes [dict create]
     variable trunks [dict create]
     variable placed [dict create]
@@ -85,7 +84,6 @@ proc lay::column_x {l nf k} { expr {($k - $nf / 2.0) * [pitch $l]} }
 proc lay::gate_x {l nf k} { expr {($k - $nf / 2.0 + 0.5) * [pitch $l]} }
 proc lay::pad_y {finger} { expr {$finger / 2.0 + 0.125} }
 proc lay::column_bottom {finger} { expr {-$finger / 2.0 - 0.065} }
-proc lay::column_top {finger} { expr {$finger / 2.0 - 0.125} }
 
 # vias between metal levels, with pads on the levels between
 proc lay::via {from to x y} {

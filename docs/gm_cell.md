@@ -53,9 +53,9 @@ The figures below come from `signoff sim signoff/bpf.toml gm`, the gm bench on t
 | tail node (V) | 0.58 | 0.598 | 0.555 | 0.644 |
 | cmc (V) | | 1.961 | 1.584 | 2.345 |
 
-The hand transconductance lies 1.9% above the simulated one at tt, and the supply current 1.5% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted the same bench gave 99.76 uS. The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
+The hand transconductance lies 1.9% above the simulated one at tt, and the supply current 1.5% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c", a `signoff sim` run of 2026-12-21 on the first layout, before the tail sources were also tied down to the ring) the same bench gave 99.76 uS. The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
 
-The phase of −1° at 10 MHz is the lag of the cell's parasitic poles. The output resistance is near 0.5 MΩ, estimated from the device conductances of an ngspice operating point of the schematic netlist at tt (gds of 0.28 uS for a load and 8.9 uS for a pair device, the latter raised by the degeneration). It limits the DC gain of an integrator to Gm × Rout ≈ 50, a phase lead of about 1.2°. Both lie inside the trim range of −91° to −89° that the Q and phase trim must cover, and both belong to the trim bench of a later step.
+The phase of −1° at 10 MHz is the lag of the cell's parasitic poles. The output resistance is near 0.5 MΩ, estimated from the device conductances of an ngspice operating point of the schematic netlist at tt that was run while sizing and is not kept in the repository (gds of 0.28 uS for a load and 8.9 uS for a pair device, the latter raised by the degeneration). No bench measures it yet. It limits the DC gain of an integrator to Gm × Rout ≈ 50, a phase lead of about 1.2°. Both lie inside the trim range of −91° to −89° that the Q and phase trim must cover, and both belong to the trim bench of a later step.
 
 ## Input common mode
 

@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
 CELLS := gm_cell
-BENCHES := gm cmshare incm
+BENCHES := gm cmshare
 SIZES := sizes/bpf.tcl
 
 .PHONY: all test params annotate netlist benches layout views signoff clean

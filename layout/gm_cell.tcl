@@ -126,22 +126,14 @@ foreach tie [lrange $load_row 2 end] {
     lay::rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_tap
 }
 
-# tail sources to the ring
-set vss_y [lindex [dict get $lay::lanes vss] 0 0]
-foreach edge [list $ring_left $ring_right] {
-    lay::rect metal3 [expr {min($edge - 0.3, $left)}] [expr {$vss_y - 0.15}] [expr {max($edge + 0.3, $right)}] [expr {$vss_y + 0.15}]
-    lay::rect metal1 [expr {$edge - 0.2}] [expr {$vss_y - 0.2}] [expr {$edge + 0.2}] [expr {$vss_y + 0.2}]
-    lay::via 1 3 $edge $vss_y
-}
-
 # substrate guard ring
 box values [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
     [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}]
 sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
     [dict merge $sg13g2::ruleset {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub diff_width 0.6}]
 
-# the tail sources also straight down to the ring, so that the mirror sees
-# the same ground as its reference
+# tail sources straight down to the ring, so that the mirror sees the same
+# ground as its reference
 lay::drop vss {MCT1 MT MCT2} $ring_bottom
 
 # the ring's generator fills its inside with substrate, so the well comes after it

@@ -30,10 +30,10 @@ C {lab_pin.sym} 100 -30 0 1 {name=l_vcm_100_-30 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 100 30 0 1 {name=l_0_100_30 sig_type=std_logic lab=0}
 C {vsource.sym} 100 200 0 0 {name=Vip value="dc 0 ac 0.5"}
 C {lab_pin.sym} 100 170 0 1 {name=l_inp_100_170 sig_type=std_logic lab=inp}
-C {lab_pin.sym} 100 230 0 1 {name=l_vcm_100_230 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 100 230 0 1 {name=l_vic_100_230 sig_type=std_logic lab=vic}
 C {vsource.sym} 200 200 0 0 {name=Vin value="dc 0 ac 0.5 180"}
 C {lab_pin.sym} 200 170 0 1 {name=l_inn_200_170 sig_type=std_logic lab=inn}
-C {lab_pin.sym} 200 230 0 1 {name=l_vcm_200_230 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 200 230 0 1 {name=l_vic_200_230 sig_type=std_logic lab=vic}
 C {vsource.sym} 700 -100 0 0 {name=Vmp value="0"}
 C {lab_pin.sym} 700 -130 0 1 {name=l_outp_700_-130 sig_type=std_logic lab=outp}
 C {lab_pin.sym} 700 -70 0 1 {name=l_op_700_-70 sig_type=std_logic lab=op}
@@ -46,6 +46,9 @@ C {lab_pin.sym} 800 -70 0 1 {name=l_on_800_-70 sig_type=std_logic lab=on}
 C {capa.sym} 800 0 0 0 {name=Cn value=1u m=1}
 C {lab_pin.sym} 800 -30 0 1 {name=l_on_800_-30 sig_type=std_logic lab=on}
 C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
+C {vsource.sym} 300 200 0 0 {name=Vic value="\{gm_cell_vcm_v\}"}
+C {lab_pin.sym} 300 170 0 1 {name=l_vic_300_170 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 300 230 0 1 {name=l_0_300_230 sig_type=std_logic lab=0}
 C {code_shown.sym} -200 300 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam gm_design_us = \{gm_cell_gm_us\}
@@ -66,5 +69,12 @@ let gm_err_pct = 100 * (gm_us / gm_design_us - 1)
 print gm_us
 print gm_phase_deg
 print gm_err_pct
+foreach level 500 1000 1250 1500 1750 2000 2500 2800
+  let volts = $level / 1000
+  alter vic dc = $&volts
+  ac lin 1 10meg 10meg
+  let gm = 1e6 * mag(i(vmp) - i(vmn)) / 2
+  echo gm_us_in$level = $&gm
+end
 .endc
 "}

@@ -45,27 +45,27 @@ The figures below come from `signoff sim signoff/bpf.toml gm`, the gm bench on t
 
 | figure | hand | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| Gm at 10 MHz (uS) | 100.1 | 98.25 | 87.40 | 111.12 |
-| error against 100 uS (%) | 0.1 | −1.75 | −12.60 | 11.12 |
+| Gm at 10 MHz (uS) | 100.1 | 98.24 | 87.39 | 111.11 |
+| error against 100 uS (%) | 0.1 | −1.76 | −12.61 | 11.11 |
 | phase of Gm at 10 MHz (deg) | | −0.98 | −1.04 | −0.94 |
-| cell supply current (uA) | 180 | 177.4 | 177.7 | 176.5 |
-| output common-mode error (mV) | below 6 | 0.29 | 0.10 | 0.32 |
-| tail node (V) | 0.58 | 0.598 | 0.555 | 0.644 |
+| cell supply current (uA) | 180 | 177.3 | 177.6 | 176.4 |
+| output common-mode error (mV) | below 6 | 0.27 | 0.08 | 0.30 |
+| tail node (V) | 0.58 | 0.598 | 0.555 | 0.645 |
 | cmc (V) | | 1.961 | 1.584 | 2.345 |
 
-The hand transconductance lies 1.9% above the simulated one at tt, and the supply current 1.5% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c", a `signoff sim` run of 2026-12-21 on the first layout, before the tail sources were also tied down to the ring) the same bench gave 99.76 uS. The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
+The hand transconductance lies 1.9% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c", a `signoff sim` run of 2026-12-21 on the first layout, before the tail sources were also tied down to the ring) the same bench gave 99.76 uS. The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
 
 The phase of −1° at 10 MHz is the lag of the cell's parasitic poles. The output resistance is near 0.5 MΩ, estimated from the device conductances of an ngspice operating point of the schematic netlist at tt that was run while sizing and is not kept in the repository (gds of 0.28 uS for a load and 8.9 uS for a pair device, the latter raised by the degeneration). No bench measures it yet. It limits the DC gain of an integrator to Gm × Rout ≈ 50, a phase lead of about 1.2°. Both lie inside the trim range of −91° to −89° that the Q and phase trim must cover, and both belong to the trim bench of a later step.
 
 ## Input common mode
 
-The pair's inputs must sit near the output common mode, because the filter's nodes drive the next cells directly. The incm bench holds the reference at 1.75 V and moves only the common mode of the inputs. Its figures come from `signoff sim signoff/bpf.toml incm` on the extracted netlist (2026-12-21). No row judges them yet.
+The pair's inputs must sit near the output common mode, because the filter's nodes drive the next cells directly. After its own figures the gm bench holds the reference at 1.75 V and moves only the common mode of the inputs (Vic), printing gm_us_in500 to gm_us_in2800. The figures below come from the same `signoff sim signoff/bpf.toml gm` run as the table above. No row judges them yet.
 
 | input common mode (V) | 0.5 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 | 2.5 | 2.8 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Gm at tt (uS) | 8.2 | 88.6 | 95.3 | 97.3 | 98.3 | 99.0 | 99.2 | 62.0 |
+| Gm at tt (uS) | 8.2 | 88.6 | 95.3 | 97.3 | 98.2 | 99.0 | 99.2 | 62.0 |
 | Gm at ss_hot (uS) | 12.0 | 76.9 | 83.7 | 86.3 | 87.4 | 88.1 | 88.4 | 62.7 |
-| Gm at ff_cold (uS) | 4.4 | 102.8 | 108.7 | 110.2 | 111.1 | 111.8 | 112.0 | 55.9 |
+| Gm at ff_cold (uS) | 4.4 | 102.8 | 108.7 | 110.2 | 111.1 | 111.8 | 111.9 | 55.9 |
 
 Below about 1.25 V the tail runs out of headroom, and at 2.8 V the pair leaves saturation. An input path that delivers 0.5 V to 2.8 V therefore cannot feed this cell directly.
 
@@ -93,7 +93,7 @@ layout/gm_cell.tcl draws the cell from the kit's Magic device generators with th
 | common-mode amplifier | dummy, MC1, MC2, MC4, MC3, dummy |
 | loads | dummy, MPX, ML1, ML2, MPC, dummy, in one n-well with its tap strip above |
 
-Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The cell measures 3136 um².
+Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The source columns of the tail row run straight down to the ring in Metal2, so that the mirrors see the ground of the ring rather than that of a long lane. The cell measures 3136 um².
 
 The tuning array of switched degenerated pairs and the trim come in a later step. Their rows go between the input pair and the common-mode amplifier, on the same trunks, so the rows above move up and nothing else changes.
 

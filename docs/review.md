@@ -30,5 +30,5 @@ These cases were raised by a second reading of the plan. Each entry says whether
 | --- | --- | --- | --- |
 | C1 | the pads have no vdd-to-vss clamp, so a positive strike on a pad has no return path to vss | yes, the plan's pad has only two diodes, a series rppd and a secondary clamp behind the resistor | not built; the input path must add a rail clamp sized for the stated ESD current and a bench that drives that current from a pad to each rail in both polarities and checks the core voltage (plan:inpath_rail_clamp) |
 | C2 | up to three CMFB loops drive one filter node and pull against each other under mismatch | yes in kind; in this gm_cell the effect is smaller than the case assumed, because the loop gain is near 170 rather than very high | fixed in gm_cell: the load gate node cmc is a port, and the cells of one node join it, so one set of diodes drives all loads of the node; the cmshare bench shows the joined node within 4.9 mV over 30 samples and the separate gates spreading by up to 14 mV (shared_cm_error row); gain and SFDR over mismatch wait for the ac bench (plan:bench_ac) |
-| C3 | the filter has no stated input common-mode range behind a multiplexer rated for 0.5 V to 2.8 V | yes; the incm bench on gm_cell shows Gm 10% low at an input common mode of 1.0 V, 8 uS at 0.5 V and 62 uS at 2.8 V (tt), so the cell wants its inputs between about 1.25 V and 2.5 V | not built; the bpf port table and datasheet must state the range and the ac and twotone benches must run at both ends, or the input is AC-coupled and biased inside (plan:input_common_mode) |
+| C3 | the filter has no stated input common-mode range behind a multiplexer rated for 0.5 V to 2.8 V | yes; the gm bench's input common-mode sweep shows Gm 10% low at an input common mode of 1.0 V, 8 uS at 0.5 V and 62 uS at 2.8 V (tt), so the cell wants its inputs between about 1.25 V and 2.5 V | not built; the bpf port table and datasheet must state the range and the ac and twotone benches must run at both ends, or the input is AC-coupled and biased inside (plan:input_common_mode) |
 | C4 | the replica has no bias or trim DAC, and bpf exports none | yes, the plan allows two readings that do not fit together | not built; the replica must carry its own copy of the bias cell with iref, tune and qtrim pins and a port table, and benches drive only those pins with the same codes as bpf (plan:replica) |

@@ -9,14 +9,21 @@ XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q 
 CELLS := gm_cell
 BENCHES := gm cmshare
 SIZES := sizes/bpf.tcl
+SPEC := specs/bpf.tcl
+SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl)
 
-.PHONY: all test params annotate netlist benches layout views signoff clean
+.PHONY: all test size params annotate netlist benches layout views signoff clean
 
 all: signoff
 
 test:
 	tclsh tests/run.tcl sizer/tests layout/tests
 	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py'
+
+# rewrites the sizer's sections of sizes/bpf.tcl; a fault that patches the
+# sizes is rebuilt with annotate, never with this
+size:
+	tclsh sizer/size.tcl $(SPEC)
 
 params: build/params/bpf.param
 
@@ -57,8 +64,11 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.py $(SIZES) sizer/s
 	test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# the annotator's output beside the committed schematics, for [[rebuilt]]
-views: $(CELLS:%=build/annotate/%.sch)
+# the sizer's and the annotator's output beside the committed files, for [[rebuilt]]
+views: build/sizer/bpf.tcl $(CELLS:%=build/annotate/%.sch)
+
+build/sizer/bpf.tcl: $(SPEC) $(SIZER) $(SIZES)
+	tclsh sizer/size.tcl --out $@ --predictions build/sizer/predictions.tcl $(SPEC)
 
 build/annotate/%.sch: $(SIZES) xschem/%.sch sizer/annotate.tcl sizer/sizes.tcl
 	tclsh sizer/annotate.tcl $(SIZES) xschem build/annotate

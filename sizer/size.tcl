@@ -1,0 +1,400 @@
+set here [file dirname [file normalize [info script]]]
+foreach part {sizes spec kit filter nodal sfdr} {
+    source [file join $here $part.tcl]
+}
+
+namespace eval size {
+    variable root [file dirname $::here]
+    variable pi 3.14159265358979323846
+    variable noise_intervals 40
+    variable scan_points 201
+    # the attenuation rows are read this far from f0
+    variable atten_offset 3e6
+    # steps of bw/25 outward from the centre when looking for fZL and fZH
+    variable return_steps 200
+    variable quiet 0
+}
+
+proc size::stage {name text} {
+    variable quiet
+    if {!$quiet} {
+        puts [format "size: %-12s %s" $name $text]
+    }
+}
+
+# The name of the corner whose FIGURE is the least or greatest.
+proc size::worst_corner {figures figure which} {
+    set names [dict keys $figures]
+    set values {}
+    foreach name $names {
+        lappend values [dict get $figures $name $figure]
+    }
+    lindex $names [lindex [nodal::pick $values $which] 0]
+}
+
+# At every corner the tuning code scales every cell by CODE, so that gm/C
+# is back at its design value, while the termination string, plain rppd,
+# follows only the sheet resistance and temperature. STRING is what is left
+# of its conductance against the scaled cells.
+proc size::corner_factors {spec passives} {
+    set factors {}
+    dict for {name corner} [dict get $spec corners] {
+        set cap [expr {[dict get $passives carea [dict get $corner cap]] / [dict get $passives carea typ]}]
+        set dt [expr {[dict get $corner temp_c] - 27.0}]
+        set resistance [expr {[dict get $passives rsh [dict get $corner res]] / [dict get $passives rsh typ]
+            * (1.0 + [dict get $passives tc1] * $dt + [dict get $passives tc2] * $dt * $dt)}]
+        set code [expr {$cap * [dict get $spec gm_us] / [dict get $corner gm_us]}]
+        dict set factors $name [dict create cap $cap code $code \
+            string [expr {1.0 / ($resistance * $cap)}] \
+            temp_k [expr {[dict get $corner temp_c] + 273.15}]]
+    }
+    return $factors
+}
+
+# Supply current of the filter at each corner's code, in mA. The pairs of a
+# cell scale with the code; its common-mode loop and the bias cell do not.
+proc size::currents {spec factors} {
+    set cells [expr {[dict get $spec order] + 3}]
+    set currents {}
+    dict for {name factor} $factors {
+        set cell [expr {[dict get $spec cell_ua] + [dict get $spec pair_ua] * ([dict get $factor code] - 1.0)}]
+        dict set currents $name [expr {($cells * $cell + [dict get $spec bias_ua]) / 1000.0}]
+    }
+    return $currents
+}
+
+# the filter's element values in SI units, for resonators at FRES Hz
+proc size::design {spec fres in_ratio} {
+    variable pi
+    set n [expr {[dict get $spec order] / 2}]
+    set gm [expr {[dict get $spec gm_us] * 1e-6}]
+    set q [expr {double([dict get $spec f0_mhz]) / [dict get $spec bw_mhz]}]
+    set coupling [filter::coupling [filter::prototype $n] $q]
+    set c0 [expr {$gm / (2.0 * $pi * $fres)}]
+    set caps [filter::node_caps $c0 [dict get $coupling k]]
+    set qe [dict get $coupling qe_first]
+    set termination [filter::termination $qe [dict get $spec divider_share] $gm]
+    if {$in_ratio eq ""} {
+        # 0 dB between equal terminations of gm/qe; the model trims it
+        set in_ratio [expr {2.0 / $qe}]
+    }
+    if {$in_ratio >= 1} {
+        error "bw_mhz: an input divider of ratio [format %.3g $in_ratio] would be needed for 0 dB; the external Q [format %.3g $qe] of order [dict get $spec order] at this bandwidth is too low"
+    }
+    set string [dict get $termination string]
+    dict create n $n gm $gm q $q nef [dict get $spec nef] c0 $c0 \
+        nodes [dict get $caps nodes] couple [dict get $caps couple] \
+        k [dict get $coupling k] qe $qe termination $termination \
+        in_ratio $in_ratio in_thevenin [expr {$in_ratio * (1.0 - $in_ratio) / $string}] \
+        fres $fres
+}
+
+# DESIGN at one corner: the string scaled by STRING, noise at TEMP_K
+proc size::at_corner {design string temp_k} {
+    set termination [dict get $design termination]
+    foreach key {string upper lower} {
+        dict set termination $key [expr {[dict get $termination $key] * $string}]
+    }
+    dict set design termination $termination
+    dict set design temp_k $temp_k
+    return $design
+}
+
+# low and high end and point count of the grid that holds the passband
+proc size::scan_range {spec} {
+    variable scan_points
+    set f0 [expr {[dict get $spec f0_mhz] * 1e6}]
+    set bw [expr {[dict get $spec bw_mhz] * 1e6}]
+    list [expr {max($f0 - 2.0 * $bw, 0.05 * $f0)}] [expr {$f0 + 2.0 * $bw}] $scan_points
+}
+
+# every figure of one corner that the equations and the model give
+proc size::analyse {design spec} {
+    variable noise_intervals
+    variable return_steps
+    variable atten_offset
+    set circuit [filter::circuit $design]
+    set out [dict get $circuit output]
+    set f0 [expr {[dict get $spec f0_mhz] * 1e6}]
+    set bw [expr {[dict get $spec bw_mhz] * 1e6}]
+    set offset [expr {[dict get $spec tone_offset_mhz] * 1e6}]
+
+    set band [nodal::passband $circuit {*}[scan_range $spec]]
+    set centre [dict get $band centre]
+    set gain [nodal::gain $circuit $centre $out]
+    set low [nodal::gain $circuit [expr {$f0 - $atten_offset}] $out]
+    set high [nodal::gain $circuit [expr {$f0 + $atten_offset}] $out]
+    set step [expr {$bw / 25.0}]
+    set fzl [nodal::return_point $circuit $centre -$step $return_steps]
+    set fzh [nodal::return_point $circuit $centre $step $return_steps]
+
+    set band_noise [nodal::noise $circuit [expr {$centre - 0.5 * $bw}] [expr {$centre + 0.5 * $bw}] $noise_intervals]
+    set window_noise [nodal::noise $circuit [expr {$centre - 0.5e6}] [expr {$centre + 0.5e6}] $noise_intervals]
+    set total_band 0.0
+    set total_window 0.0
+    dict for {group power} $band_noise {
+        set total_band [expr {$total_band + $power}]
+        set total_window [expr {$total_window + [dict get $window_noise $group]}]
+    }
+    set excess [expr {10.0 * log10($total_band / [dict get $band_noise resonators])}]
+    set eq2 [sfdr::noise_power [dict get $design gm] [dict get $design nef] $f0 \
+        [dict get $design q] [dict get $design n] [dict get $design temp_k]]
+    set pn [expr {$eq2 + $excess}]
+    set window [expr {10.0 * log10($total_window / $total_band)}]
+
+    set ip3 [dict get $spec ip3_dbv]
+    dict create \
+        f0_mhz [expr {$centre / 1e6}] \
+        bw_mhz [expr {([dict get $band high] - [dict get $band low]) / 1e6}] \
+        gain_db [nodal::db $gain] \
+        atten_low_db [expr {[nodal::db $gain] - [nodal::db $low]}] \
+        atten_high_db [expr {[nodal::db $gain] - [nodal::db $high]}] \
+        sfdr_db [sfdr::above $ip3 $pn $f0 $bw [expr {$f0 + $offset}] $fzh] \
+        sfdr_low_db [sfdr::below $ip3 $pn $f0 $bw [expr {$f0 - $offset}] $fzl] \
+        noise_1mhz_uv [expr {1e6 * pow(10.0, ($pn + $window) / 20.0)}] \
+        edge_low_mhz [expr {[dict get $band low] / 1e6}] \
+        edge_high_mhz [expr {[dict get $band high] / 1e6}] \
+        fzl_mhz [expr {$fzl / 1e6}] \
+        fzh_mhz [expr {$fzh / 1e6}] \
+        pn_eq2_db $eq2 \
+        noise_excess_db $excess \
+        pn_db $pn \
+        noise_nodal_1mhz_uv [expr {1e6 * sqrt($total_window)}] \
+        ip3_pn_db [expr {$ip3 - $pn}] \
+        ip3_pn_needed_db [sfdr::needed above [dict get $spec sfdr_min_db] $f0 $bw [expr {$f0 + $offset}] $fzh]
+}
+
+# Ca and Cb of every node, as drawn: Ca is each side's capacitor to
+# ground, Cb the one across, and a coupling is a pair of capacitors of
+# twice the differential value, outp to outp and outn to outn.
+proc size::capacitors {design spec} {
+    set ca_cell [expr {[dict get $spec ca_cell_pf] * 1e-12}]
+    set counts [filter::cells [dict get $design n]]
+    set c0 [dict get $design c0]
+    set values {}
+    set total 0.0
+    set i 1
+    foreach c [dict get $design nodes] cells $counts {
+        foreach {node cap count} [list n$i $c $cells n${i}b $c0 1] {
+            if {[catch {filter::split $cap $count $ca_cell} split]} {
+                error "ca_cell_pf: $count cells on node $node need Ca = [format %.4g [expr {$count * $ca_cell * 1e12}]] pF, more than twice its differential [format %.4g [expr {$cap * 1e12}]] pF"
+            }
+            lassign $split ca cb
+            dict set values ${node}_ca_pf [expr {$ca * 1e12}]
+            dict set values ${node}_cb_pf [expr {$cb * 1e12}]
+            set total [expr {$total + 2.0 * $ca + $cb}]
+        }
+        incr i
+    }
+    set i 1
+    foreach cc [dict get $design couple] {
+        dict set values c$i[expr {$i + 1}]_pf [expr {2e12 * $cc}]
+        set total [expr {$total + 4.0 * $cc}]
+        incr i
+    }
+    list $values $total
+}
+
+proc size::number {value} {
+    set text [format %.6g $value]
+    if {![sizes::is_number $text]} {
+        error "number: $value cannot be written as a plain number"
+    }
+    return $text
+}
+
+proc size::section {origin values} {
+    set lines [list "    origin {$origin}" "    design \{"]
+    dict for {key value} $values {
+        lappend lines "        $key [number $value]"
+    }
+    lappend lines "    \}"
+    return "\{\n[join $lines \n]\n\}"
+}
+
+# The sizes file with the sizer's sections replaced or added and every
+# other section kept as its text stands.
+proc size::sizes_text {path sections} {
+    set kept {}
+    if {[file exists $path]} {
+        set kept [sizes::read $path]
+    }
+    set parts {}
+    dict for {name body} $kept {
+        if {[dict exists $sections $name]} {
+            lappend parts "$name [dict get $sections $name]"
+        } else {
+            lappend parts "$name {$body}"
+        }
+    }
+    dict for {name body} $sections {
+        if {![dict exists $kept $name]} {
+            lappend parts "$name $body"
+        }
+    }
+    return [join $parts \n]\n
+}
+
+proc size::predictions_text {origin filter corners} {
+    set lines [list "origin {$origin}" "filter \{"]
+    dict for {key value} $filter {
+        lappend lines "    $key [number $value]"
+    }
+    lappend lines "\}"
+    dict for {name figures} $corners {
+        lappend lines "$name \{"
+        dict for {key value} $figures {
+            lappend lines "    $key [number $value]"
+        }
+        lappend lines "\}"
+    }
+    return [join $lines \n]\n
+}
+
+proc size::table {corners} {
+    set names [dict keys $corners]
+    set lines [list [format "%-22s" figure][join [lmap name $names {format %10s $name}] ""]]
+    foreach figure [dict keys [dict get $corners [lindex $names 0]]] {
+        set line [format "%-22s" $figure]
+        foreach name $names {
+            append line [format %10.4g [dict get $corners $name $figure]]
+        }
+        lappend lines $line
+    }
+    join $lines \n
+}
+
+# Size the filter of SPEC_PATH. Returns the texts of the sizes file and the
+# predictions, and writes nothing.
+proc size::run {spec_path sizes_path} {
+    global env
+    set spec [spec::read $spec_path]
+    set f0 [expr {[dict get $spec f0_mhz] * 1e6}]
+    set n [expr {[dict get $spec order] / 2}]
+    set q [expr {double([dict get $spec f0_mhz]) / [dict get $spec bw_mhz]}]
+    stage spec "$spec_path: f0 [dict get $spec f0_mhz] MHz, bw [dict get $spec bw_mhz] MHz (Q [format %.4g $q]), order [dict get $spec order] ($n resonators)"
+
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        error "PDK_ROOT is not set; the sizer reads cmim and rppd from the kit's models"
+    }
+    set passives [kit::passives $env(PDK_ROOT)]
+    set factors [corner_factors $spec $passives]
+    stage kit "cmim [format %.4g [expr {[dict get $passives carea typ] * 1e15}]] fF/um2, rppd [dict get $passives rsh typ] ohm/sq, codes [join [lmap {name factor} $factors {format "%s %.3f" $name [dict get $factor code]}] {, }]"
+
+    set currents [currents $spec $factors]
+    set worst [worst_corner [dict map {name value} $currents {dict create idd_ma $value}] idd_ma greatest]
+    set idd [dict get $currents $worst]
+    if {$idd > [dict get $spec idd_max_ma]} {
+        error "idd_max_ma: [dict get $spec idd_max_ma] mA is below the [format %.3f $idd] mA that [expr {2 * $n + 3}] cells and the bias draw at the $worst code"
+    }
+    stage current "[expr {2 * $n + 3}] cells, [format %.3f $idd] mA at the $worst code, budget [dict get $spec idd_max_ma] mA"
+
+    set prototype [filter::prototype $n]
+    stage prototype "Butterworth g = [join [lmap g $prototype {format %.4f $g}] {, }]"
+
+    # the capacitive couplings pull the centre off the resonators, so the
+    # resonators are set where the centre of the whole filter lands on f0
+    set raw [design $spec $f0 {}]
+    stage coupling "k = [join [lmap k [dict get $raw k] {format %.5f $k}] {, }], Qe = [format %.4f [dict get $raw qe]]"
+    set termination [dict get $raw termination]
+    set tt [dict get $factors tt]
+    set circuit [filter::circuit [at_corner $raw [dict get $tt string] [dict get $tt temp_k]]]
+    set band [nodal::passband $circuit {*}[scan_range $spec]]
+    set gain [nodal::gain $circuit [dict get $band centre] [dict get $circuit output]]
+    set in_ratio [expr {[dict get $raw in_ratio] / $gain}]
+    set fres [expr {$f0 * $f0 / [dict get $band centre]}]
+    stage centre "resonators at f0 give edges [format %.4f [expr {[dict get $band low] / 1e6}]] and [format %.4f [expr {[dict get $band high] / 1e6}]] MHz, centre [format %.4f [expr {[dict get $band centre] / 1e6}]] MHz; resonators set to [format %.4f [expr {$fres / 1e6}]] MHz"
+
+    set design [design $spec $fres $in_ratio]
+    stage divider "termination ratio [format %.5f [dict get $termination ratio]], string [format %.4g [expr {1e-3 / [dict get $termination string]}]] kohm across the node, input ratio [format %.5f $in_ratio]"
+
+    lassign [capacitors $design $spec] capacitors total
+    set area [expr {$total / [dict get $passives carea typ]}]
+    stage capacitors "C0 [format %.4f [expr {[dict get $design c0] * 1e12}]] pF, cmim [format %.3f [expr {$total * 1e12}]] pF drawn, [format %.0f $area] um2 without dummies"
+
+    set corners {}
+    dict for {name factor} $factors {
+        set figures [analyse [at_corner $design [dict get $factor string] [dict get $factor temp_k]] $spec]
+        dict set figures idd_ma [dict get $currents $name]
+        dict set figures code [dict get $factor code]
+        dict set corners $name $figures
+    }
+    set tt [dict get $corners tt]
+    stage model "f0 [format %.4f [dict get $tt f0_mhz]] MHz, bw [format %.4f [dict get $tt bw_mhz]] MHz, fZL [format %.3f [dict get $tt fzl_mhz]] MHz, fZH [format %.3f [dict get $tt fzh_mhz]] MHz at tt"
+    stage noise "equation 2 [format %.2f [dict get $tt pn_eq2_db]] dB, terminations and input add [format %.2f [dict get $tt noise_excess_db]] dB, PN [format %.2f [dict get $tt pn_db]] dB at tt"
+
+    set low [worst_corner $corners sfdr_db least]
+    set needed [expr {[dict get $corners $low ip3_pn_needed_db] + [dict get $spec sfdr_margin_db]}]
+    set short [expr {$needed - [dict get $corners $low ip3_pn_db]}]
+    set verdict [expr {$short > 0 ? [format "short by %.2f dB" $short] : [format "%.2f dB to spare" [expr {-$short}]]}]
+    stage sfdr "[format %.2f [dict get $corners $low sfdr_db]] dB at $low; IP3 - PN [format %.2f [dict get $corners $low ip3_pn_db]] dB against [format %.2f $needed] dB for [dict get $spec sfdr_min_db] dB plus [dict get $spec sfdr_margin_db] dB, $verdict"
+
+    set origin "written by sizer/size.tcl from $spec_path"
+    set values [dict create f0_mhz [dict get $spec f0_mhz] bw_mhz [dict get $spec bw_mhz] \
+        order [dict get $spec order] gm_us [dict get $spec gm_us] \
+        fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
+        qe [dict get $design qe] term_ratio [dict get $termination ratio] in_ratio $in_ratio]
+    set side [expr {0.5 / [dict get $termination string]}]
+    dict set values term_ra_kohm [expr {$side * (1.0 - [dict get $termination ratio]) / 1e3}]
+    dict set values term_rb_kohm [expr {$side * [dict get $termination ratio] / 1e3}]
+    dict set values in_ra_kohm [expr {$side * (1.0 - $in_ratio) / 1e3}]
+    dict set values in_rb_kohm [expr {$side * $in_ratio / 1e3}]
+    set values [dict merge $values $capacitors]
+    dict set values cap_area_um2 $area
+
+    lassign [filter::split [dict get $design c0] 1 [expr {[dict get $spec ca_cell_pf] * 1e-12}]] ca cb
+    set replica [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
+        ca_pf [expr {$ca * 1e12}] cb_pf [expr {$cb * 1e12}]]
+
+    set sections [dict create bpf [section $origin $values] replica [section $origin $replica]]
+    set filter [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
+        qe [dict get $design qe] cap_area_um2 $area \
+        idd_ma $idd power_mw [expr {$idd * [dict get $spec vdd_v]}] \
+        sfdr_worst_db [dict get $corners $low sfdr_db] ip3_pn_short_db $short]
+    list [sizes_text $sizes_path $sections] [predictions_text $origin $filter $corners] [table $corners]
+}
+
+proc size::main {arguments} {
+    variable root
+    set sizes_path [file join $root sizes bpf.tcl]
+    set out ""
+    set predictions [file join $root build sizer predictions.tcl]
+    set spec_path ""
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments word]
+        switch -- $word {
+            --sizes - --out - --predictions {
+                if {![llength $arguments]} {
+                    error "$word needs a path"
+                }
+                set arguments [lassign $arguments value]
+                set [dict get {--sizes sizes_path --out out --predictions predictions} $word] $value
+            }
+            default {
+                if {$spec_path ne "" || [string match -* $word]} {
+                    error "usage: tclsh sizer/size.tcl ?--sizes PATH? ?--out PATH? ?--predictions PATH? SPEC"
+                }
+                set spec_path $word
+            }
+        }
+    }
+    if {$spec_path eq ""} {
+        error "usage: tclsh sizer/size.tcl ?--sizes PATH? ?--out PATH? ?--predictions PATH? SPEC"
+    }
+    if {$out eq ""} {
+        set out $sizes_path
+    }
+
+    lassign [run $spec_path $sizes_path] sizes_text predictions_text table
+    puts $table
+    sizes::write_file $predictions [encoding convertto utf-8 $predictions_text]
+    sizes::write_file $out [encoding convertto utf-8 $sizes_text]
+    stage write "$out, $predictions"
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {size::main $argv} message]} {
+        puts stderr "size: $message"
+        exit 1
+    }
+}

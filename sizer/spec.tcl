@@ -1,0 +1,172 @@
+source [file join [file dirname [file normalize [info script]]] sizes.tcl]
+
+namespace eval spec {
+    # key -> kind, lower and upper bound, each bound {value closed} or - for
+    # none
+    variable keys {
+        f0_mhz          {number  {1 1}      {100 1}}
+        bw_mhz          {number  {0 0}      -}
+        order           {integer {4 1}      {12 1}}
+        vdd_v           {number  {0 0}      {3.6 1}}
+        idd_max_ma      {number  {0 0}      {100 1}}
+        tone_offset_mhz {number  {0 0}      -}
+        sfdr_min_db     {number  {0 0}      {120 1}}
+        sfdr_margin_db  {number  {0 1}      {20 1}}
+        gm_us           {number  {1 1}      {10000 1}}
+        nef             {number  {0.5 1}    {20 1}}
+        ip3_dbv         {number  {-40 1}    {40 1}}
+        cell_ua         {number  {0 0}      {10000 1}}
+        pair_ua         {number  {0 0}      -}
+        bias_ua         {number  {0 1}      {10000 1}}
+        divider_share   {number  {0.05 1}   {0.9 1}}
+        ca_cell_pf      {number  {0 1}      {100 1}}
+    }
+    variable corner_keys {
+        temp_c  {number  {-55 1}  {150 1}}
+        gm_us   {number  {0 0}    -}
+    }
+    variable kit_corners {typ bcs wcs}
+}
+
+proc spec::describe {bound sign} {
+    lassign $bound value closed
+    if {$sign eq "low"} {
+        return [expr {$closed ? "below $value" : "not above $value"}]
+    }
+    return [expr {$closed ? "above $value" : "not below $value"}]
+}
+
+# an error naming WHERE when VALUE is not a number of KIND inside both bounds
+proc spec::check_value {where value kind low high} {
+    if {![sizes::is_number $value]} {
+        error "$where: \"$value\" is not a number"
+    }
+    if {$kind eq "integer" && ![regexp {^[-+]?(0|[1-9][0-9]*)$} $value]} {
+        error "$where: \"$value\" is not an integer"
+    }
+    if {$low ne "-"} {
+        lassign $low bound closed
+        if {$closed ? $value < $bound : $value <= $bound} {
+            error "$where: $value is [describe $low low]"
+        }
+    }
+    if {$high ne "-"} {
+        lassign $high bound closed
+        if {$closed ? $value > $bound : $value >= $bound} {
+            error "$where: $value is [describe $high high]"
+        }
+    }
+}
+
+# checks of one key against another, after every key has passed alone
+proc spec::check_relations {spec} {
+    dict with spec {}
+    if {$bw_mhz >= $f0_mhz} {
+        error "bw_mhz: $bw_mhz MHz is not narrower than f0_mhz ($f0_mhz MHz)"
+    }
+    set q [expr {double($f0_mhz) / $bw_mhz}]
+    if {$q < 2} {
+        error "bw_mhz: the quality factor f0_mhz/bw_mhz is [format %.3g $q], below 2"
+    }
+    if {$q > 50} {
+        error "bw_mhz: the quality factor f0_mhz/bw_mhz is [format %.3g $q], above 50"
+    }
+    if {$order % 2} {
+        error "order: $order is odd; a band-pass order is even"
+    }
+    if {$tone_offset_mhz <= 0.5 * $bw_mhz} {
+        error "tone_offset_mhz: $tone_offset_mhz MHz puts the first tone inside the passband (half of bw_mhz is [expr {0.5 * $bw_mhz}] MHz)"
+    }
+    if {$tone_offset_mhz >= 0.5 * $f0_mhz} {
+        error "tone_offset_mhz: $tone_offset_mhz MHz puts the lower second tone at or below 0 Hz (half of f0_mhz is [expr {0.5 * $f0_mhz}] MHz)"
+    }
+    if {$pair_ua > $cell_ua} {
+        error "pair_ua: $pair_ua uA is more than cell_ua ($cell_ua uA)"
+    }
+}
+
+proc spec::check_corners {corners gm_us} {
+    variable corner_keys
+    variable kit_corners
+    sizes::check_dict corners $corners
+    if {![dict exists $corners tt]} {
+        error "corners: no corner named tt"
+    }
+    dict for {name corner} $corners {
+        set where "corners $name"
+        sizes::check_dict $where $corner
+        foreach key {res cap} {
+            if {![dict exists $corner $key]} {
+                error "$where $key: missing"
+            }
+            if {[dict get $corner $key] ni $kit_corners} {
+                error "$where $key: \"[dict get $corner $key]\" is not one of $kit_corners"
+            }
+        }
+        foreach key [dict keys $corner_keys] {
+            if {![dict exists $corner $key]} {
+                error "$where $key: missing"
+            }
+        }
+        foreach key [dict keys $corner] {
+            if {$key ni {res cap} && ![dict exists $corner_keys $key]} {
+                error "$where $key: not a key of a corner"
+            }
+        }
+        dict for {key range} $corner_keys {
+            check_value "$where $key" [dict get $corner $key] {*}$range
+        }
+        # the tuning code covers 0.69 to 1.43 of the design value, so a
+        # corner Gm outside half to twice of it cannot be a real reading
+        set gm [dict get $corner gm_us]
+        if {$gm < 0.5 * $gm_us || $gm > 2.0 * $gm_us} {
+            error "$where gm_us: $gm uS lies outside half to twice gm_us ($gm_us uS)"
+        }
+    }
+}
+
+# Returns the checked specification dict. Lines whose first character
+# other than blanks is # are comments.
+proc spec::read {path} {
+    variable keys
+    if {![file isfile $path]} {
+        error "$path: no such file"
+    }
+    set channel [open $path r]
+    fconfigure $channel -encoding utf-8
+    set text [::read $channel]
+    close $channel
+
+    set kept {}
+    foreach line [split $text \n] {
+        if {![regexp {^\s*#} $line]} {
+            lappend kept $line
+        }
+    }
+    set spec [join $kept \n]
+    sizes::check_dict $path $spec
+
+    foreach key [dict keys $keys] {
+        if {![dict exists $spec $key]} {
+            error "$path: $key: missing"
+        }
+    }
+    if {![dict exists $spec corners]} {
+        error "$path: corners: missing"
+    }
+    foreach key [dict keys $spec] {
+        if {$key ne "corners" && ![dict exists $keys $key]} {
+            error "$path: $key: not a key of the specification"
+        }
+    }
+    if {[catch {
+        dict for {key range} $keys {
+            check_value $key [dict get $spec $key] {*}$range
+        }
+        check_relations $spec
+        check_corners [dict get $spec corners] [dict get $spec gm_us]
+    } message]} {
+        error "$path: $message"
+    }
+    return $spec
+}

@@ -1,0 +1,249 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set cases [file join $root tests cases]
+source [file join $root sizer size.tcl]
+set size::quiet 1
+
+set spec_path [file join $root specs bpf.tcl]
+set base [spec::read $spec_path]
+set scratch [makeDirectory size]
+
+proc spec_file {changes} {
+    set spec $::base
+    foreach {path value} $changes {
+        dict set spec {*}$path $value
+    }
+    makeFile $spec spec.tcl $::scratch
+}
+
+# exit code and stderr of one run of the command
+proc size {args} {
+    set code [catch {
+        exec [info nameofexecutable] [file join $::root sizer size.tcl] {*}$args 2>@1
+    } message options]
+    if {$code} {
+        set code [lindex [dict get $options -errorcode] end]
+    }
+    set lines [lsearch -all -inline -not -exact [split $message \n] {child process exited abnormally}]
+    list $code [lindex $lines end]
+}
+
+proc close_to {expected actual} {
+    foreach e $expected a $actual {
+        if {abs($a - $e) > 1e-6 * max(1.0, abs($e))} {
+            return 0
+        }
+    }
+    return 1
+}
+customMatch close close_to
+
+# the worst corner, in both orders
+test size-1.1 {worst corner, high current first} -body {
+    size::worst_corner {ss_hot {idd_ma 2.4} tt {idd_ma 2.0}} idd_ma greatest
+} -result ss_hot
+
+test size-1.2 {worst corner, high current last} -body {
+    size::worst_corner {tt {idd_ma 2.0} ss_hot {idd_ma 2.4}} idd_ma greatest
+} -result ss_hot
+
+test size-1.3 {least SFDR in both orders} -body {
+    list [size::worst_corner {a {sfdr_db 47} b {sfdr_db 48}} sfdr_db least] \
+        [size::worst_corner {b {sfdr_db 48} a {sfdr_db 47}} sfdr_db least]
+} -result {a a}
+
+# Corner factors at ss_hot (cmim wcs, rppd wcs, 85 C, Gm 87.39 uS):
+#   cap        = 1.65 / 1.5 = 1.1
+#   resistance = 286 / 260 x (1 + 170e-6 x 58 + 0.4e-6 x 58^2) = 1.1 x 1.0112056 = 1.112326
+#   code       = 1.1 x 100 / 87.39 = 1.258725
+#   string     = 1 / (1.112326 x 1.1) = 0.817288
+# and at ff_cold (bcs, bcs, -40 C, 111.11 uS):
+#   cap 0.9, resistance 0.9 x (1 - 0.01139 + 0.0017956) = 0.891365,
+#   code 0.9 x 100 / 111.11 = 0.810008, string 1 / (0.891365 x 0.9) = 1.246528
+set passives {carea {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15} rsh {typ 260.0 bcs 234.0 wcs 286.0} tc1 170e-6 tc2 0.4e-6}
+set factors [size::corner_factors $base $passives]
+
+test size-2.1 {ss_hot factors} -body {
+    set f [dict get $factors ss_hot]
+    list [dict get $f cap] [dict get $f code] [dict get $f string] [dict get $f temp_k]
+} -match close -result {1.1 1.258725 0.817288 358.15}
+
+test size-2.2 {ff_cold factors} -body {
+    set f [dict get $factors ff_cold]
+    list [dict get $f cap] [dict get $f code] [dict get $f string] [dict get $f temp_k]
+} -match close -result {0.9 0.810008 1.246528 233.15}
+
+# Supply current at the ss_hot code, 11 cells:
+#   a cell = 177.3 + 140 x (1.258725 - 1) = 213.5215 uA
+#   11 x 213.5215 + 60 = 2408.74 uA
+test size-2.3 {currents at each code} -body {
+    set currents [size::currents $base $factors]
+    list [dict get $currents ss_hot] [dict get $currents ff_cold]
+} -match close -result {2.408737 1.717712}
+
+# numbers as the sizes reader takes them
+test size-3.1 {a plain number} -body {
+    size::number 1.5969876543
+} -result 1.59699
+
+test size-3.2 {not a number} -body {
+    size::number [expr {Inf}]
+} -returnCodes error -result {number: Inf cannot be written as a plain number}
+
+# the sizes file keeps every other section as its text stands
+set sizes_case [makeFile "gm_cell {\n    origin {kept}\n    design {gm_us 100.0}\n    devices {\n        M1   {model sg13_hv_nmos w 80 l 1}\n    }\n}\nbpf {origin old design {f0_mhz 9}}" sizes.tcl $scratch]
+
+test size-4.1 {replaced and added sections} -body {
+    set text [size::sizes_text $sizes_case {bpf "{origin new design {}}" replica "{origin new design {}}"}]
+    list [string first "M1   {model sg13_hv_nmos w 80 l 1}" $text] [dict keys [sizes::read [makeFile $text out.tcl $scratch]]] \
+        [dict get $text bpf origin]
+} -match glob -result {[1-9]* {gm_cell bpf replica} new}
+
+test size-4.2 {no sizes file yet} -body {
+    dict keys [size::sizes_text [file join $scratch none.tcl] {bpf "{origin new design {}}"}]
+} -result bpf
+
+test size-4.3 {a garbled sizes file is refused} -body {
+    size::sizes_text [makeFile "gm_cell \{" bad.tcl $scratch] {bpf "{origin new design {}}"}
+} -returnCodes error -match glob -result {*bad.tcl: not a dict}
+
+# the whole run on the filter's specification
+set nodal::solves 0
+lassign [size::run $spec_path [file join $root sizes bpf.tcl]] sizes_text predictions_text table
+set predictions $predictions_text
+
+test size-5.1 {centre, gain and edges at tt} -body {
+    set tt [dict get $predictions tt]
+    list [format %.4f [dict get $tt f0_mhz]] [expr {abs([dict get $tt gain_db]) < 1e-3}] \
+        [format %.2f [dict get $tt edge_low_mhz]] [format %.2f [dict get $tt edge_high_mhz]]
+} -result {10.0000 1 9.51 10.52}
+
+# With the resonators moved so that the centre is exactly f0, fZH falls
+# from 11.41 to 11.37 MHz, still near the 11.4 MHz of design review B1.
+test size-5.2 {fZL and fZH at tt} -body {
+    set tt [dict get $predictions tt]
+    list [format %.2f [dict get $tt fzl_mhz]] [format %.1f [dict get $tt fzh_mhz]]
+} -result {8.80 11.4}
+
+test size-5.3 {every bench figure at every corner} -body {
+    set missing {}
+    foreach corner {tt ss_hot ff_cold} {
+        foreach figure {f0_mhz bw_mhz gain_db atten_low_db atten_high_db sfdr_db sfdr_low_db noise_1mhz_uv idd_ma} {
+            if {![string is double -strict [dict get $predictions $corner $figure]]} {
+                lappend missing $corner.$figure
+            }
+        }
+    }
+    set missing
+} -result {}
+
+# PN adds the terminations' and the input's noise, from the model, to
+# equation 2; the figure in 1 MHz at f0 is that power when bw is 1 MHz
+test size-5.4 {noise in 1 MHz from PN} -body {
+    set tt [dict get $predictions tt]
+    list [expr {abs([dict get $tt pn_eq2_db] + [dict get $tt noise_excess_db] - [dict get $tt pn_db]) < 1e-3}] \
+        [expr {abs(20 * log10([dict get $tt noise_1mhz_uv] * 1e-6) - [dict get $tt pn_db]) < 1e-3}]
+} -result {1 1}
+
+test size-5.5 {the sizes text reads back and keeps gm_cell as it stands} -body {
+    set file [makeFile $sizes_text written.tcl $scratch]
+    set sizes [sizes::read $file]
+    list [dict keys $sizes] \
+        [expr {[dict get $sizes gm_cell] eq [dict get [sizes::read [file join $root sizes bpf.tcl]] gm_cell]}] \
+        [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
+} -result {{gm_cell bpf replica} 1 9.96591 9.96591}
+
+# Resonator 2 carries C0 less both couplings, k12 and k23 of C0, and its
+# one cell's Ca of 0.3 pF; drawn couplings are twice the differential value:
+#   C0  = 100 uS / (2 pi 9.96591 MHz) = 1.59699 pF
+#   Cb2 = 1.59699 (1 - 0.0840896 - 0.0541196) - 0.3 / 2 = 1.22627 pF
+#   C12 = 2 x 0.0840896 x 1.59699 = 0.268581 pF
+test size-5.6 {capacitors of resonator 2} -body {
+    set design [dict get $sizes_text bpf design]
+    list [dict get $design c0_pf] [dict get $design n2_cb_pf] [dict get $design n2_ca_pf] [dict get $design c12_pf]
+} -result {1.59699 1.22627 0.3 0.268581}
+
+test size-5.7 {predictions are a dict of the filter and the corners} -body {
+    dict keys $predictions
+} -result {origin filter tt ss_hot ff_cold}
+
+# The run counts solved points; the whole sizer stays far below what a
+# search over the filter's parameters would need.
+test size-5.8 {solved points of one run} -body {
+    expr {$nodal::solves > 0 && $nodal::solves < 4000}
+} -result 1
+
+# The work grows no faster than the order: the count of solved frequency
+# points stays the same, and elimination steps grow at most in proportion.
+test size-6.1 {orders 4 to 12} -body {
+    set counts {}
+    foreach order {4 6 8 10 12} {
+        set nodal::solves 0
+        set nodal::steps 0
+        size::run [spec_file [list order $order idd_max_ma 5]] [file join $scratch none.tcl]
+        lappend counts [list $order $nodal::solves $nodal::steps]
+    }
+    set first [lindex $counts 0]
+    set grows {}
+    foreach count $counts {
+        lassign $count order solves steps
+        lappend grows [expr {$solves <= [lindex $first 1] * $order / 4.0
+            && $steps <= [lindex $first 2] * $order / 4.0}]
+    }
+    set grows
+} -result {1 1 1 1 1}
+
+# refusals: exit 1, a message that names the key, and nothing written
+foreach {number changes message} {
+    7.1 {idd_max_ma 2.4}   {size: idd_max_ma: 2.4 mA is below the 2.409 mA that 11 cells and the bias draw at the ss_hot code}
+    7.2 {ca_cell_pf 1.0}   {size: ca_cell_pf: 3 cells on node n1 need Ca = 3 pF, more than twice its differential 1.463 pF}
+    7.3 {order 7}          {size: *: order: 7 is odd; a band-pass order is even}
+    7.4 {nef 1.1x}         {size: *: nef: "1.1x" is not a number}
+} {
+    test size-$number "refused: $changes" -body {
+        set out [file join $scratch refused.tcl]
+        set predictions_out [file join $scratch refused_predictions.tcl]
+        set result [size --out $out --predictions $predictions_out [spec_file $changes]]
+        list {*}$result [file exists $out] [file exists $predictions_out]
+    } -match glob -result [list 1 $message 0 0]
+}
+
+test size-7.5 {the idd budget just above the draw passes} -body {
+    set out [file join $scratch passed.tcl]
+    set result [size --out $out --predictions [file join $scratch passed_predictions.tcl] [spec_file {idd_max_ma 2.41}]]
+    list [lindex $result 0] [file exists $out]
+} -cleanup {
+    file delete $out [file join $scratch passed_predictions.tcl]
+} -result {0 1}
+
+test size-7.6 {missing specification} -body {
+    size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]
+} -match glob -result {1 {size: *no_such.tcl: no such file}}
+
+test size-7.7 {no kit} -body {
+    set saved $env(PDK_ROOT)
+    set env(PDK_ROOT) [file join $scratch nokit]
+    size --out [file join $scratch refused.tcl] $spec_path
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -match glob -result {1 {size: *nokit/ihp-sg13g2/*cornerCAP.lib: no such file}}
+
+test size-7.8 {PDK_ROOT unset} -body {
+    set saved $env(PDK_ROOT)
+    unset env(PDK_ROOT)
+    size --out [file join $scratch refused.tcl] $spec_path
+} -cleanup {
+    set env(PDK_ROOT) $saved
+} -result {1 {size: PDK_ROOT is not set; the sizer reads cmim and rppd from the kit's models}}
+
+test size-7.9 {two specifications} -body {
+    size $spec_path $spec_path
+} -match glob -result {1 {size: usage: *}}
+
+test size-7.10 {an option without its path} -body {
+    size $spec_path --out
+} -result {1 {size: --out needs a path}}
+
+cleanupTests

@@ -12,9 +12,9 @@ SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl
 SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl)
 
-.PHONY: all test size params annotate netlist benches layout views signoff clean
+.PHONY: all test size proof params annotate netlist benches layout views signoff clean
 
-all: signoff
+all: signoff proof
 
 test:
 	tclsh tests/run.tcl sizer/tests layout/tests
@@ -24,6 +24,10 @@ test:
 # sizes is rebuilt with annotate, never with this
 size:
 	tclsh sizer/size.tcl $(SPEC)
+
+# the paper's equations at fixed points against the hand values of the test
+proof:
+	tclsh tests/run.tcl sizer/proof
 
 params: build/params/bpf.param
 

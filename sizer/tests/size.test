@@ -165,13 +165,18 @@ test size-5.6 {capacitors of resonator 2} -body {
     list [dict get $design c0_pf] [dict get $design n2_cb_pf] [dict get $design n2_ca_pf] [dict get $design c12_pf]
 } -result {1.59699 1.22627 0.3 0.268581}
 
-test size-5.7 {predictions are a dict of the filter and the corners} -body {
+test size-5.7 {the printed table holds a row a figure and a column a corner} -body {
+    set lines [split $table \n]
+    list [lindex $lines 0 1] [lindex $lines 0 3] [lindex [lsearch -inline $lines idd_ma*] 0]
+} -result {tt ff_cold idd_ma}
+
+test size-5.8 {predictions are a dict of the filter and the corners} -body {
     dict keys $predictions
 } -result {origin filter tt ss_hot ff_cold}
 
 # The run counts solved points; the whole sizer stays far below what a
 # search over the filter's parameters would need.
-test size-5.8 {solved points of one run} -body {
+test size-5.9 {solved points of one run} -body {
     expr {$nodal::solves > 0 && $nodal::solves < 4000}
 } -result 1
 
@@ -210,7 +215,15 @@ foreach {number changes message} {
     } -match glob -result [list 1 $message 0 0]
 }
 
-test size-7.5 {the idd budget just above the draw passes} -body {
+# twelfth order at Q = 2: g1 = 2 sin(15 deg) = 0.5176, Qe = 1.035, and 0 dB
+# would need an input ratio of 2/Qe = 1.93
+test size-7.5 {an input divider above 1} -body {
+    set out [file join $scratch refused.tcl]
+    list {*}[size --out $out --predictions [file join $scratch refused_predictions.tcl] \
+        [spec_file {order 12 bw_mhz 5.0 tone_offset_mhz 3.0 idd_max_ma 5}]] [file exists $out]
+} -result {1 {size: bw_mhz: an input divider of ratio 1.93 would be needed for 0 dB; the external Q 1.04 of order 12 at this bandwidth is too low} 0}
+
+test size-7.6 {the idd budget just above the draw passes} -body {
     set out [file join $scratch passed.tcl]
     set result [size --out $out --predictions [file join $scratch passed_predictions.tcl] [spec_file {idd_max_ma 2.41}]]
     list [lindex $result 0] [file exists $out]
@@ -218,11 +231,11 @@ test size-7.5 {the idd budget just above the draw passes} -body {
     file delete $out [file join $scratch passed_predictions.tcl]
 } -result {0 1}
 
-test size-7.6 {missing specification} -body {
+test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]
 } -match glob -result {1 {size: *no_such.tcl: no such file}}
 
-test size-7.7 {no kit} -body {
+test size-7.8 {no kit} -body {
     set saved $env(PDK_ROOT)
     set env(PDK_ROOT) [file join $scratch nokit]
     size --out [file join $scratch refused.tcl] $spec_path
@@ -230,7 +243,7 @@ test size-7.7 {no kit} -body {
     set env(PDK_ROOT) $saved
 } -match glob -result {1 {size: *nokit/ihp-sg13g2/*cornerCAP.lib: no such file}}
 
-test size-7.8 {PDK_ROOT unset} -body {
+test size-7.9 {PDK_ROOT unset} -body {
     set saved $env(PDK_ROOT)
     unset env(PDK_ROOT)
     size --out [file join $scratch refused.tcl] $spec_path
@@ -238,11 +251,11 @@ test size-7.8 {PDK_ROOT unset} -body {
     set env(PDK_ROOT) $saved
 } -result {1 {size: PDK_ROOT is not set; the sizer reads cmim and rppd from the kit's models}}
 
-test size-7.9 {two specifications} -body {
+test size-7.10 {two specifications} -body {
     size $spec_path $spec_path
 } -match glob -result {1 {size: usage: *}}
 
-test size-7.10 {an option without its path} -body {
+test size-7.11 {an option without its path} -body {
     size $spec_path --out
 } -result {1 {size: --out needs a path}}
 

@@ -1,0 +1,146 @@
+# Sizer
+
+The sizer turns the filter's specification, specs/bpf.tcl, into the element values of an equal-section coupled-resonator Butterworth band-pass and predicts every row of the locked table at each corner. This page describes its filter half. The transconductor's figures (Gm, noise excess factor, IIP3 and currents) are still given in the specification, because the device stage that sizes gm_cell from the kit's curves is not built yet (plan:sizer_devices in signoff/pending).
+
+## Running
+
+`make size` runs `tclsh sizer/size.tcl specs/bpf.tcl`. The sizer prints one line a stage and a table of the predictions at each corner, rewrites the bpf and replica sections of sizes/bpf.tcl, keeps every other section (gm_cell) as its text stands, and writes build/sizer/predictions.tcl.
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--sizes PATH` | sizes/bpf.tcl | sizes file whose other sections are kept |
+| `--out PATH` | the `--sizes` path | where the updated sizes file is written |
+| `--predictions PATH` | build/sizer/predictions.tcl | the predicted figures, one dict a corner |
+
+`make views` writes the same sizes to build/sizer/bpf.tcl, and a `[[rebuilt]]` entry of signoff/bpf.toml holds the committed file equal to it. A fault that patches sizes/bpf.tcl is rebuilt with `make annotate netlist layout`, never with `make size`.
+
+The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and wcs corners, and the temperature coefficients of rppd, are read from the kit's ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` (parameters cap_carea, rsh_rppd, tc1 and tc2). A missing or unreadable parameter stops the run.
+
+A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a current budget below what the cells draw at the worst corner's code, for a common capacitance that a node cannot hold, and for a filter whose input divider would need a ratio above 1.
+
+A run of the locked specification solves the nodal model at 2853 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 32ff827 on this machine took 0.53 to 0.54 s each, inside the 2 s budget of a sizer run.
+
+## Specification
+
+specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
+
+| key | unit | range | meaning |
+| --- | --- | --- | --- |
+| f0_mhz | MHz | 1 to 100 | centre frequency |
+| bw_mhz | MHz | above 0, narrower than f0, Q = f0/bw from 2 to 50 | -3 dB bandwidth |
+| order | | even, 4 to 12 | band-pass order, twice the number of resonators |
+| vdd_v | V | above 0, at most 3.6 | supply, for the power figure |
+| idd_max_ma | mA | above 0, at most 100, at least the current drawn | supply current budget of bpf |
+| tone_offset_mhz | MHz | above bw/2, below f0/2 | Δf of the two-tone test (f1 = f0 ± Δf, f2 = f0 ± 2Δf) |
+| sfdr_min_db | dB | above 0, at most 120 | SFDR target |
+| sfdr_margin_db | dB | 0 to 20 | margin asked for over the target at the worst corner |
+| gm_us | uS | 1 to 10000 | design transconductance of every cell |
+| nef | | 0.5 to 20 | noise excess factor of a cell against 8kT/gm |
+| ip3_dbv | dBV | -40 to 40 | input IP3 of a cell, rms of one tone |
+| cell_ua | uA | above 0, at most 10000 | current of one cell at the nominal code |
+| pair_ua | uA | above 0, at most cell_ua | part of cell_ua that scales with the tuning code |
+| bias_ua | uA | 0 to 10000 | current of the bias cell |
+| divider_share | | 0.05 to 0.9 | part of each end termination carried by its rppd string |
+| ca_cell_pf | pF | 0 to 100 | common capacitance that the common-mode loop of one cell needs, each output to ground |
+| corners | | must hold tt | per corner: res and cap (typ, bcs or wcs), temp_c (-55 to 150 C) and gm_us, the cell's Gm at the nominal code (half to twice gm_us) |
+
+The corner entries follow the locked corners. Their Gm values come from the gm bench on the extracted gm_cell (docs/gm_cell.md). NEF 1.1 and IIP3 +8.4 dBV are the figures that the architecture quotes for the hand first cut; no bench of this project measures them yet (plan:row_gm_iip3). bias_ua is an allowance, because the bias cell is not designed.
+
+## Synthesis
+
+The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654.
+
+Every node carries the same differential capacitance C0 = gm / 2πf_res (equal sections). A coupling capacitor k C0 adds to both nodes that it joins, so each resonator keeps C0 less its couplings. The couplings add a susceptance that grows with frequency, so a filter with its resonators at f0 is centred above f0 (edges 9.5419 and 10.5519 MHz, centre 10.0342 MHz). The sizer therefore sets the resonators at f0² / 10.0342 MHz = 9.9659 MHz, which is the frequency that the shared tuning script must find on the replica.
+
+An end termination must load its node with gm/Qe. It is a gm_cell that senses the node through an rppd string across the node, and the string also loads the node. The string carries the part divider_share of gm/Qe and the cell the rest, so the tap ratio is (1 - divider_share)/Qe. The input cell is driven through a divider of the same string resistance, with the ratio that gives 0 dB at the centre in the nodal model (0.2613, equal to 2/Qe to five digits).
+
+Each node capacitance is split into Ca, a capacitor from each side to ground, and Cb, a capacitor across, with Cb + Ca/2 equal to the node's differential capacitance. The rule is that Ca is ca_cell_pf times the number of cells whose outputs drive the node, because the cells of a node join their cmc pins and their common-mode loops add. Node 1 carries the input cell, the source termination and the return cell of resonator 1, the last node its termination and its return cell, and every other node one cell. A coupling is drawn as two capacitors of twice the differential value, outp to outp and outn to outn.
+
+| value (sizes/bpf.tcl) | locked filter |
+| --- | --- |
+| resonators, C0 | 9.9659 MHz, 1.5970 pF |
+| Ca, Cb of node 1 | 0.9 pF, 1.0127 pF |
+| Ca, Cb of nodes 2 and 3 | 0.3 pF, 1.2263 pF |
+| Ca, Cb of node 4 | 0.6 pF, 1.1627 pF |
+| Ca, Cb of the inner nodes 1b to 4b | 0.3 pF, 1.4470 pF |
+| C12 = C34, C23 (each of the pair) | 0.2686 pF, 0.1729 pF |
+| termination string, tap ratio | 382.7 kΩ across the node, 0.10453 (Ra 171.3 kΩ, Rb 20.0 kΩ a side) |
+| input divider ratio | 0.26131 (Ra 141.3 kΩ, Rb 50.0 kΩ a side) |
+| cmim drawn | 18.44 pF, 12291 um² without dummies and perimeter |
+
+## Nodal model
+
+The model is the sized filter with ideal transconductors, capacitors and the divider strings as conductances, solved in Tcl at each frequency (sizer/nodal.tcl). Its nodes are the main node and the inner node of every resonator and the taps of both terminations. From the output voltage it gives the passband maximum and both -3 dB edges (a grid of 201 points over f0 ± 2 bw, then 40 halvings), the centre as their geometric mean, the gain at the centre and the attenuation at f0 ± 3 MHz. From the voltage of node 1 it gives fZL and fZH, where node 1 returns to its value at the centre: node 1 peaks near each band edge and ripples about its centre value inside the band, so the search walks outward in steps of bw/25, takes the greatest value, and bisects the first step beyond it where node 1 falls below its centre value.
+
+Noise is the output noise of every source integrated by Simpson's rule on 41 points. A cell adds 8kT NEF gm at its output (its input-referred 8kT NEF/gm), and a conductance 4kTG. One transposed solve a point gives the transfer from every source.
+
+The model leaves out the cells' phase error, output resistance and parasitic capacitances, the pole of each divider tap with the cell's input capacitance, the steps of the tuning code and mismatch. sizer/tests/spice.test runs the same ideal circuit in ngspice and holds the model's gain, both edges, the attenuation on both sides, node 1 at fZL and fZH and the noise in 1 MHz to within 0.001 dB (noise 0.01 dB).
+
+## Predictions
+
+The noise power PN follows equation 2 of "Realization of a 10 MHz integrated bipolar DECT band-pass filter", section III, with the noise of the terminations and the input cell counted: the model's ratio of all sources to the resonator cells alone, over the bandwidth, is added to equation 2 in dB. noise_1mhz_uv is PN carried to a window of 1 MHz at the centre by the model's own ratio of the two windows (no change when bw is 1 MHz). The SFDR above the band is equation 4 at f1 = f0 + Δf with the model's fZH, and below the band equation 3 at f1 = f0 - Δf with fZL, both with ip3_dbv. The IP3 - PN that equation 4 needs for sfdr_min_db is printed beside the design's.
+
+At each corner the tuning code scales every cell by the factor that brings gm/C back to its design value, (cap corner factor) × gm_us / corner gm_us. The rppd strings of the terminations do not follow the code. They follow only the sheet resistance and temperature of rppd, so their share of the termination conductance is off by 1 / (resistance factor × cap factor) at a corner, and the model is solved again with that error. The noise is taken at the corner's temperature. The IP3 of the specification is used at every corner. The supply current at a corner is the number of cells (2n + 3) times cell_ua plus pair_ua × (code - 1), plus bias_ua.
+
+## Design point
+
+The table is the output of `make size` at commit 32ff827, for the locked specification with the hand first cut of gm_cell (100 uS, 177.3 uA a cell).
+
+| figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| tuning code (Gm factor) | 1.018 | 1.259 | 0.810 |
+| f0_mhz | 10.000 | 10.000 | 9.999 |
+| bw_mhz | 1.007 | 1.020 | 0.989 |
+| gain_db | 0.00 | 0.32 | -0.43 |
+| atten_low_db | 78.0 | 78.3 | 77.6 |
+| atten_high_db | 51.2 | 51.4 | 50.8 |
+| fZL, fZH (MHz) | 8.797, 11.370 | 8.787, 11.38 | 8.809, 11.35 |
+| PN by equation 2 alone (dB) | -68.36 | -67.59 | -69.46 |
+| terminations and input (dB) | 2.06 | 2.25 | 1.88 |
+| PN (dB) | -66.30 | -65.35 | -67.58 |
+| noise_1mhz_uv | 484.3 | 540.4 | 417.9 |
+| IP3 - PN (dB) | 74.70 | 73.75 | 75.98 |
+| IP3 - PN needed for 45 dB (dB) | 69.27 | 69.38 | 69.14 |
+| sfdr_db (equation 4, f1 = 12 MHz) | 48.62 | 47.91 | 49.56 |
+| sfdr_low_db (equation 3, f1 = 8 MHz) | 47.62 | 46.90 | 48.56 |
+| idd_ma | 2.038 | 2.409 | 1.718 |
+
+The worst corner is ss_hot. There IP3 - PN is 73.75 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 2.37 dB to spare, and the predicted SFDR is 47.9 dB above the band and 46.9 dB below it. The supply current is largest at the ss_hot code, 2.41 mA against the 2.5 mA budget of the specification, which leaves 0.09 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code. Both the IIP3 and the NEF are quoted figures, not this project's measurements, so the SFDR margin is only as good as they are.
+
+Equation 2 is pessimistic against the model. Over the band the model's own total noise is 374.7 uV at tt, 2.23 dB below the PN of 484.3 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
+
+### Divider share
+
+A larger share of the termination in the rppd string lowers the noise of the terminations but lets the gain and bandwidth move at the corners, where the string does not follow the tuning code. The figures come from `tclsh sizer/size.tcl --out FILE --predictions FILE SPEC` at commit 32ff827 on copies of specs/bpf.tcl that differ only in divider_share.
+
+| divider_share | 0.1 | 0.2 | 0.3 |
+| --- | --- | --- | --- |
+| terminations and input at tt (dB) | 3.16 | 2.06 | 1.63 |
+| gain at ss_hot, ff_cold (dB) | 0.16, -0.21 | 0.32, -0.43 | 0.47, -0.64 |
+| bandwidth at ss_hot, ff_cold (MHz) | 1.013, 0.998 | 1.020, 0.989 | 1.027, 0.981 |
+| sfdr_db at ss_hot | 47.17 | 47.91 | 48.19 |
+| string across the node | 765 kΩ | 383 kΩ | 255 kΩ |
+
+The paper reports 3.5 dB for its terminations, near the share of 0.1. The specification takes 0.2, which keeps the corner gain within ±0.5 dB, a third of the gain row, and gains 0.7 dB of SFDR over 0.1.
+
+## Common-mode capacitance
+
+The cmloop bench loads each output of one extracted gm_cell with Ca, drives a common-mode current into both outputs and reads the peaking of the common-mode transimpedance. It sweeps Ca from 0 to 4 pF in steps of 0.1 pF and prints the least Ca that peaks at most 0.5 dB, the peaking at the sizer's Ca of one cell, the loop transconductance (the inverse of the transimpedance at 10 kHz) and the cmc pole. The figures come from the `signoff run signoff/bpf.toml` of `.ci/run` on a clean clone at commit 32ff827.
+
+| figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| loop transconductance (uS) | 203.4 | 176.8 | 233.6 |
+| cmc pole (MHz) | 26.5 | 23.9 | 30.1 |
+| least Ca for 0.5 dB (pF) | 2.3 | 2.2 | 2.3 |
+| 1.7 g_loop / 2π f_p2 (pF) | 2.07 | 2.00 | 2.10 |
+| peaking at Ca = 0.3 pF (dB) | 12.35 | 11.93 | 12.54 |
+
+The present cell needs about 2.3 pF on each output, close to the two-pole estimate in the fourth line. Node 1, with three cells, can hold at most 0.98 pF a cell, because Ca/2 may not exceed its 1.463 pF. With ca_cell_pf = 2.3 the sizer refuses the specification ("3 cells on node n1 need Ca = 6.9 pF, more than twice its differential 1.463 pF"). The specification therefore carries 0.3 pF as the target for the device stage, and the own row cm_peaking (at most 0.5 dB at the sizer's Ca) is open in signoff/pending. The loop must lose most of its transconductance or move its cmc pole well above 30 MHz, for example by feeding most of the load current from a fixed bias and leaving only a small part of each load on cmc, which cuts both the loop transconductance and the cmc capacitance.
+
+## Proof
+
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of design review B1. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part of the proof, every prediction beside a recorded ngspice figure, is not built (plan:proof).
+
+## Tests
+
+The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the whole run and its refusals, and the ngspice cross-check. Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.

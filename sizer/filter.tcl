@@ -1,10 +1,10 @@
-namespace eval filter {
-    variable pi 3.14159265358979323846
-}
+source [file join [file dirname [file normalize [info script]]] nodal.tcl]
+
+namespace eval filter {}
 
 # element values g1 to gn of the Butterworth low-pass prototype (g0 = 1)
 proc filter::prototype {n} {
-    variable pi
+    set pi $nodal::pi
     if {![string is integer -strict $n] || $n < 1} {
         error "prototype: order \"$n\" is not a positive integer"
     }

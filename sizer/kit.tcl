@@ -5,13 +5,7 @@ namespace eval kit {
 }
 
 proc kit::lines {path} {
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    split $text \n
+    split [sizes::read_text $path] \n
 }
 
 # a product or quotient of plain numbers, as the kit writes its corner

@@ -1,11 +1,10 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {sizes spec kit filter nodal sfdr} {
+foreach part {spec kit filter sfdr} {
     source [file join $here $part.tcl]
 }
 
 namespace eval size {
     variable root [file dirname $::here]
-    variable pi 3.14159265358979323846
     variable noise_intervals 40
     variable scan_points 201
     # the attenuation rows are read this far from f0
@@ -65,7 +64,7 @@ proc size::currents {spec factors} {
 
 # the filter's element values in SI units, for resonators at FRES Hz
 proc size::design {spec fres in_ratio} {
-    variable pi
+    set pi $nodal::pi
     set n [expr {[dict get $spec order] / 2}]
     set gm [expr {[dict get $spec gm_us] * 1e-6}]
     set q [expr {double([dict get $spec f0_mhz]) / [dict get $spec bw_mhz]}]

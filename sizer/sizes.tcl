@@ -56,7 +56,8 @@ proc sizes::check_device {where device} {
     }
 }
 
-proc sizes::read {path} {
+# the text of a UTF-8 file, or an error that names it
+proc sizes::read_text {path} {
     if {![file isfile $path]} {
         error "$path: no such file"
     }
@@ -71,7 +72,11 @@ proc sizes::read {path} {
     if {$failed} {
         error "$path: cannot read ($text)"
     }
+    return $text
+}
 
+proc sizes::read {path} {
+    set text [read_text $path]
     check_dict $path $text
     if {[dict size $text] == 0} {
         error "$path: no cells"

@@ -129,16 +129,8 @@ proc spec::check_corners {corners gm_us} {
 # other than blanks is # are comments.
 proc spec::read {path} {
     variable keys
-    if {![file isfile $path]} {
-        error "$path: no such file"
-    }
-    set channel [open $path r]
-    fconfigure $channel -encoding utf-8
-    set text [::read $channel]
-    close $channel
-
     set kept {}
-    foreach line [split $text \n] {
+    foreach line [split [sizes::read_text $path] \n] {
         if {![regexp {^\s*#} $line]} {
             lappend kept $line
         }

@@ -48,7 +48,7 @@ The corner entries follow the locked corners. Their Gm values come from the gm b
 
 ## Synthesis
 
-The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654.
+The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654. The figures of this section come from `make size` at commit 32ff827, and the table below is what that run wrote to sizes/bpf.tcl.
 
 Every node carries the same differential capacitance C0 = gm / 2πf_res (equal sections). A coupling capacitor k C0 adds to both nodes that it joins, so each resonator keeps C0 less its couplings. The couplings add a susceptance that grows with frequency, so a filter with its resonators at f0 is centred above f0 (edges 9.5419 and 10.5519 MHz, centre 10.0342 MHz). The sizer therefore sets the resonators at f0² / 10.0342 MHz = 9.9659 MHz, which is the frequency that the shared tuning script must find on the replica.
 

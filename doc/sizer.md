@@ -44,7 +44,7 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | ca_cell_pf | pF | 0 to 100 | common capacitance that the common-mode loop of one cell needs, each output to ground |
 | corners | | must hold tt | per corner: res and cap (typ, bcs or wcs), temp_c (-55 to 150 C) and gm_us, the cell's Gm at the nominal code (half to twice gm_us) |
 
-The corner entries follow the locked corners. Their Gm values come from the gm bench on the extracted gm_cell (docs/gm_cell.md). NEF 1.1 and IIP3 +8.4 dBV are the figures that the architecture quotes for the hand first cut; no bench of this project measures them yet (plan:row_gm_iip3). bias_ua is an allowance, because the bias cell is not designed.
+The corner entries follow the locked corners. Their Gm values come from the gm bench on the extracted gm_cell (doc/gm_cell.md). NEF 1.1 and IIP3 +8.4 dBV are the figures that the architecture quotes for the hand first cut; no bench of this project measures them yet (plan:row_gm_iip3). bias_ua is an allowance, because the bias cell is not designed.
 
 ## Synthesis
 

@@ -6,7 +6,7 @@ Each finding of the design review of the architecture is listed with the test or
 
 | finding | subject | covered by | state |
 | --- | --- | --- | --- |
-| O1 | terminations of 1/gm cannot give the passband | the sizer's termination and divider cases (sizer/tests/filter.test, filter-4.x) and its predicted gain and bandwidth at each corner (docs/sizer.md); an ac run for gain and bandwidth at tt (the filter with its benches) | sizer built, gain 0.00 dB and bandwidth 1.007 MHz predicted at tt (`make size` at commit 32ff827); the dividers are not drawn (plan:dividers) and the ac bench is not built (plan:bench_ac) |
+| O1 | terminations of 1/gm cannot give the passband | the sizer's termination and divider cases (sizer/tests/filter.test, filter-4.x) and its predicted gain and bandwidth at each corner (doc/sizer.md); an ac run for gain and bandwidth at tt (the filter with its benches) | sizer built, gain 0.00 dB and bandwidth 1.007 MHz predicted at tt (`make size` at commit 32ff827); the dividers are not drawn (plan:dividers) and the ac bench is not built (plan:bench_ac) |
 | O2 | only the ac bench selected the tuning code | the shared tuning script run first in every filter bench, and each bench printing its codes (the filter with its benches) | not built, plan:tuning_script |
 | O3 | no bench selected the Q and phase trim | the trim bench over all codes and the gain row at every corner (the full transconductor, then the filter with its benches) | not built, plan:bench_trim, bpf:spec:gain |
 | O4 | the Cb fault could miss f0 and never reached the schematic | the fault entries on resonator 2's Cb (the filter layout and its faults); the annotate step that such a fault rebuilds with is built, `[[rebuilt]]` holds xschem/gm_cell.sch equal to the annotator's output, and the sizer writes the replica its own sizes entry | annotator and sizes built, faults not built, plan:fault_cb_f0, plan:fault_cb_bandwidth |
@@ -20,7 +20,7 @@ Each finding of the design review of the architecture is listed with the test or
 | B2 | terminations force a 7.65:1 node scaling | as O1; every node carries the same C0 and the terminations load it through their strings | sizer built, plan:dividers |
 | B3 | the supply current would include the replica | the idd row on the op bench with the replica on its own supply (the filter with its benches), and the proof; the sizer predicts the current at the ss_hot code without the replica, 2.41 mA (`make size` at commit 32ff827) | prediction built, bpf:spec:idd, plan:replica; the gm bench prints the current of one cell (idd_ua), 177 uA at tt |
 | B4 | the tuning range and step missed the kit corners | the tune_low and tune_high rows and a monotonicity case (the full transconductor); the sizer prints the Gm factor that each corner's code must reach, 1.259 at ss_hot and 0.810 at ff_cold (same run) | not built, plan:tuning_array |
-| B5 | CI needed about twice its budget | the recorded CI time of every landing (docs/ci.md) | built, recorded for this landing |
+| B5 | CI needed about twice its budget | the recorded CI time of every landing (doc/ci.md) | built, recorded for this landing |
 
 ## Second review of the plan
 

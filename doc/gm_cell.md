@@ -37,7 +37,7 @@ The rppd value at w = 1 um and l = 12 um is 70 Ω + 260 Ω × 12 / 1.006 = 3171 
 
 Headroom. The output common mode is 1.75 V. The pair's gate-source voltage is near 0.95 V with the body effect, so the sources sit near 0.8 V, and the drop of 70 uA across R leaves the tail node near 0.58 V. That is about 0.3 V above the saturation voltage of MT. The loads need about 0.5 V of source-drain voltage and have 1.25 V at 3.0 V.
 
-Common mode. The amplifier devices (4 um by 2 um at 10 uA) give gm_c ≈ 0.1 mS. A common-mode step Δv changes the current of MPC by gm_c Δv, and the loads by 3.5 times that, so the loop acts on each output with about 0.35 mS against an output resistance near 0.5 MΩ, a loop gain near 170. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by about 2 uA / 0.35 mS = 6 mV, which is the hand bound on the systematic error. The cmloop bench measures the loop transconductance at 203 uS at tt and 177 to 234 uS over the corners (the sign-off run of `.ci/run` at commit 32ff827), about 0.6 of this estimate, so the bound is nearer 10 mV, and the cmc pole at 24 to 30 MHz. docs/sizer.md gives the common capacitance that this loop needs.
+Common mode. The amplifier devices (4 um by 2 um at 10 uA) give gm_c ≈ 0.1 mS. A common-mode step Δv changes the current of MPC by gm_c Δv, and the loads by 3.5 times that, so the loop acts on each output with about 0.35 mS against an output resistance near 0.5 MΩ, a loop gain near 170. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by about 2 uA / 0.35 mS = 6 mV, which is the hand bound on the systematic error. The cmloop bench measures the loop transconductance at 203 uS at tt and 177 to 234 uS over the corners (the sign-off run of `.ci/run` at commit 32ff827), about 0.6 of this estimate, so the bound is nearer 10 mV, and the cmc pole at 24 to 30 MHz. doc/sizer.md gives the common capacitance that this loop needs.
 
 ## Simulated against hand
 

@@ -49,7 +49,97 @@ C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
 C {vsource.sym} 300 200 0 0 {name=Vic value="\{gm_cell_vcm_v\}"}
 C {lab_pin.sym} 300 170 0 1 {name=l_vic_300_170 sig_type=std_logic lab=vic}
 C {lab_pin.sym} 300 230 0 1 {name=l_0_300_230 sig_type=std_logic lab=0}
-C {code_shown.sym} -200 300 0 0 {name=measure only_toplevel=false value="
+C {gm_cell.sym} 400 600 0 0 {name=x2}
+C {lab_pin.sym} 280 540 0 0 {name=l_inp_280_540 sig_type=std_logic lab=inp}
+C {lab_pin.sym} 280 580 0 0 {name=l_inn_280_580 sig_type=std_logic lab=inn}
+C {lab_pin.sym} 520 540 0 1 {name=l_intp_520_540 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 520 580 0 1 {name=l_intn_520_580 sig_type=std_logic lab=intn}
+C {lab_pin.sym} 280 640 0 0 {name=l_vbn2_280_640 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 280 680 0 0 {name=l_vcm_280_680 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 640 0 1 {name=l_cmc2_520_640 sig_type=std_logic lab=cmc2}
+C {lab_pin.sym} 400 500 0 0 {name=l_vdd2_400_500 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 720 0 0 {name=l_0_400_720 sig_type=std_logic lab=0}
+C {capa.sym} 700 600 0 0 {name=Cint value="1p" m=1}
+C {lab_pin.sym} 700 570 0 1 {name=l_intp_700_570 sig_type=std_logic lab=intp}
+C {lab_pin.sym} 700 630 0 1 {name=l_intn_700_630 sig_type=std_logic lab=intn}
+C {gm_cell.sym} 400 900 0 0 {name=x3}
+C {lab_pin.sym} 280 840 0 0 {name=l_vic_280_840 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 280 880 0 0 {name=l_vic_280_880 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 520 840 0 1 {name=l_rdp_520_840 sig_type=std_logic lab=rdp}
+C {lab_pin.sym} 520 880 0 1 {name=l_rdn_520_880 sig_type=std_logic lab=rdn}
+C {lab_pin.sym} 280 940 0 0 {name=l_vbn3_280_940 sig_type=std_logic lab=vbn3}
+C {lab_pin.sym} 280 980 0 0 {name=l_vcm_280_980 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 940 0 1 {name=l_cmc3_520_940 sig_type=std_logic lab=cmc3}
+C {lab_pin.sym} 400 800 0 0 {name=l_vdd2_400_800 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 1020 0 0 {name=l_0_400_1020 sig_type=std_logic lab=0}
+C {isource.sym} 700 900 0 0 {name=Ird value="dc 0 ac 1"}
+C {lab_pin.sym} 700 870 0 1 {name=l_rdn_700_870 sig_type=std_logic lab=rdn}
+C {lab_pin.sym} 700 930 0 1 {name=l_rdp_700_930 sig_type=std_logic lab=rdp}
+C {gm_cell.sym} 400 1200 0 0 {name=x4}
+C {lab_pin.sym} 280 1140 0 0 {name=l_vic_280_1140 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 280 1180 0 0 {name=l_vic_280_1180 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 520 1140 0 1 {name=l_rcp_520_1140 sig_type=std_logic lab=rcp}
+C {lab_pin.sym} 520 1180 0 1 {name=l_rcn_520_1180 sig_type=std_logic lab=rcn}
+C {lab_pin.sym} 280 1240 0 0 {name=l_vbn4_280_1240 sig_type=std_logic lab=vbn4}
+C {lab_pin.sym} 280 1280 0 0 {name=l_vcm_280_1280 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 1240 0 1 {name=l_cmc4_520_1240 sig_type=std_logic lab=cmc4}
+C {lab_pin.sym} 400 1100 0 0 {name=l_vdd2_400_1100 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 1320 0 0 {name=l_0_400_1320 sig_type=std_logic lab=0}
+C {isource.sym} 700 1200 0 0 {name=Irp value="dc 0 ac 1"}
+C {lab_pin.sym} 700 1170 0 1 {name=l_0_700_1170 sig_type=std_logic lab=0}
+C {lab_pin.sym} 700 1230 0 1 {name=l_rcp_700_1230 sig_type=std_logic lab=rcp}
+C {isource.sym} 800 1200 0 0 {name=Irn value="dc 0 ac 1"}
+C {lab_pin.sym} 800 1170 0 1 {name=l_0_800_1170 sig_type=std_logic lab=0}
+C {lab_pin.sym} 800 1230 0 1 {name=l_rcn_800_1230 sig_type=std_logic lab=rcn}
+C {gm_cell.sym} 400 1500 0 0 {name=x5}
+C {lab_pin.sym} 280 1440 0 0 {name=l_vic_280_1440 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 280 1480 0 0 {name=l_vic_280_1480 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 520 1440 0 1 {name=l_swp_520_1440 sig_type=std_logic lab=swp}
+C {lab_pin.sym} 520 1480 0 1 {name=l_swn_520_1480 sig_type=std_logic lab=swn}
+C {lab_pin.sym} 280 1540 0 0 {name=l_vbn5_280_1540 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} 280 1580 0 0 {name=l_vcm_280_1580 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 1540 0 1 {name=l_cmc5_520_1540 sig_type=std_logic lab=cmc5}
+C {lab_pin.sym} 400 1400 0 0 {name=l_vdd2_400_1400 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 1620 0 0 {name=l_0_400_1620 sig_type=std_logic lab=0}
+C {vsource.sym} 700 1500 0 0 {name=Vsw value="0"}
+C {lab_pin.sym} 700 1470 0 1 {name=l_swp_700_1470 sig_type=std_logic lab=swp}
+C {lab_pin.sym} 700 1530 0 1 {name=l_swn_700_1530 sig_type=std_logic lab=swn}
+C {vsource.sym} -200 600 0 0 {name=Vdd2 value="\{vdd\}"}
+C {lab_pin.sym} -200 570 0 1 {name=l_vdd2_-200_570 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} -200 630 0 1 {name=l_0_-200_630 sig_type=std_logic lab=0}
+C {isource.sym} -100 600 0 0 {name=Iref2 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 570 0 1 {name=l_0_-100_570 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 630 0 1 {name=l_vbn2_-100_630 sig_type=std_logic lab=vbn2}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 600 0 0 {name=MB2 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 570 0 1 {name=l_vbn2_20_570 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} -20 600 0 0 {name=l_vbn2_-20_600 sig_type=std_logic lab=vbn2}
+C {lab_pin.sym} 20 630 0 1 {name=l_0_20_630 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 600 0 1 {name=l_0_20_600 sig_type=std_logic lab=0}
+C {isource.sym} -100 900 0 0 {name=Iref3 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 870 0 1 {name=l_0_-100_870 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 930 0 1 {name=l_vbn3_-100_930 sig_type=std_logic lab=vbn3}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 900 0 0 {name=MB3 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 870 0 1 {name=l_vbn3_20_870 sig_type=std_logic lab=vbn3}
+C {lab_pin.sym} -20 900 0 0 {name=l_vbn3_-20_900 sig_type=std_logic lab=vbn3}
+C {lab_pin.sym} 20 930 0 1 {name=l_0_20_930 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 900 0 1 {name=l_0_20_900 sig_type=std_logic lab=0}
+C {isource.sym} -100 1200 0 0 {name=Iref4 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 1170 0 1 {name=l_0_-100_1170 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 1230 0 1 {name=l_vbn4_-100_1230 sig_type=std_logic lab=vbn4}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1200 0 0 {name=MB4 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1170 0 1 {name=l_vbn4_20_1170 sig_type=std_logic lab=vbn4}
+C {lab_pin.sym} -20 1200 0 0 {name=l_vbn4_-20_1200 sig_type=std_logic lab=vbn4}
+C {lab_pin.sym} 20 1230 0 1 {name=l_0_20_1230 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 1200 0 1 {name=l_0_20_1200 sig_type=std_logic lab=0}
+C {isource.sym} -100 1500 0 0 {name=Iref5 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 1470 0 1 {name=l_0_-100_1470 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 1530 0 1 {name=l_vbn5_-100_1530 sig_type=std_logic lab=vbn5}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1500 0 0 {name=MB5 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1470 0 1 {name=l_vbn5_20_1470 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} -20 1500 0 0 {name=l_vbn5_-20_1500 sig_type=std_logic lab=vbn5}
+C {lab_pin.sym} 20 1530 0 1 {name=l_0_20_1530 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 1500 0 1 {name=l_0_20_1500 sig_type=std_logic lab=0}
+C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam gm_design_us = \{gm_cell_gm_us\}
 .control
@@ -62,13 +152,45 @@ print cm_error_mv
 print idd_ua
 print tail_v
 print cmc_v
+
+* x2 integrates into the node capacitance Gm / (2 pi f0)
+let farads = gm_design_us * 1e-6 / (2 * pi * 10e6)
+alter cint = $&farads
 ac lin 1 10meg 10meg
 let gm_us = 1e6 * mag(i(vmp) - i(vmn)) / 2
 let gm_phase_deg = 180 / pi * cph(i(vmp) - i(vmn))
 let gm_err_pct = 100 * (gm_us / gm_design_us - 1)
+let phase_error_deg = 180 / pi * cph(v(intp) - v(intn)) + 90
 print gm_us
 print gm_phase_deg
 print gm_err_pct
+print phase_error_deg
+
+* 1 A into the outputs of x3 (differential) and x4 (both alike)
+ac lin 1 1k 1k
+let rout_diff_kohm = mag(v(rdp) - v(rdn)) / 1e3
+let rout_cm_kohm = mag(v(rcp) + v(rcn)) / 2e3
+print rout_diff_kohm
+print rout_cm_kohm
+
+* x5 output forced apart, common mode left to the cell
+dc vsw 0 2.5 0.01
+let swing_error_mv = 1000 * abs((v(swp) + v(swn)) / 2 - v(vcm))
+meas dc swing_rise when swing_error_mv = 50 cross = 1
+set rise = $&swing_rise
+dc vsw 0 -2.5 -0.01
+let swing_error_mv = 1000 * abs((v(swp) + v(swn)) / 2 - v(vcm))
+meas dc swing_fall when swing_error_mv = 50 cross = 1
+let fall = abs(swing_fall)
+set fall = $&fall
+echo cm_swing_rise_v = $rise
+echo cm_swing_fall_v = $fall
+if $rise lt $fall
+  echo cm_swing_limit_v = $rise
+else
+  echo cm_swing_limit_v = $fall
+end
+
 foreach level 500 1000 1250 1500 1750 2000 2500 2800
   let volts = $level / 1000
   alter vic dc = $&volts

@@ -1,5 +1,5 @@
 gm_cell {
-    origin {hand first cut from doc/gm_cell.md; the sizer replaces it}
+    origin {hand first cut of the gm_cell notes, section Hand first cut; the sizer replaces it}
     design {
         gm_us 100.0
         vcm_v 1.75

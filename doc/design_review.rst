@@ -1,0 +1,294 @@
+Design review table
+===================
+
+Every finding of the design review of the architecture and every case of the
+second review of the plan is listed below with the case that fails, its
+severity, the fix and the test or run that covers it. A cover that is not
+built stands in signoff/pending under the key given in its row, and the work
+that builds it is named after its step in the architecture's Order of work
+(for example the full transconductor, or the filter schematic with the replica
+and the shared tuning script).
+
+Design review of the architecture
+---------------------------------
+
+Each reviewer of the architecture stopped at five serious faults. Every
+finding is therefore serious, except where the review itself says that a
+finding repeats another one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and its state
+   * - O1
+     - Terminations of 1/gm cannot give the passband. With equal sections the
+       end resonators need an external Q of g1 f0/B = 7.65, while a gm_cell
+       wired as a resistor gives Q = 1.
+     - serious
+     - Each termination is a gm_cell that senses its node through an rppd
+       divider (7.65/gm). The input cell is driven through a divider for
+       0 dB of gain, and the divider noise is counted in the predicted noise.
+     - The sizer's termination and divider cases (sizer/tests/filter.test,
+       filter-4.x) and its predicted gain and bandwidth at each corner are
+       built. ``make size`` at commit 32ff827 predicts a gain of 0.00 dB and
+       a bandwidth of 1.007 MHz at tt (the sizer notes, section Design
+       point).
+
+       The dividers are drawn in no schematic or layout (plan:dividers). The
+       ac run for gain and bandwidth at tt is not built (plan:bench_ac) and
+       comes with the filter schematic, the replica and the shared tuning
+       script.
+   * - O2
+     - Only the ac bench selected the tuning code. The other benches ran at a
+       fixed code, so at ss_hot the filter sat near 8.2 MHz and at ff_cold
+       near 12.5 MHz.
+     - serious
+     - One shared tuning script runs first in every filter bench, and each
+       bench prints its codes.
+     - The printed codes of every filter bench must agree at every corner.
+       The shared tuning script is not built (plan:tuning_script). It
+       belongs to the step of the Order of work that also builds the filter
+       schematic and the replica.
+   * - O3
+     - No bench selected the Q and phase trim. The specification's gain row
+       allows about 0.19° of integrator phase error, and the Rq/Cq lead moves
+       about 20% between corners.
+     - serious
+     - The shared script also selects the trim on the replica, with 5 bits in
+       steps of at most 0.1°.
+     - The trim bench over all codes comes with the full transconductor, and
+       the gain row at every corner with the filter schematic, the replica
+       and the shared tuning script. Neither is built (plan:bench_trim,
+       bpf:spec:gain).
+   * - O4
+     - The Cb fault could miss f0, and its patch never reached the schematic.
+       A 20% cut in resonator 1 or 4 leaves f0 at 10.00 to 10.02 MHz. The
+       sized attributes were written only by ``make size``, which would
+       overwrite the patch, so LVS would fail before the f0 row ran.
+     - serious
+     - A separate annotate step copies the sizes into the schematics and is
+       the fault's build. Resonator 2 is cut, which moves f0 to 10.26 to
+       10.44 MHz, and the replica has its own sizes entry.
+     - The annotate step is built (``make annotate``, sizer/annotate.tcl),
+       and a ``[[rebuilt]]`` entry of signoff/bpf.toml holds xschem/gm_cell.sch
+       equal to the annotator's output. The sizer writes the replica its own
+       sizes entry.
+
+       The fault entries on resonator 2's Cb are not built
+       (plan:fault_cb_f0, plan:fault_cb_bandwidth) and come with the filter
+       layout and its sign-off after extraction.
+   * - O5
+     - The equation-3 fault could not pass on a clean copy (equation 3 of
+       "Realization of a 10 MHz integrated bipolar DECT band-pass filter",
+       section III). The proof read a report that signoff empties at the
+       start of a run, and the only SFDR figure used equation 4, so dropping
+       the 6 dB term of equation 3 moved nothing.
+     - serious
+     - The proof's first part holds the equations at fixed points with no
+       simulation (equation 3 at f1 = f0 - 2 MHz, within 0.1 dB), and its
+       second part reads recorded figures.
+     - The first part of ``make proof`` (sizer/proof/equations.test) and the
+       fault entry drop_eq3_6db that runs it are built. The faults check of
+       ``signoff run signoff/bpf.toml`` catches the fault.
+   * - L1
+     - The tuning code was chosen by one bench only, as O2 found from the
+       corners.
+     - repeats O2
+     - As O2.
+     - As O2, not built (plan:tuning_script).
+   * - L2
+     - A phase error at a corner can make the filter unstable unseen by AC.
+       With a 1.1° lead the highest pole pair crosses into the right
+       half-plane while the AC magnitude looks normal.
+     - serious
+     - The trim is selected per corner and sample (O3). The settle bench
+       applies a differential impulse, and an own binding row holds the
+       ring-down decay.
+     - The settle bench with its ring-down row at every corner comes with the
+       filter schematic, the replica and the shared tuning script. Neither is
+       built (plan:bench_settle, plan:row_ring_decay).
+   * - L3
+     - The common-mode loop was sized at an unstated corner and its start-up
+       was checked by no bench. At ff_cold cmim is 10% low and the devices
+       are fast, and a CMFB latched at a rail after power-up was invisible to
+       every bench.
+     - serious
+     - Ca is sized at ff_cold, bcs, 3.6 V by the device stage of the sizer.
+       The settle bench ramps vdd from zero and steps the common mode, with
+       own binding rows on settling. The sizer splits every node into Ca and
+       Cb by the number of cells that drive it.
+     - The cmloop bench is built and measures the small-signal peaking of the
+       loop of one gm_cell against Ca at all three corners. In the CI run of
+       ``signoff run signoff/bpf.toml`` at commit 32ff827 the cell needed
+       about 2.3 pF of Ca and peaked 12.54 dB at ff_cold with the sizer's
+       0.3 pF, while node 1 holds at most 0.98 pF a cell, so the cm_peaking
+       row is open (bpf:spec:cm_peaking). The sizer's split of Ca and Cb is
+       built. The device stage that sizes Ca at ff_cold is not built
+       (plan:sizer_devices).
+
+       The cm_error and shared_cm_error rows are DC operating points. The
+       loop's dynamics (start-up and settling) are not built
+       (plan:bench_settle, plan:row_cm_settle) and come with the filter
+       schematic, the replica and the shared tuning script.
+   * - L4
+     - The equation-3 fault was judged against a 3 dB window, as O5 found. A
+       4 dB shift against that window also passes when the clean prediction
+       is 1 dB low or more.
+     - repeats O5
+     - As O5, with the equations held at fixed points within 0.1 dB.
+     - As O5, built.
+   * - L5
+     - Halving the degeneration detunes the filter before it lowers IP3. At
+       gm R = 4 the transconductance rises by 5/3, beyond the tuning range,
+       so the sfdr entry fails by detuning or not at all. Through IP3 alone a
+       49 dB design loses only 3 dB.
+     - serious
+     - An own binding row on the transconductor's IIP3 has its own fault
+       entry. The sfdr entry stays, and a miss is listed rather than the
+       design weakened.
+     - The IIP3 row on gm_cell and its fault entry come with the full
+       transconductor, and the sfdr fault entry with the filter layout and
+       its sign-off after extraction. None is built (plan:row_gm_iip3,
+       plan:fault_degeneration_gm_iip3, plan:fault_degeneration_sfdr).
+   * - B1
+     - The SFDR estimate used a wrong fZH. For this Butterworth filter
+       2 Vn1/Vin crosses 0 dB at 11.4 MHz, not 10.6 MHz, so equation 4 adds
+       2.6 dB rather than 9.4 dB, and the first-cut numbers give 42.6 dB
+       against the specification's SFDR of 45 dB.
+     - serious
+     - fZ is defined where the node-1 voltage returns to its value at f0 and
+       is pinned by a sizer test. The sizer chooses gm first and targets
+       IP3 - PN of at least 69.5 dB plus margin at ss_hot.
+     - Built in the sizer: the nodal model's fZH near 11.4 MHz
+       (sizer/tests/nodal.test, nodal-6.2, and sizer/tests/size.test,
+       size-5.2), its check against ngspice (sizer/tests/spice.test), and the
+       proof's point of 69.52 dB for 45 dB at fZH = 11.4 MHz
+       (sizer/proof/equations.test).
+
+       The sfdr row comes with the twotone benches and the SFDR script and is
+       not built (bpf:spec:sfdr).
+   * - B2
+     - Terminations force a 7.65:1 node scaling, as O1 found, which costs
+       about 12 dB of SFDR at the cell driven by the inner node.
+     - repeats O1
+     - As O1. Every node carries the same C0, and the terminations load it
+       through their rppd strings.
+     - As O1. The sizer is built, and the dividers are not drawn
+       (plan:dividers).
+   * - B3
+     - The supply current would include the replica. Its two cells on the
+       same supply add about 0.35 mA, which leaves 4% margin on the
+       specification's supply current of 2.5 mA.
+     - serious
+     - The replica has its own supply pin, the op bench prints the bpf supply
+       current only, and the sizer predicts that current at the ss_hot code.
+     - The prediction is built. ``make size`` at commit 32ff827 predicts
+       2.41 mA at the ss_hot code without the replica. The gm bench prints
+       the current of one cell (idd_ua), 177 uA at tt in the gm bench run of
+       the gm_cell notes (section Simulated against hand).
+
+       The idd row on the op bench, with the replica on its own supply, comes
+       with the filter schematic, the replica and the shared tuning script.
+       The proof's check of the prediction against that row comes with the
+       proof table. Neither is built (bpf:spec:idd, plan:replica,
+       plan:proof).
+   * - B4
+     - The tuning range and step missed the kit corners. R and C move f0 by
+       -18.3% and +24.7%, and the first plan's 5 bits stepped 2.1% of f0 and
+       could not reach the ±15% stretch rows at ss_hot or ff_cold.
+     - serious
+     - The array spans 0.69 to 1.43 times the nominal transconductance in
+       steps of at most 1.5%, about 7 bits.
+     - The tune_low and tune_high rows and a monotonicity case come with the
+       full transconductor and are not built (plan:tuning_array).
+       ``make size`` at commit 32ff827 prints the Gm factor that each
+       corner's code must reach, 1.259 at ss_hot and 0.810 at ff_cold.
+   * - B5
+     - CI needed about twice the architecture's limit of 100 CPU-minutes. It
+       was estimated at about 210 CPU-minutes (two-tone 25, ac with searches
+       36, separate cmrr and psrr 45, layout and extraction 15, faults 80).
+     - serious
+     - cmrr and psrr move into the ac bench and share its samples, the
+       search is a bisection, the two-tone window is 0.5 us, the slope check
+       runs at tt only, each short form is cut by count, and every landing
+       records its CPU-minutes.
+     - Built. The CI time record lists five landings, from commit 660bd53
+       to commit 6b897d9, the largest at 3.3 CPU-minutes (commit de6ed99).
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan raised four cases. Each held, and the severity
+gives the reason in its row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and its state
+   * - C1
+     - The pads have no vdd-to-vss clamp, so a positive strike on a pad has
+       no return path to vss. The plan's pad has only two diodes, a series
+       rppd and a secondary clamp behind the resistor.
+     - serious, because the ESD current of a positive strike has no path
+       to vss
+     - The input path must add a rail clamp sized for the stated ESD
+       current.
+     - A bench that drives that current from a pad to each rail in both
+       polarities and checks the core voltage. Not built
+       (plan:inpath_rail_clamp). It comes with the input path.
+   * - C2
+     - Up to three CMFB loops drive one filter node and pull against each
+       other under mismatch. This holds in kind, but in this gm_cell the
+       effect is smaller than the case assumed, because the loop gain is
+       finite.
+     - minor, because the finite loop gain keeps the common-mode error of
+       separate loops within about 5 mV in the cmshare bench
+     - gm_cell has a cmc port, which the cells of one node join in the
+       filter (plan:bpf), so one set of diodes drives every load of the node
+       from one gate voltage. Joined loops add, which is why the sizer gives
+       node 1 three cells' Ca.
+     - The cmshare bench is built. It places three extracted cells on one
+       node with their cmc pins joined and three on a second node with
+       separate pins, over 30 mismatch samples at tt. In the CI run of
+       ``signoff run signoff/bpf.toml`` at commit 32ff827 the joined node's
+       common-mode error was at most 4.84 mV (shared_cm_error), and that of
+       the node with separate gates at most 5.15 mV (split_cm_error_mv,
+       judged by no row), while the separate load gates spread by up to
+       14 mV.
+
+       The joined cmc shows that the load gates of one node are one net, so
+       the loads cannot pull against each other. It does not show a smaller
+       common-mode error than separate loops. Gain and SFDR over mismatch
+       wait for the ac bench (plan:bench_ac).
+   * - C3
+     - The filter has no stated input common-mode range behind a multiplexer
+       rated for 0.5 V to 2.8 V. The input common-mode sweep of the gm bench
+       shows Gm 10% low at 1.0 V, 8 uS at 0.5 V and 62 uS at 2.8 V (tt, the
+       gm bench run of the gm_cell notes, section Input common mode), so the
+       cell wants its inputs between about 1.25 V and 2.5 V.
+     - serious, because the cell loses most of its Gm at both ends of the
+       multiplexer's range
+     - The bpf port table and datasheet must state the range, or the input
+       is AC-coupled and biased inside.
+     - The ac and twotone benches at both ends of the stated range. Not
+       built (plan:input_common_mode).
+   * - C4
+     - The replica has no bias or trim DAC, and bpf exports none. The plan
+       allows two readings that do not fit together.
+     - moderate, because it is a gap in the plan and touches no built
+       cell
+     - The replica must carry its own copy of the bias cell with iref, tune
+       and qtrim pins and a port table, and the benches drive only those
+       pins, with the same codes as bpf.
+     - Not built (plan:replica). It comes with the filter schematic, the
+       replica and the shared tuning script.

@@ -1,8 +1,8 @@
 # lahar-gmc
 
-lahar-gmc is a sizing tool written in Tcl and the analog blocks that prove it, on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). The blocks are an eighth-order gm-C Butterworth band-pass filter at 10 MHz for an IF receiver, ported to CMOS from "Realization of a 10 MHz integrated bipolar DECT band-pass filter", and its input path, a 4:1 multiplexer of T-switches behind protected analog pads.
+lahar-gmc is a sizing tool written in Tcl and the analog blocks that prove it, on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). The blocks are an eighth-order gm-C Butterworth band-pass filter at 10 MHz for an IF receiver, ported to CMOS from "Realization of a 10 MHz integrated bipolar DECT band-pass filter" (section II), and its input path, a 4:1 multiplexer of T-switches behind protected analog pads.
 
-The first block through the whole chain is gm_cell, the filter's transconductor: an xschem schematic, a netlist made by xschem in batch mode, a Magic Tcl layout, and sign-off of DRC, LVS, extraction and benches on the extracted netlist at the three locked corners. Its design is described in doc/gm_cell.md. The filter half of the sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and predicts every row of the locked table at each corner (doc/sizer.md). Everything else of the plan is listed in signoff/pending.
+The first block through the whole chain is gm_cell, the filter's transconductor: an xschem schematic, a netlist made by xschem in batch mode, a Magic Tcl layout, and sign-off of DRC, LVS, extraction and benches on the extracted netlist at the three locked corners. Its design is described in the gm_cell notes. The filter half of the sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
 
 ## Commands
 
@@ -47,6 +47,6 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | layout/ | Magic Tcl layout generators, their shared procedures and the EXTBlock step |
 | signoff/ | bpf.toml, the locked limits files and pending |
 | tests/ | run.tcl, the tcltest runner, cases/, the test inputs written for the unit tests, and faults/, the patches of the fault entries |
-| doc/ | the design notes, the review table and the CI time record |
+| doc/ | the design notes of gm_cell and of the sizer, the design review table (design_review.rst) and the CI time record |
 
 build/ holds everything produced and is never committed.

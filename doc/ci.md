@@ -1,6 +1,6 @@
 # CI time
 
-`.ci/run` prints the CPU time of the whole run (user plus system, the shell and all its children) on its last lines. Every landing records it here. The budget is 100 CPU-minutes and 60 minutes of wall time.
+`.ci/run` prints the CPU time of the whole run (user plus system, the shell and all its children) on its last lines. Every landing records it here. The architecture's Budgets section limits CI to 100 CPU-minutes and 60 minutes of wall time.
 
 | commit | date | machine | wall time | CPU time | largest parts |
 | --- | --- | --- | --- | --- | --- |

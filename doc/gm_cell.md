@@ -25,7 +25,7 @@ The transconductance Gm is defined by the short-circuit output current, Gm = (i(
 
 ## Hand first cut
 
-The targets are Gm = 100 uS, the first-cut value of the architecture, and a cell current that leaves room for eleven cells and the bias cell in the 2.5 mA supply budget of the filter (2.5 mA / 11 = 227 uA a cell).
+The targets are Gm = 100 uS, the first-cut value of the architecture's Sizer section, and a cell current that leaves room for eleven cells and the bias cell in the specification's supply current of 2.5 mA for the filter (2.5 mA / 11 = 227 uA a cell).
 
 Currents. All nMOS current sources are built from the unit of the bias diode, 4 um by 2 um at 10 uA. MT is 14 units (56 um by 2 um), so each half of the pair carries 70 uA. MCT1 and MCT2 are 2 units each (20 uA). The cell draws 140 + 2 × 20 = 180 uA. MPC carries the reference halves of both amplifier pairs (20 uA at balance), so each load is 3.5 times MPC (21 um against 6 um, both at 2 um).
 
@@ -37,7 +37,7 @@ The rppd value at w = 1 um and l = 12 um is 70 Ω + 260 Ω × 12 / 1.006 = 3171 
 
 Headroom. The output common mode is 1.75 V. The pair's gate-source voltage is near 0.95 V with the body effect, so the sources sit near 0.8 V, and the drop of 70 uA across R leaves the tail node near 0.58 V. That is about 0.3 V above the saturation voltage of MT. The loads need about 0.5 V of source-drain voltage and have 1.25 V at 3.0 V.
 
-Common mode. The amplifier devices (4 um by 2 um at 10 uA) give gm_c ≈ 0.1 mS. A common-mode step Δv changes the current of MPC by gm_c Δv, and the loads by 3.5 times that, so the loop acts on each output with about 0.35 mS against an output resistance near 0.5 MΩ, a loop gain near 170. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by about 2 uA / 0.35 mS = 6 mV, which is the hand bound on the systematic error. The cmloop bench measures the loop transconductance at 203 uS at tt and 177 to 234 uS over the corners (the sign-off run of `.ci/run` at commit 32ff827), about 0.6 of this estimate, so the bound is nearer 10 mV, and the cmc pole at 24 to 30 MHz. doc/sizer.md gives the common capacitance that this loop needs.
+Common mode. The amplifier devices (4 um by 2 um at 10 uA) give gm_c ≈ 0.1 mS. A common-mode step Δv changes the current of MPC by gm_c Δv, and the loads by 3.5 times that, so the loop acts on each output with about 0.35 mS against an output resistance near 0.5 MΩ, a loop gain near 170. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by about 2 uA / 0.35 mS = 6 mV, which is the hand bound on the systematic error. The cmloop bench measures the loop transconductance at 203 uS at tt and 177 to 234 uS over the corners (the sign-off run of `.ci/run` at commit 32ff827), about 0.6 of this estimate, so the bound is nearer 10 mV, and the cmc pole at 24 to 30 MHz. The sizer notes give the common capacitance that this loop needs (section Common-mode capacitance).
 
 ## Simulated against hand
 
@@ -55,7 +55,7 @@ The figures below come from `signoff sim signoff/bpf.toml gm`, the gm bench on t
 
 The hand transconductance lies 1.9% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c", a `signoff sim` run of 2026-12-21 on the first layout, before the tail sources were also tied down to the ring) the same bench gave 99.76 uS. The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
 
-The phase of −1° at 10 MHz is the lag of the cell's parasitic poles. The output resistance is near 0.5 MΩ, estimated from the device conductances of an ngspice operating point of the schematic netlist at tt that was run while sizing and is not kept in the repository (gds of 0.28 uS for a load and 8.9 uS for a pair device, the latter raised by the degeneration). No bench measures it yet. It limits the DC gain of an integrator to Gm × Rout ≈ 50, a phase lead of about 1.2°. Both lie inside the trim range of −91° to −89° that the Q and phase trim must cover, and both belong to the trim bench of a later step.
+The phase of −1° at 10 MHz is the lag of the cell's parasitic poles. The output resistance is near 0.5 MΩ, estimated from the device conductances of an ngspice operating point of the schematic netlist at tt that was run while sizing and is not kept in the repository (gds of 0.28 uS for a load and 8.9 uS for a pair device, the latter raised by the degeneration). No bench measures it yet. It limits the DC gain of an integrator to Gm × Rout ≈ 50, a phase lead of about 1.2°. Both lie inside the trim range of −91° to −89° that the Q and phase trim must cover, and both belong to the trim bench, which comes with the full transconductor in the architecture's Order of work.
 
 ## Input common mode
 
@@ -95,6 +95,6 @@ layout/gm_cell.tcl draws the cell from the kit's Magic device generators with th
 
 Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The source columns of the tail row run straight down to the ring in Metal2, so that the mirrors see the ground of the ring rather than that of a long lane. The cell measures 3136 um².
 
-The tuning array of switched degenerated pairs and the trim come in a later step. Their rows go between the input pair and the common-mode amplifier, on the same trunks, so the rows above move up and nothing else changes.
+The tuning array of switched degenerated pairs and the trim come with the full transconductor in the architecture's Order of work. Their rows go between the input pair and the common-mode amplifier, on the same trunks, so the rows above move up and nothing else changes.
 
 Magic writes rppd without the EXTBlock layer, so layout/extblock.py adds it to the GDS, 0.18 um round the resistor's poly.

@@ -16,9 +16,9 @@ The sizer turns the filter's specification, specs/bpf.tcl, into the element valu
 
 The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and wcs corners, and the temperature coefficients of rppd, are read from the kit's ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` (parameters cap_carea, rsh_rppd, tc1 and tc2). A missing or unreadable parameter stops the run.
 
-A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a current budget below what the cells draw at the worst corner's code, for a common capacitance that a node cannot hold, and for a filter whose input divider would need a ratio above 1.
+A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a common capacitance that a node cannot hold, and for a filter whose input divider would need a ratio above 1.
 
-A run of the locked specification solves the nodal model at 2853 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 32ff827 on this machine took 0.53 to 0.54 s each, inside the 2 s budget of a sizer run.
+A run of the locked specification solves the nodal model at 2853 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 32ff827 on this machine took 0.53 to 0.54 s each, inside the 2 s that the architecture's Budgets section allows a sizer run.
 
 ## Specification
 
@@ -30,7 +30,7 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | bw_mhz | MHz | above 0, narrower than f0, Q = f0/bw from 2 to 50 | -3 dB bandwidth |
 | order | | even, 4 to 12 | band-pass order, twice the number of resonators |
 | vdd_v | V | above 0, at most 3.6 | supply, for the power figure |
-| idd_max_ma | mA | above 0, at most 100, at least the current drawn | supply current budget of bpf |
+| idd_max_ma | mA | above 0, at most 100, at least the current drawn | supply current limit of bpf |
 | tone_offset_mhz | MHz | above bw/2, below f0/2 | Δf of the two-tone test (f1 = f0 ± Δf, f2 = f0 ± 2Δf) |
 | sfdr_min_db | dB | above 0, at most 120 | SFDR target |
 | sfdr_margin_db | dB | 0 to 20 | margin asked for over the target at the worst corner |
@@ -44,7 +44,7 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | ca_cell_pf | pF | 0 to 100 | common capacitance that the common-mode loop of one cell needs, each output to ground |
 | corners | | must hold tt | per corner: res and cap (typ, bcs or wcs), temp_c (-55 to 150 C) and gm_us, the cell's Gm at the nominal code (half to twice gm_us) |
 
-The corner entries follow the locked corners. Their Gm values come from the gm bench on the extracted gm_cell (doc/gm_cell.md). NEF 1.1 and IIP3 +8.4 dBV are the figures that the architecture quotes for the hand first cut; no bench of this project measures them yet (plan:row_gm_iip3). bias_ua is an allowance, because the bias cell is not designed.
+The corner entries follow the locked corners. Their Gm values come from the gm bench on the extracted gm_cell (the gm_cell notes, section Simulated against hand). NEF 1.1 and IIP3 +8.4 dBV are the figures that the architecture's Sizer section quotes for the hand first cut; no bench of this project measures them yet (plan:row_gm_iip3). bias_ua is an allowance, because the bias cell is not designed.
 
 ## Synthesis
 
@@ -105,9 +105,9 @@ The table is the output of `make size` at commit 32ff827, for the locked specifi
 | sfdr_low_db (equation 3, f1 = 8 MHz) | 47.62 | 46.90 | 48.56 |
 | idd_ma | 2.038 | 2.409 | 1.718 |
 
-The worst corner is ss_hot. There IP3 - PN is 73.75 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 2.37 dB to spare, and the predicted SFDR is 47.9 dB above the band and 46.9 dB below it. The supply current is largest at the ss_hot code, 2.41 mA against the 2.5 mA budget of the specification, which leaves 0.09 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code. Both the IIP3 and the NEF are quoted figures, not this project's measurements, so the SFDR margin is only as good as they are.
+The worst corner is ss_hot. There IP3 - PN is 73.75 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 2.37 dB to spare, and the predicted SFDR is 47.9 dB above the band and 46.9 dB below it. The supply current is largest at the ss_hot code, 2.41 mA against the specification's supply current of 2.5 mA, which leaves 0.09 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code. Both the IIP3 and the NEF are quoted figures, not this project's measurements, so the SFDR margin is only as good as they are.
 
-Equation 2 is pessimistic against the model. Over the band the model's own total noise is 374.7 uV at tt, 2.23 dB below the PN of 484.3 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
+Equation 2 is pessimistic against the model. Over the band the model's own total noise is 374.7 uV at tt, 2.23 dB below the PN of 484.3 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model (section III) does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
 
 ### Divider share
 
@@ -121,7 +121,7 @@ A larger share of the termination in the rppd string lowers the noise of the ter
 | sfdr_db at ss_hot | 47.17 | 47.91 | 48.19 |
 | string across the node | 765 kΩ | 383 kΩ | 255 kΩ |
 
-The paper reports 3.5 dB for its terminations, near the share of 0.1. The specification takes 0.2, which keeps the corner gain within ±0.5 dB, a third of the gain row, and gains 0.7 dB of SFDR over 0.1.
+The paper reports 3.5 dB for its terminations (section II), near the share of 0.1. The specification takes 0.2, which keeps the corner gain within ±0.5 dB, a third of the gain row, and gains 0.7 dB of SFDR over 0.1.
 
 ## Common-mode capacitance
 
@@ -139,7 +139,7 @@ The present cell needs about 2.3 pF on each output, close to the two-pole estima
 
 ## Proof
 
-`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of design review B1. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part of the proof, every prediction beside a recorded ngspice figure, is not built (plan:proof).
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part of the proof, every prediction beside a recorded ngspice figure, is not built (plan:proof).
 
 ## Tests
 

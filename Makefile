@@ -51,12 +51,14 @@ build/benches/%.sp: xschem/tb_%.sch $(CELLS:%=xschem/%.sch) $(CELLS:%=xschem/%.s
 	mkdir -p build/benches $(HOME)/.xschem
 	rm -f $@ build/benches/tb_$*.spice
 	$(XSCHEM) -o build/benches -N tb_$*.spice $<
-	sed 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' build/benches/tb_$*.spice > $@
+	sed -e 's|^\*\* sch_path: .*/xschem/|** sch_path: xschem/|' \
+	    -e '1a * written by make benches from $<; edit the schematic' \
+	    build/benches/tb_$*.spice > $@
 	grep -q '^\.control' $@
 
 # copies the netlisted testbenches over the committed decks
 benches: $(BENCHES:%=build/benches/%.sp)
-	for bench in $(BENCHES); do cp build/benches/$$bench.sp benches/$$bench.sp; done
+	for bench in $(BENCHES); do cp build/benches/$$bench.sp benches/$$bench.sp || exit 1; done
 
 layout: $(CELLS:%=build/gds/%.gds)
 

@@ -21,19 +21,20 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 
 ## Tools
 
-| tool | version | source |
-| --- | --- | --- |
-| xschem | 3.4 (3.4.7 here) | machine image; Debian 13 serves only 3.4.4 |
-| ngspice | 45 | machine image; Debian 13 serves only 44.2 |
-| Magic | 8.3 (8.3.629 here) | machine image; Debian 13 has no package |
-| netgen | 1.5 | machine image, used by signoff |
-| KLayout | 0.30, with the kit's decks | machine image; the Python module klayout.db is used from `$PYTHON_EXE` |
-| tclsh | 8.6 with tcllib 2.0 | Debian packages tcl and tcllib |
-| make | 4.4 | Debian package make |
-| signoff | 1.6 | machine image; the project's sign-off command |
-| IHP SG13G2 | 0.3.0 | `$PDK_ROOT/ihp-sg13g2` |
+| tool | version | source | what `.ci/run` checks |
+| --- | --- | --- | --- |
+| xschem | 3.4 (3.4.7 here) | machine image; Debian 13 serves only 3.4.4 | on the path; `xschem --version` names V3.4 |
+| ngspice | 45 | machine image; Debian 13 serves only 44.2 | on the path; `ngspice -v` names ngspice-45 |
+| Magic | 8.3 (8.3.629 here) | machine image; Debian 13 has no package | on the path; `magic --version` starts with 8.3 |
+| netgen | 1.5 (1.5.321 here) | machine image, used by signoff | on the path; `netgen -batch quit` opens with Netgen 1.5 |
+| KLayout | 0.30 (0.30.8 here), with the kit's decks | machine image; the Python module klayout.db is used from `$PYTHON_EXE` | on the path; `klayout -v` names KLayout 0.30; `$PYTHON_EXE` imports klayout.db |
+| signoff | 1.6 (1.6c here) | machine image; the project's sign-off command | on the path; `signoff --version` names signoff 1.6 |
+| tclsh | 8.6, with its tcltest 2 | Debian package tcl | on the path; the version is not checked |
+| make | 4.4 | Debian package make | installed; the version is not checked |
+| awk | mawk 1.3 | Debian package mawk; `.ci/run` uses it | installed; the version is not checked |
+| IHP SG13G2 | 0.3.0 | `$PDK_ROOT/ihp-sg13g2` | the folder, its libs.tech/ngspice/models and the Magic startup file libs.tech/magic/ihp-sg13g2.magicrc that the Makefile reads; the version is not checked |
 
-`.ci/run` installs the Debian packages, checks that the other tools are present in the versions above, and fails when one is missing. It runs with a home folder of its own, because xschem needs a user folder.
+`.ci/run` installs the Debian packages make, tcl, mawk, sed, grep, coreutils and python3 with apt-get, which stops the run with its own error when it fails. It then looks for tclsh and the tools of the machine image on the path, asks each tool of the machine image for its version, has `$PYTHON_EXE` import klayout.db and looks for the kit's files, as the last column says. The first of these checks that fails stops the run with a line that starts with `ci:` and names what is missing. The versions of the Debian packages and of the kit are not checked. The run has a home folder of its own, because xschem needs a user folder.
 
 ## Layout of the repository
 

@@ -17,7 +17,7 @@ SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.
 all: signoff proof
 
 test:
-	tclsh tests/run.tcl sizer/tests layout/tests
+	tclsh tests/run.tcl sizer/tests layout/tests benches/tests
 	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py'
 
 # rewrites the sizer's sections of sizes/bpf.tcl; a fault that patches the

@@ -183,12 +183,21 @@ let swing_error_mv = 1000 * abs((v(swp) + v(swn)) / 2 - v(vcm))
 meas dc swing_fall when swing_error_mv = 50 cross = 1
 let fall = abs(swing_fall)
 set fall = $&fall
-echo cm_swing_rise_v = $rise
-echo cm_swing_fall_v = $fall
-if $rise lt $fall
-  echo cm_swing_limit_v = $rise
-else
-  echo cm_swing_limit_v = $fall
+* a side that never reaches the limit leaves its variable unset, and no limit is printed
+if $?rise
+  echo cm_swing_rise_v = $rise
+end
+if $?fall
+  echo cm_swing_fall_v = $fall
+end
+if $?rise
+  if $?fall
+    if $rise lt $fall
+      echo cm_swing_limit_v = $rise
+    else
+      echo cm_swing_limit_v = $fall
+    end
+  end
 end
 
 foreach level 500 1000 1250 1500 1750 2000 2500 2800

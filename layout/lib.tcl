@@ -125,14 +125,14 @@ proc lay::join_trunks {{ports {}} {top {}}} {
         set ys {}
         foreach lane [dict get $lanes $net] {
             lassign $lane y x1 x2
-            if {$x < $x1} { rect metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
-            if {$x > $x2} { rect metal3 $x2 [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}] }
+            if {$x - 0.2 < $x1} { rect metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
+            if {$x + 0.2 > $x2} { rect metal3 $x2 [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}] }
             via 3 4 $x $y
             lappend ys $y
         }
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
-        if {$net in $ports && $top ne ""} { set high $top }
+        if {$net in $ports && $top ne ""} { set high [expr {max($high, $top)}] }
         rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
     }
 }

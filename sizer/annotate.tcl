@@ -14,24 +14,45 @@ proc annotate::splice {text first last insert} {
     return [string range $text 0 [expr {$first - 1}]]$insert[string range $text [expr {$last + 1}] end]
 }
 
+# A stray closing brace leaves a record complete to Tcl, so the braces are
+# counted as well; xschem escapes every brace inside a value.
+proc annotate::balanced {record} {
+    set depth 0
+    foreach char [split [regsub -all {\\.} $record ""] ""] {
+        if {$char eq "\{"} {
+            incr depth
+        } elseif {$char eq "\}" && [incr depth -1] < 0} {
+            return 0
+        }
+    }
+    expr {$depth == 0}
+}
+
 # whole records, which joined with newlines give the text back
 proc annotate::records {text} {
     set records {}
     set record ""
     set pending 0
+    set number 0
     foreach line [split $text \n] {
+        incr number
         if {$pending} {
             append record \n $line
         } else {
             set record $line
+            set first $number
         }
         set pending [expr {![info complete $record]}]
-        if {!$pending} {
-            lappend records $record
+        if {$pending} {
+            continue
         }
+        if {![balanced $record]} {
+            error "line $first: unbalanced braces"
+        }
+        lappend records $record
     }
     if {$pending} {
-        error "unbalanced braces in the last record"
+        error "line $first: unbalanced braces"
     }
     return $records
 }

@@ -4,10 +4,11 @@ namespace eval sizes {
 }
 
 # Tcl also takes hex, Inf and padded text as doubles, none of which ngspice
-# or xschem can read, so only plain decimal text passes.
+# or xschem can read, so only plain decimal text passes. A leading zero is
+# refused too: Tcl reads 010 as octal 8, ngspice and xschem as 10.
 proc sizes::is_number {value} {
     expr {[string is double -strict $value]
-        && [regexp {^[-+]?([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]}
+        && [regexp {^[-+]?((0|[1-9][0-9]*)(\.[0-9]*)?|\.[0-9]+)([eE][-+]?[0-9]+)?$} $value]}
 }
 
 proc sizes::check_dict {where value} {

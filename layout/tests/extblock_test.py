@@ -50,15 +50,19 @@ class ExtBlockTest(unittest.TestCase):
 
     def test_leaves_a_gate_alone(self):
         resistor_gds(self.path)
-        run(self.path)
+        self.assertEqual(run(self.path).returncode, 0)
         gate = db.Region(db.Box(5000, 0, 5130, 2000))
         self.assertTrue((extblock(self.path) & gate).is_empty())
 
     def test_no_resistor_no_marker(self):
         resistor_gds(self.path, with_marker=False)
+        with open(self.path, "rb") as handle:
+            before = handle.read()
         result = run(self.path)
         self.assertEqual(result.returncode, 0)
         self.assertIn("no rppd", result.stdout)
+        with open(self.path, "rb") as handle:
+            self.assertEqual(handle.read(), before)
         self.assertTrue(extblock(self.path).is_empty())
 
     def test_missing_file_fails(self):

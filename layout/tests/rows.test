@@ -38,4 +38,134 @@ test finger-1 "finger width" {
     list [lay::finger $devices M1] [lay::finger $devices MT]
 } {10.0 8.0}
 
+# Magic's commands recorded, so that rows and trunks run in tclsh
+namespace eval magic {}
+proc magic::gencell_makecell {args} { return cell }
+proc getcell {args} {}
+proc identify {args} {}
+proc select {args} {}
+proc box {values args} { set ::box $args }
+proc paint {layer} { lappend ::painted [list $layer {*}$::box] }
+
+proc fresh {} {
+    set ::painted {}
+    set lay::lanes [dict create]
+    set lay::trunks [dict create]
+    set lay::placed [dict create]
+}
+
+proc painted {layer} {
+    lmap shape $::painted {
+        if {[lindex $shape 0] ne $layer} continue
+        lrange $shape 1 end
+    }
+}
+
+proc mos {name w nf nets} {
+    dict create name $name model sg13_hv_nmos l 1 nf $nf w $w gate g nets [lay::columns $nets $nf]
+}
+
+# lanes against the smallest finger: 3 lanes need (3 - 1) * 0.75 + 0.5 = 2 um
+test row-1 "three lanes fit a 2 um finger exactly" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4 2 {a s}]] {a s b} {g}
+    lmap net {a s b} { lindex [dict get $lay::lanes $net] 0 0 }
+} -result {-0.845 -0.095 0.655}
+
+test row-2 "four lanes do not fit a 2 um finger" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4 2 {a s}]] {a s b c} {g}
+} -returnCodes error -result {row at 0: 4 lanes do not fit a 2.0 um finger}
+
+test row-3 "the smaller finger limits the lanes, small one first" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4 2 {a s}] [mos B 20 2 {b s}]] {a s b c} {g}
+} -returnCodes error -result {row at 0: 4 lanes do not fit a 2.0 um finger}
+
+test row-4 "the smaller finger limits the lanes, small one last" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos B 20 2 {b s}] [mos A 4 2 {a s}]] {a s b c} {g}
+} -returnCodes error -result {row at 0: 4 lanes do not fit a 2.0 um finger}
+
+# the gate strap clears the pads of the largest finger, 10 / 2 + 0.125
+test row-5 "gate strap above the larger finger, small one first" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4 2 {a s}] [mos B 20 2 {b s}]] {a s b} {g}
+    lindex [dict get $lay::lanes g] 0 0
+} -result 5.125
+
+test row-6 "gate strap above the larger finger, small one last" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos B 20 2 {b s}] [mos A 4 2 {a s}]] {a s b} {g}
+    lindex [dict get $lay::lanes g] 0 0
+} -result 5.125
+
+# trunks run from 0.3 below the lowest strap to 0.3 above the highest
+test trunk-1 "extent with straps given low then high" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::strap n 4.0 0 4
+    lay::trunk n -2
+    lay::join_trunks
+    painted metal4
+} -result {{-2.2 0.7 -1.8 4.3}}
+
+test trunk-2 "extent with straps given high then low" -setup fresh -body {
+    lay::strap n 4.0 0 4
+    lay::strap n 1.0 0 4
+    lay::trunk n -2
+    lay::join_trunks
+    painted metal4
+} -result {{-2.2 0.7 -1.8 4.3}}
+
+test trunk-3 "a port trunk runs up to the top" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::strap n 4.0 0 4
+    lay::trunk n -2
+    lay::join_trunks {n} 9.0
+    painted metal4
+} -result {{-2.2 0.7 -1.8 9.0}}
+
+test trunk-4 "a port trunk still reaches a strap above the top" -setup fresh -body {
+    lay::strap n 4.0 0 4
+    lay::strap n 1.0 0 4
+    lay::trunk n -2
+    lay::join_trunks {n} 3.0
+    painted metal4
+} -result {{-2.2 0.7 -1.8 4.3}}
+
+test trunk-5 "a trunk without a strap" -setup fresh -body {
+    lay::trunk n -2
+    lay::join_trunks
+} -returnCodes error -result {trunk n has no strap}
+
+# a strap reaches 0.2 past its trunk on either side, so that metal3 encloses the via
+test trunk-6 "a trunk on the right end of its strap" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::trunk n 4
+    lay::join_trunks
+    lrange [painted metal3] 1 end
+} -result {{4 0.85 4.2 1.15}}
+
+test trunk-7 "a trunk on the left end of its strap" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::trunk n 0
+    lay::join_trunks
+    lrange [painted metal3] 1 end
+} -result {{-0.2 0.85 0 1.15}}
+
+test trunk-8 "a trunk 0.125 inside the right end of its strap" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::trunk n 3.875
+    lay::join_trunks
+    lrange [painted metal3] 1 end
+} -result {{4 0.85 4.075 1.15}}
+
+test trunk-9 "a trunk 0.2 inside the left end of its strap needs no extension" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::trunk n 0.2
+    lay::join_trunks
+    lrange [painted metal3] 1 end
+} -result {}
+
+test trunk-10 "a trunk beside its strap" -setup fresh -body {
+    lay::strap n 1.0 0 4
+    lay::trunk n 6
+    lay::join_trunks
+    lrange [painted metal3] 1 end
+} -result {{4 0.85 6.2 1.15}}
+
 cleanupTests

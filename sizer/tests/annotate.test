@@ -49,6 +49,16 @@ test annotate-1.5 {second pass changes nothing} -body {
     expr {[annotate::schematic $once $devices] eq $once}
 } -result 1
 
+test annotate-1.6 {escaped braces in text and values are not counted} -body {
+    annotate::schematic [join {
+        {T {a \{ b} 0 0 0 0 0.3 0.3 {}}
+        {C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=1u l=1u model=sg13_hv_nmos note="\}"}}
+    } \n] $nmos
+} -result [join {
+    {T {a \{ b} 0 0 0 0 0.3 0.3 {}}
+    {C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=80u l=1u model=sg13_hv_nmos note="\}" ng=8 m=2}}
+} \n]
+
 # refusals
 test annotate-2.1 {model mismatch} -body {
     annotate::schematic {C {sg13g2_pr/sg13_hv_pmos.sym} 0 0 0 0 {name=M1 w=1u l=1u model=sg13_hv_pmos}} $nmos
@@ -61,6 +71,26 @@ test annotate-2.2 {device without an instance} -body {
 test annotate-2.3 {kit instance without sizes} -body {
     annotate::schematic {C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=7u l=7u}} {}
 } -returnCodes error -result {C1: cap_cmim instance has no entry in the sizes}
+
+test annotate-2.4 {unclosed brace} -body {
+    annotate::schematic "N 0 0 0 20 {lab=vss}\nC {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 \{name=M1 w=1u\nl=1u model=sg13_hv_nmos\nN 0 0 0 20 {lab=a}" $nmos
+} -returnCodes error -result {line 2: unbalanced braces}
+
+test annotate-2.5 {stray closing brace after a block} -body {
+    annotate::schematic "C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=1u l=1u model=sg13_hv_nmos m=1}\}" $nmos
+} -returnCodes error -result {line 1: unbalanced braces}
+
+test annotate-2.6 {stray closing brace on its own line} -body {
+    annotate::schematic "C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=1u l=1u model=sg13_hv_nmos}\n\}\nN 0 0 0 20 {lab=a}" $nmos
+} -returnCodes error -result {line 2: unbalanced braces}
+
+test annotate-2.7 {open brace inside quotes, complete to Tcl} -body {
+    annotate::schematic "N 0 0 0 20 {lab=vss}\nT \"\{\" 0 0 0 0 0.3 0.3 {}" {}
+} -returnCodes error -result {line 2: unbalanced braces}
+
+test annotate-2.8 {two instances of one name} -body {
+    annotate::schematic "C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=M1 w=1u l=1u model=sg13_hv_nmos}\nC {sg13g2_pr/sg13_hv_nmos.sym} 0 200 0 0 {name=\"M1\" w=1u l=1u model=sg13_hv_nmos}" $nmos
+} -returnCodes error -result {M1: more than one instance}
 
 # the command
 test annotate-3.1 {case schematic comes out as expected} -setup {
@@ -76,11 +106,11 @@ test annotate-3.2 {annotated schematic stays byte-equal in place} -setup {
     set folder [makeDirectory in_place]
     file copy [file join $cases annotate_gm_sized.sch] [file join $folder annotate_gm.sch]
 } -body {
-    annotate [file join $cases annotate_gm.tcl] $folder $folder
-    expr {[bytes [file join $folder annotate_gm.sch]] eq [bytes [file join $cases annotate_gm_sized.sch]]}
+    list {*}[annotate [file join $cases annotate_gm.tcl] $folder $folder] \
+        [expr {[bytes [file join $folder annotate_gm.sch]] eq [bytes [file join $cases annotate_gm_sized.sch]]}]
 } -cleanup {
     removeDirectory in_place
-} -result 1
+} -match glob -result {0 {annotate: annotate_gm, 3 devices -> */in_place/annotate_gm.sch} 1}
 
 test annotate-3.3 {model mismatch writes nothing} -setup {
     set out [makeDirectory out]
@@ -101,5 +131,21 @@ test annotate-3.4 {one missing schematic stops every cell} -setup {
 test annotate-3.5 {sizes refusal} -body {
     annotate [file join $cases sizes_unknown_model.tcl] $cases [temporaryDirectory]
 } -match glob -result {1 {annotate: *: gm_cell devices M1 model: "nokit_nmos" is not one of *}}
+
+test annotate-3.6 {unbalanced braces write nothing} -setup {
+    set out [makeDirectory out]
+} -body {
+    list {*}[annotate [file join $cases annotate_unbalanced.tcl] $cases $out] [glob -nocomplain -directory $out *]
+} -cleanup {
+    removeDirectory out
+} -match glob -result {1 {annotate: */annotate_unbalanced.sch: line 22: unbalanced braces} {}}
+
+test annotate-3.7 {two instances of one name write nothing} -setup {
+    set out [makeDirectory out]
+} -body {
+    list {*}[annotate [file join $cases annotate_duplicate.tcl] $cases $out] [glob -nocomplain -directory $out *]
+} -cleanup {
+    removeDirectory out
+} -match glob -result {1 {annotate: */annotate_duplicate.sch: M1: more than one instance} {}}
 
 cleanupTests

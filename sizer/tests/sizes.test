@@ -84,4 +84,66 @@ test sizes-2.15 {repeated device} -body {
     inline {gm_cell {origin x design {} devices {C1 {model cap_cmim w 7 l 7} C1 {}}}}
 } -returnCodes error -match glob -result {*: gm_cell devices: a key appears twice}
 
+test sizes-2.16 {Inf is not a number here} -body {
+    inline {gm_cell {origin x design {gm_us Inf}}}
+} -returnCodes error -match glob -result {*: gm_cell design gm_us: "Inf" is not a number}
+
+test sizes-2.17 {Inf w} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w Inf l 1}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 w: "Inf" is not a positive number}
+
+test sizes-2.18 {text padded on the left} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w { 1.0} l 1}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 w: " 1.0" is not a positive number}
+
+test sizes-2.19 {text padded on the right} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w 1 l {1.0 }}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 l: "1.0 " is not a positive number}
+
+test sizes-2.20 {padded design number} -body {
+    inline {gm_cell {origin x design {gm_us {100.0 }}}}
+} -returnCodes error -match glob -result {*: gm_cell design gm_us: "100.0 " is not a number}
+
+test sizes-2.21 {leading zero in ng, not an octal digit} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w 80 l 1 ng 08}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 ng: "08" is not a positive integer}
+
+test sizes-2.22 {leading zero in m, read as octal by Tcl} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w 80 l 1 m 007}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 m: "007" is not a positive integer}
+
+test sizes-2.23 {leading zero in b} -body {
+    inline {gm_cell {origin x design {} devices {R1 {model rppd w 1 l 12 b 00}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices R1 b: "00" is not a non-negative integer}
+
+test sizes-2.24 {leading zero in w, 8 to Tcl and 10 to xschem} -body {
+    case sizes_octal_w.tcl
+} -returnCodes error -match glob -result {*/sizes_octal_w.tcl: gm_cell devices M1 w: "010" is not a positive number}
+
+test sizes-2.25 {leading zero in a design number} -body {
+    inline {gm_cell {origin x design {vcm_v 01.75}}}
+} -returnCodes error -match glob -result {*: gm_cell design vcm_v: "01.75" is not a number}
+
+test sizes-2.26 {missing w} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos l 1 ng 8}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 w: missing}
+
+test sizes-2.27 {missing l} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w 80 ng 8}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 l: missing}
+
+test sizes-2.28 {empty file} -body {
+    case sizes_empty.tcl
+} -returnCodes error -match glob -result {*/sizes_empty.tcl: no cells}
+
+test sizes-2.29 {zero ng} -body {
+    inline {gm_cell {origin x design {} devices {M1 {model sg13_hv_nmos w 80 l 1 ng 0}}}}
+} -returnCodes error -match glob -result {*: gm_cell devices M1 ng: "0" is not a positive integer}
+
+# the least accepted values
+test sizes-3.1 {zero is a number, a zero b and a single ng pass} -body {
+    set sizes [inline {gm_cell {origin x design {vcm_v 0 gm_us 0.5} devices {R1 {model rppd w 0.5 l 12 b 0 ng 1 m 1}}}}]
+    dict get $sizes gm_cell devices R1
+} -result {model rppd w 0.5 l 12 b 0 ng 1 m 1}
+
 cleanupTests

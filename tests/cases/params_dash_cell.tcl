@@ -1,0 +1,6 @@
+gm-cell {
+    origin {parameter name test case}
+    design {
+        gm_us 100.0
+    }
+}

@@ -1,0 +1,6 @@
+9gm_cell {
+    origin {parameter name test case}
+    design {
+        gm_us 100.0
+    }
+}

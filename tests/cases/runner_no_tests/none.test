@@ -1,0 +1,4 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+cleanupTests

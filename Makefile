@@ -18,7 +18,10 @@ all: signoff proof
 
 test:
 	tclsh tests/run.tcl sizer/tests layout/tests benches/tests
-	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py'
+	mkdir -p build
+	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py' 2> build/unittest.out || { cat build/unittest.out; exit 1; }
+	cat build/unittest.out
+	@grep -q '^Ran [1-9]' build/unittest.out || { echo "test: no Python test ran in layout/tests"; exit 1; }
 
 # rewrites the sizer's sections of sizes/bpf.tcl; a fault that patches the
 # sizes is rebuilt with annotate, never with this

@@ -1,8 +1,9 @@
 Design review table
 ===================
 
-Every finding of the design review of the architecture and every case of the
-second review of the plan is listed below with the case that fails, its
+Every finding of the design review of the architecture, every case of the
+second review of the plan and every finding of the review of gm_cell is listed
+below with the case that fails, its
 severity, the fix and the test or run that covers it. A cover that is not
 built stands in signoff/pending under the key given in its row, and the work
 that builds it is named after its step in the architecture's Order of work
@@ -292,3 +293,133 @@ gives the reason in its row.
        pins, with the same codes as bpf.
      - Not built (plan:replica). It comes with the filter schematic, the
        replica and the shared tuning script.
+
+Review of gm_cell
+-----------------
+
+These findings come from a read of the whole tree after gm_cell landed, and
+from a second simulation of the extracted cell. The figures of the covers come
+from ``signoff run signoff/bpf.toml`` and ``signoff sim signoff/bpf.toml gm``
+at commit 6841532 unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and its state
+   * - G1
+     - The documents lay in two folders, and the review table was not the
+       reStructuredText table at doc/design_review.rst that the
+       specification's owner asked for.
+     - minor, because no check depends on it
+     - One documents folder, doc/, and this table in reStructuredText with a
+       row for every finding.
+     - This document. Built.
+   * - G2
+     - L3 said that the common-mode loop is exercised, and C2 that the
+       shared loop was fixed, while the benches showed less.
+     - moderate, because the table claimed covers that did not exist
+     - L3 and C2 now say what the cm_error, shared_cm_error and cmloop runs
+       show and what they do not.
+     - The rows L3 and C2 above. Built.
+   * - G3
+     - Nothing judged the sign of Gm. gm_us is a magnitude, so a schematic
+       and layout with outp and outn swapped passed every row.
+     - serious, because a filter of such cells would not resonate
+     - An own binding row, gm_phase, holds the phase of Gm at 10 MHz within
+       ±45° of 0°.
+     - gm_phase is met at tt, ss_hot and ff_cold (−0.94° to −1.04°). The
+       fault swap_outputs swaps the drains of the input pair in the
+       schematic and the layout, passes LVS and is caught by gm_phase at
+       179.2°. Built.
+   * - G4
+     - The output resistance, the DC gain of 50, the phase lead of 1.2° and
+       the loop gain of 170 in the gm_cell notes rested on a run that was not
+       kept. A second simulation gave 0.87 MΩ of differential output
+       resistance and a net lag of 0.24° into the node capacitance.
+     - serious, because the sign of the phase error decides whether the
+       resonators gain or lose Q
+     - The gm bench prints rout_diff_kohm, rout_cm_kohm and phase_error_deg
+       (into Gm / (2π f0) between the outputs, positive for a lead). The hand
+       figures use the device figures of the gm_op bench
+       (``signoff sim signoff/hand.toml gm_op --schematic``), and the old
+       statements are withdrawn in the gm_cell notes.
+     - At tt the bench gives 867 kΩ (hand 858 kΩ), 4.92 kΩ (hand 4.73 kΩ)
+       and a lag of 0.34° (hand 0.32°), and a lag of 0.23° to 0.44° over the
+       corners. benches/tests/gm.test checks every figure of the bench on a
+       stand-in cell with hand values. Built. The trim that must take out the
+       lag is not built (plan:trim, plan:bench_trim).
+   * - G5
+     - The common-mode sense follows a nonlinear common mode at large
+       swing. A forced differential output near 1.0 V moved the output
+       common mode by 27 mV in the second simulation.
+     - moderate, because a node that swings past the limit leaves the
+       cm_error row
+     - The gm bench prints cm_swing_limit_v, the differential output at
+       which the common-mode error reaches the 50 mV of the cm_error row, on
+       both sides. The gm_cell notes give it as the cell's largest usable
+       swing.
+     - 1.080 V at tt, 1.172 V at ss_hot and 0.962 V at ff_cold (hand
+       0.94 V, where the amplifier pairs steer fully). Built. The filter's
+       node swing against it is not built (plan:node_swing).
+   * - G6
+     - annotate-3.2, params-2.2 and the extblock test of an empty result
+       ignored the exit code, and tests/run.tcl passed a folder with no test
+       file.
+     - moderate, because a broken tool could pass its tests
+     - The exit codes are asserted. tests/run.tcl fails on a missing folder,
+       a folder with no test file and a run of no test, and ``make test``
+       fails when the Python step runs no test.
+     - sizer/tests/runner.test (runner-1.1 to runner-2.5) and the cases
+       named. Built.
+   * - G7
+     - Cases were missing in sizes::is_number and check_device, the
+       annotator, params.tcl, lay::mos_row and lay::join_trunks.
+     - moderate, because five of the new cases found real errors
+     - The cases were added. They found that a leading zero was read as an
+       octal number, that a stray closing brace in a schematic passed the
+       annotator, that two parameter names which ngspice reads as one were
+       both written, and two places where lay::join_trunks left a via
+       outside its metal or cut a trunk short. All five are mended, and the
+       gm_cell layout is unchanged by the last two (an XOR of the GDS before
+       and after is empty).
+     - sizes-2.16 to sizes-3.1, annotate-1.6, annotate-2.4 to annotate-2.8,
+       annotate-3.6 and annotate-3.7, params-2.6 to params-2.12, row-1 to
+       row-6 and trunk-1 to trunk-10. Built.
+   * - G8
+     - .ci/run checked the versions of ngspice, xschem and Magic only, while
+       the README said every tool. awk was used but not installed, and
+       tcllib was installed but not used.
+     - minor, because the machine image holds the tools
+     - .ci/run also checks netgen, KLayout, signoff and the kit's folders,
+       installs mawk and no longer installs tcllib. The README's Tools table
+       says what is checked.
+     - .ci/run. Built.
+   * - G9
+     - The bench decks and the annotated schematic did not say that they
+       are generated, and the Makefile's ``benches`` loop went on after a
+       failed copy.
+     - minor
+     - Each deck names ``make benches`` and its schematic on its second
+       line, xschem/gm_cell.sch carries a text that the annotator writes its
+       sizes, and the loop stops at the first failed copy.
+     - The ``[[rebuilt]]`` entries of signoff/bpf.toml. Built.
+   * - G10
+     - Documents were cited by file name or number, limits were not called
+       the specification's, and some figures named no run.
+     - minor
+     - Citations by title and section, limits as the specification's, and a
+       command and commit for every figure of the documents.
+     - The documents in doc/ and the README. Built.
+   * - G11
+     - The pending reasons of plan:tuning_array and plan:views said what was
+       not so.
+     - minor
+     - Reworded. The array's rows go between the input pair and the
+       common-mode amplifier, so the rows above move up. plan:views names the
+       views of bpf.
+     - signoff/pending. Built.

@@ -9,11 +9,12 @@ The first block through the whole chain is gm_cell, the filter's transconductor:
 | command | what it does |
 | --- | --- |
 | `make` | builds the parameter file, the netlists, the layouts and the check copies of the sizer and the annotator, runs `signoff run signoff/bpf.toml`, then `make proof` |
-| `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures, EXTBlock step) |
+| `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures, EXTBlock step, and the gm bench's measurements on a stand-in cell) |
 | `make size` | runs the sizer on specs/bpf.tcl, which rewrites its sections of sizes/bpf.tcl and writes build/sizer/predictions.tcl |
 | `make proof` | holds the equations of the DECT filter paper, section III, at fixed points against hand calculations |
 | `make annotate` | writes the sizes of sizes/bpf.tcl into the device attributes of xschem/*.sch |
 | `make benches` | netlists the testbench schematics over the committed decks in benches/ |
+| `signoff sim signoff/hand.toml gm_op --schematic` | prints the operating point of gm_cell's devices, which the hand calculations of the gm_cell notes use |
 
 Sizes live in sizes/bpf.tcl only. The sizer writes its bpf and replica sections, and the gm_cell section holds the hand first cut until the device stage of the sizer exists. The annotator copies the device sizes into the schematics, the layout generators and the benches read them directly, and `[[rebuilt]]` entries of signoff/bpf.toml hold the committed sizes, schematics and decks equal to what the tools write now. After a change of the specification, run `make size`; after a change of sizes or of a testbench, run `make annotate benches`; then commit the result.
 
@@ -44,9 +45,9 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | sizes/ | sizes/bpf.tcl, the sized parameters (the sizer's filter values and the hand first cut of gm_cell) |
 | sizer/ | the sizer (size.tcl and its parts), the sizes reader, the parameter generator, the annotator, their tcltest files, and proof/, the equation checks of `make proof` |
 | xschem/ | schematics and symbols of the cells, and the testbench schematics |
-| benches/ | ngspice decks netlisted from the testbench schematics |
+| benches/ | ngspice decks netlisted from the testbench schematics, tests/ with the tests of their measurements, and hand/ with the operating-point deck of signoff/hand.toml |
 | layout/ | Magic Tcl layout generators, their shared procedures and the EXTBlock step |
-| signoff/ | bpf.toml, the locked limits files and pending |
+| signoff/ | bpf.toml, the locked limits files, pending, and hand.toml, the configuration of the operating-point bench (not a sign-off) |
 | tests/ | run.tcl, the tcltest runner, cases/, the test inputs written for the unit tests, and faults/, the patches of the fault entries |
 | doc/ | the design notes of gm_cell and of the sizer, the design review table (design_review.rst) and the CI time record |
 

@@ -15,7 +15,7 @@ cmc is a port. In the filter every node is driven by up to three cells (node 1 b
 | port | direction | description |
 | --- | --- | --- |
 | inp, inn | input | differential input |
-| outp, outn | output | differential output current; outp rises with inp |
+| outp, outn | output | differential output current; outp rises with inp; largest usable differential swing 0.96 V (cm_swing_limit_v at ff_cold) |
 | vbn | input | gate voltage of the nMOS tails, from a diode-connected nMOS that carries iref (4 um by 2 um for 10 uA) |
 | vcm | input | output common-mode reference, 1.75 V |
 | cmc | inout | load gate node, joined between the cells that share an output node |
@@ -37,29 +37,43 @@ The rppd value at w = 1 um and l = 12 um is 70 Ω + 260 Ω × 12 / 1.006 = 3171 
 
 Headroom. The output common mode is 1.75 V. The pair's gate-source voltage is near 0.95 V with the body effect, so the sources sit near 0.8 V, and the drop of 70 uA across R leaves the tail node near 0.58 V. That is about 0.3 V above the saturation voltage of MT. The loads need about 0.5 V of source-drain voltage and have 1.25 V at 3.0 V.
 
-Common mode. The amplifier devices (4 um by 2 um at 10 uA) give gm_c ≈ 0.1 mS. A common-mode step Δv changes the current of MPC by gm_c Δv, and the loads by 3.5 times that, so the loop acts on each output with about 0.35 mS against an output resistance near 0.5 MΩ, a loop gain near 170. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by about 2 uA / 0.35 mS = 6 mV, which is the hand bound on the systematic error. The cmloop bench measures the loop transconductance at 203 uS at tt and 177 to 234 uS over the corners (the sign-off run of `.ci/run` at commit 32ff827), about 0.6 of this estimate, so the bound is nearer 10 mV, and the cmc pole at 24 to 30 MHz. The sizer notes give the common capacitance that this loop needs (section Common-mode capacitance).
+Common mode. The amplifier devices (4 um by 2 um at 10 uA) were taken at gm_c ≈ 0.1 mS in the first cut. A common-mode step Δv changes the current of MPC by gm_c Δv, and each load by 3.5 times that, so the loop acts on each output with a loop transconductance of 3.5 gm_c. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by 2 uA divided by that transconductance. The operating point of the schematic gives gm_c = 59.9 uS (see below), so the loop transconductance is 0.21 mS rather than 0.35 mS and the hand bound on the systematic error is about 10 mV. The sizer notes (section Common-mode capacitance) give the common capacitance that this loop needs.
 
 ## Simulated against hand
 
-The figures below come from `signoff sim signoff/bpf.toml gm`, the gm bench on the netlist that signoff extracts from the layout with wire resistance and capacitance (parasitics "rc"), run on 2026-12-21 on the tree of this landing. The sign-off run of CI simulates the same bench and judges the rows.
+The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 6841532). At tt it gives for the pair device gm = 871.3 uS, gmb = 187.8 uS, gds = 9.00 uS at 69.2 uA, for a load gm = 197.9 uS and gds = 0.279 uS, for MPC gm = 56.6 uS, and for an amplifier device gm = 59.9 uS at 9.94 uA.
+
+- Gm. With R = 3171 Ω, (gm + gmb) R = 3.36 and Gm = gm / (2 (1 + (gm + gmb) R)) = 99.96 uS.
+- Output resistance. The degeneration lowers the pair's output conductance to gds / (1 + (gm + gmb) R + gds R) = 2.05 uS. With the load's 0.28 uS, each output sees 2.33 uS, or 429 kΩ, so the differential output resistance is 858 kΩ.
+- Integrator phase error. Into the node capacitance Gm / (2π f0) = 1.59 pF (differential), the integrator's DC gain is Gm × Rdiff = 86. Its finite gain gives a lead of atan(1/86) = 0.67°, and the lag of Gm itself (0.98° at tt, from the bench) is larger, so the net error is a lag of about 0.32°.
+- Common-mode output resistance. Each load moves by (197.9 / 56.6) × 59.9 uS = 209 uS per volt of output common mode, so 1 A into each output moves the common mode by 1 / 211 uS = 4.73 kΩ, counting the 2.3 uS of the outputs.
+- Common-mode swing. The loop holds only while both amplifier pairs still steer. A pair carries all of its tail current at √2 × 2 ID / gm_c = √2 × 0.33 V = 0.47 V of input, so the loop opens at a differential output near 0.94 V. Beyond that the output common mode is set by the open-loop balance of the loads and the pair, and it falls.
+
+The figures below come from `signoff sim signoff/bpf.toml gm` at commit 6841532, the gm bench on the netlist that signoff extracts from the layout with wire resistance and capacitance (parasitics "rc"). The sign-off run of CI simulates the same bench and judges the rows.
 
 | figure | hand | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| Gm at 10 MHz (uS) | 100.1 | 98.24 | 87.39 | 111.11 |
-| error against 100 uS (%) | 0.1 | −1.76 | −12.61 | 11.11 |
+| Gm at 10 MHz (uS) | 99.96 | 98.24 | 87.39 | 111.11 |
+| error against 100 uS (%) | 0.0 | −1.76 | −12.61 | 11.11 |
 | phase of Gm at 10 MHz (deg) | | −0.98 | −1.04 | −0.94 |
+| differential output resistance rout_diff_kohm (kΩ) | 858 | 867 | 918 | 773 |
+| common-mode output resistance rout_cm_kohm (kΩ) | 4.73 | 4.92 | 5.66 | 4.28 |
+| integrator phase error phase_error_deg, positive for a lead (deg) | −0.32 | −0.34 | −0.44 | −0.23 |
+| common-mode swing limit cm_swing_limit_v (V, differential) | 0.94 | 1.080 | 1.172 | 0.962 |
 | cell supply current (uA) | 180 | 177.3 | 177.6 | 176.4 |
-| output common-mode error (mV) | below 6 | 0.27 | 0.08 | 0.30 |
+| output common-mode error (mV) | below 10 | 0.27 | 0.08 | 0.30 |
 | tail node (V) | 0.58 | 0.598 | 0.555 | 0.645 |
 | cmc (V) | | 1.961 | 1.584 | 2.345 |
 
-The hand transconductance lies 1.9% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c", a `signoff sim` run of 2026-12-21 on the first layout, before the tail sources were also tied down to the ring) the same bench gave 99.76 uS. The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
+The hand transconductance lies 1.7% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c") the same bench gives 99.76 uS at tt (`signoff sim build/bpf_c.toml gm` at commit 6841532, where build/bpf_c.toml is signoff/bpf.toml with `parasitics = "c"`). The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
 
-The phase of −1° at 10 MHz is the lag of the cell's parasitic poles. The output resistance is near 0.5 MΩ, estimated from the device conductances of an ngspice operating point of the schematic netlist at tt that was run while sizing and is not kept in the repository (gds of 0.28 uS for a load and 8.9 uS for a pair device, the latter raised by the degeneration). No bench measures it yet. It limits the DC gain of an integrator to Gm × Rout ≈ 50, a phase lead of about 1.2°. Both lie inside the trim range of −91° to −89° that the Q and phase trim must cover, and both belong to the trim bench, which comes with the full transconductor in the architecture's Order of work.
+The output resistance and the phase error agree with the hand figures within 1% and 0.03° at tt. The net integrator error is a lag at every corner, so the cell by itself raises the Q of its resonator rather than lowering it. At 0.23° to 0.44° it is larger than the 0.19° that the specification's gain row allows (finding O3 of the design review of the architecture), which is what the Q and phase trim of the full transconductor must take out. An earlier version of these notes gave an output resistance near 0.5 MΩ, a DC gain near 50 and a net lead of 1.2°. Those figures took the single-ended resistance of one output for the differential one and left out the lag of Gm, and they are withdrawn.
+
+The common-mode swing limit is the differential output at which the output common mode leaves vcm by 50 mV, the limit of the cm_error row. The bench finds it on both sides of zero and prints the smaller. The hand figure is 13% low at tt, because the amplifier pairs, in moderate inversion, steer more gradually than the square law assumes. The least figure, 0.96 V at ff_cold, is the cell's largest usable differential output swing. The filter's largest node swing at the SFDR point must stay below it, which is checked once the filter exists (plan:node_swing).
 
 ## Input common mode
 
-The pair's inputs must sit near the output common mode, because the filter's nodes drive the next cells directly. After its own figures the gm bench holds the reference at 1.75 V and moves only the common mode of the inputs (Vic), printing gm_us_in500 to gm_us_in2800. The figures below come from the same `signoff sim signoff/bpf.toml gm` run as the table above. No row judges them yet.
+The pair's inputs must sit near the output common mode, because the filter's nodes drive the next cells directly. After its own figures the gm bench holds the reference at 1.75 V and moves only the common mode of the inputs (Vic), printing gm_us_in500 to gm_us_in2800. The figures below come from the same `signoff sim signoff/bpf.toml gm` run at commit 6841532 as the table above. No row judges them yet.
 
 | input common mode (V) | 0.5 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 | 2.5 | 2.8 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
@@ -75,11 +89,25 @@ Below about 1.25 V the tail runs out of headroom, and at 2.8 V the pair leaves s
 | --- | --- | --- | --- |
 | gm_error | gm.gm_err_pct | −15% to +15% | tt, ss_hot, ff_cold |
 | cm_error | gm.cm_error_mv | at most 50 mV | tt, ss_hot, ff_cold |
+| gm_phase | gm.gm_phase_deg | −45° to +45° | tt, ss_hot, ff_cold |
 | shared_cm_error | cmshare.shared_cm_error_mv | at most 50 mV | tt, 30 mismatch samples |
 
 The gm bench drives the cell differentially around vcm, biases it from a diode-connected nMOS fed with iref, and holds both outputs to AC ground through 1 uF, so the operating point is set by the cell's own CMFB and the output currents are short-circuit currents. The design value 100 uS reaches the bench through build/params/bpf.param, which sizer/params.tcl writes from sizes/bpf.tcl, so the limit stays at ±15% when the design value changes.
 
-The cmshare bench places three extracted cells on one output node with their cmc pins joined, as the filter will, and three more on a second node with separate cmc pins. Over 30 mismatch samples at tt (`signoff sim signoff/bpf.toml cmshare`, 2026-12-21) the joined node's common-mode error stays below 4.9 mV. With separate pins the load gates of the three cells spread by up to 14 mV (printed as split_gate_spread_mv), which at a load transconductance near 0.25 mS (70 uA at about 0.55 V of overdrive, a hand estimate) shifts about 3.5 uA, 5% of the load current, between cells. No row judges the separate case.
+The gm_phase row holds the sign of Gm. gm_us is a magnitude, so a cell whose outputs are swapped would meet gm_error. With outp rising with inp the phase at 10 MHz is the small lag of the cell (about −1°), and with the outputs swapped it is near 180°. The fault entry swap_outputs swaps the drains of the input pair in the schematic and in the layout alike, so that LVS still matches, and the gm_phase row catches it (179.2° in the `signoff run signoff/bpf.toml` at commit 6841532).
+
+Four more cells in the gm bench give the figures of the table above, each with its own bias diode and supply source so that none of them disturbs the first.
+
+| cell | load | figure |
+| --- | --- | --- |
+| x2 | 1.59 pF between the outputs (Gm / (2π f0) at the design value), driven like the first cell | phase_error_deg, the phase of the output voltage at 10 MHz plus 90° |
+| x3 | 1 A (AC) into outp and out of outn, inputs at the common mode | rout_diff_kohm at 1 kHz |
+| x4 | 1 A (AC) into each output, inputs at the common mode | rout_cm_kohm at 1 kHz, the common-mode voltage per ampere into each output |
+| x5 | a DC source between the outputs, swept 0 to 2.5 V and 0 to −2.5 V | cm_swing_rise_v, cm_swing_fall_v and the smaller of them, cm_swing_limit_v |
+
+benches/tests/gm.test runs the committed deck in ngspice around a stand-in cell built from ideal sources, whose figures are known by hand, and checks every figure of the bench against them, the swing limit on both sides in both orders and the case where one side never reaches the limit.
+
+The cmshare bench places three extracted cells on one output node with their cmc pins joined, as the filter will, and three more on a second node with separate cmc pins. Over 30 mismatch samples at tt (`signoff run signoff/bpf.toml` at commit 6841532) the joined node's common-mode error stays below 4.84 mV, and the node of separate gates below 5.15 mV. With separate pins the load gates of the three cells spread by up to 14 mV (printed as split_gate_spread_mv), which at the load's transconductance of 198 uS (gm_op bench) shifts about 2.8 uA, 4% of the load current, between cells. The joined pin therefore keeps the loads of one node from pulling against each other, but these runs do not show a smaller common-mode error than separate loops give. No row judges the separate case.
 
 ## Layout
 
@@ -93,7 +121,7 @@ layout/gm_cell.tcl draws the cell from the kit's Magic device generators with th
 | common-mode amplifier | dummy, MC1, MC2, MC4, MC3, dummy |
 | loads | dummy, MPX, ML1, ML2, MPC, dummy, in one n-well with its tap strip above |
 
-Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The source columns of the tail row run straight down to the ring in Metal2, so that the mirrors see the ground of the ring rather than that of a long lane. The cell measures 3136 um².
+Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The source columns of the tail row run straight down to the ring in Metal2, so that the mirrors see the ground of the ring rather than that of a long lane. The cell measures 3136 um² (gm_cell.area_um2 = 3135.9 in `signoff run signoff/bpf.toml` at commit 6841532).
 
 The tuning array of switched degenerated pairs and the trim come with the full transconductor in the architecture's Order of work. Their rows go between the input pair and the common-mode amplifier, on the same trunks, so the rows above move up and nothing else changes.
 

@@ -15,6 +15,7 @@ let m1_id_ua = 1e6 * @n.x1.xm1.nsg13_hv_nmos[ids]
 let m1_gm_us = 1e6 * @n.x1.xm1.nsg13_hv_nmos[gm]
 let m1_gmb_us = 1e6 * @n.x1.xm1.nsg13_hv_nmos[gmb]
 let m1_gds_us = 1e6 * @n.x1.xm1.nsg13_hv_nmos[gds]
+let m1_cgs_ff = 1e15 * @n.x1.xm1.nsg13_hv_nmos[cgs]
 let ml1_gm_us = 1e6 * @n.x1.xml1.nsg13_hv_pmos[gm]
 let ml1_gds_us = 1e6 * @n.x1.xml1.nsg13_hv_pmos[gds]
 let mpc_gm_us = 1e6 * @n.x1.xmpc.nsg13_hv_pmos[gm]
@@ -23,6 +24,6 @@ let mc1_gm_us = 1e6 * @n.x1.xmc1.nsg13_hv_nmos[gm]
 let mt_gds_us = 1e6 * @n.x1.xmt.nsg13_hv_nmos[gds]
 let source_v = v(x1.sp)
 let tail_v = v(x1.tail)
-print m1_id_ua m1_gm_us m1_gmb_us m1_gds_us ml1_gm_us ml1_gds_us mpc_gm_us mc1_id_ua mc1_gm_us mt_gds_us source_v tail_v
+print m1_id_ua m1_gm_us m1_gmb_us m1_gds_us m1_cgs_ff ml1_gm_us ml1_gds_us mpc_gm_us mc1_id_ua mc1_gm_us mt_gds_us source_v tail_v
 .endc
 .end

@@ -41,9 +41,10 @@ Common mode. The amplifier devices (4 um by 2 um at 10 uA) were taken at gm_c �
 
 ## Simulated against hand
 
-The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 6841532). At tt it gives for the pair device gm = 871.3 uS, gmb = 187.8 uS, gds = 9.00 uS at 69.2 uA, for a load gm = 197.9 uS and gds = 0.279 uS, for MPC gm = 56.6 uS, and for an amplifier device gm = 59.9 uS at 9.94 uA.
+The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 6841532). At tt it gives for the pair device gm = 871.3 uS, gmb = 187.8 uS, gds = 9.00 uS and Cgs = 163 fF at 69.2 uA, for a load gm = 197.9 uS and gds = 0.279 uS, for MPC gm = 56.6 uS, and for an amplifier device gm = 59.9 uS at 9.94 uA.
 
 - Gm. With R = 3171 Ω, (gm + gmb) R = 3.36 and Gm = gm / (2 (1 + (gm + gmb) R)) = 99.96 uS.
+- Phase of Gm. The current of the pair's Cgs flows into the source node and never reaches the drain, so the degeneration turns it into a lag of ωCgs (gm + gmb)(1 + gmb R) R / (gm (1 + (gm + gmb) R)) = 0.83° at 10 MHz.
 - Output resistance. The degeneration lowers the pair's output conductance to gds / (1 + (gm + gmb) R + gds R) = 2.05 uS. With the load's 0.28 uS, each output sees 2.33 uS, or 429 kΩ, so the differential output resistance is 858 kΩ.
 - Integrator phase error. Into the node capacitance Gm / (2π f0) = 1.59 pF (differential), the integrator's DC gain is Gm × Rdiff = 86. Its finite gain gives a lead of atan(1/86) = 0.67°, and the lag of Gm itself (0.98° at tt, from the bench) is larger, so the net error is a lag of about 0.32°.
 - Common-mode output resistance. Each load moves by (197.9 / 56.6) × 59.9 uS = 209 uS per volt of output common mode, so 1 A into each output moves the common mode by 1 / 211 uS = 4.73 kΩ, counting the 2.3 uS of the outputs.
@@ -55,7 +56,7 @@ The figures below come from `signoff sim signoff/bpf.toml gm` at commit 6841532,
 | --- | --- | --- | --- | --- |
 | Gm at 10 MHz (uS) | 99.96 | 98.24 | 87.39 | 111.11 |
 | error against 100 uS (%) | 0.0 | −1.76 | −12.61 | 11.11 |
-| phase of Gm at 10 MHz (deg) | | −0.98 | −1.04 | −0.94 |
+| phase of Gm at 10 MHz (deg) | −0.83 | −0.98 | −1.04 | −0.94 |
 | differential output resistance rout_diff_kohm (kΩ) | 858 | 867 | 918 | 773 |
 | common-mode output resistance rout_cm_kohm (kΩ) | 4.73 | 4.92 | 5.66 | 4.28 |
 | integrator phase error phase_error_deg, positive for a lead (deg) | −0.32 | −0.34 | −0.44 | −0.23 |
@@ -67,7 +68,7 @@ The figures below come from `signoff sim signoff/bpf.toml gm` at commit 6841532,
 
 The hand transconductance lies 1.7% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. With capacitance alone extracted (parasitics "c") the same bench gives 99.76 uS at tt (`signoff sim build/bpf_c.toml gm` at commit 6841532, where build/bpf_c.toml is signoff/bpf.toml with `parasitics = "c"`). The spread over corners (−12.6% to +11.1%) stays inside the own row of ±15%, with 2.4 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
 
-The output resistance and the phase error agree with the hand figures within 1% and 0.03° at tt. The net integrator error is a lag at every corner, so the cell by itself raises the Q of its resonator rather than lowering it. At 0.23° to 0.44° it is larger than the 0.19° that the specification's gain row allows (finding O3 of the design review of the architecture), which is what the Q and phase trim of the full transconductor must take out. An earlier version of these notes gave an output resistance near 0.5 MΩ, a DC gain near 50 and a net lead of 1.2°. Those figures took the single-ended resistance of one output for the differential one and left out the lag of Gm, and they are withdrawn.
+The output resistance and the phase error agree with the hand figures within 1% and 0.03° at tt. The phase of Gm is 0.15° more of a lag than the hand figure, and the schematic netlist gives nearly the same (−0.97° at tt, `signoff sim signoff/bpf.toml gm --schematic` at the same commit), so the rest lies in the devices and not in the wiring. The net integrator error is a lag at every corner, so the cell by itself raises the Q of its resonator rather than lowering it. At 0.23° to 0.44° it is larger than the 0.19° that the specification's gain row allows (finding O3 of the design review of the architecture), which is what the Q and phase trim of the full transconductor must take out. An earlier version of these notes gave an output resistance near 0.5 MΩ, a DC gain near 50 and a net lead of 1.2°. Those figures took the single-ended resistance of one output for the differential one and left out the lag of Gm, and they are withdrawn.
 
 The common-mode swing limit is the differential output at which the output common mode leaves vcm by 50 mV, the limit of the cm_error row. The bench finds it on both sides of zero and prints the smaller. The hand figure is 13% low at tt, because the amplifier pairs, in moderate inversion, steer more gradually than the square law assumes. The least figure, 0.96 V at ff_cold, is the cell's largest usable differential output swing. The filter's largest node swing at the SFDR point must stay below it, which is checked once the filter exists (plan:node_swing).
 

@@ -41,7 +41,7 @@ Common mode. The amplifier devices (4 um by 2 um at 10 uA) were taken at gm_c �
 
 ## Simulated against hand
 
-The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 6841532). At tt it gives for the pair device gm = 871.3 uS, gmb = 187.8 uS, gds = 9.00 uS and Cgs = 163 fF at 69.2 uA, for a load gm = 197.9 uS and gds = 0.279 uS, for MPC gm = 56.6 uS, and for an amplifier device gm = 59.9 uS at 9.94 uA.
+The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 3c25e0d). At tt it gives for the pair device gm = 871.3 uS, gmb = 187.8 uS, gds = 9.00 uS and Cgs = 163 fF at 69.2 uA, for a load gm = 197.9 uS and gds = 0.279 uS, for MPC gm = 56.6 uS, and for an amplifier device gm = 59.9 uS at 9.94 uA.
 
 - Gm. With R = 3171 Ω, (gm + gmb) R = 3.36 and Gm = gm / (2 (1 + (gm + gmb) R)) = 99.96 uS.
 - Phase of Gm. The current of the pair's Cgs flows into the source node and never reaches the drain, so the degeneration turns it into a lag of ωCgs (gm + gmb)(1 + gmb R) R / (gm (1 + (gm + gmb) R)) = 0.83° at 10 MHz.

@@ -286,7 +286,7 @@ proc size::run {spec_path sizes_path} {
     if {$idd > [dict get $spec idd_max_ma]} {
         error "idd_max_ma: [dict get $spec idd_max_ma] mA is below the [format %.3f $idd] mA that [expr {2 * $n + 3}] cells and the bias draw at the $worst code"
     }
-    stage current "[expr {2 * $n + 3}] cells, [format %.3f $idd] mA at the $worst code, budget [dict get $spec idd_max_ma] mA"
+    stage current "[expr {2 * $n + 3}] cells, [format %.3f $idd] mA at the $worst code, against the specification's [dict get $spec idd_max_ma] mA"
 
     set prototype [filter::prototype $n]
     stage prototype "Butterworth g = [join [lmap g $prototype {format %.4f $g}] {, }]"

@@ -10,7 +10,7 @@ sfdr_margin_db 2.0
 
 # transconductor, until the device stage of the sizer computes it: Gm and
 # currents of the hand first cut of gm_cell (cell current from its gm bench at
-# tt), NEF and IIP3 from the second simulation that the architecture quotes
+# tt), NEF and IIP3 as the architecture's Sizer section quotes them
 gm_us 100.0
 nef 1.1
 ip3_dbv 8.4

@@ -177,7 +177,7 @@ test nodal-6.1 {edges of the eighth-order filter} -body {
 } -result {9.54 10.55 1.000}
 
 # Node 1 peaks near both edges and returns to its centre value at fZL and
-# fZH. Design review B1 gives fZH near 11.4 MHz by the ideal nodal model.
+# fZH. Finding B1 of the design review of the architecture gives fZH near 11.4 MHz by the ideal nodal model.
 # Inside the band node 1 ripples about its centre value; fZL must not be
 # taken from that ripple, so it lies below the lower edge.
 test nodal-6.2 {fZH near 11.4 MHz} -body {

@@ -121,7 +121,7 @@ test size-5.1 {centre, gain and edges at tt} -body {
 } -result {10.0000 1 9.51 10.52}
 
 # With the resonators moved so that the centre is exactly f0, fZH falls
-# from 11.41 to 11.37 MHz, still near the 11.4 MHz of design review B1.
+# from 11.41 to 11.37 MHz, still near the 11.4 MHz of finding B1 of the design review of the architecture.
 test size-5.2 {fZL and fZH at tt} -body {
     set tt [dict get $predictions tt]
     list [format %.2f [dict get $tt fzl_mhz]] [format %.1f [dict get $tt fzh_mhz]]
@@ -223,7 +223,7 @@ test size-7.5 {an input divider above 1} -body {
         [spec_file {order 12 bw_mhz 5.0 tone_offset_mhz 3.0 idd_max_ma 5}]] [file exists $out]
 } -result {1 {size: bw_mhz: an input divider of ratio 1.93 would be needed for 0 dB; the external Q 1.04 of order 12 at this bandwidth is too low} 0}
 
-test size-7.6 {the idd budget just above the draw passes} -body {
+test size-7.6 {the specification's idd just above the draw passes} -body {
     set out [file join $scratch passed.tcl]
     set result [size --out $out --predictions [file join $scratch passed_predictions.tcl] [spec_file {idd_max_ma 2.41}]]
     list [lindex $result 0] [file exists $out]

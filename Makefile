@@ -10,9 +10,9 @@ CELLS := gm_cell
 BENCHES := gm cmshare cmloop
 SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl
-SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl)
+SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl models.tcl)
 
-.PHONY: all test size proof params annotate netlist benches layout views signoff clean
+.PHONY: all test models size proof params annotate netlist benches layout views signoff clean
 
 all: signoff proof
 
@@ -22,6 +22,11 @@ test:
 	$(PYTHON_EXE) -m unittest discover -s layout/tests -p '*_test.py' 2> build/unittest.out || { cat build/unittest.out; exit 1; }
 	cat build/unittest.out
 	@grep -q '^Ran [1-9]' build/unittest.out || { echo "test: no Python test ran in layout/tests"; exit 1; }
+
+# gm/ID tables of the MOS devices at the locked corners, one ngspice run a
+# corner in build/models
+models:
+	tclsh models/sweep.tcl build/models models
 
 # rewrites the sizer's sections of sizes/bpf.tcl; a fault that patches the
 # sizes is rebuilt with annotate, never with this

@@ -59,28 +59,32 @@ proc kit::lib_param {path section name} {
     error "$path: $section: no parameter $name"
 }
 
-# parameter NAME of .model MODEL at PATH, from its continuation lines
+# parameter NAME of .model MODEL at PATH, from its own line or its
+# continuation lines; names are matched in either case, as SPICE does
 proc kit::model_param {path model name} {
     set inside 0
     set found 0
+    set pattern "(?:^|\[\\s(+\])$name\\s*=\\s*(\[^\\s;()\]+)"
     foreach line [lines $path] {
-        if {[regexp -nocase {^\s*\.model\s+(\S+)} $line -> label]} {
+        if {[regexp -nocase {^\s*\.model\s+(\S+)\s*(.*)$} $line -> label rest]} {
             set inside [expr {$label eq $model}]
             incr found $inside
+            if {!$inside} {
+                continue
+            }
+            set text $rest
+        } elseif {!$inside} {
             continue
-        }
-        if {!$inside} {
-            continue
-        }
-        if {![regexp {^\s*\+} $line]} {
+        } elseif {![regexp {^\s*\+(.*)$} $line -> text]} {
             set inside 0
             continue
         }
-        if {[regexp "^\\s*\\+\\s*$name\\s*=\\s*(\[^\\s;\]+)" $line -> text]} {
-            if {![sizes::is_number $text]} {
-                error "$path: $model $name: \"$text\" is not a number"
+        regsub {;.*} $text {} text
+        if {[regexp -nocase $pattern $text -> value]} {
+            if {![sizes::is_number $value]} {
+                error "$path: $model $name: \"$value\" is not a number"
             }
-            return $text
+            return $value
         }
     }
     if {!$found} {
@@ -89,8 +93,64 @@ proc kit::model_param {path model name} {
     error "$path: $model: no parameter $name"
 }
 
+# Text of parameter NAME of the .param statements inside .subckt SUBCKT at
+# PATH, continuation lines included. Instance lines and their parameters
+# are passed over.
+proc kit::subckt_param {path subckt name} {
+    set inside 0
+    set found 0
+    set statement ""
+    foreach line [lines $path] {
+        regsub {;.*} $line {} line
+        if {[regexp -nocase {^\s*\.subckt\s+(\S+)} $line -> label]} {
+            set inside [expr {$label eq $subckt}]
+            incr found $inside
+            set statement ""
+            continue
+        }
+        if {!$inside} {
+            continue
+        }
+        if {[regexp -nocase {^\s*\.ends\M} $line]} {
+            set inside 0
+            continue
+        }
+        if {[regexp {^\s*\+(.*)$} $line -> text]} {
+            if {$statement ne "param"} {
+                continue
+            }
+        } elseif {[regexp -nocase {^\s*\.param\s+(.*)$} $line -> text]} {
+            set statement param
+        } else {
+            set statement ""
+            continue
+        }
+        foreach {- label value} [regexp -all -inline {([^\s=]+)\s*=\s*(\S+)} $text] {
+            if {[string equal -nocase $label $name]} {
+                return $value
+            }
+        }
+    }
+    if {!$found} {
+        error "$path: no subckt $subckt"
+    }
+    error "$path: $subckt: no parameter $name"
+}
+
+# D of the effective width weff=w+D of SUBCKT at PATH
+proc kit::width_delta {path subckt} {
+    set text [subckt_param $path $subckt weff]
+    if {![regexp {^w([-+])(.+)$} [string map {" " ""} $text] -> sign number]
+            || ![sizes::is_number $number]} {
+        error "$path: $subckt weff: \"$text\" is not w plus a number"
+    }
+    expr {$sign eq "-" ? -$number : $number}
+}
+
 # cmim capacitance per area and rppd sheet resistance at each process corner,
-# and the temperature coefficients of rppd
+# the temperature coefficients of rppd, rppd's end resistance times width
+# (one end is rzspec/w ohm) and width delta, and the cmim perimeter
+# capacitance per length
 proc kit::passives {pdk_root} {
     variable models
     set folder [file join $pdk_root {*}$models]
@@ -99,8 +159,12 @@ proc kit::passives {pdk_root} {
         dict set values carea $corner [lib_param [file join $folder cornerCAP.lib] cap_$corner cap_carea]
         dict set values rsh $corner [lib_param [file join $folder cornerRES.lib] res_$corner rsh_rppd]
     }
+    set resistors [file join $folder resistors_mod.lib]
     foreach name {tc1 tc2} {
-        dict set values $name [model_param [file join $folder resistors_mod.lib] res_rppd $name]
+        dict set values $name [model_param $resistors res_rppd $name]
     }
+    dict set values rzspec [evaluate "$resistors: rppd rzspec" [subckt_param $resistors rppd rzspec]]
+    dict set values weff_delta [width_delta $resistors rppd]
+    dict set values cjsw [model_param [file join $folder capacitors_mod.lib] cmim_core cjsw]
     return $values
 }

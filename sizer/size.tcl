@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {spec kit filter sfdr} {
+foreach part {spec kit filter sfdr models} {
     source [file join $here $part.tcl]
 }
 

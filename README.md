@@ -10,6 +10,7 @@ The first block through the whole chain is gm_cell, the filter's transconductor:
 | --- | --- |
 | `make` | builds the parameter file, the netlists, the layouts and the check copies of the sizer and the annotator, runs `signoff run signoff/bpf.toml`, then `make proof` |
 | `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures, EXTBlock step, and the gm bench's measurements on a stand-in cell) |
+| `make models` | runs models/sweep.sp at the three locked corners and rewrites the gm/ID tables models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl |
 | `make size` | runs the sizer on specs/bpf.tcl, which rewrites its sections of sizes/bpf.tcl and writes build/sizer/predictions.tcl |
 | `make proof` | holds the equations of the DECT filter paper, section III, at fixed points against hand calculations |
 | `make annotate` | writes the sizes of sizes/bpf.tcl into the device attributes of xschem/*.sch |
@@ -42,6 +43,7 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | folder | contents |
 | --- | --- |
 | specs/ | specs/bpf.tcl, the filter's specification, read by the sizer |
+| models/ | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (generated, committed), the ngspice deck and the script that write them |
 | sizes/ | sizes/bpf.tcl, the sized parameters (the sizer's filter values and the hand first cut of gm_cell) |
 | sizer/ | the sizer (size.tcl and its parts), the sizes reader, the parameter generator, the annotator, their tcltest files, and proof/, the equation checks of `make proof` |
 | xschem/ | schematics and symbols of the cells, and the testbench schematics |

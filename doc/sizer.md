@@ -14,7 +14,7 @@ The sizer turns the filter's specification, specs/bpf.tcl, into the element valu
 
 `make views` writes the same sizes to build/sizer/bpf.tcl, and a `[[rebuilt]]` entry of signoff/bpf.toml holds the committed file equal to it. A fault that patches sizes/bpf.tcl is rebuilt with `make annotate netlist layout`, never with `make size`.
 
-The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and wcs corners, and the temperature coefficients of rppd, are read from the kit's ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` (parameters cap_carea, rsh_rppd, tc1 and tc2). A missing or unreadable parameter stops the run.
+The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and wcs corners, and the temperature coefficients of rppd, are read from the kit's ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` (parameters cap_carea, rsh_rppd, tc1 and tc2). So are the end resistance of rppd (rzspec of the rppd subcircuit, one end being rzspec/w), its width delta (the number added to w in its weff) and the perimeter capacitance of cmim (CJSW of cmim_core). A missing or unreadable parameter stops the run.
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a common capacitance that a node cannot hold, and for a filter whose input divider would need a ratio above 1.
 
@@ -137,10 +137,38 @@ The cmloop bench loads each output of one extracted gm_cell with Ca, drives a co
 
 The present cell needs about 2.3 pF on each output, close to the two-pole estimate in the fourth line. Node 1, with three cells, can hold at most 0.98 pF a cell, because Ca/2 may not exceed its 1.463 pF. With ca_cell_pf = 2.3 the sizer refuses the specification ("3 cells on node n1 need Ca = 6.9 pF, more than twice its differential 1.463 pF"). The specification therefore carries 0.3 pF as the target for the device stage, and the own row cm_peaking (at most 0.5 dB at the sizer's Ca) is open in signoff/pending. The loop must lose most of its transconductance or move its cmc pole well above 30 MHz, for example by feeding most of the load current from a fixed bias and leaving only a small part of each load on cmc, which cuts both the loop transconductance and the cmc capacitance.
 
+## Device tables
+
+models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl hold the gm/ID curves of the two MOS devices, for W = 10 um and ng = 1 with the source grounded. `make models` writes them with models/sweep.tcl, which runs models/sweep.sp once at each locked corner (mos_tt at 27 °C, mos_ss at 85 °C, mos_ff at -40 °C), each run in its own folder under build/models. The deck sweeps vgs from 0.3 to 2.25 V in 10 mV steps at L = 0.5, 1, 2 and 4 um and at the bias points below. The tables keep every second step up to 2.2 V, from a vov of -0.15 V, and only rows with a positive current and a finite gamma. A run takes under 1 s, and the tables are about 280 kB and 95 kB.
+
+| device | vds (V) | vbs (V) | devices of gm_cell |
+| --- | --- | --- | --- |
+| sg13_hv_nmos | 1.0 | -0.8 | input pair |
+| sg13_hv_nmos | 0.6 | 0 | tails and mirrors |
+| sg13_hv_nmos | 1.3 | -0.65 | common-mode amplifier pairs |
+| sg13_hv_pmos | 1.3 | 0 | loads and their diodes |
+
+pMOS voltages and currents are stored as magnitudes. A table starts with the line that names its generator, a `# device` line and comments, then the header, one row a point, and a last line `end N` with the number of rows, so that a truncated table is refused.
+
+| column | unit | meaning |
+| --- | --- | --- |
+| corner, l_um, vds_v, vbs_v | name, um, V, V | key of the block |
+| vgs_v, vth_v, vov_v | V | gate voltage, the model's vth at that point, their difference |
+| id_w_ua | uA/um | drain current per width |
+| gm_id, gmb_id, gds_id | 1/V | small-signal conductances over ID |
+| gm2_id, gm3_id | 1/V², 1/V³ | first and second derivative of gm over vgs (ngspice deriv), over ID |
+| cgg_w_ff | fF/um | the model's total gate capacitance, overlaps included, per width |
+| vdsat_v | V | the model's vdss |
+| gamma | | sid/(4kT gm), sid being the drain thermal noise of the PSP operating point |
+
+sizer/models.tcl reads them. `models::read PATH` returns a dict with the keys path, device, columns (the twelve columns from vgs_v on) and blocks, which maps each key {corner l_um vds_v vbs_v} to its rows in rising vgs. `models::corners`, `models::lengths` and `models::points` list what a table holds. `models::lookup TABLE CORNER L VDS VBS COLUMN BY VALUE` interpolates COLUMN linearly where BY (vgs_v, vov_v, id_w_ua or gm_id) equals VALUE. Lengths and bias points must be tabulated ones. gm_id is looked up on its falling branch from the peak, so a value above the peak is refused, and so is every value outside the tabulated range.
+
+At tt, L = 1 um, vds = 1.0 V and vbs = -0.8 V the input pair at vov = 0.15 V has gm_id 11.09 /V, gmb_id 2.40 /V, gds_id 0.115 /V, vdsat 0.172 V, cgg 2.48 fF/um and gamma 0.76. An ngspice operating point of the same device at the interpolated vgs (0.9565 V) gives gm/ID 11.08 /V and 1.217 uA/um against the table's 1.219 uA/um. A .noise run of that device at 10 MHz gives 1.80e-24 A²/Hz at the drain, the sum of sid (1.70e-24), its flicker noise at 10 MHz and the noise of its gate resistance.
+
 ## Proof
 
 `make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part of the proof, every prediction beside a recorded ngspice figure, is not built (plan:proof).
 
 ## Tests
 
-The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the whole run and its refusals, and the ngspice cross-check. Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.
+The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the whole run and its refusals, and the ngspice cross-check. Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.

@@ -137,6 +137,13 @@ proc lay::join_trunks {{ports {}} {top {}}} {
     }
 }
 
+# The narrowest finger that holds COUNT lanes. The first gate strap sits
+# 0.125 above the finger, so the top lane must end 0.21 below it (M3.b).
+proc lay::finger_min {count} {
+    variable lane_pitch
+    expr {($count - 1) * $lane_pitch + 0.6}
+}
+
 # one row of MOS devices, left to right, centred on x; an item is a dict
 # with name, model, w (total), l, nf, nets (one a diffusion column, left
 # to right) and gate, or tie for a dummy whose terminals are all shorted
@@ -157,7 +164,7 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
     set largest [tcl::mathfunc::max {*}$fingers]
     set centre [expr {$y - 0.095}]
     set count [llength $lane_nets]
-    if {($count - 1) * $lane_pitch + 0.5 > $smallest} {
+    if {[finger_min $count] > $smallest} {
         error "row at $y: $count lanes do not fit a $smallest um finger"
     }
     set lane_y [dict create]

@@ -4,6 +4,10 @@ namespace eval models {
     variable keys {corner l_um vds_v vbs_v}
     variable columns {vgs_v vth_v vov_v id_w_ua gm_id gmb_id gds_id gm2_id gm3_id cgg_w_ff vdsat_v gamma}
     variable by_columns {vgs_v vov_v id_w_ua gm_id}
+
+    # monotonic branches already found, by path, block and column; a read
+    # of a path drops its own
+    variable branches {}
 }
 
 # The table at PATH as a dict: path, device, columns (the value columns of
@@ -12,6 +16,8 @@ namespace eval models {
 proc models::read {path} {
     variable keys
     variable columns
+    variable branches
+    dict unset branches $path
 
     set lines [split [sizes::read_text $path] \n]
     if {![regexp {^# \S.*; do not edit$} [lindex $lines 0]]} {
@@ -160,10 +166,12 @@ proc models::branch {rows index by where} {
     return $rows
 }
 
-# COLUMN where column BY equals VALUE, linear between the two rows around it
-proc models::lookup {table corner l vds vbs column by value} {
+# Every column where column BY equals VALUE, as a dict, linear between the
+# two rows around it
+proc models::row {table corner l vds vbs by value} {
     variable columns
     variable by_columns
+    variable branches
 
     set where [describe $table $corner $l $vds $vbs $by $value]
     foreach number [list $l $vds $vbs $value] {
@@ -171,16 +179,19 @@ proc models::lookup {table corner l vds vbs column by value} {
             error "$where: \"$number\" is not a number"
         }
     }
-    if {$column ni $columns} {
-        error "$where: no column $column"
-    }
     if {$by ni $by_columns} {
         error "$where: cannot look up by $by, only by $by_columns"
     }
 
     set index [lsearch $columns $by]
-    set target [lsearch $columns $column]
-    set rows [branch [block $table $corner $l $vds $vbs $where] $index $by $where]
+    set key [list $corner $l $vds $vbs $by]
+    set path [dict get $table path]
+    if {[dict exists $branches $path $key]} {
+        set rows [dict get $branches $path $key]
+    } else {
+        set rows [branch [block $table $corner $l $vds $vbs $where] $index $by $where]
+        dict set branches $path $key $rows
+    }
     set low [lindex $rows 0 $index]
     set high [lindex $rows end $index]
     if {$value < $low || $value > $high} {
@@ -191,7 +202,11 @@ proc models::lookup {table corner l vds vbs column by value} {
         error "$where: outside the table's $range"
     }
     if {[llength $rows] == 1} {
-        return [expr {double([lindex $rows 0 $target])}]
+        set result {}
+        foreach name $columns y [lindex $rows 0] {
+            dict set result $name [expr {double($y)}]
+        }
+        return $result
     }
 
     for {set i 1} {$i < [llength $rows] - 1} {incr i} {
@@ -201,7 +216,19 @@ proc models::lookup {table corner l vds vbs column by value} {
     }
     set x0 [lindex $rows $i-1 $index]
     set x1 [lindex $rows $i $index]
-    set y0 [lindex $rows $i-1 $target]
-    set y1 [lindex $rows $i $target]
-    expr {$y0 + ($y1 - $y0) * ($value - $x0) / ($x1 - $x0)}
+    set share [expr {double($value - $x0) / ($x1 - $x0)}]
+    set result {}
+    foreach name $columns y0 [lindex $rows $i-1] y1 [lindex $rows $i] {
+        dict set result $name [expr {$y0 + ($y1 - $y0) * $share}]
+    }
+    return $result
+}
+
+# COLUMN where column BY equals VALUE, linear between the two rows around it
+proc models::lookup {table corner l vds vbs column by value} {
+    variable columns
+    if {$column ni $columns} {
+        error "[describe $table $corner $l $vds $vbs $by $value]: no column $column"
+    }
+    dict get [row $table $corner $l $vds $vbs $by $value] $column
 }

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {spec kit filter sfdr models} {
+foreach part {spec kit filter sfdr devices} {
     source [file join $here $part.tcl]
 }
 
@@ -81,21 +81,24 @@ proc size::design {spec fres in_ratio} {
         error "bw_mhz: an input divider of ratio [format %.3g $in_ratio] would be needed for 0 dB; the external Q [format %.3g $qe] of order [dict get $spec order] at this bandwidth is too low"
     }
     set string [dict get $termination string]
-    dict create n $n gm $gm q $q nef [dict get $spec nef] c0 $c0 \
+    dict create n $n gm $gm q $q c0 $c0 \
         nodes [dict get $caps nodes] couple [dict get $caps couple] \
         k [dict get $coupling k] qe $qe termination $termination \
         in_ratio $in_ratio in_thevenin [expr {$in_ratio * (1.0 - $in_ratio) / $string}] \
         fres $fres
 }
 
-# DESIGN at one corner: the string scaled by STRING, noise at TEMP_K
-proc size::at_corner {design string temp_k} {
+# DESIGN at one corner: the string scaled by STRING, noise at TEMP_K, and
+# the cells' noise excess factor and IIP3 of that corner
+proc size::at_corner {design string temp_k {nef 1.0} {ip3 0.0}} {
     set termination [dict get $design termination]
     foreach key {string upper lower} {
         dict set termination $key [expr {[dict get $termination $key] * $string}]
     }
     dict set design termination $termination
     dict set design temp_k $temp_k
+    dict set design nef $nef
+    dict set design ip3_dbv $ip3
     return $design
 }
 
@@ -107,7 +110,10 @@ proc size::scan_range {spec} {
     list [expr {max($f0 - 2.0 * $bw, 0.05 * $f0)}] [expr {$f0 + 2.0 * $bw}] $scan_points
 }
 
-# every figure of one corner that the equations and the model give
+# Every figure of one corner that the equations and the model give. The
+# signal peak is that of one side for two tones at the level where the
+# tones stand sfdr_min_db and the margin above PN, or at the filter's own
+# SFDR point if that is lower.
 proc size::analyse {design spec} {
     variable noise_intervals
     variable return_steps
@@ -141,7 +147,7 @@ proc size::analyse {design spec} {
     set pn [expr {$eq2 + $excess}]
     set window [expr {10.0 * log10($total_window / $total_band)}]
 
-    set ip3 [dict get $spec ip3_dbv]
+    set ip3 [dict get $design ip3_dbv]
     dict create \
         f0_mhz [expr {$centre / 1e6}] \
         bw_mhz [expr {([dict get $band high] - [dict get $band low]) / 1e6}] \
@@ -160,7 +166,66 @@ proc size::analyse {design spec} {
         pn_db $pn \
         noise_nodal_1mhz_uv [expr {1e6 * sqrt($total_window)}] \
         ip3_pn_db [expr {$ip3 - $pn}] \
-        ip3_pn_needed_db [sfdr::needed above [dict get $spec sfdr_min_db] $f0 $bw [expr {$f0 + $offset}] $fzh]
+        ip3_pn_needed_db [sfdr::needed above [dict get $spec sfdr_min_db] $f0 $bw [expr {$f0 + $offset}] $fzh] \
+        signal_peak_v [expr {sqrt(2.0) * pow(10.0, min($pn + [dict get $spec sfdr_min_db] + [dict get $spec sfdr_margin_db], (2.0 * $ip3 + $pn) / 3.0) / 20.0)}]
+}
+
+# SPEC as the filter stage reads it, with the cell's current, common
+# capacitance and figures at each corner from the device stage
+proc size::derive {spec cell} {
+    dict set spec cell_ua [expr {[dict get $cell currents cell] * 1e6}]
+    dict set spec pair_ua [expr {[dict get $cell currents tail] * 1e6}]
+    dict set spec ca_cell_pf [expr {[dict get $cell sizes ca_cell] * 1e12}]
+    dict for {name figures} [dict get $cell corners] {
+        foreach key {gm_us nef iip3_dbv} {
+            dict set spec corners $name $key [dict get $figures $key]
+        }
+    }
+    return $spec
+}
+
+# The cell with the largest pair tail, an even count of reference units,
+# that keeps the filter within idd_max_ma at the worst corner's code.
+# Returns the device stage's result, the derived spec, the corner factors
+# and currents, and the worst corner.
+proc size::cell {spec passives tables peak ca_max} {
+    set cells [expr {[dict get $spec order] + 3}]
+    set iref [dict get $spec iref_ua]
+    set budget [expr {[dict get $spec idd_max_ma] * 1e3 - [dict get $spec bias_ua]}]
+    set cmfb [expr {2 * [dict get $spec cmfb_units] * $iref}]
+    set cap [tcl::mathfunc::max {*}[lmap {name corner} [dict get $spec corners] {
+        expr {[dict get $passives carea [dict get $corner cap]] / [dict get $passives carea typ]}
+    }]]
+    set least ""
+    set refused {}
+    for {set units [expr {2 * int($budget / $cells / $iref / 2.0)}]} {$units >= 2} {incr units -2} {
+        # the code is at least the cmim factor where Gm is at its design value
+        set tail [expr {$units * $iref}]
+        if {$cells * ($cmfb + $tail * max($cap, 1.0)) > $budget} {
+            continue
+        }
+        # a tail that the devices cannot carry gives way to a smaller one
+        if {[catch {devices::design $tables $spec $passives $units $peak $ca_max} result]} {
+            lappend refused $result
+            continue
+        }
+        set derived [derive $spec $result]
+        set factors [corner_factors $derived $passives]
+        set currents [currents $derived $factors]
+        set worst [worst_corner [dict map {name value} $currents {dict create idd_ma $value}] idd_ma greatest]
+        if {[dict get $currents $worst] <= [dict get $spec idd_max_ma]} {
+            return [list $result $derived $factors $currents $worst]
+        }
+        set least [list $units $worst [dict get $currents $worst]]
+    }
+    if {$least eq "" && [llength $refused]} {
+        error [lindex $refused end]
+    }
+    if {$least eq ""} {
+        error "idd_max_ma: [dict get $spec idd_max_ma] mA leaves no pair tail of two units for $cells cells and the bias"
+    }
+    lassign $least units worst idd
+    error "idd_max_ma: [dict get $spec idd_max_ma] mA is below the [format %.3f $idd] mA that $cells cells with a tail of $units units and the bias draw at the $worst code"
 }
 
 # Ca and Cb of every node, as drawn: Ca is each side's capacitor to
@@ -234,7 +299,7 @@ proc size::sizes_text {path sections} {
     return [join $parts \n]\n
 }
 
-proc size::predictions_text {origin filter corners} {
+proc size::predictions_text {origin filter corners cells} {
     set lines [list "origin {$origin}" "filter \{"]
     dict for {key value} $filter {
         lappend lines "    $key [number $value]"
@@ -247,6 +312,15 @@ proc size::predictions_text {origin filter corners} {
         }
         lappend lines "\}"
     }
+    lappend lines "gm_cell \{"
+    dict for {name figures} $cells {
+        lappend lines "    $name \{"
+        dict for {key value} $figures {
+            lappend lines "        $key [number $value]"
+        }
+        lappend lines "    \}"
+    }
+    lappend lines "\}"
     return [join $lines \n]\n
 }
 
@@ -263,10 +337,59 @@ proc size::table {corners} {
     join $lines \n
 }
 
+# Ca and Cb of every node for CA_CELL farads of common capacitance a cell,
+# and the most that a cell may have on the node that holds the least
+proc size::ca_limit {design} {
+    set counts [filter::cells [dict get $design n]]
+    set least ""
+    foreach c [dict get $design nodes] count $counts {
+        foreach {cap cells} [list $c $count [dict get $design c0] 1] {
+            set most [expr {2.0 * $cap / $cells}]
+            if {$least eq "" || $most < $least} {
+                set least $most
+            }
+        }
+    }
+    return $least
+}
+
+# the sizes section of gm_cell: design values and devices
+proc size::cell_section {origin values devices} {
+    set lines [list "    origin {$origin}" "    design \{"]
+    dict for {key value} $values {
+        lappend lines "        $key [number $value]"
+    }
+    lappend lines "    \}" "    devices \{"
+    dict for {name device} $devices {
+        set words {}
+        foreach {key value} $device {
+            lappend words $key [expr {$key eq "model" ? $value : [number $value]}]
+        }
+        lappend lines [format "        %-4s \{%s\}" $name [join $words]]
+    }
+    lappend lines "    \}"
+    return "\{\n[join $lines \n]\n\}"
+}
+
+# every figure of the filter at each corner for DESIGN and the derived spec
+proc size::corners {design derived factors currents} {
+    set corners {}
+    dict for {name factor} $factors {
+        set corner [dict get $derived corners $name]
+        set figures [analyse [at_corner $design [dict get $factor string] [dict get $factor temp_k] \
+            [dict get $corner nef] [dict get $corner iip3_dbv]] $derived]
+        dict set figures idd_ma [dict get $currents $name]
+        dict set figures code [dict get $factor code]
+        dict set corners $name $figures
+    }
+    return $corners
+}
+
 # Size the filter of SPEC_PATH. Returns the texts of the sizes file and the
 # predictions, and writes nothing.
 proc size::run {spec_path sizes_path} {
     global env
+    variable root
     set spec [spec::read $spec_path]
     set f0 [expr {[dict get $spec f0_mhz] * 1e6}]
     set n [expr {[dict get $spec order] / 2}]
@@ -277,56 +400,70 @@ proc size::run {spec_path sizes_path} {
         error "PDK_ROOT is not set; the sizer reads cmim and rppd from the kit's models"
     }
     set passives [kit::passives $env(PDK_ROOT)]
-    set factors [corner_factors $spec $passives]
-    stage kit "cmim [format %.4g [expr {[dict get $passives carea typ] * 1e15}]] fF/um2, rppd [dict get $passives rsh typ] ohm/sq, codes [join [lmap {name factor} $factors {format "%s %.3f" $name [dict get $factor code]}] {, }]"
-
-    set currents [currents $spec $factors]
-    set worst [worst_corner [dict map {name value} $currents {dict create idd_ma $value}] idd_ma greatest]
-    set idd [dict get $currents $worst]
-    if {$idd > [dict get $spec idd_max_ma]} {
-        error "idd_max_ma: [dict get $spec idd_max_ma] mA is below the [format %.3f $idd] mA that [expr {2 * $n + 3}] cells and the bias draw at the $worst code"
-    }
-    stage current "[expr {2 * $n + 3}] cells, [format %.3f $idd] mA at the $worst code, against the specification's [dict get $spec idd_max_ma] mA"
+    set tables [devices::tables $root]
+    stage kit "cmim [format %.4g [expr {[dict get $passives carea typ] * 1e15}]] fF/um2, rppd [dict get $passives rsh typ] ohm/sq, tables of [join [lmap {type table} $tables {dict get $table device}] { and }]"
 
     set prototype [filter::prototype $n]
     stage prototype "Butterworth g = [join [lmap g $prototype {format %.4f $g}] {, }]"
-
-    # the capacitive couplings pull the centre off the resonators, so the
-    # resonators are set where the centre of the whole filter lands on f0
     set raw [design $spec $f0 {}]
     stage coupling "k = [join [lmap k [dict get $raw k] {format %.5f $k}] {, }], Qe = [format %.4f [dict get $raw qe]]"
     set termination [dict get $raw termination]
-    set tt [dict get $factors tt]
-    set circuit [filter::circuit [at_corner $raw [dict get $tt string] [dict get $tt temp_k]]]
-    set band [nodal::passband $circuit {*}[scan_range $spec]]
-    set gain [nodal::gain $circuit [dict get $band centre] [dict get $circuit output]]
-    set in_ratio [expr {[dict get $raw in_ratio] / $gain}]
-    set fres [expr {$f0 * $f0 / [dict get $band centre]}]
-    stage centre "resonators at f0 give edges [format %.4f [expr {[dict get $band low] / 1e6}]] and [format %.4f [expr {[dict get $band high] / 1e6}]] MHz, centre [format %.4f [expr {[dict get $band centre] / 1e6}]] MHz; resonators set to [format %.4f [expr {$fres / 1e6}]] MHz"
 
-    set design [design $spec $fres $in_ratio]
+    # The device stage needs the signal at the SFDR point, which needs the
+    # filter's noise, so the cell is sized again with the signal that the
+    # first pass predicts when its devices lack the headroom for it.
+    set ca_max [expr {0.98 * [ca_limit $raw]}]
+    set peak 0.2
+    foreach pass {1 2} {
+        lassign [cell $spec $passives $tables $peak $ca_max] result derived factors currents worst
+        set tt [dict get $factors tt]
+        set circuit [filter::circuit [at_corner $raw [dict get $tt string] [dict get $tt temp_k]]]
+        set band [nodal::passband $circuit {*}[scan_range $spec]]
+        set gain [nodal::gain $circuit [dict get $band centre] [dict get $circuit output]]
+        set in_ratio [expr {[dict get $raw in_ratio] / $gain}]
+        set fres [expr {$f0 * $f0 / [dict get $band centre]}]
+        set design [design $derived $fres $in_ratio]
+        set corners [corners $design $derived $factors $currents]
+        set needed [dict get $corners [worst_corner $corners signal_peak_v greatest] signal_peak_v]
+        set tight [devices::tightest $tables $spec $passives [dict get $result sizes] [dict get $result currents] $needed]
+        if {$needed <= $peak || [lindex $tight 2] >= [dict get $spec headroom_v]} {
+            break
+        }
+        set peak $needed
+    }
+    set sizes [dict get $result sizes]
+    set cell_currents [dict get $result currents]
+    lassign [devices::check_headroom $tables $spec $passives $sizes $cell_currents $needed] device at margin
+    set cell_tt [dict get $result corners tt]
+    stage cell "tail [expr {round([dict get $cell_currents tail] * 1e6)}] uA, pair [format %.4g [dict get $sizes pair_w]]/[dict get $sizes pair_l] um (vov [format %.3f [dict get $cell_tt pair_vov_v]] V), R [format %.0f [dict get $cell_tt r_ohm]] ohm ((gm + gmb) R [format %.2f [dict get $cell_tt loop_gain]]), loads [format %.4g [dict get $sizes load_w]]/[dict get $sizes load_l] um"
+    stage figures "Gm [format %.2f [dict get $cell_tt gm_us]] uS, IIP3 [format %.2f [dict get $cell_tt iip3_dbv]] dBV, NEF [format %.3f [dict get $cell_tt nef]], rout [format %.0f [dict get $cell_tt rout_kohm]] kohm, lag [format %.2f [dict get $cell_tt lag_deg]] deg at tt"
+    stage headroom "signal [format %.3f $needed] V a side at the SFDR point; least margin [format %.3f $margin] V ($device at $at)"
+    stage loop "common-mode loop needs [format %.3f [dict get $result corners [dict get $sizes ca_corner] ca_need_pf]] pF at [dict get $sizes ca_corner], [format %.3f [expr {[dict get $sizes ca_cell] * 1e12}]] pF a cell drawn"
+    stage current "[expr {2 * $n + 3}] cells, [format %.3f [dict get $currents $worst]] mA at the $worst code, against the specification's [dict get $spec idd_max_ma] mA"
+    stage centre "resonators set to [format %.4f [expr {$fres / 1e6}]] MHz"
     stage divider "termination ratio [format %.5f [dict get $termination ratio]], string [format %.4g [expr {1e-3 / [dict get $termination string]}]] kohm across the node, input ratio [format %.5f $in_ratio]"
 
-    lassign [capacitors $design $spec] capacitors total
+    lassign [capacitors $design $derived] capacitors total
     set area [expr {$total / [dict get $passives carea typ]}]
-    stage capacitors "C0 [format %.4f [expr {[dict get $design c0] * 1e12}]] pF, cmim [format %.3f [expr {$total * 1e12}]] pF drawn, [format %.0f $area] um2 without dummies"
-
-    set corners {}
-    dict for {name factor} $factors {
-        set figures [analyse [at_corner $design [dict get $factor string] [dict get $factor temp_k]] $spec]
-        dict set figures idd_ma [dict get $currents $name]
-        dict set figures code [dict get $factor code]
-        dict set corners $name $figures
+    set arrays [devices::arrays $passives [dict map {name value} $capacitors {expr {$value * 1e-12}}] [dict get $spec cap_error]]
+    set units 0
+    set dummies 0
+    dict for {name array} [dict get $arrays arrays] {
+        incr units [dict get $array units]
+        incr dummies [dict get $array dummies]
     }
+    stage capacitors "C0 [format %.4f [expr {[dict get $design c0] * 1e12}]] pF, cmim [format %.3f [expr {$total * 1e12}]] pF drawn, [format %.0f $area] um2 without dummies"
+    stage arrays "unit [dict get $arrays side_um] um ([format %.2f [dict get $arrays unit_ff]] fF), $units units and $dummies dummies, [format %.2f [expr {100.0 * [dict get $arrays error]}]]% worst error"
+
     set tt [dict get $corners tt]
     stage model "f0 [format %.4f [dict get $tt f0_mhz]] MHz, bw [format %.4f [dict get $tt bw_mhz]] MHz, fZL [format %.3f [dict get $tt fzl_mhz]] MHz, fZH [format %.3f [dict get $tt fzh_mhz]] MHz at tt"
     stage noise "equation 2 [format %.2f [dict get $tt pn_eq2_db]] dB, terminations and input add [format %.2f [dict get $tt noise_excess_db]] dB, PN [format %.2f [dict get $tt pn_db]] dB at tt"
 
     set low [worst_corner $corners sfdr_db least]
-    set needed [expr {[dict get $corners $low ip3_pn_needed_db] + [dict get $spec sfdr_margin_db]}]
-    set short [expr {$needed - [dict get $corners $low ip3_pn_db]}]
+    set target [expr {[dict get $corners $low ip3_pn_needed_db] + [dict get $spec sfdr_margin_db]}]
+    set short [expr {$target - [dict get $corners $low ip3_pn_db]}]
     set verdict [expr {$short > 0 ? [format "short by %.2f dB" $short] : [format "%.2f dB to spare" [expr {-$short}]]}]
-    stage sfdr "[format %.2f [dict get $corners $low sfdr_db]] dB at $low; IP3 - PN [format %.2f [dict get $corners $low ip3_pn_db]] dB against [format %.2f $needed] dB for [dict get $spec sfdr_min_db] dB plus [dict get $spec sfdr_margin_db] dB, $verdict"
+    stage sfdr "[format %.2f [dict get $corners $low sfdr_db]] dB at $low; IP3 - PN [format %.2f [dict get $corners $low ip3_pn_db]] dB against [format %.2f $target] dB for [dict get $spec sfdr_min_db] dB plus [dict get $spec sfdr_margin_db] dB, $verdict"
 
     set origin "written by sizer/size.tcl from $spec_path"
     set values [dict create f0_mhz [dict get $spec f0_mhz] bw_mhz [dict get $spec bw_mhz] \
@@ -340,17 +477,39 @@ proc size::run {spec_path sizes_path} {
     dict set values in_rb_kohm [expr {$side * $in_ratio / 1e3}]
     set values [dict merge $values $capacitors]
     dict set values cap_area_um2 $area
+    dict set values cunit_um [dict get $arrays side_um]
+    dict set values cunit_ff [dict get $arrays unit_ff]
+    dict for {name array} [dict get $arrays arrays] {
+        set base [string range $name 0 end-3]
+        foreach key {units rows columns dummies} {
+            dict set values ${base}_$key [dict get $array $key]
+        }
+    }
 
-    lassign [filter::split [dict get $design c0] 1 [expr {[dict get $spec ca_cell_pf] * 1e-12}]] ca cb
+    lassign [filter::split [dict get $design c0] 1 [expr {[dict get $derived ca_cell_pf] * 1e-12}]] ca cb
     set replica [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
         ca_pf [expr {$ca * 1e12}] cb_pf [expr {$cb * 1e12}]]
 
-    set sections [dict create bpf [section $origin $values] replica [section $origin $replica]]
+    set least_ip3 [worst_corner [dict get $result corners] iip3_dbv least]
+    set cell_values [dict create gm_us [dict get $spec gm_us] vcm_v [dict get $spec vcm_v] \
+        iref_ua [dict get $spec iref_ua] ref_w_um $devices::unit_w ref_l_um $devices::unit_l \
+        idd_ua [dict get $derived cell_ua] \
+        iip3_dbv [dict get $result corners $least_ip3 iip3_dbv] \
+        nef [dict get $cell_tt nef] \
+        rout_kohm [dict get $cell_tt rout_kohm] \
+        ca_pf [dict get $derived ca_cell_pf]]
+
+    set sections [dict create \
+        gm_cell [cell_section $origin $cell_values [devices::section $sizes]] \
+        bpf [section $origin $values] \
+        replica [section $origin $replica]]
     set filter [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
         qe [dict get $design qe] cap_area_um2 $area \
-        idd_ma $idd power_mw [expr {$idd * [dict get $spec vdd_v]}] \
-        sfdr_worst_db [dict get $corners $low sfdr_db] ip3_pn_short_db $short]
-    list [sizes_text $sizes_path $sections] [predictions_text $origin $filter $corners] [table $corners]
+        idd_ma [dict get $currents $worst] power_mw [expr {[dict get $currents $worst] * [dict get $spec vdd_v]}] \
+        sfdr_worst_db [dict get $corners $low sfdr_db] ip3_pn_short_db $short \
+        signal_peak_v $needed headroom_least_v $margin]
+    set cell_corners [dict map {name figures} [dict get $result corners] {dict remove $figures merit}]
+    list [sizes_text $sizes_path $sections] [predictions_text $origin $filter $corners $cell_corners] [table $corners]
 }
 
 proc size::main {arguments} {

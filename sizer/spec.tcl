@@ -13,17 +13,23 @@ namespace eval spec {
         sfdr_min_db     {number  {0 0}      {120 1}}
         sfdr_margin_db  {number  {0 1}      {20 1}}
         gm_us           {number  {1 1}      {10000 1}}
-        nef             {number  {0.5 1}    {20 1}}
-        ip3_dbv         {number  {-40 1}    {40 1}}
-        cell_ua         {number  {0 0}      {10000 1}}
-        pair_ua         {number  {0 0}      -}
+        iref_ua         {number  {0 0}      {1000 1}}
+        cmfb_units      {integer {1 1}      {100 1}}
+        vcm_v           {number  {0 0}      {3.6 1}}
+        pair_l_um       {number  {0.5 1}    {4 1}}
+        sense_l_um      {number  {0.5 1}    {4 1}}
+        r_w_um          {number  {0.5 1}    {10 1}}
+        loop_min        {number  {0 1}      {20 1}}
+        lag_max_deg     {number  {0 0}      {10 1}}
+        headroom_v      {number  {0 1}      {1 1}}
+        ca_margin       {number  {1 1}      {10 1}}
+        cap_error       {number  {0 0}      {0.2 1}}
         bias_ua         {number  {0 1}      {10000 1}}
         divider_share   {number  {0.05 1}   {0.9 1}}
-        ca_cell_pf      {number  {0 1}      {100 1}}
     }
     variable corner_keys {
         temp_c  {number  {-55 1}  {150 1}}
-        gm_us   {number  {0 0}    -}
+        vdd_v   {number  {0 0}    {3.6 1}}
     }
     variable kit_corners {typ bcs wcs}
 }
@@ -80,12 +86,12 @@ proc spec::check_relations {spec} {
     if {$tone_offset_mhz >= 0.5 * $f0_mhz} {
         error "tone_offset_mhz: $tone_offset_mhz MHz puts the lower second tone at or below 0 Hz (half of f0_mhz is [expr {0.5 * $f0_mhz}] MHz)"
     }
-    if {$pair_ua > $cell_ua} {
-        error "pair_ua: $pair_ua uA is more than cell_ua ($cell_ua uA)"
+    if {$vcm_v >= $vdd_v} {
+        error "vcm_v: $vcm_v V is not below vdd_v ($vdd_v V)"
     }
 }
 
-proc spec::check_corners {corners gm_us} {
+proc spec::check_corners {corners vcm_v} {
     variable corner_keys
     variable kit_corners
     sizes::check_dict corners $corners
@@ -116,11 +122,8 @@ proc spec::check_corners {corners gm_us} {
         dict for {key range} $corner_keys {
             check_value "$where $key" [dict get $corner $key] {*}$range
         }
-        # the tuning code covers 0.69 to 1.43 of the design value, so a
-        # corner Gm outside half to twice of it cannot be a real reading
-        set gm [dict get $corner gm_us]
-        if {$gm < 0.5 * $gm_us || $gm > 2.0 * $gm_us} {
-            error "$where gm_us: $gm uS lies outside half to twice gm_us ($gm_us uS)"
+        if {[dict get $corner vdd_v] <= $vcm_v} {
+            error "$where vdd_v: [dict get $corner vdd_v] V is not above vcm_v ($vcm_v V)"
         }
     }
 }
@@ -156,7 +159,7 @@ proc spec::read {path} {
             check_value $key [dict get $spec $key] {*}$range
         }
         check_relations $spec
-        check_corners [dict get $spec corners] [dict get $spec gm_us]
+        check_corners [dict get $spec corners] [dict get $spec vcm_v]
     } message]} {
         error "$path: $message"
     }

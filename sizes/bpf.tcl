@@ -1,29 +1,33 @@
 gm_cell {
-    origin {hand first cut of the gm_cell notes, section Hand first cut; the sizer replaces it}
+    origin {written by sizer/size.tcl from specs/bpf.tcl}
     design {
-        gm_us 100.0
+        gm_us 100
         vcm_v 1.75
-        iref_ua 10.0
-        ref_w_um 4.0
-        ref_l_um 2.0
-        idd_ua 180.0
+        iref_ua 10
+        ref_w_um 4
+        ref_l_um 2
+        idd_ua 180
+        iip3_dbv 9.31399
+        nef 1.11621
+        rout_kohm 749.014
+        ca_pf 0.802279
     }
     devices {
-        M1   {model sg13_hv_nmos w 80 l 1 ng 8 m 1}
-        M2   {model sg13_hv_nmos w 80 l 1 ng 8 m 1}
-        R1   {model rppd w 1 l 12 b 0 m 1}
-        R2   {model rppd w 1 l 12 b 0 m 1}
+        M1   {model sg13_hv_nmos w 72.4 l 1 ng 8 m 1}
+        M2   {model sg13_hv_nmos w 72.4 l 1 ng 8 m 1}
+        R1   {model rppd w 1 l 11.88 b 0 m 1}
+        R2   {model rppd w 1 l 11.88 b 0 m 1}
         MT   {model sg13_hv_nmos w 56 l 2 ng 7 m 1}
-        ML1  {model sg13_hv_pmos w 21 l 2 ng 3 m 1}
-        ML2  {model sg13_hv_pmos w 21 l 2 ng 3 m 1}
-        MC1  {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
-        MC2  {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
-        MC3  {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
-        MC4  {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
+        ML1  {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
+        ML2  {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
+        MC1  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MC2  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MC3  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MC4  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
         MCT1 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
         MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
-        MPC  {model sg13_hv_pmos w 6 l 2 ng 1 m 1}
-        MPX  {model sg13_hv_pmos w 6 l 2 ng 1 m 1}
+        MPC  {model sg13_hv_pmos w 3.6 l 1 ng 1 m 1}
+        MPX  {model sg13_hv_pmos w 3.6 l 1 ng 1 m 1}
     }
 }
 bpf {
@@ -42,26 +46,104 @@ bpf {
         term_rb_kohm 20
         in_ra_kohm 141.341
         in_rb_kohm 50.0003
-        n1_ca_pf 0.9
-        n1_cb_pf 1.0127
-        n1b_ca_pf 0.3
-        n1b_cb_pf 1.44699
-        n2_ca_pf 0.3
-        n2_cb_pf 1.22627
-        n2b_ca_pf 0.3
-        n2b_cb_pf 1.44699
-        n3_ca_pf 0.3
-        n3_cb_pf 1.22627
-        n3b_ca_pf 0.3
-        n3b_cb_pf 1.44699
-        n4_ca_pf 0.6
-        n4_cb_pf 1.1627
-        n4b_ca_pf 0.3
-        n4b_cb_pf 1.44699
+        n1_ca_pf 2.40684
+        n1_cb_pf 0.259284
+        n1b_ca_pf 0.802279
+        n1b_cb_pf 1.19585
+        n2_ca_pf 0.802279
+        n2_cb_pf 0.975134
+        n2b_ca_pf 0.802279
+        n2b_cb_pf 1.19585
+        n3_ca_pf 0.802279
+        n3_cb_pf 0.975134
+        n3b_ca_pf 0.802279
+        n3b_cb_pf 1.19585
+        n4_ca_pf 1.60456
+        n4_cb_pf 0.660423
+        n4b_ca_pf 0.802279
+        n4b_cb_pf 1.19585
         c12_pf 0.268581
         c23_pf 0.172857
         c34_pf 0.268581
-        cap_area_um2 12290.6
+        cap_area_um2 17815.7
+        cunit_um 2.95
+        cunit_ff 13.5258
+        n1_ca_units 178
+        n1_ca_rows 13
+        n1_ca_columns 14
+        n1_ca_dummies 62
+        n1_cb_units 19
+        n1_cb_rows 4
+        n1_cb_columns 5
+        n1_cb_dummies 23
+        n1b_ca_units 59
+        n1b_ca_rows 8
+        n1b_ca_columns 8
+        n1b_ca_dummies 41
+        n1b_cb_units 88
+        n1b_cb_rows 9
+        n1b_cb_columns 10
+        n1b_cb_dummies 44
+        n2_ca_units 59
+        n2_ca_rows 8
+        n2_ca_columns 8
+        n2_ca_dummies 41
+        n2_cb_units 72
+        n2_cb_rows 8
+        n2_cb_columns 9
+        n2_cb_dummies 38
+        n2b_ca_units 59
+        n2b_ca_rows 8
+        n2b_ca_columns 8
+        n2b_ca_dummies 41
+        n2b_cb_units 88
+        n2b_cb_rows 9
+        n2b_cb_columns 10
+        n2b_cb_dummies 44
+        n3_ca_units 59
+        n3_ca_rows 8
+        n3_ca_columns 8
+        n3_ca_dummies 41
+        n3_cb_units 72
+        n3_cb_rows 8
+        n3_cb_columns 9
+        n3_cb_dummies 38
+        n3b_ca_units 59
+        n3b_ca_rows 8
+        n3b_ca_columns 8
+        n3b_ca_dummies 41
+        n3b_cb_units 88
+        n3b_cb_rows 9
+        n3b_cb_columns 10
+        n3b_cb_dummies 44
+        n4_ca_units 119
+        n4_ca_rows 11
+        n4_ca_columns 11
+        n4_ca_dummies 50
+        n4_cb_units 49
+        n4_cb_rows 7
+        n4_cb_columns 7
+        n4_cb_dummies 32
+        n4b_ca_units 59
+        n4b_ca_rows 8
+        n4b_ca_columns 8
+        n4b_ca_dummies 41
+        n4b_cb_units 88
+        n4b_cb_rows 9
+        n4b_cb_columns 10
+        n4b_cb_dummies 44
+        c12_units 20
+        c12_rows 4
+        c12_columns 5
+        c12_dummies 22
+        c23_units 13
+        c23_rows 4
+        c23_columns 4
+        c23_dummies 23
+        c34_units 20
+        c34_rows 4
+        c34_columns 5
+        c34_dummies 22
     }
 }
 replica {
@@ -69,7 +151,7 @@ replica {
     design {
         fres_mhz 9.96591
         c0_pf 1.59699
-        ca_pf 0.3
-        cb_pf 1.44699
+        ca_pf 0.802279
+        cb_pf 1.19585
     }
 }

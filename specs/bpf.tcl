@@ -8,14 +8,24 @@ tone_offset_mhz 2.0
 sfdr_min_db 45.0
 sfdr_margin_db 2.0
 
-# transconductor, until the device stage of the sizer computes it: Gm and
-# currents of the hand first cut of gm_cell (cell current from its gm bench at
-# tt), NEF and IIP3 as the architecture's Sizer section quotes them
+# transconductor: Gm, the nMOS reference unit that every current source
+# copies, the common-mode amplifier's tail in units, and the choices the
+# device stage works within
 gm_us 100.0
-nef 1.1
-ip3_dbv 8.4
-cell_ua 177.3
-pair_ua 140.0
+iref_ua 10.0
+cmfb_units 2
+vcm_v 1.75
+pair_l_um 1
+sense_l_um 2
+r_w_um 1
+# least (gm + gmb) R, most lag of Gm at f0, least vds above vdsat at the
+# SFDR point's signal peak, and the common capacitance over the loop's need
+loop_min 1.0
+lag_max_deg 1.0
+headroom_v 0.1
+ca_margin 1.3
+# most error of a capacitor drawn as whole cmim units
+cap_error 0.02
 
 # allowance for the bias cell, which is not designed yet
 bias_ua 60.0
@@ -24,13 +34,9 @@ bias_ua 60.0
 # noise and lets the gain move further at the corners
 divider_share 0.2
 
-# common capacitance that one cell's common-mode loop may need, a target for
-# the device stage: node 1 carries three cells and holds at most 0.98 pF a cell
-ca_cell_pf 0.3
-
-# Gm at the nominal code, gm bench on the extracted gm_cell
+# the locked corners' kit corners, temperatures and supplies
 corners {
-    tt      {res typ cap typ temp_c 27  gm_us 98.24}
-    ss_hot  {res wcs cap wcs temp_c 85  gm_us 87.39}
-    ff_cold {res bcs cap bcs temp_c -40 gm_us 111.11}
+    tt      {res typ cap typ temp_c 27  vdd_v 3.3}
+    ss_hot  {res wcs cap wcs temp_c 85  vdd_v 3.0}
+    ff_cold {res bcs cap bcs temp_c -40 vdd_v 3.6}
 }

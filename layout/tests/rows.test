@@ -66,10 +66,21 @@ proc mos {name w nf nets} {
 }
 
 # lanes against the smallest finger: 3 lanes need (3 - 1) * 0.75 + 0.5 = 2 um
-test row-1 "three lanes fit a 2 um finger exactly" -setup fresh -body {
-    lay::mos_row 0 0 [list [mos A 4 2 {a s}]] {a s b} {g}
+test row-1 "three lanes fit a 2.1 um finger exactly" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4.2 2 {a s}]] {a s b} {g}
     lmap net {a s b} { lindex [dict get $lay::lanes $net] 0 0 }
 } -result {-0.845 -0.095 0.655}
+
+# the top lane ends at -0.095 + 0.75 + 0.15 = 0.805 and the strap starts at
+# 1.05 + 0.125 - 0.15 = 1.025, 0.22 apart
+test row-1a "three lanes leave the metal3 space to the gate strap of a 2.1 um finger" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4.2 2 {a s}]] {a s b} {g}
+    expr {[lindex [dict get $lay::lanes g] 0 0] - 0.15 - (0.655 + 0.15) >= 0.21}
+} -result 1
+
+test row-1b "three lanes do not fit a 2.05 um finger" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4.1 2 {a s}]] {a s b} {g}
+} -returnCodes error -result {row at 0: 3 lanes do not fit a 2.05 um finger}
 
 test row-2 "four lanes do not fit a 2 um finger" -setup fresh -body {
     lay::mos_row 0 0 [list [mos A 4 2 {a s}]] {a s b c} {g}
@@ -85,12 +96,12 @@ test row-4 "the smaller finger limits the lanes, small one last" -setup fresh -b
 
 # the gate strap clears the pads of the largest finger, 10 / 2 + 0.125
 test row-5 "gate strap above the larger finger, small one first" -setup fresh -body {
-    lay::mos_row 0 0 [list [mos A 4 2 {a s}] [mos B 20 2 {b s}]] {a s b} {g}
+    lay::mos_row 0 0 [list [mos A 4.2 2 {a s}] [mos B 20 2 {b s}]] {a s b} {g}
     lindex [dict get $lay::lanes g] 0 0
 } -result 5.125
 
 test row-6 "gate strap above the larger finger, small one last" -setup fresh -body {
-    lay::mos_row 0 0 [list [mos B 20 2 {b s}] [mos A 4 2 {a s}]] {a s b} {g}
+    lay::mos_row 0 0 [list [mos B 20 2 {b s}] [mos A 4.2 2 {a s}]] {a s b} {g}
     lindex [dict get $lay::lanes g] 0 0
 } -result 5.125
 

@@ -63,7 +63,13 @@ test size-1.3 {least SFDR in both orders} -body {
 #   cap 0.9, resistance 0.9 x (1 - 0.01139 + 0.0017956) = 0.891365,
 #   code 0.9 x 100 / 111.11 = 0.810008, string 1 / (0.891365 x 0.9) = 1.246528
 set passives {carea {typ 1.5e-15 bcs 1.35e-15 wcs 1.65e-15} rsh {typ 260.0 bcs 234.0 wcs 286.0} tc1 170e-6 tc2 0.4e-6}
-set factors [size::corner_factors $base $passives]
+set derived $base
+foreach {name gm} {tt 98.24 ss_hot 87.39 ff_cold 111.11} {
+    dict set derived corners $name gm_us $gm
+}
+dict set derived cell_ua 177.3
+dict set derived pair_ua 140.0
+set factors [size::corner_factors $derived $passives]
 
 test size-2.1 {ss_hot factors} -body {
     set f [dict get $factors ss_hot]
@@ -79,7 +85,7 @@ test size-2.2 {ff_cold factors} -body {
 #   a cell = 177.3 + 140 x (1.258725 - 1) = 213.5215 uA
 #   11 x 213.5215 + 60 = 2408.74 uA
 test size-2.3 {currents at each code} -body {
-    set currents [size::currents $base $factors]
+    set currents [size::currents $derived $factors]
     list [dict get $currents ss_hot] [dict get $currents ff_cold]
 } -match close -result {2.408737 1.717712}
 
@@ -147,23 +153,25 @@ test size-5.4 {noise in 1 MHz from PN} -body {
         [expr {abs(20 * log10([dict get $tt noise_1mhz_uv] * 1e-6) - [dict get $tt pn_db]) < 1e-3}]
 } -result {1 1}
 
-test size-5.5 {the sizes text reads back and keeps gm_cell as it stands} -body {
+test size-5.5 {the sizes text reads back, every section written by the sizer} -body {
     set file [makeFile $sizes_text written.tcl $scratch]
     set sizes [sizes::read $file]
-    list [dict keys $sizes] \
-        [expr {[dict get $sizes gm_cell] eq [dict get [sizes::read [file join $root sizes bpf.tcl]] gm_cell]}] \
+    list [dict keys $sizes] [lsort -unique [lmap {name section} $sizes {dict get $section origin}]] \
+        [dict keys [dict get $sizes gm_cell devices]] \
         [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
-} -result {{gm_cell bpf replica} 1 9.96591 9.96591}
+} -match glob -result {{gm_cell bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 9.96591 9.96591}
 
 # Resonator 2 carries C0 less both couplings, k12 and k23 of C0, and its
-# one cell's Ca of 0.3 pF; drawn couplings are twice the differential value:
+# one cell's Ca; drawn couplings are twice the differential value:
 #   C0  = 100 uS / (2 pi 9.96591 MHz) = 1.59699 pF
-#   Cb2 = 1.59699 (1 - 0.0840896 - 0.0541196) - 0.3 / 2 = 1.22627 pF
+#   Cb2 = 1.59699 (1 - 0.0840896 - 0.0541196) - Ca / 2 = 1.37628 pF - Ca / 2
 #   C12 = 2 x 0.0840896 x 1.59699 = 0.268581 pF
 test size-5.6 {capacitors of resonator 2} -body {
     set design [dict get $sizes_text bpf design]
-    list [dict get $design c0_pf] [dict get $design n2_cb_pf] [dict get $design n2_ca_pf] [dict get $design c12_pf]
-} -result {1.59699 1.22627 0.3 0.268581}
+    set ca [dict get $sizes_text gm_cell design ca_pf]
+    list [dict get $design c0_pf] [expr {abs([dict get $design n2_cb_pf] - (1.37628 - $ca / 2.0)) < 2e-5}] \
+        [dict get $design n2_ca_pf] [dict get $design c12_pf]
+} -result [list 1.59699 1 [dict get $sizes_text gm_cell design ca_pf] 0.268581]
 
 test size-5.7 {the printed table holds a row a figure and a column a corner} -body {
     set lines [split $table \n]
@@ -172,7 +180,7 @@ test size-5.7 {the printed table holds a row a figure and a column a corner} -bo
 
 test size-5.8 {predictions are a dict of the filter and the corners} -body {
     dict keys $predictions
-} -result {origin filter tt ss_hot ff_cold}
+} -result {origin filter tt ss_hot ff_cold gm_cell}
 
 # The run counts solved points; the whole sizer stays far below what a
 # search over the filter's parameters would need.
@@ -202,10 +210,10 @@ test size-6.1 {orders 4 to 12} -body {
 
 # refusals: exit 1, a message that names the key, and nothing written
 foreach {number changes message} {
-    7.1 {idd_max_ma 2.4}   {size: idd_max_ma: 2.4 mA is below the 2.409 mA that 11 cells and the bias draw at the ss_hot code}
-    7.2 {ca_cell_pf 1.0}   {size: ca_cell_pf: 3 cells on node n1 need Ca = 3 pF, more than twice its differential 1.463 pF}
+    7.1 {idd_max_ma 0.5}   {size: idd_max_ma: 0.5 mA leaves no pair tail of two units for 11 cells and the bias}
+    7.2 {headroom_v 1}     {size: MCT1: no common-mode amplifier leaves 1 V above vdsat for its tail at every corner}
     7.3 {order 7}          {size: *: order: 7 is odd; a band-pass order is even}
-    7.4 {nef 1.1x}         {size: *: nef: "1.1x" is not a number}
+    7.4 {vcm_v 1.75x}      {size: *: vcm_v: "1.75x" is not a number}
 } {
     test size-$number "refused: $changes" -body {
         set out [file join $scratch refused.tcl]
@@ -223,13 +231,13 @@ test size-7.5 {an input divider above 1} -body {
         [spec_file {order 12 bw_mhz 5.0 tone_offset_mhz 3.0 idd_max_ma 5}]] [file exists $out]
 } -result {1 {size: bw_mhz: an input divider of ratio 1.93 would be needed for 0 dB; the external Q 1.04 of order 12 at this bandwidth is too low} 0}
 
-test size-7.6 {the specification's idd just above the draw passes} -body {
-    set out [file join $scratch passed.tcl]
-    set result [size --out $out --predictions [file join $scratch passed_predictions.tcl] [spec_file {idd_max_ma 2.41}]]
-    list [lindex $result 0] [file exists $out]
-} -cleanup {
-    file delete $out [file join $scratch passed_predictions.tcl]
-} -result {0 1}
+# 14 units draw 2.408 mA at the ss_hot code, so just below that the tail
+# drops to 12 units and the cell to 160 uA
+test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
+    lmap idd {2.409 2.407} {
+        dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua
+    }
+} -result {180 160}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]

@@ -33,13 +33,13 @@ test spec-1.2 {comment lines and blank lines} -body {
 foreach {number key value} {
     1.3  divider_share  0.05
     1.4  divider_share  0.9
-    1.5  nef            0.5
+    1.5  pair_l_um      0.5
     1.6  sfdr_margin_db 0
     1.7  bias_ua        0
-    1.8  ca_cell_pf     0
+    1.8  headroom_v     0
     1.9  vdd_v          3.6
-    1.10 pair_ua        177.3
-    1.11 ip3_dbv        -40
+    1.10 ca_margin      1
+    1.11 loop_min       0
 } {
     test spec-$number "$key at $value" -body {
         dict get [variant [list $key $value]] $key
@@ -50,9 +50,9 @@ test spec-1.12 {a bandwidth at Q = 50} -body {
     dict get [variant {bw_mhz 0.2}] bw_mhz
 } -result 0.2
 
-test spec-1.13 {a corner at half the design transconductance} -body {
-    dict get [variant {{corners ss_hot gm_us} 50}] corners ss_hot gm_us
-} -result 50
+test spec-1.13 {a corner's supply just above vcm_v} -body {
+    dict get [variant {{corners ss_hot vdd_v} 1.76}] corners ss_hot vdd_v
+} -result 1.76
 
 # missing and unknown keys
 set number 0
@@ -83,8 +83,8 @@ foreach {number key value} {
     3.5  f0_mhz  1o
     3.6  gm_us   Inf
     3.7  bw_mhz  0x1
-    3.8  nef     {1.1 }
-    3.9  ip3_dbv {}
+    3.8  vcm_v   {1.75 }
+    3.9  r_w_um  {}
 } {
     test spec-$number "$key \"$value\"" -body {
         variant [list $key $value]
@@ -117,19 +117,19 @@ foreach {number key value message} {
     4.14 sfdr_margin_db  20.1    {sfdr_margin_db: 20.1 is above 20}
     4.15 gm_us           0.99    {gm_us: 0.99 is below 1}
     4.16 gm_us           10001   {gm_us: 10001 is above 10000}
-    4.17 nef             0.49    {nef: 0.49 is below 0.5}
-    4.18 nef             20.1    {nef: 20.1 is above 20}
-    4.19 ip3_dbv         -40.1   {ip3_dbv: -40.1 is below -40}
-    4.20 ip3_dbv         40.1    {ip3_dbv: 40.1 is above 40}
-    4.21 cell_ua         0       {cell_ua: 0 is not above 0}
-    4.22 cell_ua         10001   {cell_ua: 10001 is above 10000}
-    4.23 pair_ua         0       {pair_ua: 0 is not above 0}
+    4.17 pair_l_um       0.49    {pair_l_um: 0.49 is below 0.5}
+    4.18 pair_l_um       4.1     {pair_l_um: 4.1 is above 4}
+    4.19 iref_ua         0       {iref_ua: 0 is not above 0}
+    4.20 cmfb_units      0       {cmfb_units: 0 is below 1}
+    4.21 cmfb_units      1.5     {cmfb_units: "1.5" is not an integer}
+    4.22 headroom_v      -0.01   {headroom_v: -0.01 is below 0}
+    4.23 lag_max_deg     0       {lag_max_deg: 0 is not above 0}
     4.24 bias_ua         -0.1    {bias_ua: -0.1 is below 0}
     4.25 bias_ua         10001   {bias_ua: 10001 is above 10000}
     4.26 divider_share   0.049   {divider_share: 0.049 is below 0.05}
     4.27 divider_share   0.901   {divider_share: 0.901 is above 0.9}
-    4.28 ca_cell_pf      -0.01   {ca_cell_pf: -0.01 is below 0}
-    4.29 ca_cell_pf      100.1   {ca_cell_pf: 100.1 is above 100}
+    4.28 ca_margin       0.99    {ca_margin: 0.99 is below 1}
+    4.29 sense_l_um      4.01    {sense_l_um: 4.01 is above 4}
 } {
     test spec-$number "$key at $value" -body {
         variant [list $key $value]
@@ -145,7 +145,7 @@ foreach {number changes message} {
     5.5  {order 7}                        {order: 7 is odd; a band-pass order is even}
     5.6  {tone_offset_mhz 0.5}            {tone_offset_mhz: 0.5 MHz puts the first tone inside the passband*}
     5.7  {tone_offset_mhz 5.0}            {tone_offset_mhz: 5.0 MHz puts the lower second tone at or below 0 Hz*}
-    5.8  {pair_ua 177.4}                  {pair_ua: 177.4 uA is more than cell_ua (177.3 uA)}
+    5.8  {vcm_v 3.3}                      {vcm_v: 3.3 V is not below vdd_v (3.3 V)}
 } {
     test spec-$number $changes -body {
         variant $changes
@@ -164,11 +164,11 @@ foreach {number changes message} {
     6.4  {{corners ff_cold temp_c} -}             {corners ff_cold temp_c: missing}
     6.5  {{corners ff_cold temp_c} -55.1}         {corners ff_cold temp_c: -55.1 is below -55}
     6.6  {{corners ss_hot temp_c} 150.1}          {corners ss_hot temp_c: 150.1 is above 150}
-    6.7  {{corners tt gm_us} 0}                   {corners tt gm_us: 0 is not above 0}
-    6.8  {{corners ss_hot gm_us} 49.9}            {corners ss_hot gm_us: 49.9 uS lies outside half to twice gm_us (100.0 uS)}
-    6.9  {{corners ff_cold gm_us} 200.1}          {corners ff_cold gm_us: 200.1 uS lies outside half to twice gm_us (100.0 uS)}
+    6.7  {{corners tt vdd_v} 0}                   {corners tt vdd_v: 0 is not above 0}
+    6.8  {{corners ss_hot vdd_v} 1.75}            {corners ss_hot vdd_v: 1.75 V is not above vcm_v (1.75 V)}
+    6.9  {{corners ff_cold vdd_v} 3.61}           {corners ff_cold vdd_v: 3.61 is above 3.6}
     6.10 {{corners tt vdd} 3.3}                   {corners tt vdd: not a key of a corner}
-    6.11 {{corners tt gm_us} 9o}                  {corners tt gm_us: "9o" is not a number}
+    6.11 {{corners tt vdd_v} 3.3o}                {corners tt vdd_v: "3.3o" is not a number}
     6.12 {{corners ss_hot} {res wcs cap}}         {corners ss_hot: not a dict}
 } {
     test spec-$number $changes -body {

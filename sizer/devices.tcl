@@ -496,5 +496,5 @@ proc devices::arrays {passives values error {smallest 2.0} {largest 10.0}} {
         }
         return $result
     }
-    error "cap_error: no square cmim unit from $smallest to $largest um gives every capacitor within [expr {100.0 * $error}]%"
+    error "cap_error: no square cmim unit from $smallest to $largest um gives every capacitor within [format %.4g [expr {100.0 * $error}]]%"
 }

@@ -12,7 +12,7 @@ SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl
 SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl models.tcl devices.tcl) $(wildcard models/*.tbl)
 
-.PHONY: all test models size proof params annotate netlist benches layout views signoff clean
+.PHONY: all test models size proof params annotate netlist benches layout views signoff specs clean
 
 all: signoff proof
 
@@ -89,6 +89,40 @@ build/annotate/%.sch: $(SIZES) xschem/%.sch sizer/annotate.tcl sizer/sizes.tcl
 
 signoff: params netlist layout views
 	signoff run signoff/bpf.toml
+
+# the sizer on other specifications: their gm_cell netlisted, laid out and
+# held to DRC and LVS
+SPEC_CASES := $(notdir $(basename $(wildcard tests/cases/spec_*.tcl)))
+
+specs: $(SPEC_CASES:%=build/specs/%/checked)
+
+.SECONDARY:
+
+build/specs/%/sizes.tcl: tests/cases/%.tcl $(SIZER)
+	mkdir -p $(@D)
+	tclsh sizer/size.tcl --sizes $(@D)/none.tcl --out $@ --predictions $(@D)/predictions.tcl $< > $(@D)/size.out
+
+build/specs/%/netlist/gm_cell.spice: build/specs/%/sizes.tcl xschem/gm_cell.sch xschem/gm_cell.sym sizer/annotate.tcl
+	mkdir -p build/specs/$*/xschem $(@D) $(HOME)/.xschem
+	tclsh sizer/annotate.tcl $< xschem build/specs/$*/xschem
+	rm -f $@
+	$(XSCHEM) --tcl 'set top_is_subckt 1' -o $(@D) -N gm_cell.spice build/specs/$*/xschem/gm_cell.sch
+	test -s $@
+
+build/specs/%/gds/gm_cell.gds: build/specs/%/sizes.tcl layout/gm_cell.tcl layout/lib.tcl layout/extblock.py
+	mkdir -p $(@D)
+	rm -f $@
+	LAYOUT_SIZES=$< LAYOUT_OUT=build/specs/$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/gm_cell.tcl < /dev/null > build/specs/$*/magic.out 2>&1 || (tail -20 build/specs/$*/magic.out; exit 1)
+	@if grep -q '^Error' build/specs/$*/magic.out; then grep '^Error' build/specs/$*/magic.out; rm -f $@; exit 1; fi
+	test -s $@
+	$(PYTHON_EXE) layout/extblock.py $@
+
+build/specs/%/checked: build/specs/%/gds/gm_cell.gds build/specs/%/netlist/gm_cell.spice
+	printf 'include = "signoff/bpf.limits.toml"\n[library]\ncells = ["gm_cell"]\nlayout = "build/specs/%s/gds/{cell}.gds"\nschematic = "build/specs/%s/netlist/{cell}.spice"\n' $* $* > build/specs/$*/$*.toml
+	signoff run build/specs/$*/$*.toml --only drc,lvs > build/specs/$*/signoff.out 2>&1; cat build/specs/$*/signoff.out
+	grep -q '^PASS  drc' build/specs/$*/signoff.out
+	grep -q '^PASS  lvs' build/specs/$*/signoff.out
+	touch $@
 
 clean:
 	rm -rf build spec

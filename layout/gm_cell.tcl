@@ -2,7 +2,10 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/sizer/sizes.tcl
 source $root/layout/lib.tcl
 
-set sizes [sizes::read $root/sizes/bpf.tcl]
+# LAYOUT_SIZES and LAYOUT_OUT let the sizer's checks lay out other sizes elsewhere
+set sizes_path [expr {[info exists env(LAYOUT_SIZES)] ? $env(LAYOUT_SIZES) : "$root/sizes/bpf.tcl"}]
+set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)] : "$root/build"}]
+set sizes [sizes::read $sizes_path]
 set devices [dict get $sizes gm_cell devices]
 
 proc item {name gate nets {parts 1} {suffix ""}} {
@@ -136,6 +139,14 @@ sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bo
 # ground as its reference
 lay::drop vss {MCT1 MT MCT2} $ring_bottom
 
+# A substrate tie across the cell between the pair and the common-mode
+# amplifier, so that no nMOS lies 20 um from a tie (LU.b) however wide the
+# rows grow. It meets the ring at both sides.
+set y_tie [expr {$y_pair + [finger M1] / 2.0 + 2.6}]
+lay::rect hvpsd $ring_left [expr {$y_tie - 0.5}] $ring_right [expr {$y_tie + 0.5}]
+lay::rect hvpsc [expr {$left - 0.5}] [expr {$y_tie - 0.15}] [expr {$right + 0.5}] [expr {$y_tie + 0.15}]
+lay::rect metal1 $ring_left [expr {$y_tie - 0.25}] $ring_right [expr {$y_tie + 0.25}]
+
 # the ring's generator fills its inside with substrate, so the well comes after it
 lay::rect nwell [expr {$load_left - 1.0}] [expr {$y_load - [finger ML1] / 2.0 - 1.0}] \
     [expr {$load_right + 1.0}] [expr {$y_tap + 1.2}]
@@ -157,9 +168,9 @@ select area label
 port make $index
 select clear
 
-file mkdir $root/build/mag $root/build/gds
-cd $root/build/mag
+file mkdir $out/mag $out/gds
+cd $out/mag
 select top cell
 writeall force
-gds write $root/build/gds/gm_cell.gds
+gds write $out/gds/gm_cell.gds
 quit -noprompt

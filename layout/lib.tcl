@@ -201,6 +201,13 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
         if {[dict exists $item tie]} {
             rect metal1 [expr {$cx + [column_x $l $nf 0] - 0.1}] [expr {$y + [column_bottom $fw]}] \
                 [expr {$cx + [column_x $l $nf $nf] + 0.1}] [expr {$pad_height + 0.105}]
+            # The kit draws via1 and a small metal2 square on the gate
+            # contacts of short devices, which alone is below the least
+            # metal2 area (M2.d), so every dummy gate gets a longer piece.
+            for {set k 0} {$k < $nf} {incr k} {
+                set gx [expr {$cx + [gate_x $l $nf $k]}]
+                rect metal2 [expr {$gx - 0.1}] [expr {$pad_height - 0.655}] [expr {$gx + 0.1}] [expr {$pad_height + 0.145}]
+            }
             lappend extent [list tie [dict get $item tie] $cx $y $hw $fw]
             continue
         }
@@ -221,9 +228,9 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
         set strap_y [dict get $gate_y $net]
         for {set k 0} {$k < $nf} {incr k} {
             set gx [expr {$cx + [gate_x $l $nf $k]}]
-            if {$strap_y > $pad_height + 0.01} {
-                rect metal2 [expr {$gx - 0.1}] $pad_height [expr {$gx + 0.1}] [expr {$strap_y + 0.145}]
-            }
+            # at least 0.8 um of metal2 under the via, for its area (M2.d)
+            rect metal2 [expr {$gx - 0.1}] [expr {min($pad_height, $strap_y - 0.655)}] \
+                [expr {$gx + 0.1}] [expr {$strap_y + 0.145}]
             via 2 3 $gx $strap_y
         }
     }

@@ -206,7 +206,7 @@ proc size::cell {spec passives tables peak ca_max} {
         }
         # a tail that the devices cannot carry gives way to a smaller one
         if {[catch {devices::design $tables $spec $passives $units $peak $ca_max} result]} {
-            lappend refused $result
+            lappend refused [list $units $result]
             continue
         }
         set derived [derive $spec $result]
@@ -219,7 +219,7 @@ proc size::cell {spec passives tables peak ca_max} {
         set least [list $units $worst [dict get $currents $worst]]
     }
     if {$least eq "" && [llength $refused]} {
-        error [lindex $refused end]
+        error "a tail of [lindex $refused 0 0] units: [lindex $refused 0 1]; every smaller tail fails too"
     }
     if {$least eq ""} {
         error "idd_max_ma: [dict get $spec idd_max_ma] mA leaves no pair tail of two units for $cells cells and the bias"

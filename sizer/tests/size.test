@@ -211,7 +211,7 @@ test size-6.1 {orders 4 to 12} -body {
 # refusals: exit 1, a message that names the key, and nothing written
 foreach {number changes message} {
     7.1 {idd_max_ma 0.5}   {size: idd_max_ma: 0.5 mA leaves no pair tail of two units for 11 cells and the bias}
-    7.2 {headroom_v 1}     {size: MCT1: no common-mode amplifier leaves 1 V above vdsat for its tail at every corner}
+    7.2 {headroom_v 1}     {size: a tail of 16 units: MCT1: no common-mode amplifier leaves 1 V above vdsat for its tail at every corner; every smaller tail fails too}
     7.3 {order 7}          {size: *: order: 7 is odd; a band-pass order is even}
     7.4 {vcm_v 1.75x}      {size: *: vcm_v: "1.75x" is not a number}
 } {

@@ -12,7 +12,7 @@ SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl
 SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl models.tcl devices.tcl) $(wildcard models/*.tbl)
 
-.PHONY: all test models size proof params annotate netlist benches layout views signoff specs clean
+.PHONY: all test models size proof params annotate netlist benches layout views signoff specs record-proof clean
 
 all: signoff proof
 
@@ -33,9 +33,14 @@ models:
 size:
 	tclsh sizer/size.tcl $(SPEC)
 
-# the paper's equations at fixed points against the hand values of the test
+# the paper's equations at fixed points against the hand values of the
+# test, and the sizer's figures of gm_cell against the recorded run
 proof:
 	tclsh tests/run.tcl sizer/proof
+
+# the gm bench's figures of the last whole sign-off run, on a committed tree
+record-proof:
+	tclsh sizer/record.tcl build/signoff/bpf $(SPEC) doc/proof/figures.csv
 
 params: build/params/bpf.param
 

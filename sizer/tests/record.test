@@ -1,0 +1,104 @@
+package require tcltest 2
+namespace import ::tcltest::*
+
+set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+set cases [file join $root tests cases]
+source [file join $root sizer record.tcl]
+
+# distances just inside and just past each limit, above and below
+test record-1.1 {a share of 10% is met on both sides} -body {
+    list [lindex [record::compare gm_us 110.0 100.0] 1] [lindex [record::compare gm_us 90.0 100.0] 1]
+} -result {0 0}
+
+test record-1.2 {just past 10% on both sides misses} -body {
+    list [lindex [record::compare rout_kohm 110.01 100.0] 1] [lindex [record::compare rout_kohm 89.99 100.0] 1]
+} -result {1 1}
+
+test record-1.3 {3 dB is met on both sides, just past misses} -body {
+    list [lindex [record::compare iip3_dbv 11.0 8.0] 1] [lindex [record::compare iip3_dbv 5.0 8.0] 1] \
+        [lindex [record::compare iip3_dbv 11.01 8.0] 1] [lindex [record::compare iip3_dbv 4.99 8.0] 1]
+} -result {0 0 1 1}
+
+test record-1.4 {the distance is the prediction's, signed} -body {
+    list [lindex [record::compare gm_us 105.0 100.0] 0] [lindex [record::compare iip3_dbv 7.0 8.0] 0]
+} -match glob -result {0.05* -1.0}
+
+test record-1.5 {a measured figure of zero} -body {
+    record::compare gm_us 100.0 0
+} -returnCodes error -result {gm_us: a measured figure of 0 cannot be compared}
+
+# 19.1 nV/rtHz at 100 uS and 27 C: 3.6481e-16 x 1e-4 / (8 x 1.380649e-23 x 300.15) = 1.10041
+test record-2.1 {noise excess factor by hand} -body {
+    expr {abs([record::nef 19.1 100.0 27] - 1.10041) < 1e-5}
+} -result 1
+
+test record-2.2 {figures of a log, other lines passed over} -body {
+    record::log_figures [file join $cases record_gm_tt.log]
+} -result {gm_us 9.8134e+01 iip3_dbv 9.5 vn_nv 19.1 rout_diff_kohm 781.93 idd_ua 1.7711e+02}
+
+test record-2.3 {a missing log} -body {
+    record::log_figures [file join $cases no_such.log]
+} -returnCodes error -match glob -result {*no_such.log: no such file}
+
+test record-2.4 {a run folder without a figure} -setup {
+    set folder [makeDirectory run]
+    foreach corner {tt ss_hot ff_cold} {
+        file mkdir [file join $folder $corner]
+        file copy [file join $cases record_gm_tt.log] [file join $folder $corner run.log]
+    }
+    set log [file join $folder ss_hot run.log]
+    set handle [open $log w]
+    puts $handle "gm_us = 87.3"
+    close $handle
+} -body {
+    record::measured $folder {tt 27 ss_hot 85 ff_cold -40}
+} -cleanup {
+    removeDirectory run
+} -returnCodes error -match glob -result {*ss_hot/run.log: no figure iip3_dbv}
+
+# figures.csv
+set predicted {}
+foreach corner {tt ss_hot ff_cold} {
+    dict set predicted $corner {gm_us 100 iip3_dbv 9 nef 1.1 rout_kohm 750 cell_ua 180}
+}
+
+test record-3.1 {csv written and read back} -body {
+    set path [makeFile [record::csv_text $predicted abc1234 "verdict OPEN"] figures.csv]
+    lassign [record::read_csv $path] run measured
+    list $run [expr {$measured eq $predicted}]
+} -result {{signoff run signoff/bpf.toml at commit abc1234, verdict OPEN} 1}
+
+test record-3.2 {a garbled line} -body {
+    record::read_csv [file join $cases record_garbled.csv]
+} -returnCodes error -match glob -result {*record_garbled.csv: line 4: "tt,iip3_dbv,9.5x" is not a corner, a figure and a number}
+
+test record-3.3 {a truncated file} -body {
+    set text [record::csv_text $predicted abc1234 "verdict OPEN"]
+    record::read_csv [makeFile [join [lrange [split $text \n] 0 end-3] \n] truncated.csv]
+} -returnCodes error -match glob -result {*truncated.csv: no ff_cold rout_kohm}
+
+test record-3.4 {no run named} -body {
+    record::read_csv [makeFile "corner,figure,value\ntt,gm_us,100" unnamed.csv]
+} -returnCodes error -match glob -result {*unnamed.csv: line 1 does not name the run}
+
+# misses against the pending rows
+set measured $predicted
+dict set measured ss_hot iip3_dbv 5.9
+
+test record-4.1 {an unlisted miss} -body {
+    lrange [record::judge $predicted $measured {}] 1 2
+} -result {{{iip3_dbv ss_hot}} {}}
+
+test record-4.2 {a listed miss} -body {
+    lrange [record::judge $predicted $measured {{iip3_dbv ss_hot}}] 1 2
+} -result {{} {}}
+
+test record-4.3 {a listed figure that is met} -body {
+    lrange [record::judge $predicted $predicted {{iip3_dbv ss_hot}}] 1 2
+} -result {{} {{iip3_dbv ss_hot}}}
+
+test record-4.4 {pending keys of the proof} -body {
+    record::listed [makeFile "plan:x   reason\nproof:gm_cell:iip3_dbv:ss_hot   3.1 dB below\nproof:other   x" pending]
+} -result {{iip3_dbv ss_hot}}
+
+cleanupTests

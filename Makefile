@@ -83,8 +83,12 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/extblock.py $(SIZES) sizer/s
 	test -s $@
 	$(PYTHON_EXE) layout/extblock.py $@
 
-# the sizer's and the annotator's output beside the committed files, for [[rebuilt]]
-views: build/sizer/bpf.tcl $(CELLS:%=build/annotate/%.sch)
+# the sizer's, the annotator's and the sweep's output beside the committed
+# files, for [[rebuilt]]
+views: build/sizer/bpf.tcl $(CELLS:%=build/annotate/%.sch) build/models/tables/sg13_hv_nmos.tbl
+
+build/models/tables/sg13_hv_nmos.tbl: models/sweep.tcl models/sweep.sp
+	tclsh models/sweep.tcl build/models build/models/tables
 
 build/sizer/bpf.tcl: $(SPEC) $(SIZER) $(SIZES)
 	tclsh sizer/size.tcl --out $@ --predictions build/sizer/predictions.tcl $(SPEC)

@@ -2,7 +2,7 @@
 
 lahar-gmc is a sizing tool written in Tcl and the analog blocks that prove it, on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). The blocks are an eighth-order gm-C Butterworth band-pass filter at 10 MHz for an IF receiver, ported to CMOS from "Realization of a 10 MHz integrated bipolar DECT band-pass filter" (section II), and its input path, a 4:1 multiplexer of T-switches behind protected analog pads.
 
-The first block through the whole chain is gm_cell, the filter's transconductor: an xschem schematic, a netlist made by xschem in batch mode, a Magic Tcl layout, and sign-off of DRC, LVS, extraction and benches on the extracted netlist at the three locked corners. Its design is described in the gm_cell notes. The filter half of the sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
+The first block through the whole chain is gm_cell, the filter's transconductor: an xschem schematic, a netlist made by xschem in batch mode, a Magic Tcl layout, and sign-off of DRC, LVS, extraction and benches on the extracted netlist at the three locked corners. Its design is described in the gm_cell notes. The sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and the cmim arrays, sizes every device of gm_cell from the kit's gm/ID tables, and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
 
 ## Commands
 
@@ -11,13 +11,15 @@ The first block through the whole chain is gm_cell, the filter's transconductor:
 | `make` | builds the parameter file, the netlists, the layouts and the check copies of the sizer and the annotator, runs `signoff run signoff/bpf.toml`, then `make proof` |
 | `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures, EXTBlock step, and the gm bench's measurements on a stand-in cell) |
 | `make models` | runs models/sweep.sp at the three locked corners and rewrites the gm/ID tables models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl |
-| `make size` | runs the sizer on specs/bpf.tcl, which rewrites its sections of sizes/bpf.tcl and writes build/sizer/predictions.tcl |
-| `make proof` | holds the equations of the DECT filter paper, section III, at fixed points against hand calculations |
+| `make size` | runs the sizer on specs/bpf.tcl, which rewrites sizes/bpf.tcl and writes build/sizer/predictions.tcl |
+| `make specs` | runs the sizer on the other specifications of tests/cases (spec_*.tcl) and holds each gm_cell it sizes to DRC and LVS |
+| `make proof` | holds the equations of the DECT filter paper, section III, at fixed points against hand calculations, and the sizer's figures of gm_cell against the gm bench of the recorded sign-off run |
+| `make record-proof` | after a whole `signoff run signoff/bpf.toml` on a committed tree, writes the gm bench's figures of that run to doc/proof/figures.csv |
 | `make annotate` | writes the sizes of sizes/bpf.tcl into the device attributes of xschem/*.sch |
 | `make benches` | netlists the testbench schematics over the committed decks in benches/ |
 | `signoff sim signoff/hand.toml gm_op --schematic` | prints the operating point of gm_cell's devices, which the hand calculations of the gm_cell notes use |
 
-Sizes live in sizes/bpf.tcl only. The sizer writes its bpf and replica sections, and the gm_cell section holds the hand first cut until the device stage of the sizer exists. The annotator copies the device sizes into the schematics, the layout generators and the benches read them directly, and `[[rebuilt]]` entries of signoff/bpf.toml hold the committed sizes, schematics and decks equal to what the tools write now. After a change of the specification, run `make size`; after a change of sizes or of a testbench, run `make annotate benches`; then commit the result.
+Sizes live in sizes/bpf.tcl only, and the sizer writes the whole file. The annotator copies the device sizes into the schematics, the layout generators and the benches read them directly, and `[[rebuilt]]` entries of signoff/bpf.toml hold the committed tables, sizes, schematics and decks equal to what the tools write now. After a change of the specification, run `make size annotate`; after a change of sizes or of a testbench, run `make annotate benches`; then commit the result.
 
 Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending with its reason.
 
@@ -44,13 +46,13 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | --- | --- |
 | specs/ | specs/bpf.tcl, the filter's specification, read by the sizer |
 | models/ | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (generated, committed), the ngspice deck and the script that write them |
-| sizes/ | sizes/bpf.tcl, the sized parameters (the sizer's filter values and the hand first cut of gm_cell) |
+| sizes/ | sizes/bpf.tcl, the sized parameters of gm_cell, the filter and its replica, written by the sizer |
 | sizer/ | the sizer (size.tcl and its parts), the sizes reader, the parameter generator, the annotator, their tcltest files, and proof/, the equation checks of `make proof` |
 | xschem/ | schematics and symbols of the cells, and the testbench schematics |
 | benches/ | ngspice decks netlisted from the testbench schematics, tests/ with the tests of their measurements, and hand/ with the operating-point deck of signoff/hand.toml |
 | layout/ | Magic Tcl layout generators, their shared procedures and the EXTBlock step |
 | signoff/ | bpf.toml, the locked limits files, pending, and hand.toml, the configuration of the operating-point bench (not a sign-off) |
-| tests/ | run.tcl, the tcltest runner, cases/, the test inputs written for the unit tests, and faults/, the patches of the fault entries |
-| doc/ | the design notes of gm_cell and of the sizer, the design review table (design_review.rst) and the CI time record |
+| tests/ | run.tcl, the tcltest runner, cases/, the test inputs written for the unit tests (among them the other specifications of `make specs`), and faults/, the patches of the fault entries |
+| doc/ | the design notes of gm_cell and of the sizer, the design review table (design_review.rst), the CI time record, and proof/figures.csv, the recorded figures of `make proof` |
 
 build/ holds everything produced and is never committed.

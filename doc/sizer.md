@@ -1,10 +1,10 @@
 # Sizer
 
-The sizer turns the filter's specification, specs/bpf.tcl, into the element values of an equal-section coupled-resonator Butterworth band-pass and predicts every row of the locked table at each corner. This page describes its filter half. The transconductor's figures (Gm, noise excess factor, IIP3 and currents) are still given in the specification, because the device stage that sizes gm_cell from the kit's curves is not built yet (plan:sizer_devices in signoff/pending).
+The sizer turns the filter's specification, specs/bpf.tcl, into the element values of an equal-section coupled-resonator Butterworth band-pass, sizes every transistor and resistor of gm_cell from the kit's gm/ID tables, draws the capacitors as arrays of cmim units, and predicts every row of the locked table and the figures of gm_cell at each corner.
 
 ## Running
 
-`make size` runs `tclsh sizer/size.tcl specs/bpf.tcl`. The sizer prints one line a stage and a table of the predictions at each corner, rewrites the bpf and replica sections of sizes/bpf.tcl, keeps every other section (gm_cell) as its text stands, and writes build/sizer/predictions.tcl.
+`make size` runs `tclsh sizer/size.tcl specs/bpf.tcl`. The sizer prints one line a stage and a table of the predictions at each corner, writes the gm_cell, bpf and replica sections of sizes/bpf.tcl, keeps any other section as its text stands, and writes build/sizer/predictions.tcl. `make annotate` then carries the device sizes into xschem/gm_cell.sch, and the layout generator reads them from sizes/bpf.tcl.
 
 | option | default | meaning |
 | --- | --- | --- |
@@ -16,7 +16,7 @@ The sizer turns the filter's specification, specs/bpf.tcl, into the element valu
 
 The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and wcs corners, and the temperature coefficients of rppd, are read from the kit's ngspice models under `$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models` (parameters cap_carea, rsh_rppd, tc1 and tc2). So are the end resistance of rppd (rzspec of the rppd subcircuit, one end being rzspec/w), its width delta (the number added to w in its weff) and the perimeter capacitance of cmim (CJSW of cmim_core). A missing or unreadable parameter stops the run.
 
-A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a common capacitance that a node cannot hold, and for a filter whose input divider would need a ratio above 1.
+A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
 A run of the locked specification solves the nodal model at 2853 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 32ff827 on this machine took 0.53 to 0.54 s each, inside the 2 s that the architecture's Budgets section allows a sizer run.
 
@@ -35,16 +35,21 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | sfdr_min_db | dB | above 0, at most 120 | SFDR target |
 | sfdr_margin_db | dB | 0 to 20 | margin asked for over the target at the worst corner |
 | gm_us | uS | 1 to 10000 | design transconductance of every cell |
-| nef | | 0.5 to 20 | noise excess factor of a cell against 8kT/gm |
-| ip3_dbv | dBV | -40 to 40 | input IP3 of a cell, rms of one tone |
-| cell_ua | uA | above 0, at most 10000 | current of one cell at the nominal code |
-| pair_ua | uA | above 0, at most cell_ua | part of cell_ua that scales with the tuning code |
+| iref_ua | uA | above 0, at most 1000 | reference current of the bias, the unit of every nMOS current source (4 um by 2 um) |
+| cmfb_units | | 1 to 100 | tail of each common-mode amplifier pair, in units |
+| vcm_v | V | above 0, below vdd_v | output common mode, also the input common mode of the next cell |
+| pair_l_um, sense_l_um | um | 0.5 to 4, a length of the tables | lengths of the input pair and of the common-mode amplifier |
+| r_w_um | um | 0.5 to 10 | width of the degeneration rppd |
+| loop_min | | 0 to 20 | least loop gain (gm + gmb) R of the degenerated pair |
+| lag_max_deg | deg | above 0, at most 10 | most lag of Gm at f0 that the pair's Cgs may give |
+| headroom_v | V | 0 to 1 | least vds above vdsat of every device at the SFDR point's signal |
+| ca_margin | | 1 to 10 | common capacitance drawn over what the common-mode loop needs |
+| cap_error | | above 0, at most 0.2 | most error of a capacitor drawn as whole cmim units |
 | bias_ua | uA | 0 to 10000 | current of the bias cell |
 | divider_share | | 0.05 to 0.9 | part of each end termination carried by its rppd string |
-| ca_cell_pf | pF | 0 to 100 | common capacitance that the common-mode loop of one cell needs, each output to ground |
-| corners | | must hold tt | per corner: res and cap (typ, bcs or wcs), temp_c (-55 to 150 C) and gm_us, the cell's Gm at the nominal code (half to twice gm_us) |
+| corners | | must hold tt | per corner: res and cap (typ, bcs or wcs), temp_c (-55 to 150 C) and vdd_v (above vcm_v, at most 3.6 V) |
 
-The corner entries follow the locked corners. Their Gm values come from the gm bench on the extracted gm_cell (the gm_cell notes, section Simulated against hand). NEF 1.1 and IIP3 +8.4 dBV are the figures that the architecture's Sizer section quotes for the hand first cut; no bench of this project measures them yet (plan:row_gm_iip3). bias_ua is an allowance, because the bias cell is not designed.
+The corner entries follow the locked corners. bias_ua is an allowance, because the bias cell is not designed. The device stage reads its tables at the corners' names, so a corner of the specification must be one of the tables' corners.
 
 ## Synthesis
 
@@ -54,7 +59,7 @@ Every node carries the same differential capacitance C0 = gm / 2πf_res (equal s
 
 An end termination must load its node with gm/Qe. It is a gm_cell that senses the node through an rppd string across the node, and the string also loads the node. The string carries the part divider_share of gm/Qe and the cell the rest, so the tap ratio is (1 - divider_share)/Qe. The input cell is driven through a divider of the same string resistance, with the ratio that gives 0 dB at the centre in the nodal model (0.2613, equal to 2/Qe to five digits).
 
-Each node capacitance is split into Ca, a capacitor from each side to ground, and Cb, a capacitor across, with Cb + Ca/2 equal to the node's differential capacitance. The rule is that Ca is ca_cell_pf times the number of cells whose outputs drive the node, because the cells of a node join their cmc pins and their common-mode loops add. Node 1 carries the input cell, the source termination and the return cell of resonator 1, the last node its termination and its return cell, and every other node one cell. A coupling is drawn as two capacitors of twice the differential value, outp to outp and outn to outn.
+Each node capacitance is split into Ca, a capacitor from each side to ground, and Cb, a capacitor across, with Cb + Ca/2 equal to the node's differential capacitance. The rule is that Ca is the common capacitance of one cell, which the device stage sizes, times the number of cells whose outputs drive the node, because the cells of a node join their cmc pins and their common-mode loops add. Node 1 carries the input cell, the source termination and the return cell of resonator 1, the last node its termination and its return cell, and every other node one cell. A coupling is drawn as two capacitors of twice the differential value, outp to outp and outn to outn.
 
 | value (sizes/bpf.tcl) | locked filter |
 | --- | --- |
@@ -78,9 +83,9 @@ The model leaves out the cells' phase error, output resistance and parasitic cap
 
 ## Predictions
 
-The noise power PN follows equation 2 of "Realization of a 10 MHz integrated bipolar DECT band-pass filter", section III, with the noise of the terminations and the input cell counted: the model's ratio of all sources to the resonator cells alone, over the bandwidth, is added to equation 2 in dB. noise_1mhz_uv is PN carried to a window of 1 MHz at the centre by the model's own ratio of the two windows (no change when bw is 1 MHz). The SFDR above the band is equation 4 at f1 = f0 + Δf with the model's fZH, and below the band equation 3 at f1 = f0 - Δf with fZL, both with ip3_dbv. The IP3 - PN that equation 4 needs for sfdr_min_db is printed beside the design's.
+The noise power PN follows equation 2 of "Realization of a 10 MHz integrated bipolar DECT band-pass filter", section III, with the noise of the terminations and the input cell counted: the model's ratio of all sources to the resonator cells alone, over the bandwidth, is added to equation 2 in dB. noise_1mhz_uv is PN carried to a window of 1 MHz at the centre by the model's own ratio of the two windows (no change when bw is 1 MHz). The SFDR above the band is equation 4 at f1 = f0 + Δf with the model's fZH, and below the band equation 3 at f1 = f0 - Δf with fZL, both with the IIP3 that the device stage predicts for the corner. The IP3 - PN that equation 4 needs for sfdr_min_db is printed beside the design's.
 
-At each corner the tuning code scales every cell by the factor that brings gm/C back to its design value, (cap corner factor) × gm_us / corner gm_us. The rppd strings of the terminations do not follow the code. They follow only the sheet resistance and temperature of rppd, so their share of the termination conductance is off by 1 / (resistance factor × cap factor) at a corner, and the model is solved again with that error. The noise is taken at the corner's temperature. The IP3 of the specification is used at every corner. The supply current at a corner is the number of cells (2n + 3) times cell_ua plus pair_ua × (code - 1), plus bias_ua.
+At each corner the tuning code scales every cell by the factor that brings gm/C back to its design value, (cap corner factor) × gm_us / corner gm_us. The rppd strings of the terminations do not follow the code. They follow only the sheet resistance and temperature of rppd, so their share of the termination conductance is off by 1 / (resistance factor × cap factor) at a corner, and the model is solved again with that error. The noise is taken at the corner's temperature, with the device stage's noise excess factor of that corner, and so is the IIP3. The supply current at a corner is the number of cells (2n + 3) times the cell's current plus its tail current × (code - 1), plus bias_ua.
 
 ## Design point
 
@@ -123,20 +128,6 @@ A larger share of the termination in the rppd string lowers the noise of the ter
 
 The paper reports 3.5 dB for its terminations (section II), near the share of 0.1. The specification takes 0.2, which keeps the corner gain within ±0.5 dB, a third of the gain row, and gains 0.7 dB of SFDR over 0.1.
 
-## Common-mode capacitance
-
-The cmloop bench loads each output of one extracted gm_cell with Ca, drives a common-mode current into both outputs and reads the peaking of the common-mode transimpedance. It sweeps Ca from 0 to 4 pF in steps of 0.1 pF and prints the least Ca that peaks at most 0.5 dB, the peaking at the sizer's Ca of one cell, the loop transconductance (the inverse of the transimpedance at 10 kHz) and the cmc pole. The figures come from the `signoff run signoff/bpf.toml` of `.ci/run` on a clean clone at commit 32ff827.
-
-| figure | tt | ss_hot | ff_cold |
-| --- | --- | --- | --- |
-| loop transconductance (uS) | 203.4 | 176.8 | 233.6 |
-| cmc pole (MHz) | 26.5 | 23.9 | 30.1 |
-| least Ca for 0.5 dB (pF) | 2.3 | 2.2 | 2.3 |
-| 1.7 g_loop / 2π f_p2 (pF) | 2.07 | 2.00 | 2.10 |
-| peaking at Ca = 0.3 pF (dB) | 12.35 | 11.93 | 12.54 |
-
-The present cell needs about 2.3 pF on each output, close to the two-pole estimate in the fourth line. Node 1, with three cells, can hold at most 0.98 pF a cell, because Ca/2 may not exceed its 1.463 pF. With ca_cell_pf = 2.3 the sizer refuses the specification ("3 cells on node n1 need Ca = 6.9 pF, more than twice its differential 1.463 pF"). The specification therefore carries 0.3 pF as the target for the device stage, and the own row cm_peaking (at most 0.5 dB at the sizer's Ca) is open in signoff/pending. The loop must lose most of its transconductance or move its cmc pole well above 30 MHz, for example by feeding most of the load current from a fixed bias and leaving only a small part of each load on cmc, which cuts both the loop transconductance and the cmc capacitance.
-
 ## Device tables
 
 models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl hold the gm/ID curves of the two MOS devices, for W = 10 um and ng = 1 with the source grounded. `make models` writes them with models/sweep.tcl, which runs models/sweep.sp once at each locked corner (mos_tt at 27 °C, mos_ss at 85 °C, mos_ff at -40 °C), each run in its own folder under build/models. The deck sweeps vgs from 0.3 to 2.25 V in 10 mV steps at L = 0.5, 1, 2 and 4 um and at the bias points below. The tables keep every second step up to 2.2 V, from a vov of -0.15 V, and only rows with a positive current and a finite gamma. A run takes under 1 s, and the tables are about 280 kB and 95 kB.
@@ -164,6 +155,24 @@ pMOS voltages and currents are stored as magnitudes. A table starts with the lin
 sizer/models.tcl reads them. `models::read PATH` returns a dict with the keys path, device, columns (the twelve columns from vgs_v on) and blocks, which maps each key {corner l_um vds_v vbs_v} to its rows in rising vgs. `models::corners`, `models::lengths` and `models::points` list what a table holds. `models::lookup TABLE CORNER L VDS VBS COLUMN BY VALUE` interpolates COLUMN linearly where BY (vgs_v, vov_v, id_w_ua or gm_id) equals VALUE. Lengths and bias points must be tabulated ones. gm_id is looked up on its falling branch from the peak, so a value above the peak is refused, and so is every value outside the tabulated range.
 
 At tt, L = 1 um, vds = 1.0 V and vbs = -0.8 V the input pair at vov = 0.15 V has gm_id 11.09 /V, gmb_id 2.40 /V, gds_id 0.115 /V, vdsat 0.172 V, cgg 2.48 fF/um and gamma 0.76. An ngspice operating point of the same device at the interpolated vgs (0.9565 V) gives gm/ID 11.08 /V and 1.217 uA/um against the table's 1.219 uA/um. A .noise run of that device at 10 MHz gives 1.80e-24 A²/Hz at the drain, the sum of sid (1.70e-24), its flicker noise at 10 MHz and the noise of its gate resistance.
+
+## Device stage
+
+sizer/devices.tcl sizes gm_cell from the tables of models/ (next section), the kit's rppd and cmim parameters and the specification. It keeps the cell's topology (the gm_cell notes, section Circuit) and the rows of its layout, and works in this order.
+
+1. Currents. Every nMOS current source is a whole number of units of the 4 um by 2 um reference at iref_ua. The pair's tail is the largest even number of units that the steps below can size and for which the filter's supply current at the worst corner's code stays within idd_max_ma. The common-mode amplifier pairs take cmfb_units each, and MPC and MPX carry the reference halves of both pairs.
+2. Common-mode amplifier. Its devices (at sense_l_um) take the widest overdrive that leaves every corner headroom_v of vds above vdsat for their tails, with the common mode of the sensed output down by half the signal.
+3. Loads. For each length of the tables, longest first, the loads take the widest overdrive whose vdsat leaves headroom_v at every corner with the output up by the signal, and MPC and MPX are the loads scaled to their current. The common-mode loop then has the transconductance gloop = (gm_ML / gm_MPC) gm_MC on each output and its pole at gm_MPC over the gate capacitance of cmc (both loads and MPC, from cgg, plus 25 fF of wiring). The common capacitance that one cell needs is 1.8 gloop / 2π f_pole, the factor and the wiring being those that match this model to the cmloop bench of the hand first cut (2.2 to 2.3 pF, and 24 to 30 MHz, in the CI run at commit 32ff827). The first length whose need, times ca_margin, fits the node that holds the least Ca a cell (node 1 with three cells) is taken, and that product becomes the cell's Ca.
+4. Pair. For each overdrive from 0.06 to 0.40 V at tt the pair's width follows from its current (fingers of at most 10 um, a multiple of four for the common-centroid row), R from Gm = gm / (2 (1 + (gm + gmb) R)), and the rppd length from R with the kit's end resistance and width delta. A candidate is dropped when its loop gain is below loop_min, when the lag of Gm from its Cgs exceeds lag_max_deg at a corner, or when a device has less than headroom_v at a corner. Of the rest the sizer takes the one whose least IIP3 - 10 log NEF over the corners is greatest.
+5. Predictions. At every corner the devices are looked up at their width and current: Gm with the body effect and the corner's rppd, the IIP3 of the degenerated pair from the device's second and third derivatives, the noise excess factor, the output resistance, the lag of Gm, the cell's current and the common-mode loop.
+
+The degenerated half is i = f(u) with u = v - R' i, where R' = (gm + gmb) R / gm takes in the body effect. With g1 to g3 the device's Taylor coefficients and T = (gm + gmb) R, its odd part gives b1 = g1 / (1 + T) and b3 = (g3 (1 + T) - 2 g2² R') / (1 + T)^5, and two halves driven by ±vd/2 give the differential intercept A = √(16/3 |b1 / b3|), peak of one tone. The noise excess factor against 8kT/Gm is Gm (R (1 + gmb/gm)² + γ/gm) + γ_L gm_L / (4 Gm), the loads included and the tail left out because its noise is common mode. The lag of Gm is atan(2π f0 Cgs (gm + gmb)(1 + gmb R) R / (gm (1 + T))), with Cgs taken as the table's cgg. The output resistance is 2 / (gds_M1 / (1 + T + gds_M1 R) + gds_ML).
+
+The signal that sets the headroom is that of one side for two tones at the level where they stand sfdr_min_db plus sfdr_margin_db above PN, or at the filter's own SFDR point if that is lower. It needs PN, which needs the cell, so the sizer first sizes the cell for 0.2 V a side, runs the filter stage, and sizes again only when the devices lack the headroom for the signal that this run predicts. The sized cell is then held to headroom_v at that signal, and refused with the device and the corner if a device falls short.
+
+Every finger must hold the lanes of its layout row (lay::finger_min of layout/lib.tcl, 2.85 um for four lanes and 3.6 um for five), so a device that would be narrower is widened, and the loads follow a widened MPC. The capacitors are drawn in square cmim units of one size for the whole filter: the largest side from 10 um down to 2 um, on the layout grid, for which every capacitor is a whole number of units within cap_error. Each capacitor is a near-square array with one ring of dummies all round, and the sizes file gives each one's units, rows, columns and dummies.
+
+`make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff.
 
 ## Proof
 

@@ -7,6 +7,8 @@ gm_cell {
         ref_w_um 4.0
         ref_l_um 2.0
         idd_ua 180.0
+        iip3_dbv 8.4
+        nef 1.1
     }
     devices {
         M1   {model sg13_hv_nmos w 80 l 1 ng 8 m 1}

@@ -139,9 +139,127 @@ C {lab_pin.sym} 20 1470 0 1 {name=l_vbn5_20_1470 sig_type=std_logic lab=vbn5}
 C {lab_pin.sym} -20 1500 0 0 {name=l_vbn5_-20_1500 sig_type=std_logic lab=vbn5}
 C {lab_pin.sym} 20 1530 0 1 {name=l_0_20_1530 sig_type=std_logic lab=0}
 C {lab_pin.sym} 20 1500 0 1 {name=l_0_20_1500 sig_type=std_logic lab=0}
+C {gm_cell.sym} 400 1800 0 0 {name=x6}
+C {lab_pin.sym} 280 1740 0 0 {name=l_lowinp_280_1740 sig_type=std_logic lab=lowinp}
+C {lab_pin.sym} 280 1780 0 0 {name=l_lowinn_280_1780 sig_type=std_logic lab=lowinn}
+C {lab_pin.sym} 520 1740 0 1 {name=l_lowoutp_520_1740 sig_type=std_logic lab=lowoutp}
+C {lab_pin.sym} 520 1780 0 1 {name=l_lowoutn_520_1780 sig_type=std_logic lab=lowoutn}
+C {lab_pin.sym} 280 1840 0 0 {name=l_vbn6_280_1840 sig_type=std_logic lab=vbn6}
+C {lab_pin.sym} 280 1880 0 0 {name=l_vcm_280_1880 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 1840 0 1 {name=l_cmc6_520_1840 sig_type=std_logic lab=cmc6}
+C {lab_pin.sym} 400 1700 0 0 {name=l_vdd2_400_1700 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 1920 0 0 {name=l_0_400_1920 sig_type=std_logic lab=0}
+C {vsource.sym} 700 1700 0 0 {name=Vlowp1 value="sin(0 \{tone_low_v / 2\} 9.8meg)"}
+C {lab_pin.sym} 700 1670 0 1 {name=l_lowinp_700_1670 sig_type=std_logic lab=lowinp}
+C {lab_pin.sym} 700 1730 0 1 {name=l_lowmidp_700_1730 sig_type=std_logic lab=lowmidp}
+C {vsource.sym} 700 1800 0 0 {name=Vlowp2 value="sin(0 \{tone_low_v / 2\} 10.2meg)"}
+C {lab_pin.sym} 700 1770 0 1 {name=l_lowmidp_700_1770 sig_type=std_logic lab=lowmidp}
+C {lab_pin.sym} 700 1830 0 1 {name=l_vic_700_1830 sig_type=std_logic lab=vic}
+C {vsource.sym} 800 1700 0 0 {name=Vlown1 value="sin(0 \{-tone_low_v / 2\} 9.8meg)"}
+C {lab_pin.sym} 800 1670 0 1 {name=l_lowinn_800_1670 sig_type=std_logic lab=lowinn}
+C {lab_pin.sym} 800 1730 0 1 {name=l_lowmidn_800_1730 sig_type=std_logic lab=lowmidn}
+C {vsource.sym} 800 1800 0 0 {name=Vlown2 value="sin(0 \{-tone_low_v / 2\} 10.2meg)"}
+C {lab_pin.sym} 800 1770 0 1 {name=l_lowmidn_800_1770 sig_type=std_logic lab=lowmidn}
+C {lab_pin.sym} 800 1830 0 1 {name=l_vic_800_1830 sig_type=std_logic lab=vic}
+C {vsource.sym} 900 1700 0 0 {name=Vlowp value="0"}
+C {lab_pin.sym} 900 1670 0 1 {name=l_lowoutp_900_1670 sig_type=std_logic lab=lowoutp}
+C {lab_pin.sym} 900 1730 0 1 {name=l_lowcapp_900_1730 sig_type=std_logic lab=lowcapp}
+C {capa.sym} 900 1800 0 0 {name=Clowp value=1u m=1}
+C {lab_pin.sym} 900 1770 0 1 {name=l_lowcapp_900_1770 sig_type=std_logic lab=lowcapp}
+C {lab_pin.sym} 900 1830 0 1 {name=l_0_900_1830 sig_type=std_logic lab=0}
+C {vsource.sym} 1000 1700 0 0 {name=Vlown value="0"}
+C {lab_pin.sym} 1000 1670 0 1 {name=l_lowoutn_1000_1670 sig_type=std_logic lab=lowoutn}
+C {lab_pin.sym} 1000 1730 0 1 {name=l_lowcapn_1000_1730 sig_type=std_logic lab=lowcapn}
+C {capa.sym} 1000 1800 0 0 {name=Clown value=1u m=1}
+C {lab_pin.sym} 1000 1770 0 1 {name=l_lowcapn_1000_1770 sig_type=std_logic lab=lowcapn}
+C {lab_pin.sym} 1000 1830 0 1 {name=l_0_1000_1830 sig_type=std_logic lab=0}
+C {isource.sym} -100 1800 0 0 {name=Iref6 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 1770 0 1 {name=l_0_-100_1770 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 1830 0 1 {name=l_vbn6_-100_1830 sig_type=std_logic lab=vbn6}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 1800 0 0 {name=MB6 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1770 0 1 {name=l_vbn6_20_1770 sig_type=std_logic lab=vbn6}
+C {lab_pin.sym} -20 1800 0 0 {name=l_vbn6_-20_1800 sig_type=std_logic lab=vbn6}
+C {lab_pin.sym} 20 1830 0 1 {name=l_0_20_1830 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 1800 0 1 {name=l_0_20_1800 sig_type=std_logic lab=0}
+C {gm_cell.sym} 400 2100 0 0 {name=x7}
+C {lab_pin.sym} 280 2040 0 0 {name=l_highinp_280_2040 sig_type=std_logic lab=highinp}
+C {lab_pin.sym} 280 2080 0 0 {name=l_highinn_280_2080 sig_type=std_logic lab=highinn}
+C {lab_pin.sym} 520 2040 0 1 {name=l_highoutp_520_2040 sig_type=std_logic lab=highoutp}
+C {lab_pin.sym} 520 2080 0 1 {name=l_highoutn_520_2080 sig_type=std_logic lab=highoutn}
+C {lab_pin.sym} 280 2140 0 0 {name=l_vbn7_280_2140 sig_type=std_logic lab=vbn7}
+C {lab_pin.sym} 280 2180 0 0 {name=l_vcm_280_2180 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 2140 0 1 {name=l_cmc7_520_2140 sig_type=std_logic lab=cmc7}
+C {lab_pin.sym} 400 2000 0 0 {name=l_vdd2_400_2000 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 2220 0 0 {name=l_0_400_2220 sig_type=std_logic lab=0}
+C {vsource.sym} 700 2000 0 0 {name=Vhighp1 value="sin(0 \{tone_high_v / 2\} 9.8meg)"}
+C {lab_pin.sym} 700 1970 0 1 {name=l_highinp_700_1970 sig_type=std_logic lab=highinp}
+C {lab_pin.sym} 700 2030 0 1 {name=l_highmidp_700_2030 sig_type=std_logic lab=highmidp}
+C {vsource.sym} 700 2100 0 0 {name=Vhighp2 value="sin(0 \{tone_high_v / 2\} 10.2meg)"}
+C {lab_pin.sym} 700 2070 0 1 {name=l_highmidp_700_2070 sig_type=std_logic lab=highmidp}
+C {lab_pin.sym} 700 2130 0 1 {name=l_vic_700_2130 sig_type=std_logic lab=vic}
+C {vsource.sym} 800 2000 0 0 {name=Vhighn1 value="sin(0 \{-tone_high_v / 2\} 9.8meg)"}
+C {lab_pin.sym} 800 1970 0 1 {name=l_highinn_800_1970 sig_type=std_logic lab=highinn}
+C {lab_pin.sym} 800 2030 0 1 {name=l_highmidn_800_2030 sig_type=std_logic lab=highmidn}
+C {vsource.sym} 800 2100 0 0 {name=Vhighn2 value="sin(0 \{-tone_high_v / 2\} 10.2meg)"}
+C {lab_pin.sym} 800 2070 0 1 {name=l_highmidn_800_2070 sig_type=std_logic lab=highmidn}
+C {lab_pin.sym} 800 2130 0 1 {name=l_vic_800_2130 sig_type=std_logic lab=vic}
+C {vsource.sym} 900 2000 0 0 {name=Vhighp value="0"}
+C {lab_pin.sym} 900 1970 0 1 {name=l_highoutp_900_1970 sig_type=std_logic lab=highoutp}
+C {lab_pin.sym} 900 2030 0 1 {name=l_highcapp_900_2030 sig_type=std_logic lab=highcapp}
+C {capa.sym} 900 2100 0 0 {name=Chighp value=1u m=1}
+C {lab_pin.sym} 900 2070 0 1 {name=l_highcapp_900_2070 sig_type=std_logic lab=highcapp}
+C {lab_pin.sym} 900 2130 0 1 {name=l_0_900_2130 sig_type=std_logic lab=0}
+C {vsource.sym} 1000 2000 0 0 {name=Vhighn value="0"}
+C {lab_pin.sym} 1000 1970 0 1 {name=l_highoutn_1000_1970 sig_type=std_logic lab=highoutn}
+C {lab_pin.sym} 1000 2030 0 1 {name=l_highcapn_1000_2030 sig_type=std_logic lab=highcapn}
+C {capa.sym} 1000 2100 0 0 {name=Chighn value=1u m=1}
+C {lab_pin.sym} 1000 2070 0 1 {name=l_highcapn_1000_2070 sig_type=std_logic lab=highcapn}
+C {lab_pin.sym} 1000 2130 0 1 {name=l_0_1000_2130 sig_type=std_logic lab=0}
+C {isource.sym} -100 2100 0 0 {name=Iref7 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 2070 0 1 {name=l_0_-100_2070 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 2130 0 1 {name=l_vbn7_-100_2130 sig_type=std_logic lab=vbn7}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2100 0 0 {name=MB7 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2070 0 1 {name=l_vbn7_20_2070 sig_type=std_logic lab=vbn7}
+C {lab_pin.sym} -20 2100 0 0 {name=l_vbn7_-20_2100 sig_type=std_logic lab=vbn7}
+C {lab_pin.sym} 20 2130 0 1 {name=l_0_20_2130 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 2100 0 1 {name=l_0_20_2100 sig_type=std_logic lab=0}
+C {gm_cell.sym} 400 2400 0 0 {name=x8}
+C {lab_pin.sym} 280 2340 0 0 {name=l_noiseinp_280_2340 sig_type=std_logic lab=noiseinp}
+C {lab_pin.sym} 280 2380 0 0 {name=l_vic_280_2380 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 520 2340 0 1 {name=l_noiseoutp_520_2340 sig_type=std_logic lab=noiseoutp}
+C {lab_pin.sym} 520 2380 0 1 {name=l_noiseoutn_520_2380 sig_type=std_logic lab=noiseoutn}
+C {lab_pin.sym} 280 2440 0 0 {name=l_vbn8_280_2440 sig_type=std_logic lab=vbn8}
+C {lab_pin.sym} 280 2480 0 0 {name=l_vcm_280_2480 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 2440 0 1 {name=l_cmc8_520_2440 sig_type=std_logic lab=cmc8}
+C {lab_pin.sym} 400 2300 0 0 {name=l_vdd2_400_2300 sig_type=std_logic lab=vdd2}
+C {lab_pin.sym} 400 2520 0 0 {name=l_0_400_2520 sig_type=std_logic lab=0}
+C {vsource.sym} 700 2300 0 0 {name=Vnoise value="dc 0 ac 1"}
+C {lab_pin.sym} 700 2270 0 1 {name=l_noiseinp_700_2270 sig_type=std_logic lab=noiseinp}
+C {lab_pin.sym} 700 2330 0 1 {name=l_vic_700_2330 sig_type=std_logic lab=vic}
+C {capa.sym} 800 2300 0 0 {name=Cnoise value=1p m=1}
+C {lab_pin.sym} 800 2270 0 1 {name=l_noiseoutp_800_2270 sig_type=std_logic lab=noiseoutp}
+C {lab_pin.sym} 800 2330 0 1 {name=l_noiseoutn_800_2330 sig_type=std_logic lab=noiseoutn}
+C {isource.sym} -100 2400 0 0 {name=Iref8 value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -100 2370 0 1 {name=l_0_-100_2370 sig_type=std_logic lab=0}
+C {lab_pin.sym} -100 2430 0 1 {name=l_vbn8_-100_2430 sig_type=std_logic lab=vbn8}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 2400 0 0 {name=MB8 l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l_vbn8_20_2370 sig_type=std_logic lab=vbn8}
+C {lab_pin.sym} -20 2400 0 0 {name=l_vbn8_-20_2400 sig_type=std_logic lab=vbn8}
+C {lab_pin.sym} 20 2430 0 1 {name=l_0_20_2430 sig_type=std_logic lab=0}
+C {lab_pin.sym} 20 2400 0 1 {name=l_0_20_2400 sig_type=std_logic lab=0}
 C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam gm_design_us = \{gm_cell_gm_us\}
+.csparam iip3_design_dbv = \{gm_cell_iip3_dbv\}
+.param tone_low_v = 0.05
+.param tone_high_v = 0.1
+.csparam tone_low_v = \{tone_low_v\}
+.csparam tone_high_v = \{tone_high_v\}
+
+* With the trapezoidal rule the steps of the transient collapsed to tens of
+* picoseconds at ss_hot, and the run did not end in 15 minutes. Gear holds
+* them at the 2 ns limit at every corner.
+.options method=gear
 .control
 op
 let cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
@@ -197,6 +315,62 @@ if $?rise
     else
       echo cm_swing_limit_v = $fall
     end
+  end
+end
+
+* x8 is driven by one source between its inputs and loaded by a capacitor
+noise v(noiseoutp, noiseoutn) vnoise lin 1 10meg 10meg
+let vn_nv = 1e9 * inoise_spectrum
+print vn_nv
+
+* x6 and x7 take two tones of tone_low_v and tone_high_v each (peak,
+* differential). The steps stay at the 2 ns limit, so linearize only shifts
+* the samples and adds no products. Its first sample lies before the first
+* saved step and is extrapolated, so the window is the 2500 samples (5 us)
+* before the one at 5.6 us.
+tran 2n 5.6u 0.5u 2n
+linearize
+let last = length(time) - 2
+let first = last - 2499
+let t = time[first,last]
+let current_low = (i(vlowp)[first,last] - i(vlown)[first,last]) / 2
+let current_high = (i(vhighp)[first,last] - i(vhighn)[first,last]) / 2
+foreach level low high
+  let x = current_\{$level\}
+  foreach khz 9400 9800 10000 10200 10600
+    let w = 2 * pi * $khz * 1e3
+    let c = mean(x * cos(w * t))
+    let s = mean(x * sin(w * t))
+    let a$khz = 2 * sqrt(c * c + s * s)
+  end
+  let fundamental = sqrt(a9800 * a10200)
+  let im3 = sqrt(a9400 * a10600)
+
+* No product of the tones falls on 10 MHz, so that bin shows the floor of the
+* transient. IM3 must stand 40 dB above it and above 1e-7 of the
+* fundamentals, or no IIP3 is printed for the level.
+  let residue = a10000
+  if residue < 1e-7 * fundamental
+    let residue = 1e-7 * fundamental
+  end
+  if im3 > 100 * residue
+    let tone = tone_\{$level\}_v
+    let p3_\{$level\} = 20 * log10(im3)
+    let iip3_\{$level\}_dbv = 20 * log10(tone / sqrt(2)) + 10 * log10(fundamental / im3)
+    print iip3_\{$level\}_dbv
+    set measured_\{$level\}
+  else
+    echo iip3 at tone_\{$level\}_v not measured as IM3 is within 40 dB of the floor
+  end
+end
+if $?measured_low
+  let iip3_dbv = iip3_low_dbv
+  let iip3_margin_db = iip3_dbv - iip3_design_dbv
+  print iip3_dbv
+  print iip3_margin_db
+  if $?measured_high
+    let im3_slope = (p3_high - p3_low) / (20 * log10(tone_high_v / tone_low_v))
+    print im3_slope
   end
 end
 

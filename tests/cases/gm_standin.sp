@@ -1,13 +1,17 @@
 * stand-in for gm_cell with figures known by hand: Gm 100 uS behind a pole at
-* 500 MHz, 500 kohm from each output to a common-mode node, a common-mode
-* loop of 200 uS, a 2 mV common-mode offset that grows as 0.05 vd^2 + cubic vd^3,
-* and 180 uA from vdd
+* 500 MHz with a cubic term of third A/V^3, 20 kohm in series with inp,
+* 500 kohm from each output to a common-mode node, a common-mode loop of
+* 200 uS, a 2 mV common-mode offset that grows as 0.05 vd^2 + cubic vd^3,
+* a current of spur amperes peak at spur_hz between the outputs, and 180 uA
+* from vdd
 .subckt gm_cell inp inn outp outn vbn vcm cmc vdd vss
-Ein sense vss inp inn 1
+Rseries inp series 20k
+Ein sense vss series inn 1
 Rpole sense pole 1k
 Cpole pole vss 318.3099f
-Gp vss outp pole vss 100u
-Gn outn vss pole vss 100u
+Bp vss outp i = 100u * v(pole) + third * v(pole) * v(pole) * v(pole)
+Bn outn vss i = 100u * v(pole) + third * v(pole) * v(pole) * v(pole)
+Ispur outn outp sin(0 {spur} {spur_hz})
 Bcm cmn vss v = v(vcm) + 0.002 + (0.05 + cubic * v(outp, outn)) * v(outp, outn) * v(outp, outn)
 Rp outp cmn 500k
 Rn outn cmn 500k

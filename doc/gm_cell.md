@@ -84,6 +84,42 @@ The pair's inputs must sit near the output common mode, because the filter's nod
 
 Below about 1.25 V the tail runs out of headroom, and at 2.8 V the pair leaves saturation. An input path that delivers 0.5 V to 2.8 V therefore cannot feed this cell directly.
 
+## Linearity and noise
+
+Two more cells of the gm bench measure the IIP3. x6 and x7 are biased and loaded like x1, and each takes two tones at 9.8 and 10.2 MHz, of 50 mV a tone at x6 and 100 mV a tone at x7 (peak, differential). The tones and the IM3 products at 9.4 and 10.6 MHz are all multiples of 200 kHz, so the 5 us window that starts at 0.6 us holds whole cycles of each, and a direct DFT of the short-circuit output current (i(outp) − i(outn)) / 2 needs no window function. The IIP3 of a level is Pin + (P1 − P3) / 2, where Pin is the rms of one tone in dBV, P1 is the mean of the two fundamentals in dB and P3 the mean of the two IM3 products. The transient runs with Gear integration at steps of 2 ns, because with the trapezoidal rule the steps collapsed at ss_hot and the run did not end. The lower level gives iip3_dbv and iip3_margin_db, its margin over the design value iip3_dbv of sizes/bpf.tcl, which reaches the bench through build/params/bpf.param like the design Gm.
+
+No product of the two tones falls on 10 MHz, so that bin shows the numerical floor of the transient. A level prints its IIP3 only when IM3 stands at least 40 dB above the larger of that bin and 1e-7 of the fundamentals, so that the floor moves the figure by less than 0.05 dB. A linear cell therefore prints no IIP3, no slope and no margin, and the gm_iip3 row fails.
+
+The levels are low enough that the IM3 slope stays within 0.05 of 3 at every corner. The fifth-order term still adds to IM3 at 100 mV a tone, which is why the IIP3 there lies 0.09 to 0.15 dB below the figure at 50 mV. The architecture's +8.4 dBV was taken at 200 mV a tone, where this term lowers the figure further.
+
+x8 gives the input-referred noise. Its inn sits at the input common mode and its inp one AC source above it, and 1 pF between its outputs is its only load, so .noise refers the cell's own noise to its differential input. vn_nv is the density at 10 MHz.
+
+The design values iip3_dbv = 8.4 dBV and nef = 1.1 in sizes/bpf.tcl are the architecture's figures for the hand first cut. They stand until the sizer writes its predictions there.
+
+### Hand figures
+
+The IIP3 follows from the Taylor coefficients of the pair device's drain current in its gate voltage, i = g1 v + g2 v² + g3 v³. The gm_op bench holds a copy of M1 at M1's operating point and steps its gate by 5 mV either side at a reltol of 1e-7. At tt it gives g1 = 871.4 uS (against gm = 871.3 uS), g2 = 3465 uA/V² and g3 = 2861 uA/V³ (`signoff sim signoff/hand.toml gm_op --schematic` at commit 6f017f9). With T = (gm + gmb) R = 3.359 and R' = T / gm = 3854 Ω, one half of the pair with its resistor returned to AC ground has b1 = g1 / (1 + T) = 199.9 uS and b3 = (g3 (1 + T) − 2 g2² R') / (1 + T)^5 = −50.9 uA/V³. The pair then reaches A_IIP3 = √(16/3 |b1 / b3|) = 4.58 V peak a tone, or 10.20 dBV rms.
+
+In the pair the tail current source carries no even-order current, so the second-order current of a half cannot flow through R. It moves the tail node instead, which turns the interaction term 2 g2² R' / (1 + T) into 2 g2² / gm and gives b3 = (g3 − 2 g2² / gm) / (1 + T)^4 = −68.4 uA/V³. A_IIP3 is then 3.95 V peak a tone, or 8.92 dBV. With g3 = 0 and g2 = gm / (2 Vov) this form reduces to the square-law estimate √(32/3) Vov (1 + T)^1.5, which gives 4.72 V or 10.47 dBV for Vov = 2 ID / gm = 0.159 V. The pair form matches the bench on the schematic netlist (8.93 dBV at tt, `signoff sim signoff/bpf.toml gm --schematic` at commit 6f017f9), and the extracted cell reads 0.14 dB higher because its wiring adds to R.
+
+The noise referred to the differential input is NEF × 8kT / Gm with NEF = Gm (R (1 + gmb / gm)² + γ / gm) + γ_L gm_L / (4 Gm). No better figure is at hand for the noise coefficients of the pair and of the loads, so γ = γ_L = 1. With Gm = 99.96 uS and the load's gm_L = 197.9 uS the three terms are 0.468 (degeneration), 0.115 (pair) and 0.495 (loads), so NEF = 1.078 and the density at 27 °C is 18.91 nV/√Hz. The schematic netlist gives 19.00 nV/√Hz at tt (NEF 1.086, same run).
+
+### Figures
+
+The figures below come from `signoff sim signoff/bpf.toml gm` at commit 6f017f9, the gm bench on the extracted cell (parasitics "rc"). NEF is vn_nv² Gm / (8kT) with the bench's gm_us at the corner's temperature.
+
+| figure | hand | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- | --- |
+| IIP3 at 50 mV a tone, iip3_low_dbv and iip3_dbv (dBV rms a tone) | 8.92 | 9.06 | 9.96 | 8.14 |
+| the same as a peak differential amplitude a tone (V) | 3.95 | 4.01 | 4.45 | 3.61 |
+| IIP3 at 100 mV a tone, iip3_high_dbv (dBV) | | 8.95 | 9.87 | 7.99 |
+| im3_slope (dB per dB) | 3 | 3.037 | 3.029 | 3.047 |
+| iip3_margin_db against 8.4 dBV (dB) | | 0.66 | 1.56 | −0.26 |
+| input-referred noise vn_nv at 10 MHz (nV/√Hz) | 18.91 | 19.11 | 22.20 | 15.86 |
+| NEF against 8kT / Gm | 1.078 | 1.083 | 1.089 | 1.086 |
+
+The least margin, −0.26 dB at ff_cold, leaves 2.74 dB to the limit of the gm_iip3 row. The tt figures agree with the architecture's 19.1 nV/√Hz and its noise excess factor near 1.1. Most of the gm bench's run is now the transient of its eight extracted cells. The run above took 98 s of wall time and 4.4 CPU-minutes for the three corners on 8 cores, against 24 s and 1.0 CPU-minute for the bench of five cells (`signoff sim signoff/bpf.toml gm` at commit 460e556).
+
 ## Own rows
 
 | row | figure | limit | corners |
@@ -91,13 +127,16 @@ Below about 1.25 V the tail runs out of headroom, and at 2.8 V the pair leaves s
 | gm_error | gm.gm_err_pct | −15% to +15% | tt, ss_hot, ff_cold |
 | cm_error | gm.cm_error_mv | at most 50 mV | tt, ss_hot, ff_cold |
 | gm_phase | gm.gm_phase_deg | −45° to +45° | tt, ss_hot, ff_cold |
+| gm_iip3 | gm.iip3_margin_db | at least −3 dB | tt, ss_hot, ff_cold |
 | shared_cm_error | cmshare.shared_cm_error_mv | at most 50 mV | tt, 30 mismatch samples |
 
 The gm bench drives the cell differentially around vcm, biases it from a diode-connected nMOS fed with iref, and holds both outputs to AC ground through 1 uF, so the operating point is set by the cell's own CMFB and the output currents are short-circuit currents. The design value 100 uS reaches the bench through build/params/bpf.param, which sizer/params.tcl writes from sizes/bpf.tcl, so the limit stays at ±15% when the design value changes.
 
 The gm_phase row holds the sign of Gm. gm_us is a magnitude, so a cell whose outputs are swapped would meet gm_error. With outp rising with inp the phase at 10 MHz is the small lag of the cell (about −1°), and with the outputs swapped it is near 180°. The fault entry swap_outputs swaps the drains of the input pair in the schematic and in the layout alike, so that LVS still matches, and the gm_phase row catches it (179.2° in the `signoff run signoff/bpf.toml` at commit 6841532).
 
-Four more cells in the gm bench give the figures of the table above, each with its own bias diode and supply source so that none of them disturbs the first.
+The gm_iip3 row holds the cell's IIP3 at 50 mV a tone no more than 3 dB below the sizer's prediction. It is met with −0.26 dB at ff_cold (`signoff run signoff/bpf.toml --only spec` at commit 6f017f9).
+
+More cells in the gm bench give the other figures, each with its own bias diode and supply source so that none of them disturbs the first.
 
 | cell | load | figure |
 | --- | --- | --- |
@@ -105,8 +144,11 @@ Four more cells in the gm bench give the figures of the table above, each with i
 | x3 | 1 A (AC) into outp and out of outn, inputs at the common mode | rout_diff_kohm at 1 kHz |
 | x4 | 1 A (AC) into each output, inputs at the common mode | rout_cm_kohm at 1 kHz, the common-mode voltage per ampere into each output |
 | x5 | a DC source between the outputs, swept 0 to 2.5 V and 0 to −2.5 V | cm_swing_rise_v, cm_swing_fall_v and the smaller of them, cm_swing_limit_v |
+| x6 | 1 uF to ground through an ammeter at each output like x1, two tones of 50 mV (peak, differential) at 9.8 and 10.2 MHz | iip3_low_dbv, iip3_dbv and iip3_margin_db, and with x7 im3_slope |
+| x7 | as x6, with 100 mV a tone | iip3_high_dbv |
+| x8 | 1 pF between the outputs, one AC source between inp and inn | vn_nv at 10 MHz |
 
-benches/tests/gm.test runs the committed deck in ngspice around a stand-in cell built from ideal sources, whose figures are known by hand, and checks every figure of the bench against them, the swing limit on both sides in both orders and the case where one side never reaches the limit.
+benches/tests/gm.test runs the committed deck in ngspice around a stand-in cell built from ideal sources, whose figures are known by hand, and checks every figure of the bench against them, the swing limit on both sides in both orders and the case where one side never reaches the limit. For the two-tone cells the stand-in has a cubic term of known size and a current of chosen amplitude and frequency between its outputs, and a resistor in series with inp gives its noise a known figure. The tests hold the IIP3 at both levels to the hand figure, the slope to 3 and the margin to two design values, and they check that P3 is the mean of the two products, that the floor check passes and fails just either side of 40 dB with the floor from the 10 MHz bin and from the fundamentals, and that a linear cell or a missing or unreadable design value leaves the margin unprinted.
 
 The cmshare bench places three extracted cells on one output node with their cmc pins joined, as the filter will, and three more on a second node with separate cmc pins. Over 30 mismatch samples at tt (`signoff run signoff/bpf.toml` at commit 6841532) the joined node's common-mode error stays below 4.84 mV, and the node of separate gates below 5.15 mV. With separate pins the load gates of the three cells spread by up to 14 mV (printed as split_gate_spread_mv), which at the load's transconductance of 198 uS (gm_op bench) shifts about 2.8 uA, 4% of the load current, between cells. The joined pin therefore keeps the loads of one node from pulling against each other, but these runs do not show a smaller common-mode error than separate loops give. No row judges the separate case.
 

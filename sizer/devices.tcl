@@ -109,10 +109,11 @@ proc devices::rppd_length {passives r w} {
     expr {$body * $weff / [dict get $passives rsh typ]}
 }
 
-# Transconductance, input intercept and noise of the degenerated pair. One
-# half is i = f(u), u = v - R' i with R' = T / gm taking in the body effect;
-# the odd part of two halves driven by +-vd/2 gives the differential
-# intercept. Returns Gm in S, the intercept as V peak of one tone, the noise
+# Transconductance, input intercept and noise of the degenerated pair. The
+# tail holds the sum of both halves, so their common source moves to take
+# out the even-order current; that leaves g3 - 2 g2^2 / g1 as the third-order
+# term of the pair, and the degeneration divides it by (1 + T)^4 against
+# (1 + T) for the first-order term. Returns Gm in S, the intercept as V peak of one tone, the noise
 # excess factor against 8kT/Gm, the loop gain T and the lag of Gm at F in
 # degrees, which comes from the current of Cgs that the degeneration turns
 # away from the drain.
@@ -125,9 +126,8 @@ proc devices::pair_figures {pair r gamma_load gm_load f} {
     set g3 [expr {[dict get $pair gm3_id] * $id / 6.0}]
     set loop [expr {($g1 + $gmb) * $r}]
     set gm [expr {$g1 / (2.0 * (1.0 + $loop))}]
-    set r_eff [expr {$loop / $g1}]
     set b1 [expr {$g1 / (1.0 + $loop)}]
-    set b3 [expr {($g3 * (1.0 + $loop) - 2.0 * $g2 * $g2 * $r_eff) / pow(1.0 + $loop, 5)}]
+    set b3 [expr {($g3 - 2.0 * $g2 * $g2 / $g1) / pow(1.0 + $loop, 4)}]
     set intercept [expr {$b3 == 0 ? 1e9 : sqrt(16.0 / 3.0 * abs($b1 / $b3))}]
     set body [expr {1.0 + $gmb / $g1}]
     set nef [expr {$gm * ($r * $body * $body + [dict get $pair gamma] / $g1)

@@ -22,6 +22,28 @@ proc params {sizes_path} {
             dict set names $folded "$cell design $key"
             lappend lines ".param $name=$value"
         }
+
+        # device sizes, for benches that copy a device
+        if {![dict exists $section devices]} {
+            continue
+        }
+        dict for {device size} [dict get $section devices] {
+            foreach {key suffix} {w _um l _um ng ""} {
+                if {![dict exists $size $key]} {
+                    continue
+                }
+                set name ${cell}_[string tolower $device]_$key$suffix
+                if {![regexp {^[A-Za-z_][A-Za-z0-9_]*$} $name]} {
+                    error "$sizes_path: $cell devices $device: \"$name\" is not a SPICE parameter name"
+                }
+                set folded [string tolower $name]
+                if {[dict exists $names $folded]} {
+                    error "$sizes_path: $cell devices $device $key: \"$name\" is also the SPICE name of [dict get $names $folded]"
+                }
+                dict set names $folded "$cell devices $device $key"
+                lappend lines ".param $name=[dict get $size $key]"
+            }
+        }
     }
     return [join $lines \n]\n
 }

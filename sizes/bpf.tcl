@@ -7,7 +7,7 @@ gm_cell {
         ref_w_um 4
         ref_l_um 2
         idd_ua 180
-        iip3_dbv 9.31399
+        iip3_dbv 7.99023
         nef 1.11621
         rout_kohm 749.014
         ca_pf 0.802279

@@ -7,9 +7,9 @@ Vcm vcm 0 {gm_cell_vcm_v}
 Cp outp 0 1p
 Cn outn 0 1p
 
-* XMS copies M1 of sizes/bpf.tcl and is held at M1's bias. Keep the two
-* alike (m1_g1_us then equals m1_gm_us).
-XMS copyd copyg copys 0 sg13_hv_nmos w=80u l=1u ng=8 m=1
+* XMS copies M1 of sizes/bpf.tcl and is held at M1's bias (m1_g1_us then
+* equals m1_gm_us)
+XMS copyd copyg copys 0 sg13_hv_nmos w={gm_cell_m1_w_um * 1e-6} l={gm_cell_m1_l_um * 1e-6} ng={gm_cell_m1_ng} m=1
 Vcopyd copyd 0 0
 Vcopyg copyg 0 0
 Vcopys copys 0 0

@@ -16,10 +16,10 @@ proc near {value expected tolerance} {
 # A pair at 70 uA with gm 0.84 mS, gmb 0.17 mS, gm2/ID 100 /V2, gm3/ID
 # 300 /V3 and R = 3171 ohm:
 #   T  = 1.01 mS x 3171 = 3.20271, Gm = 0.84 mS / (2 x 4.20271) = 99.9355 uS
-#   g2 = 3.5e-3, g3 = 3.5e-3, R' = T / g1 = 3812.75
+#   g2 = 3.5e-3, g3 = 3.5e-3
 #   b1 = g1 / 4.20271 = 1.99871e-4
-#   b3 = (3.5e-3 x 4.20271 - 2 x 3.5e-3^2 x 3812.75) / 4.20271^5 = -6.00266e-5
-#   A  = sqrt(16/3 x b1 / |b3|) = 4.21408 V, or 9.48375 dBV a tone
+#   b3 = (3.5e-3 - 2 x 3.5e-3^2 / 0.84e-3) / 4.20271^4 = -8.22719e-5
+#   A  = sqrt(16/3 x b1 / |b3|) = 3.59955 V, or 8.11467 dBV a tone
 #   NEF = Gm (R (1 + 0.17/0.84)^2 + 1 / gm) + 1 x 0.2 mS / (4 Gm) = 1.07744
 #   lag = atan(2 pi 10 MHz x 160 fF x 1.01 mS x (1 + 0.17 mS x 3171) x 3171
 #         / (0.84 mS x 4.20271)) = 0.80419 deg
@@ -28,7 +28,7 @@ set pair {id 70e-6 w 80 gm 0.84e-3 gmb 0.17e-3 gm2_id 100 gm3_id 300 gamma 1.0 c
 test devices-1.1 {pair figures by hand} -body {
     set figures [devices::pair_figures $pair 3171.0 1.0 0.2e-3 10e6]
     list [near [dict get $figures loop] 3.20271 1e-5] [near [expr {[dict get $figures gm] * 1e6}] 99.9355 1e-3] \
-        [near [dict get $figures iip3_v] 4.21408 1e-4] [near [devices::dbv [dict get $figures iip3_v]] 9.48375 1e-4] \
+        [near [dict get $figures iip3_v] 3.59955 1e-4] [near [devices::dbv [dict get $figures iip3_v]] 8.11467 1e-4] \
         [near [dict get $figures nef] 1.07744 1e-5] [near [dict get $figures lag_deg] 0.80419 1e-5]
 } -result {1 1 1 1 1 1}
 

@@ -386,8 +386,10 @@ proc size::corners {design derived factors currents} {
 }
 
 # Size the filter of SPEC_PATH. Returns the texts of the sizes file and the
-# predictions, and writes nothing.
-proc size::run {spec_path sizes_path} {
+# predictions, and writes nothing. MEASURED, figures of gm_cell by corner
+# as record::read_csv gives them, replaces the device stage's Gm, NEF and
+# IIP3 in the filter stage.
+proc size::run {spec_path sizes_path {measured {}}} {
     global env
     variable root
     set spec [spec::read $spec_path]
@@ -430,6 +432,23 @@ proc size::run {spec_path sizes_path} {
             break
         }
         set peak $needed
+    }
+    if {[dict size $measured]} {
+        dict for {name figures} $measured {
+            if {![dict exists $derived corners $name]} {
+                error "measured figures of a corner $name that the specification lacks"
+            }
+            foreach key {gm_us nef iip3_dbv} {
+                dict set derived corners $name $key [dict get $figures $key]
+            }
+        }
+        set factors [corner_factors $derived $passives]
+        set currents [currents $derived $factors]
+        set worst [worst_corner [dict map {name value} $currents {dict create idd_ma $value}] idd_ma greatest]
+        set design [design $derived $fres $in_ratio]
+        set corners [corners $design $derived $factors $currents]
+        set needed [dict get $corners [worst_corner $corners signal_peak_v greatest] signal_peak_v]
+        stage measured "Gm, NEF and IIP3 of gm_cell as measured at every corner"
     }
     set sizes [dict get $result sizes]
     set cell_currents [dict get $result currents]
@@ -517,35 +536,47 @@ proc size::main {arguments} {
     set sizes_path [file join $root sizes bpf.tcl]
     set out ""
     set predictions [file join $root build sizer predictions.tcl]
+    set measured_path ""
     set spec_path ""
     while {[llength $arguments]} {
         set arguments [lassign $arguments word]
         switch -- $word {
-            --sizes - --out - --predictions {
+            --sizes - --out - --predictions - --measured {
                 if {![llength $arguments]} {
                     error "$word needs a path"
                 }
                 set arguments [lassign $arguments value]
-                set [dict get {--sizes sizes_path --out out --predictions predictions} $word] $value
+                set [dict get {--sizes sizes_path --out out --predictions predictions --measured measured_path} $word] $value
             }
             default {
                 if {$spec_path ne "" || [string match -* $word]} {
-                    error "usage: tclsh sizer/size.tcl ?--sizes PATH? ?--out PATH? ?--predictions PATH? SPEC"
+                    error "usage: tclsh sizer/size.tcl ?--sizes PATH? ?--out PATH? ?--predictions PATH? ?--measured FIGURES? SPEC"
                 }
                 set spec_path $word
             }
         }
     }
     if {$spec_path eq ""} {
-        error "usage: tclsh sizer/size.tcl ?--sizes PATH? ?--out PATH? ?--predictions PATH? SPEC"
+        error "usage: tclsh sizer/size.tcl ?--sizes PATH? ?--out PATH? ?--predictions PATH? ?--measured FIGURES? SPEC"
     }
     if {$out eq ""} {
         set out $sizes_path
     }
 
-    lassign [run $spec_path $sizes_path] sizes_text predictions_text table
+    # measured figures change the predictions only, so no sizes are written
+    set measured {}
+    if {$measured_path ne ""} {
+        source [file join $::here record.tcl]
+        lassign [record::read_csv $measured_path] run measured
+        stage figures "$measured_path, from the $run"
+    }
+    lassign [run $spec_path $sizes_path $measured] sizes_text predictions_text table
     puts $table
     sizes::write_file $predictions [encoding convertto utf-8 $predictions_text]
+    if {$measured_path ne ""} {
+        stage write "$predictions; sizes not written"
+        return
+    }
     sizes::write_file $out [encoding convertto utf-8 $sizes_text]
     stage write "$out, $predictions"
 }

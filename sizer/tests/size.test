@@ -267,4 +267,28 @@ test size-7.11 {an option without its path} -body {
     size $spec_path --out
 } -result {1 {size: --out needs a path}}
 
+# Measured figures equal to the predictions but 3 dB less IIP3 lower every
+# SFDR by two thirds of that, exactly 2 dB, and write no sizes.
+source [file join $root sizer record.tcl]
+test size-8.1 {the filter stage with measured figures of gm_cell} -body {
+    set cell [dict get $predictions gm_cell]
+    set measured [dict map {name figures} $cell {
+        dict create gm_us [dict get $figures gm_us] iip3_dbv [expr {[dict get $figures iip3_dbv] - 3.0}] \
+            nef [dict get $figures nef] rout_kohm [dict get $figures rout_kohm] cell_ua [dict get $figures cell_ua]
+    }]
+    set figures [makeFile [record::csv_text $measured abc1234 "verdict OPEN"] measured.csv $scratch]
+    set out [file join $scratch measured_sizes.tcl]
+    set predictions_out [file join $scratch measured_predictions.tcl]
+    set result [size --out $out --predictions $predictions_out --measured $figures $spec_path]
+    set changed [sizes::read_text $predictions_out]
+    list [lindex $result 0] [file exists $out] \
+        [lmap corner {tt ss_hot ff_cold} {
+            format %.3f [expr {[dict get $predictions $corner sfdr_db] - [dict get $changed $corner sfdr_db]}]
+        }]
+} -result {0 0 {2.000 2.000 2.000}}
+
+test size-8.2 {measured figures that cannot be read} -body {
+    size --measured [file join $cases record_garbled.csv] $spec_path
+} -match glob -result {1 {size: *record_garbled.csv: line 4: *}}
+
 cleanupTests

@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 2853 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 32ff827 on this machine took 0.53 to 0.54 s each, inside the 2 s that the architecture's Budgets section allows a sizer run.
+A run of the locked specification solves the nodal model at 2854 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 87d6242 on this machine took 0.69 to 0.72 s each, the reading of the two tables included, inside the 2 s that the architecture's Budgets section allows a sizer run.
 
 ## Specification
 
@@ -53,7 +53,7 @@ The corner entries follow the locked corners. bias_ua is an allowance, because t
 
 ## Synthesis
 
-The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654. The figures of this section come from `make size` at commit 32ff827, and the table below is what that run wrote to sizes/bpf.tcl.
+The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654. The figures of this section come from `make size` at commit 87d6242, and the table below is what that run wrote to sizes/bpf.tcl.
 
 Every node carries the same differential capacitance C0 = gm / 2πf_res (equal sections). A coupling capacitor k C0 adds to both nodes that it joins, so each resonator keeps C0 less its couplings. The couplings add a susceptance that grows with frequency, so a filter with its resonators at f0 is centred above f0 (edges 9.5419 and 10.5519 MHz, centre 10.0342 MHz). The sizer therefore sets the resonators at f0² / 10.0342 MHz = 9.9659 MHz, which is the frequency that the shared tuning script must find on the replica.
 
@@ -64,14 +64,15 @@ Each node capacitance is split into Ca, a capacitor from each side to ground, an
 | value (sizes/bpf.tcl) | locked filter |
 | --- | --- |
 | resonators, C0 | 9.9659 MHz, 1.5970 pF |
-| Ca, Cb of node 1 | 0.9 pF, 1.0127 pF |
-| Ca, Cb of nodes 2 and 3 | 0.3 pF, 1.2263 pF |
-| Ca, Cb of node 4 | 0.6 pF, 1.1627 pF |
-| Ca, Cb of the inner nodes 1b to 4b | 0.3 pF, 1.4470 pF |
+| Ca, Cb of node 1 | 2.4068 pF, 0.2593 pF |
+| Ca, Cb of nodes 2 and 3 | 0.8023 pF, 0.9751 pF |
+| Ca, Cb of node 4 | 1.6046 pF, 0.6604 pF |
+| Ca, Cb of the inner nodes 1b to 4b | 0.8023 pF, 1.1959 pF |
 | C12 = C34, C23 (each of the pair) | 0.2686 pF, 0.1729 pF |
 | termination string, tap ratio | 382.7 kΩ across the node, 0.10453 (Ra 171.3 kΩ, Rb 20.0 kΩ a side) |
 | input divider ratio | 0.26131 (Ra 141.3 kΩ, Rb 50.0 kΩ a side) |
-| cmim drawn | 18.44 pF, 12291 um² without dummies and perimeter |
+| cmim drawn | 26.72 pF, 17816 um² without dummies and perimeter |
+| cmim unit | 2.95 um square, 13.53 fF; 1268 units and 732 dummies, every capacitor within 1.72% |
 
 ## Nodal model
 
@@ -89,34 +90,55 @@ At each corner the tuning code scales every cell by the factor that brings gm/C 
 
 ## Design point
 
-The table is the output of `make size` at commit 32ff827, for the locked specification with the hand first cut of gm_cell (100 uS, 177.3 uA a cell).
+The table is the output of `make size` at commit 87d6242, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| tuning code (Gm factor) | 1.018 | 1.259 | 0.810 |
+| tuning code (Gm factor) | 1.000 | 1.239 | 0.793 |
 | f0_mhz | 10.000 | 10.000 | 9.999 |
 | bw_mhz | 1.007 | 1.020 | 0.989 |
 | gain_db | 0.00 | 0.32 | -0.43 |
 | atten_low_db | 78.0 | 78.3 | 77.6 |
 | atten_high_db | 51.2 | 51.4 | 50.8 |
 | fZL, fZH (MHz) | 8.797, 11.370 | 8.787, 11.38 | 8.809, 11.35 |
-| PN by equation 2 alone (dB) | -68.36 | -67.59 | -69.46 |
-| terminations and input (dB) | 2.06 | 2.25 | 1.88 |
-| PN (dB) | -66.30 | -65.35 | -67.58 |
-| noise_1mhz_uv | 484.3 | 540.4 | 417.9 |
-| IP3 - PN (dB) | 74.70 | 73.75 | 75.98 |
+| IIP3 of gm_cell (dBV) | 8.92 | 9.85 | 7.99 |
+| NEF of gm_cell | 1.116 | 1.127 | 1.114 |
+| PN by equation 2 alone (dB) | -68.30 | -67.49 | -69.40 |
+| terminations and input (dB) | 2.05 | 2.22 | 1.87 |
+| PN (dB) | -66.25 | -65.27 | -67.54 |
+| noise_1mhz_uv | 486.9 | 545.1 | 419.9 |
+| IP3 - PN (dB) | 75.17 | 75.12 | 75.53 |
 | IP3 - PN needed for 45 dB (dB) | 69.27 | 69.38 | 69.14 |
-| sfdr_db (equation 4, f1 = 12 MHz) | 48.62 | 47.91 | 49.56 |
-| sfdr_low_db (equation 3, f1 = 8 MHz) | 47.62 | 46.90 | 48.56 |
-| idd_ma | 2.038 | 2.409 | 1.718 |
+| sfdr_db (equation 4, f1 = 12 MHz) | 48.94 | 48.83 | 49.26 |
+| sfdr_low_db (equation 3, f1 = 8 MHz) | 47.93 | 47.82 | 48.26 |
+| signal at the SFDR point, a side (V) | 0.154 | 0.173 | 0.133 |
+| idd_ma | 2.040 | 2.408 | 1.721 |
 
-The worst corner is ss_hot. There IP3 - PN is 73.75 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 2.37 dB to spare, and the predicted SFDR is 47.9 dB above the band and 46.9 dB below it. The supply current is largest at the ss_hot code, 2.41 mA against the specification's supply current of 2.5 mA, which leaves 0.09 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code. Both the IIP3 and the NEF are quoted figures, not this project's measurements, so the SFDR margin is only as good as they are.
+The worst corner is ss_hot. There IP3 - PN is 75.12 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 3.74 dB to spare, and the predicted SFDR is 48.8 dB above the band and 47.8 dB below it. The supply current is largest at the ss_hot code, 2.408 mA against the specification's supply current of 2.5 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code.
 
-Equation 2 is pessimistic against the model. Over the band the model's own total noise is 374.7 uV at tt, 2.23 dB below the PN of 484.3 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model (section III) does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
+### Predicted and simulated gm_cell
+
+The sizer's figures of gm_cell at tt (`make size` at commit 87d6242) beside the gm bench on the extracted cell (the whole `signoff run signoff/bpf.toml` at commit 87d6242, as doc/proof/figures.csv records it, which `make proof` holds within 10% and 3 dB at every corner):
+
+| figure | predicted | simulated | distance |
+| --- | --- | --- | --- |
+| Gm at 10 MHz (uS) | 100.01 | 98.13 | +1.9% |
+| IIP3 at 50 mV a tone (dBV) | 8.92 | 8.97 | -0.05 dB |
+| NEF against 8kT / Gm | 1.116 | 1.158 | -3.6% |
+| differential output resistance (kΩ) | 749 | 782 | -4.2% |
+| cell current (uA) | 180 | 177.1 | +1.6% |
+
+At ss_hot and ff_cold the distances are +1.7% and +2.3% for Gm, -0.03 and -0.04 dB for the IIP3, -3.5% and -3.8% for NEF, +1.8% and -4.5% for the output resistance, and +1.4% and +2.1% for the current. The Gm lies high by the wiring between the pair's sources and the resistors, which the model leaves out. The model's common-mode loop, against the cmloop bench in the run of the gm_cell notes (commit 37ebc34), has gloop 184, 160 and 211 uS against 174, 151 and 202 uS, and the cmc pole at 86, 77 and 98 MHz against 85, 76 and 97 MHz. It asks for 0.61, 0.59 and 0.62 pF where the bench finds 0.5, 0.5 and 0.6 pF enough for 0.5 dB of peaking, and the cell draws 0.80 pF, at which the bench sees no peaking.
+
+### Design point with the simulated cell
+
+`tclsh sizer/size.tcl --measured doc/proof/figures.csv specs/bpf.tcl` (at commit 87d6242 with the figures of that run) runs the filter stage with the simulated Gm, NEF and IIP3 of every corner instead of the predicted ones, and writes no sizes. At ss_hot IP3 - PN is then 75.04 dB against 71.38 dB, 3.66 dB to spare, and the predicted SFDR is 48.78 dB above the band and 47.77 dB below it, 3.78 dB and 2.77 dB over the 45 dB of the sfdr row. The lower simulated Gm asks for a higher code, so the supply current at the ss_hot code rises to 2.441 mA. These are still predictions of the filter from figures of one cell. Equation 3, below the band, is the tighter side.
+
+Equation 2 is pessimistic against the model. Over the band the model's own total noise is 376.8 uV at tt in 1 MHz, 2.23 dB below the 486.9 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model (section III) does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
 
 ### Divider share
 
-A larger share of the termination in the rppd string lowers the noise of the terminations but lets the gain and bandwidth move at the corners, where the string does not follow the tuning code. The figures come from `tclsh sizer/size.tcl --out FILE --predictions FILE SPEC` at commit 32ff827 on copies of specs/bpf.tcl that differ only in divider_share.
+A larger share of the termination in the rppd string lowers the noise of the terminations but lets the gain and bandwidth move at the corners, where the string does not follow the tuning code. The figures come from `tclsh sizer/size.tcl --out FILE --predictions FILE SPEC` at commit 32ff827, with the hand first cut of gm_cell and its quoted IIP3 of +8.4 dBV, on copies of that commit's specs/bpf.tcl that differ only in divider_share. The terminations' noise and the corner gain do not depend on the cell's sizes.
 
 | divider_share | 0.1 | 0.2 | 0.3 |
 | --- | --- | --- | --- |
@@ -176,8 +198,8 @@ Every finger must hold the lanes of its layout row (lay::finger_min of layout/li
 
 ## Proof
 
-`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part of the proof, every prediction beside a recorded ngspice figure, is not built (plan:proof).
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell at every corner beside the gm bench's figures in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is that at commit 87d6242, whose verdict was FAIL only because its faults check ran `make proof` before figures.csv existed. The filter's rows beside their benches are not built (plan:proof).
 
 ## Tests
 
-The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the whole run and its refusals, and the ngspice cross-check. Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.
+The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the device stage (the pair's figures, rppd and cmim by hand, fingers at the lanes' limit, the worst corner and the tightest device in both orders, the headroom just past its limit, the cmim arrays, the hand first cut through the model against its benches, and each refusal), the recording and judging of the proof's figures (distances just inside and past each limit on both sides, a garbled, truncated or unnamed file, listed and unlisted misses), the whole run with its refusals and with measured figures, and the ngspice cross-check. Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.

@@ -123,14 +123,15 @@ finding repeats another one.
        The settle bench ramps vdd from zero and steps the common mode, with
        own binding rows on settling. The sizer splits every node into Ca and
        Cb by the number of cells that drive it.
-     - The cmloop bench is built and measures the small-signal peaking of the
-       loop of one gm_cell against Ca at all three corners. In the CI run of
-       ``signoff run signoff/bpf.toml`` at commit 32ff827 the cell needed
-       about 2.3 pF of Ca and peaked 12.54 dB at ff_cold with the sizer's
-       0.3 pF, while node 1 holds at most 0.98 pF a cell, so the cm_peaking
-       row is open (bpf:spec:cm_peaking). The sizer's split of Ca and Cb is
-       built. The device stage that sizes Ca at ff_cold is not built
-       (plan:sizer_devices).
+     - The cmloop bench measures the small-signal peaking of the loop of one
+       gm_cell against Ca at all three corners. The hand first cut needed
+       about 2.3 pF of Ca, more than the 0.98 pF a cell that node 1 holds
+       (CI run at commit 32ff827). The device stage of the sizer now models
+       the loop at every corner, takes the worst (ff_cold), and shortens
+       the loads until the need fits node 1. The sized cell needs 0.5 to
+       0.6 pF in the cmloop bench and draws 0.80 pF, and the cm_peaking
+       row is met with no peaking at any corner (``signoff run
+       signoff/bpf.toml --only spec`` at commit 37ebc34). Built.
 
        The cm_error and shared_cm_error rows are DC operating points. The
        loop's dynamics (start-up and settling) are not built
@@ -152,10 +153,14 @@ finding repeats another one.
      - An own binding row on the transconductor's IIP3 has its own fault
        entry. The sfdr entry stays, and a miss is listed rather than the
        design weakened.
-     - The IIP3 row on gm_cell and its fault entry come with the full
-       transconductor, and the sfdr fault entry with the filter layout and
-       its sign-off after extraction. None is built (plan:row_gm_iip3,
-       plan:fault_degeneration_gm_iip3, plan:fault_degeneration_sfdr).
+     - The own row gm_iip3 holds the two-tone IIP3 of gm_cell at no less
+       than the sizer's prediction less 3 dB at every corner, and is met
+       with 0.04 dB to 1.89 dB over the prediction (``signoff run
+       signoff/bpf.toml --only spec`` at commit 37ebc34). The fault entry
+       halve_degeneration halves R1 and R2 and is caught by that row at
+       4.0 to 5.9 dB below the prediction (faults check at commit 37ebc34).
+       Built. The sfdr fault entry comes with the filter layout and its
+       sign-off after extraction (plan:fault_degeneration_sfdr).
    * - B1
      - The SFDR estimate used a wrong fZH. For this Butterworth filter
        2 Vn1/Vin crosses 0 dB at 11.4 MHz, not 10.6 MHz, so equation 4 adds

@@ -11,7 +11,6 @@ source [file join [file dirname $here] layout lib.tcl]
 # lengths in um unless a name says otherwise.
 
 namespace eval devices {
-    variable boltzmann 1.380649e-23
     variable pi 3.14159265358979
 
     # bias points of the tables, {vds vbs}, pMOS as magnitudes
@@ -111,12 +110,12 @@ proc devices::rppd_length {passives r w} {
 
 # Transconductance, input intercept and noise of the degenerated pair. The
 # tail holds the sum of both halves, so their common source moves to take
-# out the even-order current; that leaves g3 - 2 g2^2 / g1 as the third-order
-# term of the pair, and the degeneration divides it by (1 + T)^4 against
-# (1 + T) for the first-order term. Returns Gm in S, the intercept as V peak of one tone, the noise
-# excess factor against 8kT/Gm, the loop gain T and the lag of Gm at F in
-# degrees, which comes from the current of Cgs that the degeneration turns
-# away from the drain.
+# out the even-order current. That leaves g3 - 2 g2^2 / g1 as the pair's
+# third-order term, which the degeneration divides by (1 + T)^4 against
+# (1 + T) for the first-order term. Returns Gm in S, the intercept as V
+# peak of one tone, the noise excess factor against 8kT/Gm, the loop gain
+# T, and the lag of Gm at F in degrees, which comes from the current of Cgs
+# that the degeneration turns away from the drain.
 proc devices::pair_figures {pair r gamma_load gm_load f} {
     variable pi
     set id [dict get $pair id]
@@ -147,13 +146,13 @@ proc devices::dbv {peak} {
 # gm_pc over the gates of both loads and MPC.
 proc devices::cm_loop {tables corner sizes currents} {
     variable ca_scale
+    variable cmc_wire
     variable pi
     set l [dict get $sizes load_l]
     set load [point $tables p load $corner $l [dict get $sizes load_w] [dict get $currents load]]
     set diode [point $tables p load $corner $l [dict get $sizes diode_w] [dict get $currents diode]]
     set sense [point $tables n sense $corner [dict get $sizes sense_l] [dict get $sizes sense_w] [dict get $currents sense]]
     set gloop [expr {[dict get $load gm] / [dict get $diode gm] * [dict get $sense gm]}]
-    variable cmc_wire
     set cmc [expr {[dict get $load cgg_w_ff] * 1e-15 * (2.0 * [dict get $sizes load_w] + [dict get $sizes diode_w]) + $cmc_wire}]
     set pole [expr {[dict get $diode gm] / (2.0 * $pi * $cmc)}]
     dict create gloop $gloop pole_hz $pole ca [expr {$ca_scale * $gloop / (2.0 * $pi * $pole)}]
@@ -168,7 +167,7 @@ proc devices::currents {spec units} {
         cmfb $cmfb sense [expr {$cmfb / 2.0}] diode $cmfb cell [expr {$tail + 2.0 * $cmfb}]
 }
 
-# values from START down to END in steps of STEP
+# values from START to END in steps of STEP
 proc devices::grid {start end step} {
     set values {}
     set count [expr {int(round(abs($end - $start) / $step))}]

@@ -33,7 +33,7 @@ test record-2.1 {noise excess factor by hand} -body {
 } -result 1
 
 test record-2.2 {figures of a log, other lines passed over} -body {
-    record::log_figures [file join $cases record_gm_tt.log]
+    record::log_figures [file join $cases record_gm_tt.out]
 } -result {gm_us 9.8134e+01 iip3_dbv 9.5 vn_nv 19.1 rout_diff_kohm 781.93 idd_ua 1.7711e+02}
 
 test record-2.3 {a missing log} -body {
@@ -44,7 +44,7 @@ test record-2.4 {a run folder without a figure} -setup {
     set folder [makeDirectory run]
     foreach corner {tt ss_hot ff_cold} {
         file mkdir [file join $folder $corner]
-        file copy [file join $cases record_gm_tt.log] [file join $folder $corner run.log]
+        file copy [file join $cases record_gm_tt.out] [file join $folder $corner run.log]
     }
     set log [file join $folder ss_hot run.log]
     set handle [open $log w]

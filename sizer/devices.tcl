@@ -244,14 +244,20 @@ proc devices::figures {tables spec passives sizes currents name} {
     set r [rppd $passives $corner [dict get $sizes r_w] [dict get $sizes r_l]]
     set result [pair_figures $pair $r [dict get $load gamma] [dict get $load gm] [expr {[dict get $spec f0_mhz] * 1e6}]]
     set gds [expr {[dict get $pair gds] / (1.0 + [dict get $result loop] + [dict get $pair gds] * $r)}]
+    set rout [expr {2.0 / ($gds + [dict get $load gds])}]
     set loop [cm_loop $tables $name $sizes $currents]
+
+    # as an integrator into Gm / (2 pi f0): the lead of its finite gain less
+    # the lag of Gm, positive for a lead
+    set lead [expr {atan(1.0 / ([dict get $result gm] * $rout)) * 180.0 / $devices::pi}]
     dict create \
         gm_us [expr {[dict get $result gm] * 1e6}] \
         iip3_dbv [dbv [dict get $result iip3_v]] \
         nef [dict get $result nef] \
         loop_gain [dict get $result loop] \
         lag_deg [dict get $result lag_deg] \
-        rout_kohm [expr {2.0 / ($gds + [dict get $load gds]) / 1e3}] \
+        phase_error_deg [expr {$lead - [dict get $result lag_deg]}] \
+        rout_kohm [expr {$rout / 1e3}] \
         r_ohm $r \
         pair_vov_v [dict get $pair vov_v] \
         cell_ua [expr {[dict get $currents cell] * 1e6}] \
@@ -304,7 +310,7 @@ proc devices::design {tables spec passives units peak ca_max} {
     set sizes [dict create unit_l $unit_l \
         tail_w [expr {$units * $unit_w}] tail_ng [expr {$units / 2}] \
         cmfb_w [expr {[dict get $spec cmfb_units] * $unit_w}] \
-        pair_l [dict get $spec pair_l_um] sense_l [dict get $spec sense_l_um] \
+        sense_l [dict get $spec sense_l_um] \
         r_w [dict get $spec r_w_um]]
 
     # common-mode amplifier: the widest overdrive that its tail and the
@@ -384,51 +390,56 @@ proc devices::design {tables spec passives units peak ca_max} {
         error "ML1: the common-mode loop needs more than the [format %.3g [expr {$ca_max * 1e12}]] pF of Ca that a cell may have ([join $tried {; }])"
     }
 
-    # pair: the overdrive with the best least IIP3 - 10 log NEF over the
-    # corners among those that keep every device in saturation
+    # pair: the length and overdrive with the best least IIP3 - 10 log NEF
+    # over the corners among those that keep every device in saturation
     set gm_target [expr {[dict get $spec gm_us] * 1e-6}]
     set best ""
     set refusals {}
-    foreach vov [grid {*}[lrange $devices::pair_vov 0 2]] {
-        if {[catch {look $tables n pair tt [dict get $sizes pair_l] id_w_ua vov_v $vov} density]} {
-            continue
-        }
-        lassign [fingers [expr {[dict get $currents half] * 1e6 / $density}] 4 pair] w ng
-        dict set sizes pair_w $w
-        dict set sizes pair_ng $ng
-        set pair [point $tables n pair tt [dict get $sizes pair_l] $w [dict get $currents half]]
-        set loop [expr {[dict get $pair gm] / (2.0 * $gm_target) - 1.0}]
-        if {$loop < [dict get $spec loop_min]} {
-            continue
-        }
-        set r [expr {$loop / ([dict get $pair gm] + [dict get $pair gmb])}]
-        dict set sizes r_l [round_to [rppd_length $passives $r [dict get $sizes r_w]] 0.01]
+    foreach l [models::lengths [dict get $tables n]] {
+        dict set sizes pair_l $l
+        foreach vov [grid {*}[lrange $devices::pair_vov 0 2]] {
+            if {[catch {look $tables n pair tt $l id_w_ua vov_v $vov} density]} {
+                continue
+            }
+            lassign [fingers [expr {[dict get $currents half] * 1e6 / $density}] 4 pair] w ng
+            dict set sizes pair_w $w
+            dict set sizes pair_ng $ng
+            set pair [point $tables n pair tt [dict get $sizes pair_l] $w [dict get $currents half]]
+            set loop [expr {[dict get $pair gm] / (2.0 * $gm_target) - 1.0}]
+            if {$loop < [dict get $spec loop_min]} {
+                continue
+            }
+            set r [expr {$loop / ([dict get $pair gm] + [dict get $pair gmb])}]
+            dict set sizes r_l [round_to [rppd_length $passives $r [dict get $sizes r_w]] 0.01]
 
-        set tight [tightest $tables $spec $passives $sizes $currents $peak]
-        if {[lindex $tight 2] < $headroom} {
-            lappend refusals "vov [format %.2f $vov] V: [lindex $tight 0] at [lindex $tight 1]"
-            continue
-        }
-        set corners {}
-        foreach name $names {
-            dict set corners $name [figures $tables $spec $passives $sizes $currents $name]
-            dict set corners $name merit [expr {[dict get $corners $name iip3_dbv] - 10.0 * log10([dict get $corners $name nef])}]
-        }
-        set lagging [worst $corners lag_deg greatest]
-        if {[dict get $corners $lagging lag_deg] > [dict get $spec lag_max_deg]} {
-            continue
-        }
-        set low [worst $corners merit least]
-        set merit [dict get $corners $low merit]
-        if {$best eq "" || $merit > [dict get $best merit]} {
-            set best [dict create merit $merit sizes $sizes corners $corners tightest $tight]
+            set tight [tightest $tables $spec $passives $sizes $currents $peak]
+            if {[lindex $tight 2] < $headroom} {
+                lappend refusals "$l um, vov [format %.2f $vov] V: [lindex $tight 0] at [lindex $tight 1]"
+                continue
+            }
+            set corners {}
+            foreach name $names {
+                dict set corners $name [figures $tables $spec $passives $sizes $currents $name]
+                dict set corners $name merit [expr {[dict get $corners $name iip3_dbv] - 10.0 * log10([dict get $corners $name nef])}]
+            }
+            set leading [worst $corners phase_error_deg greatest]
+            set lagging [worst $corners phase_error_deg least]
+            if {[dict get $corners $leading phase_error_deg] > [dict get $spec phase_max_deg]
+                    || [dict get $corners $lagging phase_error_deg] < -[dict get $spec phase_max_deg]} {
+                continue
+            }
+            set low [worst $corners merit least]
+            set merit [dict get $corners $low merit]
+            if {$best eq "" || $merit > [dict get $best merit]} {
+                set best [dict create merit $merit sizes $sizes corners $corners tightest $tight]
+            }
         }
     }
     if {$best eq ""} {
         if {[llength $refusals]} {
-            error "M1: no overdrive of the pair keeps every device $headroom V above vdsat with [format %.3f $peak] V of signal ([lindex $refusals end])"
+            error "M1: no length and overdrive of the pair keeps every device $headroom V above vdsat with [format %.3f $peak] V of signal ([lindex $refusals end])"
         }
-        error "M1: no overdrive of the pair gives a loop gain (gm + gmb) R of at least [dict get $spec loop_min] for [dict get $spec gm_us] uS"
+        error "M1: no length and overdrive of the pair gives a loop gain (gm + gmb) R of at least [dict get $spec loop_min] for [dict get $spec gm_us] uS"
     }
     dict set best currents $currents
     return $best

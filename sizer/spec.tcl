@@ -16,11 +16,10 @@ namespace eval spec {
         iref_ua         {number  {0 0}      {1000 1}}
         cmfb_units      {integer {1 1}      {100 1}}
         vcm_v           {number  {0 0}      {3.6 1}}
-        pair_l_um       {number  {0.5 1}    {4 1}}
         sense_l_um      {number  {0.5 1}    {4 1}}
         r_w_um          {number  {0.5 1}    {10 1}}
         loop_min        {number  {0 1}      {20 1}}
-        lag_max_deg     {number  {0 0}      {10 1}}
+        phase_max_deg   {number  {0 0}      {10 1}}
         headroom_v      {number  {0 1}      {1 1}}
         ca_margin       {number  {1 1}      {10 1}}
         cap_error       {number  {0 0}      {0.2 1}}

@@ -7,16 +7,16 @@ gm_cell {
         ref_w_um 4
         ref_l_um 2
         idd_ua 180
-        iip3_dbv 7.99023
-        nef 1.11621
-        rout_kohm 749.014
+        iip3_dbv 8.31365
+        nef 1.12058
+        rout_kohm 762.837
         ca_pf 0.802279
     }
     devices {
-        M1   {model sg13_hv_nmos w 72.4 l 1 ng 8 m 1}
-        M2   {model sg13_hv_nmos w 72.4 l 1 ng 8 m 1}
-        R1   {model rppd w 1 l 11.88 b 0 m 1}
-        R2   {model rppd w 1 l 11.88 b 0 m 1}
+        M1   {model sg13_hv_nmos w 93.6 l 1 ng 12 m 1}
+        M2   {model sg13_hv_nmos w 93.6 l 1 ng 12 m 1}
+        R1   {model rppd w 1 l 12.22 b 0 m 1}
+        R2   {model rppd w 1 l 12.22 b 0 m 1}
         MT   {model sg13_hv_nmos w 56 l 2 ng 7 m 1}
         ML1  {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
         ML2  {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}

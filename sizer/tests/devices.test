@@ -139,7 +139,7 @@ test devices-6.2 {the first cut's Gm at ss_hot and ff_cold} -body {
 # refusals of the device stage
 test devices-7.1 {no pair reaches the least loop gain} -body {
     devices::design $tables [dict merge $spec {loop_min 10}] $passives 14 0.2 1e-12
-} -returnCodes error -result {M1: no overdrive of the pair gives a loop gain (gm + gmb) R of at least 10 for 100.0 uS}
+} -returnCodes error -result {M1: no length and overdrive of the pair gives a loop gain (gm + gmb) R of at least 10 for 100.0 uS}
 
 test devices-7.2 {no load length keeps the common-mode loop within the common capacitance} -body {
     devices::design $tables $spec $passives 14 0.2 0.05e-12

@@ -33,7 +33,7 @@ test spec-1.2 {comment lines and blank lines} -body {
 foreach {number key value} {
     1.3  divider_share  0.05
     1.4  divider_share  0.9
-    1.5  pair_l_um      0.5
+    1.5  sense_l_um     0.5
     1.6  sfdr_margin_db 0
     1.7  bias_ua        0
     1.8  headroom_v     0
@@ -117,13 +117,13 @@ foreach {number key value message} {
     4.14 sfdr_margin_db  20.1    {sfdr_margin_db: 20.1 is above 20}
     4.15 gm_us           0.99    {gm_us: 0.99 is below 1}
     4.16 gm_us           10001   {gm_us: 10001 is above 10000}
-    4.17 pair_l_um       0.49    {pair_l_um: 0.49 is below 0.5}
-    4.18 pair_l_um       4.1     {pair_l_um: 4.1 is above 4}
+    4.17 sense_l_um      0.49    {sense_l_um: 0.49 is below 0.5}
+    4.18 r_w_um          10.1    {r_w_um: 10.1 is above 10}
     4.19 iref_ua         0       {iref_ua: 0 is not above 0}
     4.20 cmfb_units      0       {cmfb_units: 0 is below 1}
     4.21 cmfb_units      1.5     {cmfb_units: "1.5" is not an integer}
     4.22 headroom_v      -0.01   {headroom_v: -0.01 is below 0}
-    4.23 lag_max_deg     0       {lag_max_deg: 0 is not above 0}
+    4.23 phase_max_deg   0       {phase_max_deg: 0 is not above 0}
     4.24 bias_ua         -0.1    {bias_ua: -0.1 is below 0}
     4.25 bias_ua         10001   {bias_ua: 10001 is above 10000}
     4.26 divider_share   0.049   {divider_share: 0.049 is below 0.05}

@@ -15,13 +15,13 @@ gm_us 250
 iref_ua 10.0
 cmfb_units 2
 vcm_v 1.75
-pair_l_um 1
 sense_l_um 2
 r_w_um 1
-# least (gm + gmb) R, most lag of Gm at f0, least vds above vdsat at the
-# SFDR point's signal peak, and the common capacitance over the loop's need
+# least (gm + gmb) R, most phase error of the cell as an integrator at f0
+# (half the trim's range), least vds above vdsat at the SFDR point's signal
+# peak, and the common capacitance over the loop's need
 loop_min 1.0
-lag_max_deg 1.0
+phase_max_deg 0.5
 headroom_v 0.1
 ca_margin 1.3
 # most error of a capacitor drawn as whole cmim units

@@ -131,7 +131,7 @@ finding repeats another one.
        the loads until the need fits node 1. The sized cell needs 0.5 to
        0.6 pF in the cmloop bench and draws 0.80 pF, and the cm_peaking
        row is met with no peaking at any corner (``signoff run
-       signoff/bpf.toml --only spec`` at commit 37ebc34). Built.
+       signoff/bpf.toml`` at commit 2f7572e). Built.
 
        The cm_error and shared_cm_error rows are DC operating points. The
        loop's dynamics (start-up and settling) are not built
@@ -155,10 +155,10 @@ finding repeats another one.
        design weakened.
      - The own row gm_iip3 holds the two-tone IIP3 of gm_cell at no less
        than the sizer's prediction less 3 dB at every corner, and is met
-       with 0.04 dB to 1.89 dB over the prediction (``signoff run
-       signoff/bpf.toml --only spec`` at commit 37ebc34). The fault entry
+       with 0.04 dB to 1.82 dB over the prediction (``signoff run
+       signoff/bpf.toml`` at commit 2f7572e). The fault entry
        halve_degeneration halves R1 and R2 and is caught by that row at
-       4.0 to 5.9 dB below the prediction (faults check at commit 37ebc34).
+       4.3 to 6.1 dB below the prediction (the faults check of that run).
        Built. The sfdr fault entry comes with the filter layout and its
        sign-off after extraction (plan:fault_degeneration_sfdr).
    * - B1

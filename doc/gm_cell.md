@@ -27,63 +27,63 @@ The transconductance Gm is defined by the short-circuit output current, Gm = (i(
 
 | device | size | role |
 | --- | --- | --- |
-| M1, M2 | 72.4 um / 1 um, 8 fingers | input pair, 69 uA each |
-| R1, R2 | rppd 1 um by 11.88 um, 3140 Ω | degeneration |
+| M1, M2 | 93.6 um / 1 um, 12 fingers | input pair, 69 uA each |
+| R1, R2 | rppd 1 um by 12.22 um, 3228 Ω | degeneration |
 | MT | 56 um / 2 um, 7 fingers (14 units) | tail, 140 uA |
 | ML1, ML2 | 12.6 um / 1 um, 2 fingers | loads on cmc |
 | MPC, MPX | 3.6 um / 1 um | diodes of the common-mode amplifier, 20 uA each |
 | MC1 to MC4 | 2.85 um / 2 um | common-mode amplifier pairs, 10 uA each |
 | MCT1, MCT2 | 8 um / 2 um (2 units) | their tails |
 
-All nMOS current sources are whole units of the 4 um by 2 um reference at 10 uA, so the cell draws 140 + 2 × 20 = 180 uA. The sizer took the largest tail that keeps the filter's current within the specification's 2.5 mA at the ss_hot code (2.408 mA), the pair's overdrive with the best least IIP3 − 10 log NEF over the corners (0.13 V at tt), and loads of 1 um, the longest length for which the common-mode loop needs no more common capacitance than node 1 can hold. The common-mode amplifier devices and MPC are as narrow as their layout rows allow (four and five lanes). The figures of this section come from `make size` at commit 87d6242.
+All nMOS current sources are whole units of the 4 um by 2 um reference at 10 uA, so the cell draws 140 + 2 × 20 = 180 uA. The sizer took the largest tail that keeps the filter's current within the specification's 2.5 mA at the ss_hot code (2.408 mA), the pair's length and overdrive with the best least IIP3 − 10 log NEF over the corners among those that keep the cell's phase error as an integrator within 0.5° (1 um and 0.11 V at tt), and loads of 1 um, the longest length for which the common-mode loop needs no more common capacitance than node 1 can hold. The common-mode amplifier devices and MPC are as narrow as their layout rows allow (four and five lanes). The figures of this section come from `make size` at commit 2f7572e. A pair of 0.5 um would give 0.8 dB more IIP3 and a smaller lag of Gm, but its output resistance near 400 kΩ would leave the integrator with a lead of about 1.1°, more than half the trim's range.
 
 The loads of the hand first cut were 21 um / 2 um on a diode of 6 um / 2 um. Their gate capacitance put the cmc pole near 27 MHz, and the cmloop bench needed 2.3 pF of Ca on each output for at most 0.5 dB of peaking, more than the 0.98 pF a cell that node 1 holds. At 1 um the gates are a quarter of that area, the pole moves near 85 MHz, and the loop needs about 0.6 pF. The shorter loads raise gds_ML from 0.28 uS to 0.51 uS, which lowers the output resistance by about 10%.
 
 ## Simulated against hand
 
-The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 87d6242). At tt it gives for the pair device gm = 840.2 uS, gmb = 181.2 uS, gds = 8.77 uS and Cgs = 149.6 fF at 69.2 uA, for a load gm = 223.3 uS and gds = 0.511 uS, for MPC gm = 64.6 uS, and for an amplifier device gm = 51.4 uS at 9.78 uA.
+The hand figures use the device figures of the gm_op bench, an operating point of the schematic netlist (`signoff sim signoff/hand.toml gm_op --schematic` at commit 8229066, whose design files are those of 2f7572e). At tt it gives for the pair device gm = 925.2 uS, gmb = 198.9 uS, gds = 9.53 uS and Cgs = 184.4 fF at 69.3 uA, for a load gm = 223.4 uS and gds = 0.512 uS, for MPC gm = 64.6 uS, and for an amplifier device gm = 51.4 uS at 9.78 uA.
 
-- Gm. With R = 3140 Ω, (gm + gmb) R = 3.21 and Gm = gm / (2 (1 + (gm + gmb) R)) = 99.84 uS.
-- Phase of Gm. The current of the pair's Cgs flows into the source node and never reaches the drain, so the degeneration turns it into a lag of ωCgs (gm + gmb)(1 + gmb R) R / (gm (1 + (gm + gmb) R)) = 0.77° at 10 MHz.
-- Output resistance. The degeneration lowers the pair's output conductance to gds / (1 + (gm + gmb) R + gds R) = 2.07 uS. With the load's 0.51 uS, each output sees 2.58 uS, or 387 kΩ, so the differential output resistance is 775 kΩ.
-- Integrator phase error. Into the node capacitance Gm / (2π f0) = 1.59 pF (differential), the integrator's DC gain is Gm × Rdiff = 77. Its finite gain gives a lead of atan(1/77) = 0.74°, and the lag of Gm itself (0.92° at tt, from the bench) is larger, so the net error is a lag of about 0.18°.
-- Common-mode output resistance. Each load moves by (223.3 / 64.6) × 51.4 uS = 178 uS per volt of output common mode, so 1 A into each output moves the common mode by 1 / 180 uS = 5.54 kΩ, counting the 2.6 uS of the outputs.
+- Gm. With R = 3228 Ω, (gm + gmb) R = 3.63 and Gm = gm / (2 (1 + (gm + gmb) R)) = 99.93 uS.
+- Phase of Gm. The current of the pair's Cgs flows into the source node and never reaches the drain, so the degeneration turns it into a lag of ωCgs (gm + gmb)(1 + gmb R) R / (gm (1 + (gm + gmb) R)) = 0.92° at 10 MHz.
+- Output resistance. The degeneration lowers the pair's output conductance to gds / (1 + (gm + gmb) R + gds R) = 2.04 uS. With the load's 0.51 uS, each output sees 2.56 uS, or 391 kΩ, so the differential output resistance is 782 kΩ.
+- Integrator phase error. Into the node capacitance Gm / (2π f0) = 1.59 pF (differential), the integrator's DC gain is Gm × Rdiff = 78. Its finite gain gives a lead of atan(1/78) = 0.73°, and the lag of Gm itself (1.07° at tt, from the bench) is larger, so the net error is a lag of about 0.34°.
+- Common-mode output resistance. Each load moves by (223.3 / 64.6) × 51.4 uS = 178 uS per volt of output common mode, so 1 A into each output moves the common mode by 1 / 180 uS = 5.55 kΩ, counting the 2.6 uS of the outputs.
 - Common-mode swing. The loop holds only while both amplifier pairs still steer. A pair carries all of its tail current at √2 × 2 ID / gm_c = √2 × 0.38 V = 0.54 V of input, so the loop opens at a differential output near 1.08 V. Beyond that the output common mode is set by the open-loop balance of the loads and the pair, and it falls.
 - Common-mode error. A 3% mismatch between the tail and the mirrored load current (2 uA) moves the output common mode by 2 uA / 180 uS = 11 mV, the hand bound on the systematic error.
 
-The figures below come from `signoff run signoff/bpf.toml --only spec` at commit 37ebc34, the gm bench on the netlist that signoff extracts from the layout with wire resistance and capacitance (parasitics "rc"). The design files of that commit are those of 87d6242. The sign-off run of CI simulates the same bench and judges the rows.
+The figures below come from the whole `signoff run signoff/bpf.toml` at commit 2f7572e, the gm bench on the netlist that signoff extracts from the layout with wire resistance and capacitance (parasitics "rc"). The sign-off run of CI simulates the same bench and judges the rows.
 
 | figure | hand | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- |
-| Gm at 10 MHz (uS) | 99.84 | 98.13 | 87.28 | 110.99 |
-| error against 100 uS (%) | −0.2 | −1.87 | −12.72 | 10.99 |
-| phase of Gm at 10 MHz (deg) | −0.77 | −0.92 | −0.97 | −0.88 |
-| differential output resistance rout_diff_kohm (kΩ) | 775 | 782 | 791 | 709 |
-| common-mode output resistance rout_cm_kohm (kΩ) | 5.54 | 5.74 | 6.64 | 4.96 |
-| integrator phase error phase_error_deg, positive for a lead (deg) | −0.18 | −0.21 | −0.27 | −0.09 |
-| common-mode swing limit cm_swing_limit_v (V, differential) | 1.08 | 1.069 | 1.155 | 0.944 |
-| cell supply current (uA) | 180 | 177.1 | 177.5 | 176.2 |
-| output common-mode error (mV) | below 11 | 5.09 | 5.91 | 4.95 |
-| tail node (V) | | 0.594 | 0.550 | 0.641 |
+| Gm at 10 MHz (uS) | 99.93 | 98.20 | 87.33 | 111.13 |
+| error against 100 uS (%) | −0.1 | −1.80 | −12.67 | 11.13 |
+| phase of Gm at 10 MHz (deg) | −0.92 | −1.07 | −1.13 | −1.03 |
+| differential output resistance rout_diff_kohm (kΩ) | 782 | 790 | 799 | 714 |
+| common-mode output resistance rout_cm_kohm (kΩ) | 5.55 | 5.74 | 6.64 | 4.96 |
+| integrator phase error phase_error_deg, positive for a lead (deg) | −0.34 | −0.37 | −0.43 | −0.25 |
+| common-mode swing limit cm_swing_limit_v (V, differential) | 1.08 | 1.065 | 1.150 | 0.941 |
+| cell supply current (uA) | 180 | 177.2 | 177.6 | 176.3 |
+| output common-mode error (mV) | below 11 | 5.32 | 6.25 | 5.13 |
+| tail node (V) | | 0.605 | 0.562 | 0.650 |
 | cmc (V) | | 2.050 | 1.683 | 2.422 |
 
-The hand transconductance lies 1.7% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. For the hand first cut, whose pair and resistors were laid out the same way, capacitance alone (parasitics "c") gave 99.76 uS at tt against 98.24 uS with wire resistance (`signoff sim` at commit 6841532 with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"`). The spread over corners (−12.7% to +11.0%) stays inside the own row of ±15%, with 2.3 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
+The hand transconductance lies 1.8% above the simulated one at tt, and the supply current 1.6% above. Most of the difference in Gm is the wiring between the sources of the pair and the resistors, which adds to R. For the hand first cut, whose pair and resistors were laid out the same way, capacitance alone (parasitics "c") gave 99.76 uS at tt against 98.24 uS with wire resistance (`signoff sim` at commit 6841532 with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"`). The spread over corners (−12.7% to +11.1%) stays inside the own row of ±15%, with 2.3 points of margin at ss_hot, where rppd is at its upper corner and the transistors are slow and hot.
 
-The output resistance and the phase error agree with the hand figures within 1% and 0.03° at tt. The phase of Gm is 0.15° more of a lag than the hand figure, as it was for the hand first cut on the schematic netlist, so the rest lies in the devices and not in the wiring. The net integrator error is a lag at every corner, so the cell by itself raises the Q of its resonator rather than lowering it. At 0.09° to 0.27° it is near the 0.19° that the specification's gain row allows (finding O3 of the design review of the architecture), and the Q and phase trim of the full transconductor must take it out at every corner and sample. An earlier version of these notes gave an output resistance near 0.5 MΩ, a DC gain near 50 and a net lead of 1.2° for the hand first cut. Those figures took the single-ended resistance of one output for the differential one and left out the lag of Gm, and they are withdrawn.
+The output resistance and the phase error agree with the hand figures within 1% and 0.03° at tt. The phase of Gm is 0.15° more of a lag than the hand figure, as it was for the hand first cut, whose schematic netlist gave nearly the lag of its extracted layout, so the rest lies in the devices and not in the wiring. The net integrator error is a lag at every corner, so the cell by itself raises the Q of its resonator rather than lowering it. At 0.25° to 0.43° it is larger than the 0.19° that the specification's gain row allows (finding O3 of the design review of the architecture), and the Q and phase trim of the full transconductor must take it out at every corner and sample. The sizer predicts 0.28° to 0.41° and keeps it within half the trim's range of ±1°. An earlier version of these notes gave an output resistance near 0.5 MΩ, a DC gain near 50 and a net lead of 1.2° for the hand first cut. Those figures took the single-ended resistance of one output for the differential one and left out the lag of Gm, and they are withdrawn.
 
-The output common-mode error is about 5 mV now, against 0.3 mV for the hand first cut. The short loads copy MPC less exactly at their larger overdrive, and the lower loop transconductance turns the same current error into a larger voltage. It stays a tenth of the cm_error row's 50 mV.
+The output common-mode error is 5 to 6 mV now, against 0.3 mV for the hand first cut. The short loads copy MPC less exactly at their larger overdrive, and the lower loop transconductance turns the same current error into a larger voltage. It stays a tenth of the cm_error row's 50 mV.
 
 The common-mode swing limit is the differential output at which the output common mode leaves vcm by 50 mV, the limit of the cm_error row. The bench finds it on both sides of zero and prints the smaller. The hand figure lies within 1% at tt. The least figure, 0.94 V at ff_cold, is the cell's largest usable differential output swing. The filter's largest node swing at the SFDR point must stay below it, which is checked once the filter exists (plan:node_swing). The sizer's signal at the SFDR point, 0.173 V a side at ss_hot, is 0.35 V differential.
 
 ## Input common mode
 
-The pair's inputs must sit near the output common mode, because the filter's nodes drive the next cells directly. After its own figures the gm bench holds the reference at 1.75 V and moves only the common mode of the inputs (Vic), printing gm_us_in500 to gm_us_in2800. The figures below come from the same run at commit 37ebc34 as the table above. No row judges them yet.
+The pair's inputs must sit near the output common mode, because the filter's nodes drive the next cells directly. After its own figures the gm bench holds the reference at 1.75 V and moves only the common mode of the inputs (Vic), printing gm_us_in500 to gm_us_in2800. The figures below come from the same run at commit 2f7572e as the table above. No row judges them yet.
 
 | input common mode (V) | 0.5 | 1.0 | 1.25 | 1.5 | 1.75 | 2.0 | 2.5 | 2.8 |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Gm at tt (uS) | 7.7 | 88.2 | 95.1 | 97.1 | 98.1 | 98.8 | 99.0 | 60.7 |
-| Gm at ss_hot (uS) | 11.2 | 76.5 | 83.5 | 86.2 | 87.3 | 88.0 | 88.2 | 61.3 |
-| Gm at ff_cold (uS) | 4.1 | 102.4 | 108.5 | 110.0 | 111.0 | 111.7 | 111.7 | 54.8 |
+| Gm at tt (uS) | 9.5 | 89.1 | 95.3 | 97.2 | 98.2 | 98.9 | 99.1 | 55.0 |
+| Gm at ss_hot (uS) | 13.5 | 77.4 | 83.8 | 86.3 | 87.3 | 88.0 | 88.3 | 56.9 |
+| Gm at ff_cold (uS) | 5.2 | 103.3 | 108.7 | 110.2 | 111.1 | 111.8 | 111.9 | 48.0 |
 
 Below about 1.25 V the tail runs out of headroom, and at 2.8 V the pair leaves saturation. An input path that delivers 0.5 V to 2.8 V therefore cannot feed this cell directly.
 
@@ -97,31 +97,31 @@ The levels are low enough that the IM3 slope stays within 0.05 of 3 at every cor
 
 x8 gives the input-referred noise. Its inn sits at the input common mode and its inp one AC source above it, and 1 pF between its outputs is its only load, so .noise refers the cell's own noise to its differential input. vn_nv is the density at 10 MHz.
 
-The design value iip3_dbv of sizes/bpf.tcl is the sizer's least prediction over the corners, 7.99 dBV at ff_cold, and nef its prediction at tt. The gm_iip3 row therefore holds every corner to that one figure less 3 dB.
+The design value iip3_dbv of sizes/bpf.tcl is the sizer's least prediction over the corners, 8.31 dBV at ff_cold, and nef its prediction at tt. The gm_iip3 row therefore holds every corner to that one figure less 3 dB.
 
 ### Hand figures
 
-The IIP3 follows from the Taylor coefficients of the pair device's drain current in its gate voltage, i = g1 v + g2 v² + g3 v³. The gm_op bench holds a copy of M1, sized from build/params/bpf.param, at M1's operating point and steps its gate by 5 mV either side at a reltol of 1e-7. At tt it gives g1 = 840.3 uS (against gm = 840.2 uS), g2 = 3201 uA/V² and g3 = 2480 uA/V³ (`signoff sim signoff/hand.toml gm_op --schematic` at commit 87d6242). With T = (gm + gmb) R = 3.208 the first-order term of the pair is b1 = g1 / (1 + T) = 199.7 uS.
+The IIP3 follows from the Taylor coefficients of the pair device's drain current in its gate voltage, i = g1 v + g2 v² + g3 v³. The gm_op bench holds a copy of M1, sized from build/params/bpf.param, at M1's operating point and steps its gate by 5 mV either side at a reltol of 1e-7. At tt it gives g1 = 925.3 uS (against gm = 925.2 uS), g2 = 3945 uA/V² and g3 = 3568 uA/V³ (`signoff sim signoff/hand.toml gm_op --schematic` at commit 8229066). With T = (gm + gmb) R = 3.629 the first-order term of the pair is b1 = g1 / (1 + T) = 199.9 uS.
 
-In the pair the tail current source carries no even-order current, so the second-order current of a half cannot flow through R. It moves the tail node instead, which leaves b3 = (g3 − 2 g2² / gm) / (1 + T)^4 = −69.9 uA/V³. The pair then reaches A_IIP3 = √(16/3 |b1 / b3|) = 3.90 V peak a tone, or 8.82 dBV rms. A half with its resistor returned to AC ground would instead have b3 = (g3 (1 + T) − 2 g2² R') / (1 + T)^5 with R' = T / gm, which gives 4.55 V or 10.15 dBV, and the square-law estimate √(32/3) Vov (1 + T)^1.5 with Vov = 2 ID / gm = 0.165 V gives 4.64 V or 10.33 dBV. The pair form matches the bench on the schematic netlist to 0.01 dB (8.83 dBV at tt, `signoff sim signoff/bpf.toml gm --schematic --corner tt` at commit 37ebc34), as it did for the hand first cut, and the sizer uses it. The extracted cell reads 0.14 dB higher because its wiring adds to R.
+In the pair the tail current source carries no even-order current, so the second-order current of a half cannot flow through R. It moves the tail node instead, which leaves b3 = (g3 − 2 g2² / gm) / (1 + T)^4 = −65.5 uA/V³. The pair then reaches A_IIP3 = √(16/3 |b1 / b3|) = 4.03 V peak a tone, or 9.11 dBV rms. A half with its resistor returned to AC ground would instead have b3 = (g3 (1 + T) − 2 g2² R') / (1 + T)^5 with R' = T / gm, which gives 4.63 V or 10.31 dBV, and the square-law estimate √(32/3) Vov (1 + T)^1.5 with Vov = 2 ID / gm = 0.150 V gives 4.87 V or 10.74 dBV. For the hand first cut the pair form matched the gm bench on the schematic netlist to 0.01 dB (8.92 against 8.93 dBV at tt, `signoff sim signoff/bpf.toml gm --schematic` at commit 6f017f9), and the sizer uses it. For the sized cell the transient of that run stops at its first steps on the schematic netlist ("timestep too small" at 22 ps at tt, `signoff sim signoff/bpf.toml gm --schematic --corner tt` at commit 8229066), while it runs at every corner on the extracted netlist. The extracted cell reads 0.14 dB above the hand figure, as the first cut did, because its wiring adds to R.
 
-The noise referred to the differential input is NEF × 8kT / Gm with NEF = Gm (R (1 + gmb / gm)² + γ / gm) + γ_L gm_L / (4 Gm). With γ = γ_L = 1 the three terms are 0.463 (degeneration), 0.119 (pair) and 0.559 (loads), so NEF = 1.141 and the density at 27 °C is 19.47 nV/√Hz. The schematic netlist gives 19.66 nV/√Hz (same run). The sizer takes γ from the tables (0.75 for the pair and 0.96 for the loads at tt) and predicts 1.116. The shorter loads, at a larger gm for their current than those of the hand first cut (223 uS against 198 uS), make the loads the largest term.
+The noise referred to the differential input is NEF × 8kT / Gm with NEF = Gm (R (1 + gmb / gm)² + γ / gm) + γ_L gm_L / (4 Gm). With γ = γ_L = 1 the three terms are 0.476 (degeneration), 0.108 (pair) and 0.559 (loads), so NEF = 1.143 and the density at 27 °C is 19.47 nV/√Hz. The sizer takes γ from the tables (about 0.75 for the pair and 0.96 for the loads at tt) and predicts 1.121. The shorter loads, at a larger gm for their current than those of the hand first cut (223 uS against 198 uS), make the loads the largest term.
 
 ### Figures
 
-The figures below come from `signoff run signoff/bpf.toml --only spec` at commit 37ebc34, the gm bench on the extracted cell (parasitics "rc"). NEF is vn_nv² Gm / (8kT) with the bench's gm_us at the corner's temperature, as doc/proof/figures.csv holds it.
+The figures below come from the whole `signoff run signoff/bpf.toml` at commit 2f7572e, the gm bench on the extracted cell (parasitics "rc"). NEF is vn_nv² Gm / (8kT) with the bench's gm_us at the corner's temperature, as doc/proof/figures.csv holds it.
 
 | figure | hand | sizer at tt | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- | --- | --- |
-| IIP3 at 50 mV a tone, iip3_low_dbv and iip3_dbv (dBV rms a tone) | 8.82 | 8.92 | 8.97 | 9.88 | 8.03 |
-| the same as a peak differential amplitude a tone (V) | 3.90 | 3.95 | 3.97 | 4.41 | 3.56 |
-| IIP3 at 100 mV a tone, iip3_high_dbv (dBV) | | | 8.85 | 9.79 | 7.88 |
-| im3_slope (dB per dB) | 3 | | 3.036 | 3.028 | 3.046 |
-| iip3_margin_db against 7.99 dBV (dB) | | | 0.98 | 1.89 | 0.04 |
-| input-referred noise vn_nv at 10 MHz (nV/√Hz) | 19.47 | | 19.78 | 23.00 | 16.39 |
-| NEF against 8kT / Gm | 1.141 | 1.116 | 1.158 | 1.167 | 1.158 |
+| IIP3 at 50 mV a tone, iip3_low_dbv and iip3_dbv (dBV rms a tone) | 9.11 | 9.21 | 9.25 | 10.13 | 8.36 |
+| the same as a peak differential amplitude a tone (V) | 4.03 | 4.08 | 4.10 | 4.54 | 3.70 |
+| IIP3 at 100 mV a tone, iip3_high_dbv (dBV) | | | 9.13 | 10.04 | 8.20 |
+| im3_slope (dB per dB) | 3 | | 3.038 | 3.030 | 3.048 |
+| iip3_margin_db against 8.31 dBV (dB) | | | 0.93 | 1.82 | 0.04 |
+| input-referred noise vn_nv at 10 MHz (nV/√Hz) | 19.47 | | 19.79 | 23.02 | 16.40 |
+| NEF against 8kT / Gm | 1.143 | 1.121 | 1.161 | 1.170 | 1.161 |
 
-The least margin, 0.04 dB at ff_cold, leaves 3.04 dB to the limit of the gm_iip3 row. The fault halve_degeneration, which halves the length of R1 and R2, lowers the IIP3 by 4.0 to 5.9 dB and is caught by that row (the faults check of `signoff run signoff/bpf.toml --only faults` at commit 37ebc34). Most of the gm bench's run is the transient of its eight extracted cells, about 4.4 CPU-minutes for the three corners.
+The least margin, 0.04 dB at ff_cold, leaves 3.04 dB to the limit of the gm_iip3 row. The fault halve_degeneration, which halves the length of R1 and R2, lowers the IIP3 by 4.3 to 6.1 dB below the prediction and is caught by that row (the faults check of the same run). Most of the gm bench's run is the transient of its eight extracted cells.
 
 ## Own rows
 
@@ -135,7 +135,7 @@ The least margin, 0.04 dB at ff_cold, leaves 3.04 dB to the limit of the gm_iip3
 
 The gm bench drives the cell differentially around vcm, biases it from a diode-connected nMOS fed with iref, and holds both outputs to AC ground through 1 uF, so the operating point is set by the cell's own CMFB and the output currents are short-circuit currents. The design value 100 uS reaches the bench through build/params/bpf.param, which sizer/params.tcl writes from sizes/bpf.tcl, so the limit stays at ±15% when the design value changes.
 
-The gm_phase row holds the sign of Gm. gm_us is a magnitude, so a cell whose outputs are swapped would meet gm_error. With outp rising with inp the phase at 10 MHz is the small lag of the cell (about −1°), and with the outputs swapped it is near 180°. The fault entry swap_outputs swaps the drains of the input pair in the schematic and in the layout alike, so that LVS still matches, and the gm_phase row catches it (179.3° in the faults check at commit 37ebc34).
+The gm_phase row holds the sign of Gm. gm_us is a magnitude, so a cell whose outputs are swapped would meet gm_error. With outp rising with inp the phase at 10 MHz is the small lag of the cell (about −1°), and with the outputs swapped it is near 180°. The fault entry swap_outputs swaps the drains of the input pair in the schematic and in the layout alike, so that LVS still matches, and the gm_phase row catches it (179.1° in the faults check of the run at commit 2f7572e).
 
 The gm_iip3 row holds the cell's IIP3 at 50 mV a tone no more than 3 dB below the sizer's prediction. It is met with 0.04 dB at ff_cold in the run of the table above.
 
@@ -153,7 +153,7 @@ More cells in the gm bench give the other figures, each with its own bias diode 
 
 benches/tests/gm.test runs the committed deck in ngspice around a stand-in cell built from ideal sources, whose figures are known by hand, and checks every figure of the bench against them, the swing limit on both sides in both orders and the case where one side never reaches the limit. For the two-tone cells the stand-in has a cubic term of known size and a current of chosen amplitude and frequency between its outputs, and a resistor in series with inp gives its noise a known figure. The tests hold the IIP3 at both levels to the hand figure, the slope to 3 and the margin to two design values, and they check that P3 is the mean of the two products, that the floor check passes and fails just either side of 40 dB with the floor from the 10 MHz bin and from the fundamentals, and that a linear cell or a missing or unreadable design value leaves the margin unprinted.
 
-The cmshare bench places three extracted cells on one output node with their cmc pins joined, as the filter will, and three more on a second node with separate cmc pins. Over 30 mismatch samples at tt (the run at commit 37ebc34) the joined node's common-mode error stays below 10.0 mV, and the node of separate gates below 13.3 mV. With separate pins the load gates of the three cells spread by up to 19 mV (printed as split_gate_spread_mv), which at the load's transconductance of 223 uS (gm_op bench) shifts about 4.3 uA, 6% of the load current, between cells. The smaller loads of the sized cell mismatch more than those of the hand first cut, whose figures were 4.84, 5.15 and 14 mV. The joined pin therefore keeps the loads of one node from pulling against each other, but these runs do not show a smaller common-mode error than separate loops give. No row judges the separate case.
+The cmshare bench places three extracted cells on one output node with their cmc pins joined, as the filter will, and three more on a second node with separate cmc pins. Over 30 mismatch samples at tt (the run at commit 2f7572e) the joined node's common-mode error stays below 12.6 mV, and the node of separate gates below 11.7 mV. With separate pins the load gates of the three cells spread by up to 12 mV (printed as split_gate_spread_mv), which at the load's transconductance of 223 uS (gm_op bench) shifts about 2.7 uA, 4% of the load current, between cells. The hand first cut, with larger loads, gave 4.84, 5.15 and 14 mV. The joined pin therefore keeps the loads of one node from pulling against each other, but these runs do not show a smaller common-mode error than separate loops give. No row judges the separate case.
 
 ## Layout
 
@@ -163,12 +163,12 @@ layout/gm_cell.tcl draws the cell from the kit's Magic device generators with th
 | --- | --- |
 | tail | dummy, MCT1, MT (7 fingers), MCT2, dummy |
 | degeneration | R1 and R2 side by side, vertical bars |
-| input pair | dummy, M1a, M2a, M2b, M1b, dummy (common centroid, 4 fingers a half) |
+| input pair | dummy, M1a, M2a, M2b, M1b, dummy (common centroid, 6 fingers a half) |
 | substrate tie | a strip of hvpsd taps across the cell, joined to the ring at both sides |
 | common-mode amplifier | dummy, MC1, MC2, MC4, MC3, dummy |
 | loads | dummy, MPX, ML1, ML2, MPC, dummy, in one n-well with its tap strip above |
 
-Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The source columns of the tail row run straight down to the ring in Metal2, so that the mirrors see the ground of the ring rather than that of a long lane. The tie strip between the pair and the common-mode amplifier keeps every nMOS within the 20 um of a substrate tie that the kit's LU.b rule allows, also for the wider cells that `make specs` lays out. A finger holds its row's lanes only if it is at least (lanes − 1) × 0.75 + 0.6 um wide, which also keeps the top lane 0.22 um from the first gate strap (M3.b), and the sizer widens any narrower device to that. Every dummy gate carries 0.8 um of Metal2, because the kit's generator leaves a small Metal2 square on the gate contact of short devices (M2.d). The cell measures 2998 um² (gm_cell.area_um2 in `signoff run signoff/bpf.toml` at commit 87d6242).
+Each row joins its diffusion columns to horizontal Metal3 lanes, one a net, and its gates through a Metal1 bar to Metal3 gate straps above the row. Vertical Metal4 trunks in two channels beside the rows carry the nets between rows and end at the port labels on the top edge. Dummies have gate, source and drain shorted to vss (nMOS) or vdd (pMOS). A substrate ring of hvpsd taps surrounds the cell and carries the vss label. The source columns of the tail row run straight down to the ring in Metal2, so that the mirrors see the ground of the ring rather than that of a long lane. The tie strip between the pair and the common-mode amplifier keeps every nMOS within the 20 um of a substrate tie that the kit's LU.b rule allows, also for the wider cells that `make specs` lays out. A finger holds its row's lanes only if it is at least (lanes − 1) × 0.75 + 0.6 um wide, which also keeps the top lane 0.22 um from the first gate strap (M3.b), and the sizer widens any narrower device to that. Every dummy gate carries 0.8 um of Metal2, because the kit's generator leaves a small Metal2 square on the gate contact of short devices (M2.d). The cell measures 3618 um² (gm_cell.area_um2 in `signoff run signoff/bpf.toml` at commit 2f7572e).
 
 The tuning array of switched degenerated pairs and the trim come with the full transconductor in the architecture's Order of work. Their rows go between the input pair and the common-mode amplifier, on the same trunks, so the rows above move up and nothing else changes.
 

@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 2854 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 87d6242 on this machine took 0.69 to 0.72 s each, the reading of the two tables included, inside the 2 s that the architecture's Budgets section allows a sizer run.
+A run of the locked specification solves the nodal model at 2854 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 2f7572e on this machine took 0.89 to 0.90 s each, the reading of the two tables included, inside the 2 s that the architecture's Budgets section allows a sizer run.
 
 ## Specification
 
@@ -38,10 +38,10 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | iref_ua | uA | above 0, at most 1000 | reference current of the bias, the unit of every nMOS current source (4 um by 2 um) |
 | cmfb_units | | 1 to 100 | tail of each common-mode amplifier pair, in units |
 | vcm_v | V | above 0, below vdd_v | output common mode, also the input common mode of the next cell |
-| pair_l_um, sense_l_um | um | 0.5 to 4, a length of the tables | lengths of the input pair and of the common-mode amplifier |
+| sense_l_um | um | 0.5 to 4, a length of the tables | length of the common-mode amplifier |
 | r_w_um | um | 0.5 to 10 | width of the degeneration rppd |
 | loop_min | | 0 to 20 | least loop gain (gm + gmb) R of the degenerated pair |
-| lag_max_deg | deg | above 0, at most 10 | most lag of Gm at f0 that the pair's Cgs may give |
+| phase_max_deg | deg | above 0, at most 10 | most phase error of the cell as an integrator at f0, either sign |
 | headroom_v | V | 0 to 1 | least vds above vdsat of every device at the SFDR point's signal |
 | ca_margin | | 1 to 10 | common capacitance drawn over what the common-mode loop needs |
 | cap_error | | above 0, at most 0.2 | most error of a capacitor drawn as whole cmim units |
@@ -53,7 +53,7 @@ The corner entries follow the locked corners. bias_ua is an allowance, because t
 
 ## Synthesis
 
-The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654. The figures of this section come from `make size` at commit 87d6242, and the table below is what that run wrote to sizes/bpf.tcl.
+The low-pass prototype is the Butterworth g_k = 2 sin((2k - 1)π / 2n), with n the number of resonators. The narrow-band transform to a coupled-resonator band-pass of quality factor Q = f0/bw gives the coupling coefficients k = 1 / (Q √(g_i g_i+1)) and the external Q of the end resonators, Qe = g1 Q. For the locked filter g = 0.7654, 1.8478, 1.8478, 0.7654, k12 = k34 = 0.08409, k23 = 0.05412 and Qe = 7.654. The figures of this section come from `make size` at commit 2f7572e, and the table below is what that run wrote to sizes/bpf.tcl.
 
 Every node carries the same differential capacitance C0 = gm / 2πf_res (equal sections). A coupling capacitor k C0 adds to both nodes that it joins, so each resonator keeps C0 less its couplings. The couplings add a susceptance that grows with frequency, so a filter with its resonators at f0 is centred above f0 (edges 9.5419 and 10.5519 MHz, centre 10.0342 MHz). The sizer therefore sets the resonators at f0² / 10.0342 MHz = 9.9659 MHz, which is the frequency that the shared tuning script must find on the replica.
 
@@ -90,51 +90,51 @@ At each corner the tuning code scales every cell by the factor that brings gm/C 
 
 ## Design point
 
-The table is the output of `make size` at commit 87d6242, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
+The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| tuning code (Gm factor) | 1.000 | 1.239 | 0.793 |
+| tuning code (Gm factor) | 1.000 | 1.240 | 0.793 |
 | f0_mhz | 10.000 | 10.000 | 9.999 |
 | bw_mhz | 1.007 | 1.020 | 0.989 |
 | gain_db | 0.00 | 0.32 | -0.43 |
 | atten_low_db | 78.0 | 78.3 | 77.6 |
 | atten_high_db | 51.2 | 51.4 | 50.8 |
 | fZL, fZH (MHz) | 8.797, 11.370 | 8.787, 11.38 | 8.809, 11.35 |
-| IIP3 of gm_cell (dBV) | 8.92 | 9.85 | 7.99 |
-| NEF of gm_cell | 1.116 | 1.127 | 1.114 |
-| PN by equation 2 alone (dB) | -68.30 | -67.49 | -69.40 |
-| terminations and input (dB) | 2.05 | 2.22 | 1.87 |
-| PN (dB) | -66.25 | -65.27 | -67.54 |
-| noise_1mhz_uv | 486.9 | 545.1 | 419.9 |
-| IP3 - PN (dB) | 75.17 | 75.12 | 75.53 |
+| IIP3 of gm_cell (dBV) | 9.21 | 10.12 | 8.31 |
+| NEF of gm_cell | 1.121 | 1.131 | 1.118 |
+| PN by equation 2 alone (dB) | -68.28 | -67.47 | -69.39 |
+| terminations and input (dB) | 2.04 | 2.21 | 1.86 |
+| PN (dB) | -66.24 | -65.26 | -67.52 |
+| noise_1mhz_uv | 487.7 | 545.8 | 420.5 |
+| IP3 - PN (dB) | 75.44 | 75.37 | 75.84 |
 | IP3 - PN needed for 45 dB (dB) | 69.27 | 69.38 | 69.14 |
-| sfdr_db (equation 4, f1 = 12 MHz) | 48.94 | 48.83 | 49.26 |
-| sfdr_low_db (equation 3, f1 = 8 MHz) | 47.93 | 47.82 | 48.26 |
+| sfdr_db (equation 4, f1 = 12 MHz) | 49.12 | 49.00 | 49.47 |
+| sfdr_low_db (equation 3, f1 = 8 MHz) | 48.11 | 47.99 | 48.47 |
 | signal at the SFDR point, a side (V) | 0.154 | 0.173 | 0.133 |
-| idd_ma | 2.040 | 2.408 | 1.721 |
+| idd_ma | 2.040 | 2.409 | 1.721 |
 
-The worst corner is ss_hot. There IP3 - PN is 75.12 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 3.74 dB to spare, and the predicted SFDR is 48.8 dB above the band and 47.8 dB below it. The supply current is largest at the ss_hot code, 2.408 mA against the specification's supply current of 2.5 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code.
+The worst corner is ss_hot. There IP3 - PN is 75.37 dB against 71.38 dB for 45 dB plus the stated margin of 2 dB, so the design has 3.99 dB to spare, and the predicted SFDR is 49.0 dB above the band and 48.0 dB below it. The supply current is largest at the ss_hot code, 2.409 mA against the specification's supply current of 2.5 mA. That margin rests on the allowance of 60 uA for the bias cell and on the tuning array drawing current in proportion to its code.
 
 ### Predicted and simulated gm_cell
 
-The sizer's figures of gm_cell at tt (`make size` at commit 87d6242) beside the gm bench on the extracted cell (the whole `signoff run signoff/bpf.toml` at commit 87d6242, as doc/proof/figures.csv records it, which `make proof` holds within 10% and 3 dB at every corner):
+The sizer's figures of gm_cell at tt (`make size` at commit 2f7572e) beside the gm bench on the extracted cell (the whole `signoff run signoff/bpf.toml` at commit 2f7572e, as doc/proof/figures.csv records it, which `make proof` holds within 10% and 3 dB at every corner):
 
 | figure | predicted | simulated | distance |
 | --- | --- | --- | --- |
-| Gm at 10 MHz (uS) | 100.01 | 98.13 | +1.9% |
-| IIP3 at 50 mV a tone (dBV) | 8.92 | 8.97 | -0.05 dB |
-| NEF against 8kT / Gm | 1.116 | 1.158 | -3.6% |
-| differential output resistance (kΩ) | 749 | 782 | -4.2% |
-| cell current (uA) | 180 | 177.1 | +1.6% |
+| Gm at 10 MHz (uS) | 99.99 | 98.20 | +1.8% |
+| IIP3 at 50 mV a tone (dBV) | 9.21 | 9.25 | -0.04 dB |
+| NEF against 8kT / Gm | 1.121 | 1.161 | -3.4% |
+| differential output resistance (kΩ) | 763 | 790 | -3.4% |
+| cell current (uA) | 180 | 177.2 | +1.6% |
 
-At ss_hot and ff_cold the distances are +1.7% and +2.3% for Gm, -0.03 and -0.04 dB for the IIP3, -3.5% and -3.8% for NEF, +1.8% and -4.5% for the output resistance, and +1.4% and +2.1% for the current. The Gm lies high by the wiring between the pair's sources and the resistors, which the model leaves out. The model's common-mode loop, against the cmloop bench in the run of the gm_cell notes (commit 37ebc34), has gloop 184, 160 and 211 uS against 174, 151 and 202 uS, and the cmc pole at 86, 77 and 98 MHz against 85, 76 and 97 MHz. It asks for 0.61, 0.59 and 0.62 pF where the bench finds 0.5, 0.5 and 0.6 pF enough for 0.5 dB of peaking, and the cell draws 0.80 pF, at which the bench sees no peaking.
+At ss_hot and ff_cold the distances are +1.6% and +2.2% for Gm, -0.02 and -0.04 dB for the IIP3, -3.3% and -3.7% for NEF, +2.8% and -3.7% for the output resistance, and +1.4% and +2.1% for the current. The Gm lies high by the wiring between the pair's sources and the resistors, which the model leaves out. The model's common-mode loop, against the cmloop bench of the same run, has gloop 184, 160 and 211 uS against 174, 151 and 202 uS, and the cmc pole at 86, 77 and 98 MHz against 83, 74 and 95 MHz. It asks for 0.61, 0.59 and 0.62 pF where the bench finds 0.5, 0.5 and 0.6 pF enough for 0.5 dB of peaking, and the cell draws 0.80 pF, at which the bench sees no peaking.
 
 ### Design point with the simulated cell
 
-`tclsh sizer/size.tcl --measured doc/proof/figures.csv specs/bpf.tcl` (at commit 87d6242 with the figures of that run) runs the filter stage with the simulated Gm, NEF and IIP3 of every corner instead of the predicted ones, and writes no sizes. At ss_hot IP3 - PN is then 75.04 dB against 71.38 dB, 3.66 dB to spare, and the predicted SFDR is 48.78 dB above the band and 47.77 dB below it, 3.78 dB and 2.77 dB over the 45 dB of the sfdr row. The lower simulated Gm asks for a higher code, so the supply current at the ss_hot code rises to 2.441 mA. These are still predictions of the filter from figures of one cell. Equation 3, below the band, is the tighter side.
+`tclsh sizer/size.tcl --measured doc/proof/figures.csv specs/bpf.tcl` (at commit 8229066 with the figures of the run at 2f7572e) runs the filter stage with the simulated Gm, NEF and IIP3 of every corner instead of the predicted ones, and writes no sizes. At ss_hot IP3 - PN is then 75.28 dB against 71.38 dB, 3.91 dB to spare, and the predicted SFDR is 48.94 dB above the band and 47.93 dB below it, 3.94 dB and 2.93 dB over the 45 dB of the sfdr row. The lower simulated Gm asks for a higher code, so the supply current at the ss_hot code rises to 2.440 mA. These are still predictions of the filter from figures of one cell. Equation 3, below the band, is the tighter side.
 
-Equation 2 is pessimistic against the model. Over the band the model's own total noise is 376.8 uV at tt in 1 MHz, 2.23 dB below the 486.9 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model (section III) does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
+Equation 2 is pessimistic against the model. Over the band the model's own total noise is 377.3 uV at tt in 1 MHz, 2.23 dB below the 487.7 uV that equation 2 and the model's excess give together. The sizer keeps equation 2, as the paper's SFDR model (section III) does, so its SFDR predictions may lie up to about 1.5 dB (two thirds of 2.23 dB) below what an ideal filter would show.
 
 ### Divider share
 
@@ -185,8 +185,8 @@ sizer/devices.tcl sizes gm_cell from the tables of models/ (next section), the k
 1. Currents. Every nMOS current source is a whole number of units of the 4 um by 2 um reference at iref_ua. The pair's tail is the largest even number of units that the steps below can size and for which the filter's supply current at the worst corner's code stays within idd_max_ma. The common-mode amplifier pairs take cmfb_units each, and MPC and MPX carry the reference halves of both pairs.
 2. Common-mode amplifier. Its devices (at sense_l_um) take the widest overdrive that leaves every corner headroom_v of vds above vdsat for their tails, with the common mode of the sensed output down by half the signal.
 3. Loads. For each length of the tables, longest first, the loads take the widest overdrive whose vdsat leaves headroom_v at every corner with the output up by the signal, and MPC and MPX are the loads scaled to their current. The common-mode loop then has the transconductance gloop = (gm_ML / gm_MPC) gm_MC on each output and its pole at gm_MPC over the gate capacitance of cmc (both loads and MPC, from cgg, plus 25 fF of wiring). The common capacitance that one cell needs is 1.8 gloop / 2π f_pole, the factor and the wiring being those that match this model to the cmloop bench of the hand first cut (2.2 to 2.3 pF, and 24 to 30 MHz, in the CI run at commit 32ff827). The first length whose need, times ca_margin, fits the node that holds the least Ca a cell (node 1 with three cells) is taken, and that product becomes the cell's Ca.
-4. Pair. For each overdrive from 0.06 to 0.40 V at tt the pair's width follows from its current (fingers of at most 10 um, a multiple of four for the common-centroid row), R from Gm = gm / (2 (1 + (gm + gmb) R)), and the rppd length from R with the kit's end resistance and width delta. A candidate is dropped when its loop gain is below loop_min, when the lag of Gm from its Cgs exceeds lag_max_deg at a corner, or when a device has less than headroom_v at a corner. Of the rest the sizer takes the one whose least IIP3 - 10 log NEF over the corners is greatest.
-5. Predictions. At every corner the devices are looked up at their width and current: Gm with the body effect and the corner's rppd, the IIP3 of the degenerated pair from the device's second and third derivatives, the noise excess factor, the output resistance, the lag of Gm, the cell's current and the common-mode loop.
+4. Pair. For each length of the tables and each overdrive from 0.06 to 0.40 V at tt the pair's width follows from its current (fingers of at most 10 um, a multiple of four for the common-centroid row), R from Gm = gm / (2 (1 + (gm + gmb) R)), and the rppd length from R with the kit's end resistance and width delta. A candidate is dropped when its loop gain is below loop_min, when a device has less than headroom_v at a corner, or when the cell's phase error as an integrator into Gm / (2π f0), the lead of its finite gain less the lag of Gm, exceeds phase_max_deg in either sign at a corner. Of the rest the sizer takes the one whose least IIP3 - 10 log NEF over the corners is greatest.
+5. Predictions. At every corner the devices are looked up at their width and current: Gm with the body effect and the corner's rppd, the IIP3 of the degenerated pair from the device's second and third derivatives, the noise excess factor, the output resistance, the lag of Gm and the phase error, the cell's current and the common-mode loop.
 
 The degenerated half is i = f(u) with u = v - R' i, where R' = (gm + gmb) R / gm takes in the body effect. With g1 to g3 the device's Taylor coefficients and T = (gm + gmb) R, its odd part gives b1 = g1 / (1 + T) and b3 = (g3 (1 + T) - 2 g2² R') / (1 + T)^5, and two halves driven by ±vd/2 give the differential intercept A = √(16/3 |b1 / b3|), peak of one tone. The noise excess factor against 8kT/Gm is Gm (R (1 + gmb/gm)² + γ/gm) + γ_L gm_L / (4 Gm), the loads included and the tail left out because its noise is common mode. The lag of Gm is atan(2π f0 Cgs (gm + gmb)(1 + gmb R) R / (gm (1 + T))), with Cgs taken as the table's cgg. The output resistance is 2 / (gds_M1 / (1 + T + gds_M1 R) + gds_ML).
 
@@ -198,7 +198,7 @@ Every finger must hold the lanes of its layout row (lay::finger_min of layout/li
 
 ## Proof
 
-`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell at every corner beside the gm bench's figures in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is that at commit 87d6242, whose verdict was FAIL only because its faults check ran `make proof` before figures.csv existed. The filter's rows beside their benches are not built (plan:proof).
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell at every corner beside the gm bench's figures in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 2f7572e, whose verdict was OPEN. The filter's rows beside their benches are not built (plan:proof).
 
 ## Tests
 

@@ -397,7 +397,7 @@ proc devices::design {tables spec passives units peak ca_max} {
     set refusals {}
     foreach l [models::lengths [dict get $tables n]] {
         dict set sizes pair_l $l
-        foreach vov [grid {*}[lrange $devices::pair_vov 0 2]] {
+        foreach vov [grid {*}$devices::pair_vov] {
             if {[catch {look $tables n pair tt $l id_w_ua vov_v $vov} density]} {
                 continue
             }

@@ -23,12 +23,7 @@ proc size::stage {name text} {
 
 # The name of the corner whose FIGURE is the least or greatest.
 proc size::worst_corner {figures figure which} {
-    set names [dict keys $figures]
-    set values {}
-    foreach name $names {
-        lappend values [dict get $figures $name $figure]
-    }
-    lindex $names [lindex [nodal::pick $values $which] 0]
+    devices::worst $figures $figure $which
 }
 
 # At every corner the tuning code scales every cell by CODE, so that gm/C
@@ -299,26 +294,23 @@ proc size::sizes_text {path sections} {
     return [join $parts \n]\n
 }
 
-proc size::predictions_text {origin filter corners cells} {
-    set lines [list "origin {$origin}" "filter \{"]
-    dict for {key value} $filter {
-        lappend lines "    $key [number $value]"
+# NAME { KEY NUMBER ... } as lines indented by INDENT
+proc size::figure_block {name figures indent} {
+    set lines [list "$indent$name \{"]
+    dict for {key value} $figures {
+        lappend lines "$indent    $key [number $value]"
     }
-    lappend lines "\}"
+    lappend lines "$indent\}"
+}
+
+proc size::predictions_text {origin filter corners cells} {
+    set lines [list "origin {$origin}" {*}[figure_block filter $filter ""]]
     dict for {name figures} $corners {
-        lappend lines "$name \{"
-        dict for {key value} $figures {
-            lappend lines "    $key [number $value]"
-        }
-        lappend lines "\}"
+        lappend lines {*}[figure_block $name $figures ""]
     }
     lappend lines "gm_cell \{"
     dict for {name figures} $cells {
-        lappend lines "    $name \{"
-        dict for {key value} $figures {
-            lappend lines "        $key [number $value]"
-        }
-        lappend lines "    \}"
+        lappend lines {*}[figure_block $name $figures "    "]
     }
     lappend lines "\}"
     return [join $lines \n]\n

@@ -152,7 +152,7 @@ The paper reports 3.5 dB for its terminations (section II), near the share of 0.
 
 ## Device tables
 
-models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl hold the gm/ID curves of the two MOS devices, for W = 10 um and ng = 1 with the source grounded. `make models` writes them with models/sweep.tcl, which runs models/sweep.sp once at each locked corner (mos_tt at 27 °C, mos_ss at 85 °C, mos_ff at -40 °C), each run in its own folder under build/models. The deck sweeps vgs from 0.3 to 2.25 V in 10 mV steps at L = 0.5, 1, 2 and 4 um and at the bias points below. The tables keep every second step up to 2.2 V, from a vov of -0.15 V, and only rows with a positive current and a finite gamma. A run takes under 1 s, and the tables are about 280 kB and 95 kB.
+models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl hold the gm/ID curves of the two MOS devices, for W = 10 um and ng = 1 with the source grounded. `make models` writes them with models/sweep.tcl, which runs models/sweep.sp once at each locked corner (mos_tt at 27 °C, mos_ss at 85 °C, mos_ff at -40 °C), each run in its own folder under build/models. The deck sweeps vgs from 0.3 to 2.25 V in 10 mV steps at L = 0.5, 1, 2 and 4 um and at the bias points below. The tables keep every second step up to 2.2 V, from a vov of -0.15 V, and only rows with a positive current and a finite gamma. `make models` at commit b08824f took 0.3 to 0.6 s and wrote tables of 278 kB and 95 kB.
 
 | device | vds (V) | vbs (V) | devices of gm_cell |
 | --- | --- | --- | --- |
@@ -176,7 +176,7 @@ pMOS voltages and currents are stored as magnitudes. A table starts with the lin
 
 sizer/models.tcl reads them. `models::read PATH` returns a dict with the keys path, device, columns (the twelve columns from vgs_v on) and blocks, which maps each key {corner l_um vds_v vbs_v} to its rows in rising vgs. `models::corners`, `models::lengths` and `models::points` list what a table holds. `models::lookup TABLE CORNER L VDS VBS COLUMN BY VALUE` interpolates COLUMN linearly where BY (vgs_v, vov_v, id_w_ua or gm_id) equals VALUE. Lengths and bias points must be tabulated ones. gm_id is looked up on its falling branch from the peak, so a value above the peak is refused, and so is every value outside the tabulated range.
 
-At tt, L = 1 um, vds = 1.0 V and vbs = -0.8 V the input pair at vov = 0.15 V has gm_id 11.09 /V, gmb_id 2.40 /V, gds_id 0.115 /V, vdsat 0.172 V, cgg 2.48 fF/um and gamma 0.76. An ngspice operating point of the same device at the interpolated vgs (0.9565 V) gives gm/ID 11.08 /V and 1.217 uA/um against the table's 1.219 uA/um. A .noise run of that device at 10 MHz gives 1.80e-24 A²/Hz at the drain, the sum of sid (1.70e-24), its flicker noise at 10 MHz and the noise of its gate resistance.
+In the committed tables (`make models` at commit b08824f), at tt, L = 1 um, vds = 1.0 V and vbs = -0.8 V, the input pair at vov = 0.15 V has gm_id 11.09 /V, gmb_id 2.40 /V, gds_id 0.115 /V, vdsat 0.172 V, cgg 2.48 fF/um and gamma 0.76. An ngspice operating point of the same device at the interpolated vgs (0.9565 V), which models-7.1 and models-7.2 of sizer/tests/models.test run on every `make test`, gives gm/ID 11.08 /V and 1.217 uA/um against the table's 1.219 uA/um (the run of `make test` at commit b08824f). A .noise run of that device at 10 MHz, made once while the tables were written and not kept in the repository, gave 1.80e-24 A²/Hz at the drain, the sum of sid (1.70e-24), its flicker noise at 10 MHz and the noise of its gate resistance.
 
 ## Device stage
 

@@ -6,7 +6,7 @@ export PDK_ROOT PDK
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
-CELLS := gm_cell
+CELLS := gm_cell bias
 BENCHES := gm cmshare cmloop
 SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl

@@ -11,23 +11,151 @@ gm_cell {
         nef 1.12058
         rout_kohm 762.837
         ca_pf 0.802279
+        tune_code 49
+        qtrim_code 16
     }
     devices {
-        M1   {model sg13_hv_nmos w 93.6 l 1 ng 12 m 1}
-        M2   {model sg13_hv_nmos w 93.6 l 1 ng 12 m 1}
-        R1   {model rppd w 1 l 12.22 b 0 m 1}
-        R2   {model rppd w 1 l 12.22 b 0 m 1}
-        MT   {model sg13_hv_nmos w 56 l 2 ng 7 m 1}
-        ML1  {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
-        ML2  {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
-        MC1  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
-        MC2  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
-        MC3  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
-        MC4  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
-        MCT1 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
-        MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
-        MPC  {model sg13_hv_pmos w 3.6 l 1 ng 1 m 1}
-        MPX  {model sg13_hv_pmos w 3.6 l 1 ng 1 m 1}
+        M1     {model sg13_hv_nmos w 55.71 l 1 ng 9 m 1}
+        M2     {model sg13_hv_nmos w 55.71 l 1 ng 9 m 1}
+        R1     {model rppd w 1 l 20.6 b 0 m 1}
+        R2     {model rppd w 1 l 20.6 b 0 m 1}
+        MT     {model sg13_hv_nmos w 33.3 l 2 ng 9 m 1}
+        ML1    {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
+        ML2    {model sg13_hv_pmos w 12.6 l 1 ng 2 m 1}
+        MC1    {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MC2    {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MC3    {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MC4    {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
+        MCT1   {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
+        MCT2   {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
+        MPC    {model sg13_hv_pmos w 5.4 l 1 ng 1 m 1}
+        MPX    {model sg13_hv_pmos w 5.4 l 1 ng 1 m 1}
+        RXP0A {model rppd w 0.5 l 105.5 b 0 m 1}
+        RXP0B {model rppd w 0.5 l 105.5 b 0 m 1}
+        RXP0C {model rppd w 0.5 l 105.5 b 0 m 1}
+        RXP0D {model rppd w 0.5 l 105.5 b 0 m 1}
+        MXP0   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        RXN0A {model rppd w 0.5 l 105.5 b 0 m 1}
+        RXN0B {model rppd w 0.5 l 105.5 b 0 m 1}
+        RXN0C {model rppd w 0.5 l 105.5 b 0 m 1}
+        RXN0D {model rppd w 0.5 l 105.5 b 0 m 1}
+        MXN0   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        RXP1A {model rppd w 0.5 l 105.4 b 0 m 1}
+        RXP1B {model rppd w 0.5 l 105.4 b 0 m 1}
+        MXP1   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        RXN1A {model rppd w 0.5 l 105.4 b 0 m 1}
+        RXN1B {model rppd w 0.5 l 105.4 b 0 m 1}
+        MXN1   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MAP2   {model sg13_hv_nmos w 3.1 l 1 ng 1 m 1}
+        MAN2   {model sg13_hv_nmos w 3.1 l 1 ng 1 m 1}
+        RAP2A  {model rppd w 0.5 l 94.0 b 0 m 1}
+        RAP2B  {model rppd w 0.5 l 94.0 b 0 m 1}
+        RAN2A  {model rppd w 0.5 l 94.0 b 0 m 1}
+        RAN2B  {model rppd w 0.5 l 94.0 b 0 m 1}
+        MTA2   {model sg13_hv_nmos w 1.85 l 2 ng 1 m 1}
+        MSA2   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MFA2   {model sg13_hv_nmos w 0.8 l 4 ng 1 m 1}
+        MSF2   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MAP3   {model sg13_hv_nmos w 6.19 l 1 ng 1 m 1}
+        MAN3   {model sg13_hv_nmos w 6.19 l 1 ng 1 m 1}
+        RAP3   {model rppd w 0.5 l 94.0 b 0 m 1}
+        RAN3   {model rppd w 0.5 l 94.0 b 0 m 1}
+        MTA3   {model sg13_hv_nmos w 3.7 l 2 ng 1 m 1}
+        MSA3   {model sg13_hv_nmos w 1 l 0.5 ng 1 m 1}
+        MFA3   {model sg13_hv_nmos w 0.8 l 2 ng 1 m 1}
+        MSF3   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MAP4   {model sg13_hv_nmos w 12.38 l 1 ng 2 m 1}
+        MAN4   {model sg13_hv_nmos w 12.38 l 1 ng 2 m 1}
+        RAP4   {model rppd w 0.5 l 46.9 b 0 m 1}
+        RAN4   {model rppd w 0.5 l 46.9 b 0 m 1}
+        MTA4   {model sg13_hv_nmos w 7.4 l 2 ng 2 m 1}
+        MSA4   {model sg13_hv_nmos w 2 l 0.5 ng 1 m 1}
+        MFA4   {model sg13_hv_nmos w 1.6 l 2 ng 1 m 1}
+        MSF4   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MAP5   {model sg13_hv_nmos w 24.76 l 1 ng 4 m 1}
+        MAN5   {model sg13_hv_nmos w 24.76 l 1 ng 4 m 1}
+        RAP5   {model rppd w 0.5 l 23.4 b 0 m 1}
+        RAN5   {model rppd w 0.5 l 23.4 b 0 m 1}
+        MTA5   {model sg13_hv_nmos w 14.8 l 2 ng 4 m 1}
+        MSA5   {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
+        MFA5   {model sg13_hv_nmos w 3.2 l 2 ng 1 m 1}
+        MSF5   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MAP6   {model sg13_hv_nmos w 49.52 l 1 ng 8 m 1}
+        MAN6   {model sg13_hv_nmos w 49.52 l 1 ng 8 m 1}
+        RAP6   {model rppd w 0.5 l 11.7 b 0 m 1}
+        RAN6   {model rppd w 0.5 l 11.7 b 0 m 1}
+        MTA6   {model sg13_hv_nmos w 29.6 l 2 ng 8 m 1}
+        MSA6   {model sg13_hv_nmos w 8 l 0.5 ng 2 m 1}
+        MFA6   {model sg13_hv_nmos w 6.4 l 2 ng 1 m 1}
+        MSF6   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        CQ1    {model cap_cmim w 7 l 7 m 1}
+        CQ2    {model cap_cmim w 7 l 7 m 1}
+        RQ1    {model rppd w 0.5 l 80 b 0 m 1}
+        RQ2    {model rppd w 0.5 l 80 b 0 m 1}
+        MQ1    {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
+        MQ2    {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
+        MQ3    {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
+        MQ4    {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
+        MQA    {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
+        MQB    {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
+    }
+}
+bias {
+    origin {written by sizer/size.tcl from specs/bpf.tcl}
+    design {
+        iref_ua 10
+    }
+    devices {
+        MR     {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
+        MN1    {model sg13_hv_nmos w 1 l 2 ng 1 m 1}
+        MP0    {model sg13_hv_pmos w 8 l 2 ng 1 m 1}
+        MPA    {model sg13_hv_pmos w 5 l 2 ng 1 m 1}
+        MPB    {model sg13_hv_pmos w 5 l 2 ng 1 m 1}
+        MU0    {model sg13_hv_pmos w 0.5 l 2 ng 1 m 1}
+        MSA0   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MSB0   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIP0   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIN0   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MU1    {model sg13_hv_pmos w 1 l 2 ng 1 m 1}
+        MSA1   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MSB1   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIP1   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIN1   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MU2    {model sg13_hv_pmos w 2 l 2 ng 1 m 1}
+        MSA2   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MSB2   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIP2   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIN2   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MU3    {model sg13_hv_pmos w 4 l 2 ng 1 m 1}
+        MSA3   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MSB3   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIP3   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIN3   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MU4    {model sg13_hv_pmos w 8 l 2 ng 1 m 1}
+        MSA4   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MSB4   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIP4   {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
+        MIN4   {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        MDA    {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
+        MDB    {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
+        RVT1   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT2   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT3   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT4   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT5   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT6   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT7   {model rppd w 0.5 l 76 b 0 m 1}
+        RVT8   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB1   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB2   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB3   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB4   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB5   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB6   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB7   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB8   {model rppd w 0.5 l 76 b 0 m 1}
+        RVB9   {model rppd w 0.5 l 76 b 0 m 1}
+        CV     {model cap_cmim w 25 l 25 m 1}
     }
 }
 bpf {

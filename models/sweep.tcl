@@ -17,9 +17,9 @@ namespace eval sweep {
         ff_cold {section mos_ff celsius -40}
     }
 
-    # rows kept: every second 10 mV step, vov from -0.15 V, vgs up to 2.2 V
+    # rows kept: every second 10 mV step, vov from -0.3 V, vgs up to 2.2 V
     variable step_mv 20
-    variable vov_least -0.15
+    variable vov_least -0.3
     variable vgs_most 2.2
 }
 

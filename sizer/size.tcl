@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {spec kit filter sfdr devices} {
+foreach part {spec kit filter sfdr devices tuning trim bias} {
     source [file join $here $part.tcl]
 }
 
@@ -45,16 +45,66 @@ proc size::corner_factors {spec passives} {
     return $factors
 }
 
-# Supply current of the filter at each corner's code, in mA. The pairs of a
-# cell scale with the code; its common-mode loop and the bias cell do not.
-proc size::currents {spec factors} {
+# Supply current of the filter at each corner's code (corner -> code), in
+# mA. A cell draws its input pair's tail, the tails of the bits that the
+# code turns on with their feedforward share, the common-mode amplifier and
+# the trim quad (DRAW, in A); the bias cell adds its own.
+proc size::currents {spec draw codes} {
     set cells [expr {[dict get $spec order] + 3}]
-    set currents {}
-    dict for {name factor} $factors {
-        set cell [expr {[dict get $spec cell_ua] + [dict get $spec pair_ua] * ([dict get $factor code] - 1.0)}]
-        dict set currents $name [expr {($cells * $cell + [dict get $spec bias_ua]) / 1000.0}]
+    dict map {name code} $codes {
+        set cell [expr {[dict get $draw main] + [dict get $draw cmfb] + [dict get $draw quad]}]
+        dict for {k current} [dict get $draw bits] {
+            if {($code >> $k) & 1} {
+                set cell [expr {$cell + $current * (1.0 + [dict get $draw feedforward])}]
+            }
+        }
+        expr {($cells * $cell + [dict get $draw bias]) * 1e3}
     }
-    return $currents
+}
+
+# The whole cell from the device stage's RESULT: the tuning array, the
+# trim, the bias cell, the diodes of the loads for the array's range, each
+# corner's code (its Gm nearest the design value times the cmim factor)
+# with the figures of the code sweep, and the currents of CURRENTS' model.
+proc size::whole {tables spec passives result factors} {
+    set sizes [dict get $result sizes]
+    set currents [dict get $result currents]
+    set corners [dict get $result corners]
+    set gm_tt [dict get $corners tt gm_us]
+    set gm_factors [dict map {name figures} $corners {expr {[dict get $figures gm_us] / $gm_tt}}]
+    set tuning [tuning::design $tables $spec $passives $sizes $currents $gm_factors]
+    set base [dict map {name figures} $corners {dict get $figures phase_error_deg}]
+    set caps [dict map {name factor} $factors {dict get $factor cap}]
+    set trim [trim::design $tables $spec $passives $base $caps]
+    set bias [bias::design $spec $passives $trim]
+
+    # At code 0 the loads carry the input pair and the quad from the
+    # diode's share of the common-mode amplifier; every bit that is on
+    # sinks its part of the loads' current from cmc.
+    set quad [expr {([dict get $trim fixed_a] + [dict get $trim fixed_b] + [dict get $trim top]) * [dict get $trim unit]}]
+    set main [dict get $tuning main tail]
+    set ratio [expr {($main + $quad) / (2.0 * [dict get $currents diode])}]
+    set draw [dict create main $main cmfb [expr {2.0 * [dict get $currents cmfb]}] quad $quad \
+        feedforward [expr {1.0 / (2.0 * $ratio)}] bias [dict get $bias current] bits {}]
+    dict for {k bit} [dict get $tuning bits] {
+        if {[dict get $bit kind] eq "pair"} {
+            dict set draw bits $k [dict get $bit current]
+        }
+    }
+
+    set codes {}
+    set tuned {}
+    dict for {name factor} $factors {
+        set values [tuning::codes $tables $passives $spec $tuning $name]
+        set code [tuning::nearest $values [expr {[dict get $spec gm_us] * 1e-6 * [dict get $factor cap]}]]
+        set steps [tuning::steps $values]
+        dict set codes $name $code
+        dict set tuned $name [dict create code $code gm_code_us [expr {1e6 * [lindex $values $code]}] \
+            gm_code_min_us [expr {1e6 * [dict get $steps first]}] gm_code_max_us [expr {1e6 * [dict get $steps last]}] \
+            gm_step_max_pct [dict get $steps step_max_pct] gm_step_min_pct [dict get $steps step_min_pct]]
+    }
+    dict create tuning $tuning trim $trim bias $bias ratio $ratio draw $draw codes $codes tuned $tuned \
+        currents [currents $spec $draw $codes]
 }
 
 # the filter's element values in SI units, for resonators at FRES Hz
@@ -182,7 +232,7 @@ proc size::derive {spec cell} {
 # The cell with the largest pair tail, an even count of reference units,
 # that keeps the filter within idd_max_ma at the worst corner's code.
 # Returns the device stage's result, the derived spec, the corner factors
-# and currents, and the worst corner.
+# and currents, the worst corner, and the whole cell (size::whole).
 proc size::cell {spec passives tables peak ca_max} {
     set cells [expr {[dict get $spec order] + 3}]
     set iref [dict get $spec iref_ua]
@@ -206,10 +256,14 @@ proc size::cell {spec passives tables peak ca_max} {
         }
         set derived [derive $spec $result]
         set factors [corner_factors $derived $passives]
-        set currents [currents $derived $factors]
+        set whole [whole $tables $spec $passives $result $factors]
+        if {[dict get $whole bias current] > [dict get $spec bias_ua] * 1e-6} {
+            error "bias_ua: the bias cell draws [format %.1f [expr {[dict get $whole bias current] * 1e6}]] uA, more than the [dict get $spec bias_ua] uA allowed"
+        }
+        set currents [dict get $whole currents]
         set worst [worst_corner [dict map {name value} $currents {dict create idd_ma $value}] idd_ma greatest]
         if {[dict get $currents $worst] <= [dict get $spec idd_max_ma]} {
-            return [list $result $derived $factors $currents $worst]
+            return [list $result $derived $factors $currents $worst $whole]
         }
         set least [list $units $worst [dict get $currents $worst]]
     }
@@ -345,6 +399,76 @@ proc size::ca_limit {design} {
     return $least
 }
 
+# every device of gm_cell: the device stage's common-mode amplifier and
+# loads, the input pair at its share of the code, the array, the diodes of
+# the loads for the array's range, the feedforward sinks, and the trim
+proc size::cell_devices {sizes whole} {
+    set tuning [dict get $whole tuning]
+    set trim [dict get $whole trim]
+    set main [dict get $tuning main]
+    set devices [devices::section $sizes]
+    set grid $tuning::grid
+    foreach name {M1 M2} {
+        dict set devices $name [list model sg13_hv_nmos w [dict get $main w] l [dict get $main l] ng [dict get $main ng] m 1]
+    }
+    foreach name {R1 R2} {
+        dict set devices $name [list model rppd w [dict get $sizes r_w] l [dict get $main r_l] b 0 m 1]
+    }
+    dict set devices MT [list model sg13_hv_nmos w [dict get $main tail_w] l [dict get $sizes unit_l] ng [dict get $main tail_ng] m 1]
+    set diode_w [devices::round_to [expr {[dict get $sizes load_w] / [dict get $whole ratio]}] $grid]
+    foreach name {MPC MPX} {
+        dict set devices $name [list model sg13_hv_pmos w $diode_w l [dict get $sizes load_l] ng [dict get $sizes diode_ng] m 1]
+    }
+    set feedforward [dict get $whole draw feedforward]
+    dict for {k bit} [dict get $tuning bits] {
+        set r_w [dict get $bit r_w]
+        set r_l [dict get $bit r_l]
+        set count [dict get $bit segments]
+        if {[dict get $bit kind] eq "shunt"} {
+            foreach side {P N} {
+                for {set j 0} {$j < $count} {incr j} {
+                    dict set devices RX$side$k[format %c [expr {65 + $j}]] [list model rppd w $r_w l $r_l b 0 m 1]
+                }
+                dict set devices MX$side$k [list model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1]
+            }
+            continue
+        }
+        foreach side {P N} {
+            dict set devices MA$side$k [list model sg13_hv_nmos w [dict get $bit w] l [dict get $main l] ng [dict get $bit ng] m 1]
+            for {set j 0} {$j < $count} {incr j} {
+                set suffix [expr {$count > 1 ? [format %c [expr {65 + $j}]] : ""}]
+                dict set devices RA$side$k$suffix [list model rppd w $r_w l $r_l b 0 m 1]
+            }
+        }
+        dict set devices MTA$k [list model sg13_hv_nmos w [dict get $bit tail_w] l [dict get $sizes unit_l] ng [dict get $bit tail_ng] m 1]
+        dict set devices MSA$k [list model sg13_hv_nmos w [dict get $bit switch_w] l 0.5 ng [dict get $bit switch_ng] m 1]
+
+        # the sink copies the bit's tail scaled by the feedforward share,
+        # longer where it would be narrower than half a micron
+        set w [expr {[dict get $bit tail_w] * $feedforward}]
+        set l [dict get $sizes unit_l]
+        if {$w < 0.5} {
+            set l [devices::round_to [expr {$l * 0.5 / $w}] 0.05]
+            set w 0.5
+        }
+        dict set devices MFA$k [list model sg13_hv_nmos w [devices::round_to $w $grid] l $l ng 1 m 1]
+        dict set devices MSF$k [list model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1]
+    }
+    foreach name {CQ1 CQ2} {
+        dict set devices $name [list model cap_cmim w [dict get $trim cq_um] l [dict get $trim cq_um] m 1]
+    }
+    foreach name {RQ1 RQ2} {
+        dict set devices $name [list model rppd w [dict get $trim rq_w] l [dict get $trim rq_l] b 0 m 1]
+    }
+    foreach name {MQ1 MQ2 MQ3 MQ4} {
+        dict set devices $name [list model sg13_hv_nmos w [dict get $trim w] l [dict get $trim l] ng [expr {int(ceil([dict get $trim w] / $devices::finger_max))}] m 1]
+    }
+    foreach name {MQA MQB} {
+        dict set devices $name [list model sg13_hv_nmos w [dict get $trim tail w] l [dict get $trim tail l] ng 1 m 1]
+    }
+    return $devices
+}
+
 # the sizes section of gm_cell: design values and devices
 proc size::cell_section {origin values devices} {
     set lines [list "    origin {$origin}" "    design \{"]
@@ -409,7 +533,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set ca_max [expr {0.98 * [ca_limit $raw]}]
     set peak 0.2
     foreach pass {1 2} {
-        lassign [cell $spec $passives $tables $peak $ca_max] result derived factors currents worst
+        lassign [cell $spec $passives $tables $peak $ca_max] result derived factors currents worst whole
         set tt [dict get $factors tt]
         set circuit [filter::circuit [at_corner $raw [dict get $tt string] [dict get $tt temp_k]]]
         set band [nodal::passband $circuit {*}[scan_range $spec]]
@@ -435,7 +559,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
             }
         }
         set factors [corner_factors $derived $passives]
-        set currents [currents $derived $factors]
+        set currents [dict get $whole currents]
         set worst [worst_corner [dict map {name value} $currents {dict create idd_ma $value}] idd_ma greatest]
         set design [design $derived $fres $in_ratio]
         set corners [corners $design $derived $factors $currents]
@@ -450,7 +574,11 @@ proc size::run {spec_path sizes_path {measured {}}} {
     stage figures "Gm [format %.2f [dict get $cell_tt gm_us]] uS, IIP3 [format %.2f [dict get $cell_tt iip3_dbv]] dBV, NEF [format %.3f [dict get $cell_tt nef]], rout [format %.0f [dict get $cell_tt rout_kohm]] kohm, lag [format %.2f [dict get $cell_tt lag_deg]] deg at tt"
     stage headroom "signal [format %.3f $needed] V a side at the SFDR point; least margin [format %.3f $margin] V ($device at $at)"
     stage loop "common-mode loop needs [format %.3f [dict get $result corners [dict get $sizes ca_corner] ca_need_pf]] pF at [dict get $sizes ca_corner], [format %.3f [expr {[dict get $sizes ca_cell] * 1e12}]] pF a cell drawn"
-    stage current "[expr {2 * $n + 3}] cells, [format %.3f [dict get $currents $worst]] mA at the $worst code, against the specification's [dict get $spec idd_max_ma] mA"
+    stage current "[expr {2 * $n + 3}] cells and the bias cell, [format %.3f [dict get $currents $worst]] mA at the $worst code ([dict get $whole codes $worst]), against the specification's [dict get $spec idd_max_ma] mA"
+    set tuned [dict get $whole tuned]
+    stage tuning "input pair [dict get $whole tuning plan main] steps, code [dict get $whole codes tt] at tt; Gm [join [lmap name [dict keys $tuned] {format {%.1f to %.1f uS} [dict get $tuned $name gm_code_min_us] [dict get $tuned $name gm_code_max_us]}] {, }] over the codes, steps at most [format %.3f [tcl::mathfunc::max {*}[lmap name [dict keys $tuned] {dict get $tuned $name gm_step_max_pct}]]]%"
+    set lags [dict get $whole trim figures]
+    stage trim "quad [dict get $whole trim w]/[dict get $whole trim l] um, [dict get $whole trim fixed_a] and [dict get $whole trim fixed_b] fixed units of [format %.4g [expr {[dict get $whole trim unit] * 1e6}]] uA; lag [join [lmap name [dict keys $lags] {format {%.2f to %.2f} [dict get $lags $name lag_min_deg] [dict get $lags $name lag_max_deg]}] {, }] deg, steps at most [format %.3f [dict get $whole trim largest]] deg"
     stage centre "resonators set to [format %.4f [expr {$fres / 1e6}]] MHz"
     stage divider "termination ratio [format %.5f [dict get $termination ratio]], string [format %.4g [expr {1e-3 / [dict get $termination string]}]] kohm across the node, input ratio [format %.5f $in_ratio]"
 
@@ -502,16 +630,27 @@ proc size::run {spec_path sizes_path {measured {}}} {
         ca_pf [expr {$ca * 1e12}] cb_pf [expr {$cb * 1e12}]]
 
     set least_ip3 [worst_corner [dict get $result corners] iip3_dbv least]
+    set tuning [dict get $whole tuning]
+    set trim [dict get $whole trim]
+    set tt_code [dict get $whole codes tt]
+    set cell_ua [expr {1e3 * ([dict get $currents tt] - 1e3 * [dict get $whole draw bias]) / ($n * 2 + 3)}]
     set cell_values [dict create gm_us [dict get $spec gm_us] vcm_v [dict get $spec vcm_v] \
         iref_ua [dict get $spec iref_ua] ref_w_um $devices::unit_w ref_l_um $devices::unit_l \
-        idd_ua [dict get $derived cell_ua] \
+        idd_ua $cell_ua \
+        tune_code $tt_code \
+        qtrim_code [dict get $trim figures tt code_90] \
+        main_steps [dict get $tuning plan main] \
         iip3_dbv [dict get $result corners $least_ip3 iip3_dbv] \
         nef [dict get $cell_tt nef] \
         rout_kohm [dict get $cell_tt rout_kohm] \
         ca_pf [dict get $derived ca_cell_pf]]
 
     set sections [dict create \
-        gm_cell [cell_section $origin $cell_values [devices::section $sizes]] \
+        gm_cell [cell_section $origin $cell_values [cell_devices $sizes $whole]] \
+        bias [cell_section $origin [dict create iref_ua [dict get $spec iref_ua] \
+            vcm_ratio [dict get $whole bias ratio] dac_unit_ua [expr {[dict get $trim unit] * 1e6}] \
+            fixed_a_units [dict get $trim fixed_a] fixed_b_units [dict get $trim fixed_b] \
+            idd_ua [expr {[dict get $whole bias current] * 1e6}]] [dict get $whole bias devices]] \
         bpf [section $origin $values] \
         replica [section $origin $replica]]
     set filter [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
@@ -520,6 +659,14 @@ proc size::run {spec_path sizes_path {measured {}}} {
         sfdr_worst_db [dict get $corners $low sfdr_db] ip3_pn_short_db $short \
         signal_peak_v $needed headroom_least_v $margin]
     set cell_corners [dict map {name figures} [dict get $result corners] {dict remove $figures merit}]
+    dict for {name figures} [dict get $whole tuned] {
+        dict set cell_corners $name [dict merge [dict get $cell_corners $name] $figures]
+    }
+    dict for {name figures} [dict get $trim figures] {
+        foreach key {lag_max_deg lag_min_deg step_max_deg step_min_deg code_90} {
+            dict set cell_corners $name trim_$key [dict get $figures $key]
+        }
+    }
     list [sizes_text $sizes_path $sections] [predictions_text $origin $filter $corners $cell_corners] [table $corners]
 }
 

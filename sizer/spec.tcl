@@ -25,6 +25,22 @@ namespace eval spec {
         cap_error       {number  {0 0}      {0.2 1}}
         bias_ua         {number  {0 1}      {10000 1}}
         divider_share   {number  {0.05 1}   {0.9 1}}
+        tune_bits       {integer {2 1}      {10 1}}
+        tune_low        {number  {0 0}      {1 0}}
+        tune_high       {number  {1 0}      {10 1}}
+        tune_step_pct   {number  {0 0}      {20 1}}
+        tune_margin     {number  {0 1}      {1 0}}
+        msb_margin_lsb  {number  {0 1}      {4 1}}
+        array_r_w_um    {number  {0.5 1}    {10 1}}
+        trim_bits       {integer {2 1}      {8 1}}
+        trim_lag_deg    {number  {0 0}      {10 1}}
+        trim_step_deg   {number  {0 0}      {1 1}}
+        trim_x          {number  {0 0}      {1 1}}
+        trim_gm_pct     {number  {0 0}      {10 1}}
+        trim_margin     {number  {0 1}      {1 0}}
+        trim_cq_um      {number  {2 1}      {30 1}}
+        vcm_ua          {number  {0 0}      {100 1}}
+        vcm_cap_pf      {number  {0 1}      {10 1}}
     }
     variable corner_keys {
         temp_c  {number  {-55 1}  {150 1}}

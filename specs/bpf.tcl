@@ -34,6 +34,35 @@ bias_ua 60.0
 # noise and lets the gain move further at the corners
 divider_share 0.2
 
+# tuning array: bits of the code, the span of Gm over the codes against the
+# design value at every corner, the largest step, the share of that step
+# kept free for the errors the sizer does not model, the lead of the top
+# bit over the sum of the others, and the width of the array's rppd
+tune_bits 7
+tune_low 0.69
+tune_high 1.43
+tune_step_pct 1.5
+tune_margin 0.08
+msb_margin_lsb 0.5
+array_r_w_um 0.5
+
+# Q and phase trim: bits of the code, the lag it must reach on each side of
+# 90 deg at every corner, its largest step and the share of it kept free,
+# the most it may move |Gm| over its range, the lead network's omega Rq Cq
+# at f0, and the side of its cmim
+trim_bits 5
+trim_lag_deg 1.0
+trim_step_deg 0.1
+trim_margin 0.1
+trim_gm_pct 1.5
+trim_x 0.2
+trim_cq_um 7
+
+# bias cell: current of the vcm divider at the nominal supply, and the
+# decoupling of vcm
+vcm_ua 5.0
+vcm_cap_pf 1.0
+
 # the locked corners' kit corners, temperatures and supplies
 corners {
     tt      {res typ cap typ temp_c 27  vdd_v 3.3}

@@ -16,18 +16,18 @@ C {lab_pin.sym} 220 -230 0 1 {name=p_MN1_d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_MN1_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 220 -170 0 1 {name=p_MN1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=p_MN1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -420 0 0 {name=MP0 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -420 0 0 {name=MP0 l=2u w=8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 1 {name=p_MP0_d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -420 0 0 {name=p_MP0_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -450 0 1 {name=p_MP0_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=p_MP0_b sig_type=std_logic lab=vdd}
 T {trim DAC: fixed parts and five binary bits steered to vqa when qtrimk is high} 400 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -420 0 0 {name=MPA l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -420 0 0 {name=MPA l=2u w=8.5u ng=17 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -390 0 1 {name=p_MPA_d sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 380 -420 0 0 {name=p_MPA_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -450 0 1 {name=p_MPA_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -420 0 1 {name=p_MPA_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=5u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=5.5u ng=11 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -390 0 1 {name=p_MPB_d sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 540 -420 0 0 {name=p_MPB_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -450 0 1 {name=p_MPB_s sig_type=std_logic lab=vdd}
@@ -57,7 +57,7 @@ C {lab_pin.sym} 1070 -280 0 1 {name=p_MIN0_d sig_type=std_logic lab=qb0}
 C {lab_pin.sym} 1030 -250 0 0 {name=p_MIN0_g sig_type=std_logic lab=qtrim0}
 C {lab_pin.sym} 1070 -220 0 1 {name=p_MIN0_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1070 -250 0 1 {name=p_MIN0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -420 0 0 {name=MU1 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -420 0 0 {name=MU1 l=2u w=1u ng=2 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1320 -390 0 1 {name=p_MU1_d sig_type=std_logic lab=du1}
 C {lab_pin.sym} 1280 -420 0 0 {name=p_MU1_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1320 -450 0 1 {name=p_MU1_s sig_type=std_logic lab=vdd}
@@ -82,7 +82,7 @@ C {lab_pin.sym} 1570 -280 0 1 {name=p_MIN1_d sig_type=std_logic lab=qb1}
 C {lab_pin.sym} 1530 -250 0 0 {name=p_MIN1_g sig_type=std_logic lab=qtrim1}
 C {lab_pin.sym} 1570 -220 0 1 {name=p_MIN1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1570 -250 0 1 {name=p_MIN1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -420 0 0 {name=MU2 l=2u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1800 -420 0 0 {name=MU2 l=2u w=2u ng=4 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 1820 -390 0 1 {name=p_MU2_d sig_type=std_logic lab=du2}
 C {lab_pin.sym} 1780 -420 0 0 {name=p_MU2_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 1820 -450 0 1 {name=p_MU2_s sig_type=std_logic lab=vdd}
@@ -107,7 +107,7 @@ C {lab_pin.sym} 2070 -280 0 1 {name=p_MIN2_d sig_type=std_logic lab=qb2}
 C {lab_pin.sym} 2030 -250 0 0 {name=p_MIN2_g sig_type=std_logic lab=qtrim2}
 C {lab_pin.sym} 2070 -220 0 1 {name=p_MIN2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2070 -250 0 1 {name=p_MIN2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -420 0 0 {name=MU3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -420 0 0 {name=MU3 l=2u w=4u ng=8 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2320 -390 0 1 {name=p_MU3_d sig_type=std_logic lab=du3}
 C {lab_pin.sym} 2280 -420 0 0 {name=p_MU3_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2320 -450 0 1 {name=p_MU3_s sig_type=std_logic lab=vdd}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2570 -280 0 1 {name=p_MIN3_d sig_type=std_logic lab=qb3}
 C {lab_pin.sym} 2530 -250 0 0 {name=p_MIN3_g sig_type=std_logic lab=qtrim3}
 C {lab_pin.sym} 2570 -220 0 1 {name=p_MIN3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2570 -250 0 1 {name=p_MIN3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -420 0 0 {name=MU4 l=2u w=8u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2800 -420 0 0 {name=MU4 l=2u w=8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 -390 0 1 {name=p_MU4_d sig_type=std_logic lab=du4}
 C {lab_pin.sym} 2780 -420 0 0 {name=p_MU4_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 2820 -450 0 1 {name=p_MU4_s sig_type=std_logic lab=vdd}
@@ -168,58 +168,58 @@ C {lab_pin.sym} 540 -50 0 0 {name=p_MDB_g sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 580 -20 0 1 {name=p_MDB_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 -50 0 1 {name=p_MDB_b sig_type=std_logic lab=vss}
 T {output common-mode reference: a divider of equal rppd segments} 400 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=RVT1 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=RVT1 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 400 220 0 1 {name=p_RVT1_p sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 400 280 0 1 {name=p_RVT1_m sig_type=std_logic lab=vt1}
-C {sg13g2_pr/rppd.sym} 460 250 0 0 {name=RVT2 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 460 250 0 0 {name=RVT2 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 460 220 0 1 {name=p_RVT2_p sig_type=std_logic lab=vt1}
 C {lab_pin.sym} 460 280 0 1 {name=p_RVT2_m sig_type=std_logic lab=vt2}
-C {sg13g2_pr/rppd.sym} 520 250 0 0 {name=RVT3 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 520 250 0 0 {name=RVT3 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 520 220 0 1 {name=p_RVT3_p sig_type=std_logic lab=vt2}
 C {lab_pin.sym} 520 280 0 1 {name=p_RVT3_m sig_type=std_logic lab=vt3}
-C {sg13g2_pr/rppd.sym} 580 250 0 0 {name=RVT4 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 580 250 0 0 {name=RVT4 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 580 220 0 1 {name=p_RVT4_p sig_type=std_logic lab=vt3}
 C {lab_pin.sym} 580 280 0 1 {name=p_RVT4_m sig_type=std_logic lab=vt4}
-C {sg13g2_pr/rppd.sym} 640 250 0 0 {name=RVT5 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 640 250 0 0 {name=RVT5 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 640 220 0 1 {name=p_RVT5_p sig_type=std_logic lab=vt4}
 C {lab_pin.sym} 640 280 0 1 {name=p_RVT5_m sig_type=std_logic lab=vt5}
-C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=RVT6 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=RVT6 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 700 220 0 1 {name=p_RVT6_p sig_type=std_logic lab=vt5}
 C {lab_pin.sym} 700 280 0 1 {name=p_RVT6_m sig_type=std_logic lab=vt6}
-C {sg13g2_pr/rppd.sym} 760 250 0 0 {name=RVT7 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 760 250 0 0 {name=RVT7 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 760 220 0 1 {name=p_RVT7_p sig_type=std_logic lab=vt6}
 C {lab_pin.sym} 760 280 0 1 {name=p_RVT7_m sig_type=std_logic lab=vt7}
-C {sg13g2_pr/rppd.sym} 820 250 0 0 {name=RVT8 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 820 250 0 0 {name=RVT8 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 820 220 0 1 {name=p_RVT8_p sig_type=std_logic lab=vt7}
 C {lab_pin.sym} 820 280 0 1 {name=p_RVT8_m sig_type=std_logic lab=vcm}
-C {sg13g2_pr/rppd.sym} 880 250 0 0 {name=RVB1 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 880 250 0 0 {name=RVB1 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 220 0 1 {name=p_RVB1_p sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 880 280 0 1 {name=p_RVB1_m sig_type=std_logic lab=vb1}
-C {sg13g2_pr/rppd.sym} 940 250 0 0 {name=RVB2 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 250 0 0 {name=RVB2 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 220 0 1 {name=p_RVB2_p sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 940 280 0 1 {name=p_RVB2_m sig_type=std_logic lab=vb2}
-C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=RVB3 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=RVB3 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 220 0 1 {name=p_RVB3_p sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 1000 280 0 1 {name=p_RVB3_m sig_type=std_logic lab=vb3}
-C {sg13g2_pr/rppd.sym} 1060 250 0 0 {name=RVB4 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 250 0 0 {name=RVB4 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 220 0 1 {name=p_RVB4_p sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 1060 280 0 1 {name=p_RVB4_m sig_type=std_logic lab=vb4}
-C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RVB5 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RVB5 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 220 0 1 {name=p_RVB5_p sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1120 280 0 1 {name=p_RVB5_m sig_type=std_logic lab=vb5}
-C {sg13g2_pr/rppd.sym} 1180 250 0 0 {name=RVB6 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1180 250 0 0 {name=RVB6 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 220 0 1 {name=p_RVB6_p sig_type=std_logic lab=vb5}
 C {lab_pin.sym} 1180 280 0 1 {name=p_RVB6_m sig_type=std_logic lab=vb6}
-C {sg13g2_pr/rppd.sym} 1240 250 0 0 {name=RVB7 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 250 0 0 {name=RVB7 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 220 0 1 {name=p_RVB7_p sig_type=std_logic lab=vb6}
 C {lab_pin.sym} 1240 280 0 1 {name=p_RVB7_m sig_type=std_logic lab=vb7}
-C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=RVB8 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=RVB8 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 220 0 1 {name=p_RVB8_p sig_type=std_logic lab=vb7}
 C {lab_pin.sym} 1300 280 0 1 {name=p_RVB8_m sig_type=std_logic lab=vb8}
-C {sg13g2_pr/rppd.sym} 1360 250 0 0 {name=RVB9 w=0.5u l=76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 250 0 0 {name=RVB9 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 220 0 1 {name=p_RVB9_p sig_type=std_logic lab=vb8}
 C {lab_pin.sym} 1360 280 0 1 {name=p_RVB9_m sig_type=std_logic lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CV model=cap_cmim w=25u l=25u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 420 0 1 {name=p_CV_a sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 400 480 0 1 {name=p_CV_b sig_type=std_logic lab=vss}
 C {iopin.sym} -300 -400 0 0 {name=p_iref lab=iref}

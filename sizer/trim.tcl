@@ -1,0 +1,212 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here devices.tcl]
+
+# The Q and phase trim of gm_cell. CQ and RQ differentiate each input onto
+# the gates of a quad: the pair MQ1, MQ2 adds its current to the outputs
+# the way the input pair does, and MQ3, MQ4 the other way round. The quad's
+# current leads the input by nearly 90 deg, so the net transconductance of
+# the quad moves the phase of Gm, and the trim code steers a fixed total
+# between the two tails: I_A = (FA + code) units, I_B = (FB + top - code),
+# with FA and FB apart by what centres the range on 90 deg.
+# The lead is (gA - gB) x / (1 + y^2) against Gm, with x = omega RQ CQ and
+# y = omega RQ (CQ + Cgs of two gates).
+
+namespace eval trim {
+    variable pi 3.14159265358979
+
+    # the DAC's unit is the reference over this, from a quarter of it
+    # mirrored into a pMOS diode of 16 units
+    variable unit_divider 64
+
+    # quad lengths and widths tried, and the range of the fixed units,
+    # tried in steps of two
+    variable lengths {0.5 1 2}
+    variable widths {2 3 4 6 8 12 16 24 32 48 64}
+    variable fixed {2 24}
+
+    # gm and cgg of the quad's devices by corner, width and current, kept
+    # across the device stage's tries
+    variable cache
+    array set cache {}
+}
+
+proc trim::point {tables corner l w id} {
+    variable cache
+    set key $corner,$l,$w,$id
+    if {![info exists cache($key)]} {
+        set point [devices::point $tables n pair $corner $l $w $id]
+        set cache($key) [list [dict get $point gm] [expr {[dict get $point cgg_w_ff] * 1e-15 * $w}] [dict get $point gds]]
+    }
+    return $cache($key)
+}
+
+# Phase error of the cell at every trim code, in deg, and |Gm| against its
+# value without the quad, for a quad whose one-device gm and gds are
+# GM_TABLE (a dict by current in units). The quad's drains add their gds
+# to the outputs, which leads like any loss of the integrator.
+proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
+    variable pi
+    set quadrature [expr {$x / (1.0 + $y * $y)}]
+    set in_phase [expr {$x * $y / (1.0 + $y * $y)}]
+    set errors {}
+    set gains {}
+    for {set code 0} {$code <= $top} {incr code} {
+        lassign [dict get $gm_table [expr {$fixed_a + $code}]] a gds_a
+        lassign [dict get $gm_table [expr {$fixed_b + $top - $code}]] b gds_b
+        set net [expr {($a - $b) / 2.0}]
+        set real [expr {$gm_tuned + $net * $in_phase}]
+        set imaginary [expr {$net * $quadrature}]
+        set output [expr {atan(($gds_a + $gds_b) / 2.0 / $gm_tuned)}]
+        lappend errors [expr {$base + 180.0 / $pi * (atan2($imaginary, $real) + $output)}]
+        lappend gains [expr {hypot($real, $imaginary) / $gm_tuned}]
+    }
+    list $errors $gains
+}
+
+# Sizes of the trim for SPEC. BASE is the cell's phase error as an
+# integrator at every corner (corner -> deg, a lead positive), CAPS the
+# cmim factor of every corner against typ.
+proc trim::design {tables spec passives base caps} {
+    variable pi
+    variable unit_divider
+    variable widths
+    variable fixed
+    variable lengths
+    set top [expr {(1 << [dict get $spec trim_bits]) - 1}]
+    set omega [expr {2.0 * $pi * [dict get $spec f0_mhz] * 1e6}]
+    set unit [expr {[dict get $spec iref_ua] * 1e-6 / $unit_divider}]
+    set side [dict get $spec trim_cq_um]
+    set cq [devices::cmim $passives $side]
+    set rq_w [dict get $spec array_r_w_um]
+    set rq_target [expr {[dict get $spec trim_x] / ($omega * $cq)}]
+    set rq_l [devices::round_to [devices::rppd_length $passives $rq_target $rq_w] 0.01]
+    set lag [dict get $spec trim_lag_deg]
+    set most [dict get $spec trim_step_deg]
+    lassign $fixed least_fixed most_fixed
+
+    set best ""
+    set refusals {}
+    foreach l $lengths {
+    foreach w $widths {
+        set corners {}
+        dict for {name corner} [dict get $spec corners] {
+            set table {}
+            for {set units 1} {$units <= 2 * $most_fixed + $top} {incr units} {
+                set id [expr {$units * $unit / 2.0}]
+                if {[catch {point $tables $name $l $w $id} point]} {
+                    set table ""
+                    break
+                }
+                lassign $point gm cgg gds
+                dict set table $units [list $gm $gds]
+            }
+            if {$table eq ""} {
+                break
+            }
+            set rq [devices::rppd $passives $corner $rq_w $rq_l]
+            set c [expr {$cq * [dict get $caps $name]}]
+            dict set corners $name [dict create table $table \
+                x [expr {$omega * $rq * $c}] y [expr {$omega * $rq * ($c + 2.0 * $cgg)}] \
+                gm [expr {[dict get $spec gm_us] * 1e-6 * [dict get $caps $name]}]]
+        }
+        if {[dict size $corners] != [dict size [dict get $spec corners]]} {
+            lappend refusals "$w um: outside the tables"
+            continue
+        }
+        for {set f $least_fixed} {$f <= $most_fixed} {incr f 2} {
+            # the offset that leaves equal margins at both ends, by bisection
+            set low [expr {1 - $f}]
+            set high [expr {$f - 1}]
+            set trial [evaluate $spec $base $corners [expr {$f + $high}] [expr {$f - $high}] $top]
+            set first [evaluate $spec $base $corners [expr {$f + $low}] [expr {$f - $low}] $top]
+            if {[dict get $first balance] >= 0} {
+                set high $low
+                set trial $first
+            } elseif {[dict get $trial balance] >= 0} {
+                while {$high - $low > 1} {
+                    set middle [expr {($low + $high) / 2}]
+                    set centred [evaluate $spec $base $corners [expr {$f + $middle}] [expr {$f - $middle}] $top]
+                    if {[dict get $centred balance] >= 0} {
+                        set high $middle
+                        set trial $centred
+                    } else {
+                        set low $middle
+                    }
+                }
+            }
+            set d $high
+            if {![dict get $trial fits]} {
+                continue
+            }
+            if {[dict get $trial gm_change_pct] > [dict get $spec trim_gm_pct]} {
+                continue
+            }
+            if {$best eq "" || [dict get $trial largest] < [dict get $best largest] - 1e-9
+                    || ([dict get $trial largest] < [dict get $best largest] + 1e-9 && [dict get $trial margin] > [dict get $best margin])} {
+                set best [dict create largest [dict get $trial largest] margin [dict get $trial margin] w $w l $l \
+                    fixed_a [expr {$f + $d}] fixed_b [expr {$f - $d}] unit $unit top $top \
+                    cq_um $side cq $cq rq_w $rq_w rq_l $rq_l figures [dict get $trial figures] \
+                    tail [dict create w [expr {$devices::unit_w / 2.0}] l $devices::unit_l]]
+            }
+        }
+    }
+    }
+    if {$best eq ""} {
+        error "trim_step_deg: no quad from [lindex $widths 0] to [lindex $widths end] um wide and [lindex $lengths 0] to [lindex $lengths end] um long with $least_fixed to $most_fixed fixed units reaches [format %.3g $lag] deg on both sides of 90 at every corner in steps of at most $most deg, moving Gm by at most [dict get $spec trim_gm_pct]%[expr {[llength $refusals] ? " ([join $refusals {; }])" : ""}]"
+    }
+    return $best
+}
+
+# The trim range at every corner for fixed units FIXED_A and FIXED_B: the
+# figures by corner, the largest step, whether every corner reaches the lag
+# on both sides in rising steps within trim_margin of the most, the least
+# margin beyond the lag at either end, and the lead end's least margin
+# less the lag end's
+proc trim::evaluate {spec base corners fixed_a fixed_b top} {
+    set lag [dict get $spec trim_lag_deg]
+    set most [dict get $spec trim_step_deg]
+    set most [expr {$most * (1.0 - [dict get $spec trim_margin])}]
+    set fits 1
+    set largest 0.0
+    set gm_change 0.0
+    set lagging ""
+    set leading ""
+    set figures {}
+    dict for {name corner} $corners {
+        lassign [errors [dict get $base $name] [dict get $corner table] $fixed_a $fixed_b $top \
+            [dict get $corner x] [dict get $corner y] [dict get $corner gm]] errors gains
+        set change [expr {100.0 * ([tcl::mathfunc::max {*}$gains] - [tcl::mathfunc::min {*}$gains])}]
+        set gm_change [expr {max($gm_change, $change)}]
+        set step_max 0.0
+        set step_min ""
+        for {set i 1} {$i <= $top} {incr i} {
+            set step [expr {[lindex $errors $i] - [lindex $errors [expr {$i - 1}]]}]
+            set step_max [expr {max($step_max, abs($step))}]
+            if {$step_min eq "" || $step < $step_min} {
+                set step_min $step
+            }
+        }
+        set low [tcl::mathfunc::min {*}$errors]
+        set high [tcl::mathfunc::max {*}$errors]
+        if {$step_max > $most || $step_min <= 0} {
+            set fits 0
+        }
+        if {$lagging eq "" || -$lag - $low < $lagging} {
+            set lagging [expr {-$lag - $low}]
+        }
+        if {$leading eq "" || $high - $lag < $leading} {
+            set leading [expr {$high - $lag}]
+        }
+        set largest [expr {max($largest, $step_max)}]
+        dict set figures $name [dict create lag_max_deg [expr {90.0 - $low}] lag_min_deg [expr {90.0 - $high}] \
+            step_max_deg $step_max step_min_deg $step_min gm_change_pct $change \
+            code_90 [lindex [nodal::pick [lmap e $errors {expr {abs($e)}}] least] 0] \
+            x [dict get $corner x]]
+    }
+    set margin [expr {min($lagging, $leading)}]
+    if {$margin < 0} {
+        set fits 0
+    }
+    dict create fits $fits largest $largest margin $margin balance [expr {$leading - $lagging}] \
+        gm_change_pct $gm_change figures $figures
+}

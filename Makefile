@@ -10,7 +10,7 @@ CELLS := gm_cell bias
 BENCHES := gm cmshare cmloop
 SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl
-SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl models.tcl devices.tcl) $(wildcard models/*.tbl)
+SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl models.tcl devices.tcl tuning.tcl trim.tcl bias.tcl) $(wildcard models/*.tbl)
 
 .PHONY: all test models size proof params annotate netlist benches layout views signoff specs record-proof clean
 

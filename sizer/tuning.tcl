@@ -211,13 +211,17 @@ proc tuning::steps {values} {
     if {[llength $values] < 2} {
         error "steps: [llength $values] values, at least two are needed"
     }
+    set i 0
+    foreach value $values {
+        if {![string is double -strict $value] || $value <= 0} {
+            error "steps: value $i is \"$value\""
+        }
+        incr i
+    }
     set largest ""
     set least ""
     for {set i 1} {$i < [llength $values]} {incr i} {
         set below [lindex $values [expr {$i - 1}]]
-        if {![string is double -strict $below] || $below <= 0} {
-            error "steps: value [expr {$i - 1}] is \"$below\""
-        }
         set step [expr {100.0 * ([lindex $values $i] / $below - 1.0)}]
         if {$largest eq "" || $step > $largest} {
             set largest $step

@@ -81,13 +81,24 @@ test size-2.2 {ff_cold factors} -body {
     list [dict get $f cap] [dict get $f code] [dict get $f string] [dict get $f temp_k]
 } -match close -result {0.9 0.810008 1.246528 233.15}
 
-# Supply current at the ss_hot code, 11 cells:
-#   a cell = 177.3 + 140 x (1.258725 - 1) = 213.5215 uA
-#   11 x 213.5215 + 60 = 2408.74 uA
+# Supply current at each corner's code, 11 cells, a cell of 80 uA of input
+# pair, 40 uA of common-mode amplifier and 10 uA of quad, the pairs of bits
+# 2 to 6 at 4, 8, 16, 32 and 64 uA with a feedforward share of 0.2, and a
+# bias cell of 20 uA:
+#   tt, code 49 = bits 0, 4, 5: 130 + 1.2 x 48 = 187.6 uA, 11 x 187.6 + 20 = 2083.6 uA
+#   ss_hot, code 78 = bits 1, 2, 3, 6: 130 + 1.2 x 76 = 221.2 uA, 2453.2 uA
+#   code 127: 130 + 1.2 x 124 = 278.8 uA, 3086.8 uA; code 0: 130 uA, 1450 uA
+#   ff_cold, code 20 = bits 2, 4: 130 + 1.2 x 20 = 154 uA, 1714 uA
+set draw {main 80e-6 cmfb 40e-6 quad 10e-6 feedforward 0.2 bias 20e-6 bits {2 4e-6 3 8e-6 4 16e-6 5 32e-6 6 64e-6}}
 test size-2.3 {currents at each code} -body {
-    set currents [size::currents $derived $factors]
-    list [dict get $currents ss_hot] [dict get $currents ff_cold]
-} -match close -result {2.408737 1.717712}
+    set currents [size::currents $base $draw {tt 49 ss_hot 78 ff_cold 20}]
+    list [dict get $currents tt] [dict get $currents ss_hot] [dict get $currents ff_cold]
+} -match close -result {2.0836 2.4532 1.714}
+
+test size-2.4 {code 0 draws no bit, the top code every bit} -body {
+    set currents [size::currents $base $draw {tt 0 ss_hot 127}]
+    list [dict get $currents tt] [dict get $currents ss_hot]
+} -match close -result {1.45 3.0868}
 
 # numbers as the sizes reader takes them
 test size-3.1 {a plain number} -body {
@@ -157,9 +168,22 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
     set file [makeFile $sizes_text written.tcl $scratch]
     set sizes [sizes::read $file]
     list [dict keys $sizes] [lsort -unique [lmap {name section} $sizes {dict get $section origin}]] \
-        [dict keys [dict get $sizes gm_cell devices]] \
+        [dict size [dict get $sizes gm_cell devices]] [lrange [dict keys [dict get $sizes gm_cell devices]] 0 14] \
+        [dict size [dict get $sizes bias devices]] \
         [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
-} -match glob -result {{gm_cell bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 9.96591 9.96591}
+} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 83 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 50 9.96591 9.96591}
+
+# every device of the schematics has a size and no size lacks its device
+test size-5.9 {devices of the sizes against the schematics} -body {
+    set file [makeFile $sizes_text written.tcl $scratch]
+    set sizes [sizes::read $file]
+    lmap cell {gm_cell bias} {
+        set text [sizes::read_text [file join $root xschem $cell.sch]]
+        set drawn [regexp -all -inline -- {\{sg13g2_pr/\S+\.sym\} \S+ \S+ \S+ \S+ \{name=(\S+) } $text]
+        set drawn [lsort [lmap {match name} $drawn {set name}]]
+        expr {$drawn eq [lsort [dict keys [dict get $sizes $cell devices]]]}
+    }
+} -result {1 1}
 
 # Resonator 2 carries C0 less both couplings, k12 and k23 of C0, and its
 # one cell's Ca; drawn couplings are twice the differential value:
@@ -233,11 +257,12 @@ test size-7.5 {an input divider above 1} -body {
 
 # 14 units draw 2.408 mA at the ss_hot code, so just below that the tail
 # drops to 12 units and the cell to 160 uA
+# a tail of 140 uA draws 2.6525 mA at the ss_hot code, one of 120 uA less
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
-    lmap idd {2.409 2.407} {
-        dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua
+    lmap idd {2.653 2.652} {
+        format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
-} -result {180 160}
+} -result {199.5 180.0}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]

@@ -19,9 +19,9 @@ namespace eval trim {
     variable unit_divider 64
 
     # quad lengths and widths tried, and the range of the fixed units,
-    # tried in steps of two
+    # tried in steps of three
     variable lengths {0.5 1 2}
-    variable widths {2 3 4 6 8 12 16 24 32 48 64}
+    variable widths {2 3 4 6 8 12 16}
     variable fixed {2 24}
 
     # gm and cgg of the quad's devices by corner, width and current, kept
@@ -113,7 +113,14 @@ proc trim::design {tables spec passives base caps} {
             lappend refusals "$w um: outside the tables"
             continue
         }
-        for {set f $least_fixed} {$f <= $most_fixed} {incr f 2} {
+        for {set f $least_fixed} {$f <= $most_fixed} {incr f 3} {
+            # A range too narrow at some corner, or steps well past the
+            # most, stays so at any offset.
+            set even [evaluate $spec $base $corners $f $f $top]
+            if {[dict get $even span] < 2.0 * [dict get $spec trim_lag_deg] || [dict get $even largest] > 1.2 * $most} {
+                continue
+            }
+
             # the offset that leaves equal margins at both ends, by bisection
             set low [expr {1 - $f}]
             set high [expr {$f - 1}]
@@ -160,8 +167,8 @@ proc trim::design {tables spec passives base caps} {
 # The trim range at every corner for fixed units FIXED_A and FIXED_B: the
 # figures by corner, the largest step, whether every corner reaches the lag
 # on both sides in rising steps within trim_margin of the most, the least
-# margin beyond the lag at either end, and the lead end's least margin
-# less the lag end's
+# margin beyond the lag at either end, the lead end's least margin less the
+# lag end's, and the narrowest range
 proc trim::evaluate {spec base corners fixed_a fixed_b top} {
     set lag [dict get $spec trim_lag_deg]
     set most [dict get $spec trim_step_deg]
@@ -171,6 +178,7 @@ proc trim::evaluate {spec base corners fixed_a fixed_b top} {
     set gm_change 0.0
     set lagging ""
     set leading ""
+    set span ""
     set figures {}
     dict for {name corner} $corners {
         lassign [errors [dict get $base $name] [dict get $corner table] $fixed_a $fixed_b $top \
@@ -191,6 +199,9 @@ proc trim::evaluate {spec base corners fixed_a fixed_b top} {
         if {$step_max > $most || $step_min <= 0} {
             set fits 0
         }
+        if {$span eq "" || $high - $low < $span} {
+            set span [expr {$high - $low}]
+        }
         if {$lagging eq "" || -$lag - $low < $lagging} {
             set lagging [expr {-$lag - $low}]
         }
@@ -207,6 +218,6 @@ proc trim::evaluate {spec base corners fixed_a fixed_b top} {
     if {$margin < 0} {
         set fits 0
     }
-    dict create fits $fits largest $largest margin $margin balance [expr {$leading - $lagging}] \
+    dict create fits $fits largest $largest margin $margin balance [expr {$leading - $lagging}] span $span \
         gm_change_pct $gm_change figures $figures
 }

@@ -1,20 +1,26 @@
 source [file join [file dirname [file normalize [info script]]] sizes.tcl]
 
-# The figures of gm_cell that the sizer predicts, as the gm bench of a
-# sign-off run prints them, and how far a prediction may lie from them.
+# The figures of gm_cell that the sizer predicts, as the benches of a
+# sign-off run print them, and how far a prediction may lie from them.
 
 namespace eval record {
     variable boltzmann 1.380649e-23
     variable corners {tt ss_hot ff_cold}
 
-    # figure of the predictions -> figure of the gm bench, and the allowed
-    # distance: a share of the bench figure, or dB
+    # figure of the predictions -> bench and figure of the run, and the
+    # allowed distance: a share of the bench figure, or dB or degrees
     variable figures {
-        gm_us     {gm_us          share 0.10}
-        iip3_dbv  {iip3_dbv       db    3.0}
-        nef       {vn_nv          share 0.10}
-        rout_kohm {rout_diff_kohm share 0.10}
-        cell_ua   {idd_ua         share 0.10}
+        gm_us             {gm     gm_us             share 0.10}
+        iip3_dbv          {gmtone iip3_dbv          db    3.0}
+        nef               {gm     vn_nv             share 0.10}
+        rout_kohm         {gm     rout_diff_kohm    share 0.10}
+        cell_ua           {gm     idd_ua            share 0.10}
+        gm_code_min_us    {tune   gm_code_min_us    share 0.10}
+        gm_code_max_us    {tune   gm_code_max_us    share 0.10}
+        gm_step_max_pct   {tune   gm_step_max_pct   share 0.20}
+        trim_lag_max_deg  {trim   lag_max_deg       deg   0.3}
+        trim_lag_min_deg  {trim   lag_min_deg       deg   0.3}
+        trim_step_max_deg {trim   trim_step_max_deg share 0.20}
     }
 }
 
@@ -36,18 +42,23 @@ proc record::nef {vn gm_us temp_c} {
     expr {pow($vn * 1e-9, 2) * $gm_us * 1e-6 / (8.0 * $boltzmann * ($temp_c + 273.15))}
 }
 
-# The bench's figures at each corner from the run folder FOLDER of the gm
-# bench, with the noise turned into the noise excess factor at the
-# corner's temperature, from the dict of TEMPERATURES by corner.
+# The figures at each corner from FOLDER, the spec folder of a sign-off
+# run that holds BENCH/CORNER/run.log, with the noise turned into the noise
+# excess factor at the corner's temperature, from the dict of TEMPERATURES
+# by corner.
 proc record::measured {folder temperatures} {
     variable corners
     variable figures
     set result {}
     foreach corner $corners {
-        set log [file join $folder $corner run.log]
-        set printed [log_figures $log]
+        set logs {}
         dict for {figure entry} $figures {
-            set name [lindex $entry 0]
+            lassign $entry bench name
+            set log [file join $folder $bench $corner run.log]
+            if {![dict exists $logs $bench]} {
+                dict set logs $bench [log_figures $log]
+            }
+            set printed [dict get $logs $bench]
             if {![dict exists $printed $name]} {
                 error "$log: no figure $name"
             }
@@ -65,8 +76,8 @@ proc record::measured {folder temperatures} {
 # of the measured figure, or the difference in dB
 proc record::compare {figure predicted measured} {
     variable figures
-    lassign [lrange [dict get $figures $figure] 1 2] kind limit
-    if {$kind eq "db"} {
+    lassign [lrange [dict get $figures $figure] 2 3] kind limit
+    if {$kind in {db deg}} {
         set distance [expr {$predicted - $measured}]
     } else {
         if {$measured == 0} {
@@ -141,7 +152,7 @@ proc record::listed {pending} {
 proc record::judge {predicted measured listed} {
     variable corners
     variable figures
-    set lines [list [format "%-10s %-8s %12s %12s %9s  %s" figure corner predicted measured distance verdict]]
+    set lines [list [format "%-17s %-8s %12s %12s %10s  %s" figure corner predicted measured distance verdict]]
     set unlisted {}
     set stale {}
     foreach figure [dict keys $figures] {
@@ -149,8 +160,9 @@ proc record::judge {predicted measured listed} {
             set p [dict get $predicted $corner $figure]
             set m [dict get $measured $corner $figure]
             lassign [compare $figure $p $m] distance miss
-            set kind [lindex [dict get $figures $figure] 1]
-            set shown [expr {$kind eq "db" ? [format "%+.2f dB" $distance] : [format "%+.1f%%" [expr {100.0 * $distance}]]}]
+            set kind [lindex [dict get $figures $figure] 2]
+            set shown [dict get [dict create db [format "%+.2f dB" $distance] deg [format "%+.2f deg" $distance] \
+                share [format "%+.1f%%" [expr {100.0 * $distance}]]] $kind]
             set key [list $figure $corner]
             if {$miss} {
                 set verdict [expr {$key in $listed ? "miss, listed" : "miss"}]
@@ -164,7 +176,7 @@ proc record::judge {predicted measured listed} {
                     lappend stale $key
                 }
             }
-            lappend lines [format "%-10s %-8s %12.5g %12.5g %9s  %s" $figure $corner $p $m $shown $verdict]
+            lappend lines [format "%-17s %-8s %12.5g %12.5g %10s  %s" $figure $corner $p $m $shown $verdict]
         }
     }
     list $lines $unlisted $stale
@@ -190,7 +202,7 @@ proc record::main {arguments} {
     source [file join [file dirname [file normalize [info script]]] spec.tcl]
     set spec [spec::read $spec_path]
     set temperatures [dict map {name corner} [dict get $spec corners] {dict get $corner temp_c}]
-    set figures [measured [file join $folder spec gm] $temperatures]
+    set figures [measured [file join $folder spec] $temperatures]
     sizes::write_file $out [encoding convertto utf-8 [csv_text $figures $commit "verdict $verdict"]]
     puts "record: $out from the run at $commit ($verdict)"
 }

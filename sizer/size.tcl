@@ -633,6 +633,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set tuning [dict get $whole tuning]
     set trim [dict get $whole trim]
     set tt_code [dict get $whole codes tt]
+    # one cell at the tt code, as the gm bench runs it
     set cell_ua [expr {1e3 * ([dict get $currents tt] - 1e3 * [dict get $whole draw bias]) / ($n * 2 + 3)}]
     set cell_values [dict create gm_us [dict get $spec gm_us] vcm_v [dict get $spec vcm_v] \
         iref_ua [dict get $spec iref_ua] ref_w_um $devices::unit_w ref_l_um $devices::unit_l \
@@ -661,6 +662,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set cell_corners [dict map {name figures} [dict get $result corners] {dict remove $figures merit}]
     dict for {name figures} [dict get $whole tuned] {
         dict set cell_corners $name [dict merge [dict get $cell_corners $name] $figures]
+        dict set cell_corners $name cell_ua $cell_ua
     }
     dict for {name figures} [dict get $trim figures] {
         foreach key {lag_max_deg lag_min_deg step_max_deg step_min_deg code_90} {

@@ -23,6 +23,11 @@ test record-1.4 {the distance is the prediction's, signed} -body {
     list [lindex [record::compare gm_us 105.0 100.0] 0] [lindex [record::compare iip3_dbv 7.0 8.0] 0]
 } -match glob -result {0.05* -1.0}
 
+test record-1.6 {0.3 deg is met on both sides, just past misses} -body {
+    list [lindex [record::compare trim_lag_max_deg 91.3 91.0] 1] [lindex [record::compare trim_lag_max_deg 90.7 91.0] 1] \
+        [lindex [record::compare trim_lag_max_deg 91.31 91.0] 1] [lindex [record::compare trim_lag_max_deg 90.69 91.0] 1]
+} -result {0 0 1 1}
+
 test record-1.5 {a measured figure of zero} -body {
     record::compare gm_us 100.0 0
 } -returnCodes error -result {gm_us: a measured figure of 0 cannot be compared}
@@ -40,26 +45,52 @@ test record-2.3 {a missing log} -body {
     record::log_figures [file join $cases no_such.log]
 } -returnCodes error -match glob -result {*no_such.log: no such file}
 
-test record-2.4 {a run folder without a figure} -setup {
+# a spec folder of a run, every bench's log a copy of CASE
+proc run_folder {case} {
     set folder [makeDirectory run]
-    foreach corner {tt ss_hot ff_cold} {
-        file mkdir [file join $folder $corner]
-        file copy [file join $cases record_gm_tt.out] [file join $folder $corner run.log]
+    foreach bench {gm gmtone tune trim} {
+        foreach corner {tt ss_hot ff_cold} {
+            file mkdir [file join $folder $bench $corner]
+            file copy -force [file join $::cases $case] [file join $folder $bench $corner run.log]
+        }
     }
-    set log [file join $folder ss_hot run.log]
-    set handle [open $log w]
+    return $folder
+}
+
+test record-2.4 {a run folder without a figure} -setup {
+    set folder [run_folder record_all_tt.out]
+    set handle [open [file join $folder gm ss_hot run.log] w]
     puts $handle "gm_us = 87.3"
     close $handle
 } -body {
     record::measured $folder {tt 27 ss_hot 85 ff_cold -40}
 } -cleanup {
     removeDirectory run
-} -returnCodes error -match glob -result {*ss_hot/run.log: no figure iip3_dbv}
+} -returnCodes error -match glob -result {*gm/ss_hot/run.log: no figure vn_nv}
+
+test record-2.5 {every figure of every bench} -setup {
+    set folder [run_folder record_all_tt.out]
+} -body {
+    set figures [record::measured $folder {tt 27 ss_hot 85 ff_cold -40}]
+    list [dict get $figures ss_hot gm_code_max_us] [dict get $figures ff_cold trim_lag_min_deg] [dict get $figures tt iip3_dbv]
+} -cleanup {
+    removeDirectory run
+} -result {163.2 88.7 9.5}
+
+test record-2.6 {a bench without its log} -setup {
+    set folder [run_folder record_all_tt.out]
+    file delete [file join $folder trim tt run.log]
+} -body {
+    record::measured $folder {tt 27 ss_hot 85 ff_cold -40}
+} -cleanup {
+    removeDirectory run
+} -returnCodes error -match glob -result {*trim/tt/run.log: no such file*}
 
 # figures.csv
 set predicted {}
 foreach corner {tt ss_hot ff_cold} {
-    dict set predicted $corner {gm_us 100 iip3_dbv 9 nef 1.1 rout_kohm 750 cell_ua 180}
+    dict set predicted $corner [list gm_us 100 iip3_dbv 9 nef 1.1 rout_kohm 750 cell_ua 180 gm_code_min_us 60 \
+        gm_code_max_us 160 gm_step_max_pct 1.4 trim_lag_max_deg 91.1 trim_lag_min_deg 88.8 trim_step_max_deg 0.085]
 }
 
 test record-3.1 {csv written and read back} -body {
@@ -75,7 +106,7 @@ test record-3.2 {a garbled line} -body {
 test record-3.3 {a truncated file} -body {
     set text [record::csv_text $predicted abc1234 "verdict OPEN"]
     record::read_csv [makeFile [join [lrange [split $text \n] 0 end-3] \n] truncated.csv]
-} -returnCodes error -match glob -result {*truncated.csv: no ff_cold rout_kohm}
+} -returnCodes error -match glob -result {*truncated.csv: no ff_cold trim_lag_min_deg}
 
 test record-3.4 {no run named} -body {
     record::read_csv [makeFile "corner,figure,value\ntt,gm_us,100" unnamed.csv]

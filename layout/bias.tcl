@@ -1,0 +1,440 @@
+set root [file dirname [file dirname [file normalize [info script]]]]
+source $root/sizer/sizes.tcl
+source $root/layout/lib.tcl
+
+# LAYOUT_SIZES and LAYOUT_OUT let the sizer's checks lay out other sizes elsewhere
+set sizes_path [expr {[info exists env(LAYOUT_SIZES)] ? $env(LAYOUT_SIZES) : "$root/sizes/bpf.tcl"}]
+set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)] : "$root/build"}]
+set sizes [sizes::read $sizes_path]
+set devices [dict get $sizes bias devices]
+
+namespace eval bias {
+    variable tap_gap 1.0
+    variable tap_reach 1.2
+    variable lane_drop 1.0
+    variable stripe_pitch 1.5
+    variable bits 5
+}
+
+proc size {name key} {
+    dict get $::devices $name $key
+}
+
+# The number of UNIT wide fingers of NAME. A width that is no whole number
+# of units is still drawn exactly, with narrower or wider fingers, and said.
+proc bias::fingers {name unit} {
+    set w [size $name w]
+    set count [expr {max(1, round($w / $unit))}]
+    if {abs($count * $unit - $w) > 0.005} {
+        puts "bias: $name is $w um wide, no whole number of $unit um fingers;\
+            drawn as $count fingers of [format %.4g [expr {$w / $count}]] um"
+    }
+    return $count
+}
+
+# two halves of COUNT fingers, the larger on the right
+proc bias::halves {count} {
+    set left [expr {$count / 2}]
+    list $left [expr {$count - $left}]
+}
+
+# COUNT of the TOTAL fingers of NAME as a row item; PAIR gives the nets of
+# the even and the odd diffusion columns
+proc bias::piece {name count total gate pair {suffix ""}} {
+    set w [expr {double([size $name w]) * $count / $total}]
+    dict create name $name$suffix model [size $name model] l [size $name l] nf $count \
+        w $w gate $gate nets {} columns [lay::columns $pair $count]
+}
+
+proc bias::dummy {name like finger tie} {
+    dict create name $name model [size $like model] l [size $like l] nf 1 w $finger tie $tie
+}
+
+# split NAME into halves that sit mirrored about the centre of a row of
+# UNIT fingers, sources outermost; a device of one finger stays whole
+proc bias::split {name unit gate drain supply} {
+    set total [fingers $name $unit]
+    lassign [halves $total] left right
+    if {$left == 0} {
+        return [list {} [piece $name $total $total $gate [list $supply $drain]]]
+    }
+    set mirrored [expr {$right % 2 ? [list $drain $supply] : [list $supply $drain]}]
+    list [piece $name $left $total $gate [list $supply $drain] a] \
+        [piece $name $right $total $gate $mirrored b]
+}
+
+# supply tap strip under a row: n+ in the well for vdd, p+ for vss
+proc bias::tap {supply y x1 x2} {
+    lassign [expr {$supply eq "vdd" ? {hvnsd hvnsc} : {hvpsd hvpsc}}] diffusion contact
+    lay::rect $diffusion $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    lay::rect $contact [expr {$x1 + 0.3}] [expr {$y - 0.15}] [expr {$x2 - 0.3}] [expr {$y + 0.15}]
+    lay::rect metal1 [expr {$x1 + 0.2}] [expr {$y - 0.25}] [expr {$x2 - 0.2}] [expr {$y + 0.25}]
+}
+
+# The row's geometry below its centre y: the tap strip, then one lane a net.
+proc bias::tap_y {y largest} {
+    variable tap_gap
+    expr {$y - 0.095 - $largest / 2.0 - $tap_gap - 0.5}
+}
+
+proc bias::lane_y {y_tap index} {
+    variable lane_drop
+    expr {$y_tap - $lane_drop - $index * $lay::lane_pitch}
+}
+
+proc bias::largest {items} {
+    tcl::mathfunc::max {*}[lmap item $items {expr {double([dict get $item w]) / [dict get $item nf]}}]
+}
+
+# A row of fingers too narrow to hold lanes. Gates go up to straps above as
+# lay::mos_row draws them; every diffusion column runs down in metal2 through
+# the SUPPLY tap strip, where the supply's columns and the dummies end, to a
+# metal3 lane of its net below. TOP is the highest edge that the row may
+# reach. Returns the row's extent, its tap and its lowest edge.
+proc bias::row {top x items gates supply lanes} {
+    variable tap_reach
+
+    set largest [largest $items]
+    set y [expr {$top - [lay::pad_y $largest] - 0.8 * ([llength $gates] - 1) - 0.15}]
+    set extent [lay::mos_row $x $y $items {} $gates]
+    lassign $extent left right
+    set y_tap [tap_y $y $largest]
+    set x1 [expr {$left - $tap_reach}]
+    set x2 [expr {$right + $tap_reach}]
+    tap $supply $y_tap $x1 $x2
+
+    set lane [dict create]
+    set reach [dict create]
+    foreach net $lanes i [lsearch -all $lanes *] {
+        dict set lane $net [lane_y $y_tap $i]
+    }
+
+    foreach item $items {
+        set placed [dict get $lay::placed [dict get $item name]]
+        set cx [dict get $placed x]
+        set l [dict get $placed l]
+        set nf [dict get $placed nf]
+        set bottom [expr {$y + [lay::column_bottom [dict get $placed finger]]}]
+        if {[dict exists $placed tie]} {
+            lay::rect metal1 [expr {$cx - 0.3}] $y_tap [expr {$cx + 0.3}] $y
+            # the kit's metal2 on a narrow finger's columns is below the
+            # least metal2 area (M2.d)
+            for {set k 0} {$k <= $nf} {incr k} {
+                set column [expr {$cx + [lay::column_x $l $nf $k]}]
+                lay::rect metal2 [expr {$column - 0.1}] [expr {$bottom - 0.5}] [expr {$column + 0.1}] [expr {$bottom + 0.3}]
+            }
+            continue
+        }
+        set k 0
+        foreach net [dict get $placed columns] {
+            set column [expr {$cx + [lay::column_x $l $nf $k]}]
+            incr k
+            if {$net eq $supply} {
+                lay::rect metal2 [expr {$column - 0.1}] [expr {$y_tap - 0.2}] [expr {$column + 0.1}] $bottom
+                lay::rect metal1 [expr {$column - 0.2}] [expr {$y_tap - 0.2}] [expr {$column + 0.2}] [expr {$y_tap + 0.2}]
+                lay::via 1 2 $column $y_tap
+                continue
+            }
+            if {![dict exists $lane $net]} {
+                error "row at $y: [dict get $item name] has a column on $net, which has no lane"
+            }
+            set lane_y [dict get $lane $net]
+            lay::rect metal2 [expr {$column - 0.1}] [expr {$lane_y - 0.2}] [expr {$column + 0.1}] $bottom
+            lay::via 2 3 $column $lane_y
+            dict lappend reach $net $column
+        }
+    }
+
+    dict for {net lane_y} $lane {
+        if {![dict exists $reach $net]} {
+            error "row at $y: lane $net reaches no column"
+        }
+        set xs [dict get $reach $net]
+        lay::strap $net $lane_y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    }
+
+    # the well's supply leaves on metal3 from both ends of the tap, where
+    # no column crosses it; the substrate's joins the ring in metal1
+    if {$supply eq "vdd"} {
+        foreach end [list [expr {$x1 + 0.5}] [expr {$x2 - 0.5}]] {
+            lay::via 1 3 $end $y_tap
+        }
+        lay::strap vdd $y_tap [expr {$x1 + 0.3}] [expr {$x2 - 0.3}]
+    }
+
+    set bottom [expr {[llength $lanes] ? [lane_y $y_tap [expr {[llength $lanes] - 1}]] - 0.15 : $y_tap - 0.5}]
+    dict create y $y left $left right $right y_tap $y_tap x1 $x1 x2 $x2 bottom $bottom \
+        top [expr {$y + [lay::pad_y $largest] + 0.15}] supply $supply
+}
+
+proc bias::well {rows} {
+    set x1 [tcl::mathfunc::min {*}[lmap row $rows {dict get $row x1}]]
+    set x2 [tcl::mathfunc::max {*}[lmap row $rows {dict get $row x2}]]
+    set low [tcl::mathfunc::min {*}[lmap row $rows {dict get $row y_tap}]]
+    set high [tcl::mathfunc::max {*}[lmap row $rows {dict get $row top}]]
+    list [expr {$x1 - 0.8}] [expr {$low - 1.3}] [expr {$x2 + 0.8}] [expr {$high + 0.9}]
+}
+
+units microns
+cellname create bias
+load bias
+box values 0 0 0 0
+
+# current sources: equal fingers of the LSB source's width, each device
+# halved about the centre so that all share one centroid
+set unit [size MU0 w]
+set left_half {}
+set right_half {}
+foreach {name drain} {MP0 vbp MPA vqa MPB vqb MU4 du4 MU3 du3 MU2 du2 MU1 du1} {
+    lassign [bias::split $name $unit vbp $drain vdd] a b
+    lappend left_half $a
+    set right_half [linsert $right_half 0 $b]
+}
+lassign [bias::split MU0 $unit vbp du0 vdd] - centre
+set source_items [concat \
+    [list [bias::dummy DU1 MU0 $unit vdd]] \
+    [lsearch -all -inline -not $left_half {}] \
+    [list $centre] \
+    $right_half \
+    [list [bias::dummy DU2 MU0 $unit vdd]]]
+set source_row [bias::row 0 0 $source_items {vbp} vdd {vbp vqa vqb du0 du1 du2 du3 du4}]
+set source_well [bias::well [list $source_row]]
+
+# vcm divider: 17 stripes with a dummy at each end, the chain folded so
+# that stripe k meets stripe k + 1 on the left when k is odd
+set stripes {}
+for {set k 1} {$k <= 8} {incr k} { lappend stripes RVT$k }
+for {set k 1} {$k <= 9} {incr k} { lappend stripes RVB$k }
+set pitch $bias::stripe_pitch
+set r_length [size RVT1 l]
+set r_cell [lay::resistor [size RVT1 w] $r_length]
+set head [expr {$r_length / 2.0 + 0.24}]
+
+set band_top [expr {[dict get $source_row bottom] - 1.5}]
+set y_stripe0 [expr {$band_top - 1.0}]
+proc stripe_y {index} {
+    expr {$::y_stripe0 - $index * $::pitch}
+}
+set y_vcm [expr {([stripe_y 8] + [stripe_y 9]) / 2.0}]
+
+# the stack of small rows, right-aligned under the current sources
+set stack_right [expr {[dict get $source_row right] - 1.0}]
+set logic_finger [size MSA0 w]
+
+set switch_items [list [bias::dummy DS1 MSA0 $logic_finger vdd]]
+for {set k 0} {$k < $bias::bits} {incr k} {
+    lappend switch_items [bias::piece MSA$k 1 1 qb$k [list vqa du$k]]
+    lappend switch_items [bias::piece MSB$k 1 1 qtrim$k [list du$k vqb]]
+}
+lappend switch_items [bias::dummy DS2 MSA0 $logic_finger vdd]
+
+set pull_up [list [bias::dummy DI1 MIP0 [size MIP0 w] vdd]]
+set pull_down [list [bias::dummy DN1 MIN0 [size MIN0 w] vss]]
+set logic_gates {}
+set logic_lanes {}
+for {set k 0} {$k < $bias::bits} {incr k} {
+    lappend pull_up [bias::piece MIP$k 1 1 qtrim$k [list qb$k vdd]]
+    lappend pull_down [bias::piece MIN$k 1 1 qtrim$k [list qb$k vss]]
+    lappend logic_gates qtrim$k
+    lappend logic_lanes qb$k
+}
+lappend pull_up [bias::dummy DI2 MIP0 [size MIP0 w] vdd]
+lappend pull_down [bias::dummy DN2 MIN0 [size MIN0 w] vss]
+
+# reference: the diode MR halved about MN1 on fingers of MN1's width
+set ref_unit [size MN1 w]
+set ref_total [bias::fingers MR $ref_unit]
+lassign [bias::halves $ref_total] ref_left ref_right
+set reference_items [list \
+    [bias::dummy DR1 MN1 $ref_unit vss] \
+    [bias::piece MR $ref_left $ref_total iref {vss iref} a] \
+    [bias::piece MN1 1 1 iref {vss vbp}] \
+    [bias::piece MR $ref_right $ref_total iref [expr {$ref_right % 2 ? {iref vss} : {vss iref}}] b] \
+    [bias::dummy DR2 MN1 $ref_unit vss]]
+
+# trim diodes in common centroid, A B B A, half a diode a finger
+set diode_finger [expr {[size MDA w] / 2.0}]
+if {abs([size MDB w] - [size MDA w]) > 0.005} {
+    puts "bias: MDA and MDB differ in width ([size MDA w], [size MDB w] um), so their fingers differ"
+}
+set diode_items [list \
+    [bias::dummy DD1 MDA $diode_finger vss] \
+    [bias::piece MDA 1 2 vqa {vss vqa} a] \
+    [bias::piece MDB 1 2 vqb {vss vqb} a] \
+    [bias::piece MDB 1 2 vqb {vqb vss} b] \
+    [bias::piece MDA 1 2 vqa {vqa vss} b] \
+    [bias::dummy DD2 MDA $diode_finger vss]]
+
+# rows are first laid out at x 0, then measured and moved under the sources
+set stack {
+    switch {switch_items {qb0 qb1 qb2 qb3 qb4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4} vdd {vqa vqb du0 du1 du2 du3 du4}}
+    pull_up {pull_up {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4} vdd {qb0 qb1 qb2 qb3 qb4}}
+    pull_down {pull_down {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4} vss {qb0 qb1 qb2 qb3 qb4}}
+    reference {reference_items {iref} vss {iref vbp}}
+    diodes {diode_items {vqa vqb} vss {vqa vqb}}
+}
+set widest 0
+foreach {name spec} $stack {
+    set items [set [lindex $spec 0]]
+    set width [expr {-$lay::device_gap}]
+    foreach item $items {
+        set width [expr {$width + 2 * [lay::half_width [dict get $item l] [dict get $item nf]] + $lay::device_gap}]
+    }
+    set widest [expr {max($widest, $width)}]
+}
+set x_stack [expr {$stack_right - $bias::tap_reach - 0.8 - $widest / 2.0}]
+
+set rows [dict create]
+set top $band_top
+foreach {name spec} $stack {
+    lassign $spec items gates supply lanes
+    if {$name eq "pull_down"} {
+        # n+ of the inverters stays clear of the well above
+        set top [expr {$top - 1.0}]
+    }
+    set row [bias::row $top $x_stack [set $items] $gates $supply $lanes]
+    dict set rows $name $row
+    set top [expr {[dict get $row bottom] - 0.6}]
+}
+set stack_bottom [expr {$top + 0.6}]
+set logic_well [bias::well [list [dict get $rows switch] [dict get $rows pull_up]]]
+
+# trunk channel left of the stack
+set trunk_nets {qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qb4 qb3 qb2 qb1 qb0 iref du4 du3 du2 du1 du0 vqb vqa vbp vdd vcm}
+set channel_right [expr {[lindex $logic_well 0] - 1.5}]
+foreach net $trunk_nets i [lsearch -all $trunk_nets *] {
+    lay::trunk $net [expr {$channel_right - 0.8 * $i}]
+}
+set x_vcm [dict get $lay::trunks vcm]
+
+# decoupling cap beside the channel, centred on the divider's middle
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w [size CV w] l [size CV l]]
+set cap_half [expr {[size CV w] / 2.0 + 0.6}]
+set x_cap [expr {$x_vcm - 0.2 - 2.0 - $cap_half}]
+lay::place $cap_cell CV $x_cap $y_vcm
+
+# divider left of the cap
+set x_div [expr {$x_cap - $cap_half - 2.5 - $head}]
+set index 0
+foreach name [concat DV1 $stripes DV2] {
+    box values $x_div [stripe_y $index] $x_div [stripe_y $index]
+    getcell $r_cell 90 child 0 0
+    identify $name
+    select clear
+    incr index
+}
+set head_left [expr {$x_div - $head}]
+set head_right [expr {$x_div + $head}]
+# the kit's metal2 on each head is below the least metal2 area (M2.d)
+for {set index 0} {$index <= 18} {incr index} {
+    foreach x [list $head_left $head_right] {
+        lay::rect metal2 [expr {$x - 0.185}] [expr {[stripe_y $index] - 0.3}] [expr {$x + 0.185}] [expr {[stripe_y $index] + 0.3}]
+    }
+}
+for {set k 1} {$k < 17} {incr k} {
+    set x [expr {$k % 2 ? $head_left : $head_right}]
+    lay::rect metal1 [expr {$x - 0.145}] [stripe_y [expr {$k + 1}]] [expr {$x + 0.145}] [stripe_y $k]
+}
+
+# divider ends: vdd and vcm out to the right on metal3, vss and the
+# dummies to a metal1 bar on the left
+set y_vdd [stripe_y 1]
+foreach {net y} [list vdd $y_vdd vcm $y_vcm] {
+    lay::rect metal1 $head_right [expr {$y - 0.15}] [expr {$head_right + 1.2}] [expr {$y + 0.15}]
+    lay::via 1 3 [expr {$head_right + 1.0}] $y
+    lay::strap $net $y [expr {$head_right + 0.7}] [expr {$head_right + 1.3}]
+}
+set x_vss [expr {$head_left - 1.2}]
+foreach index {0 17 18} {
+    set y [stripe_y $index]
+    lay::rect metal1 [expr {$x_vss - 0.15}] [expr {$y - 0.15}] $head_left [expr {$y + 0.15}]
+}
+foreach index {0 18} {
+    set y [stripe_y $index]
+    lay::rect metal2 [expr {$head_left - 0.18}] [expr {$y - 0.15}] [expr {$head_right + 0.18}] [expr {$y + 0.15}]
+}
+
+# the cap's top plate to the vcm trunk: TopMetal1 out of the plate, down
+# through TopVia1 and Via4
+lay::rect metal6 [expr {$x_cap + $cap_half - 3.0}] [expr {$y_vcm - 0.82}] [expr {$x_vcm + 0.82}] [expr {$y_vcm + 0.82}]
+lay::rect metal5 [expr {$x_vcm - 0.5}] [expr {$y_vcm - 0.5}] [expr {$x_vcm + 0.5}] [expr {$y_vcm + 0.5}]
+lay::rect via5 [expr {$x_vcm - 0.31}] [expr {$y_vcm - 0.31}] [expr {$x_vcm + 0.31}] [expr {$y_vcm + 0.31}]
+lay::via 4 5 $x_vcm $y_vcm
+lay::strap vcm $y_vcm [expr {$x_vcm - 0.3}] [expr {$x_vcm + 0.3}]
+
+# the guard ring round everything
+set source_extent [list [lindex $source_well 0] [lindex $source_well 2]]
+set ring_left [expr {min([lindex $source_well 0], $x_vss) - 2.0}]
+set ring_right [expr {max([lindex $source_well 2], [lindex $logic_well 2]) + 2.0}]
+set bottoms [list $stack_bottom [expr {[stripe_y 18] - 0.5}] [expr {$y_vcm - $cap_half}]]
+set ring_bottom [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
+set ring_top [expr {[lindex $source_well 3] + 3.0}]
+set ports {iref vqa vqb vcm vdd qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
+lay::join_trunks $ports [expr {$ring_top - 1.0}]
+
+box values [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
+    [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}]
+sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
+    [dict merge $sg13g2::ruleset {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub diff_width 0.6}]
+
+# The ring's metal1 is only as wide as a contact, too narrow for a via or a
+# label, so it is widened over the whole diffusion.
+foreach {x1 y1 x2 y2} [list $ring_left $ring_bottom $ring_right $ring_bottom \
+        $ring_left $ring_top $ring_right $ring_top \
+        $ring_left $ring_bottom $ring_left $ring_top \
+        $ring_right $ring_bottom $ring_right $ring_top] {
+    lay::rect metal1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
+}
+
+# substrate taps of the n rows run on into the ring
+foreach name {pull_down reference diodes} {
+    set row [dict get $rows $name]
+    bias::tap vss [dict get $row y_tap] [dict get $row x2] $ring_right
+}
+
+# divider's vss bar and the cap's bottom plate down to the ring
+lay::rect metal1 [expr {$x_vss - 0.15}] $ring_bottom [expr {$x_vss + 0.15}] [expr {[stripe_y 0] + 0.15}]
+lay::rect metal5 [expr {$x_cap - 1.0}] [expr {$ring_bottom - 0.25}] [expr {$x_cap + 1.0}] [expr {$y_vcm - $cap_half + 0.5}]
+foreach dx {-0.5 0.5} {
+    lay::via 1 5 [expr {$x_cap + $dx}] $ring_bottom
+}
+
+# the ring's generator fills its inside with substrate, so wells come after it
+lay::rect nwell {*}$source_well
+lay::rect nwell {*}$logic_well
+
+# ports on the trunk ends and on the ring
+set index 1
+foreach net {iref vqa vqb vcm vdd} {
+    set x [dict get $lay::trunks $net]
+    box values [expr {$x - 0.2}] [expr {$ring_top - 1.4}] [expr {$x + 0.2}] [expr {$ring_top - 1.0}]
+    label $net c metal4
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+box values [expr {$ring_left - 0.1}] [expr {$y_vcm - 0.1}] [expr {$ring_left + 0.1}] [expr {$y_vcm + 0.1}]
+label vss c metal1
+select area label
+port make $index
+select clear
+incr index
+for {set k 0} {$k < $bias::bits} {incr k} {
+    set x [dict get $lay::trunks qtrim$k]
+    box values [expr {$x - 0.2}] [expr {$ring_top - 1.4}] [expr {$x + 0.2}] [expr {$ring_top - 1.0}]
+    label qtrim$k c metal4
+    select area label
+    port make $index
+    select clear
+    incr index
+}
+
+puts [format "bias: %.2f x %.2f um" [expr {$ring_right - $ring_left + 0.6}] [expr {$ring_top - $ring_bottom + 0.6}]]
+
+file mkdir $out/mag $out/gds
+cd $out/mag
+select top cell
+writeall force
+gds write $out/gds/bias.gds
+quit -noprompt

@@ -167,6 +167,31 @@ proc bias::row {top x items gates supply lanes} {
         top [expr {$y + [lay::pad_y $largest] + 0.15}] supply $supply
 }
 
+proc bias::width {items} {
+    set width [expr {-$lay::device_gap}]
+    foreach item $items {
+        set width [expr {$width + 2 * [lay::half_width [dict get $item l] [dict get $item nf]] + $lay::device_gap}]
+    }
+    return $width
+}
+
+proc bias::widest {rows} {
+    tcl::mathfunc::max {*}[lmap {name spec} $rows {width [lindex $spec 0]}]
+}
+
+# ROWS, a list of name and {items gates supply lanes}, one under the other
+# from TOP down, centred on x; a dict of their geometry by name and bottom
+proc bias::column {rows top x} {
+    set column [dict create]
+    foreach {name spec} $rows {
+        lassign $spec items gates supply lanes
+        set row [row $top $x $items $gates $supply $lanes]
+        dict set column $name $row
+        set top [expr {[dict get $row bottom] - 0.6}]
+    }
+    dict set column bottom [expr {$top + 0.6}]
+}
+
 proc bias::well {rows} {
     set x1 [tcl::mathfunc::min {*}[lmap row $rows {dict get $row x1}]]
     set x2 [tcl::mathfunc::max {*}[lmap row $rows {dict get $row x2}]]
@@ -200,27 +225,8 @@ set source_items [concat \
 set source_row [bias::row 0 0 $source_items {vbp} vdd {vbp vqa vqb du0 du1 du2 du3 du4}]
 set source_well [bias::well [list $source_row]]
 
-# vcm divider: 17 stripes with a dummy at each end, the chain folded so
-# that stripe k meets stripe k + 1 on the left when k is odd
-set stripes {}
-for {set k 1} {$k <= 8} {incr k} { lappend stripes RVT$k }
-for {set k 1} {$k <= 9} {incr k} { lappend stripes RVB$k }
-set pitch $bias::stripe_pitch
-set r_length [size RVT1 l]
-set r_cell [lay::resistor [size RVT1 w] $r_length]
-set head [expr {$r_length / 2.0 + 0.24}]
-
-set band_top [expr {[dict get $source_row bottom] - 1.5}]
-set y_stripe0 [expr {$band_top - 1.0}]
-proc stripe_y {index} {
-    expr {$::y_stripe0 - $index * $::pitch}
-}
-set y_vcm [expr {([stripe_y 8] + [stripe_y 9]) / 2.0}]
-
-# the stack of small rows, right-aligned under the current sources
-set stack_right [expr {[dict get $source_row right] - 1.0}]
+# switches and inverters
 set logic_finger [size MSA0 w]
-
 set switch_items [list [bias::dummy DS1 MSA0 $logic_finger vdd]]
 for {set k 0} {$k < $bias::bits} {incr k} {
     lappend switch_items [bias::piece MSA$k 1 1 qb$k [list vqa du$k]]
@@ -228,18 +234,14 @@ for {set k 0} {$k < $bias::bits} {incr k} {
 }
 lappend switch_items [bias::dummy DS2 MSA0 $logic_finger vdd]
 
-set pull_up [list [bias::dummy DI1 MIP0 [size MIP0 w] vdd]]
-set pull_down [list [bias::dummy DN1 MIN0 [size MIN0 w] vss]]
-set logic_gates {}
-set logic_lanes {}
+set pull_up_items [list [bias::dummy DI1 MIP0 [size MIP0 w] vdd]]
+set pull_down_items [list [bias::dummy DN1 MIN0 [size MIN0 w] vss]]
 for {set k 0} {$k < $bias::bits} {incr k} {
-    lappend pull_up [bias::piece MIP$k 1 1 qtrim$k [list qb$k vdd]]
-    lappend pull_down [bias::piece MIN$k 1 1 qtrim$k [list qb$k vss]]
-    lappend logic_gates qtrim$k
-    lappend logic_lanes qb$k
+    lappend pull_up_items [bias::piece MIP$k 1 1 qtrim$k [list qb$k vdd]]
+    lappend pull_down_items [bias::piece MIN$k 1 1 qtrim$k [list qb$k vss]]
 }
-lappend pull_up [bias::dummy DI2 MIP0 [size MIP0 w] vdd]
-lappend pull_down [bias::dummy DN2 MIN0 [size MIN0 w] vss]
+lappend pull_up_items [bias::dummy DI2 MIP0 [size MIP0 w] vdd]
+lappend pull_down_items [bias::dummy DN2 MIN0 [size MIN0 w] vss]
 
 # reference: the diode MR halved about MN1 on fingers of MN1's width
 set ref_unit [size MN1 w]
@@ -265,55 +267,67 @@ set diode_items [list \
     [bias::piece MDA 1 2 vqa {vqa vss} b] \
     [bias::dummy DD2 MDA $diode_finger vss]]
 
-# rows are first laid out at x 0, then measured and moved under the sources
-set stack {
-    switch {switch_items {qb0 qb1 qb2 qb3 qb4 qtrim0 qtrim1 qtrim2 qtrim3 qtrim4} vdd {vqa vqb du0 du1 du2 du3 du4}}
-    pull_up {pull_up {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4} vdd {qb0 qb1 qb2 qb3 qb4}}
-    pull_down {pull_down {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4} vss {qb0 qb1 qb2 qb3 qb4}}
-    reference {reference_items {iref} vss {iref vbp}}
-    diodes {diode_items {vqa vqb} vss {vqa vqb}}
-}
-set widest 0
-foreach {name spec} $stack {
-    set items [set [lindex $spec 0]]
-    set width [expr {-$lay::device_gap}]
-    foreach item $items {
-        set width [expr {$width + 2 * [lay::half_width [dict get $item l] [dict get $item nf]] + $lay::device_gap}]
-    }
-    set widest [expr {max($widest, $width)}]
-}
-set x_stack [expr {$stack_right - $bias::tap_reach - 0.8 - $widest / 2.0}]
+set qb {qb0 qb1 qb2 qb3 qb4}
+set qtrim {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
+set p_rows [list \
+    switch [list $switch_items [concat $qb $qtrim] vdd [concat vqa vqb du0 du1 du2 du3 du4]] \
+    pull_up [list $pull_up_items $qtrim vdd $qb] \
+    pull_down [list $pull_down_items $qtrim vss $qb]]
+set n_rows [list \
+    reference [list $reference_items {iref} vss {iref vbp}] \
+    diodes [list $diode_items {vqa vqb} vss {vqa vqb}]]
 
-set rows [dict create]
-set top $band_top
-foreach {name spec} $stack {
-    lassign $spec items gates supply lanes
-    if {$name eq "pull_down"} {
-        # n+ of the inverters stays clear of the well above
-        set top [expr {$top - 1.0}]
-    }
-    set row [bias::row $top $x_stack [set $items] $gates $supply $lanes]
-    dict set rows $name $row
-    set top [expr {[dict get $row bottom] - 0.6}]
-}
-set stack_bottom [expr {$top + 0.6}]
-set logic_well [bias::well [list [dict get $rows switch] [dict get $rows pull_up]]]
+# Switches and inverters are right-aligned under the current sources with
+# the trunk channel on their left. The reference and the trim diodes sit
+# under the cap, left of the channel, beside the inverters only: their
+# trunks are the channel's leftmost, so that straps running in from either
+# side never meet.
+set band_top [expr {[dict get $source_row bottom] - 1.5}]
+set logic_width [bias::widest $p_rows]
+set x_logic [expr {[dict get $source_row right] - 1.0 - $bias::tap_reach - 0.8 - $logic_width / 2.0}]
+set logic [bias::column $p_rows $band_top $x_logic]
+set logic_well [bias::well [list [dict get $logic switch] [dict get $logic pull_up]]]
 
-# trunk channel left of the stack
-set trunk_nets {qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qb4 qb3 qb2 qb1 qb0 iref du4 du3 du2 du1 du0 vqb vqa vbp vdd vcm}
+set trunk_nets {qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qb4 qb3 qb2 qb1 qb0 du4 du3 du2 du1 du0 vdd iref vbp vqb vqa}
 set channel_right [expr {[lindex $logic_well 0] - 1.5}]
 foreach net $trunk_nets i [lsearch -all $trunk_nets *] {
     lay::trunk $net [expr {$channel_right - 0.8 * $i}]
 }
-set x_vcm [dict get $lay::trunks vcm]
+set channel_left [expr {$channel_right - 0.8 * ([llength $trunk_nets] - 1) - 0.2}]
 
-# decoupling cap beside the channel, centred on the divider's middle
+# vcm divider: 17 stripes with a dummy at each end, the chain folded so
+# that stripe k meets stripe k + 1 on the left when k is odd
+set stripes {}
+for {set k 1} {$k <= 8} {incr k} { lappend stripes RVT$k }
+for {set k 1} {$k <= 9} {incr k} { lappend stripes RVB$k }
+set pitch $bias::stripe_pitch
+set r_length [size RVT1 l]
+set r_cell [lay::resistor [size RVT1 w] $r_length]
+set head [expr {$r_length / 2.0 + 0.24}]
+set y_stripe0 [expr {$band_top - 1.0}]
+proc stripe_y {index} {
+    expr {$::y_stripe0 - $index * $::pitch}
+}
+set y_vcm [expr {([stripe_y 8] + [stripe_y 9]) / 2.0}]
+
+# decoupling cap left of the channel, centred on the divider's middle, with
+# its own vcm trunk between them
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w [size CV w] l [size CV l]]
 set cap_half [expr {[size CV w] / 2.0 + 0.6}]
-set x_cap [expr {$x_vcm - 0.2 - 2.0 - $cap_half}]
+set x_cap_via [expr {$channel_left - 1.5}]
+set x_cap [expr {$x_cap_via - 1.6 - $cap_half}]
 lay::place $cap_cell CV $x_cap $y_vcm
+lay::trunk vcm $x_cap_via
 
-# divider left of the cap
+set n_width [bias::widest $n_rows]
+set x_n [expr {$channel_left - 1.5 - $bias::tap_reach - $n_width / 2.0}]
+set n_top [expr {$y_vcm - $cap_half - 1.5}]
+set n_column [bias::column $n_rows $n_top $x_n]
+set x_n_vss [expr {$x_n - $n_width / 2.0 - $bias::tap_reach - 0.6}]
+if {$n_top > [dict get $logic switch bottom] - 0.5} {
+    error "the reference rows reach up beside the switches, whose straps they would cross"
+}
+
 set x_div [expr {$x_cap - $cap_half - 2.5 - $head}]
 set index 0
 foreach name [concat DV1 $stripes DV2] {
@@ -336,14 +350,22 @@ for {set k 1} {$k < 17} {incr k} {
     lay::rect metal1 [expr {$x - 0.145}] [stripe_y [expr {$k + 1}]] [expr {$x + 0.145}] [stripe_y $k]
 }
 
-# divider ends: vdd and vcm out to the right on metal3, vss and the
-# dummies to a metal1 bar on the left
+# Both divider ends on the right leave in metal4, which nothing else uses
+# outside the channel: vdd straight up to the sources' tap strap, vcm
+# along under the cap to its trunk.
+set x_out [expr {$head_right + 1.0}]
 set y_vdd [stripe_y 1]
-foreach {net y} [list vdd $y_vdd vcm $y_vcm] {
-    lay::rect metal1 $head_right [expr {$y - 0.15}] [expr {$head_right + 1.2}] [expr {$y + 0.15}]
-    lay::via 1 3 [expr {$head_right + 1.0}] $y
-    lay::strap $net $y [expr {$head_right + 0.7}] [expr {$head_right + 1.3}]
+foreach y [list $y_vdd $y_vcm] {
+    lay::rect metal1 $head_right [expr {$y - 0.15}] [expr {$x_out + 0.2}] [expr {$y + 0.15}]
+    lay::via 1 4 $x_out $y
 }
+set y_source_tap [dict get $source_row y_tap]
+lay::rect metal4 [expr {$x_out - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_out + 0.2}] [expr {$y_source_tap + 0.2}]
+lay::via 3 4 $x_out $y_source_tap
+lay::rect metal4 [expr {$x_out - 0.2}] [expr {$y_vcm - 0.2}] [expr {$x_cap_via + 0.2}] [expr {$y_vcm + 0.2}]
+lay::strap vcm $y_vcm [expr {$x_cap_via - 0.3}] [expr {$x_cap_via + 0.3}]
+
+# vss and the dummies to a metal1 bar on the left
 set x_vss [expr {$head_left - 1.2}]
 foreach index {0 17 18} {
     set y [stripe_y $index]
@@ -354,19 +376,18 @@ foreach index {0 18} {
     lay::rect metal2 [expr {$head_left - 0.18}] [expr {$y - 0.15}] [expr {$head_right + 0.18}] [expr {$y + 0.15}]
 }
 
-# the cap's top plate to the vcm trunk: TopMetal1 out of the plate, down
+# the cap's top plate onto the vcm run: TopMetal1 out of the plate, down
 # through TopVia1 and Via4
-lay::rect metal6 [expr {$x_cap + $cap_half - 3.0}] [expr {$y_vcm - 0.82}] [expr {$x_vcm + 0.82}] [expr {$y_vcm + 0.82}]
-lay::rect metal5 [expr {$x_vcm - 0.5}] [expr {$y_vcm - 0.5}] [expr {$x_vcm + 0.5}] [expr {$y_vcm + 0.5}]
-lay::rect via5 [expr {$x_vcm - 0.31}] [expr {$y_vcm - 0.31}] [expr {$x_vcm + 0.31}] [expr {$y_vcm + 0.31}]
-lay::via 4 5 $x_vcm $y_vcm
-lay::strap vcm $y_vcm [expr {$x_vcm - 0.3}] [expr {$x_vcm + 0.3}]
+lay::rect metal6 [expr {$x_cap + $cap_half - 3.0}] [expr {$y_vcm - 0.82}] [expr {$x_cap_via + 0.82}] [expr {$y_vcm + 0.82}]
+lay::rect metal5 [expr {$x_cap_via - 0.5}] [expr {$y_vcm - 0.5}] [expr {$x_cap_via + 0.5}] [expr {$y_vcm + 0.5}]
+lay::rect via5 [expr {$x_cap_via - 0.31}] [expr {$y_vcm - 0.31}] [expr {$x_cap_via + 0.31}] [expr {$y_vcm + 0.31}]
+lay::via 4 5 $x_cap_via $y_vcm
 
 # the guard ring round everything
-set source_extent [list [lindex $source_well 0] [lindex $source_well 2]]
 set ring_left [expr {min([lindex $source_well 0], $x_vss) - 2.0}]
 set ring_right [expr {max([lindex $source_well 2], [lindex $logic_well 2]) + 2.0}]
-set bottoms [list $stack_bottom [expr {[stripe_y 18] - 0.5}] [expr {$y_vcm - $cap_half}]]
+set bottoms [list [dict get $logic bottom] [dict get $n_column bottom] \
+    [expr {[stripe_y 18] - 0.5}] [expr {$y_vcm - $cap_half}]]
 set ring_bottom [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
 set ring_top [expr {[lindex $source_well 3] + 3.0}]
 set ports {iref vqa vqb vcm vdd qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
@@ -386,13 +407,14 @@ foreach {x1 y1 x2 y2} [list $ring_left $ring_bottom $ring_right $ring_bottom \
     lay::rect metal1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
 }
 
-# substrate taps of the n rows run on into the ring
-foreach name {pull_down reference diodes} {
-    set row [dict get $rows $name]
-    bias::tap vss [dict get $row y_tap] [dict get $row x2] $ring_right
+# the inverters' substrate tap runs on into the ring; the other n rows'
+# taps, the divider's vss bar and the cap's bottom plate go down to it
+bias::tap vss [dict get $logic pull_down y_tap] [dict get $logic pull_down x2] $ring_right
+dict for {name row} [dict remove $n_column bottom] {
+    set y [dict get $row y_tap]
+    lay::rect metal1 [expr {$x_n_vss - 0.15}] [expr {$y - 0.25}] [expr {[dict get $row x1] + 0.3}] [expr {$y + 0.25}]
 }
-
-# divider's vss bar and the cap's bottom plate down to the ring
+lay::rect metal1 [expr {$x_n_vss - 0.15}] $ring_bottom [expr {$x_n_vss + 0.15}] [dict get $n_column reference y_tap]
 lay::rect metal1 [expr {$x_vss - 0.15}] $ring_bottom [expr {$x_vss + 0.15}] [expr {[stripe_y 0] + 0.15}]
 lay::rect metal5 [expr {$x_cap - 1.0}] [expr {$ring_bottom - 0.25}] [expr {$x_cap + 1.0}] [expr {$y_vcm - $cap_half + 0.5}]
 foreach dx {-0.5 0.5} {

@@ -167,6 +167,7 @@ proc bias::row {top x items gates supply lanes} {
         top [expr {$y + [lay::pad_y $largest] + 0.15}] supply $supply
 }
 
+# width of a row of ITEMS as lay::mos_row places them
 proc bias::width {items} {
     set width [expr {-$lay::device_gap}]
     foreach item $items {
@@ -192,6 +193,7 @@ proc bias::column {rows top x} {
     dict set column bottom [expr {$top + 0.6}]
 }
 
+# n-well over ROWS and their taps
 proc bias::well {rows} {
     set x1 [tcl::mathfunc::min {*}[lmap row $rows {dict get $row x1}]]
     set x2 [tcl::mathfunc::max {*}[lmap row $rows {dict get $row x2}]]
@@ -390,7 +392,7 @@ set bottoms [list [dict get $logic bottom] [dict get $n_column bottom] \
     [expr {[stripe_y 18] - 0.5}] [expr {$y_vcm - $cap_half}]]
 set ring_bottom [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
 set ring_top [expr {[lindex $source_well 3] + 3.0}]
-set ports {iref vqa vqb vcm vdd qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
+set ports {iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
 lay::join_trunks $ports [expr {$ring_top - 1.0}]
 
 box values [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
@@ -425,27 +427,17 @@ foreach dx {-0.5 0.5} {
 lay::rect nwell {*}$source_well
 lay::rect nwell {*}$logic_well
 
-# ports on the trunk ends and on the ring
+# ports on the trunk ends and vss on the ring, in the schematic's order
 set index 1
-foreach net {iref vqa vqb vcm vdd} {
-    set x [dict get $lay::trunks $net]
-    box values [expr {$x - 0.2}] [expr {$ring_top - 1.4}] [expr {$x + 0.2}] [expr {$ring_top - 1.0}]
-    label $net c metal4
-    select area label
-    port make $index
-    select clear
-    incr index
-}
-box values [expr {$ring_left - 0.1}] [expr {$y_vcm - 0.1}] [expr {$ring_left + 0.1}] [expr {$y_vcm + 0.1}]
-label vss c metal1
-select area label
-port make $index
-select clear
-incr index
-for {set k 0} {$k < $bias::bits} {incr k} {
-    set x [dict get $lay::trunks qtrim$k]
-    box values [expr {$x - 0.2}] [expr {$ring_top - 1.4}] [expr {$x + 0.2}] [expr {$ring_top - 1.0}]
-    label qtrim$k c metal4
+foreach net $ports {
+    if {$net eq "vss"} {
+        box values [expr {$ring_left - 0.1}] [expr {$y_vcm - 0.1}] [expr {$ring_left + 0.1}] [expr {$y_vcm + 0.1}]
+        label vss c metal1
+    } else {
+        set x [dict get $lay::trunks $net]
+        box values [expr {$x - 0.2}] [expr {$ring_top - 1.4}] [expr {$x + 0.2}] [expr {$ring_top - 1.0}]
+        label $net c metal4
+    }
     select area label
     port make $index
     select clear

@@ -126,7 +126,8 @@ proc tuning::design {tables spec passives sizes currents factors} {
         w [expr {[dict get $sizes pair_w] * $share}] \
         id [expr {[dict get $currents half] * $share}] \
         tail [expr {[dict get $currents tail] * $share}]]
-    set fingers [expr {max(1, int(round($n / double(1 << $unit_bit))))}]
+    # an even count, so that the pair's row splits each half in two
+    set fingers [expr {2 * max(1, int(round($n / double(2 << $unit_bit))))}]
     lassign [fingers [dict get $main w] [expr {[dict get $main w] / $fingers}]] w ng
     dict set main w $w
     dict set main ng $ng

@@ -16,11 +16,11 @@ gm_cell {
         ca_pf 0.619431
     }
     devices {
-        M1   {model sg13_hv_nmos w 54.62 l 1 ng 9 m 1}
-        M2   {model sg13_hv_nmos w 54.62 l 1 ng 9 m 1}
+        M1   {model sg13_hv_nmos w 54.62 l 1 ng 10 m 1}
+        M2   {model sg13_hv_nmos w 54.62 l 1 ng 10 m 1}
         R1   {model rppd w 1 l 20.08 b 0 m 1}
         R2   {model rppd w 1 l 20.08 b 0 m 1}
-        MT   {model sg13_hv_nmos w 28.56 l 2 ng 9 m 1}
+        MT   {model sg13_hv_nmos w 28.56 l 2 ng 10 m 1}
         ML1  {model sg13_hv_pmos w 10.8 l 1 ng 2 m 1}
         ML2  {model sg13_hv_pmos w 10.8 l 1 ng 2 m 1}
         MC1  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}

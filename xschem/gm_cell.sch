@@ -6,12 +6,12 @@ S {}
 E {}
 T {device sizes are written by make annotate (sizer/annotate.tcl) from sizes/bpf.tcl; change them there} -300 -640 0 0 0.3 0.3 {}
 T {input pair and degeneration} -40 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=54.62u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=54.62u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=p_M1_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=p_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=p_M1_s sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 -200 0 1 {name=p_M1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M2 l=1u w=54.62u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M2 l=1u w=54.62u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p_M2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 -170 0 1 {name=p_M2_s sig_type=std_logic lab=sn}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 -50 0 1 {name=p_R1_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/rppd.sym} 220 -80 0 0 {name=R2 w=1u l=20.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -110 0 1 {name=p_R2_p sig_type=std_logic lab=sn}
 C {lab_pin.sym} 220 -50 0 1 {name=p_R2_m sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MT l=2u w=28.56u ng=9 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MT l=2u w=28.56u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=p_MT_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 40 0 0 {name=p_MT_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 70 0 1 {name=p_MT_s sig_type=std_logic lab=vss}

@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here devices.tcl]
 
 # The bias cell: the reference diode MR that every nMOS tail copies, a
-# quarter of the reference mirrored into the pMOS diode MP0 of 16 DAC
+# share of the reference mirrored into the pMOS diode MP0 of 16 DAC
 # units, the trim DAC (fixed parts MPA and MPB, bits MU0 up steered by
 # MSA/MSB into the diodes MDA and MDB), and a divider of equal rppd
 # segments for vcm.
@@ -64,8 +64,8 @@ proc bias::design {spec passives trim} {
     set unit_w $devices::unit_w
     set unit_l $devices::unit_l
     dict set devices MR [list model sg13_hv_nmos w $unit_w l $unit_l ng 1 m 1]
-    set quarter [expr {$unit_w * $diode_units / double($trim::unit_divider)}]
-    dict set devices MN1 [list model sg13_hv_nmos w $quarter l $unit_l ng 1 m 1]
+    set share [expr {$unit_w * $diode_units / double([dict get $trim divider])}]
+    dict set devices MN1 [list model sg13_hv_nmos w $share l $unit_l ng 1 m 1]
     dict set devices MP0 [pmos $diode_units]
     dict set devices MPA [pmos [dict get $trim fixed_a]]
     dict set devices MPB [pmos [dict get $trim fixed_b]]

@@ -14,9 +14,9 @@ source [file join $here devices.tcl]
 namespace eval trim {
     variable pi 3.14159265358979
 
-    # the DAC's unit is the reference over this, from a quarter of it
+    # the DAC's unit is the reference over one of these, from a share of it
     # mirrored into a pMOS diode of 16 units
-    variable unit_divider 64
+    variable dividers {64 128 256}
 
     # quad lengths and widths tried, and the range of the fixed units,
     # tried in steps of three
@@ -65,103 +65,110 @@ proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
 
 # Sizes of the trim for SPEC. BASE is the cell's phase error as an
 # integrator at every corner (corner -> deg, a lead positive), CAPS the
-# cmim factor of every corner against typ.
+# cmim factor of every corner against typ. The DAC's unit is the reference
+# over the first divider that gives a fitting quad.
 proc trim::design {tables spec passives base caps} {
     variable pi
-    variable unit_divider
+    variable dividers
+    variable lengths
     variable widths
     variable fixed
-    variable lengths
     set top [expr {(1 << [dict get $spec trim_bits]) - 1}]
     set omega [expr {2.0 * $pi * [dict get $spec f0_mhz] * 1e6}]
-    set unit [expr {[dict get $spec iref_ua] * 1e-6 / $unit_divider}]
     set side [dict get $spec trim_cq_um]
     set cq [devices::cmim $passives $side]
     set rq_w [dict get $spec array_r_w_um]
     set rq_target [expr {[dict get $spec trim_x] / ($omega * $cq)}]
     set rq_l [devices::round_to [devices::rppd_length $passives $rq_target $rq_w] 0.01]
-    set lag [dict get $spec trim_lag_deg]
-    set most [dict get $spec trim_step_deg]
     lassign $fixed least_fixed most_fixed
+    set most [expr {[dict get $spec trim_step_deg] * (1.0 - [dict get $spec trim_margin])}]
 
     set best ""
     set refusals {}
-    foreach l $lengths {
-    foreach w $widths {
-        set corners {}
-        dict for {name corner} [dict get $spec corners] {
-            set table {}
-            for {set units 1} {$units <= 2 * $most_fixed + $top} {incr units} {
-                set id [expr {$units * $unit / 2.0}]
-                if {[catch {point $tables $name $l $w $id} point]} {
-                    set table ""
-                    break
+    foreach divider $dividers {
+        set unit [expr {[dict get $spec iref_ua] * 1e-6 / $divider}]
+        foreach combination [lmap l $lengths {lmap w $widths {list $l $w}}] {
+            foreach pair $combination {
+                lassign $pair l w
+                set corners [corners $tables $spec $passives $l $w $unit [expr {2 * $most_fixed + $top}] \
+                    $omega $cq $rq_w $rq_l $caps]
+                if {$corners eq ""} {
+                    lappend refusals "$w/$l um: outside the tables"
+                    continue
                 }
-                lassign $point gm cgg gds
-                dict set table $units [list $gm $gds]
-            }
-            if {$table eq ""} {
-                break
-            }
-            set rq [devices::rppd $passives $corner $rq_w $rq_l]
-            set c [expr {$cq * [dict get $caps $name]}]
-            dict set corners $name [dict create table $table \
-                x [expr {$omega * $rq * $c}] y [expr {$omega * $rq * ($c + 2.0 * $cgg)}] \
-                gm [expr {[dict get $spec gm_us] * 1e-6 * [dict get $caps $name]}]]
-        }
-        if {[dict size $corners] != [dict size [dict get $spec corners]]} {
-            lappend refusals "$w um: outside the tables"
-            continue
-        }
-        for {set f $least_fixed} {$f <= $most_fixed} {incr f 3} {
-            # A range too narrow at some corner, or steps well past the
-            # most, stays so at any offset.
-            set even [evaluate $spec $base $corners $f $f $top]
-            if {[dict get $even span] < 2.0 * [dict get $spec trim_lag_deg] || [dict get $even largest] > 1.2 * $most} {
-                continue
-            }
-
-            # the offset that leaves equal margins at both ends, by bisection
-            set low [expr {1 - $f}]
-            set high [expr {$f - 1}]
-            set trial [evaluate $spec $base $corners [expr {$f + $high}] [expr {$f - $high}] $top]
-            set first [evaluate $spec $base $corners [expr {$f + $low}] [expr {$f - $low}] $top]
-            if {[dict get $first balance] >= 0} {
-                set high $low
-                set trial $first
-            } elseif {[dict get $trial balance] >= 0} {
-                while {$high - $low > 1} {
-                    set middle [expr {($low + $high) / 2}]
-                    set centred [evaluate $spec $base $corners [expr {$f + $middle}] [expr {$f - $middle}] $top]
-                    if {[dict get $centred balance] >= 0} {
-                        set high $middle
-                        set trial $centred
-                    } else {
-                        set low $middle
+                for {set f $least_fixed} {$f <= $most_fixed} {incr f 3} {
+                    # A range too narrow at some corner, or steps well past
+                    # the most, stays so at any offset.
+                    set even [evaluate $spec $base $corners $f $f $top]
+                    if {[dict get $even span] < 2.0 * [dict get $spec trim_lag_deg] || [dict get $even largest] > 1.2 * $most} {
+                        continue
+                    }
+                    set trial [centred $spec $base $corners $f $top]
+                    if {![dict get $trial fits] || [dict get $trial gm_change_pct] > [dict get $spec trim_gm_pct]} {
+                        continue
+                    }
+                    if {$best eq "" || [dict get $trial largest] < [dict get $best largest] - 1e-9
+                            || ([dict get $trial largest] < [dict get $best largest] + 1e-9 && [dict get $trial margin] > [dict get $best margin])} {
+                        set best [dict merge $trial [dict create w $w l $l divider $divider unit $unit top $top \
+                            cq_um $side cq $cq rq_w $rq_w rq_l $rq_l \
+                            tail [dict create w [expr {$devices::unit_w / 2.0}] l $devices::unit_l]]]
                     }
                 }
             }
-            set d $high
-            if {![dict get $trial fits]} {
-                continue
+        }
+        if {$best ne ""} {
+            return $best
+        }
+    }
+    set tried [lsort -unique $refusals]
+    error "trim_step_deg: no quad from [lindex $widths 0] to [lindex $widths end] um wide and [lindex $lengths 0] to [lindex $lengths end] um long with $least_fixed to $most_fixed fixed units of the reference over [join $dividers {, }] reaches [format %.3g [dict get $spec trim_lag_deg]] deg on both sides of 90 at every corner in steps of at most [dict get $spec trim_step_deg] deg, moving Gm by at most [dict get $spec trim_gm_pct]%[expr {[llength $tried] ? " ([join $tried {; }])" : ""}]"
+}
+
+# The quad of W/L um at every corner (corner -> its gm table, x, y and the
+# tuned Gm), or "" where the tables do not reach its currents
+proc trim::corners {tables spec passives l w unit count omega cq rq_w rq_l caps} {
+    set corners {}
+    dict for {name corner} [dict get $spec corners] {
+        set table {}
+        for {set units 1} {$units <= $count} {incr units} {
+            if {[catch {point $tables $name $l $w [expr {$units * $unit / 2.0}]} point]} {
+                return ""
             }
-            if {[dict get $trial gm_change_pct] > [dict get $spec trim_gm_pct]} {
-                continue
-            }
-            if {$best eq "" || [dict get $trial largest] < [dict get $best largest] - 1e-9
-                    || ([dict get $trial largest] < [dict get $best largest] + 1e-9 && [dict get $trial margin] > [dict get $best margin])} {
-                set best [dict create largest [dict get $trial largest] margin [dict get $trial margin] w $w l $l \
-                    fixed_a [expr {$f + $d}] fixed_b [expr {$f - $d}] unit $unit top $top \
-                    cq_um $side cq $cq rq_w $rq_w rq_l $rq_l figures [dict get $trial figures] \
-                    tail [dict create w [expr {$devices::unit_w / 2.0}] l $devices::unit_l]]
+            lassign $point gm cgg gds
+            dict set table $units [list $gm $gds]
+        }
+        set rq [devices::rppd $passives $corner $rq_w $rq_l]
+        set c [expr {$cq * [dict get $caps $name]}]
+        dict set corners $name [dict create table $table \
+            x [expr {$omega * $rq * $c}] y [expr {$omega * $rq * ($c + 2.0 * $cgg)}] \
+            gm [expr {[dict get $spec gm_us] * 1e-6 * [dict get $caps $name]}]]
+    }
+    return $corners
+}
+
+# The range with fixed units F + d and F - d whose margins at both ends are
+# equal, by bisection of d, with its fixed units
+proc trim::centred {spec base corners f top} {
+    set low [expr {1 - $f}]
+    set high [expr {$f - 1}]
+    set trial [evaluate $spec $base $corners [expr {$f + $high}] [expr {$f - $high}] $top]
+    set first [evaluate $spec $base $corners [expr {$f + $low}] [expr {$f - $low}] $top]
+    if {[dict get $first balance] >= 0} {
+        set high $low
+        set trial $first
+    } elseif {[dict get $trial balance] >= 0} {
+        while {$high - $low > 1} {
+            set middle [expr {($low + $high) / 2}]
+            set centred [evaluate $spec $base $corners [expr {$f + $middle}] [expr {$f - $middle}] $top]
+            if {[dict get $centred balance] >= 0} {
+                set high $middle
+                set trial $centred
+            } else {
+                set low $middle
             }
         }
     }
-    }
-    if {$best eq ""} {
-        error "trim_step_deg: no quad from [lindex $widths 0] to [lindex $widths end] um wide and [lindex $lengths 0] to [lindex $lengths end] um long with $least_fixed to $most_fixed fixed units reaches [format %.3g $lag] deg on both sides of 90 at every corner in steps of at most $most deg, moving Gm by at most [dict get $spec trim_gm_pct]%[expr {[llength $refusals] ? " ([join $refusals {; }])" : ""}]"
-    }
-    return $best
+    dict merge $trial [dict create fixed_a [expr {$f + $high}] fixed_b [expr {$f - $high}]]
 }
 
 # The trim range at every corner for fixed units FIXED_A and FIXED_B: the
@@ -171,8 +178,7 @@ proc trim::design {tables spec passives base caps} {
 # lag end's, and the narrowest range
 proc trim::evaluate {spec base corners fixed_a fixed_b top} {
     set lag [dict get $spec trim_lag_deg]
-    set most [dict get $spec trim_step_deg]
-    set most [expr {$most * (1.0 - [dict get $spec trim_margin])}]
+    set most [expr {[dict get $spec trim_step_deg] * (1.0 - [dict get $spec trim_margin])}]
     set fits 1
     set largest 0.0
     set gm_change 0.0

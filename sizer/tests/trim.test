@@ -68,13 +68,23 @@ test trim-2.3 {trim_step_deg just above the design's step keeps it} -body {
     expr {[dict get $again largest] == $largest}
 } -result 1
 
-test trim-2.4 {trim_step_deg just below the design's step refuses} -body {
+test trim-2.4 {trim_step_deg just below the design's step refuses with one unit} -setup {
+    set dividers $trim::dividers
+    set trim::dividers 64
+} -body {
     trim::design $tables [dict replace $spec trim_step_deg [expr {$limit * 0.999}]] $passives $base $caps
+} -cleanup {
+    set trim::dividers $dividers
 } -returnCodes error -match glob -result {trim_step_deg: no quad from * reaches 1 deg on both sides of 90 at every corner in steps of at most *}
 
 test trim-2.5 {a lag the trim cannot reach} -body {
     trim::design $tables [dict replace $spec trim_lag_deg 3.0] $passives $base $caps
 } -returnCodes error -match glob -result {trim_step_deg: no quad * reaches 3 deg *}
+
+test trim-2.6 {a finer unit where the first cannot fit} -body {
+    set again [trim::design $tables [dict replace $spec trim_step_deg [expr {$limit * 0.999}]] $passives $base $caps]
+    expr {[dict get $again divider] > 64 && [dict get $again largest] <= $limit * 0.999 * 0.9}
+} -result 1
 
 # bias cell: the divider nearest 1.75 / 3.3 = 0.530303 is 9 of 17 segments
 test trim-3.1 {the vcm divider} -body {

@@ -99,6 +99,13 @@ proc devices::rppd {passives corner w l} {
     expr {2.0 * [dict get $passives rzspec] / ($w * 1e-6) + $sheet * $l / $weff}
 }
 
+# capacitance of an rppd W by L um to its body, in F; the kit's model puts
+# half of it at each end
+proc devices::rppd_cap {passives w l} {
+    set head [expr {[dict get $passives rppd_head] * 1e6}]
+    expr {[dict get $passives rppd_ca] * ($l + $head) * $w + 2.0 * [dict get $passives rppd_cp] * ($l + $head + $w)}
+}
+
 proc devices::rppd_length {passives r w} {
     set weff [expr {$w + [dict get $passives weff_delta] * 1e6}]
     set body [expr {$r - 2.0 * [dict get $passives rzspec] / ($w * 1e-6)}]

@@ -149,8 +149,9 @@ proc kit::width_delta {path subckt} {
 
 # cmim capacitance per area and rppd sheet resistance at each process corner,
 # the temperature coefficients of rppd, rppd's end resistance times width
-# (one end is rzspec/w ohm) and width delta, and the cmim perimeter
-# capacitance per length
+# (one end is rzspec/w ohm), width delta, capacitance to its body per area
+# and per length of edge and the head length that both count, and the cmim
+# perimeter capacitance per length
 proc kit::passives {pdk_root} {
     variable models
     set folder [file join $pdk_root {*}$models]
@@ -165,6 +166,9 @@ proc kit::passives {pdk_root} {
     }
     dict set values rzspec [evaluate "$resistors: rppd rzspec" [subckt_param $resistors rppd rzspec]]
     dict set values weff_delta [width_delta $resistors rppd]
+    foreach {key name} {rppd_ca cax rppd_cp cpx rppd_head lhead} {
+        dict set values $key [evaluate "$resistors: rppd $name" [subckt_param $resistors rppd $name]]
+    }
     dict set values cjsw [model_param [file join $folder capacitors_mod.lib] cmim_core cjsw]
     return $values
 }

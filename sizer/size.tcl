@@ -429,7 +429,9 @@ proc size::cell_devices {sizes whole} {
                 for {set j 0} {$j < $count} {incr j} {
                     dict set devices RX$side$k[format %c [expr {65 + $j}]] [list model rppd w $r_w l $r_l b 0 m 1]
                 }
-                dict set devices MX$side$k [list model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1]
+                # wide enough that its on-resistance, which the sizer does not
+                # count, stays near a percent of the string's
+                dict set devices MX$side$k [list model sg13_hv_nmos w 4 l 0.5 ng 1 m 1]
             }
             continue
         }

@@ -31,22 +31,22 @@ gm_cell {
         MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
         MPC  {model sg13_hv_pmos w 5.36 l 1 ng 1 m 1}
         MPX  {model sg13_hv_pmos w 5.36 l 1 ng 1 m 1}
-        RXP0A {model rppd w 0.5 l 139.46 b 0 m 1}
-        RXP0B {model rppd w 0.5 l 139.46 b 0 m 1}
-        RXP0C {model rppd w 0.5 l 139.46 b 0 m 1}
-        RXP0D {model rppd w 0.5 l 139.46 b 0 m 1}
-        MXP0 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        RXN0A {model rppd w 0.5 l 139.46 b 0 m 1}
-        RXN0B {model rppd w 0.5 l 139.46 b 0 m 1}
-        RXN0C {model rppd w 0.5 l 139.46 b 0 m 1}
-        RXN0D {model rppd w 0.5 l 139.46 b 0 m 1}
-        MXN0 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        RXP1A {model rppd w 0.5 l 138.85 b 0 m 1}
-        RXP1B {model rppd w 0.5 l 138.85 b 0 m 1}
-        MXP1 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        RXN1A {model rppd w 0.5 l 138.85 b 0 m 1}
-        RXN1B {model rppd w 0.5 l 138.85 b 0 m 1}
-        MXN1 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
+        RXP0A {model rppd w 0.5 l 142.54 b 0 m 1}
+        RXP0B {model rppd w 0.5 l 142.54 b 0 m 1}
+        RXP0C {model rppd w 0.5 l 142.54 b 0 m 1}
+        RXP0D {model rppd w 0.5 l 142.54 b 0 m 1}
+        MXP0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
+        RXN0A {model rppd w 0.5 l 142.54 b 0 m 1}
+        RXN0B {model rppd w 0.5 l 142.54 b 0 m 1}
+        RXN0C {model rppd w 0.5 l 142.54 b 0 m 1}
+        RXN0D {model rppd w 0.5 l 142.54 b 0 m 1}
+        MXN0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
+        RXP1A {model rppd w 0.5 l 139.01 b 0 m 1}
+        RXP1B {model rppd w 0.5 l 139.01 b 0 m 1}
+        MXP1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
+        RXN1A {model rppd w 0.5 l 139.01 b 0 m 1}
+        RXN1B {model rppd w 0.5 l 139.01 b 0 m 1}
+        MXN1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
         MAP2 {model sg13_hv_nmos w 3.03 l 1 ng 1 m 1}
         RAP2A {model rppd w 0.5 l 91.86 b 0 m 1}
         RAP2B {model rppd w 0.5 l 91.86 b 0 m 1}

@@ -1,0 +1,42 @@
+* stand-ins for gm_cell, the bias cell and cap_cmim with figures known by
+* hand. The test defines gm_table(code) in siemens of the tuning code,
+* trim_table(code) that scales Gm and lead_table(code) in degrees of the
+* trim code, and the parameters cm_offset, cm_slope (volts a tuning code),
+* gout_code (siemens across the outputs a tuning code) and rside. The
+* cell reads its tuning code from tune0 to tune6 and its trim code from
+* vqa, which the bias cell sets to 0.1 V a trim code.
+.subckt gm_cell inp inn outp outn vbn vcm cmc vdd vss vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6
+Bcode code vss v = u(v(tune0) - v(vdd) / 2) + 2 * u(v(tune1) - v(vdd) / 2)
++ + 4 * u(v(tune2) - v(vdd) / 2) + 8 * u(v(tune3) - v(vdd) / 2) + 16 * u(v(tune4) - v(vdd) / 2)
++ + 32 * u(v(tune5) - v(vdd) / 2) + 64 * u(v(tune6) - v(vdd) / 2)
+Btrim trim vss v = 10 * v(vqa, vss)
+Bgm gm vss v = gm_table(v(code)) * trim_table(v(trim))
+Blead lead vss v = lead_table(v(trim)) * pi / 180
+
+* q is the input turned 90 degrees ahead at 10 MHz alone
+Ein d vss inp inn 1
+Cquad d z 15.915494309f
+Vz z vss 0
+Hquad q vss vz 1meg
+Bp vss outp i = v(gm) * (cos(v(lead)) * v(d) + sin(v(lead)) * v(q))
+Bn outn vss i = v(gm) * (cos(v(lead)) * v(d) + sin(v(lead)) * v(q))
+
+Bcm cmn vss v = v(vcm) + cm_offset + cm_slope * v(code)
+Rp outp cmn {rside}
+Rn outn cmn {rside}
+Bout outp outn i = gout_code * v(code) * v(outp, outn)
+Rcmc cmc vss 1k
+.ends
+
+.subckt bias iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
+Rref iref vss 100k
+Bvcm vcm vss v = v(vdd) * 9 / 17
+Bqa vqa vss v = 0.1 * (u(v(qtrim0) - v(vdd) / 2) + 2 * u(v(qtrim1) - v(vdd) / 2)
++ + 4 * u(v(qtrim2) - v(vdd) / 2) + 8 * u(v(qtrim3) - v(vdd) / 2) + 16 * u(v(qtrim4) - v(vdd) / 2))
+Bqb vqb vss v = 3.1 - v(vqa)
+.ends
+
+* 1.5 fF/um^2
+.subckt cap_cmim plus minus w=1u l=1u
+C1 plus minus {1.5e-3 * w * l}
+.ends

@@ -4,85 +4,194 @@ K {}
 V {}
 S {}
 E {}
-T {three cells on one node, load gates joined} 200 -200 0 0 0.3 0.3 {}
-C {gm_cell.sym} 300 0 0 0 {name=x1}
-C {lab_pin.sym} 180 -60 0 0 {name=l_vcm_180_-60 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 180 -20 0 0 {name=l_vcm_180_-20 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 180 40 0 0 {name=l_vbn_180_40 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 80 0 0 {name=l_vcm_180_80 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 420 -60 0 1 {name=l_shp_420_-60 sig_type=std_logic lab=shp}
-C {lab_pin.sym} 420 -20 0 1 {name=l_shn_420_-20 sig_type=std_logic lab=shn}
-C {lab_pin.sym} 420 40 0 1 {name=l_shc_420_40 sig_type=std_logic lab=shc}
-C {lab_pin.sym} 300 -100 0 0 {name=l_vdd_300_-100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 120 0 0 {name=l_0_300_120 sig_type=std_logic lab=0}
-C {gm_cell.sym} 600 0 0 0 {name=x2}
-C {lab_pin.sym} 480 -60 0 0 {name=l_vcm_480_-60 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 480 -20 0 0 {name=l_vcm_480_-20 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 480 40 0 0 {name=l_vbn_480_40 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 480 80 0 0 {name=l_vcm_480_80 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 720 -60 0 1 {name=l_shp_720_-60 sig_type=std_logic lab=shp}
-C {lab_pin.sym} 720 -20 0 1 {name=l_shn_720_-20 sig_type=std_logic lab=shn}
-C {lab_pin.sym} 720 40 0 1 {name=l_shc_720_40 sig_type=std_logic lab=shc}
-C {lab_pin.sym} 600 -100 0 0 {name=l_vdd_600_-100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 120 0 0 {name=l_0_600_120 sig_type=std_logic lab=0}
-C {gm_cell.sym} 900 0 0 0 {name=x3}
-C {lab_pin.sym} 780 -60 0 0 {name=l_vcm_780_-60 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 780 -20 0 0 {name=l_vcm_780_-20 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 780 40 0 0 {name=l_vbn_780_40 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 780 80 0 0 {name=l_vcm_780_80 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020 -60 0 1 {name=l_shp_1020_-60 sig_type=std_logic lab=shp}
-C {lab_pin.sym} 1020 -20 0 1 {name=l_shn_1020_-20 sig_type=std_logic lab=shn}
-C {lab_pin.sym} 1020 40 0 1 {name=l_shc_1020_40 sig_type=std_logic lab=shc}
-C {lab_pin.sym} 900 -100 0 0 {name=l_vdd_900_-100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 120 0 0 {name=l_0_900_120 sig_type=std_logic lab=0}
-T {the same three cells, each with its own load gates} 200 200 0 0 0.3 0.3 {}
-C {gm_cell.sym} 300 400 0 0 {name=x4}
-C {lab_pin.sym} 180 340 0 0 {name=l_vcm_180_340 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 180 380 0 0 {name=l_vcm_180_380 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 180 440 0 0 {name=l_vbn_180_440 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 180 480 0 0 {name=l_vcm_180_480 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 420 340 0 1 {name=l_sep_420_340 sig_type=std_logic lab=sep}
-C {lab_pin.sym} 420 380 0 1 {name=l_sen_420_380 sig_type=std_logic lab=sen}
-C {lab_pin.sym} 420 440 0 1 {name=l_sec1_420_440 sig_type=std_logic lab=sec1}
-C {lab_pin.sym} 300 300 0 0 {name=l_vdd_300_300 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 300 520 0 0 {name=l_0_300_520 sig_type=std_logic lab=0}
-C {gm_cell.sym} 600 400 0 0 {name=x5}
-C {lab_pin.sym} 480 340 0 0 {name=l_vcm_480_340 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 480 380 0 0 {name=l_vcm_480_380 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 480 440 0 0 {name=l_vbn_480_440 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 480 480 0 0 {name=l_vcm_480_480 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 720 340 0 1 {name=l_sep_720_340 sig_type=std_logic lab=sep}
-C {lab_pin.sym} 720 380 0 1 {name=l_sen_720_380 sig_type=std_logic lab=sen}
-C {lab_pin.sym} 720 440 0 1 {name=l_sec2_720_440 sig_type=std_logic lab=sec2}
-C {lab_pin.sym} 600 300 0 0 {name=l_vdd_600_300 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 600 520 0 0 {name=l_0_600_520 sig_type=std_logic lab=0}
-C {gm_cell.sym} 900 400 0 0 {name=x6}
-C {lab_pin.sym} 780 340 0 0 {name=l_vcm_780_340 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 780 380 0 0 {name=l_vcm_780_380 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 780 440 0 0 {name=l_vbn_780_440 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 780 480 0 0 {name=l_vcm_780_480 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1020 340 0 1 {name=l_sep_1020_340 sig_type=std_logic lab=sep}
-C {lab_pin.sym} 1020 380 0 1 {name=l_sen_1020_380 sig_type=std_logic lab=sen}
-C {lab_pin.sym} 1020 440 0 1 {name=l_sec3_1020_440 sig_type=std_logic lab=sec3}
-C {lab_pin.sym} 900 300 0 0 {name=l_vdd_900_300 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 900 520 0 0 {name=l_0_900_520 sig_type=std_logic lab=0}
-C {vsource.sym} -200 0 0 0 {name=Vdd value="\{vdd\}"}
-C {lab_pin.sym} -200 -30 0 1 {name=l_vdd_-200_-30 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} -200 30 0 1 {name=l_0_-200_30 sig_type=std_logic lab=0}
-C {isource.sym} -100 0 0 0 {name=Iref value="\{gm_cell_iref_ua * 1e-6\}"}
-C {lab_pin.sym} -100 -30 0 1 {name=l_0_-100_-30 sig_type=std_logic lab=0}
-C {lab_pin.sym} -100 30 0 1 {name=l_vbn_-100_30 sig_type=std_logic lab=vbn}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 0 0 0 {name=MB l="\{gm_cell_ref_l_um * 1e-6\}" w="\{gm_cell_ref_w_um * 1e-6\}" ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l_vbn_20_-30 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} -20 0 0 0 {name=l_vbn_-20_0 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 20 30 0 1 {name=l_0_20_30 sig_type=std_logic lab=0}
-C {lab_pin.sym} 20 0 0 1 {name=l_0_20_0 sig_type=std_logic lab=0}
-C {vsource.sym} 100 0 0 0 {name=Vcm value="\{gm_cell_vcm_v\}"}
-C {lab_pin.sym} 100 -30 0 1 {name=l_vcm_100_-30 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 100 30 0 1 {name=l_0_100_30 sig_type=std_logic lab=0}
-C {code_shown.sym} -200 700 0 0 {name=measure only_toplevel=false value="
+C {vsource.sym} -800 0 0 0 {name=Vdd value="\{vdd\}"}
+C {lab_pin.sym} -800 -30 0 1 {name=l_vdd_-800_-30 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} -800 30 0 1 {name=l_0_-800_30 sig_type=std_logic lab=0}
+C {vsource.sym} -800 -500 0 0 {name=Vtune0 value="\{vdd * bit(gm_cell_tune_code, 0)\}"}
+C {lab_pin.sym} -800 -530 0 1 {name=l_tune0_-800_-530 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} -800 -470 0 1 {name=l_0_-800_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -700 -500 0 0 {name=Vtune1 value="\{vdd * bit(gm_cell_tune_code, 1)\}"}
+C {lab_pin.sym} -700 -530 0 1 {name=l_tune1_-700_-530 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} -700 -470 0 1 {name=l_0_-700_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -600 -500 0 0 {name=Vtune2 value="\{vdd * bit(gm_cell_tune_code, 2)\}"}
+C {lab_pin.sym} -600 -530 0 1 {name=l_tune2_-600_-530 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} -600 -470 0 1 {name=l_0_-600_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -500 -500 0 0 {name=Vtune3 value="\{vdd * bit(gm_cell_tune_code, 3)\}"}
+C {lab_pin.sym} -500 -530 0 1 {name=l_tune3_-500_-530 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} -500 -470 0 1 {name=l_0_-500_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -400 -500 0 0 {name=Vtune4 value="\{vdd * bit(gm_cell_tune_code, 4)\}"}
+C {lab_pin.sym} -400 -530 0 1 {name=l_tune4_-400_-530 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} -400 -470 0 1 {name=l_0_-400_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -300 -500 0 0 {name=Vtune5 value="\{vdd * bit(gm_cell_tune_code, 5)\}"}
+C {lab_pin.sym} -300 -530 0 1 {name=l_tune5_-300_-530 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} -300 -470 0 1 {name=l_0_-300_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -200 -500 0 0 {name=Vtune6 value="\{vdd * bit(gm_cell_tune_code, 6)\}"}
+C {lab_pin.sym} -200 -530 0 1 {name=l_tune6_-200_-530 sig_type=std_logic lab=tune6}
+C {lab_pin.sym} -200 -470 0 1 {name=l_0_-200_-470 sig_type=std_logic lab=0}
+C {vsource.sym} -800 -350 0 0 {name=Vqtrim0 value="\{vdd * bit(gm_cell_qtrim_code, 0)\}"}
+C {lab_pin.sym} -800 -380 0 1 {name=l_qtrim0_-800_-380 sig_type=std_logic lab=qtrim0}
+C {lab_pin.sym} -800 -320 0 1 {name=l_0_-800_-320 sig_type=std_logic lab=0}
+C {vsource.sym} -700 -350 0 0 {name=Vqtrim1 value="\{vdd * bit(gm_cell_qtrim_code, 1)\}"}
+C {lab_pin.sym} -700 -380 0 1 {name=l_qtrim1_-700_-380 sig_type=std_logic lab=qtrim1}
+C {lab_pin.sym} -700 -320 0 1 {name=l_0_-700_-320 sig_type=std_logic lab=0}
+C {vsource.sym} -600 -350 0 0 {name=Vqtrim2 value="\{vdd * bit(gm_cell_qtrim_code, 2)\}"}
+C {lab_pin.sym} -600 -380 0 1 {name=l_qtrim2_-600_-380 sig_type=std_logic lab=qtrim2}
+C {lab_pin.sym} -600 -320 0 1 {name=l_0_-600_-320 sig_type=std_logic lab=0}
+C {vsource.sym} -500 -350 0 0 {name=Vqtrim3 value="\{vdd * bit(gm_cell_qtrim_code, 3)\}"}
+C {lab_pin.sym} -500 -380 0 1 {name=l_qtrim3_-500_-380 sig_type=std_logic lab=qtrim3}
+C {lab_pin.sym} -500 -320 0 1 {name=l_0_-500_-320 sig_type=std_logic lab=0}
+C {vsource.sym} -400 -350 0 0 {name=Vqtrim4 value="\{vdd * bit(gm_cell_qtrim_code, 4)\}"}
+C {lab_pin.sym} -400 -380 0 1 {name=l_qtrim4_-400_-380 sig_type=std_logic lab=qtrim4}
+C {lab_pin.sym} -400 -320 0 1 {name=l_0_-400_-320 sig_type=std_logic lab=0}
+C {isource.sym} -250 0 0 0 {name=Iref value="\{gm_cell_iref_ua * 1e-6\}"}
+C {lab_pin.sym} -250 -30 0 1 {name=l_0_-250_-30 sig_type=std_logic lab=0}
+C {lab_pin.sym} -250 30 0 1 {name=l_vbn_-250_30 sig_type=std_logic lab=vbn}
+C {bias.sym} 0 0 0 0 {name=xb1}
+C {lab_pin.sym} -120 -60 0 0 {name=l_vbn_-120_-60 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 120 -60 0 1 {name=l_vqa_120_-60 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 120 -20 0 1 {name=l_vqb_120_-20 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 120 20 0 1 {name=l_vcm_120_20 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 0 -100 0 1 {name=l_vdd_0_-100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 0 140 0 1 {name=l_0_0_140 sig_type=std_logic lab=0}
+C {lab_pin.sym} -120 -20 0 0 {name=l_qtrim0_-120_-20 sig_type=std_logic lab=qtrim0}
+C {lab_pin.sym} -120 5 0 0 {name=l_qtrim1_-120_5 sig_type=std_logic lab=qtrim1}
+C {lab_pin.sym} -120 30 0 0 {name=l_qtrim2_-120_30 sig_type=std_logic lab=qtrim2}
+C {lab_pin.sym} -120 55 0 0 {name=l_qtrim3_-120_55 sig_type=std_logic lab=qtrim3}
+C {lab_pin.sym} -120 80 0 0 {name=l_qtrim4_-120_80 sig_type=std_logic lab=qtrim4}
+C {vcvs.sym} 0 300 0 0 {name=Ecm value=1}
+C {lab_pin.sym} 0 270 0 1 {name=l_vic_0_270 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 0 330 0 1 {name=l_0_0_330 sig_type=std_logic lab=0}
+C {lab_pin.sym} -40 280 0 0 {name=l_vcm_-40_280 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} -40 320 0 0 {name=l_0_-40_320 sig_type=std_logic lab=0}
+T {three cells on one node, load gates joined} 200 -250 0 0 0.3 0.3 {}
+C {gm_cell.sym} 400 0 0 0 {name=x1}
+C {lab_pin.sym} 280 -60 0 0 {name=l_vic_280_-60 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 280 -20 0 0 {name=l_vic_280_-20 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 520 -60 0 1 {name=l_shp_520_-60 sig_type=std_logic lab=shp}
+C {lab_pin.sym} 520 -20 0 1 {name=l_shn_520_-20 sig_type=std_logic lab=shn}
+C {lab_pin.sym} 280 40 0 0 {name=l_vbn_280_40 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 80 0 0 {name=l_vcm_280_80 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 40 0 1 {name=l_shc_520_40 sig_type=std_logic lab=shc}
+C {lab_pin.sym} 400 -100 0 1 {name=l_vdd_400_-100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 200 0 1 {name=l_0_480_200 sig_type=std_logic lab=0}
+C {lab_pin.sym} 280 120 0 0 {name=l_vqa_280_120 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 280 160 0 0 {name=l_vqb_280_160 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 330 200 0 0 {name=l_tune0_330_200 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} 350 200 0 0 {name=l_tune1_350_200 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} 370 200 0 0 {name=l_tune2_370_200 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 390 200 0 0 {name=l_tune3_390_200 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 410 200 0 1 {name=l_tune4_410_200 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 430 200 0 1 {name=l_tune5_430_200 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 450 200 0 1 {name=l_tune6_450_200 sig_type=std_logic lab=tune6}
+C {gm_cell.sym} 700 0 0 0 {name=x2}
+C {lab_pin.sym} 580 -60 0 0 {name=l_vic_580_-60 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 580 -20 0 0 {name=l_vic_580_-20 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 820 -60 0 1 {name=l_shp_820_-60 sig_type=std_logic lab=shp}
+C {lab_pin.sym} 820 -20 0 1 {name=l_shn_820_-20 sig_type=std_logic lab=shn}
+C {lab_pin.sym} 580 40 0 0 {name=l_vbn_580_40 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 80 0 0 {name=l_vcm_580_80 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 820 40 0 1 {name=l_shc_820_40 sig_type=std_logic lab=shc}
+C {lab_pin.sym} 700 -100 0 1 {name=l_vdd_700_-100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 200 0 1 {name=l_0_780_200 sig_type=std_logic lab=0}
+C {lab_pin.sym} 580 120 0 0 {name=l_vqa_580_120 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 580 160 0 0 {name=l_vqb_580_160 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 630 200 0 0 {name=l_tune0_630_200 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} 650 200 0 0 {name=l_tune1_650_200 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} 670 200 0 0 {name=l_tune2_670_200 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 690 200 0 0 {name=l_tune3_690_200 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 710 200 0 1 {name=l_tune4_710_200 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 730 200 0 1 {name=l_tune5_730_200 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 750 200 0 1 {name=l_tune6_750_200 sig_type=std_logic lab=tune6}
+C {gm_cell.sym} 1000 0 0 0 {name=x3}
+C {lab_pin.sym} 880 -60 0 0 {name=l_vic_880_-60 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 880 -20 0 0 {name=l_vic_880_-20 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 1120 -60 0 1 {name=l_shp_1120_-60 sig_type=std_logic lab=shp}
+C {lab_pin.sym} 1120 -20 0 1 {name=l_shn_1120_-20 sig_type=std_logic lab=shn}
+C {lab_pin.sym} 880 40 0 0 {name=l_vbn_880_40 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 880 80 0 0 {name=l_vcm_880_80 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1120 40 0 1 {name=l_shc_1120_40 sig_type=std_logic lab=shc}
+C {lab_pin.sym} 1000 -100 0 1 {name=l_vdd_1000_-100 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 200 0 1 {name=l_0_1080_200 sig_type=std_logic lab=0}
+C {lab_pin.sym} 880 120 0 0 {name=l_vqa_880_120 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 880 160 0 0 {name=l_vqb_880_160 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 930 200 0 0 {name=l_tune0_930_200 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} 950 200 0 0 {name=l_tune1_950_200 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} 970 200 0 0 {name=l_tune2_970_200 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 990 200 0 0 {name=l_tune3_990_200 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 1010 200 0 1 {name=l_tune4_1010_200 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 1030 200 0 1 {name=l_tune5_1030_200 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 1050 200 0 1 {name=l_tune6_1050_200 sig_type=std_logic lab=tune6}
+T {the same three cells, each with its own load gates} 200 350 0 0 0.3 0.3 {}
+C {gm_cell.sym} 400 600 0 0 {name=x4}
+C {lab_pin.sym} 280 540 0 0 {name=l_vic_280_540 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 280 580 0 0 {name=l_vic_280_580 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 520 540 0 1 {name=l_sep_520_540 sig_type=std_logic lab=sep}
+C {lab_pin.sym} 520 580 0 1 {name=l_sen_520_580 sig_type=std_logic lab=sen}
+C {lab_pin.sym} 280 640 0 0 {name=l_vbn_280_640 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 280 680 0 0 {name=l_vcm_280_680 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 520 640 0 1 {name=l_sec1_520_640 sig_type=std_logic lab=sec1}
+C {lab_pin.sym} 400 500 0 1 {name=l_vdd_400_500 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 480 800 0 1 {name=l_0_480_800 sig_type=std_logic lab=0}
+C {lab_pin.sym} 280 720 0 0 {name=l_vqa_280_720 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 280 760 0 0 {name=l_vqb_280_760 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 330 800 0 0 {name=l_tune0_330_800 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} 350 800 0 0 {name=l_tune1_350_800 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} 370 800 0 0 {name=l_tune2_370_800 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 390 800 0 0 {name=l_tune3_390_800 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 410 800 0 1 {name=l_tune4_410_800 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 430 800 0 1 {name=l_tune5_430_800 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 450 800 0 1 {name=l_tune6_450_800 sig_type=std_logic lab=tune6}
+C {gm_cell.sym} 700 600 0 0 {name=x5}
+C {lab_pin.sym} 580 540 0 0 {name=l_vic_580_540 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 580 580 0 0 {name=l_vic_580_580 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 820 540 0 1 {name=l_sep_820_540 sig_type=std_logic lab=sep}
+C {lab_pin.sym} 820 580 0 1 {name=l_sen_820_580 sig_type=std_logic lab=sen}
+C {lab_pin.sym} 580 640 0 0 {name=l_vbn_580_640 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 580 680 0 0 {name=l_vcm_580_680 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 820 640 0 1 {name=l_sec2_820_640 sig_type=std_logic lab=sec2}
+C {lab_pin.sym} 700 500 0 1 {name=l_vdd_700_500 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 780 800 0 1 {name=l_0_780_800 sig_type=std_logic lab=0}
+C {lab_pin.sym} 580 720 0 0 {name=l_vqa_580_720 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 580 760 0 0 {name=l_vqb_580_760 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 630 800 0 0 {name=l_tune0_630_800 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} 650 800 0 0 {name=l_tune1_650_800 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} 670 800 0 0 {name=l_tune2_670_800 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 690 800 0 0 {name=l_tune3_690_800 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 710 800 0 1 {name=l_tune4_710_800 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 730 800 0 1 {name=l_tune5_730_800 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 750 800 0 1 {name=l_tune6_750_800 sig_type=std_logic lab=tune6}
+C {gm_cell.sym} 1000 600 0 0 {name=x6}
+C {lab_pin.sym} 880 540 0 0 {name=l_vic_880_540 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 880 580 0 0 {name=l_vic_880_580 sig_type=std_logic lab=vic}
+C {lab_pin.sym} 1120 540 0 1 {name=l_sep_1120_540 sig_type=std_logic lab=sep}
+C {lab_pin.sym} 1120 580 0 1 {name=l_sen_1120_580 sig_type=std_logic lab=sen}
+C {lab_pin.sym} 880 640 0 0 {name=l_vbn_880_640 sig_type=std_logic lab=vbn}
+C {lab_pin.sym} 880 680 0 0 {name=l_vcm_880_680 sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 1120 640 0 1 {name=l_sec3_1120_640 sig_type=std_logic lab=sec3}
+C {lab_pin.sym} 1000 500 0 1 {name=l_vdd_1000_500 sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 1080 800 0 1 {name=l_0_1080_800 sig_type=std_logic lab=0}
+C {lab_pin.sym} 880 720 0 0 {name=l_vqa_880_720 sig_type=std_logic lab=vqa}
+C {lab_pin.sym} 880 760 0 0 {name=l_vqb_880_760 sig_type=std_logic lab=vqb}
+C {lab_pin.sym} 930 800 0 0 {name=l_tune0_930_800 sig_type=std_logic lab=tune0}
+C {lab_pin.sym} 950 800 0 0 {name=l_tune1_950_800 sig_type=std_logic lab=tune1}
+C {lab_pin.sym} 970 800 0 0 {name=l_tune2_970_800 sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 990 800 0 0 {name=l_tune3_990_800 sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 1010 800 0 1 {name=l_tune4_1010_800 sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 1030 800 0 1 {name=l_tune5_1030_800 sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 1050 800 0 1 {name=l_tune6_1050_800 sig_type=std_logic lab=tune6}
+C {code_shown.sym} -800 1000 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
+.csparam tune_code = \{gm_cell_tune_code\}
+.csparam qtrim_code = \{gm_cell_qtrim_code\}
+.func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 .control
+* bit() would read a code outside its bits as another code, so such a code
+* stops the run before any figure
+if tune_code < 0 | tune_code > 127 | tune_code ne floor(tune_code) | qtrim_code < 0 | qtrim_code > 31 | qtrim_code ne floor(qtrim_code)
+  echo cmshare bench: tuning code $&tune_code or trim code $&qtrim_code lies outside its 7 or 5 bits
+  quit 1
+end
+
 op
 let shared_cm_error_mv = 1000 * abs((v(shp) + v(shn)) / 2 - v(vcm))
 let split_cm_error_mv = 1000 * abs((v(sep) + v(sen)) / 2 - v(vcm))

@@ -1,16 +1,25 @@
-* stand-in for gm_cell with figures known by hand: Gm 100 uS behind a pole at
-* 500 MHz with a cubic term of third A/V^3, 20 kohm in series with inp,
-* 500 kohm from each output to a common-mode node, a common-mode loop of
-* 200 uS, a 2 mV common-mode offset that grows as 0.05 vd^2 + cubic vd^3,
-* a current of spur amperes peak at spur_hz between the outputs, and 180 uA
-* from vdd
-.subckt gm_cell inp inn outp outn vbn vcm cmc vdd vss
+* stand-ins for gm_cell and the bias cell with figures known by hand
+*
+* gm_cell: Gm 100 uS behind a pole at 500 MHz, scaled by 1 + cmslope times
+* the input common mode over vcm, with a cubic term of third + third_code
+* times the tuning code A/V^3; 20 kohm in series with inp, 500 kohm from
+* each output to a common-mode node, a common-mode loop of 200 uS, a 2 mV
+* common-mode offset that grows as 0.05 vd^2 + cubic vd^3, a current of spur
+* amperes peak at spur_hz between the outputs, and from vdd 180 uA plus
+* 0.1 uA a step of the tuning code, 1 uA a volt of vqa and 0.1 uA a volt of
+* vqb
+.subckt gm_cell inp inn outp outn vbn vcm cmc vdd vss vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6
+Bcode code vss v = (v(tune0) + 2 * v(tune1) + 4 * v(tune2) + 8 * v(tune3) + 16 * v(tune4)
++ + 32 * v(tune5) + 64 * v(tune6)) / v(vdd, vss)
+Rcode code vss 1meg
 Rseries inp series 20k
 Ein sense vss series inn 1
 Rpole sense pole 1k
 Cpole pole vss 318.3099f
-Bp vss outp i = 100u * v(pole) + third * v(pole) * v(pole) * v(pole)
-Bn outn vss i = 100u * v(pole) + third * v(pole) * v(pole) * v(pole)
+Bp vss outp i = 100u * (1 + cmslope * ((v(inp) + v(inn)) / 2 - v(vcm))) * v(pole)
++ + (third + third_code * v(code)) * v(pole) * v(pole) * v(pole)
+Bn outn vss i = 100u * (1 + cmslope * ((v(inp) + v(inn)) / 2 - v(vcm))) * v(pole)
++ + (third + third_code * v(code)) * v(pole) * v(pole) * v(pole)
 Ispur outn outp sin(0 {spur} {spur_hz})
 Bcm cmn vss v = v(vcm) + 0.002 + (0.05 + cubic * v(outp, outn)) * v(outp, outn) * v(outp, outn)
 Rp outp cmn 500k
@@ -18,7 +27,16 @@ Rn outn cmn 500k
 Bloop loop vss v = (v(outp) + v(outn)) / 2 - v(cmn)
 Gcp outp vss loop vss 200u
 Gcn outn vss loop vss 200u
-Idd vdd vss 180u
+Bdd vdd vss i = 180u + 0.1u * v(code) + 1u * v(vqa) + 0.1u * v(vqb)
 Rtail tail vss 1k
 Rcmc cmc vss 1k
+.ends
+
+* bias: 100 kohm from iref, vcm at 9/17 of the supply, vqa at 10 mV a step
+* of the trim code and vqb at 10 mV a step below code 31
+.subckt bias iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
+Rref iref vss 100k
+Bvcm vcm vss v = 9 / 17 * v(vdd, vss)
+Bvqa vqa vss v = 0.01 * (v(qtrim0) + 2 * v(qtrim1) + 4 * v(qtrim2) + 8 * v(qtrim3) + 16 * v(qtrim4)) / v(vdd, vss)
+Bvqb vqb vss v = 0.31 - v(vqa)
 .ends

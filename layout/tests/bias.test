@@ -152,10 +152,12 @@ test fingers-3 "a width under half a unit is still one finger" -setup {
     bias::fingers TEST 0.5
 } -output {*drawn as 1 fingers of 0.2 um*} -match glob -result 1
 
-test split-1 "an odd right half is mirrored, sources outermost" -body {
-    lassign [bias::split MPA 0.5 vbp vqa vdd] left right
+test split-1 "an odd right half is mirrored, sources outermost" -setup {
+    dict set ::devices TEST {model sg13_hv_pmos w 2.5 l 2}
+} -body {
+    lassign [bias::split TEST 0.5 vbp vqa vdd] left right
     list [dict get $left nf] [dict get $left columns] [dict get $right nf] [dict get $right columns]
-} -result {5 {vdd vqa vdd vqa vdd vqa} 5 {vqa vdd vqa vdd vqa vdd}}
+} -result {2 {vdd vqa vdd} 3 {vqa vdd vqa vdd}}
 
 test split-2 "a device of one finger stays whole" -body {
     lassign [bias::split MU0 0.5 vbp du0 vdd] left right

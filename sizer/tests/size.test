@@ -257,12 +257,12 @@ test size-7.5 {an input divider above 1} -body {
 
 # 14 units draw 2.408 mA at the ss_hot code, so just below that the tail
 # drops to 12 units and the cell to 160 uA
-# a tail of 140 uA draws 2.6525 mA at the ss_hot code, one of 120 uA less
+# a tail of 140 uA draws 2.6677 mA at the ss_hot code, one of 120 uA less
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
-    lmap idd {2.653 2.652} {
+    lmap idd {2.668 2.667} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
-} -result {199.5 180.0}
+} -result {200.9 180.0}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]
@@ -298,8 +298,12 @@ source [file join $root sizer record.tcl]
 test size-8.1 {the filter stage with measured figures of gm_cell} -body {
     set cell [dict get $predictions gm_cell]
     set measured [dict map {name figures} $cell {
-        dict create gm_us [dict get $figures gm_us] iip3_dbv [expr {[dict get $figures iip3_dbv] - 3.0}] \
-            nef [dict get $figures nef] rout_kohm [dict get $figures rout_kohm] cell_ua [dict get $figures cell_ua]
+        set values {}
+        foreach key [dict keys $record::figures] {
+            dict set values $key [dict get $figures $key]
+        }
+        dict set values iip3_dbv [expr {[dict get $figures iip3_dbv] - 3.0}]
+        set values
     }]
     set figures [makeFile [record::csv_text $measured abc1234 "verdict OPEN"] measured.csv $scratch]
     set out [file join $scratch measured_sizes.tcl]

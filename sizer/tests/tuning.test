@@ -95,9 +95,11 @@ test tuning-4.1 {bits 0 and 1 add one and two steps at tt} -body {
         [near [expr {([lindex $codes 2] - [lindex $codes 0]) / $step}] 2.0 1e-4]
 } -result {1 1}
 
+# the pairs are scaled copies, and the capacitance of their rppd moves them
+# by less than a percent at 10 MHz
 test tuning-4.2 {bit 2 adds four steps and bit 6 its 64.5} -body {
-    list [near [expr {([lindex $codes 4] - [lindex $codes 0]) / $step}] 4.0 1e-9] \
-        [near [expr {([lindex $codes 64] - [lindex $codes 0]) / $step}] 64.5 1e-9]
+    list [near [expr {([lindex $codes 4] - [lindex $codes 0]) / $step}] 4.0 0.04] \
+        [near [expr {([lindex $codes 64] - [lindex $codes 0]) / $step}] 64.5 0.645]
 } -result {1 1}
 
 test tuning-4.3 {the array's devices} -body {

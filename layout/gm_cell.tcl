@@ -8,20 +8,83 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)]
 set sizes [sizes::read $sizes_path]
 set devices [dict get $sizes gm_cell devices]
 
-proc item {name gate nets {parts 1} {suffix ""}} {
-    lay::slice $::devices $name $gate $nets $parts $suffix
+proc item {name gate nets} {
+    lay::slice $::devices $name $gate $nets
 }
 
-proc dummy {name like tie} {
-    lay::dummy $::devices $name $like $tie
-}
-
-proc finger {name} {
-    lay::finger $::devices $name
+proc halves {name gate nets} {
+    lay::halves $::devices $name $gate $nets
 }
 
 proc size {name key} {
     dict get $::devices $name $key
+}
+
+# a common-centroid group A B B A of two devices split in halves
+proc centroid {a gate_a nets_a b gate_b nets_b} {
+    lassign [halves $a $gate_a $nets_a] a1 a2
+    lassign [halves $b $gate_b $nets_b] b1 b2
+    list $a1 $b1 $b2 $a2
+}
+
+# a row between two dummies like its end items
+proc flanked {prefix items} {
+    list [lay::dummy_of [lindex $items 0] ${prefix}1 vss] {*}$items \
+        [lay::dummy_of [lindex $items end] ${prefix}2 vss]
+}
+
+# the lanes in the fingers if they fit every device on them, else none
+proc fitting {items lanes} {
+    set fingers {}
+    foreach item $items {
+        if {[dict exists $item tie]} continue
+        foreach net [dict get $item nets] {
+            if {$net in $lanes} {
+                lappend fingers [lay::item_finger $item]
+                break
+            }
+        }
+    }
+    if {[lay::finger_min [llength $lanes]] <= [tcl::mathfunc::min {*}$fingers]} {
+        return $lanes
+    }
+    return {}
+}
+
+# the nets that a row's channel carries: all but its lanes and vss
+proc channel_nets {items lanes} {
+    set nets {}
+    foreach item $items {
+        if {[dict exists $item tie]} continue
+        foreach net [dict get $item nets] {
+            if {$net ni $lanes && $net ne "vss" && $net ni $nets} {
+                lappend nets $net
+            }
+        }
+    }
+    return $nets
+}
+
+# An nMOS row above a substrate tie at tie: the columns that are not lanes
+# run down a channel to their tracks, and vss and the dummies drop onto
+# the tie. Returns the row's y, its extent and the top of its gate straps.
+proc nmos_row {items lanes gates tie} {
+    set pins [lay::row_pins 0 $items [channel_nets $items $lanes]]
+    set plan [lay::plan_channel $pins $::sides]
+    set count [lay::track_count $plan]
+    set first [expr {$tie + 0.9 + $lay::lane_pitch * max($count - 1, 0)}]
+    set y [expr {$first + 0.6 - [lay::row_foot $items]}]
+    set extent [lay::mos_row 0 $y $items $lanes $gates]
+    lay::channel [lmap pin $pins { lassign $pin net x dy; list $net $x [expr {$y + $dy}] }] \
+        $plan $first [expr {-$lay::lane_pitch}]
+    set grounded {}
+    foreach item $items {
+        if {[dict exists $item tie] || "vss" in [dict get $item nets]} {
+            lappend grounded [dict get $item name]
+        }
+    }
+    lay::drop vss $grounded $tie
+    list $y $extent [expr {$y + [lay::gate_top $items $gates]}]
 }
 
 units microns
@@ -29,67 +92,94 @@ cellname create gm_cell
 load gm_cell
 box values 0 0 0 0
 
-# tail row: the pair's tail between the two tails of the common-mode amplifier
-set y_tail 0.0
-set tail_row [lay::mos_row 0 $y_tail [list \
-    [dummy DT1 MT vss] \
+# Trunks of the nets that the resistor block serves run in the channel
+# between the block and the rows, the others right of the rows.
+set tuned {2 3 4 5 6}
+set left_trunks [list vcm tail sp sn xp0 xn0 xp1 xn1 \
+    {*}[lmap k $tuned {string cat sap $k}] {*}[lmap k $tuned {string cat san $k}] \
+    {*}[lmap k $tuned {string cat ta $k}]]
+set right_trunks {inp inn outp outn vbn cmc vdd vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6 \
+    c1 c2 cmx qa qb gp gn}
+set sides [dict create]
+foreach net $left_trunks { dict set sides $net left }
+foreach net $right_trunks { dict set sides $net right }
+
+# tail row on the ring: the pair's tail between the common-mode tails,
+# the trim tails outside
+set ring_bottom 0.0
+set tail_items [flanked DT [list \
+    [item MQA vqa {qa vss}] \
     [item MCT1 vbn {c1 vss}] \
     [item MT vbn {tail vss}] \
     [item MCT2 vbn {c2 vss}] \
-    [dummy DT2 MT vss]] {c1 tail vss c2} {vbn}]
+    [item MQB vqb {qb vss}]]]
+lassign [nmos_row $tail_items {} {vbn vqa vqb} $ring_bottom] y_tail tail_row top
 
-# degeneration resistors side by side
-set r_length [size R1 l]
-set y_res [expr {$y_tail + [finger MT] / 2.0 + 1.4 + 2.5 + $r_length / 2.0 + 0.5}]
-set r_end [expr {$r_length / 2.0 + 0.24}]
-set r_cell [lay::resistor [size R1 w] $r_length]
-lay::place $r_cell R1 -1.5 $y_res
-lay::place $r_cell R2 1.5 $y_res
-foreach {name x} {R1 -1.5 R2 1.5} {
-    lay::via 2 3 $x [expr {$y_res - $r_end}]
-    lay::via 2 3 $x [expr {$y_res + $r_end}]
+# tuning tails, each behind its switch
+set items {}
+foreach k $tuned {
+    lappend items [item MSA$k tune$k [list ta$k ts$k]] [item MTA$k vbn [list ts$k vss]]
 }
-lay::strap tail [expr {$y_res - $r_end}] -1.8 1.8
-lay::strap sp [expr {$y_res + $r_end}] -1.8 -1.2
-lay::strap sn [expr {$y_res + $r_end}] 1.2 1.8
+set y_tie1 [expr {$top + 1.0}]
+lassign [nmos_row [flanked DS $items] {} [list vbn {*}[lmap k $tuned {string cat tune $k}]] $y_tie1] \
+    y_switch switch_row top
 
-# input pair in common centroid, A B B A, each half on its own drain lane
-set y_pair [expr {$y_res + $r_end + 2.0 + [finger M1] / 2.0}]
-set pair_row [lay::mos_row 0 $y_pair [list \
-    [dummy DP1 M1 vss] \
-    [item M1 inp {outn sp} 2 a] \
-    [item M2 inn {outp sn} 2 a] \
-    [item M2 inn {outp sn} 2 b] \
-    [item M1 inp {outn sp} 2 b] \
-    [dummy DP2 M1 vss]] {outn sp sn outp} {inp inn}]
+# common-mode sinks behind their switches, and the switches of bits 0 and 1
+set items {}
+foreach k $tuned {
+    lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
+}
+foreach k {0 1} {
+    lappend items [item MXP$k tune$k [list xp$k tail]] [item MXN$k tune$k [list xn$k tail]]
+}
+set y_tie2 [expr {$top + 1.0}]
+lassign [nmos_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
+    y_sink sink_row top
+
+# input pair in common centroid, each half on its own drain lane
+set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
+set y_tie3 [expr {$top + 1.0}]
+lassign [nmos_row $items [fitting $items {outn sp sn outp}] {inp inn} $y_tie3] y_pair pair_row top
+
+# tuning pairs and the trim quad on the pair's output lanes
+set items {}
+foreach k $tuned {
+    lappend items {*}[centroid MAP$k inp [list outn sap$k] MAN$k inn [list outp san$k]]
+}
+set quad {}
+foreach {name gate nets} {MQ1 gp {outn qa} MQ2 gn {outp qa} MQ3 gp {outp qb} MQ4 gn {outn qb}} {
+    lappend quad [halves $name $gate $nets]
+}
+lappend items {*}[lmap half $quad {lindex $half 0}] {*}[lreverse [lmap half $quad {lindex $half 1}]]
+set items [flanked DA $items]
+set y_tie4 [expr {$top + 1.0}]
+lassign [nmos_row $items [fitting $items {outn outp}] {inp inn gp gn} $y_tie4] y_array array_row top
 
 # common-mode amplifier pairs, reference devices in the middle
-set y_cmfb [expr {$y_pair + [finger M1] / 2.0 + 2.8 + 2.0 + [finger MC1] / 2.0}]
-set cmfb_row [lay::mos_row 0 $y_cmfb [list \
-    [dummy DC1 MC1 vss] \
+set items [flanked DC [list \
     [item MC1 outp {cmx c1}] \
     [item MC2 vcm {cmc c1}] \
     [item MC4 vcm {cmc c2}] \
-    [item MC3 outn {cmx c2}] \
-    [dummy DC2 MC1 vss]] {cmx c1 c2 cmc} {outp vcm outn}]
+    [item MC3 outn {cmx c2}]]]
+set y_tie5 [expr {$top + 1.0}]
+lassign [nmos_row $items [fitting $items {cmx c1 c2 cmc}] {outp vcm outn} $y_tie5] y_cmfb cmfb_row top
 
 # loads, with the common-mode diodes at the ends
-set y_load [expr {$y_cmfb + [finger MC1] / 2.0 + 2.8 + 2.5 + [finger ML1] / 2.0}]
-set load_row [lay::mos_row 0 $y_load [list \
-    [dummy DL1 MPX vdd] \
+set load_items [list \
     [item MPX cmx {cmx vdd}] \
     [item ML1 cmc {outn vdd}] \
     [item ML2 cmc {outp vdd}] \
-    [item MPC cmc {cmc vdd}] \
-    [dummy DL2 MPX vdd]] {cmx outn vdd outp cmc} {cmc cmx}]
+    [item MPC cmc {cmc vdd}]]
+set load_items [list [lay::dummy_of [lindex $load_items 0] DL1 vdd] {*}$load_items \
+    [lay::dummy_of [lindex $load_items end] DL2 vdd]]
+set load_finger [tcl::mathfunc::max {*}[lmap item $load_items {lay::item_finger $item}]]
+set y_load [expr {$top + 2.5 - [lay::row_foot $load_items]}]
+set load_row [lay::mos_row 0 $y_load $load_items {cmx outn vdd outp cmc} {cmc cmx}]
 
 # n-well over the loads and its tap strip
-set rows [list $tail_row $pair_row $cmfb_row $load_row]
-set left [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 0}]]
-set right [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 1}]]
 set load_left [lindex $load_row 0]
 set load_right [lindex $load_row 1]
-set y_tap [expr {$y_load + [finger ML1] / 2.0 + 0.125 + 0.8 + 1.6}]
+set y_tap [expr {$y_load + [lay::gate_top $load_items {cmc cmx}] + 1.6}]
 lay::rect hvnsd [expr {$load_left - 0.3}] [expr {$y_tap - 0.5}] [expr {$load_right + 0.3}] [expr {$y_tap + 0.5}]
 lay::rect hvnsc [expr {$load_left}] [expr {$y_tap - 0.15}] [expr {$load_right}] [expr {$y_tap + 0.15}]
 lay::rect metal1 [expr {$load_left - 0.1}] [expr {$y_tap - 0.25}] [expr {$load_right + 0.1}] [expr {$y_tap + 0.25}]
@@ -97,37 +187,99 @@ for {set x [expr {$load_left + 0.5}]} {$x < $load_right - 0.3} {set x [expr {$x 
     lay::via 1 3 $x $y_tap
 }
 lay::strap vdd $y_tap $load_left $load_right
+foreach tie [lrange $load_row 2 end] {
+    lassign $tie - net x y half fw
+    lay::rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_tap
+}
 
-# trunks in two channels beside the rows
+# trim capacitors above the loads, one over the other
+set rows [list $tail_row $switch_row $sink_row $pair_row $array_row $cmfb_row $load_row]
+set left [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 0}]]
+set right [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 1}]]
+set cap_w [size CQ1 w]
+set cap_l [size CQ1 l]
+set y_cq2 [expr {$y_tap + 2.0 + $cap_l / 2.0 + 0.6}]
+set y_cq1 [expr {$y_cq2 + $cap_l + 2.0}]
+lay::capacitor CQ2 $cap_w $cap_l 0 $y_cq2 inn gn
+set cap_pad [lay::capacitor CQ1 $cap_w $cap_l 0 $y_cq1 inp gp]
+set rows_top [expr {$y_cq1 + $cap_l / 2.0 + 0.6}]
+
+# trunk channels beside the rows
 set channel_left [expr {$left - 1.2}]
-set channel_right [expr {$right + 1.2}]
-set left_trunks {vbn tail sp c1 inp outn cmx vcm}
-set right_trunks {vdd c2 sn inn outp cmc}
+set channel_right [expr {max($right, $cap_pad + 0.4) + 1.2}]
 foreach net $left_trunks i [lsearch -all $left_trunks *] {
     lay::trunk $net [expr {$channel_left - 0.8 * $i}]
 }
 foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
 }
-set ring_left [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1) - 2.0}]
-set ring_right [expr {$channel_right + 0.8 * ([llength $right_trunks] - 1) + 2.0}]
-set ring_bottom [expr {$y_tail - [finger MT] / 2.0 - 2.0}]
-set ring_top [expr {$y_tap + 3.0}]
-set ports {inp inn outp outn vbn vcm cmc vdd}
-lay::join_trunks $ports [expr {$ring_top - 1.0}]
 
-# dummies tied to the ring or to the tap strip
-foreach row [lrange $rows 0 2] {
-    foreach tie [lrange $row 2 end] {
-        lassign $tie - net x y half
-        set edge [expr {$x < 0 ? $ring_left : $ring_right}]
-        lay::rect metal1 $x [expr {$y - 0.15}] $edge [expr {$y + 0.15}]
+# Resistor block left of the trunks: P stripes from the edge to the middle
+# and the N stripes as their mirror, each chain's segments side by side.
+# A segment takes its chain's first node at the bottom, then alternates.
+proc chain {names w l first last} {
+    set nodes [list $first]
+    set base [string tolower [string range [lindex $names 0] 1 end-1]]
+    for {set k 1} {$k < [llength $names]} {incr k} {
+        lappend nodes ${base}_$k
     }
+    lappend nodes $last
+    set specs {}
+    foreach name $names k [lsearch -all $names *] {
+        set a [lindex $nodes $k]
+        set b [lindex $nodes [expr {$k + 1}]]
+        lappend specs [expr {$k % 2 ? [list $name $w $l $b $a] : [list $name $w $l $a $b]}]
+    }
+    return $specs
 }
-foreach tie [lrange $load_row 2 end] {
-    lassign $tie - net x y half fw
-    lay::rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_tap
+
+proc segment {name bottom top} {
+    list $name [size $name w] [size $name l] $bottom $top
 }
+
+# The chain names are upper case in the schematic; the node names are not.
+proc side_specs {p} {
+    set P [string toupper $p]
+    set specs [list [segment RQ[expr {$p eq "p" ? 1 : 2}] g$p vcm]]
+    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${P}0 $c}] [size RX${P}0A w] [size RX${P}0A l] s$p x${p}0]
+    lappend specs {*}[chain [lmap c {A B} {string cat RX${P}1 $c}] [size RX${P}1A w] [size RX${P}1A l] s$p x${p}1]
+    lappend specs {*}[chain [list RA${P}2A RA${P}2B] [size RA${P}2A w] [size RA${P}2A l] sa${p}2 ta2]
+    foreach k {3 4 5 6} {
+        lappend specs [segment RA$P$k sa$p$k ta$k]
+    }
+    lappend specs [segment R[expr {$p eq "p" ? 1 : 2}] s$p tail]
+    return $specs
+}
+
+set specs [list {*}[side_specs p] {*}[lreverse [side_specs n]]]
+set lower_nets {}
+set upper_nets {}
+foreach spec $specs {
+    lassign $spec - - - bottom top
+    if {[dict exists $sides $bottom] && $bottom ni $lower_nets} { lappend lower_nets $bottom }
+    if {[dict exists $sides $top] && $top ni $upper_nets} { lappend upper_nets $top }
+}
+set gap 0.9
+set block_width [expr {-$gap}]
+foreach spec $specs {
+    set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
+}
+set longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]]
+set block_right [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1) - 1.5}]
+set block_left [expr {$block_right - $block_width}]
+set y_block [expr {$ring_bottom + 1.0 + $lay::lane_pitch * ([llength $lower_nets] - 1) + 1.0}]
+lassign [lay::resistors $block_left $y_block $specs $gap [dict keys $sides]] lower upper
+set y_upper [expr {$y_block + $longest + 0.48}]
+set eastward [dict map {net side} $sides { string cat right }]
+lay::channel $lower [lay::plan_channel $lower $eastward] [expr {$y_block - 1.0}] [expr {-$lay::lane_pitch}] metal5
+lay::channel $upper [lay::plan_channel $upper $eastward] [expr {$y_upper + 1.0}] $lay::lane_pitch metal5
+set block_top [expr {$y_upper + 1.0 + $lay::lane_pitch * ([llength $upper_nets] - 1) + 0.5}]
+
+set ring_left [expr {$block_left - 1.5}]
+set ring_right [expr {$channel_right + 0.8 * ([llength $right_trunks] - 1) + 2.0}]
+set ring_top [expr {max($rows_top, $block_top) + 3.0}]
+set ports {inp inn outp outn vbn vcm cmc vdd vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6}
+lay::join_trunks $ports [expr {$ring_top - 1.0}]
 
 # substrate guard ring
 box values [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $ring_top) / 2.0}] \
@@ -135,20 +287,14 @@ box values [expr {($ring_left + $ring_right) / 2.0}] [expr {($ring_bottom + $rin
 sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bottom}] \
     [dict merge $sg13g2::ruleset {plus_diff_type hvpsd plus_contact_type hvpsc sub_type psub diff_width 0.6}]
 
-# tail sources straight down to the ring, so that the mirror sees the same
-# ground as its reference
-lay::drop vss {MCT1 MT MCT2} $ring_bottom
-
-# A substrate tie across the cell between the pair and the common-mode
-# amplifier, so that no nMOS lies 20 um from a tie (LU.b) however wide the
-# rows grow. It meets the ring at both sides.
-set y_tie [expr {$y_pair + [finger M1] / 2.0 + 2.6}]
-lay::rect hvpsd $ring_left [expr {$y_tie - 0.5}] $ring_right [expr {$y_tie + 0.5}]
-lay::rect hvpsc [expr {$left - 0.5}] [expr {$y_tie - 0.15}] [expr {$right + 0.5}] [expr {$y_tie + 0.15}]
-lay::rect metal1 $ring_left [expr {$y_tie - 0.25}] $ring_right [expr {$y_tie + 0.25}]
+# Substrate ties under the nMOS rows from the ring's right side, so that no
+# nMOS lies 20 um from a tie (LU.b) however wide the rows grow.
+foreach y_tie [list $y_tie1 $y_tie2 $y_tie3 $y_tie4 $y_tie5] {
+    lay::tie_strip [expr {$left - 0.8}] $ring_right $y_tie
+}
 
 # the ring's generator fills its inside with substrate, so the well comes after it
-lay::rect nwell [expr {$load_left - 1.0}] [expr {$y_load - [finger ML1] / 2.0 - 1.0}] \
+lay::rect nwell [expr {$load_left - 1.0}] [expr {$y_load + [lay::row_foot $load_items] - 1.0}] \
     [expr {$load_right + 1.0}] [expr {$y_tap + 1.2}]
 
 # ports on the trunk ends and on the ring
@@ -162,11 +308,15 @@ foreach net $ports {
     select clear
     incr index
 }
-box values [expr {$ring_left - 0.1}] [expr {$y_tail - 0.1}] [expr {$ring_left + 0.1}] [expr {$y_tail + 0.1}]
+box values [expr {$ring_left - 0.05}] [expr {$y_tail - 0.05}] [expr {$ring_left + 0.05}] [expr {$y_tail + 0.05}]
 label vss c metal1
 select area label
 port make $index
 select clear
+
+set width [expr {$ring_right - $ring_left + 0.6}]
+set height [expr {$ring_top - $ring_bottom + 0.6}]
+puts [format "gm_cell: %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 
 file mkdir $out/mag $out/gds
 cd $out/mag

@@ -57,10 +57,28 @@ proc lay::slice {devices name gate nets {parts 1} {suffix ""}} {
         nf $nf w [expr {double([dict get $device w]) / $parts}] gate $gate nets [columns $nets $nf]
 }
 
+# the two halves of a device for a common-centroid row; an odd finger count
+# keeps its fingers in each half at half their width
+proc lay::halves {devices name gate nets} {
+    set ng [dict get $devices $name ng]
+    if {$ng % 2 == 0} {
+        return [list [slice $devices $name $gate $nets 2 a] [slice $devices $name $gate $nets 2 b]]
+    }
+    set half [slice $devices $name $gate $nets]
+    dict set half w [expr {[dict get $half w] / 2.0}]
+    return [list [dict replace $half name ${name}a] [dict replace $half name ${name}b]]
+}
+
 proc lay::dummy {devices name like tie} {
     set device [dict get $devices $like]
     dict create name $name model [dict get $device model] l [dict get $device l] nf 1 \
         w [finger $devices $like] tie $tie
+}
+
+# a one-finger dummy with the finger of a row item
+proc lay::dummy_of {item name tie} {
+    dict create name $name model [dict get $item model] l [dict get $item l] nf 1 \
+        w [expr {double([dict get $item w]) / [dict get $item nf]}] tie $tie
 }
 
 proc lay::finger {devices name} {
@@ -97,13 +115,13 @@ proc lay::via {from to x y} {
     }
 }
 
-# horizontal metal3 strap of one net
-proc lay::strap {net y x1 x2} {
+# horizontal strap of one net, in metal3 unless on metal5
+proc lay::strap {net y x1 x2 {layer metal3}} {
     variable lane_width
     variable lanes
     set half [expr {$lane_width / 2.0}]
-    rect metal3 $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
-    dict lappend lanes $net [list $y $x1 $x2]
+    rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
+    dict lappend lanes $net [list $y $x1 $x2 $layer]
 }
 
 # vertical metal4 trunks carry nets between rows; each strap of a trunk's
@@ -124,16 +142,102 @@ proc lay::join_trunks {{ports {}} {top {}}} {
         }
         set ys {}
         foreach lane [dict get $lanes $net] {
-            lassign $lane y x1 x2
-            if {$x - 0.2 < $x1} { rect metal3 [expr {$x - 0.2}] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
-            if {$x + 0.2 > $x2} { rect metal3 $x2 [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}] }
-            via 3 4 $x $y
+            lassign $lane y x1 x2 layer
+            if {$layer eq ""} { set layer metal3 }
+            if {$x - 0.2 < $x1} { rect $layer [expr {$x - 0.2}] [expr {$y - 0.15}] $x1 [expr {$y + 0.15}] }
+            if {$x + 0.2 > $x2} { rect $layer $x2 [expr {$y - 0.15}] [expr {$x + 0.2}] [expr {$y + 0.15}] }
+            if {$layer eq "metal5"} {
+                via 4 5 $x $y
+            } else {
+                via 3 4 $x $y
+            }
             lappend ys $y
         }
         set low [expr {[tcl::mathfunc::min {*}$ys] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$ys] + 0.3}]
         if {$net in $ports && $top ne ""} { set high [expr {max($high, $top)}] }
         rect metal4 [expr {$x - $half}] $low [expr {$x + $half}] $high
+    }
+}
+
+# Tracks of a channel by the left-edge rule, the first track nearest the
+# pins. A net given a side in sides runs out of the channel that way to its
+# trunk; a number there is the x of a trunk that its track must reach.
+proc lay::plan_channel {pins {sides {}}} {
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] low high
+            set x1 [expr {min($low, $x)}]
+            set x2 [expr {max($high, $x)}]
+        } else {
+            set x1 $x
+            set x2 $x
+        }
+        dict set spans $net [list $x1 $x2]
+    }
+    dict for {net span} $spans {
+        if {![dict exists $sides $net]} continue
+        lassign $span x1 x2
+        set side [dict get $sides $net]
+        switch -- $side {
+            left { set x1 -1e9 }
+            right { set x2 1e9 }
+            default { set x1 [expr {min($x1, $side)}]; set x2 [expr {max($x2, $side)}] }
+        }
+        dict set spans $net [list $x1 $x2]
+    }
+
+    # ends 0.2 past the outer vias and 0.21 apart (M3.b, M5.b)
+    set order [lsort -real -index 1 [lmap {net span} $spans { list $net [lindex $span 0] }]]
+    set ends {}
+    set plan [dict create]
+    foreach entry $order {
+        set net [lindex $entry 0]
+        lassign [dict get $spans $net] x1 x2
+        set track 0
+        while {$track < [llength $ends] && [lindex $ends $track] + 0.85 > $x1} {
+            incr track
+        }
+        if {$track == [llength $ends]} {
+            lappend ends $x2
+        } else {
+            lset ends $track $x2
+        }
+        dict set plan $net $track
+    }
+    return $plan
+}
+
+proc lay::track_count {plan} {
+    if {![dict size $plan]} { return 0 }
+    expr {[tcl::mathfunc::max {*}[dict values $plan]] + 1}
+}
+
+# Each pin {net x y} runs in metal2 straight to its net's track, which lies
+# step * track from first (down with a negative step). Tracks on metal5 are
+# reached through a stack of vias at the pin.
+proc lay::channel {pins plan first step {layer metal3}} {
+    set level [string index $layer end]
+    set spans [dict create]
+    foreach pin $pins {
+        lassign $pin net x y
+        set track_y [expr {$first + $step * [dict get $plan $net]}]
+        set bottom [expr {min($y, $track_y - 0.15)}]
+        set top [expr {max($y, $track_y + 0.15)}]
+        rect metal2 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top
+        via 2 $level $x $track_y
+        if {[dict exists $spans $net]} {
+            lassign [dict get $spans $net] x1 x2
+            dict set spans $net [list [expr {min($x1, $x)}] [expr {max($x2, $x)}]]
+        } else {
+            dict set spans $net [list $x $x]
+        }
+    }
+    dict for {net span} $spans {
+        lassign $span x1 x2
+        strap $net [expr {$first + $step * [dict get $plan $net]}] [expr {$x1 - 0.2}] [expr {$x2 + 0.2}] $layer
     }
 }
 
@@ -144,28 +248,77 @@ proc lay::finger_min {count} {
     expr {($count - 1) * $lane_pitch + 0.6}
 }
 
-# one row of MOS devices, left to right, centred on x; an item is a dict
-# with name, model, w (total), l, nf, nets (one a diffusion column, left
-# to right) and gate, or tie for a dummy whose terminals are all shorted
-proc lay::mos_row {x y items lane_nets gate_nets} {
+# device centres of a row, left to right, centred on x, and its two ends
+proc lay::arrange {x items} {
     variable device_gap
-    variable lane_pitch
-
     set total [expr {-$device_gap}]
     foreach item $items {
         set total [expr {$total + 2 * [half_width [dict get $item l] [dict get $item nf]] + $device_gap}]
     }
+    set left [expr {$x - $total / 2.0}]
+    set cursor $left
+    set centres {}
+    foreach item $items {
+        set hw [half_width [dict get $item l] [dict get $item nf]]
+        lappend centres [expr {$cursor + $hw}]
+        set cursor [expr {$cursor + 2 * $hw + $device_gap}]
+    }
+    list $centres $left [expr {$x + $total / 2.0}]
+}
+
+proc lay::item_finger {item} {
+    expr {double([dict get $item w]) / [dict get $item nf]}
+}
+
+# diffusion columns of the named nets in a row at x, as pins {net x dy}
+# where dy is the foot of the column below the row's y
+proc lay::row_pins {x items nets} {
+    set pins {}
+    foreach item $items cx [lindex [arrange $x $items] 0] {
+        if {[dict exists $item tie]} continue
+        set l [dict get $item l]
+        set nf [dict get $item nf]
+        set foot [column_bottom [item_finger $item]]
+        set k 0
+        foreach net [dict get $item nets] {
+            if {$net in $nets} {
+                lappend pins [list $net [expr {$cx + [column_x $l $nf $k]}] $foot]
+            }
+            incr k
+        }
+    }
+    return $pins
+}
+
+# lowest column foot of a row below its y
+proc lay::row_foot {items} {
+    tcl::mathfunc::min {*}[lmap item $items { column_bottom [item_finger $item] }]
+}
+
+# one row of MOS devices, left to right, centred on x; an item is a dict
+# with name, model, w (total), l, nf, nets (one a diffusion column, left
+# to right) and gate, or tie for a dummy whose terminals are all shorted.
+# Columns of nets that are not lanes are left for a channel below the row.
+proc lay::mos_row {x y items lane_nets gate_nets} {
+    variable lane_pitch
 
     set fingers {}
+    set users {}
     foreach item $items {
-        lappend fingers [expr {double([dict get $item w]) / [dict get $item nf]}]
+        lappend fingers [item_finger $item]
+        if {![dict exists $item tie] && [llength [lmap net [dict get $item nets] {
+                if {$net ni $lane_nets} continue; set net}]]} {
+            lappend users [item_finger $item]
+        }
     }
-    set smallest [tcl::mathfunc::min {*}$fingers]
     set largest [tcl::mathfunc::max {*}$fingers]
     set centre [expr {$y - 0.095}]
     set count [llength $lane_nets]
-    if {[finger_min $count] > $smallest} {
-        error "row at $y: $count lanes do not fit a $smallest um finger"
+    if {$count && [llength $users]} {
+        set smallest [tcl::mathfunc::min {*}$users]
+        if {[finger_min $count] > $smallest} {
+            error "row at $y: $count lanes do not fit a $smallest um finger"
+        }
     }
     set lane_y [dict create]
     for {set i 0} {$i < $count} {incr i} {
@@ -180,18 +333,15 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
         incr i
     }
 
-    set left [expr {$x - $total / 2.0}]
-    set cursor $left
-    set extent [list $left [expr {$x + $total / 2.0}]]
-    foreach item $items {
+    lassign [arrange $x $items] centres left right
+    set extent [list $left $right]
+    foreach item $items cx $centres {
         set name [dict get $item name]
         set l [dict get $item l]
         set nf [dict get $item nf]
         set w [dict get $item w]
-        set fw [expr {double($w) / $nf}]
+        set fw [item_finger $item]
         set hw [half_width $l $nf]
-        set cx [expr {$cursor + $hw}]
-        set cursor [expr {$cursor + 2 * $hw + $device_gap}]
         set cell [device [dict get $item model] $w $l $nf]
         place $cell $name $cx $y
         dict set ::lay::placed $name [dict merge $item [dict create x $cx y $y finger $fw]]
@@ -215,7 +365,9 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
         # diffusion columns onto their lanes
         set k 0
         foreach net [dict get $item nets] {
-            via 2 3 [expr {$cx + [column_x $l $nf $k]}] [dict get $lane_y $net]
+            if {[dict exists $lane_y $net]} {
+                via 2 3 [expr {$cx + [column_x $l $nf $k]}] [dict get $lane_y $net]
+            }
             incr k
         }
 
@@ -244,8 +396,16 @@ proc lay::mos_row {x y items lane_nets gate_nets} {
     return $extent
 }
 
-# runs every diffusion column of a net in the named devices straight down
-# in Metal2 to a Metal1 line at y, such as the substrate ring
+# height of a row's gate straps above its y
+proc lay::gate_top {items gate_nets} {
+    set largest [tcl::mathfunc::max {*}[lmap item $items { item_finger $item }]]
+    expr {[pad_y $largest] + 0.8 * ([llength $gate_nets] - 1) + 0.15}
+}
+
+# Runs every diffusion column of a net in the named devices straight down
+# in metal2 to a metal1 line at y, such as the substrate ring; a dummy tied
+# to the net drops all its columns. The via lands 0.35 above the line,
+# clear of the line's contacts, which a via1 painted on them would cut.
 proc lay::drop {net names y} {
     variable placed
     foreach name $names {
@@ -253,15 +413,101 @@ proc lay::drop {net names y} {
         set l [dict get $item l]
         set nf [dict get $item nf]
         set bottom [expr {[dict get $item y] + [column_bottom [dict get $item finger]]}]
+        if {[dict exists $item tie]} {
+            set columns [lrepeat [expr {$nf + 1}] [dict get $item tie]]
+        } else {
+            set columns [dict get $item nets]
+        }
         set k 0
-        foreach column [dict get $item nets] {
+        foreach column $columns {
             if {$column eq $net} {
                 set x [expr {[dict get $item x] + [column_x $l $nf $k]}]
-                rect metal2 [expr {$x - 0.1}] [expr {$y - 0.2}] [expr {$x + 0.1}] $bottom
-                rect metal1 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                via 1 2 $x $y
+                set landing [expr {$y + 0.35}]
+                rect metal2 [expr {$x - 0.1}] [expr {$landing - 0.15}] [expr {$x + 0.1}] $bottom
+                rect metal1 [expr {$x - 0.2}] [expr {$y - 0.1}] [expr {$x + 0.2}] [expr {$landing + 0.2}]
+                via 1 2 $x $landing
             }
             incr k
         }
     }
+}
+
+# substrate tie across x1 to x2 at y
+proc lay::tie_strip {x1 x2 y} {
+    rect hvpsd $x1 [expr {$y - 0.5}] $x2 [expr {$y + 0.5}]
+    rect hvpsc [expr {$x1 + 0.3}] [expr {$y - 0.15}] [expr {$x2 - 0.3}] [expr {$y + 0.15}]
+    rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+}
+
+# Resistor stripes side by side from x rightwards, gap um apart, with their
+# lower heads at y. A spec is {name w l bottom top}, the nets of the heads.
+# A net of two heads side by side on one level, and not among the nets that
+# leave the block, is joined there in metal1; the other heads come back as
+# pins {net x y} for the channels below and above.
+proc lay::resistors {x y specs gap leaving} {
+    set heads {}
+    set cursor $x
+    foreach spec $specs {
+        lassign $spec name w l bottom top
+        set cx [expr {$cursor + $w / 2.0}]
+        set cursor [expr {$cursor + $w + $gap}]
+        place [resistor $w $l] $name $cx [expr {$y + $l / 2.0 + 0.24}]
+        lappend heads [list $bottom $cx $y $w] [list $top $cx [expr {$y + $l + 0.48}] $w]
+    }
+
+    set count [dict create]
+    foreach head $heads {
+        dict incr count [lindex $head 0]
+    }
+    set lower {}
+    set upper {}
+    foreach head $heads {
+        lassign $head net hx hy hw
+        set partner ""
+        if {[dict get $count $net] == 2 && $net ni $leaving} {
+            foreach other $heads {
+                lassign $other onet ox oy ow
+                if {$onet eq $net && $oy == $hy && $ox != $hx
+                        && abs($ox - $hx) <= ($ow + $hw) / 2.0 + $gap + 0.001} {
+                    set partner $other
+                }
+            }
+        }
+        if {$partner ne ""} {
+            set ox [lindex $partner 1]
+            # in metal2 as well, for the area of the heads' metal2 (M2.d)
+            if {$hx < $ox} {
+                rect metal1 $hx [expr {$hy - 0.145}] $ox [expr {$hy + 0.145}]
+                rect metal2 $hx [expr {$hy - 0.145}] $ox [expr {$hy + 0.145}]
+            }
+        } elseif {$hy == $y} {
+            lappend lower [list $net $hx $hy]
+        } else {
+            lappend upper [list $net $hx $hy]
+        }
+    }
+    list $lower $upper [expr {$cursor - $gap}]
+}
+
+# A cmim capacitor centred at x, y, its plates run out on metal5 to the
+# right: the bottom plate low on its side, the top plate through metal6
+# and one TopVia1 beside the plate. Returns the pad's x.
+proc lay::capacitor {name w l x y top_net bottom_net} {
+    variable cells
+    set key [list cap_cmim $w $l]
+    if {![dict exists $cells $key]} {
+        dict set cells $key [magic::gencell_makecell sg13g2::cap_cmim w $w l $l]
+    }
+    place [dict get $cells $key] $name $x $y
+
+    set plate [expr {$x + $w / 2.0 + 0.6}]
+    set via_x [expr {$plate + 0.9}]
+    set top_y [expr {$y + $l / 2.0 - 0.6}]
+    set bottom_y [expr {$y - $l / 2.0 + 0.3}]
+    rect metal6 $x [expr {$top_y - 0.82}] [expr {$via_x + 0.82}] [expr {$top_y + 0.82}]
+    rect via5 [expr {$via_x - 0.31}] [expr {$top_y - 0.31}] [expr {$via_x + 0.31}] [expr {$top_y + 0.31}]
+    rect metal5 [expr {$via_x - 0.31}] [expr {$top_y - 0.31}] [expr {$via_x + 0.31}] [expr {$top_y + 0.31}]
+    strap $top_net $top_y $via_x [expr {$via_x + 0.31}] metal5
+    strap $bottom_net $bottom_y [expr {$plate - 0.3}] [expr {$via_x + 0.31}] metal5
+    return $via_x
 }

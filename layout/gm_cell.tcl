@@ -51,7 +51,7 @@ proc fitting {items lanes} {
     return {}
 }
 
-# the nets that a row's channel carries: all but its lanes and vss
+# the nets that a row's channel carries: all but its lanes and the ground
 proc channel_nets {items lanes} {
     set nets {}
     foreach item $items {
@@ -65,25 +65,28 @@ proc channel_nets {items lanes} {
     return $nets
 }
 
-# An nMOS row above a substrate tie at tie: the columns that are not lanes
-# run down a channel to their tracks, and vss and the dummies drop onto
-# the tie. Returns the row's y, its extent and the top of its gate straps.
-proc nmos_row {items lanes gates tie} {
+# A row above floor: the columns that are not lanes run down a channel to
+# their tracks, and where floor is a substrate tie, vss and the dummies
+# drop onto it. Returns the row's y, its extent and the top of its gate
+# straps.
+proc channel_row {items lanes gates floor {tie 1}} {
     set pins [lay::row_pins 0 $items [channel_nets $items $lanes]]
     set plan [lay::plan_channel $pins $::sides]
     set count [lay::track_count $plan]
-    set first [expr {$tie + 0.9 + $lay::lane_pitch * max($count - 1, 0)}]
+    set first [expr {$floor + 0.9 + $lay::lane_pitch * max($count - 1, 0)}]
     set y [expr {$first + 0.6 - [lay::row_foot $items]}]
     set extent [lay::mos_row 0 $y $items $lanes $gates]
     lay::channel [lmap pin $pins { lassign $pin net x dy; list $net $x [expr {$y + $dy}] }] \
         $plan $first [expr {-$lay::lane_pitch}]
-    set grounded {}
-    foreach item $items {
-        if {[dict exists $item tie] || "vss" in [dict get $item nets]} {
-            lappend grounded [dict get $item name]
+    if {$tie} {
+        set grounded {}
+        foreach item $items {
+            if {[dict exists $item tie] || "vss" in [dict get $item nets]} {
+                lappend grounded [dict get $item name]
+            }
         }
+        lay::drop vss $grounded $floor
     }
-    lay::drop vss $grounded $tie
     list $y $extent [expr {$y + [lay::gate_top $items $gates]}]
 }
 
@@ -113,7 +116,7 @@ set tail_items [flanked DT [list \
     [item MT vbn {tail vss}] \
     [item MCT2 vbn {c2 vss}] \
     [item MQB vqb {qb vss}]]]
-lassign [nmos_row $tail_items {} {vbn vqa vqb} $ring_bottom] y_tail tail_row top
+lassign [channel_row $tail_items {} {vbn vqa vqb} $ring_bottom] y_tail tail_row top
 
 # tuning tails, each behind its switch
 set items {}
@@ -121,7 +124,7 @@ foreach k $tuned {
     lappend items [item MSA$k tune$k [list ta$k ts$k]] [item MTA$k vbn [list ts$k vss]]
 }
 set y_tie1 [expr {$top + 1.0}]
-lassign [nmos_row [flanked DS $items] {} [list vbn {*}[lmap k $tuned {string cat tune $k}]] $y_tie1] \
+lassign [channel_row [flanked DS $items] {} [list vbn {*}[lmap k $tuned {string cat tune $k}]] $y_tie1] \
     y_switch switch_row top
 
 # common-mode sinks behind their switches, and the switches of bits 0 and 1
@@ -133,27 +136,60 @@ foreach k {0 1} {
     lappend items [item MXP$k tune$k [list xp$k tail]] [item MXN$k tune$k [list xn$k tail]]
 }
 set y_tie2 [expr {$top + 1.0}]
-lassign [nmos_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
+lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
     y_sink sink_row top
 
 # input pair in common centroid, each half on its own drain lane
 set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
 set y_tie3 [expr {$top + 1.0}]
-lassign [nmos_row $items [fitting $items {outn sp sn outp}] {inp inn} $y_tie3] y_pair pair_row top
+lassign [channel_row $items [fitting $items {outn sp sn outp}] {inp inn} $y_tie3] y_pair pair_row top
 
-# tuning pairs and the trim quad on the pair's output lanes
-set items {}
+# Tuning pairs and the trim quad on the pair's output lanes, in rows as
+# wide as the input pair's, each group whole in one row.
+set groups {}
 foreach k $tuned {
-    lappend items {*}[centroid MAP$k inp [list outn sap$k] MAN$k inn [list outp san$k]]
+    lappend groups [centroid MAP$k inp [list outn sap$k] MAN$k inn [list outp san$k]]
 }
 set quad {}
 foreach {name gate nets} {MQ1 gp {outn qa} MQ2 gn {outp qa} MQ3 gp {outp qb} MQ4 gn {outn qb}} {
     lappend quad [halves $name $gate $nets]
 }
-lappend items {*}[lmap half $quad {lindex $half 0}] {*}[lreverse [lmap half $quad {lindex $half 1}]]
-set items [flanked DA $items]
-set y_tie4 [expr {$top + 1.0}]
-lassign [nmos_row $items [fitting $items {outn outp}] {inp inn gp gn} $y_tie4] y_array array_row top
+lappend groups [list {*}[lmap half $quad {lindex $half 0}] {*}[lreverse [lmap half $quad {lindex $half 1}]]]
+
+proc row_width {items} {
+    lassign [lay::arrange 0 $items] - left right
+    expr {$right - $left}
+}
+
+set limit [expr {[lindex $pair_row 1] - [lindex $pair_row 0]}]
+set array_groups {}
+set current {}
+foreach group $groups {
+    set wider [concat $current $group]
+    if {[llength $current] && [row_width [flanked DA $wider]] > $limit} {
+        lappend array_groups $current
+        set current $group
+    } else {
+        set current $wider
+    }
+}
+lappend array_groups $current
+
+set array_rows {}
+set array_ties {}
+foreach items $array_groups index [lsearch -all $array_groups *] {
+    set items [flanked DA$index $items]
+    set gates {}
+    foreach item $items {
+        if {[dict exists $item gate] && [dict get $item gate] ni $gates} {
+            lappend gates [dict get $item gate]
+        }
+    }
+    set y_tie [expr {$top + 1.0}]
+    lappend array_ties $y_tie
+    lassign [channel_row $items [fitting $items {outn outp}] $gates $y_tie] - row top
+    lappend array_rows $row
+}
 
 # common-mode amplifier pairs, reference devices in the middle
 set items [flanked DC [list \
@@ -162,7 +198,7 @@ set items [flanked DC [list \
     [item MC4 vcm {cmc c2}] \
     [item MC3 outn {cmx c2}]]]
 set y_tie5 [expr {$top + 1.0}]
-lassign [nmos_row $items [fitting $items {cmx c1 c2 cmc}] {outp vcm outn} $y_tie5] y_cmfb cmfb_row top
+lassign [channel_row $items [fitting $items {cmx c1 c2 cmc}] {outp vcm outn} $y_tie5] y_cmfb cmfb_row top
 
 # loads, with the common-mode diodes at the ends
 set load_items [list \
@@ -172,9 +208,8 @@ set load_items [list \
     [item MPC cmc {cmc vdd}]]
 set load_items [list [lay::dummy_of [lindex $load_items 0] DL1 vdd] {*}$load_items \
     [lay::dummy_of [lindex $load_items end] DL2 vdd]]
-set load_finger [tcl::mathfunc::max {*}[lmap item $load_items {lay::item_finger $item}]]
-set y_load [expr {$top + 2.5 - [lay::row_foot $load_items]}]
-set load_row [lay::mos_row 0 $y_load $load_items {cmx outn vdd outp cmc} {cmc cmx}]
+lassign [channel_row $load_items [fitting $load_items {cmx outn vdd outp cmc}] {cmc cmx} [expr {$top + 1.0}] 0] \
+    y_load load_row
 
 # n-well over the loads and its tap strip
 set load_left [lindex $load_row 0]
@@ -193,7 +228,7 @@ foreach tie [lrange $load_row 2 end] {
 }
 
 # trim capacitors above the loads, one over the other
-set rows [list $tail_row $switch_row $sink_row $pair_row $array_row $cmfb_row $load_row]
+set rows [list $tail_row $switch_row $sink_row $pair_row {*}$array_rows $cmfb_row $load_row]
 set left [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 0}]]
 set right [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 1}]]
 set cap_w [size CQ1 w]
@@ -289,7 +324,7 @@ sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bo
 
 # Substrate ties under the nMOS rows from the ring's right side, so that no
 # nMOS lies 20 um from a tie (LU.b) however wide the rows grow.
-foreach y_tie [list $y_tie1 $y_tie2 $y_tie3 $y_tie4 $y_tie5] {
+foreach y_tie [list $y_tie1 $y_tie2 $y_tie3 {*}$array_ties $y_tie5] {
     lay::tie_strip [expr {$left - 0.8}] $ring_right $y_tie
 }
 

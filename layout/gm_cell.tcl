@@ -294,7 +294,7 @@ foreach spec $specs {
     if {[dict exists $sides $bottom] && $bottom ni $lower_nets} { lappend lower_nets $bottom }
     if {[dict exists $sides $top] && $top ni $upper_nets} { lappend upper_nets $top }
 }
-set gap 0.9
+set gap 0.4
 set block_width [expr {-$gap}]
 foreach spec $specs {
     set block_width [expr {$block_width + [lindex $spec 1] + $gap}]

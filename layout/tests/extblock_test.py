@@ -9,15 +9,17 @@ import klayout.db as db
 SCRIPT = os.path.join(os.path.dirname(os.path.dirname(os.path.abspath(__file__))), "extblock.py")
 
 
-def resistor_gds(path, with_marker=True):
+def resistor_gds(path, with_marker=True, beside=None):
+    """One stripe 1 um wide at x = 0, and another at x = beside (dbu)."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("top")
     poly = layout.layer(5, 0)
-    top.shapes(poly).insert(db.Box(-500, 6000, 500, 6430))
-    top.shapes(poly).insert(db.Box(-500, -6430, 500, -6000))
-    if with_marker:
-        top.shapes(layout.layer(128, 0)).insert(db.Box(-500, -6000, 500, 6000))
+    for x in [0] + ([beside] if beside is not None else []):
+        top.shapes(poly).insert(db.Box(x - 500, 6000, x + 500, 6430))
+        top.shapes(poly).insert(db.Box(x - 500, -6430, x + 500, -6000))
+        if with_marker:
+            top.shapes(layout.layer(128, 0)).insert(db.Box(x - 500, -6000, x + 500, 6000))
     top.shapes(poly).insert(db.Box(5000, 0, 5130, 2000))
     layout.write(path)
 
@@ -53,6 +55,20 @@ class ExtBlockTest(unittest.TestCase):
         self.assertEqual(run(self.path).returncode, 0)
         gate = db.Region(db.Box(5000, 0, 5130, 2000))
         self.assertTrue((extblock(self.path) & gate).is_empty())
+
+    # each block reaches 680 past its stripe's centre, so stripes 1670 apart
+    # leave the least space of 0.31 um between their blocks
+    def test_joins_blocks_closer_than_the_least_space(self):
+        resistor_gds(self.path, beside=1665)
+        self.assertEqual(run(self.path).returncode, 0)
+        region = extblock(self.path)
+        self.assertEqual(region.count(), 1)
+        self.assertEqual(region.bbox(), db.Box(-680, -6610, 2345, 6610))
+
+    def test_keeps_blocks_at_the_least_space_apart(self):
+        resistor_gds(self.path, beside=1670)
+        self.assertEqual(run(self.path).returncode, 0)
+        self.assertEqual(extblock(self.path).count(), 2)
 
     def test_no_resistor_no_marker(self):
         resistor_gds(self.path, with_marker=False)

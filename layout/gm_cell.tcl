@@ -45,10 +45,10 @@ proc fitting {items lanes} {
             }
         }
     }
-    if {[lay::finger_min [llength $lanes]] <= [tcl::mathfunc::min {*}$fingers]} {
-        return $lanes
+    if {[llength $fingers] && [lay::finger_min [llength $lanes]] > [tcl::mathfunc::min {*}$fingers]} {
+        return {}
     }
-    return {}
+    return $lanes
 }
 
 # the nets that a row's channel carries: all but its lanes and the ground
@@ -88,6 +88,45 @@ proc channel_row {items lanes gates floor {tie 1}} {
         lay::drop vss $grounded $floor
     }
     list $y $extent [expr {$y + [lay::gate_top $items $gates]}]
+}
+
+# A chain of resistor segments from first to last through nodes named
+# base_1, base_2 ...; each segment starts at its lower head, so the chain
+# turns at alternate ends.
+proc chain {names base first last} {
+    set nodes [list $first]
+    for {set k 1} {$k < [llength $names]} {incr k} {
+        lappend nodes ${base}_$k
+    }
+    lappend nodes $last
+    set specs {}
+    foreach name $names k [lsearch -all $names *] {
+        set a [lindex $nodes $k]
+        set b [lindex $nodes [expr {$k + 1}]]
+        set ends [expr {$k % 2 ? [list $b $a] : [list $a $b]}]
+        lappend specs [list $name [size $name w] [size $name l] {*}$ends]
+    }
+    return $specs
+}
+
+# one side of the resistor block, p or n, from its edge to the middle
+proc block_side {side} {
+    set upper [string toupper $side]
+    set index [expr {$side eq "p" ? 1 : 2}]
+    set specs [chain RQ$index q$side g$side vcm]
+    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${upper}0 $c}] x${side}0 s$side x${side}0]
+    lappend specs {*}[chain [lmap c {A B} {string cat RX${upper}1 $c}] x${side}1 s$side x${side}1]
+    lappend specs {*}[chain [list RA${upper}2A RA${upper}2B] r${side}2 sa${side}2 ta2]
+    foreach k {3 4 5 6} {
+        lappend specs {*}[chain RA$upper$k r$side$k sa$side$k ta$k]
+    }
+    lappend specs {*}[chain R$index r$side s$side tail]
+    return $specs
+}
+
+proc row_width {items} {
+    lassign [lay::arrange 0 $items] - left right
+    expr {$right - $left}
 }
 
 units microns
@@ -155,11 +194,6 @@ foreach {name gate nets} {MQ1 gp {outn qa} MQ2 gn {outp qa} MQ3 gp {outp qb} MQ4
     lappend quad [halves $name $gate $nets]
 }
 lappend groups [list {*}[lmap half $quad {lindex $half 0}] {*}[lreverse [lmap half $quad {lindex $half 1}]]]
-
-proc row_width {items} {
-    lassign [lay::arrange 0 $items] - left right
-    expr {$right - $left}
-}
 
 set limit [expr {[lindex $pair_row 1] - [lindex $pair_row 0]}]
 set array_groups {}
@@ -249,44 +283,10 @@ foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
 }
 
-# Resistor block left of the trunks: P stripes from the edge to the middle
-# and the N stripes as their mirror, each chain's segments side by side.
-# A segment takes its chain's first node at the bottom, then alternates.
-proc chain {names w l first last} {
-    set nodes [list $first]
-    set base [string tolower [string range [lindex $names 0] 1 end-1]]
-    for {set k 1} {$k < [llength $names]} {incr k} {
-        lappend nodes ${base}_$k
-    }
-    lappend nodes $last
-    set specs {}
-    foreach name $names k [lsearch -all $names *] {
-        set a [lindex $nodes $k]
-        set b [lindex $nodes [expr {$k + 1}]]
-        lappend specs [expr {$k % 2 ? [list $name $w $l $b $a] : [list $name $w $l $a $b]}]
-    }
-    return $specs
-}
-
-proc segment {name bottom top} {
-    list $name [size $name w] [size $name l] $bottom $top
-}
-
-# The chain names are upper case in the schematic; the node names are not.
-proc side_specs {p} {
-    set P [string toupper $p]
-    set specs [list [segment RQ[expr {$p eq "p" ? 1 : 2}] g$p vcm]]
-    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${P}0 $c}] [size RX${P}0A w] [size RX${P}0A l] s$p x${p}0]
-    lappend specs {*}[chain [lmap c {A B} {string cat RX${P}1 $c}] [size RX${P}1A w] [size RX${P}1A l] s$p x${p}1]
-    lappend specs {*}[chain [list RA${P}2A RA${P}2B] [size RA${P}2A w] [size RA${P}2A l] sa${p}2 ta2]
-    foreach k {3 4 5 6} {
-        lappend specs [segment RA$P$k sa$p$k ta$k]
-    }
-    lappend specs [segment R[expr {$p eq "p" ? 1 : 2}] s$p tail]
-    return $specs
-}
-
-set specs [list {*}[side_specs p] {*}[lreverse [side_specs n]]]
+# Resistor block left of the trunks: the P side from the edge to the middle
+# and the N side as its mirror. Every net that leaves the block runs east
+# on metal5 to its trunk, so each takes a track of its own.
+set specs [list {*}[block_side p] {*}[lreverse [block_side n]]]
 set lower_nets {}
 set upper_nets {}
 foreach spec $specs {
@@ -332,21 +332,20 @@ foreach y_tie [list $y_tie1 $y_tie2 $y_tie3 {*}$array_ties $y_tie5] {
 lay::rect nwell [expr {$load_left - 1.0}] [expr {$y_load + [lay::row_foot $load_items] - 1.0}] \
     [expr {$load_right + 1.0}] [expr {$y_tap + 1.2}]
 
-# ports on the trunk ends and on the ring
-set index 1
+# ports on the trunk ends and on the ring, in the schematic's order
+set order {inp inn outp outn vbn vcm cmc vdd vss vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 foreach net $ports {
     set x [dict get $lay::trunks $net]
     box values [expr {$x - 0.2}] [expr {$ring_top - 1.4}] [expr {$x + 0.2}] [expr {$ring_top - 1.0}]
     label $net c metal4
     select area label
-    port make $index
+    port make [expr {[lsearch $order $net] + 1}]
     select clear
-    incr index
 }
 box values [expr {$ring_left - 0.05}] [expr {$y_tail - 0.05}] [expr {$ring_left + 0.05}] [expr {$y_tail + 0.05}]
 label vss c metal1
 select area label
-port make $index
+port make [expr {[lsearch $order vss] + 1}]
 select clear
 
 set width [expr {$ring_right - $ring_left + 0.6}]

@@ -179,4 +179,158 @@ test trunk-10 "a trunk beside its strap" -setup fresh -body {
     lrange [painted metal3] 1 end
 } -result {{4 0.85 6.2 1.15}}
 
+test halves-1 "an even finger count splits its fingers" -body {
+    lmap item [lay::halves $devices M1 inp {outn sp}] {
+        list [dict get $item name] [dict get $item nf] [dict get $item w] [llength [dict get $item nets]]
+    }
+} -result {{M1a 4 40.0 5} {M1b 4 40.0 5}}
+
+test halves-2 "an odd finger count keeps its fingers at half their width" -body {
+    lmap item [lay::halves $devices MT vbn {tail vss}] {
+        list [dict get $item name] [dict get $item nf] [dict get $item w] [lay::item_finger $item]
+    }
+} -result {{MTa 7 28.0 4.0} {MTb 7 28.0 4.0}}
+
+test halves-3 "an unknown device" -body {
+    lay::halves $devices M9 inp {outn sp}
+} -returnCodes error -match glob -result {*M9*}
+
+test dummy-2 "a dummy takes one finger of a row item" {
+    set item [lindex [lay::halves $devices MT vbn {tail vss}] 0]
+    set dummy [lay::dummy_of $item DT1 vss]
+    list [dict get $dummy nf] [dict get $dummy w] [dict get $dummy l] [dict get $dummy tie]
+} {1 4.0 2 vss}
+
+# two one-finger devices with l 1: 1.68 um each and 0.6 um apart
+test arrange-1 "centres and ends of a row" -body {
+    lassign [lay::arrange 1.0 [list [mos A 2 1 {a s}] [mos B 2 1 {b s}]]] centres left right
+    list [lmap x $centres {format %.2f $x}] [format %.2f $left] [format %.2f $right]
+} -result {{-0.14 2.14} -0.98 2.98}
+
+test pins-1 "pins of the named nets only, at the feet of their columns" -body {
+    lmap pin [lay::row_pins 0 [list [mos A 2 1 {a s}] [mos B 4 2 {b s}]] {a b}] {
+        lassign $pin net x dy
+        list $net [format %.2f $x] [format %.3f $dy]
+    }
+} -result {{a -2.52 -1.065} {b -0.24 -1.065} {b 2.52 -1.065}}
+
+test pins-2 "a dummy has no pins" -body {
+    lay::row_pins 0 [list [lay::dummy $devices D1 MT vss]] {vss}
+} -result {}
+
+proc vias_at {y} {
+    set count 0
+    foreach shape [painted via2] {
+        lassign $shape x1 y1 x2 y2
+        if {abs(($y1 + $y2) / 2.0 - $y) < 1e-6} { incr count }
+    }
+    return $count
+}
+
+test row-7 "a column of a net that is not a lane gets no via" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4.2 2 {a s}]] {a} {g}
+    list [vias_at -0.095] [llength [painted via2]]
+} -result {2 4}
+
+test row-8 "a device off the lanes does not limit them" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4.2 2 {a s}] [mos B 1 1 {c d}]] {a s b} {g}
+    lindex [dict get $lay::lanes b] 0 0
+} -result 0.655
+
+test row-9 "a device on one lane limits them all" -setup fresh -body {
+    lay::mos_row 0 0 [list [mos A 4.2 2 {a s}] [mos B 1 1 {b d}]] {a s b} {g}
+} -returnCodes error -result {row at 0: 3 lanes do not fit a 1.0 um finger}
+
+# pads 5 / 2 + 0.125 above the row, the second strap 0.8 higher
+test gate-top-1 "gate straps above the largest finger" {
+    format %.3f [lay::gate_top [list [mos A 4 2 {a s}] [mos B 10 2 {b s}]] {g h}]
+} 3.575
+
+# tracks share when the pins of one lie 0.85 um past the other's
+test plan-1 "two nets side by side share a track" {
+    lay::plan_channel {{a 0 0} {a 2 0} {b 2.85 0} {b 4 0}}
+} {a 0 b 0}
+
+test plan-2 "nets 0.8 um apart take two tracks" {
+    lay::plan_channel {{a 0 0} {a 2 0} {b 2.8 0} {b 4 0}}
+} {a 0 b 1}
+
+test plan-3 "the order of the pins does not change the tracks" {
+    lay::plan_channel {{b 4 0} {b 2.8 0} {a 2 0} {a 0 0}}
+} {a 0 b 1}
+
+test plan-4 "a net that leaves left takes the track of no net on its left" {
+    lay::plan_channel {{a 0 0} {b 5 0} {c 10 0}} {b left}
+} {b 0 a 1 c 0}
+
+test plan-5 "a net that leaves right takes the track of no net on its right" {
+    lay::plan_channel {{a 0 0} {b 5 0} {c 10 0}} {b right}
+} {a 0 b 0 c 1}
+
+test plan-6 "a track reaches the x of its trunk" {
+    lay::plan_channel {{a 0 0} {b 5 0}} {a 6}
+} {a 0 b 1}
+
+test plan-7 "no pins, no tracks" {
+    list [lay::plan_channel {}] [lay::track_count [lay::plan_channel {}]]
+} {{} 0}
+
+test channel-1 "a pin runs down to its track, and the track spans its pins" -setup fresh -body {
+    lay::channel {{a 0 5} {a 3 4} {b 1 5}} {a 1 b 0} 2.0 -0.75
+    list [painted metal2] [dict get $lay::lanes a] [dict get $lay::lanes b]
+} -result {{{-0.1 1.1 0.1 5} {2.9 1.1 3.1 4} {0.9 1.85 1.1 5}} {{1.25 -0.2 3.2 metal3}} {{2.0 0.8 1.2 metal3}}}
+
+test channel-2 "a track on metal5 is reached through a stack of vias" -setup fresh -body {
+    lay::channel {{a 0 0}} {a 0} 1.0 0.75 metal5
+    list [llength [painted via2]] [llength [painted via3]] [llength [painted via4]] [dict get $lay::lanes a]
+} -result {1 1 1 {{1.0 -0.2 0.2 metal5}}}
+
+test trunk-11 "a metal5 strap meets its trunk through via4" -setup fresh -body {
+    lay::strap n 1.0 0 4 metal5
+    lay::trunk n 6
+    lay::join_trunks
+    list [lrange [painted metal5] 1 end] [llength [painted via4]] [llength [painted via3]]
+} -result {{{4 0.85 6.2 1.15}} 1 0}
+
+# stripes 0.5 wide, 0.4 apart: centres at 0.25, 1.15 and 2.05
+test resistors-1 "two heads of a net side by side are joined in metal1" -setup fresh -body {
+    lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b m}} 0.4 {a b}] lower upper
+    list $lower $upper [painted metal1]
+} -result {{{a 0.25 0} {b 1.15 0}} {} {{0.25 10.335 1.15 10.625}}}
+
+test resistors-2 "a net that leaves the block keeps its pins" -setup fresh -body {
+    lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b m}} 0.4 {a b m}] lower upper
+    list $upper [painted metal1]
+} -result {{{m 0.25 10.48} {m 1.15 10.48}} {}}
+
+test resistors-3 "two heads of a net apart keep their pins" -setup fresh -body {
+    lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b c} {RC 0.5 10 d m}} 0.4 {a b c d}] lower upper
+    list $upper [painted metal1]
+} -result {{{m 0.25 10.48} {c 1.15 10.48} {m 2.05 10.48}} {}}
+
+test resistors-4 "three heads of a net keep their pins" -setup fresh -body {
+    lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b m} {RC 0.5 10 c m}} 0.4 {a b c}] lower upper
+    list [llength $upper] [painted metal1]
+} -result {3 {}}
+
+test drop-1 "a dropped column lands its via 0.35 um above the line" -setup fresh -body {
+    lay::mos_row 0 5 [list [mos A 2 1 {d vss}]] {} {g}
+    lay::drop vss A 0
+    lmap shape [list {*}[painted via1] [lindex [painted metal2] end]] {
+        lmap value $shape {format %.3f $value}
+    }
+} -result {{0.590 0.250 0.790 0.450} {0.590 0.200 0.790 3.935}}
+
+test drop-2 "a dummy drops every column" -setup fresh -body {
+    lay::mos_row 0 5 [list [lay::dummy $devices D1 MT vss]] {} {}
+    lay::drop vss D1 0
+    llength [painted via1]
+} -result 2
+
+# the plate reaches 0.6 past the 7 um cap, to 4.1; the pad starts at 4.69
+test capacitor-1 "the plates run out right on metal5, the pad clear of the plate" -setup fresh -body {
+    set pad [lay::capacitor C1 7 7 0 0 top bottom]
+    list $pad [dict get $lay::lanes top] [dict get $lay::lanes bottom] [llength [painted via5]]
+} -result {5.0 {{2.9 5.0 5.31 metal5}} {{-3.2 3.8 5.31 metal5}} 1}
+
 cleanupTests

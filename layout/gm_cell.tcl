@@ -135,13 +135,15 @@ load gm_cell
 box values 0 0 0 0
 
 # Trunks of the nets that the resistor block serves run in the channel
-# between the block and the rows, the others right of the rows.
+# between the block and the rows, the others right of the rows. The
+# capacitors' metal5 runs west to gp and gn, whose trunks come first, so
+# that it stays clear of the block's metal5 east to the other trunks.
 set tuned {2 3 4 5 6}
-set left_trunks [list vcm tail sp sn xp0 xn0 xp1 xn1 \
+set left_trunks [list gp gn vcm tail sp sn xp0 xn0 xp1 xn1 \
     {*}[lmap k $tuned {string cat sap $k}] {*}[lmap k $tuned {string cat san $k}] \
     {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {inp inn outp outn vbn cmc vdd vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6 \
-    c1 c2 cmx qa qb gp gn}
+    c1 c2 cmx qa qb}
 set sides [dict create]
 foreach net $left_trunks { dict set sides $net left }
 foreach net $right_trunks { dict set sides $net right }
@@ -274,7 +276,7 @@ set cap_pad [lay::capacitor CQ1 $cap_w $cap_l 0 $y_cq1 inp gp]
 set rows_top [expr {$y_cq1 + $cap_l / 2.0 + 0.6}]
 
 # trunk channels beside the rows
-set channel_left [expr {$left - 1.2}]
+set channel_left [expr {min($left, -$cap_w / 2.0 - 0.6) - 1.2}]
 set channel_right [expr {max($right, $cap_pad + 0.4) + 1.2}]
 foreach net $left_trunks i [lsearch -all $left_trunks *] {
     lay::trunk $net [expr {$channel_left - 0.8 * $i}]

@@ -115,7 +115,7 @@ proc lay::via {from to x y} {
     }
 }
 
-# horizontal strap of one net, in metal3 unless on metal5
+# horizontal strap of one net, in metal3 or the given layer
 proc lay::strap {net y x1 x2 {layer metal3}} {
     variable lane_width
     variable lanes
@@ -189,7 +189,8 @@ proc lay::plan_channel {pins {sides {}}} {
         dict set spans $net [list $x1 $x2]
     }
 
-    # ends 0.2 past the outer vias and 0.21 apart (M3.b, M5.b)
+    # Tracks end 0.2 past their outer vias, so two tracks on one level
+    # keep 0.45 apart, over the least space of M3.b and M5.b.
     set order [lsort -real -index 1 [lmap {net span} $spans { list $net [lindex $span 0] }]]
     set ends {}
     set plan [dict create]
@@ -486,12 +487,13 @@ proc lay::resistors {x y specs gap leaving} {
             lappend upper [list $net $hx $hy]
         }
     }
-    list $lower $upper [expr {$cursor - $gap}]
+    list $lower $upper
 }
 
-# A cmim capacitor centred at x, y, its plates run out on metal5 to the
-# right: the bottom plate low on its side, the top plate through metal6
-# and one TopVia1 beside the plate. Returns the pad's x.
+# A cmim capacitor centred at x, y, with a metal5 strap on each plate for
+# join_trunks to run out: the bottom plate's inside its right edge, low,
+# and the top plate's on a pad right of it, reached through metal6 and one
+# TopVia1, high. Returns the pad's x.
 proc lay::capacitor {name w l x y top_net bottom_net} {
     variable cells
     set key [list cap_cmim $w $l]
@@ -508,6 +510,6 @@ proc lay::capacitor {name w l x y top_net bottom_net} {
     rect via5 [expr {$via_x - 0.31}] [expr {$top_y - 0.31}] [expr {$via_x + 0.31}] [expr {$top_y + 0.31}]
     rect metal5 [expr {$via_x - 0.31}] [expr {$top_y - 0.31}] [expr {$via_x + 0.31}] [expr {$top_y + 0.31}]
     strap $top_net $top_y $via_x [expr {$via_x + 0.31}] metal5
-    strap $bottom_net $bottom_y [expr {$plate - 0.3}] [expr {$via_x + 0.31}] metal5
+    strap $bottom_net $bottom_y [expr {$plate - 0.6}] [expr {$plate - 0.3}] metal5
     return $via_x
 }

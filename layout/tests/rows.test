@@ -328,9 +328,11 @@ test drop-2 "a dummy drops every column" -setup fresh -body {
 } -result 2
 
 # the plate reaches 0.6 past the 7 um cap, to 4.1; the pad starts at 4.69
-test capacitor-1 "the plates run out right on metal5, the pad clear of the plate" -setup fresh -body {
+test capacitor-1 "a strap inside the plate's edge, and one on a pad clear of the plate" -setup fresh -body {
     set pad [lay::capacitor C1 7 7 0 0 top bottom]
-    list $pad [dict get $lay::lanes top] [dict get $lay::lanes bottom] [llength [painted via5]]
-} -result {5.0 {{2.9 5.0 5.31 metal5}} {{-3.2 3.8 5.31 metal5}} 1}
+    list $pad [lmap lane [concat [dict get $lay::lanes top] [dict get $lay::lanes bottom]] {
+        lmap value $lane {if {[string is double $value]} {format %.2f $value} else {set value}}
+    }] [llength [painted via5]]
+} -result {5.0 {{2.90 5.00 5.31 metal5} {-3.20 3.50 3.80 metal5}} 1}
 
 cleanupTests

@@ -140,8 +140,7 @@ box values 0 0 0 0
 # that it stays clear of the block's metal5 east to the other trunks.
 set tuned {2 3 4 5 6}
 set left_trunks [list gp gn vcm tail sp sn xp0 xn0 xp1 xn1 \
-    {*}[lmap k $tuned {string cat sap $k}] {*}[lmap k $tuned {string cat san $k}] \
-    {*}[lmap k $tuned {string cat ta $k}]]
+    {*}[concat {*}[lmap k $tuned {list sap$k san$k}]] {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {inp inn outp outn vbn cmc vdd vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6 \
     c1 c2 cmx qa qb}
 set sides [dict create]

@@ -141,8 +141,8 @@ box values 0 0 0 0
 set tuned {2 3 4 5 6}
 set left_trunks [list gp gn vcm tail sp sn xp0 xn0 xp1 xn1 \
     {*}[concat {*}[lmap k $tuned {list sap$k san$k}]] {*}[lmap k $tuned {string cat ta $k}]]
-set right_trunks {inp inn outp outn vbn cmc vdd vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6 \
-    c1 c2 cmx qa qb}
+set right_trunks {vdd inp outp outn inn vbn cmc cmx c1 c2 qa qb vqa vqb \
+    tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 set sides [dict create]
 foreach net $left_trunks { dict set sides $net left }
 foreach net $right_trunks { dict set sides $net right }
@@ -179,13 +179,16 @@ set y_tie2 [expr {$top + 1.0}]
 lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
     y_sink sink_row top
 
-# input pair in common centroid, each half on its own drain lane
+# Input pair in common centroid, each half on its own drain lane. Each lane
+# lies beside lanes and straps of its own half, the top one beside its own
+# gate, so that no net couples to the other half more than its mirror does.
 set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
 set y_tie3 [expr {$top + 1.0}]
-lassign [channel_row $items [fitting $items {outn sp sn outp}] {inp inn} $y_tie3] y_pair pair_row top
+lassign [channel_row $items [fitting $items {sp outn outp sn}] {inn inp} $y_tie3] y_pair pair_row top
 
 # Tuning pairs and the trim quad on the pair's output lanes, in rows as
-# wide as the input pair's, each group whole in one row.
+# wide as the input pair's, each group whole in one row; the top lane,
+# outp, lies beside the gate strap of its own half.
 set groups {}
 foreach k $tuned {
     lappend groups [centroid MAP$k inp [list outn sap$k] MAN$k inn [list outp san$k]]
@@ -214,26 +217,26 @@ set array_rows {}
 set array_ties {}
 foreach items $array_groups index [lsearch -all $array_groups *] {
     set items [flanked DA$index $items]
-    set gates {}
+    set used {}
     foreach item $items {
-        if {[dict exists $item gate] && [dict get $item gate] ni $gates} {
-            lappend gates [dict get $item gate]
-        }
+        if {[dict exists $item gate]} { lappend used [dict get $item gate] }
     }
+    set gates [lmap net {inn inp gp gn} { if {$net ni $used} continue; set net }]
     set y_tie [expr {$top + 1.0}]
     lappend array_ties $y_tie
     lassign [channel_row $items [fitting $items {outn outp}] $gates $y_tie] - row top
     lappend array_rows $row
 }
 
-# common-mode amplifier pairs, reference devices in the middle
+# common-mode amplifier pairs, reference devices in the middle; the static
+# vcm strap next to the lanes keeps outp as far from them as outn
 set items [flanked DC [list \
     [item MC1 outp {cmx c1}] \
     [item MC2 vcm {cmc c1}] \
     [item MC4 vcm {cmc c2}] \
     [item MC3 outn {cmx c2}]]]
 set y_tie5 [expr {$top + 1.0}]
-lassign [channel_row $items [fitting $items {cmx c1 c2 cmc}] {outp vcm outn} $y_tie5] y_cmfb cmfb_row top
+lassign [channel_row $items [fitting $items {cmx c1 c2 cmc}] {vcm outp outn} $y_tie5] y_cmfb cmfb_row top
 
 # loads, with the common-mode diodes at the ends
 set load_items [list \

@@ -137,11 +137,13 @@ box values 0 0 0 0
 # Trunks of the nets that the resistor block serves run in the channel
 # between the block and the rows, the others right of the rows. The
 # capacitors' metal5 runs west to gp and gn, whose trunks come first, so
-# that it stays clear of the block's metal5 east to the other trunks.
+# that it stays clear of the block's metal5 east to the other trunks. On
+# the right the outputs lie between the inputs, and those between vqa and
+# vbn, static and as long, so that each half sees the mirror of the other.
 set tuned {2 3 4 5 6}
 set left_trunks [list gp gn vcm tail sp sn xp0 xn0 xp1 xn1 \
     {*}[concat {*}[lmap k $tuned {list sap$k san$k}]] {*}[lmap k $tuned {string cat ta $k}]]
-set right_trunks {vdd inp outp outn inn vbn cmc cmx c1 c2 qa qb vqa vqb \
+set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 set sides [dict create]
 foreach net $left_trunks { dict set sides $net left }

@@ -8,16 +8,23 @@ set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)]
 set sizes [sizes::read $sizes_path]
 set devices [dict get $sizes gm_cell devices]
 
+proc known {name} {
+    if {![dict exists $::devices $name]} {
+        error "$::sizes_path: gm_cell has no device $name"
+    }
+    return $name
+}
+
 proc item {name gate nets} {
-    lay::slice $::devices $name $gate $nets
+    lay::slice $::devices [known $name] $gate $nets
 }
 
 proc halves {name gate nets} {
-    lay::halves $::devices $name $gate $nets
+    lay::halves $::devices [known $name] $gate $nets
 }
 
 proc size {name key} {
-    dict get $::devices $name $key
+    dict get $::devices [known $name] $key
 }
 
 # a common-centroid group A B B A of two devices split in halves

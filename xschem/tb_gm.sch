@@ -347,6 +347,7 @@ let gm_err_pct = 100 * (gm_us / gm_design_us - 1)
 let phase_error_deg = 180 / pi * cph(v(intp) - v(intn)) + 90
 print gm_us
 print gm_phase_deg
+set gm_at_vcm = $&gm_us
 print gm_err_pct
 print phase_error_deg
 
@@ -403,7 +404,9 @@ foreach end low high
   alter vic dc = $&volts
   ac lin 1 10meg 10meg
   let gm_err_cm_\{$end\}_pct = 100 * (1e6 * mag(i(vmp) - i(vmn)) / 2 / gm_design_us - 1)
+  let gm_cm_\{$end\}_pct = 100 * (1e6 * mag(i(vmp) - i(vmn)) / 2 / $gm_at_vcm - 1)
   print gm_err_cm_\{$end\}_pct
+  print gm_cm_\{$end\}_pct
 end
 .endc
 "}

@@ -121,8 +121,8 @@ proc block_side {side} {
     set upper [string toupper $side]
     set index [expr {$side eq "p" ? 1 : 2}]
     set specs [chain RQ$index q$side g$side vcm]
-    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${upper}0 $c}] x${side}0 s$side x${side}0]
-    lappend specs {*}[chain [lmap c {A B} {string cat RX${upper}1 $c}] x${side}1 s$side x${side}1]
+    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${upper}0 $c}] x${side}0 x${side}0 tail]
+    lappend specs {*}[chain [lmap c {A B} {string cat RX${upper}1 $c}] x${side}1 x${side}1 tail]
     lappend specs {*}[chain [list RA${upper}2A RA${upper}2B] r${side}2 sa${side}2 ta2]
     foreach k {3 4 5 6} {
         lappend specs {*}[chain RA$upper$k r$side$k sa$side$k ta$k]
@@ -182,7 +182,7 @@ foreach k $tuned {
     lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
 }
 foreach k {0 1} {
-    lappend items [item MXP$k tune$k [list xp$k tail]] [item MXN$k tune$k [list xn$k tail]]
+    lappend items [item MXP$k tune$k [list sp xp$k]] [item MXN$k tune$k [list sn xn$k]]
 }
 set y_tie2 [expr {$top + 1.0}]
 lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \

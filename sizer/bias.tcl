@@ -43,9 +43,9 @@ proc bias::divider {ratio} {
     return $best
 }
 
-# A narrow unit carried 4 times its share against a bit of 16 units drawn
-# as one wide finger, so every source of the DAC is drawn as whole units,
-# one finger each.
+# A unit drawn as one narrow finger carried about a third more than its
+# share against bits drawn as single wide fingers, so every source of the
+# DAC is whole units, one finger each.
 proc bias::pmos {units} {
     variable unit_w
     variable unit_l
@@ -64,8 +64,10 @@ proc bias::design {spec passives trim} {
     set unit_w $devices::unit_w
     set unit_l $devices::unit_l
     dict set devices MR [list model sg13_hv_nmos w $unit_w l $unit_l ng 1 m 1]
-    set share [expr {$unit_w * $diode_units / double([dict get $trim divider])}]
-    dict set devices MN1 [list model sg13_hv_nmos w $share l $unit_l ng 1 m 1]
+    # MN1 copies a share of the reference through a longer gate, so that
+    # its finger is as wide as MR's and the narrow-width effect is common
+    set share [expr {$unit_l * [dict get $trim divider] / double($diode_units)}]
+    dict set devices MN1 [list model sg13_hv_nmos w $unit_w l $share ng 1 m 1]
     dict set devices MP0 [pmos $diode_units]
     dict set devices MPA [pmos [dict get $trim fixed_a]]
     dict set devices MPB [pmos [dict get $trim fixed_b]]
@@ -79,7 +81,7 @@ proc bias::design {spec passives trim} {
     }
     set tail [dict get $trim tail]
     foreach name {MDA MDB} {
-        dict set devices $name [list model sg13_hv_nmos w [dict get $tail w] l [dict get $tail l] ng 1 m 1]
+        dict set devices $name [list model sg13_hv_nmos w [dict get $tail w] l [dict get $tail l] ng [dict get $tail ng] m 1]
     }
 
     # divider and its decoupling

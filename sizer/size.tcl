@@ -466,7 +466,7 @@ proc size::cell_devices {sizes whole} {
         dict set devices $name [list model sg13_hv_nmos w [dict get $trim w] l [dict get $trim l] ng [expr {int(ceil([dict get $trim w] / $devices::finger_max))}] m 1]
     }
     foreach name {MQA MQB} {
-        dict set devices $name [list model sg13_hv_nmos w [dict get $trim tail w] l [dict get $trim tail l] ng 1 m 1]
+        dict set devices $name [list model sg13_hv_nmos w [dict get $trim tail w] l [dict get $trim tail l] ng [dict get $trim tail ng] m 1]
     }
     return $devices
 }

@@ -111,7 +111,7 @@ proc trim::design {tables spec passives base caps} {
                             || ([dict get $trial largest] < [dict get $best largest] + 1e-9 && [dict get $trial margin] > [dict get $best margin])} {
                         set best [dict merge $trial [dict create w $w l $l divider $divider unit $unit top $top \
                             cq_um $side cq $cq rq_w $rq_w rq_l $rq_l \
-                            tail [dict create w [expr {$devices::unit_w / 2.0}] l $devices::unit_l]]]
+                            tail [dict create w [expr {$devices::unit_w / 2.0}] l $devices::unit_l ng 2]]]
                     }
                 }
             }

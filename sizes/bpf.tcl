@@ -97,8 +97,8 @@ gm_cell {
         MQ2  {model sg13_hv_nmos w 3 l 1 ng 1 m 1}
         MQ3  {model sg13_hv_nmos w 3 l 1 ng 1 m 1}
         MQ4  {model sg13_hv_nmos w 3 l 1 ng 1 m 1}
-        MQA  {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
-        MQB  {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
+        MQA  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
+        MQB  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
     }
 }
 bias {
@@ -113,7 +113,7 @@ bias {
     }
     devices {
         MR   {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
-        MN1  {model sg13_hv_nmos w 1 l 2 ng 1 m 1}
+        MN1  {model sg13_hv_nmos w 4 l 8 ng 1 m 1}
         MP0  {model sg13_hv_pmos w 8 l 2 ng 16 m 1}
         MPA  {model sg13_hv_pmos w 8.5 l 2 ng 17 m 1}
         MPB  {model sg13_hv_pmos w 5.5 l 2 ng 11 m 1}
@@ -142,8 +142,8 @@ bias {
         MSB4 {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
         MIP4 {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
         MIN4 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        MDA  {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
-        MDB  {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
+        MDA  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
+        MDB  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
         RVT1 {model rppd w 0.5 l 75.28 b 0 m 1}
         RVT2 {model rppd w 0.5 l 75.28 b 0 m 1}
         RVT3 {model rppd w 0.5 l 75.28 b 0 m 1}

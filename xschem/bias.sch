@@ -11,7 +11,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=p_MR_d sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 -200 0 0 {name=p_MR_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -170 0 1 {name=p_MR_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=p_MR_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN1 l=2u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p_MN1_d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_MN1_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 220 -170 0 1 {name=p_MN1_s sig_type=std_logic lab=vss}
@@ -157,12 +157,12 @@ C {lab_pin.sym} 3070 -280 0 1 {name=p_MIN4_d sig_type=std_logic lab=qb4}
 C {lab_pin.sym} 3030 -250 0 0 {name=p_MIN4_g sig_type=std_logic lab=qtrim4}
 C {lab_pin.sym} 3070 -220 0 1 {name=p_MIN4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3070 -250 0 1 {name=p_MIN4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 400 -50 0 0 {name=MDA l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 -50 0 0 {name=MDA l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -80 0 1 {name=p_MDA_d sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 380 -50 0 0 {name=p_MDA_g sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 420 -20 0 1 {name=p_MDA_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 -50 0 1 {name=p_MDA_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 560 -50 0 0 {name=MDB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 560 -50 0 0 {name=MDB l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 -80 0 1 {name=p_MDB_d sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 540 -50 0 0 {name=p_MDB_g sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 580 -20 0 1 {name=p_MDB_s sig_type=std_logic lab=vss}

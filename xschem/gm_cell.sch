@@ -309,12 +309,12 @@ C {lab_pin.sym} 470 270 0 1 {name=p_MQ4_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 430 300 0 0 {name=p_MQ4_g sig_type=std_logic lab=gn}
 C {lab_pin.sym} 470 330 0 1 {name=p_MQ4_s sig_type=std_logic lab=qb}
 C {lab_pin.sym} 470 300 0 1 {name=p_MQ4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 75 420 0 0 {name=MQA l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 75 420 0 0 {name=MQA l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 95 390 0 1 {name=p_MQA_d sig_type=std_logic lab=qa}
 C {lab_pin.sym} 55 420 0 0 {name=p_MQA_g sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 95 450 0 1 {name=p_MQA_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 95 420 0 1 {name=p_MQA_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 375 420 0 0 {name=MQB l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 375 420 0 0 {name=MQB l=2u w=2u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 395 390 0 1 {name=p_MQB_d sig_type=std_logic lab=qb}
 C {lab_pin.sym} 355 420 0 0 {name=p_MQB_g sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 395 450 0 1 {name=p_MQB_s sig_type=std_logic lab=vss}

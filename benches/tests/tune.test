@@ -4,52 +4,7 @@ namespace import ::tcltest::*
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 set cases [file join $root tests cases]
 
-# A pwl held flat within a quarter of each code. An empty entry, and every
-# code past the end of the list, reads 0.
-proc table_func {name values count {unit ""}} {
-    set points {}
-    for {set code 0} {$code < $count} {incr code} {
-        set value [lindex $values $code]
-        if {$value eq ""} {
-            set value 0
-        }
-        lappend points [expr {$code - 0.25}] $value$unit [expr {$code + 0.25}] $value$unit
-    }
-    return ".func $name\(x) = pwl(x, [join $points {, }])"
-}
-
-# The committed tune bench around the stand-ins, whose Gm is the list in uS
-# read at the tuning code.
-proc bench_deck {gm_values {settings {}} {params {}}} {
-    if {$params eq ""} {
-        set params [file join $::cases codes_bench.param]
-    }
-    set values [dict merge {cm_offset 0.002 cm_slope 0 gout_code 0 rside 500k} $settings]
-    set handle [open [file join $::root benches/tune.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-
-    set assignments {}
-    dict for {name value} $values {
-        lappend assignments $name=$value
-    }
-    set out [list [lindex $lines 0] ".param vdd=3.3 $assignments" \
-        [table_func gm_table $gm_values 128 u] ".func trim_table(x) = 1" ".func lead_table(x) = 0" \
-        ".include [file join $::cases gm_codes_standin.sp]"]
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.subckt (gm_cell|bias) } $line]} {
-            set inside 1
-        } elseif {$inside} {
-            if {[string match -nocase ".ends*" $line]} {
-                set inside 0
-            }
-        } else {
-            lappend out [string map [list {$ROOT/build/params/bpf.param} $params] $line]
-        }
-    }
-    join $out \n
-}
+source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
 # the committed parameters of the stand-ins with the line of one name dropped
 proc param_file {name} {
@@ -62,27 +17,6 @@ proc param_file {name} {
     }
     close $handle
     makeFile [join $kept \n] codes_bench_edited.param
-}
-
-proc figures {text} {
-    set path [makeFile $text tune_bench.cir]
-    catch {exec ngspice -b $path 2>@1} output
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
-                && [string is double -strict $value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {figures name expected tolerance} {
-    if {![dict exists $figures $name]} {
-        return "$name missing"
-    }
-    set value [dict get $figures $name]
-    expr {abs($value - $expected) <= $tolerance ? "ok" : "$name = $value, not $expected"}
 }
 
 # the rows of signoff/bpf.toml and its limits on the tune bench's figures
@@ -147,49 +81,49 @@ test tune-1.2 {one step of 1.6% among the low codes} -body {
     set figures [figures [bench_deck [ramp 68 0.6 6 0.536]]]
     list [near $figures gm_step_max_pct 1.6 1e-5] [near $figures gm_step_min_pct 0.416274 1e-5] \
         [failed_rows $figures]
-} -result {ok ok {gm_step gm_step_mc}}
+} -result {ok ok gm_step}
 
 # 0.6 + 1.6304 uS is 1.6% of 139.4 uS at code 119
 test tune-1.3 {one step of 1.6% among the high codes} -body {
     set figures [figures [bench_deck [ramp 68 0.6 120 1.6304]]]
     list [near $figures gm_step_max_pct 1.6 1e-5] [failed_rows $figures]
-} -result {ok {gm_step gm_step_mc}}
+} -result {ok gm_step}
 
 # 0.6 - 0.7396 uS is -0.2% of 69.8 uS at code 3
 test tune-1.4 {one step backwards among the low codes} -body {
     set figures [figures [bench_deck [ramp 68 0.6 4 -0.7396]]]
     list [near $figures gm_step_min_pct -0.2 1e-5] [near $figures gm_step_max_pct 0.882353 1e-5] \
         [failed_rows $figures]
-} -result {ok ok {gm_monotonic gm_monotonic_mc}}
+} -result {ok ok gm_monotonic}
 
 # 0.6 - 0.886 uS is -0.2% of 143 uS at code 125
 test tune-1.5 {one step backwards among the high codes} -body {
     set figures [figures [bench_deck [ramp 68 0.6 126 -0.886]]]
     list [near $figures gm_step_min_pct -0.2 1e-5] [near $figures gm_code_max_us 143.314 1e-4] \
         [failed_rows $figures]
-} -result {ok ok {gm_monotonic gm_monotonic_mc}}
+} -result {ok ok gm_monotonic}
 
 test tune-1.6 {a missing value in the list gives no step and fails} -body {
     set figures [figures [bench_deck [lreplace [ramp 68 0.6] 50 50 {}]]]
     list [near $figures gm_code_min_us 68.0 1e-4] [dict exists $figures gm_step_max_pct] \
         [dict exists $figures gm_step_min_pct] [failed_rows $figures]
-} -result {ok 0 0 {gm_monotonic gm_monotonic_mc gm_step gm_step_mc}}
+} -result {ok 0 0 {gm_monotonic gm_step}}
 
 test tune-1.7 {a list one short leaves code 127 without Gm, and fails} -body {
     set figures [figures [bench_deck [lrange [ramp 68 0.6] 0 126]]]
     list [near $figures gm_code_max_us 0 1e-6] [dict exists $figures gm_step_max_pct] \
         [failed_rows $figures]
-} -result {ok 0 {gm_code_max gm_code_max_mc gm_monotonic gm_monotonic_mc gm_step gm_step_mc}}
+} -result {ok 0 {gm_code_max gm_monotonic gm_step}}
 
 test tune-2.1 {Gm at code 0 just over its limit} -body {
     set figures [figures [bench_deck [ramp 69.1 0.6]]]
     list [near $figures gm_code_min_us 69.1 1e-4] [failed_rows $figures]
-} -result {ok {gm_code_min gm_code_min_mc}}
+} -result {ok gm_code_min}
 
 test tune-2.2 {Gm at code 127 just under its limit} -body {
     set figures [figures [bench_deck [ramp 66.7 0.6]]]
     list [near $figures gm_code_max_us 142.9 1e-4] [failed_rows $figures]
-} -result {ok {gm_code_max gm_code_max_mc}}
+} -result {ok gm_code_max}
 
 test tune-3.1 {common-mode error at the tuning code where it is largest, code 0} -body {
     set figures [figures [bench_deck [ramp 68 0.6] {cm_offset 0.03 cm_slope -0.0001}]]
@@ -218,6 +152,6 @@ test tune-4.1 {differential output resistance at both ends of the codes} -body {
 test tune-5.1 {no figure without the design trim code} -body {
     set figures [figures [bench_deck [ramp 68 0.6] {} [param_file gm_cell_qtrim_code]]]
     list [dict size $figures] [failed_rows $figures]
-} -result {0 {cm_error_code gm_code_max gm_code_max_mc gm_code_min gm_code_min_mc gm_monotonic gm_monotonic_mc gm_step gm_step_mc}}
+} -result {0 {cm_error_code gm_code_max gm_code_min gm_monotonic gm_step}}
 
 cleanupTests

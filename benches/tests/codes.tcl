@@ -1,0 +1,68 @@
+# A pwl held flat within a quarter of each code. An empty entry, and every
+# code past the end of the list, reads 0.
+proc table_func {name values count {unit ""}} {
+    set points {}
+    for {set code 0} {$code < $count} {incr code} {
+        set value [lindex $values $code]
+        if {$value eq ""} {
+            set value 0
+        }
+        lappend points [expr {$code - 0.25}] $value$unit [expr {$code + 0.25}] $value$unit
+    }
+    return ".func $name\(x) = pwl(x, [join $points {, }])"
+}
+
+# The committed DECK around the stand-ins, whose Gm is the list in uS read
+# at the tuning code.
+proc bench_deck {gm_values {settings {}} {params {}} {deck tune}} {
+    if {$params eq ""} {
+        set params [file join $::cases codes_bench.param]
+    }
+    set values [dict merge {cm_offset 0.002 cm_slope 0 gout_code 0 rside 500k} $settings]
+    set handle [open [file join $::root benches $deck.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+
+    set assignments {}
+    dict for {name value} $values {
+        lappend assignments $name=$value
+    }
+    set out [list [lindex $lines 0] ".param vdd=3.3 $assignments" \
+        [table_func gm_table $gm_values 128 u] ".func trim_table(x) = 1" ".func lead_table(x) = 0" \
+        ".include [file join $::cases gm_codes_standin.sp]"]
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.subckt (gm_cell|bias) } $line]} {
+            set inside 1
+        } elseif {$inside} {
+            if {[string match -nocase ".ends*" $line]} {
+                set inside 0
+            }
+        } else {
+            lappend out [string map [list {$ROOT/build/params/bpf.param} $params] $line]
+        }
+    }
+    join $out \n
+}
+
+proc figures {text} {
+    set path [makeFile $text tune_bench.cir]
+    catch {exec ngspice -b $path 2>@1} output
+    set result {}
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
+                && [string is double -strict $value]} {
+            dict set result $name $value
+        }
+    }
+    return $result
+}
+
+proc near {figures name expected tolerance} {
+    if {![dict exists $figures $name]} {
+        return "$name missing"
+    }
+    set value [dict get $figures $name]
+    expr {abs($value - $expected) <= $tolerance ? "ok" : "$name = $value, not $expected"}
+}
+

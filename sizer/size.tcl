@@ -73,8 +73,30 @@ proc size::whole {tables spec passives result factors} {
     set gm_tt [dict get $corners tt gm_us]
     set gm_factors [dict map {name figures} $corners {expr {[dict get $figures gm_us] / $gm_tt}}]
     set tuning [tuning::design $tables $spec $passives $sizes $currents $gm_factors]
-    set base [dict map {name figures} $corners {dict get $figures phase_error_deg}]
     set caps [dict map {name factor} $factors {dict get $factor cap}]
+
+    # each corner's code, its Gm nearest the design value times the cmim
+    # factor, with the figures of the code sweep
+    set codes {}
+    set tuned {}
+    dict for {name factor} $factors {
+        set values [tuning::codes $tables $passives $spec $tuning $name]
+        set code [tuning::nearest $values [expr {[dict get $spec gm_us] * 1e-6 * [dict get $factor cap]}]]
+        set steps [tuning::steps $values]
+        dict set codes $name $code
+        dict set tuned $name [dict create code $code gm_code_us [expr {1e6 * [lindex $values $code]}] \
+            gm_code_min_us [expr {1e6 * [dict get $steps first]}] gm_code_max_us [expr {1e6 * [dict get $steps last]}] \
+            gm_step_max_pct [dict get $steps step_max_pct] gm_step_min_pct [dict get $steps step_min_pct]]
+    }
+
+    # The trim starts from the device stage's phase error, to which the
+    # capacitance of the rppd and the wiring of the array at each corner's
+    # code adds a lead.
+    set base {}
+    dict for {name figures} $corners {
+        lassign [tuning::gm_at $tables $passives $spec $tuning $name [dict get $codes $name]] real imaginary
+        dict set base $name [expr {[dict get $figures phase_error_deg] + atan2($imaginary, $real) * 180.0 / $devices::pi}]
+    }
     set trim [trim::design $tables $spec $passives $base $caps]
     set bias [bias::design $spec $passives $trim]
 
@@ -92,17 +114,6 @@ proc size::whole {tables spec passives result factors} {
         }
     }
 
-    set codes {}
-    set tuned {}
-    dict for {name factor} $factors {
-        set values [tuning::codes $tables $passives $spec $tuning $name]
-        set code [tuning::nearest $values [expr {[dict get $spec gm_us] * 1e-6 * [dict get $factor cap]}]]
-        set steps [tuning::steps $values]
-        dict set codes $name $code
-        dict set tuned $name [dict create code $code gm_code_us [expr {1e6 * [lindex $values $code]}] \
-            gm_code_min_us [expr {1e6 * [dict get $steps first]}] gm_code_max_us [expr {1e6 * [dict get $steps last]}] \
-            gm_step_max_pct [dict get $steps step_max_pct] gm_step_min_pct [dict get $steps step_min_pct]]
-    }
     dict create tuning $tuning trim $trim bias $bias ratio $ratio draw $draw codes $codes tuned $tuned \
         currents [currents $spec $draw $codes]
 }

@@ -20,6 +20,9 @@ namespace eval tuning {
     # width grid of the array's devices, finer than the device stage's so
     # that the weights of the upper bits stay within a tenth of a step
     variable grid 0.01
+
+    # wiring on each source node of a pair, to the near end of its rppd
+    variable source_wire 10e-15
 }
 
 proc tuning::round_up {value step} {
@@ -188,7 +191,8 @@ proc tuning::design {tables spec passives sizes currents factors} {
     set r_main [expr {$r_nominal / $share}]
     dict set main r_w [dict get $sizes r_w]
     dict set main r_l [devices::round_to [devices::rppd_length $passives $r_main [dict get $sizes r_w]] 0.01]
-    dict set main z [chain $passives $tt [dict get $main r_w] [dict get $main r_l] 1 [omega $spec]]
+    set wire [invert [list 0.0 [expr {[omega $spec] * $tuning::source_wire}]]]
+    dict set main z [parallel [chain $passives $tt [dict get $main r_w] [dict get $main r_l] 1 [omega $spec]] $wire]
 
     set array_w [dict get $spec array_r_w_um]
     set result [dict create plan $plan weights $weights main $main bits {}]
@@ -220,43 +224,43 @@ proc tuning::design {tables spec passives sizes currents factors} {
 # |Gm| at f0 and CORNER of every code from 0 to the top, in S, for the
 # array of DESIGN: the input pair with the strings of the bits that are on
 # across its degeneration, plus the scaled pairs, each with the capacitance
-# of its rppd.
+# of its rppd and of its source wiring.
 proc tuning::codes {tables passives spec design corner} {
-    set omega [omega $spec]
-    set main [dict get $design main]
-    set corner_spec [dict get $spec corners $corner]
-    set z [chain $passives $corner_spec [dict get $main r_w] [dict get $main r_l] 1 $omega]
-    set bits [dict get $design bits]
-    set count [dict size $bits]
-    set low {}
-    foreach state {0 1 2 3} {
-        set degeneration $z
-        foreach k {0 1} {
-            if {($state >> $k) & 1 && [dict exists $bits $k]} {
-                set bit [dict get $bits $k]
-                set degeneration [parallel $degeneration \
-                    [chain $passives $corner_spec [dict get $bit r_w] [dict get $bit r_l] [dict get $bit segments] $omega]]
-            }
-        }
-        lappend low [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] $corner $degeneration]
-    }
-    set pairs {}
-    for {set k 2} {$k < $count} {incr k} {
-        set bit [dict get $bits $k]
-        set chain [chain $passives $corner_spec [dict get $bit r_w] [dict get $bit r_l] [dict get $bit segments] $omega]
-        dict set pairs $k [pair_gm $tables [dict get $main l] [dict get $bit w] [dict get $bit id] $corner $chain]
-    }
+    set count [dict size [dict get $design bits]]
     set codes {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
-        set gm [lindex $low [expr {$code & 3}]]
-        dict for {k pair} $pairs {
-            if {($code >> $k) & 1} {
-                set gm [add $gm $pair]
-            }
-        }
-        lappend codes [magnitude $gm]
+        lappend codes [magnitude [gm_at $tables $passives $spec $design $corner $code]]
     }
     return $codes
+}
+
+# complex Gm of CODE at f0 and CORNER; the wiring of each source node
+# shunts its degeneration
+proc tuning::gm_at {tables passives spec design corner code} {
+    variable source_wire
+    set omega [omega $spec]
+    set wire [invert [list 0.0 [expr {$omega * $source_wire}]]]
+    set main [dict get $design main]
+    set corner_spec [dict get $spec corners $corner]
+    set degeneration [parallel [chain $passives $corner_spec [dict get $main r_w] [dict get $main r_l] 1 $omega] $wire]
+    set bits [dict get $design bits]
+    foreach k {0 1} {
+        if {($code >> $k) & 1 && [dict exists $bits $k]} {
+            set bit [dict get $bits $k]
+            set degeneration [parallel $degeneration \
+                [chain $passives $corner_spec [dict get $bit r_w] [dict get $bit r_l] [dict get $bit segments] $omega]]
+        }
+    }
+    set gm [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] $corner $degeneration]
+    for {set k 2} {$k < [dict size $bits]} {incr k} {
+        if {!(($code >> $k) & 1)} {
+            continue
+        }
+        set bit [dict get $bits $k]
+        set chain [parallel [chain $passives $corner_spec [dict get $bit r_w] [dict get $bit r_l] [dict get $bit segments] $omega] $wire]
+        set gm [add $gm [pair_gm $tables [dict get $main l] [dict get $bit w] [dict get $bit id] $corner $chain]]
+    }
+    return $gm
 }
 
 # Span and steps of a list of Gm over the codes: the first and last, and

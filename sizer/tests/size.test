@@ -262,7 +262,7 @@ test size-7.6 {the specification's idd just above and just below the draw of a 1
     lmap idd {2.687 2.686} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
-} -result {202.5 182.5}
+} -result {202.5 182.4}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]

@@ -63,6 +63,25 @@ proc bias::split {name unit gate drain supply} {
         [piece $name $right $total $gate $mirrored b]
 }
 
+# NAME in its sized fingers as two halves, the right one mirrored when odd
+# so that sources stay outermost; one finger is no half and stays whole
+proc bias::sized {name gate pair} {
+    set count [size $name ng]
+    lassign [halves $count] left right
+    if {$left == 0} {
+        return [list {} [piece $name $count $count $gate $pair]]
+    }
+    lassign $pair drain source
+    set mirrored [expr {$right % 2 ? [list $source $drain] : $pair}]
+    list [piece $name $left $count $gate $pair a] [piece $name $right $count $gate $mirrored b]
+}
+
+# a dummy of one finger of LIKE
+proc bias::dummy_like {name like} {
+    dict create name $name model [size $like model] l [size $like l] nf 1 \
+        w [expr {double([size $like w]) / [size $like ng]}] tie vss
+}
+
 # supply tap strip under a row: n+ in the well for vdd, p+ for vss
 proc bias::tap {supply y x1 x2} {
     lassign [expr {$supply eq "vdd" ? {hvnsd hvnsc} : {hvpsd hvpsc}}] diffusion contact
@@ -245,29 +264,32 @@ for {set k 0} {$k < $bias::bits} {incr k} {
 lappend pull_up_items [bias::dummy DI2 MIP0 [size MIP0 w] vdd]
 lappend pull_down_items [bias::dummy DN2 MIN0 [size MIN0 w] vss]
 
-# reference: the diode MR halved about MN1 on fingers of MN1's width
-set ref_unit [size MN1 w]
-set ref_total [bias::fingers MR $ref_unit]
-lassign [bias::halves $ref_total] ref_left ref_right
-set reference_items [list \
-    [bias::dummy DR1 MN1 $ref_unit vss] \
-    [bias::piece MR $ref_left $ref_total iref {vss iref} a] \
-    [bias::piece MN1 1 1 iref {vss vbp}] \
-    [bias::piece MR $ref_right $ref_total iref [expr {$ref_right % 2 ? {iref vss} : {vss iref}}] b] \
-    [bias::dummy DR2 MN1 $ref_unit vss]]
-
-# trim diodes in common centroid, A B B A, half a diode a finger
-set diode_finger [expr {[size MDA w] / 2.0}]
-if {abs([size MDB w] - [size MDA w]) > 0.005} {
-    puts "bias: MDA and MDB differ in width ([size MDA w], [size MDB w] um), so their fingers differ"
+# Reference: the diode MR halved about MN1 where its finger count splits,
+# else beside it; trim diodes in common centroid, A B B A, where both
+# split. Each dummy takes the finger of its neighbour.
+lassign [bias::sized MR iref {vss iref}] ref_left ref_right
+set reference [bias::piece MN1 [size MN1 ng] [size MN1 ng] iref {vss vbp}]
+if {$ref_left eq ""} {
+    set reference_items [list [bias::dummy_like DR1 MR] $ref_right $reference [bias::dummy_like DR2 MN1]]
+} else {
+    set reference_items [list [bias::dummy_like DR1 MR] $ref_left $reference $ref_right [bias::dummy_like DR2 MR]]
 }
-set diode_items [list \
-    [bias::dummy DD1 MDA $diode_finger vss] \
-    [bias::piece MDA 1 2 vqa {vss vqa} a] \
-    [bias::piece MDB 1 2 vqb {vss vqb} a] \
-    [bias::piece MDB 1 2 vqb {vqb vss} b] \
-    [bias::piece MDA 1 2 vqa {vqa vss} b] \
-    [bias::dummy DD2 MDA $diode_finger vss]]
+
+set finger_a [expr {double([size MDA w]) / [size MDA ng]}]
+set finger_b [expr {double([size MDB w]) / [size MDB ng]}]
+if {abs($finger_a - $finger_b) > 0.005} {
+    puts "bias: MDA and MDB differ in finger ($finger_a, $finger_b um)"
+}
+lassign [bias::sized MDA vqa {vss vqa}] diode_a1 diode_a2
+lassign [bias::sized MDB vqb {vss vqb}] diode_b1 diode_b2
+if {$diode_a1 eq "" || $diode_b1 eq ""} {
+    set diode_items [list [bias::dummy_like DD1 MDA] \
+        {*}[lsearch -all -inline -not [list $diode_a1 $diode_a2 $diode_b1 $diode_b2] {}] \
+        [bias::dummy_like DD2 MDB]]
+} else {
+    set diode_items [list [bias::dummy_like DD1 MDA] $diode_a1 $diode_b1 $diode_b2 $diode_a2 \
+        [bias::dummy_like DD2 MDA]]
+}
 
 set qb {qb0 qb1 qb2 qb3 qb4}
 set qtrim {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}

@@ -169,14 +169,86 @@ test split-3 "halves carry their share of the width" -body {
     list [dict get $left name] [dict get $left w] [dict get $right name] [dict get $right w]
 } -result {MP0a 4.0 MP0b 4.0}
 
-test row-1 "a column whose net has no lane" -body {
-    set item [bias::piece MN1 1 1 iref {vss vbp}]
+test row-1 "a column whose net has no lane" -setup {
+    dict set ::devices TEST {model sg13_hv_nmos w 1 l 2 ng 1}
+} -body {
+    set item [bias::piece TEST 1 1 iref {vss vbp}]
     bias::row 0 0 [list $item] {iref} vss {iref}
-} -returnCodes error -result {row at -0.775: MN1 has a column on vbp, which has no lane}
+} -returnCodes error -result {row at -0.775: TEST has a column on vbp, which has no lane}
 
-test row-2 "a lane that no column reaches" -body {
-    set item [bias::piece MN1 1 1 iref {vss vbp}]
+test row-2 "a lane that no column reaches" -setup {
+    dict set ::devices TEST {model sg13_hv_nmos w 1 l 2 ng 1}
+} -body {
+    set item [bias::piece TEST 1 1 iref {vss vbp}]
     bias::row 0 0 [list $item] {iref} vss {vbp iref}
 } -returnCodes error -result {row at -0.775: lane iref reaches no column}
+
+test sized-1 "one finger stays whole" -setup {
+    dict set ::devices TEST {model sg13_hv_nmos w 4 l 2 ng 1}
+} -body {
+    lassign [bias::sized TEST iref {vss iref}] left right
+    list $left [dict get $right nf] [dict get $right w] [dict get $right columns]
+} -result {{} 1 4.0 {vss iref}}
+
+test sized-2 "two fingers split into mirrored halves of one finger" -setup {
+    dict set ::devices TEST {model sg13_hv_nmos w 2 l 2 ng 2}
+} -body {
+    lassign [bias::sized TEST vqa {vss vqa}] left right
+    lmap half [list $left $right] { list [dict get $half name] [dict get $half nf] [dict get $half w] [dict get $half columns] }
+} -result {{TESTa 1 1.0 {vss vqa}} {TESTb 1 1.0 {vqa vss}}}
+
+test sized-3 "three fingers put two on the right, each of the sized finger" -setup {
+    dict set ::devices TEST {model sg13_hv_nmos w 3 l 2 ng 3}
+} -body {
+    lassign [bias::sized TEST vqa {vss vqa}] left right
+    list [dict get $left nf] [dict get $left w] [dict get $right nf] [dict get $right w] [dict get $right columns]
+} -result {1 1.0 2 2.0 {vss vqa vss}}
+
+proc placed_fingers {prefix} {
+    set found {}
+    dict for {name item} $lay::placed {
+        if {[string match $prefix $name]} {
+            lappend found [list $name [dict get $item nf] [dict get $item finger]]
+        }
+    }
+    lsort -index 0 $found
+}
+
+test reference-1 "the reference devices and trim diodes in their sized fingers, with dummies" -body {
+    generate $committed
+    set fingers {}
+    foreach name {MR MN1 MDA MDB} {
+        set count 0
+        foreach entry [placed_fingers $name*] {
+            lassign $entry - nf finger
+            incr count $nf
+            if {abs($finger - double([size $name w]) / [size $name ng]) > 1e-6} { lappend fingers "$name $finger" }
+        }
+        if {$count != [size $name ng]} { lappend fingers "$name $count fingers" }
+    }
+    list $fingers [llength [placed_fingers DR*]] [llength [placed_fingers DD*]]
+} -output * -match glob -result {{} 2 2}
+
+test reference-2 "trim diodes of two fingers in the order A B B A" -body {
+    generate $committed
+    set order {}
+    foreach name [lsort -real -index 1 [lmap {name item} $lay::placed {
+            if {![regexp {^(MDA|MDB)} $name]} continue; list $name [dict get $item x] }]] {
+        lappend order [lindex $name 0]
+    }
+    set order
+} -output * -match glob -result {MDAa MDBa MDBb MDAb}
+
+test reference-3 "a diode of two fingers is halved about MN1" -body {
+    set text [sizes::read $committed]
+    dict set text bias devices MR {model sg13_hv_nmos w 4 l 2 ng 2 m 1}
+    generate [makeFile $text sizes.tcl]
+    set order {}
+    foreach name [lsort -real -index 1 [lmap {name item} $lay::placed {
+            if {![regexp {^(MR|MN1|DR)} $name]} continue; list $name [dict get $item x] }]] {
+        lappend order [lindex $name 0]
+    }
+    list $order [mismatches]
+} -output * -match glob -result {{DR1 MRa MN1 MRb DR2} {}}
 
 cleanupTests

@@ -116,19 +116,36 @@ proc chain {names base first last} {
     return $specs
 }
 
-# one side of the resistor block, p or n, from its edge to the middle
-proc block_side {side} {
-    set upper [string toupper $side]
-    set index [expr {$side eq "p" ? 1 : 2}]
-    set specs [chain RQ$index q$side g$side vcm]
-    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${upper}0 $c}] x${side}0 x${side}0 tail]
-    lappend specs {*}[chain [lmap c {A B} {string cat RX${upper}1 $c}] x${side}1 x${side}1 tail]
-    lappend specs {*}[chain [list RA${upper}2A RA${upper}2B] r${side}2 sa${side}2 ta2]
-    foreach k {3 4 5 6} {
-        lappend specs {*}[chain RA$upper$k r$side$k sa$side$k ta$k]
+# The resistor groups, each a list of its near nets, at the pairs'
+# sources, and its stripes: the P chain reversed, then the N chain, so that
+# the two near heads meet in the middle and the N side mirrors the P side.
+proc resistor_groups {} {
+    set groups {}
+    foreach {near p n} [list \
+            {gp gn} [chain RQ1 qp gp vcm] [chain RQ2 qn gn vcm] \
+            {xp0 xn0} [chain {RXP0A RXP0B RXP0C RXP0D} xp0 xp0 tail] [chain {RXN0A RXN0B RXN0C RXN0D} xn0 xn0 tail] \
+            {xp1 xn1} [chain {RXP1A RXP1B} xp1 xp1 tail] [chain {RXN1A RXN1B} xn1 xn1 tail] \
+            {sap2 san2} [chain {RAP2A RAP2B} rp2 sap2 ta2] [chain {RAN2A RAN2B} rn2 san2 ta2] \
+            {sap3 san3} [chain RAP3 rp3 sap3 ta3] [chain RAN3 rn3 san3 ta3] \
+            {sap4 san4} [chain RAP4 rp4 sap4 ta4] [chain RAN4 rn4 san4 ta4] \
+            {sap5 san5} [chain RAP5 rp5 sap5 ta5] [chain RAN5 rn5 san5 ta5] \
+            {sap6 san6} [chain RAP6 rp6 sap6 ta6] [chain RAN6 rn6 san6 ta6] \
+            {sp sn} [chain R1 rp sp tail] [chain R2 rn sn tail]] {
+        lappend groups [list $near [concat [lreverse $p] $n]]
     }
-    lappend specs {*}[chain R$index r$side s$side tail]
-    return $specs
+    return $groups
+}
+
+# the nets of a group's heads that leave it, below and above
+proc leaving_nets {specs} {
+    set lower {}
+    set upper {}
+    foreach spec $specs {
+        lassign $spec - - - bottom top
+        if {[dict exists $::sides $bottom] && $bottom ni $lower} { lappend lower $bottom }
+        if {[dict exists $::sides $top] && $top ni $upper} { lappend upper $top }
+    }
+    list $lower $upper
 }
 
 proc row_width {items} {
@@ -148,8 +165,8 @@ box values 0 0 0 0
 # the right the outputs lie between the inputs, and those between vqa and
 # vbn, static and as long, so that each half sees the mirror of the other.
 set tuned {2 3 4 5 6}
-set left_trunks [list gp gn vcm tail sp sn xp0 xn0 xp1 xn1 \
-    {*}[concat {*}[lmap k $tuned {list sap$k san$k}]] {*}[lmap k $tuned {string cat ta $k}]]
+set sources [list sp sn xp0 xn0 xp1 xn1 {*}[concat {*}[lmap k $tuned {list sap$k san$k}]]]
+set left_trunks [list gp gn {*}$sources vcm tail {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 set sides [dict create]
@@ -296,32 +313,50 @@ foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
 }
 
-# Resistor block left of the trunks: the P side from the edge to the middle
-# and the N side as its mirror. Every net that leaves the block runs east
-# on metal5 to its trunk, so each takes a track of its own.
-set specs [list {*}[block_side p] {*}[lreverse [block_side n]]]
-set lower_nets {}
-set upper_nets {}
-foreach spec $specs {
-    lassign $spec - - - bottom top
-    if {[dict exists $sides $bottom] && $bottom ni $lower_nets} { lappend lower_nets $bottom }
-    if {[dict exists $sides $top] && $top ni $upper_nets} { lappend upper_nets $top }
-}
+# Resistor block left of the trunks, in groups whose near heads sit level
+# with the straps of their sources in the rows, so that those nets need
+# only short trunks; the far ends, common-mode, take the long runs. Every
+# net that leaves the block runs east on metal5 to its trunk, so the
+# groups lie west to east from the highest to the lowest.
 set gap 0.4
-set block_width [expr {-$gap}]
-foreach spec $specs {
-    set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
+set blocks {}
+foreach group [resistor_groups] {
+    lassign $group near specs
+    lassign [leaving_nets $specs] lower_nets upper_nets
+    set target [tcl::mathfunc::min {*}[lmap net $near {
+        tcl::mathfunc::min {*}[lmap lane [dict get $lay::lanes $net] {lindex $lane 0}]
+    }]]
+    set y [expr {max($target, $ring_bottom + 2.0) + 1.0 + $lay::lane_pitch * ([llength $lower_nets] - 1)}]
+    lappend blocks [dict create y $y longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]] \
+        lower [llength $lower_nets] upper [llength $upper_nets] \
+        lower_nets $lower_nets upper_nets $upper_nets groups [list $specs]]
 }
-set longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]]
+# y is the first key of each block
+set blocks [lay::merge_blocks [lsort -real -decreasing -index 1 $blocks]]
+
+set block_width [expr {-$gap}]
+foreach block $blocks {
+    foreach spec [concat {*}[dict get $block groups]] {
+        set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
+    }
+}
 set block_right [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1) - 1.5}]
 set block_left [expr {$block_right - $block_width}]
-set y_block [expr {$ring_bottom + 1.0 + $lay::lane_pitch * ([llength $lower_nets] - 1) + 1.0}]
-lassign [lay::resistors $block_left $y_block $specs $gap [dict keys $sides]] lower upper
-set y_upper [expr {$y_block + $longest + 0.48}]
 set eastward [dict map {net side} $sides { string cat right }]
-lay::channel $lower [lay::plan_channel $lower $eastward] [expr {$y_block - 1.0}] [expr {-$lay::lane_pitch}] metal5
-lay::channel $upper [lay::plan_channel $upper $eastward] [expr {$y_upper + 1.0}] $lay::lane_pitch metal5
-set block_top [expr {$y_upper + 1.0 + $lay::lane_pitch * ([llength $upper_nets] - 1) + 0.5}]
+set cursor $block_left
+set block_top $ring_bottom
+foreach block $blocks {
+    set specs [concat {*}[dict get $block groups]]
+    set y [dict get $block y]
+    lassign [lay::resistors $cursor $y $specs $gap [dict keys $sides]] lower upper
+    set y_upper [expr {$y + [dict get $block longest] + 0.48}]
+    lay::channel $lower [lay::plan_channel $lower $eastward] [expr {$y - 1.0}] [expr {-$lay::lane_pitch}] metal5
+    lay::channel $upper [lay::plan_channel $upper $eastward] [expr {$y_upper + 1.0}] $lay::lane_pitch metal5
+    set block_top [expr {max($block_top, $y_upper + 1.0 + $lay::lane_pitch * ([dict get $block upper] - 1) + 0.5)}]
+    foreach spec $specs {
+        set cursor [expr {$cursor + [lindex $spec 1] + $gap}]
+    }
+}
 
 set ring_left [expr {$block_left - 1.5}]
 set ring_right [expr {$channel_right + 0.8 * ([llength $right_trunks] - 1) + 2.0}]

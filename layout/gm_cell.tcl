@@ -80,11 +80,13 @@ proc channel_row {items lanes gates floor {tie 1}} {
     set pins [lay::row_pins 0 $items [channel_nets $items $lanes]]
     set plan [lay::plan_channel $pins $::sides]
     set count [lay::track_count $plan]
-    set first [expr {$floor + 0.9 + $lay::lane_pitch * max($count - 1, 0)}]
+    set pitch [expr {[llength [lmap net [dict keys $plan] { if {$net ni $::sources} continue; set net }]] ?
+        $::source_pitch : $lay::lane_pitch}]
+    set first [expr {$floor + 0.9 + $pitch * max($count - 1, 0)}]
     set y [expr {$first + 0.6 - [lay::row_foot $items]}]
     set extent [lay::mos_row 0 $y $items $lanes $gates]
     lay::channel [lmap pin $pins { lassign $pin net x dy; list $net $x [expr {$y + $dy}] }] \
-        $plan $first [expr {-$lay::lane_pitch}]
+        $plan $first [expr {-$pitch}]
     if {$tie} {
         set grounded {}
         foreach item $items {
@@ -136,18 +138,6 @@ proc resistor_groups {} {
     return $groups
 }
 
-# the nets of a group's heads that leave it, below and above
-proc leaving_nets {specs} {
-    set lower {}
-    set upper {}
-    foreach spec $specs {
-        lassign $spec - - - bottom top
-        if {[dict exists $::sides $bottom] && $bottom ni $lower} { lappend lower $bottom }
-        if {[dict exists $::sides $top] && $top ni $upper} { lappend upper $top }
-    }
-    list $lower $upper
-}
-
 proc row_width {items} {
     lassign [lay::arrange 0 $items] - left right
     expr {$right - $left}
@@ -166,6 +156,10 @@ box values 0 0 0 0
 # vbn, static and as long, so that each half sees the mirror of the other.
 set tuned {2 3 4 5 6}
 set sources [list sp sn xp0 xn0 xp1 xn1 {*}[concat {*}[lmap k $tuned {list sap$k san$k}]]]
+# The sources' tracks in a row's channel run west to their trunks beside
+# each other, and their coupling adds to the load of those nodes, so a
+# channel that carries them has twice the usual pitch.
+set source_pitch [expr {2 * $lay::lane_pitch}]
 set left_trunks [list gp gn {*}$sources vcm tail {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}
@@ -306,9 +300,13 @@ set rows_top [expr {$y_cq1 + $cap_l / 2.0 + 0.6}]
 # trunk channels beside the rows
 set channel_left [expr {min($left, -$cap_w / 2.0 - 0.6) - 1.2}]
 set channel_right [expr {max($right, $cap_pad + 0.4) + 1.2}]
-foreach net $left_trunks i [lsearch -all $left_trunks *] {
-    lay::trunk $net [expr {$channel_left - 0.8 * $i}]
+# the sources' trunks twice as far apart, for the same reason as their tracks
+set x $channel_left
+foreach net $left_trunks {
+    lay::trunk $net $x
+    set x [expr {$x - ($net in $sources ? 1.6 : 0.8)}]
 }
+set trunks_left [expr {$x + 0.8}]
 foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
 }
@@ -316,46 +314,63 @@ foreach net $right_trunks i [lsearch -all $right_trunks *] {
 # Resistor block left of the trunks, in groups whose near heads sit level
 # with the straps of their sources in the rows, so that those nets need
 # only short trunks; the far ends, common-mode, take the long runs. Every
-# net that leaves the block runs east on metal5 to its trunk, so the
-# groups lie west to east from the highest to the lowest.
+# net that leaves the block runs east on metal5 to its trunk, over the
+# groups east of its own, so the groups lie west to east from the highest
+# to the lowest and no two tracks in the block come closer than the block
+# pitch, which also keeps the coupling between them small.
 set gap 0.4
-set blocks {}
+set groups {}
 foreach group [resistor_groups] {
     lassign $group near specs
-    lassign [leaving_nets $specs] lower_nets upper_nets
     set target [tcl::mathfunc::min {*}[lmap net $near {
         tcl::mathfunc::min {*}[lmap lane [dict get $lay::lanes $net] {lindex $lane 0}]
     }]]
-    set y [expr {max($target, $ring_bottom + 2.0) + 1.0 + $lay::lane_pitch * ([llength $lower_nets] - 1)}]
-    lappend blocks [dict create y $y longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]] \
-        lower [llength $lower_nets] upper [llength $upper_nets] \
-        lower_nets $lower_nets upper_nets $upper_nets groups [list $specs]]
+    lappend groups [list [expr {max($target, $ring_bottom + 2.0) + 1.0}] $specs]
 }
-# y is the first key of each block
-set blocks [lay::merge_blocks [lsort -real -decreasing -index 1 $blocks]]
+set groups [lsort -real -decreasing -index 0 $groups]
 
 set block_width [expr {-$gap}]
-foreach block $blocks {
-    foreach spec [concat {*}[dict get $block groups]] {
-        set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
-    }
+foreach spec [concat {*}[lmap group $groups {lindex $group 1}]] {
+    set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
 }
-set block_right [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1) - 1.5}]
+set block_right [expr {$trunks_left - 1.5}]
 set block_left [expr {$block_right - $block_width}]
-set eastward [dict map {net side} $sides { string cat right }]
+
+# the near nets' tracks first, as close under their groups as they fit
+set taken {}
 set cursor $block_left
-set block_top $ring_bottom
-foreach block $blocks {
-    set specs [concat {*}[dict get $block groups]]
-    set y [dict get $block y]
+set placed {}
+foreach group $groups {
+    lassign $group y specs
     lassign [lay::resistors $cursor $y $specs $gap [dict keys $sides]] lower upper
-    set y_upper [expr {$y + [dict get $block longest] + 0.48}]
-    lay::channel $lower [lay::plan_channel $lower $eastward] [expr {$y - 1.0}] [expr {-$lay::lane_pitch}] metal5
-    lay::channel $upper [lay::plan_channel $upper $eastward] [expr {$y_upper + 1.0}] $lay::lane_pitch metal5
-    set block_top [expr {max($block_top, $y_upper + 1.0 + $lay::lane_pitch * ([dict get $block upper] - 1) + 0.5)}]
+    set tracks [dict create]
+    foreach pin [lsort -real -index 1 $lower] {
+        set net [lindex $pin 0]
+        if {![dict exists $tracks $net]} {
+            dict set tracks $net [lay::free_track taken [expr {$y - 1.0}] -1 $lay::block_pitch]
+        }
+    }
+    # a plan of y values, with first 0 and step 1, puts each track at its y
+    lay::channel $lower $tracks 0 1 metal5
+    lappend placed [list $y [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]] $upper]
     foreach spec $specs {
         set cursor [expr {$cursor + [lindex $spec 1] + $gap}]
     }
+}
+
+set block_top $ring_bottom
+foreach group $placed {
+    lassign $group y longest upper
+    set y_upper [expr {$y + $longest + 0.48}]
+    set tracks [dict create]
+    foreach pin [lsort -real -index 1 $upper] {
+        set net [lindex $pin 0]
+        if {![dict exists $tracks $net]} {
+            dict set tracks $net [lay::free_track taken [expr {$y_upper + 1.0}] 1 $lay::block_pitch]
+        }
+    }
+    lay::channel $upper $tracks 0 1 metal5
+    set block_top [expr {max($block_top, $y_upper + 0.5, [tcl::mathfunc::max $ring_bottom {*}[dict values $tracks]] + 0.5)}]
 }
 
 set ring_left [expr {$block_left - 1.5}]

@@ -1,6 +1,7 @@
 namespace eval lay {
     variable cells [dict create]
     variable lane_pitch 0.75
+    variable block_pitch 1.5
     variable lane_width 0.3
     variable trunk_width 0.4
     variable device_gap 0.6
@@ -514,62 +515,14 @@ proc lay::capacitor {name w l x y top_net bottom_net} {
     return $via_x
 }
 
-# y of the metal5 tracks of a block of stripes with its lower heads at y:
-# count_lower below, count_upper above its longest stripe
-proc lay::block_tracks {y longest count_lower count_upper} {
-    variable lane_pitch
-    set tracks {}
-    for {set t 0} {$t < $count_lower} {incr t} {
-        lappend tracks [expr {$y - 1.0 - $lane_pitch * $t}]
+# The free y nearest start in the direction dir (1 up, -1 down) that keeps
+# pitch from every y taken; the y comes back taken too.
+proc lay::free_track {taken start dir pitch} {
+    upvar $taken used
+    set y $start
+    while {[llength [lmap other $used { if {abs($other - $y) >= $pitch - 1e-9} continue; set other }]]} {
+        set y [expr {$y + $dir * 0.25}]
     }
-    for {set t 0} {$t < $count_upper} {incr t} {
-        lappend tracks [expr {$y + $longest + 0.48 + 1.0 + $lane_pitch * $t}]
-    }
-    return $tracks
-}
-
-# Blocks of stripes side by side, each a dict of y, longest, lower and
-# upper (track counts) and groups. Every track runs east across the blocks
-# beyond its own, so two blocks whose tracks come closer than a lane pitch
-# become one, on the lower of their lines, with the groups of both.
-proc lay::merge_blocks {blocks} {
-    variable lane_pitch
-    set merged 1
-    while {$merged} {
-        set merged 0
-        set count [llength $blocks]
-        for {set i 0} {$i < $count && !$merged} {incr i} {
-            for {set j [expr {$i + 1}]} {$j < $count && !$merged} {incr j} {
-                if {[tracks_clash [lindex $blocks $i] [lindex $blocks $j]]} {
-                    set blocks [lreplace $blocks $i $j [join_blocks [lrange $blocks $i $j]]]
-                    set merged 1
-                }
-            }
-        }
-    }
-    return $blocks
-}
-
-proc lay::tracks_clash {a b} {
-    variable lane_pitch
-    foreach ya [block_tracks {*}[lmap key {y longest lower upper} {dict get $a $key}]] {
-        foreach yb [block_tracks {*}[lmap key {y longest lower upper} {dict get $b $key}]] {
-            if {abs($ya - $yb) < $lane_pitch - 1e-9} { return 1 }
-        }
-    }
-    return 0
-}
-
-# several blocks as one: its tracks are the distinct nets of all of them
-proc lay::join_blocks {blocks} {
-    set groups [concat {*}[lmap block $blocks {dict get $block groups}]]
-    set lower {}
-    set upper {}
-    foreach block $blocks {
-        foreach net [dict get $block lower_nets] { if {$net ni $lower} { lappend lower $net } }
-        foreach net [dict get $block upper_nets] { if {$net ni $upper} { lappend upper $net } }
-    }
-    dict create y [tcl::mathfunc::min {*}[lmap block $blocks {dict get $block y}]] \
-        longest [tcl::mathfunc::max {*}[lmap block $blocks {dict get $block longest}]] \
-        lower [llength $lower] upper [llength $upper] lower_nets $lower upper_nets $upper groups $groups
+    lappend used $y
+    return $y
 }

@@ -187,13 +187,14 @@ set y_tie1 [expr {$top + 1.0}]
 lassign [channel_row [flanked DS $items] {} [list vbn {*}[lmap k $tuned {string cat tune $k}]] $y_tie1] \
     y_switch switch_row top
 
-# common-mode sinks behind their switches, and the switches of bits 0 and 1
+# the switches of bits 0 and 1 at the end nearest the resistors, then the
+# common-mode sinks behind their switches
 set items {}
-foreach k $tuned {
-    lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
-}
 foreach k {0 1} {
     lappend items [item MXP$k tune$k [list sp xp$k]] [item MXN$k tune$k [list sn xn$k]]
+}
+foreach k $tuned {
+    lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
 }
 set y_tie2 [expr {$top + 1.0}]
 lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
@@ -300,13 +301,10 @@ set rows_top [expr {$y_cq1 + $cap_l / 2.0 + 0.6}]
 # trunk channels beside the rows
 set channel_left [expr {min($left, -$cap_w / 2.0 - 0.6) - 1.2}]
 set channel_right [expr {max($right, $cap_pad + 0.4) + 1.2}]
-# the sources' trunks twice as far apart, for the same reason as their tracks
-set x $channel_left
-foreach net $left_trunks {
-    lay::trunk $net $x
-    set x [expr {$x - ($net in $sources ? 1.6 : 0.8)}]
+foreach net $left_trunks i [lsearch -all $left_trunks *] {
+    lay::trunk $net [expr {$channel_left - 0.8 * $i}]
 }
-set trunks_left [expr {$x + 0.8}]
+set trunks_left [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1)}]
 foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
 }

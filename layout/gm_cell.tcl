@@ -118,9 +118,11 @@ proc chain {names base first last} {
     return $specs
 }
 
-# The resistor groups, each a list of its near nets, at the pairs'
-# sources, and its stripes: the P chain reversed, then the N chain, so that
-# the two near heads meet in the middle and the N side mirrors the P side.
+# The resistor groups, west to east, each a list of its near nets, at the
+# pairs' sources, and its stripes: the P chain reversed, then the N chain,
+# so that the two near heads meet in the middle and the N side mirrors the
+# P side. The groups whose sources have the longest straps in the rows lie
+# nearest the trunks.
 proc resistor_groups {} {
     set groups {}
     foreach {near p n} [list \
@@ -129,8 +131,8 @@ proc resistor_groups {} {
             {xp1 xn1} [chain {RXP1A RXP1B} xp1 xp1 tail] [chain {RXN1A RXN1B} xn1 xn1 tail] \
             {sap2 san2} [chain {RAP2A RAP2B} rp2 sap2 ta2] [chain {RAN2A RAN2B} rn2 san2 ta2] \
             {sap3 san3} [chain RAP3 rp3 sap3 ta3] [chain RAN3 rn3 san3 ta3] \
-            {sap4 san4} [chain RAP4 rp4 sap4 ta4] [chain RAN4 rn4 san4 ta4] \
             {sap5 san5} [chain RAP5 rp5 sap5 ta5] [chain RAN5 rn5 san5 ta5] \
+            {sap4 san4} [chain RAP4 rp4 sap4 ta4] [chain RAN4 rn4 san4 ta4] \
             {sap6 san6} [chain RAP6 rp6 sap6 ta6] [chain RAN6 rn6 san6 ta6] \
             {sp sn} [chain R1 rp sp tail] [chain R2 rn sn tail]] {
         lappend groups [list $near [concat [lreverse $p] $n]]
@@ -205,7 +207,7 @@ lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 t
 # gate, so that no net couples to the other half more than its mirror does.
 set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
 set y_tie3 [expr {$top + 1.0}]
-lassign [channel_row $items [fitting $items {sp outn outp sn}] {inn inp} $y_tie3] y_pair pair_row top
+lassign [channel_row $items [fitting $items {outn outp}] {inn inp} $y_tie3] y_pair pair_row top
 
 # Tuning pairs and the trim quad on the pair's output lanes, in rows as
 # wide as the input pair's, each group whole in one row; the top lane,
@@ -313,9 +315,8 @@ foreach net $right_trunks i [lsearch -all $right_trunks *] {
 # with the straps of their sources in the rows, so that those nets need
 # only short trunks; the far ends, common-mode, take the long runs. Every
 # net that leaves the block runs east on metal5 to its trunk, over the
-# groups east of its own, so the groups lie west to east from the highest
-# to the lowest and no two tracks in the block come closer than the block
-# pitch, which also keeps the coupling between them small.
+# groups east of its own, so no two tracks in the block come closer than
+# the block pitch, which also keeps the coupling between them small.
 set gap 0.4
 set groups {}
 foreach group [resistor_groups] {
@@ -325,7 +326,6 @@ foreach group [resistor_groups] {
     }]]
     lappend groups [list [expr {max($target, $ring_bottom + 2.0) + 1.0}] $specs]
 }
-set groups [lsort -real -decreasing -index 0 $groups]
 
 set block_width [expr {-$gap}]
 foreach spec [concat {*}[lmap group $groups {lindex $group 1}]] {

@@ -156,8 +156,12 @@ box values 0 0 0 0
 # that it stays clear of the block's metal5 east to the other trunks. On
 # the right the outputs lie between the inputs, and those between vqa and
 # vbn, static and as long, so that each half sees the mirror of the other.
+# The sources whose straps in the rows run longest have the trunks nearest;
+# the trunks of sp and sn, the longest, have one between them that runs
+# elsewhere.
 set tuned {2 3 4 5 6}
-set sources [list sp sn xp0 xn0 xp1 xn1 {*}[concat {*}[lmap k $tuned {list sap$k san$k}]]]
+set sources {sap6 san6 sap4 san4 sap5 san5 sap3 san3 sp sap2 sn san2 xp0 xn0 xp1 xn1}
+
 # The sources' tracks in a row's channel run west to their trunks beside
 # each other, and their coupling adds to the load of those nodes, so a
 # channel that carries them has twice the usual pitch.
@@ -312,8 +316,8 @@ foreach net $right_trunks i [lsearch -all $right_trunks *] {
 }
 
 # Resistor block left of the trunks, in groups whose near heads sit level
-# with the straps of their sources in the rows, so that those nets need
-# only short trunks; the far ends, common-mode, take the long runs. Every
+# with the highest straps of their sources in the rows, so that those nets
+# need only short trunks; the far ends, common-mode, take the long runs. Every
 # net that leaves the block runs east on metal5 to its trunk, over the
 # groups east of its own, so no two tracks in the block come closer than
 # the block pitch, which also keeps the coupling between them small.
@@ -322,7 +326,10 @@ set groups {}
 foreach group [resistor_groups] {
     lassign $group near specs
     set target [tcl::mathfunc::min {*}[lmap net $near {
-        tcl::mathfunc::min {*}[lmap lane [dict get $lay::lanes $net] {lindex $lane 0}]
+        tcl::mathfunc::max {*}[lmap lane [dict get $lay::lanes $net] {
+            if {[lindex $lane 3] ne "metal3"} continue
+            lindex $lane 0
+        }]
     }]]
     lappend groups [list [expr {max($target, $ring_bottom + 2.0) + 1.0}] $specs]
 }

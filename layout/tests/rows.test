@@ -292,6 +292,36 @@ test trunk-11 "a metal5 strap meets its trunk through via4" -setup fresh -body {
     list [lrange [painted metal5] 1 end] [llength [painted via4]] [llength [painted via3]]
 } -result {{{4 0.85 6.2 1.15}} 1 0}
 
+test free-track-1 "a free start is taken as it is" {
+    set taken {}
+    list [lay::free_track taken 10.0 -1 1.5] $taken
+} {10.0 10.0}
+
+test free-track-2 "down past a track just within the pitch" {
+    set taken {10.0}
+    lay::free_track taken 8.55 -1 1.5
+} 8.3
+
+test free-track-3 "exactly the pitch away is free" {
+    set taken {10.0}
+    lay::free_track taken 8.5 -1 1.5
+} 8.5
+
+test free-track-4 "up past the tracks above, whatever their order" {
+    set taken {12.0 10.0}
+    list [lay::free_track taken 10.0 1 1.5] [lay::free_track taken 10.0 1 1.5]
+} {13.5 15.0}
+
+test free-track-5 "up past the tracks above, the other order" {
+    set taken {10.0 12.0}
+    list [lay::free_track taken 10.0 1 1.5] [lay::free_track taken 10.0 1 1.5]
+} {13.5 15.0}
+
+test channel-3 "a plan of y values with first 0 and step 1 puts each track at its y" -setup fresh -body {
+    lay::channel {{a 0 10} {b 1 10}} {a 8.5 b 7.0} 0 1 metal5
+    list [dict get $lay::lanes a] [dict get $lay::lanes b]
+} -result {{{8.5 -0.2 0.2 metal5}} {{7.0 0.8 1.2 metal5}}}
+
 # stripes 0.5 wide, 0.4 apart: centres at 0.25, 1.15 and 2.05
 test resistors-1 "two heads of a net side by side are joined in metal1" -setup fresh -body {
     lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b m}} 0.4 {a b}] lower upper

@@ -132,9 +132,9 @@ proc resistor_groups {} {
             {sap2 san2} [chain {RAP2A RAP2B} rp2 sap2 ta2] [chain {RAN2A RAN2B} rn2 san2 ta2] \
             {sap3 san3} [chain RAP3 rp3 sap3 ta3] [chain RAN3 rn3 san3 ta3] \
             {sap5 san5} [chain RAP5 rp5 sap5 ta5] [chain RAN5 rn5 san5 ta5] \
+            {sp sn} [chain R1 rp sp tail] [chain R2 rn sn tail] \
             {sap4 san4} [chain RAP4 rp4 sap4 ta4] [chain RAN4 rn4 san4 ta4] \
-            {sap6 san6} [chain RAP6 rp6 sap6 ta6] [chain RAN6 rn6 san6 ta6] \
-            {sp sn} [chain R1 rp sp tail] [chain R2 rn sn tail]] {
+            {sap6 san6} [chain RAP6 rp6 sap6 ta6] [chain RAN6 rn6 san6 ta6]] {
         lappend groups [list $near [concat [lreverse $p] $n]]
     }
     return $groups
@@ -152,8 +152,8 @@ box values 0 0 0 0
 
 # Trunks of the nets that the resistor block serves run in the channel
 # between the block and the rows, the others right of the rows. The
-# capacitors' metal5 runs west to gp and gn, whose trunks come first, so
-# that it stays clear of the block's metal5 east to the other trunks. On
+# capacitors' metal5 runs west to gp and gn, past the sources' trunks, and
+# the block's metal5 keeps clear of it. On
 # the right the outputs lie between the inputs, and those between vqa and
 # vbn, static and as long, so that each half sees the mirror of the other.
 # The sources whose straps in the rows run longest have the trunks nearest;
@@ -166,7 +166,7 @@ set sources {sap6 san6 sap4 san4 sap5 san5 sap3 san3 sp sap2 sn san2 xp0 xn0 xp1
 # each other, and their coupling adds to the load of those nodes, so a
 # channel that carries them has twice the usual pitch.
 set source_pitch [expr {2 * $lay::lane_pitch}]
-set left_trunks [list gp gn {*}$sources vcm tail {*}[lmap k $tuned {string cat ta $k}]]
+set left_trunks [list {*}$sources gp gn vcm tail {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 set sides [dict create]
@@ -341,8 +341,12 @@ foreach spec [concat {*}[lmap group $groups {lindex $group 1}]] {
 set block_right [expr {$trunks_left - 1.5}]
 set block_left [expr {$block_right - $block_width}]
 
-# the near nets' tracks first, as close under their groups as they fit
+# the near nets' tracks first, as close under their groups as they fit,
+# clear of the capacitors' metal5
 set taken {}
+foreach lane [concat {*}[dict values $lay::lanes]] {
+    if {[lindex $lane 3] eq "metal5"} { lappend taken [lindex $lane 0] }
+}
 set cursor $block_left
 set placed {}
 foreach group $groups {

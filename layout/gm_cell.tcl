@@ -164,8 +164,8 @@ set sources {sap6 san6 sap4 san4 sap5 san5 sap3 san3 sp sap2 sn san2 xp0 xn0 xp1
 
 # The sources' tracks in a row's channel run west to their trunks beside
 # each other, and their coupling adds to the load of those nodes, so a
-# channel that carries them has twice the usual pitch.
-set source_pitch [expr {2 * $lay::lane_pitch}]
+# channel that carries them has three times the usual pitch.
+set source_pitch [expr {3 * $lay::lane_pitch}]
 set left_trunks [list {*}$sources gp gn vcm tail {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}

@@ -157,10 +157,10 @@ box values 0 0 0 0
 # the right the outputs lie between the inputs, and those between vqa and
 # vbn, static and as long, so that each half sees the mirror of the other.
 # The sources whose straps in the rows run longest have the trunks nearest;
-# the trunks of sp and sn, the longest, have one between them that runs
+# the trunks of sp and sn, the longest, each have one beside them that runs
 # elsewhere.
 set tuned {2 3 4 5 6}
-set sources {sap6 san6 sap4 san4 sap5 san5 sap3 san3 sp sap2 sn san2 xp0 xn0 xp1 xn1}
+set sources {sap6 sp san6 sn sap4 san4 sap5 san5 sap3 san3 sap2 san2 xp0 xn0 xp1 xn1}
 
 # The sources' tracks in a row's channel run west to their trunks beside
 # each other, and their coupling adds to the load of those nodes, so a

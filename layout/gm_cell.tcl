@@ -152,13 +152,12 @@ box values 0 0 0 0
 
 # Trunks of the nets that the resistor block serves run in the channel
 # between the block and the rows, the others right of the rows. The
-# capacitors' metal5 runs west to gp and gn, past the sources' trunks, and
-# the block's metal5 keeps clear of it. On
-# the right the outputs lie between the inputs, and those between vqa and
-# vbn, static and as long, so that each half sees the mirror of the other.
-# The sources whose straps in the rows run longest have the trunks nearest;
-# the trunks of sp and sn, the longest, each have one beside them that runs
-# elsewhere.
+# sources whose straps in the rows run longest have the trunks nearest;
+# those of sp and sn, the longest, each have one beside them that runs
+# elsewhere. The capacitors' metal5 runs west to gp and gn past the
+# sources' trunks, and the block's metal5 keeps clear of it. On the right
+# the outputs lie between the inputs, and those between vqa and vbn,
+# static and as long, so that each half sees the mirror of the other.
 set tuned {2 3 4 5 6}
 set sources {sap6 sp san6 sn sap4 san4 sap5 san5 sap3 san3 sap2 san2 xp0 xn0 xp1 xn1}
 
@@ -209,6 +208,7 @@ lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 t
 # Input pair in common centroid, each half on its own drain lane. Each lane
 # lies beside lanes and straps of its own half, the top one beside its own
 # gate, so that no net couples to the other half more than its mirror does.
+# The sources run in the channel, away from the drains' lanes.
 set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
 set y_tie3 [expr {$top + 1.0}]
 lassign [channel_row $items [fitting $items {outn outp}] {inn inp} $y_tie3] y_pair pair_row top
@@ -317,10 +317,10 @@ foreach net $right_trunks i [lsearch -all $right_trunks *] {
 
 # Resistor block left of the trunks, in groups whose near heads sit level
 # with the highest straps of their sources in the rows, so that those nets
-# need only short trunks; the far ends, common-mode, take the long runs. Every
-# net that leaves the block runs east on metal5 to its trunk, over the
-# groups east of its own, so no two tracks in the block come closer than
-# the block pitch, which also keeps the coupling between them small.
+# need only short trunks; the far ends, common-mode, take the long runs.
+# Every net that leaves the block runs east on metal5 to its trunk, over
+# the groups east of its own, so no two tracks in the block come closer
+# than the block pitch, which also keeps the coupling between them small.
 set gap 0.4
 set groups {}
 foreach group [resistor_groups] {

@@ -80,11 +80,13 @@ proc channel_row {items lanes gates floor {tie 1}} {
     set pins [lay::row_pins 0 $items [channel_nets $items $lanes]]
     set plan [lay::plan_channel $pins $::sides]
     set count [lay::track_count $plan]
-    set first [expr {$floor + 0.9 + $lay::lane_pitch * max($count - 1, 0)}]
+    set pitch [expr {[llength [lmap net [dict keys $plan] { if {$net ni $::sources} continue; set net }]] ?
+        $::source_pitch : $lay::lane_pitch}]
+    set first [expr {$floor + 0.9 + $pitch * max($count - 1, 0)}]
     set y [expr {$first + 0.6 - [lay::row_foot $items]}]
     set extent [lay::mos_row 0 $y $items $lanes $gates]
     lay::channel [lmap pin $pins { lassign $pin net x dy; list $net $x [expr {$y + $dy}] }] \
-        $plan $first [expr {-$lay::lane_pitch}]
+        $plan $first [expr {-$pitch}]
     if {$tie} {
         set grounded {}
         foreach item $items {
@@ -116,19 +118,26 @@ proc chain {names base first last} {
     return $specs
 }
 
-# one side of the resistor block, p or n, from its edge to the middle
-proc block_side {side} {
-    set upper [string toupper $side]
-    set index [expr {$side eq "p" ? 1 : 2}]
-    set specs [chain RQ$index q$side g$side vcm]
-    lappend specs {*}[chain [lmap c {A B C D} {string cat RX${upper}0 $c}] x${side}0 x${side}0 tail]
-    lappend specs {*}[chain [lmap c {A B} {string cat RX${upper}1 $c}] x${side}1 x${side}1 tail]
-    lappend specs {*}[chain [list RA${upper}2A RA${upper}2B] r${side}2 sa${side}2 ta2]
-    foreach k {3 4 5 6} {
-        lappend specs {*}[chain RA$upper$k r$side$k sa$side$k ta$k]
+# The resistor groups, west to east, each a list of its near nets, at the
+# pairs' sources, and its stripes: the P chain reversed, then the N chain,
+# so that the two near heads meet in the middle and the N side mirrors the
+# P side. The groups whose sources have the longest straps in the rows lie
+# nearest the trunks.
+proc resistor_groups {} {
+    set groups {}
+    foreach {near p n} [list \
+            {gp gn} [chain RQ1 qp gp vcm] [chain RQ2 qn gn vcm] \
+            {xp0 xn0} [chain {RXP0A RXP0B RXP0C RXP0D} xp0 xp0 tail] [chain {RXN0A RXN0B RXN0C RXN0D} xn0 xn0 tail] \
+            {xp1 xn1} [chain {RXP1A RXP1B} xp1 xp1 tail] [chain {RXN1A RXN1B} xn1 xn1 tail] \
+            {sap2 san2} [chain {RAP2A RAP2B} rp2 sap2 ta2] [chain {RAN2A RAN2B} rn2 san2 ta2] \
+            {sap3 san3} [chain RAP3 rp3 sap3 ta3] [chain RAN3 rn3 san3 ta3] \
+            {sap5 san5} [chain RAP5 rp5 sap5 ta5] [chain RAN5 rn5 san5 ta5] \
+            {sp sn} [chain R1 rp sp tail] [chain R2 rn sn tail] \
+            {sap4 san4} [chain RAP4 rp4 sap4 ta4] [chain RAN4 rn4 san4 ta4] \
+            {sap6 san6} [chain RAP6 rp6 sap6 ta6] [chain RAN6 rn6 san6 ta6]] {
+        lappend groups [list $near [concat [lreverse $p] $n]]
     }
-    lappend specs {*}[chain R$index r$side s$side tail]
-    return $specs
+    return $groups
 }
 
 proc row_width {items} {
@@ -143,13 +152,20 @@ box values 0 0 0 0
 
 # Trunks of the nets that the resistor block serves run in the channel
 # between the block and the rows, the others right of the rows. The
-# capacitors' metal5 runs west to gp and gn, whose trunks come first, so
-# that it stays clear of the block's metal5 east to the other trunks. On
-# the right the outputs lie between the inputs, and those between vqa and
-# vbn, static and as long, so that each half sees the mirror of the other.
+# sources whose straps in the rows run longest have the trunks nearest;
+# those of sp and sn, the longest, each have one beside them that runs
+# elsewhere. The capacitors' metal5 runs west to gp and gn past the
+# sources' trunks, and the block's metal5 keeps clear of it. On the right
+# the outputs lie between the inputs, and those between vqa and vbn,
+# static and as long, so that each half sees the mirror of the other.
 set tuned {2 3 4 5 6}
-set left_trunks [list gp gn vcm tail sp sn xp0 xn0 xp1 xn1 \
-    {*}[concat {*}[lmap k $tuned {list sap$k san$k}]] {*}[lmap k $tuned {string cat ta $k}]]
+set sources {sap6 sp san6 sn sap4 san4 sap5 san5 sap3 san3 sap2 san2 xp0 xn0 xp1 xn1}
+
+# The sources' tracks in a row's channel run west to their trunks beside
+# each other, and their coupling adds to the load of those nodes, so a
+# channel that carries them has three times the usual pitch.
+set source_pitch [expr {3 * $lay::lane_pitch}]
+set left_trunks [list {*}$sources gp gn vcm tail {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 set sides [dict create]
@@ -176,13 +192,14 @@ set y_tie1 [expr {$top + 1.0}]
 lassign [channel_row [flanked DS $items] {} [list vbn {*}[lmap k $tuned {string cat tune $k}]] $y_tie1] \
     y_switch switch_row top
 
-# common-mode sinks behind their switches, and the switches of bits 0 and 1
+# the switches of bits 0 and 1 at the end nearest the resistors, then the
+# common-mode sinks behind their switches
 set items {}
-foreach k $tuned {
-    lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
-}
 foreach k {0 1} {
     lappend items [item MXP$k tune$k [list sp xp$k]] [item MXN$k tune$k [list sn xn$k]]
+}
+foreach k $tuned {
+    lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
 }
 set y_tie2 [expr {$top + 1.0}]
 lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
@@ -191,9 +208,10 @@ lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 t
 # Input pair in common centroid, each half on its own drain lane. Each lane
 # lies beside lanes and straps of its own half, the top one beside its own
 # gate, so that no net couples to the other half more than its mirror does.
+# The sources run in the channel, away from the drains' lanes.
 set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
 set y_tie3 [expr {$top + 1.0}]
-lassign [channel_row $items [fitting $items {sp outn outp sn}] {inn inp} $y_tie3] y_pair pair_row top
+lassign [channel_row $items [fitting $items {outn outp}] {inn inp} $y_tie3] y_pair pair_row top
 
 # Tuning pairs and the trim quad on the pair's output lanes, in rows as
 # wide as the input pair's, each group whole in one row; the top lane,
@@ -292,36 +310,77 @@ set channel_right [expr {max($right, $cap_pad + 0.4) + 1.2}]
 foreach net $left_trunks i [lsearch -all $left_trunks *] {
     lay::trunk $net [expr {$channel_left - 0.8 * $i}]
 }
+set trunks_left [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1)}]
 foreach net $right_trunks i [lsearch -all $right_trunks *] {
     lay::trunk $net [expr {$channel_right + 0.8 * $i}]
 }
 
-# Resistor block left of the trunks: the P side from the edge to the middle
-# and the N side as its mirror. Every net that leaves the block runs east
-# on metal5 to its trunk, so each takes a track of its own.
-set specs [list {*}[block_side p] {*}[lreverse [block_side n]]]
-set lower_nets {}
-set upper_nets {}
-foreach spec $specs {
-    lassign $spec - - - bottom top
-    if {[dict exists $sides $bottom] && $bottom ni $lower_nets} { lappend lower_nets $bottom }
-    if {[dict exists $sides $top] && $top ni $upper_nets} { lappend upper_nets $top }
-}
+# Resistor block left of the trunks, in groups whose near heads sit level
+# with the highest straps of their sources in the rows, so that those nets
+# need only short trunks; the far ends, common-mode, take the long runs.
+# Every net that leaves the block runs east on metal5 to its trunk, over
+# the groups east of its own, so no two tracks in the block come closer
+# than the block pitch, which also keeps the coupling between them small.
 set gap 0.4
+set groups {}
+foreach group [resistor_groups] {
+    lassign $group near specs
+    set target [tcl::mathfunc::min {*}[lmap net $near {
+        tcl::mathfunc::max {*}[lmap lane [dict get $lay::lanes $net] {
+            if {[lindex $lane 3] ne "metal3"} continue
+            lindex $lane 0
+        }]
+    }]]
+    lappend groups [list [expr {max($target, $ring_bottom + 2.0) + 1.0}] $specs]
+}
+
 set block_width [expr {-$gap}]
-foreach spec $specs {
+foreach spec [concat {*}[lmap group $groups {lindex $group 1}]] {
     set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
 }
-set longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]]
-set block_right [expr {$channel_left - 0.8 * ([llength $left_trunks] - 1) - 1.5}]
+set block_right [expr {$trunks_left - 1.5}]
 set block_left [expr {$block_right - $block_width}]
-set y_block [expr {$ring_bottom + 1.0 + $lay::lane_pitch * ([llength $lower_nets] - 1) + 1.0}]
-lassign [lay::resistors $block_left $y_block $specs $gap [dict keys $sides]] lower upper
-set y_upper [expr {$y_block + $longest + 0.48}]
-set eastward [dict map {net side} $sides { string cat right }]
-lay::channel $lower [lay::plan_channel $lower $eastward] [expr {$y_block - 1.0}] [expr {-$lay::lane_pitch}] metal5
-lay::channel $upper [lay::plan_channel $upper $eastward] [expr {$y_upper + 1.0}] $lay::lane_pitch metal5
-set block_top [expr {$y_upper + 1.0 + $lay::lane_pitch * ([llength $upper_nets] - 1) + 0.5}]
+
+# the near nets' tracks first, as close under their groups as they fit,
+# clear of the capacitors' metal5
+set taken {}
+foreach lane [concat {*}[dict values $lay::lanes]] {
+    if {[lindex $lane 3] eq "metal5"} { lappend taken [lindex $lane 0] }
+}
+set cursor $block_left
+set placed {}
+foreach group $groups {
+    lassign $group y specs
+    lassign [lay::resistors $cursor $y $specs $gap [dict keys $sides]] lower upper
+    set tracks [dict create]
+    foreach pin [lsort -real -index 1 $lower] {
+        set net [lindex $pin 0]
+        if {![dict exists $tracks $net]} {
+            dict set tracks $net [lay::free_track taken [expr {$y - 1.0}] -1 $lay::block_pitch]
+        }
+    }
+    # a plan of y values, with first 0 and step 1, puts each track at its y
+    lay::channel $lower $tracks 0 1 metal5
+    lappend placed [list $y [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]] $upper]
+    foreach spec $specs {
+        set cursor [expr {$cursor + [lindex $spec 1] + $gap}]
+    }
+}
+
+set block_top $ring_bottom
+foreach group $placed {
+    lassign $group y longest upper
+    set y_upper [expr {$y + $longest + 0.48}]
+    set tracks [dict create]
+    foreach pin [lsort -real -index 1 $upper] {
+        set net [lindex $pin 0]
+        if {![dict exists $tracks $net]} {
+            dict set tracks $net [lay::free_track taken [expr {$y_upper + 1.0}] 1 $lay::block_pitch]
+        }
+    }
+    lay::channel $upper $tracks 0 1 metal5
+    set block_top [expr {max($block_top, $y_upper + 0.5, [tcl::mathfunc::max $ring_bottom {*}[dict values $tracks]] + 0.5)}]
+}
 
 set ring_left [expr {$block_left - 1.5}]
 set ring_right [expr {$channel_right + 0.8 * ([llength $right_trunks] - 1) + 2.0}]

@@ -1,6 +1,7 @@
 namespace eval lay {
     variable cells [dict create]
     variable lane_pitch 0.75
+    variable block_pitch 1.5
     variable lane_width 0.3
     variable trunk_width 0.4
     variable device_gap 0.6
@@ -512,4 +513,16 @@ proc lay::capacitor {name w l x y top_net bottom_net} {
     strap $top_net $top_y $via_x [expr {$via_x + 0.31}] metal5
     strap $bottom_net $bottom_y [expr {$plate - 0.6}] [expr {$plate - 0.3}] metal5
     return $via_x
+}
+
+# The free y nearest start in the direction dir (1 up, -1 down) that keeps
+# pitch from every y taken; the y comes back taken too.
+proc lay::free_track {taken start dir pitch} {
+    upvar $taken used
+    set y $start
+    while {[llength [lmap other $used { if {abs($other - $y) >= $pitch - 1e-9} continue; set other }]]} {
+        set y [expr {$y + $dir * 0.25}]
+    }
+    lappend used $y
+    return $y
 }

@@ -75,26 +75,32 @@ proc size::whole {tables spec passives result factors} {
     set tuning [tuning::design $tables $spec $passives $sizes $currents $gm_factors]
     set caps [dict map {name factor} $factors {dict get $factor cap}]
 
-    # each corner's code, its Gm nearest the design value times the cmim
-    # factor, with the figures of the code sweep
+    # Each corner's code, its Gm nearest the design value times the cmim
+    # factor, with the figures of the code sweep. The node capacitors of
+    # the filter do not yet leave room for the cells' own capacitance, so
+    # one cell on the node's capacitors alone tunes to a higher code.
     set codes {}
+    set alones {}
     set tuned {}
     dict for {name factor} $factors {
         set values [tuning::codes $tables $passives $spec $tuning $name]
         set code [tuning::nearest $values [expr {[dict get $spec gm_us] * 1e-6 * [dict get $factor cap]}]]
+        set alone [tuning::nearest $values [tuning::tuned $spec [dict get $factor cap]]]
         set steps [tuning::steps $values]
         dict set codes $name $code
-        dict set tuned $name [dict create code $code gm_code_us [expr {1e6 * [lindex $values $code]}] \
+        dict set alones $name $alone
+        dict set tuned $name [dict create code $code code_alone $alone gm_code_us [expr {1e6 * [lindex $values $code]}] \
             gm_code_min_us [expr {1e6 * [dict get $steps first]}] gm_code_max_us [expr {1e6 * [dict get $steps last]}] \
             gm_step_max_pct [dict get $steps step_max_pct] gm_step_min_pct [dict get $steps step_min_pct]]
     }
 
     # The trim starts from the device stage's phase error, to which the
-    # capacitance of the rppd and the wiring of the array at each corner's
-    # code adds a lead.
+    # capacitance of the rppd and the wiring of the array add a lead, at
+    # the code that tunes one cell with its own capacitance to the node's
+    # capacitors, as the trim bench does.
     set base {}
     dict for {name figures} $corners {
-        lassign [tuning::gm_at $tables $passives $spec $tuning $name [dict get $codes $name]] real imaginary
+        lassign [tuning::gm_at $tables $passives $spec $tuning $name [dict get $alones $name]] real imaginary
         dict set base $name [expr {[dict get $figures phase_error_deg] + atan2($imaginary, $real) * 180.0 / $devices::pi}]
     }
     set trim [trim::design $tables $spec $passives $base $caps]
@@ -267,7 +273,10 @@ proc size::cell {spec passives tables peak ca_max} {
         }
         set derived [derive $spec $result]
         set factors [corner_factors $derived $passives]
-        set whole [whole $tables $spec $passives $result $factors]
+        if {[catch {whole $tables $spec $passives $result $factors} whole]} {
+            lappend refused [list $units $whole]
+            continue
+        }
         if {[dict get $whole bias current] > [dict get $spec bias_ua] * 1e-6} {
             error "bias_ua: the bias cell draws [format %.1f [expr {[dict get $whole bias current] * 1e6}]] uA, more than the [dict get $spec bias_ua] uA allowed"
         }

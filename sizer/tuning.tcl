@@ -15,14 +15,19 @@ namespace eval tuning {
     variable segments {0 4 1 2 2 2}
 
     # the fingers of the bits from 3 up are the width of bit 3
-    variable unit_bit 3
+    variable unit_bit 2
 
     # width grid of the array's devices, finer than the device stage's so
     # that the weights of the upper bits stay within a tenth of a step
     variable grid 0.01
 
-    # wiring on each source node of a pair, to the near end of its rppd
-    variable source_wire 10e-15
+    # wiring on each source node of a pair, to the near end of its rppd,
+    # and the cell's own capacitance between its outputs, which the tuning
+    # must charge with the resonator's; both from the capacitance-only
+    # extraction of the layout at commit 2e4c322's successor (sums of the
+    # extracted capacitors on each net)
+    variable source_wire 15e-15
+    variable output_cap 0.12e-12
 }
 
 proc tuning::round_up {value step} {
@@ -289,6 +294,13 @@ proc tuning::steps {values} {
         }
     }
     dict create first [lindex $values 0] last [lindex $values end] step_max_pct $largest step_min_pct $least
+}
+
+# the Gm that tunes a cell to its node at f0 where cmim is CAP times its
+# typical value: the design value times CAP, and the cell's own capacitance
+proc tuning::tuned {spec cap} {
+    variable output_cap
+    expr {[dict get $spec gm_us] * 1e-6 * $cap + [omega $spec] * $output_cap}
 }
 
 # the code whose Gm is nearest TARGET

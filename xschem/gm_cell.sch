@@ -6,12 +6,12 @@ S {}
 E {}
 T {device sizes are written by make annotate (sizer/annotate.tcl) from sizes/bpf.tcl; change them there} -300 -640 0 0 0.3 0.3 {}
 T {input pair and degeneration} -40 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=54.62u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=54.62u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=p_M1_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=p_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=p_M1_s sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 -200 0 1 {name=p_M1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M2 l=1u w=54.62u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M2 l=1u w=54.62u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p_M2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 -170 0 1 {name=p_M2_s sig_type=std_logic lab=sn}
@@ -22,7 +22,7 @@ C {lab_pin.sym} 20 -50 0 1 {name=p_R1_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/rppd.sym} 220 -80 0 0 {name=R2 w=1u l=20.08u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -110 0 1 {name=p_R2_p sig_type=std_logic lab=sn}
 C {lab_pin.sym} 220 -50 0 1 {name=p_R2_m sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MT l=2u w=28.56u ng=10 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MT l=2u w=28.56u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=p_MT_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 40 0 0 {name=p_MT_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 70 0 1 {name=p_MT_s sig_type=std_logic lab=vss}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 180 -420 0 0 {name=p_ML2_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -450 0 1 {name=p_ML2_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=p_ML2_b sig_type=std_logic lab=vdd}
 T {common-mode feedback} 460 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -390 0 1 {name=p_MPX_d sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 480 -420 0 0 {name=p_MPX_g sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 520 -450 0 1 {name=p_MPX_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -420 0 1 {name=p_MPX_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.18u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -390 0 1 {name=p_MPC_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 680 -420 0 0 {name=p_MPC_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 720 -450 0 1 {name=p_MPC_s sig_type=std_logic lab=vdd}
@@ -132,12 +132,12 @@ C {lab_pin.sym} 2320 470 0 1 {name=p_MFA2_d sig_type=std_logic lab=fs2}
 C {lab_pin.sym} 2280 500 0 0 {name=p_MFA2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2320 530 0 1 {name=p_MFA2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 500 0 1 {name=p_MFA2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MAP3 l=1u w=6.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MAP3 l=1u w=6.07u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 1 {name=p_MAP3_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2380 -500 0 0 {name=p_MAP3_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2420 -470 0 1 {name=p_MAP3_s sig_type=std_logic lab=sap3}
 C {lab_pin.sym} 2420 -500 0 1 {name=p_MAP3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -500 0 0 {name=MAN3 l=1u w=6.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -500 0 0 {name=MAN3 l=1u w=6.07u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -530 0 1 {name=p_MAN3_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2580 -500 0 0 {name=p_MAN3_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2620 -470 0 1 {name=p_MAN3_s sig_type=std_logic lab=san3}
@@ -153,7 +153,7 @@ C {lab_pin.sym} 2520 370 0 1 {name=p_MSA3_d sig_type=std_logic lab=ta3}
 C {lab_pin.sym} 2480 400 0 0 {name=p_MSA3_g sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2520 430 0 1 {name=p_MSA3_s sig_type=std_logic lab=ts3}
 C {lab_pin.sym} 2520 400 0 1 {name=p_MSA3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MTA3 l=2u w=3.17u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MTA3 l=2u w=3.17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 470 0 1 {name=p_MTA3_d sig_type=std_logic lab=ts3}
 C {lab_pin.sym} 2480 500 0 0 {name=p_MTA3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 530 0 1 {name=p_MTA3_s sig_type=std_logic lab=vss}
@@ -163,17 +163,17 @@ C {lab_pin.sym} 2720 370 0 1 {name=p_MSF3_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2680 400 0 0 {name=p_MSF3_g sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2720 430 0 1 {name=p_MSF3_s sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2720 400 0 1 {name=p_MSF3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.76u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.77u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 470 0 1 {name=p_MFA3_d sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2680 500 0 0 {name=p_MFA3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2720 530 0 1 {name=p_MFA3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 500 0 1 {name=p_MFA3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=MAP4 l=1u w=12.14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=MAP4 l=1u w=12.14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -530 0 1 {name=p_MAP4_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2780 -500 0 0 {name=p_MAP4_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2820 -470 0 1 {name=p_MAP4_s sig_type=std_logic lab=sap4}
 C {lab_pin.sym} 2820 -500 0 1 {name=p_MAP4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -500 0 0 {name=MAN4 l=1u w=12.14u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -500 0 0 {name=MAN4 l=1u w=12.14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -530 0 1 {name=p_MAN4_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2980 -500 0 0 {name=p_MAN4_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3020 -470 0 1 {name=p_MAN4_s sig_type=std_logic lab=san4}
@@ -189,7 +189,7 @@ C {lab_pin.sym} 2920 370 0 1 {name=p_MSA4_d sig_type=std_logic lab=ta4}
 C {lab_pin.sym} 2880 400 0 0 {name=p_MSA4_g sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 2920 430 0 1 {name=p_MSA4_s sig_type=std_logic lab=ts4}
 C {lab_pin.sym} 2920 400 0 1 {name=p_MSA4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 500 0 0 {name=MTA4 l=2u w=6.35u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 500 0 0 {name=MTA4 l=2u w=6.35u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 470 0 1 {name=p_MTA4_d sig_type=std_logic lab=ts4}
 C {lab_pin.sym} 2880 500 0 0 {name=p_MTA4_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2920 530 0 1 {name=p_MTA4_s sig_type=std_logic lab=vss}
@@ -199,17 +199,17 @@ C {lab_pin.sym} 3120 370 0 1 {name=p_MSF4_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3080 400 0 0 {name=p_MSF4_g sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 3120 430 0 1 {name=p_MSF4_s sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3120 400 0 1 {name=p_MSF4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.52u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 470 0 1 {name=p_MFA4_d sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3080 500 0 0 {name=p_MFA4_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3120 530 0 1 {name=p_MFA4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 500 0 1 {name=p_MFA4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -500 0 0 {name=MAP5 l=1u w=24.28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -500 0 0 {name=MAP5 l=1u w=24.28u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -530 0 1 {name=p_MAP5_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3180 -500 0 0 {name=p_MAP5_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3220 -470 0 1 {name=p_MAP5_s sig_type=std_logic lab=sap5}
 C {lab_pin.sym} 3220 -500 0 1 {name=p_MAP5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -500 0 0 {name=MAN5 l=1u w=24.28u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -500 0 0 {name=MAN5 l=1u w=24.28u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -530 0 1 {name=p_MAN5_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3380 -500 0 0 {name=p_MAN5_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3420 -470 0 1 {name=p_MAN5_s sig_type=std_logic lab=san5}
@@ -225,7 +225,7 @@ C {lab_pin.sym} 3320 370 0 1 {name=p_MSA5_d sig_type=std_logic lab=ta5}
 C {lab_pin.sym} 3280 400 0 0 {name=p_MSA5_g sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 3320 430 0 1 {name=p_MSA5_s sig_type=std_logic lab=ts5}
 C {lab_pin.sym} 3320 400 0 1 {name=p_MSA5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 500 0 0 {name=MTA5 l=2u w=12.69u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 500 0 0 {name=MTA5 l=2u w=12.69u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 470 0 1 {name=p_MTA5_d sig_type=std_logic lab=ts5}
 C {lab_pin.sym} 3280 500 0 0 {name=p_MTA5_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3320 530 0 1 {name=p_MTA5_s sig_type=std_logic lab=vss}
@@ -235,17 +235,17 @@ C {lab_pin.sym} 3520 370 0 1 {name=p_MSF5_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3480 400 0 0 {name=p_MSF5_g sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 3520 430 0 1 {name=p_MSF5_s sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3520 400 0 1 {name=p_MSF5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.04u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.08u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 470 0 1 {name=p_MFA5_d sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3480 500 0 0 {name=p_MFA5_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3520 530 0 1 {name=p_MFA5_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 500 0 1 {name=p_MFA5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -500 0 0 {name=MAP6 l=1u w=48.93u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -500 0 0 {name=MAP6 l=1u w=48.93u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -530 0 1 {name=p_MAP6_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3580 -500 0 0 {name=p_MAP6_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3620 -470 0 1 {name=p_MAP6_s sig_type=std_logic lab=sap6}
 C {lab_pin.sym} 3620 -500 0 1 {name=p_MAP6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -500 0 0 {name=MAN6 l=1u w=48.93u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -500 0 0 {name=MAN6 l=1u w=48.93u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -530 0 1 {name=p_MAN6_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3780 -500 0 0 {name=p_MAN6_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3820 -470 0 1 {name=p_MAN6_s sig_type=std_logic lab=san6}
@@ -261,7 +261,7 @@ C {lab_pin.sym} 3720 370 0 1 {name=p_MSA6_d sig_type=std_logic lab=ta6}
 C {lab_pin.sym} 3680 400 0 0 {name=p_MSA6_g sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 3720 430 0 1 {name=p_MSA6_s sig_type=std_logic lab=ts6}
 C {lab_pin.sym} 3720 400 0 1 {name=p_MSA6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 500 0 0 {name=MTA6 l=2u w=25.59u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 500 0 0 {name=MTA6 l=2u w=25.59u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 470 0 1 {name=p_MTA6_d sig_type=std_logic lab=ts6}
 C {lab_pin.sym} 3680 500 0 0 {name=p_MTA6_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3720 530 0 1 {name=p_MTA6_s sig_type=std_logic lab=vss}
@@ -271,7 +271,7 @@ C {lab_pin.sym} 3920 370 0 1 {name=p_MSF6_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3880 400 0 0 {name=p_MSF6_g sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 3920 430 0 1 {name=p_MSF6_s sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3920 400 0 1 {name=p_MSF6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.13u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 470 0 1 {name=p_MFA6_d sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3880 500 0 0 {name=p_MFA6_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3920 530 0 1 {name=p_MFA6_s sig_type=std_logic lab=vss}
@@ -328,16 +328,16 @@ C {ipin.sym} -400 -310 0 0 {name=p_tune3 lab=tune3}
 C {ipin.sym} -400 -280 0 0 {name=p_tune4 lab=tune4}
 C {ipin.sym} -400 -250 0 0 {name=p_tune5 lab=tune5}
 C {ipin.sym} -400 -220 0 0 {name=p_tune6 lab=tune6}
-C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -410 0 1 {name=p_RXP0A_p sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 -350 0 1 {name=p_RXP0A_m sig_type=std_logic lab=xp0_1}
-C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -330 0 1 {name=p_RXP0B_p sig_type=std_logic lab=xp0_1}
 C {lab_pin.sym} 1220 -270 0 1 {name=p_RXP0B_m sig_type=std_logic lab=xp0_2}
-C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -250 0 1 {name=p_RXP0C_p sig_type=std_logic lab=xp0_2}
 C {lab_pin.sym} 1220 -190 0 1 {name=p_RXP0C_m sig_type=std_logic lab=xp0_3}
-C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -170 0 1 {name=p_RXP0D_p sig_type=std_logic lab=xp0_3}
 C {lab_pin.sym} 1220 -110 0 1 {name=p_RXP0D_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MXP0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -345,16 +345,16 @@ C {lab_pin.sym} 1220 370 0 1 {name=p_MXP0_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1180 400 0 0 {name=p_MXP0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1220 430 0 1 {name=p_MXP0_s sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 400 0 1 {name=p_MXP0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -410 0 1 {name=p_RXN0A_p sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 -350 0 1 {name=p_RXN0A_m sig_type=std_logic lab=xn0_1}
-C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -330 0 1 {name=p_RXN0B_p sig_type=std_logic lab=xn0_1}
 C {lab_pin.sym} 1420 -270 0 1 {name=p_RXN0B_m sig_type=std_logic lab=xn0_2}
-C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -250 0 1 {name=p_RXN0C_p sig_type=std_logic lab=xn0_2}
 C {lab_pin.sym} 1420 -190 0 1 {name=p_RXN0C_m sig_type=std_logic lab=xn0_3}
-C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=142.75u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -170 0 1 {name=p_RXN0D_p sig_type=std_logic lab=xn0_3}
 C {lab_pin.sym} 1420 -110 0 1 {name=p_RXN0D_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MXN0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -362,10 +362,10 @@ C {lab_pin.sym} 1420 370 0 1 {name=p_MXN0_d sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1380 400 0 0 {name=p_MXN0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1420 430 0 1 {name=p_MXN0_s sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 400 0 1 {name=p_MXN0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=139.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -410 0 1 {name=p_RXP1A_p sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 -350 0 1 {name=p_RXP1A_m sig_type=std_logic lab=xp1_1}
-C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=139.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -330 0 1 {name=p_RXP1B_p sig_type=std_logic lab=xp1_1}
 C {lab_pin.sym} 1620 -270 0 1 {name=p_RXP1B_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MXP1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -373,10 +373,10 @@ C {lab_pin.sym} 1620 370 0 1 {name=p_MXP1_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1580 400 0 0 {name=p_MXP1_g sig_type=std_logic lab=tune1}
 C {lab_pin.sym} 1620 430 0 1 {name=p_MXP1_s sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 400 0 1 {name=p_MXP1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=139.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -410 0 1 {name=p_RXN1A_p sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 1820 -350 0 1 {name=p_RXN1A_m sig_type=std_logic lab=xn1_1}
-C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=139.05u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -330 0 1 {name=p_RXN1B_p sig_type=std_logic lab=xn1_1}
 C {lab_pin.sym} 1820 -270 0 1 {name=p_RXN1B_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MXN1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

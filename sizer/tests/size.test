@@ -257,12 +257,12 @@ test size-7.5 {an input divider above 1} -body {
 
 # 14 units draw 2.408 mA at the ss_hot code, so just below that the tail
 # drops to 12 units and the cell to 160 uA
-# a tail of 140 uA draws 2.6861 mA at the ss_hot code, one of 120 uA less
+# a tail of 140 uA draws 2.6220 mA at the ss_hot code, one of 120 uA less
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
-    lmap idd {2.687 2.686} {
+    lmap idd {2.623 2.621} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
-} -result {202.5 182.4}
+} -result {196.9 181.6}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]

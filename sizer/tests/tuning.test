@@ -106,7 +106,7 @@ test tuning-4.3 {the array's devices} -body {
     set bits [dict get $design bits]
     list [dict get $bits 0 kind] [dict get $bits 0 segments] [dict get $bits 2 segments] \
         [dict get $bits 6 ng] [dict get $bits 3 ng] [dict get $design main ng]
-} -result {shunt 4 2 8 1 10}
+} -result {shunt 4 2 16 2 18}
 
 # bit 3 is 8 of the 121 steps of the nominal cell: 91.8 x 8 / 121 = 6.07 um,
 # its tail 48 x 8 / 121 = 3.17 um and 120 uA x 8 / 121 = 7.93 uA

@@ -4,8 +4,10 @@ source [file join $here devices.tcl]
 # The bias cell: the reference diode MR that every nMOS tail copies, a
 # share of the reference mirrored into the pMOS diode MP0 of 16 DAC
 # units, the trim DAC (fixed parts MPA and MPB, bits MU0 up steered by
-# MSA/MSB into the diodes MDA and MDB), and a divider of equal rppd
-# segments for vcm.
+# MSA/MSB into the diodes MDA and MDB), and MPV, which drives a share of
+# the reference into a string of equal rppd segments for vcm. vcm then
+# follows rppd: it falls at ff_cold, where the cell's Gm is high and a lower
+# input common mode takes some of that back, and rises at ss_hot.
 
 namespace eval bias {
     # the DAC's pMOS unit and the units of MP0
@@ -18,29 +20,8 @@ namespace eval bias {
     variable inverter_p {w 1 l 0.5}
     variable inverter_n {w 0.5 l 0.5}
 
-    # the divider has at most this many segments
-    variable segments_max 24
-}
-
-# The counts of divider segments below and above vcm whose ratio is
-# nearest RATIO, the fewest among equals
-proc bias::divider {ratio} {
-    variable segments_max
-    set best ""
-    for {set total 2} {$total <= $segments_max} {incr total} {
-        set below [expr {int(round($ratio * $total))}]
-        if {$below < 1 || $below >= $total} {
-            continue
-        }
-        set error [expr {abs(double($below) / $total - $ratio)}]
-        if {$best eq "" || $error < [lindex $best 2] - 1e-12} {
-            set best [list $below [expr {$total - $below}] $error]
-        }
-    }
-    if {$best eq ""} {
-        error "vcm_v: no divider of at most $segments_max segments gives a ratio of $ratio"
-    }
-    return $best
+    # segments of the vcm string
+    variable segments 9
 }
 
 # A unit drawn as one narrow finger carried about a third more than its
@@ -84,23 +65,20 @@ proc bias::design {spec passives trim} {
         dict set devices $name [list model sg13_hv_nmos w [dict get $tail w] l [dict get $tail l] ng [dict get $tail ng] m 1]
     }
 
-    # divider and its decoupling
-    lassign [divider [expr {[dict get $spec vcm_v] / [dict get $spec vdd_v]}]] below above
-    set count [expr {$below + $above}]
-    set segment [expr {[dict get $spec vdd_v] / ([dict get $spec vcm_ua] * 1e-6 * $count)}]
-    set length [devices::round_to [devices::rppd_length $passives $segment [dict get $spec array_r_w_um]] 0.01]
-    for {set j 1} {$j <= $above} {incr j} {
-        dict set devices RVT$j [list model rppd w [dict get $spec array_r_w_um] l $length b 0 m 1]
-    }
-    for {set j 1} {$j <= $below} {incr j} {
+    # vcm string and its decoupling
+    variable segments
+    set unit [dict get $trim unit]
+    set units [expr {max(1, int(round([dict get $spec vcm_ua] * 1e-6 / $unit)))}]
+    dict set devices MPV [pmos $units]
+    set string [expr {[dict get $spec vcm_v] / ($units * $unit)}]
+    set length [devices::round_to [devices::rppd_length $passives [expr {$string / $segments}] [dict get $spec array_r_w_um]] 0.01]
+    for {set j 1} {$j <= $segments} {incr j} {
         dict set devices RVB$j [list model rppd w [dict get $spec array_r_w_um] l $length b 0 m 1]
     }
     set side [devices::round_to [expr {sqrt([dict get $spec vcm_cap_pf] * 1e-12 / [dict get $passives carea typ])}] $devices::grid]
     dict set devices CV [list model cap_cmim w $side l $side m 1]
 
-    set unit [dict get $trim unit]
     set dac [expr {([dict get $trim fixed_a] + [dict get $trim fixed_b] + [dict get $trim top]) * $unit}]
-    set current [expr {$diode_units * $unit + $dac + [dict get $spec vcm_ua] * 1e-6}]
-    dict create devices $devices current $current ratio [expr {double($below) / $count}] \
-        below $below above $above segment_ohm $segment dac $dac
+    set current [expr {$diode_units * $unit + $dac + $units * $unit}]
+    dict create devices $devices current $current vcm_units $units string_ohm $string dac $dac
 }

@@ -208,13 +208,20 @@ proc devices::widest_overdrive {tables type role l id room headroom step} {
     return ""
 }
 
+# vcm at CORNER: the bias cell's string of rppd carries a copy of the
+# reference, so vcm follows the sheet resistance and its temperature
+proc devices::corner_vcm {spec passives name} {
+    set typ [dict create res typ temp_c 27.0]
+    expr {[dict get $spec vcm_v] * [rppd $passives [dict get $spec corners $name] 0.5 100.0] / [rppd $passives $typ 0.5 100.0]}
+}
+
 # The margin of every device's vds over its vdsat at CORNER with a signal
 # of PEAK volts on each side of every input and output, as {name margin}.
 proc devices::margins {tables spec passives sizes currents corner peak} {
     set name $corner
     set corner [dict get $spec corners $name]
     set vdd [dict get $corner vdd_v]
-    set vcm [dict get $spec vcm_v]
+    set vcm [corner_vcm $spec $passives $name]
     set units_w [dict get $sizes tail_w]
 
     set pair [point $tables n pair $name [dict get $sizes pair_l] [dict get $sizes pair_w] [dict get $currents half]]

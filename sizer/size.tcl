@@ -671,7 +671,8 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set sections [dict create \
         gm_cell [cell_section $origin $cell_values [cell_devices $sizes $whole]] \
         bias [cell_section $origin [dict create iref_ua [dict get $spec iref_ua] \
-            vcm_ratio [dict get $whole bias ratio] dac_unit_ua [expr {[dict get $trim unit] * 1e6}] \
+            vcm_units [dict get $whole bias vcm_units] string_kohm [expr {[dict get $whole bias string_ohm] / 1e3}] \
+            dac_unit_ua [expr {[dict get $trim unit] * 1e6}] \
             fixed_a_units [dict get $trim fixed_a] fixed_b_units [dict get $trim fixed_b] \
             idd_ua [expr {[dict get $whole bias current] * 1e6}]] [dict get $whole bias devices]] \
         bpf [section $origin $values] \

@@ -105,7 +105,8 @@ bias {
     origin {written by sizer/size.tcl from specs/bpf.tcl}
     design {
         iref_ua 10
-        vcm_ratio 0.529412
+        vcm_units 32
+        string_kohm 350
         dac_unit_ua 0.15625
         fixed_a_units 16
         fixed_b_units 24
@@ -144,23 +145,16 @@ bias {
         MIN4 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MDA  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
         MDB  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
-        RVT1 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT2 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT3 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT4 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT5 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT6 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT7 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVT8 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB1 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB2 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB3 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB4 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB5 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB6 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB7 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB8 {model rppd w 0.5 l 75.28 b 0 m 1}
-        RVB9 {model rppd w 0.5 l 75.28 b 0 m 1}
+        MPV  {model sg13_hv_pmos w 16 l 2 ng 32 m 1}
+        RVB1 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB2 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB3 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB4 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB5 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB6 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB7 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB8 {model rppd w 0.5 l 75.41 b 0 m 1}
+        RVB9 {model rppd w 0.5 l 75.41 b 0 m 1}
         CV   {model cap_cmim w 25.8 l 25.8 m 1}
     }
 }

@@ -167,56 +167,32 @@ C {lab_pin.sym} 580 -80 0 1 {name=p_MDB_d sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 540 -50 0 0 {name=p_MDB_g sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 580 -20 0 1 {name=p_MDB_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 580 -50 0 1 {name=p_MDB_b sig_type=std_logic lab=vss}
-T {output common-mode reference: a divider of equal rppd segments} 400 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 400 250 0 0 {name=RVT1 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 400 220 0 1 {name=p_RVT1_p sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 400 280 0 1 {name=p_RVT1_m sig_type=std_logic lab=vt1}
-C {sg13g2_pr/rppd.sym} 460 250 0 0 {name=RVT2 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 460 220 0 1 {name=p_RVT2_p sig_type=std_logic lab=vt1}
-C {lab_pin.sym} 460 280 0 1 {name=p_RVT2_m sig_type=std_logic lab=vt2}
-C {sg13g2_pr/rppd.sym} 520 250 0 0 {name=RVT3 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 520 220 0 1 {name=p_RVT3_p sig_type=std_logic lab=vt2}
-C {lab_pin.sym} 520 280 0 1 {name=p_RVT3_m sig_type=std_logic lab=vt3}
-C {sg13g2_pr/rppd.sym} 580 250 0 0 {name=RVT4 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 580 220 0 1 {name=p_RVT4_p sig_type=std_logic lab=vt3}
-C {lab_pin.sym} 580 280 0 1 {name=p_RVT4_m sig_type=std_logic lab=vt4}
-C {sg13g2_pr/rppd.sym} 640 250 0 0 {name=RVT5 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 640 220 0 1 {name=p_RVT5_p sig_type=std_logic lab=vt4}
-C {lab_pin.sym} 640 280 0 1 {name=p_RVT5_m sig_type=std_logic lab=vt5}
-C {sg13g2_pr/rppd.sym} 700 250 0 0 {name=RVT6 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 700 220 0 1 {name=p_RVT6_p sig_type=std_logic lab=vt5}
-C {lab_pin.sym} 700 280 0 1 {name=p_RVT6_m sig_type=std_logic lab=vt6}
-C {sg13g2_pr/rppd.sym} 760 250 0 0 {name=RVT7 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 760 220 0 1 {name=p_RVT7_p sig_type=std_logic lab=vt6}
-C {lab_pin.sym} 760 280 0 1 {name=p_RVT7_m sig_type=std_logic lab=vt7}
-C {sg13g2_pr/rppd.sym} 820 250 0 0 {name=RVT8 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
-C {lab_pin.sym} 820 220 0 1 {name=p_RVT8_p sig_type=std_logic lab=vt7}
-C {lab_pin.sym} 820 280 0 1 {name=p_RVT8_m sig_type=std_logic lab=vcm}
-C {sg13g2_pr/rppd.sym} 880 250 0 0 {name=RVB1 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+T {output common-mode reference: MPV drives a share of the reference into a string of equal rppd segments, so that vcm follows rppd} 400 100 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 880 250 0 0 {name=RVB1 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 880 220 0 1 {name=p_RVB1_p sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 880 280 0 1 {name=p_RVB1_m sig_type=std_logic lab=vb1}
-C {sg13g2_pr/rppd.sym} 940 250 0 0 {name=RVB2 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 940 250 0 0 {name=RVB2 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 940 220 0 1 {name=p_RVB2_p sig_type=std_logic lab=vb1}
 C {lab_pin.sym} 940 280 0 1 {name=p_RVB2_m sig_type=std_logic lab=vb2}
-C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=RVB3 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 250 0 0 {name=RVB3 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1000 220 0 1 {name=p_RVB3_p sig_type=std_logic lab=vb2}
 C {lab_pin.sym} 1000 280 0 1 {name=p_RVB3_m sig_type=std_logic lab=vb3}
-C {sg13g2_pr/rppd.sym} 1060 250 0 0 {name=RVB4 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1060 250 0 0 {name=RVB4 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1060 220 0 1 {name=p_RVB4_p sig_type=std_logic lab=vb3}
 C {lab_pin.sym} 1060 280 0 1 {name=p_RVB4_m sig_type=std_logic lab=vb4}
-C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RVB5 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1120 250 0 0 {name=RVB5 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1120 220 0 1 {name=p_RVB5_p sig_type=std_logic lab=vb4}
 C {lab_pin.sym} 1120 280 0 1 {name=p_RVB5_m sig_type=std_logic lab=vb5}
-C {sg13g2_pr/rppd.sym} 1180 250 0 0 {name=RVB6 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1180 250 0 0 {name=RVB6 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1180 220 0 1 {name=p_RVB6_p sig_type=std_logic lab=vb5}
 C {lab_pin.sym} 1180 280 0 1 {name=p_RVB6_m sig_type=std_logic lab=vb6}
-C {sg13g2_pr/rppd.sym} 1240 250 0 0 {name=RVB7 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1240 250 0 0 {name=RVB7 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1240 220 0 1 {name=p_RVB7_p sig_type=std_logic lab=vb6}
 C {lab_pin.sym} 1240 280 0 1 {name=p_RVB7_m sig_type=std_logic lab=vb7}
-C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=RVB8 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1300 250 0 0 {name=RVB8 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1300 220 0 1 {name=p_RVB8_p sig_type=std_logic lab=vb7}
 C {lab_pin.sym} 1300 280 0 1 {name=p_RVB8_m sig_type=std_logic lab=vb8}
-C {sg13g2_pr/rppd.sym} 1360 250 0 0 {name=RVB9 w=0.5u l=75.28u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1360 250 0 0 {name=RVB9 w=0.5u l=75.41u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1360 220 0 1 {name=p_RVB9_p sig_type=std_logic lab=vb8}
 C {lab_pin.sym} 1360 280 0 1 {name=p_RVB9_m sig_type=std_logic lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 400 450 0 0 {name=CV model=cap_cmim w=25.8u l=25.8u m=1 spiceprefix=X}
@@ -233,3 +209,8 @@ C {ipin.sym} -300 -310 0 0 {name=p_qtrim1 lab=qtrim1}
 C {ipin.sym} -300 -280 0 0 {name=p_qtrim2 lab=qtrim2}
 C {ipin.sym} -300 -250 0 0 {name=p_qtrim3 lab=qtrim3}
 C {ipin.sym} -300 -220 0 0 {name=p_qtrim4 lab=qtrim4}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MPV l=2u w=16u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 320 280 0 1 {name=p_MPV_d sig_type=std_logic lab=vcm}
+C {lab_pin.sym} 280 250 0 0 {name=p_MPV_g sig_type=std_logic lab=vbp}
+C {lab_pin.sym} 320 220 0 1 {name=p_MPV_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 320 250 0 1 {name=p_MPV_b sig_type=std_logic lab=vdd}

@@ -86,27 +86,28 @@ test trim-2.6 {a finer unit where the first cannot fit} -body {
     expr {[dict get $again divider] > 64 && [dict get $again largest] <= $limit * 0.999 * 0.9}
 } -result 1
 
-# bias cell: the divider nearest 1.75 / 3.3 = 0.530303 is 9 of 17 segments
-test trim-3.1 {the vcm divider} -body {
-    lassign [bias::divider [expr {1.75 / 3.3}]] below above
-    list $below $above
-} -result {9 8}
+# bias cell: 5 uA of vcm string is 32 units of 10 uA / 64, and 1.75 V at
+# 5 uA is 350 kohm, nine segments of 38.89 kohm
+set cell [bias::design $spec $passives $design]
+test trim-3.1 {the vcm string} -body {
+    list [dict get $cell vcm_units] [format %.1f [expr {[dict get $cell string_ohm] / 1e3}]] \
+        [dict get $cell devices MPV ng] [dict get $cell devices MPV w] [llength [lsearch -all [dict keys [dict get $cell devices]] RVB*]]
+} -result {32 350.0 32 16.0 9}
 
-test trim-3.2 {a ratio of a half} -body {
-    lrange [bias::divider 0.5] 0 1
-} -result {1 1}
+test trim-3.2 {a string segment of a ninth of the string} -body {
+    set segment [devices::rppd $passives [dict get $spec corners tt] 0.5 [dict get $cell devices RVB1 l]]
+    expr {abs($segment * 9 / [dict get $cell string_ohm] - 1.0) < 2e-4}
+} -result 1
 
-test trim-3.3 {no divider for a ratio of zero} -body {
-    bias::divider 0.0
-} -returnCodes error -result {vcm_v: no divider of at most 24 segments gives a ratio of 0.0}
+test trim-3.3 {a vcm current of less than half a unit still draws one} -body {
+    dict get [bias::design [dict replace $spec vcm_ua 0.05] $passives $design] vcm_units
+} -result 1
 
-# 16 units of 10 uA / 64, the DAC's fixed units and 31 bits, and 5 uA of
-# divider
+# 16 units of 10 uA / 64 in MP0, the DAC's fixed units and 31 bits, and 32
+# units in MPV
 test trim-3.4 {the bias cell's current} -body {
-    set cell [bias::design $spec $passives $design]
-    set expected [expr {(16 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31) * 10e-6 / 64 + 5e-6}]
-    list [near [dict get $cell current] $expected 1e-12] [dict get $cell below] [dict get $cell above] \
-        [dict get $cell devices MU4 ng] [dict get $cell devices MU4 w]
-} -result {1 9 8 16 8.0}
+    set expected [expr {(16 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 32) * 10e-6 / 64}]
+    list [near [dict get $cell current] $expected 1e-12] [dict get $cell devices MU4 ng] [dict get $cell devices MU4 w]
+} -result {1 16 8.0}
 
 cleanupTests

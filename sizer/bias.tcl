@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here devices.tcl]
 
 # The bias cell: the reference diode MR that every nMOS tail copies, a
-# share of the reference mirrored into the pMOS diode MP0 of 16 DAC
+# share of the reference mirrored into the pMOS diode MP0 of 64 DAC
 # units, the trim DAC (fixed parts MPA and MPB, bits MU0 up steered by
 # MSA/MSB into the diodes MDA and MDB), and MPV, which drives a share of
 # the reference into a string of equal rppd segments for vcm. vcm then
@@ -13,7 +13,7 @@ namespace eval bias {
     # the DAC's pMOS unit and the units of MP0
     variable unit_w 0.5
     variable unit_l 2.0
-    variable diode_units 16
+    variable diode_units 64
 
     # switches and inverters of the DAC
     variable switch {w 1 l 0.5}
@@ -45,10 +45,11 @@ proc bias::design {spec passives trim} {
     set unit_w $devices::unit_w
     set unit_l $devices::unit_l
     dict set devices MR [list model sg13_hv_nmos w $unit_w l $unit_l ng 1 m 1]
-    # MN1 copies a share of the reference through a longer gate, so that
-    # its finger is as wide as MR's and the narrow-width effect is common
-    set share [expr {$unit_l * [dict get $trim divider] / double($diode_units)}]
-    dict set devices MN1 [list model sg13_hv_nmos w $unit_w l $share ng 1 m 1]
+    # MN1 copies the reference's share for MP0's units at MR's length; at
+    # the first divider it is MR's twin (a longer MN1 at a quarter carried
+    # 4% more than its share)
+    set share [expr {$unit_w * $diode_units / double([dict get $trim divider])}]
+    dict set devices MN1 [list model sg13_hv_nmos w $share l $unit_l ng 1 m 1]
     dict set devices MP0 [pmos $diode_units]
     dict set devices MPA [pmos [dict get $trim fixed_a]]
     dict set devices MPB [pmos [dict get $trim fixed_b]]

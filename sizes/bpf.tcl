@@ -110,12 +110,12 @@ bias {
         dac_unit_ua 0.15625
         fixed_a_units 16
         fixed_b_units 24
-        idd_ua 18.5937
+        idd_ua 26.0937
     }
     devices {
         MR   {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
-        MN1  {model sg13_hv_nmos w 4 l 8 ng 1 m 1}
-        MP0  {model sg13_hv_pmos w 8 l 2 ng 16 m 1}
+        MN1  {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
+        MP0  {model sg13_hv_pmos w 32 l 2 ng 64 m 1}
         MPA  {model sg13_hv_pmos w 8 l 2 ng 16 m 1}
         MPB  {model sg13_hv_pmos w 12 l 2 ng 24 m 1}
         MU0  {model sg13_hv_pmos w 0.5 l 2 ng 1 m 1}

@@ -11,12 +11,12 @@ C {lab_pin.sym} 20 -230 0 1 {name=p_MR_d sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 -200 0 0 {name=p_MR_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -170 0 1 {name=p_MR_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=p_MR_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN1 l=8u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p_MN1_d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_MN1_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 220 -170 0 1 {name=p_MN1_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 220 -200 0 1 {name=p_MN1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 -420 0 0 {name=MP0 l=2u w=8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -420 0 0 {name=MP0 l=2u w=32u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 220 -390 0 1 {name=p_MP0_d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -420 0 0 {name=p_MP0_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -450 0 1 {name=p_MP0_s sig_type=std_logic lab=vdd}

@@ -103,10 +103,10 @@ test trim-3.3 {a vcm current of less than half a unit still draws one} -body {
     dict get [bias::design [dict replace $spec vcm_ua 0.05] $passives $design] vcm_units
 } -result 1
 
-# 16 units of 10 uA / 64 in MP0, the DAC's fixed units and 31 bits, and 32
+# 64 units of 10 uA / 64 in MP0, the DAC's fixed units and 31 bits, and 32
 # units in MPV
 test trim-3.4 {the bias cell's current} -body {
-    set expected [expr {(16 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 32) * 10e-6 / 64}]
+    set expected [expr {(64 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 32) * 10e-6 / 64}]
     list [near [dict get $cell current] $expected 1e-12] [dict get $cell devices MU4 ng] [dict get $cell devices MU4 w]
 } -result {1 16 8.0}
 

@@ -226,12 +226,13 @@ cellname create bias
 load bias
 box values 0 0 0 0
 
-# current sources: equal fingers of the LSB source's width, each device
-# halved about the centre so that all share one centroid
+# Current sources: equal fingers of the LSB source's width, each device
+# halved about the centre so that all share one centroid. The vcm source
+# is outermost and the trim DAC's nearest the centre.
 set unit [size MU0 w]
 set left_half {}
 set right_half {}
-foreach {name drain} {MP0 vbp MPA vqa MPB vqb MU4 du4 MU3 du3 MU2 du2 MU1 du1} {
+foreach {name drain} {MPV vcm MP0 vbp MPA vqa MPB vqb MU4 du4 MU3 du3 MU2 du2 MU1 du1} {
     lassign [bias::split $name $unit vbp $drain vdd] a b
     lappend left_half $a
     set right_half [linsert $right_half 0 $b]
@@ -243,7 +244,7 @@ set source_items [concat \
     [list $centre] \
     $right_half \
     [list [bias::dummy DU2 MU0 $unit vdd]]]
-set source_row [bias::row 0 0 $source_items {vbp} vdd {vbp vqa vqb du0 du1 du2 du3 du4}]
+set source_row [bias::row 0 0 $source_items {vbp} vdd {vbp vqa vqb du0 du1 du2 du3 du4 vcm}]
 set source_well [bias::well [list $source_row]]
 
 # switches and inverters
@@ -319,25 +320,31 @@ foreach net $trunk_nets i [lsearch -all $trunk_nets *] {
 }
 set channel_left [expr {$channel_right - 0.8 * ([llength $trunk_nets] - 1) - 0.2}]
 
-# vcm divider: 17 stripes with a dummy at each end, the chain folded so
+# vcm string: nine stripes with a dummy at each end, the chain folded so
 # that stripe k meets stripe k + 1 on the left when k is odd
 set stripes {}
-for {set k 1} {$k <= 8} {incr k} { lappend stripes RVT$k }
 for {set k 1} {$k <= 9} {incr k} { lappend stripes RVB$k }
+set last [llength $stripes]
 set pitch $bias::stripe_pitch
-set r_length [size RVT1 l]
-set r_cell [lay::resistor [size RVT1 w] $r_length]
+set r_length [size RVB1 l]
+set r_width [size RVB1 w]
+foreach name $stripes {
+    if {abs([size $name l] - $r_length) > 1e-6 || abs([size $name w] - $r_width) > 1e-6} {
+        error "bias: $name is [size $name w] by [size $name l] um, not $r_width by $r_length um as RVB1; the string is drawn in equal stripes"
+    }
+}
+set r_cell [lay::resistor $r_width $r_length]
 set head [expr {$r_length / 2.0 + 0.24}]
 set y_stripe0 [expr {$band_top - 1.0}]
 proc stripe_y {index} {
     expr {$::y_stripe0 - $index * $::pitch}
 }
-set y_vcm [expr {([stripe_y 8] + [stripe_y 9]) / 2.0}]
 
-# decoupling cap left of the channel, centred on the divider's middle, with
-# its own vcm trunk between them
+# decoupling cap left of the channel, its top just under the sources' band,
+# with its own vcm trunk between it and the string
 set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w [size CV w] l [size CV l]]
 set cap_half [expr {[size CV w] / 2.0 + 0.6}]
+set y_vcm [expr {$band_top - 0.25 - $cap_half}]
 set x_cap_via [expr {$channel_left - 1.5}]
 set x_cap [expr {$x_cap_via - 1.6 - $cap_half}]
 lay::place $cap_cell CV $x_cap $y_vcm
@@ -364,38 +371,34 @@ foreach name [concat DV1 $stripes DV2] {
 set head_left [expr {$x_div - $head}]
 set head_right [expr {$x_div + $head}]
 # the kit's metal2 on each head is below the least metal2 area (M2.d)
-for {set index 0} {$index <= 18} {incr index} {
+for {set index 0} {$index <= $last + 1} {incr index} {
     foreach x [list $head_left $head_right] {
         lay::rect metal2 [expr {$x - 0.185}] [expr {[stripe_y $index] - 0.3}] [expr {$x + 0.185}] [expr {[stripe_y $index] + 0.3}]
     }
 }
-for {set k 1} {$k < 17} {incr k} {
+for {set k 1} {$k < $last} {incr k} {
     set x [expr {$k % 2 ? $head_left : $head_right}]
     lay::rect metal1 [expr {$x - 0.145}] [stripe_y [expr {$k + 1}]] [expr {$x + 0.145}] [stripe_y $k]
 }
 
-# Both divider ends on the right leave in metal4, which nothing else uses
-# outside the channel: vdd straight up to the sources' tap strap, vcm
+# The string's top leaves on the right in metal4, which nothing else uses
+# outside the channel: down beside the string to the cap's middle, then
 # along under the cap to its trunk.
 set x_out [expr {$head_right + 1.0}]
-set y_vdd [stripe_y 1]
-foreach y [list $y_vdd $y_vcm] {
-    lay::rect metal1 $head_right [expr {$y - 0.15}] [expr {$x_out + 0.2}] [expr {$y + 0.15}]
-    lay::via 1 4 $x_out $y
-}
-set y_source_tap [dict get $source_row y_tap]
-lay::rect metal4 [expr {$x_out - 0.2}] [expr {$y_vdd - 0.2}] [expr {$x_out + 0.2}] [expr {$y_source_tap + 0.2}]
-lay::via 3 4 $x_out $y_source_tap
+set y_top [stripe_y 1]
+lay::rect metal1 $head_right [expr {$y_top - 0.15}] [expr {$x_out + 0.2}] [expr {$y_top + 0.15}]
+lay::via 1 4 $x_out $y_top
+lay::rect metal4 [expr {$x_out - 0.2}] [expr {min($y_top, $y_vcm) - 0.2}] [expr {$x_out + 0.2}] [expr {max($y_top, $y_vcm) + 0.2}]
 lay::rect metal4 [expr {$x_out - 0.2}] [expr {$y_vcm - 0.2}] [expr {$x_cap_via + 0.2}] [expr {$y_vcm + 0.2}]
 lay::strap vcm $y_vcm [expr {$x_cap_via - 0.3}] [expr {$x_cap_via + 0.3}]
 
 # vss and the dummies to a metal1 bar on the left
 set x_vss [expr {$head_left - 1.2}]
-foreach index {0 17 18} {
+foreach index [list 0 $last [expr {$last + 1}]] {
     set y [stripe_y $index]
     lay::rect metal1 [expr {$x_vss - 0.15}] [expr {$y - 0.15}] $head_left [expr {$y + 0.15}]
 }
-foreach index {0 18} {
+foreach index [list 0 [expr {$last + 1}]] {
     set y [stripe_y $index]
     lay::rect metal2 [expr {$head_left - 0.18}] [expr {$y - 0.15}] [expr {$head_right + 0.18}] [expr {$y + 0.15}]
 }
@@ -411,7 +414,7 @@ lay::via 4 5 $x_cap_via $y_vcm
 set ring_left [expr {min([lindex $source_well 0], $x_vss) - 2.0}]
 set ring_right [expr {max([lindex $source_well 2], [lindex $logic_well 2]) + 2.0}]
 set bottoms [list [dict get $logic bottom] [dict get $n_column bottom] \
-    [expr {[stripe_y 18] - 0.5}] [expr {$y_vcm - $cap_half}]]
+    [expr {[stripe_y [expr {$last + 1}]] - 0.5}] [expr {$y_vcm - $cap_half}]]
 set ring_bottom [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
 set ring_top [expr {[lindex $source_well 3] + 3.0}]
 set ports {iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
@@ -432,7 +435,7 @@ foreach {x1 y1 x2 y2} [list $ring_left $ring_bottom $ring_right $ring_bottom \
 }
 
 # the inverters' substrate tap runs on into the ring; the other n rows'
-# taps, the divider's vss bar and the cap's bottom plate go down to it
+# taps, the string's vss bar and the cap's bottom plate go down to it
 bias::tap vss [dict get $logic pull_down y_tap] [dict get $logic pull_down x2] $ring_right
 dict for {name row} [dict remove $n_column bottom] {
     set y [dict get $row y_tap]

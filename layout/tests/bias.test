@@ -105,6 +105,68 @@ test generate-3 "the current sources share one finger, the LSB's width" -body {
     lsort -unique $fingers
 } -output * -match glob -result 0.5
 
+# placed pieces of the current sources, in order from left to right
+proc source_pieces {} {
+    set pieces [lmap {name item} $lay::placed {
+        if {![regexp {^(MP|MU|DU)} $name]} continue
+        list $name [dict get $item x] [dict get $item nf] [expr {[dict exists $item columns] ? [dict get $item columns] : {}}]
+    }]
+    lsort -real -index 1 $pieces
+}
+
+test sources-1 "every current source centred on the row, the vcm source with them" -body {
+    generate $committed
+    set centre [lindex [lsearch -inline -index 0 [source_pieces] MU0] 1]
+    set weights [dict create]
+    set moments [dict create]
+    foreach piece [source_pieces] {
+        lassign $piece name x nf
+        if {[string match DU* $name]} continue
+        if {![dict exists $::devices $name]} {
+            set name [string range $name 0 end-1]
+        }
+        dict incr weights $name $nf
+        dict set moments $name [expr {([dict exists $moments $name] ? [dict get $moments $name] : 0) + $x * $nf}]
+    }
+    set off {}
+    dict for {name count} $weights {
+        if {abs([dict get $moments $name] / $count - $centre) > 1e-6} { lappend off $name }
+    }
+    list [lsort [dict keys $weights]] $off
+} -output * -match glob -result {{MP0 MPA MPB MPV MU0 MU1 MU2 MU3 MU4} {}}
+
+test sources-2 "the vcm source in unit fingers, outermost, its drains on vcm" -body {
+    generate $committed
+    set pieces [source_pieces]
+    set nets {}
+    set count 0
+    foreach piece $pieces {
+        lassign $piece name - nf columns
+        if {[string match MPV* $name]} {
+            incr count $nf
+            lappend nets {*}$columns
+        }
+    }
+    list [lmap piece [concat [lrange $pieces 0 1] [lrange $pieces end-1 end]] { lindex $piece 0 }] \
+        $count [lsort -unique $nets]
+} -output * -match glob -result {{DU1 MPVa MPVb DU2} 32 {vcm vdd}}
+
+test sources-3 "the vcm source missing from the bias section" -body {
+    set text [sizes::read $committed]
+    dict unset text bias devices MPV
+    generate [makeFile $text sizes.tcl]
+} -returnCodes error -match glob -result {*MPV*}
+
+test string-1 "a segment of the vcm string missing from the bias section" -body {
+    set text [sizes::read $committed]
+    dict unset text bias devices RVB5
+    generate [makeFile $text sizes.tcl]
+} -returnCodes error -match glob -result {*RVB5*}
+
+test string-2 "a segment longer than the others" -body {
+    generate [sizes_with RVB9 0.6]
+} -returnCodes error -match glob -result {bias: RVB9 is 0.6 by 75.41 um, not 0.5 by 75.41 um as RVB1*}
+
 test generate-4 "a width that is no whole number of fingers is said and still drawn exactly" -body {
     generate [sizes_with MU3 4.2]
     mismatches

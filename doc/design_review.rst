@@ -62,10 +62,15 @@ finding repeats another one.
      - serious
      - The shared script also selects the trim on the replica, with 5 bits in
        steps of at most 0.1°.
-     - The trim bench over all codes comes with the full transconductor, and
-       the gain row at every corner with the filter schematic, the replica
-       and the shared tuning script. Neither is built (plan:bench_trim,
-       bpf:spec:gain).
+     - The trim bench (gm_cell on the replica's capacitors, the tuning code
+       found by bisection, all 32 trim codes) and the own rows trim_step (at
+       most 0.1°) and trim_monotonic are built and met at every corner in
+       the whole sign-off run at commit 38ec38f: steps of 0.062° to 0.084°.
+       The stretch row phase_lag_max (91°) is missed at tt (90.76°) and
+       ss_hot (90.15°); phase_lag_min (89°) is met. The gain row at every
+       corner comes with the filter schematic, the replica and the shared
+       tuning script, which are not built (bpf:spec:gain,
+       plan:tuning_script).
    * - O4
      - The Cb fault could miss f0, and its patch never reached the schematic.
        A 20% cut in resonator 1 or 4 leaves f0 at 10.00 to 10.02 MHz. The
@@ -110,9 +115,12 @@ finding repeats another one.
      - The trim is selected per corner and sample (O3). The settle bench
        applies a differential impulse, and an own binding row holds the
        ring-down decay.
-     - The settle bench with its ring-down row at every corner comes with the
-       filter schematic, the replica and the shared tuning script. Neither is
-       built (plan:bench_settle, plan:row_ring_decay).
+     - The trim that the shared script will select is built and its
+       range contains the cell's zero phase error at every corner (the trim
+       bench's qtrim_code_90, run at commit 38ec38f). The settle bench with
+       its ring-down row at every corner comes with the filter schematic, the
+       replica and the shared tuning script. Neither is built
+       (plan:bench_settle, plan:row_ring_decay).
    * - L3
      - The common-mode loop was sized at an unstated corner and its start-up
        was checked by no bench. At ff_cold cmim is 10% low and the devices
@@ -210,10 +218,16 @@ finding repeats another one.
      - serious
      - The array spans 0.69 to 1.43 times the nominal transconductance in
        steps of at most 1.5%, about 7 bits.
-     - The tune_low and tune_high rows and a monotonicity case come with the
-       full transconductor and are not built (plan:tuning_array).
-       ``make size`` at commit 32ff827 prints the Gm factor that each
-       corner's code must reach, 1.259 at ss_hot and 0.810 at ff_cold.
+     - The tuning array is built with 7 bits. The own rows gm_code_min (at
+       most 69 uS at code 0), gm_code_max (at least 143 uS at code 127),
+       gm_step (at most 1.5%) and gm_monotonic hold at every corner on the
+       tune bench and over 30 mismatch samples on the tunemc bench (whole
+       sign-off run at commit 38ec38f: 68.14 uS at ff_cold, 147.90 uS at
+       ss_hot, steps of at most 1.453% at the corners and 1.470% over the
+       samples). sizer/tests/tuning.test and benches/tests/tune.test hold
+       the step figures to lists with a step of 1.6% and one going back.
+       The tune_low and tune_high rows on the filter come with the ac bench
+       and are not built (plan:bench_ac).
    * - B5
      - CI needed about twice the architecture's limit of 100 CPU-minutes. It
        was estimated at about 210 CPU-minutes (two-tone 25, ac with searches
@@ -286,8 +300,12 @@ gives the reason in its row.
        multiplexer's range
      - The bpf port table and datasheet must state the range, or the input
        is AC-coupled and biased inside.
-     - The ac and twotone benches at both ends of the stated range. Not
-       built (plan:input_common_mode).
+     - gm_cell's input common-mode range is stated as 1.4 V to 2.3 V in its
+       port table, and the own rows gm_cm_low and gm_cm_high hold Gm at both
+       ends within 3% of its value at vcm at every corner (whole sign-off run
+       at commit 38ec38f: −2.67% at 1.4 V at ss_hot at worst). The ac and
+       twotone benches at both ends of the range come with the filter
+       (plan:bench_ac, plan:bench_twotone).
    * - C4
      - The replica has no bias or trim DAC, and bpf exports none. The plan
        allows two readings that do not fit together.
@@ -356,8 +374,8 @@ at commit 6841532 unless a row names another run.
      - At tt the bench gives 867 kΩ (hand 858 kΩ), 4.92 kΩ (hand 4.73 kΩ)
        and a lag of 0.34° (hand 0.32°), and a lag of 0.23° to 0.44° over the
        corners. benches/tests/gm.test checks every figure of the bench on a
-       stand-in cell with hand values. Built. The trim that must take out the
-       lag is not built (plan:trim, plan:bench_trim).
+       stand-in cell with hand values. Built. The trim that takes out the lag is
+       built; its bench and rows are in the row of O3.
    * - G5
      - The common-mode sense follows a nonlinear common mode at large
        swing. A forced differential output near 1.0 V moved the output

@@ -226,10 +226,12 @@ test split-2 "a device of one finger stays whole" -body {
     list $left [dict get $right name] [dict get $right nf] [dict get $right w]
 } -result {{} MU0 1 0.5}
 
-test split-3 "halves carry their share of the width" -body {
-    lassign [bias::split MP0 0.5 vbp vbp vdd] left right
+test split-3 "halves carry their share of the width" -setup {
+    dict set ::devices TEST {model sg13_hv_pmos w 8 l 2}
+} -body {
+    lassign [bias::split TEST 0.5 vbp vbp vdd] left right
     list [dict get $left name] [dict get $left w] [dict get $right name] [dict get $right w]
-} -result {MP0a 4.0 MP0b 4.0}
+} -result {TESTa 4.0 TESTb 4.0}
 
 test row-1 "a column whose net has no lane" -setup {
     dict set ::devices TEST {model sg13_hv_nmos w 1 l 2 ng 1}

@@ -171,7 +171,7 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
         [dict size [dict get $sizes gm_cell devices]] [lrange [dict keys [dict get $sizes gm_cell devices]] 0 14] \
         [dict size [dict get $sizes bias devices]] \
         [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
-} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 83 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 50 9.96591 9.96591}
+} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 83 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
 
 # every device of the schematics has a size and no size lacks its device
 test size-5.9 {devices of the sizes against the schematics} -body {
@@ -257,9 +257,9 @@ test size-7.5 {an input divider above 1} -body {
 
 # 14 units draw 2.408 mA at the ss_hot code, so just below that the tail
 # drops to 12 units and the cell to 160 uA
-# a tail of 140 uA draws 2.6220 mA at the ss_hot code, one of 120 uA less
+# a tail of 140 uA draws 2.6257 mA at the ss_hot code, one of 120 uA less
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
-    lmap idd {2.623 2.621} {
+    lmap idd {2.626 2.625} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
 } -result {196.9 181.6}

@@ -2,7 +2,7 @@
 
 lahar-gmc is a sizing tool written in Tcl and the analog blocks that prove it, on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). The blocks are an eighth-order gm-C Butterworth band-pass filter at 10 MHz for an IF receiver, ported to CMOS from "Realization of a 10 MHz integrated bipolar DECT band-pass filter" (section II), and its input path, a 4:1 multiplexer of T-switches behind protected analog pads.
 
-The first block through the whole chain is gm_cell, the filter's transconductor: an xschem schematic, a netlist made by xschem in batch mode, a Magic Tcl layout, and sign-off of DRC, LVS, extraction and benches on the extracted netlist at the three locked corners. Its design is described in the gm_cell notes. The sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and the cmim arrays, sizes every device of gm_cell from the kit's gm/ID tables, and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
+The first blocks through the whole chain are gm_cell, the filter's transconductor with its 7-bit tuning array and its 5-bit Q and phase trim, and the bias cell that feeds it: xschem schematics, netlists made by xschem in batch mode, Magic Tcl layouts, and sign-off of DRC, LVS, extraction and benches on the netlists extracted with their capacitance at the three locked corners. Their design is described in the gm_cell notes. The sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and the cmim arrays, sizes every device of gm_cell and the bias cell from the kit's gm/ID tables, and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
 
 ## Commands
 
@@ -13,7 +13,7 @@ The first block through the whole chain is gm_cell, the filter's transconductor:
 | `make models` | runs models/sweep.sp at the three locked corners and rewrites the gm/ID tables models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl |
 | `make size` | runs the sizer on specs/bpf.tcl, which rewrites sizes/bpf.tcl and writes build/sizer/predictions.tcl |
 | `make specs` | runs the sizer on the other specifications of tests/cases (spec_*.tcl) and holds each gm_cell it sizes to DRC and LVS |
-| `make proof` | holds the equations of the DECT filter paper, section III, at fixed points against hand calculations, and the sizer's figures of gm_cell against the gm bench of the recorded sign-off run |
+| `make proof` | holds the equations of the DECT filter paper, section III, at fixed points against hand calculations, and the sizer's figures of gm_cell against the gm, gmtone, tune and trim benches of the recorded sign-off run |
 | `make record-proof` | after a whole `signoff run signoff/bpf.toml` on a committed tree, writes the gm bench's figures of that run to doc/proof/figures.csv |
 | `make annotate` | writes the sizes of sizes/bpf.tcl into the device attributes of xschem/*.sch |
 | `make benches` | netlists the testbench schematics over the committed decks in benches/ |
@@ -46,7 +46,7 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | --- | --- |
 | specs/ | specs/bpf.tcl, the filter's specification, read by the sizer |
 | models/ | the gm/ID tables of sg13_hv_nmos and sg13_hv_pmos (generated, committed), the ngspice deck and the script that write them |
-| sizes/ | sizes/bpf.tcl, the sized parameters of gm_cell, the filter and its replica, written by the sizer |
+| sizes/ | sizes/bpf.tcl, the sized parameters of gm_cell, the bias cell, the filter and its replica, written by the sizer |
 | sizer/ | the sizer (size.tcl and its parts), the sizes reader, the parameter generator, the annotator, their tcltest files, and proof/, the equation checks of `make proof` |
 | xschem/ | schematics and symbols of the cells, and the testbench schematics |
 | benches/ | ngspice decks netlisted from the testbench schematics, tests/ with the tests of their measurements, and hand/ with the operating-point deck of signoff/hand.toml |

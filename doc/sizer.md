@@ -4,7 +4,7 @@ The sizer turns the filter's specification, specs/bpf.tcl, into the element valu
 
 ## Running
 
-`make size` runs `tclsh sizer/size.tcl specs/bpf.tcl`. The sizer prints one line a stage and a table of the predictions at each corner, writes the gm_cell, bpf and replica sections of sizes/bpf.tcl, keeps any other section as its text stands, and writes build/sizer/predictions.tcl. `make annotate` then carries the device sizes into xschem/gm_cell.sch, and the layout generator reads them from sizes/bpf.tcl.
+`make size` runs `tclsh sizer/size.tcl specs/bpf.tcl`. The sizer prints one line a stage and a table of the predictions at each corner, writes the gm_cell, bias, bpf and replica sections of sizes/bpf.tcl, keeps any other section as its text stands, and writes build/sizer/predictions.tcl. `make annotate` then carries the device sizes into xschem/gm_cell.sch and xschem/bias.sch, and the layout generator reads them from sizes/bpf.tcl.
 
 | option | default | meaning |
 | --- | --- | --- |
@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 2854 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 2f7572e on this machine took 0.89 to 0.90 s each, the reading of the two tables included, inside the 2 s that the architecture's Budgets section allows a sizer run.
+A run of the locked specification solves the nodal model at 2854 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 38ec38f took 2.4 to 3.1 s each on this machine while a sign-off run used its other cores, the reading of the two tables included. That is over the 2 s that the architecture's Budgets section allows a sizer run; the trim's search (about a third of the run) and the device stage's tries of three tails are most of it.
 
 ## Specification
 
@@ -60,7 +60,7 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | trim_gm_pct | % | above 0, at most 10 | most change of Gm over the trim's range |
 | trim_x | | above 0, at most 1 | ω RQ CQ of the lead network at f0 |
 | trim_cq_um | um | 2 to 30 | side of CQ |
-| vcm_ua | uA | above 0, at most 100 | current of the vcm divider at vdd_v |
+| vcm_ua | uA | above 0, at most 100 | current of the vcm string |
 | vcm_cap_pf | pF | 0 to 10 | decoupling of vcm |
 | corners | | must hold tt | per corner: res and cap (typ, bcs or wcs), temp_c (-55 to 150 C) and vdd_v (above vcm_v, at most 3.6 V) |
 
@@ -214,15 +214,15 @@ Every finger must hold the lanes of its layout row (lay::finger_min of layout/li
 sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device stage, which is the whole cell at the nominal code, into the cell with its array, its trim and its bias cell (the gm_cell notes, sections Tuning array, Q and phase trim and Bias cell).
 
 1. Steps and nominal code. The input pair keeps N steps of the code's least step, with N the least whole number above 100 / tune_step_pct times 1 + tune_margin (72 for the locked specification). The device stage's Gm at each corner against tt gives the fastest and slowest corner (ff_cold 1.135, ss_hot 0.888 at tt's code). Of the codes c from 0 to the top, the one whose total N + c leaves the best least margin at both ends, the lowest code under tune_low and the highest above tune_high at every corner, is the nominal code (49). N + c steps are then the device stage's cell.
-2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. The fingers of bits 3 up are the width of bit 3. The top bit leads the others by msb_margin_lsb, so that mismatch must take away half a step before the code 63 to 64 goes backwards.
+2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs and tails of the array, and of the input pair, is the width of bit 2's, because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away half a step before the code 63 to 64 goes backwards.
 3. Bits 0 and 1. Each is a string of rppd segments (four and two) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
-4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration. From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator.
-5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, 128 or 256) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
-6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 16 units that carries 16 units of current through MN1. The vcm divider is the ratio of segments, at most 24, nearest vcm_v / vdd_v (9 of 17), with segments of the length that draws vcm_ua at vdd_v.
+4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
+5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, 128 or 256) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
+6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
 7. Loads and feedforward. At code 0 the loads carry the input pair's and the quad's current from the diode's share of the common-mode amplifier, which sets the ratio r of the loads to MPC and MPX. Each pair bit sinks its tail over 2r from cmc through its own switch, so that the amplifier stays at its balance over the codes.
 8. Current. A cell draws its input pair, the common-mode amplifier, the quad and the tails of the pair bits that each corner's code turns on with their feedforward. The filter's current at each corner is 2n + 3 cells and the bias cell, and the device stage's search for the largest tail runs with this model.
 
-Two errors found by simulation are in the model now. The quad's drains lower the output resistance of the cell, which the first trim model left out, and its range came out 0.8° more of a lead than predicted. The bits of the first trim DAC were single fingers of widths 0.5 to 8 um, and the narrow finger of bit 0 carried about a third more than its share, so every step of bit 0 moved the lag by 0.1° and the code 15 to 16 by only 0.026° (a hand deck of the schematic at tt, not kept). Every DAC source is now whole units of one finger.
+The device stage checks the headroom of every device at each corner's vcm. Two errors found by simulation are in the model now. The quad's drains lower the output resistance of the cell, which the first trim model left out, and its range came out 0.8° more of a lead than predicted. The bits of the first trim DAC were single fingers of widths 0.5 to 8 um, and the narrow finger of bit 0 carried about a third more than its share, so every step of bit 0 moved the lag by 0.1° and the code 15 to 16 by only 0.026° (a hand deck of the schematic at tt, not kept). Every DAC source is now whole units of one finger.
 
 `make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff.
 
@@ -232,4 +232,4 @@ Two errors found by simulation are in the model now. The quad's drains lower the
 
 ## Tests
 
-The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the device stage (the pair's figures, rppd and cmim by hand, fingers at the lanes' limit, the worst corner and the tightest device in both orders, the headroom just past its limit, the cmim arrays, the hand first cut through the model against its benches, and each refusal), the recording and judging of the proof's figures (distances just inside and past each limit on both sides, a garbled, truncated or unnamed file, listed and unlisted misses), the whole run with its refusals and with measured figures, the ngspice cross-check, and the tuning array and trim (tuning.test and trim.test: the input pair's share and the nominal code by hand, the corners in both orders, tune_high just within and just past the span, the step figures of a list with a step of 1.6% and one going backwards, a garbled, single or zero value, the phase error of the quad by hand, trim_step_deg just above and below the sized trim's step, the DAC unit's fallback, and the vcm divider). Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.
+The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the device stage (the pair's figures, rppd and cmim by hand, fingers at the lanes' limit, the worst corner and the tightest device in both orders, the headroom just past its limit, the cmim arrays, the hand first cut through the model against its benches, and each refusal), the recording and judging of the proof's figures (distances just inside and past each limit on both sides, a garbled, truncated or unnamed file, listed and unlisted misses), the whole run with its refusals and with measured figures, the ngspice cross-check, and the tuning array and trim (tuning.test and trim.test: the input pair's share and the nominal code by hand, the corners in both orders, tune_high just within and just past the span, the step figures of a list with a step of 1.6% and one going backwards, a garbled, single or zero value, the phase error of the quad by hand, trim_step_deg just above and below the sized trim's step, the DAC unit's fallback, and the vcm string). Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.

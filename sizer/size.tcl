@@ -434,7 +434,7 @@ proc size::cell_devices {sizes whole} {
     foreach name {R1 R2} {
         dict set devices $name [list model rppd w [dict get $sizes r_w] l [dict get $main r_l] b 0 m 1]
     }
-    dict set devices MT [list model sg13_hv_nmos w [dict get $main tail_w] l [dict get $sizes unit_l] ng [dict get $main tail_ng] m 1]
+    dict set devices MT [list model sg13_hv_nmos w [dict get $main tail_w] l [dict get $main tail_l] ng [dict get $main tail_ng] m 1]
     set diode_w [devices::round_to [expr {[dict get $sizes load_w] / [dict get $whole ratio]}] $grid]
     foreach name {MPC MPX} {
         dict set devices $name [list model sg13_hv_pmos w $diode_w l [dict get $sizes load_l] ng [dict get $sizes diode_ng] m 1]
@@ -462,13 +462,13 @@ proc size::cell_devices {sizes whole} {
                 dict set devices RA$side$k$suffix [list model rppd w $r_w l $r_l b 0 m 1]
             }
         }
-        dict set devices MTA$k [list model sg13_hv_nmos w [dict get $bit tail_w] l [dict get $sizes unit_l] ng [dict get $bit tail_ng] m 1]
+        dict set devices MTA$k [list model sg13_hv_nmos w [dict get $bit tail_w] l [dict get $bit tail_l] ng [dict get $bit tail_ng] m 1]
         dict set devices MSA$k [list model sg13_hv_nmos w [dict get $bit switch_w] l 0.5 ng [dict get $bit switch_ng] m 1]
 
         # the sink copies the bit's tail scaled by the feedforward share,
         # longer where it would be narrower than half a micron
         set w [expr {[dict get $bit tail_w] * $feedforward}]
-        set l [dict get $sizes unit_l]
+        set l [dict get $bit tail_l]
         if {$w < 0.5} {
             set l [devices::round_to [expr {$l * 0.5 / $w}] 0.05]
             set w 0.5

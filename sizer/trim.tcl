@@ -16,7 +16,7 @@ namespace eval trim {
 
     # the DAC's unit is the reference over one of these, from a share of it
     # mirrored into a pMOS diode of 16 units
-    variable dividers {64 128 256}
+    variable dividers {64 32 16 128 256}
 
     # quad lengths and widths tried, and the range of the fixed units,
     # tried in steps of three

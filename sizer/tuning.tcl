@@ -162,7 +162,22 @@ proc tuning::shunt {tables passives spec main n weight count} {
 proc tuning::fingers {w finger} {
     variable grid
     set ng [expr {max(1, int(round($w / $finger)))}]
-    list [devices::round_to $w $grid] $ng
+    # the layout halves an odd finger about the row's centre, and below a
+    # micron its 0.01 um grid would move such a device past LVS's tolerance
+    set step [expr {$ng % 2 && $w < 1.0 ? 2.0 * $grid : $grid}]
+    list [devices::round_to $w $step] $ng
+}
+
+# {w ng l} of a tail of width W at length L in at most COUNT fingers of
+# at least a micron; one narrower than half a micron keeps its W/L at a
+# width of half a micron
+proc tuning::tail {w l count} {
+    variable grid
+    set ng [expr {min($count, max(1, int($w / 1.0)))}]
+    if {$w < 0.5} {
+        return [list 0.5 1 [devices::round_to [expr {$l * 0.5 / $w}] 0.05]]
+    }
+    list [devices::round_to $w $grid] $ng $l
 }
 
 # Sizes of the array for the device stage's SIZES and CURRENTS and the Gm
@@ -190,9 +205,10 @@ proc tuning::design {tables spec passives sizes currents factors} {
     lassign [fingers [dict get $main w] [expr {[dict get $main w] / $fingers}]] w ng
     dict set main w $w
     dict set main ng $ng
-    lassign [fingers [expr {[dict get $sizes tail_w] * $share}] [expr {[dict get $sizes tail_w] * $share / $fingers}]] tw tng
+    lassign [tail [expr {[dict get $sizes tail_w] * $share}] [dict get $sizes unit_l] $ng] tw tng tl
     dict set main tail_w $tw
     dict set main tail_ng $tng
+    dict set main tail_l $tl
     set r_main [expr {$r_nominal / $share}]
     dict set main r_w [dict get $sizes r_w]
     dict set main r_l [devices::round_to [devices::rppd_length $passives $r_main [dict get $sizes r_w]] 0.01]
@@ -213,13 +229,13 @@ proc tuning::design {tables spec passives sizes currents factors} {
         set scale [expr {$weight / $total}]
         set finger_count [expr {$k >= $unit_bit ? 1 << ($k - $unit_bit) : 1}]
         lassign [fingers [expr {[dict get $sizes pair_w] * $scale}] [expr {[dict get $sizes pair_w] * $scale / $finger_count}]] w ng
-        lassign [fingers [expr {[dict get $sizes tail_w] * $scale}] [expr {[dict get $sizes tail_w] * $scale / $finger_count}]] tw tng
+        lassign [tail [expr {[dict get $sizes tail_w] * $scale}] [dict get $sizes unit_l] $ng] tw tng tl
         set r [expr {$r_nominal / $scale}]
         set length [devices::round_to [devices::rppd_length $passives [expr {$r / $count}] $array_w] 0.01]
         set current [expr {[dict get $currents tail] * $scale}]
         set switch_w [round_up [expr {max(0.5, $current * 1e5)}] 0.5]
         dict set result bits $k [dict create kind pair weight $weight segments $count \
-            w $w ng $ng tail_w $tw tail_ng $tng r_w $array_w r_l $length current $current \
+            w $w ng $ng tail_w $tw tail_ng $tng tail_l $tl r_w $array_w r_l $length current $current \
             id [expr {[dict get $currents half] * $scale}] \
             switch_w $switch_w switch_ng [expr {int(ceil($switch_w / $devices::finger_max))}]]
     }

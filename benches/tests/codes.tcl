@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 # A pwl held flat within a quarter of each code. An empty entry, and every
 # code past the end of the list, reads 0.
 proc table_func {name values count {unit ""}} {
@@ -44,25 +46,3 @@ proc bench_deck {gm_values {settings {}} {params {}} {deck tune}} {
     }
     join $out \n
 }
-
-proc figures {text} {
-    set path [makeFile $text tune_bench.cir]
-    catch {exec ngspice -b $path 2>@1} output
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
-                && [string is double -strict $value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {figures name expected tolerance} {
-    if {![dict exists $figures $name]} {
-        return "$name missing"
-    }
-    set value [dict get $figures $name]
-    expr {abs($value - $expected) <= $tolerance ? "ok" : "$name = $value, not $expected"}
-}
-

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] deck.tcl]
+
 package require tcltest 2
 namespace import ::tcltest::*
 
@@ -66,27 +68,6 @@ proc code_file {tune qtrim} {
     close $handle
     regsub -line {^\.param gm_cell_qtrim_code=.*$} $text ".param gm_cell_qtrim_code=$qtrim" text
     makeFile $text gm_bench_codes.param
-}
-
-proc figures {text} {
-    set path [makeFile $text gm_bench.cir]
-    catch {exec ngspice -b $path 2>@1} output
-    set result {}
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]
-                && [string is double -strict $value]} {
-            dict set result $name $value
-        }
-    }
-    return $result
-}
-
-proc near {figures name expected tolerance} {
-    if {![dict exists $figures $name]} {
-        return "$name missing"
-    }
-    set value [dict get $figures $name]
-    expr {abs($value - $expected) <= $tolerance ? "ok" : "$name = $value, not $expected"}
 }
 
 # ngspice's exit status on the deck TEXT

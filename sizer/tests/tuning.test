@@ -119,4 +119,13 @@ test tuning-4.5 {the input pair keeps 72 of 121 steps} -body {
     list [dict get $design main w] [dict get $design main tail_w]
 } -result {54.62 28.56}
 
+# a tail of 0.26 um at 2 um keeps its W/L at 0.5 um: 2 x 0.5 / 0.26 = 3.85
+test tuning-5.1 {tails: narrow, few fingers, as the pair} -body {
+    list [tuning::tail 0.26 2 18] [tuning::tail 4.76 2 18] [tuning::tail 28.56 2 18]
+} -result {{0.5 1 3.85} {4.76 4 2} {28.56 18 2}}
+
+test tuning-5.2 {an odd finger below a micron on twice the grid} -body {
+    list [tuning::fingers 0.95 0.95] [tuning::fingers 0.95 0.475] [tuning::fingers 3.03 3.03]
+} -result {{0.96 1} {0.95 2} {3.03 1}}
+
 cleanupTests

@@ -55,7 +55,7 @@ trim_lag_deg 1.0
 trim_step_deg 0.1
 trim_margin 0.1
 trim_gm_pct 1.5
-trim_x 0.2
+trim_x 0.3
 trim_cq_um 7
 
 # bias cell: current of the vcm divider at the nominal supply, and the

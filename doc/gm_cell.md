@@ -133,7 +133,7 @@ The filter draws at most the specification's 2.5 mA at each corner's code. By th
 | --- | --- | --- | --- |
 | gm_error | gm.gm_err_pct | −15% to +15% | every corner |
 | cm_error | gm.cm_error_mv | at most 50 mV | every corner |
-| gm_phase | gm.gm_phase_deg | −45° to +45° | every corner |
+| gm_phase | gmphase.gm_phase_deg | −45° to +45° | every corner |
 | gm_cm_low, gm_cm_high | gm.gm_cm_low_pct, gm.gm_cm_high_pct | −3% to +3% | every corner |
 | gm_iip3 | gmtone.iip3_margin_db | at least −3 dB | every corner |
 | gm_iip3_code0 | gmtone.iip3_code0_margin_db | at least −3 dB | every corner |
@@ -178,6 +178,7 @@ Each cell of a bench has its own bias cell and its own 10 uA into iref, and the 
 | bench | cells | figures |
 | --- | --- | --- |
 | gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs, x5 with its outputs forced apart, x6 for the noise | Gm and its phase, the phase error, rout, the swing limit, vn_nv, Gm over the input common mode and at both ends of its range |
+| gmphase | one cell at the nominal code | gm_us and gm_phase_deg, the same as the gm bench's, on a deck that the fault swap_outputs reruns in seconds |
 | gmtone | two tones at 9.8 and 10.2 MHz, 50 and 100 mV a tone, and at 50 mV with every tuning pin low | IIP3 at both levels, the IM3 slope, the margins |
 | tune | one cell, every code | as the table above |
 | tunemc | one cell, ten codes, 30 mismatch samples | as the table above, and superposition_pct |

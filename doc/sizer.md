@@ -101,11 +101,13 @@ The model leaves out the cells' phase error, output resistance and parasitic cap
 
 The noise power PN follows equation 2 of "Realization of a 10 MHz integrated bipolar DECT band-pass filter", section III, with the noise of the terminations and the input cell counted: the model's ratio of all sources to the resonator cells alone, over the bandwidth, is added to equation 2 in dB. noise_1mhz_uv is PN carried to a window of 1 MHz at the centre by the model's own ratio of the two windows (no change when bw is 1 MHz). The SFDR above the band is equation 4 at f1 = f0 + Δf with the model's fZH, and below the band equation 3 at f1 = f0 - Δf with fZL, both with the IIP3 that the device stage predicts for the corner. The IP3 - PN that equation 4 needs for sfdr_min_db is printed beside the design's.
 
-At each corner the tuning code scales every cell by the factor that brings gm/C back to its design value, (cap corner factor) × gm_us / corner gm_us. The rppd strings of the terminations do not follow the code. They follow only the sheet resistance and temperature of rppd, so their share of the termination conductance is off by 1 / (resistance factor × cap factor) at a corner, and the model is solved again with that error. The noise is taken at the corner's temperature, with the device stage's noise excess factor of that corner, and so is the IIP3. The supply current at a corner is the number of cells (2n + 3) times the cell's current plus its tail current × (code - 1), plus bias_ua.
+At each corner the tuning code scales every cell by the factor that brings gm/C back to its design value, (cap corner factor) × gm_us / corner gm_us. The rppd strings of the terminations do not follow the code. They follow only the sheet resistance and temperature of rppd, so their share of the termination conductance is off by 1 / (resistance factor × cap factor) at a corner, and the model is solved again with that error. The noise is taken at the corner's temperature, with the device stage's noise excess factor of that corner, and so is the IIP3. The supply current at a corner is that of 2n + 3 cells at the corner's code and the bias cell (section Tuning array, trim and bias cell, step 8).
 
 ## Design point
 
-The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
+The full transconductor of this landing (`make size` at commit 38ec38f) has a tail of 120 uA at the nominal code rather than 140 uA, because its feedforward sinks, its quad and the bias cell add about 10% to every cell. At ss_hot it predicts IP3 - PN 73.74 dB against the 71.38 dB needed for 45 dB plus the 2 dB margin, 2.36 dB to spare, an SFDR of 47.91 dB above the band and 46.90 dB below it, and 2.410 mA at the ss_hot code (78). At tt the SFDR is 48.04 and 47.03 dB, and at ff_cold 48.43 and 47.43 dB.
+
+The rest of this section is the design point of the cell before the array. The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -214,21 +216,21 @@ Every finger must hold the lanes of its layout row (lay::finger_min of layout/li
 sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device stage, which is the whole cell at the nominal code, into the cell with its array, its trim and its bias cell (the gm_cell notes, sections Tuning array, Q and phase trim and Bias cell).
 
 1. Steps and nominal code. The input pair keeps N steps of the code's least step, with N the least whole number above 100 / tune_step_pct times 1 + tune_margin (72 for the locked specification). The device stage's Gm at each corner against tt gives the fastest and slowest corner (ff_cold 1.135, ss_hot 0.888 at tt's code). Of the codes c from 0 to the top, the one whose total N + c leaves the best least margin at both ends, the lowest code under tune_low and the highest above tune_high at every corner, is the nominal code (49). N + c steps are then the device stage's cell.
-2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs and tails of the array, and of the input pair, is the width of bit 2's, because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away half a step before the code 63 to 64 goes backwards.
+2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away half a step before the code 63 to 64 goes backwards.
 3. Bits 0 and 1. Each is a string of rppd segments (four and two) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
 4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
-5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, 128 or 256) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
+5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, then 32, 16, 128 or 256 if none fits) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
 6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
 7. Loads and feedforward. At code 0 the loads carry the input pair's and the quad's current from the diode's share of the common-mode amplifier, which sets the ratio r of the loads to MPC and MPX. Each pair bit sinks its tail over 2r from cmc through its own switch, so that the amplifier stays at its balance over the codes.
 8. Current. A cell draws its input pair, the common-mode amplifier, the quad and the tails of the pair bits that each corner's code turns on with their feedforward. The filter's current at each corner is 2n + 3 cells and the bias cell, and the device stage's search for the largest tail runs with this model.
 
 The device stage checks the headroom of every device at each corner's vcm. Two errors found by simulation are in the model now. The quad's drains lower the output resistance of the cell, which the first trim model left out, and its range came out 0.8° more of a lead than predicted. The bits of the first trim DAC were single fingers of widths 0.5 to 8 um, and the narrow finger of bit 0 carried about a third more than its share, so every step of bit 0 moved the lag by 0.1° and the code 15 to 16 by only 0.026° (a hand deck of the schematic at tt, not kept). Every DAC source is now whole units of one finger.
 
-`make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff.
+`make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff. spec_10m7.tcl asks trim_x 0.3, because at 250 uS no quad within the search reaches ±1° at 0.2; the sizer then finds the trim only for a tail of 120 uA, far below what the spec's 6 mA would allow, which shows that the trim's search is narrow for cells of large Gm.
 
 ## Proof
 
-`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 2f7572e, whose verdict was OPEN. The filter's rows beside their benches are not built (plan:proof).
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit b7b314d, whose verdict was OPEN, and its misses (the noise excess factor and the output resistance at every corner, which the sizer predicts for the cell before the array, and the trim's lags at ss_hot) stand in signoff/pending. The filter's rows beside their benches are not built (plan:proof).
 
 ## Tests
 

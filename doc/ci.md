@@ -12,5 +12,6 @@
 | dab5911 | 2026-12-21 | 8 cores | 71 s | 4.3 min | signoff spec (gm with five cells, cmshare with 30 mismatch samples, cmloop) 34 s, faults (swap_outputs rebuilds netlist and layout) 26 s, drc 5 s |
 | 2ba8544 | 2026-12-22 | 8 cores | 6 min 36 s | 22.8 min | faults 249 s (the gm bench's transient of eight cells again for swap_outputs and halve_degeneration), spec 121 s (the gm bench's two-tone transient), make specs about 30 s, drc 5 s |
 | bbd5e4e | 2026-12-22 | 8 cores | 5 min 44 s | 19.2 min | as above |
+| 1e58e79 | 2026-12-22 | 8 cores | 17 min 55 s | 68.8 min | signoff spec 812 s (the gm bench of six cells with their bias cells, the tune bench's 128 codes at three corners, cmshare and tunemc with 30 mismatch samples each, gmtone's transients), faults 194 s (gmtone again for halve_degeneration), make test about 35 s, make specs about 45 s, drc 6 s |
 
-The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
+From 1e58e79 on, the extraction is capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.

@@ -95,7 +95,7 @@ The cell draws 181.6 uA at the nominal code by the sizer's model (183.8 uA in th
 
 ## Tuning array
 
-The gm bench runs one cell at the nominal code, the tune bench sweeps all 128 codes at each corner, and the tunemc bench measures the ten codes that set one bit alone (and bits 0 and 1 together, none and all) over 30 mismatch samples at tt and builds every other code from them in complex Gm. On the schematic of an earlier array the built codes matched the measured top code within 0.02%, and each sample of the run below prints that check as superposition_pct. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 38ec38f, on the netlists that signoff extracts with their capacitance (parasitics "c"), and the predictions from `make size` at the same commit.
+The gm bench runs one cell at the nominal code, the tune bench sweeps all 128 codes at each corner, and the tunemc bench measures the ten codes that set one bit alone (and bits 0 and 1 together, none and all) over 30 mismatch samples at tt and builds every other code from them in complex Gm. Each sample prints, as superposition_pct, how far the built top code lies from the measured one: −0.013% to −0.001% over the 30 samples of the run at commit b7b314d. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 38ec38f, on the netlists that signoff extracts with their capacitance (parasitics "c"), and the predictions from `make size` at the same commit.
 
 | figure | limit | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold | tt, 30 samples |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |

@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-source [file join $here devices.tcl]
+source [file join $here tuning.tcl]
 
 # The Q and phase trim of gm_cell. CQ and RQ differentiate each input onto
 # the gates of a quad: the pair MQ1, MQ2 adds its current to the outputs
@@ -12,7 +12,6 @@ source [file join $here devices.tcl]
 # y = omega RQ (CQ + Cgs of two gates).
 
 namespace eval trim {
-    variable pi 3.14159265358979
 
     # the DAC's unit is the reference over one of these, from a share of it
     # mirrored into a pMOS diode of 16 units
@@ -45,7 +44,6 @@ proc trim::point {tables corner l w id} {
 # GM_TABLE (a dict by current in units). The quad's drains add their gds
 # to the outputs, which leads like any loss of the integrator.
 proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
-    variable pi
     set quadrature [expr {$x / (1.0 + $y * $y)}]
     set in_phase [expr {$x * $y / (1.0 + $y * $y)}]
     set errors {}
@@ -57,7 +55,7 @@ proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
         set real [expr {$gm_tuned + $net * $in_phase}]
         set imaginary [expr {$net * $quadrature}]
         set output [expr {atan(($gds_a + $gds_b) / 2.0 / $gm_tuned)}]
-        lappend errors [expr {$base + 180.0 / $pi * (atan2($imaginary, $real) + $output)}]
+        lappend errors [expr {$base + 180.0 / $devices::pi * (atan2($imaginary, $real) + $output)}]
         lappend gains [expr {hypot($real, $imaginary) / $gm_tuned}]
     }
     list $errors $gains
@@ -68,13 +66,12 @@ proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
 # cmim factor of every corner against typ. The DAC's unit is the reference
 # over the first divider that gives a fitting quad.
 proc trim::design {tables spec passives base caps} {
-    variable pi
     variable dividers
     variable lengths
     variable widths
     variable fixed
     set top [expr {(1 << [dict get $spec trim_bits]) - 1}]
-    set omega [expr {2.0 * $pi * [dict get $spec f0_mhz] * 1e6}]
+    set omega [tuning::omega $spec]
     set side [dict get $spec trim_cq_um]
     set cq [devices::cmim $passives $side]
     set rq_w [dict get $spec array_r_w_um]

@@ -14,7 +14,8 @@ namespace eval tuning {
     # these counts
     variable segments {0 4 1 2 2 2}
 
-    # the fingers of the bits from 3 up are the width of bit 3
+    # the fingers of the input pair and of the bits from 2 up are the width
+    # of bit 2
     variable unit_bit 2
 
     # width grid of the array's devices, finer than the device stage's so
@@ -24,8 +25,8 @@ namespace eval tuning {
     # wiring on each source node of a pair, to the near end of its rppd,
     # and the cell's own capacitance between its outputs, which the tuning
     # must charge with the resonator's; both from the capacitance-only
-    # extraction of the layout at commit 2e4c322's successor (sums of the
-    # extracted capacitors on each net)
+    # extraction of the layout at commit 61cdabc (sums of the extracted
+    # capacitors on each net)
     variable source_wire 15e-15
     variable output_cap 0.12e-12
 }
@@ -129,8 +130,6 @@ proc tuning::omega {spec} {
 # input pair adds WEIGHT steps to |Gm| at f0 and tt; a step is the pair's
 # |Gm| over N. Returns its length in um.
 proc tuning::shunt {tables passives spec main n weight count} {
-    set tt [dict get $spec corners tt]
-    set omega [omega $spec]
     set w [dict get $spec array_r_w_um]
     set z [dict get $main z]
     set base [magnitude [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt $z]]
@@ -139,23 +138,26 @@ proc tuning::shunt {tables passives spec main n weight count} {
     # step of its DC resistance would be a twentieth of one
     set low 1.0
     set high [devices::rppd_length $passives [expr {20.0 * $n * [lindex $z 0] / $count}] $w]
-    foreach {length above} [list $high 0 $low 1] {
-        set shunted [parallel $z [chain $passives $tt $w $length $count $omega]]
-        set value [magnitude [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt $shunted]]
-        if {($value > $target) != $above} {
-            error "tune_bits: no string of rppd across the degeneration gives a step of $weight"
-        }
+    if {[shunted $tables $passives $spec $main $w $high $count] > $target
+            || [shunted $tables $passives $spec $main $w $low $count] <= $target} {
+        error "tune_bits: no string of rppd across the degeneration gives a step of $weight"
     }
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {sqrt($low * $high)}]
-        set shunted [parallel $z [chain $passives $tt $w $middle $count $omega]]
-        if {[magnitude [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt $shunted]] > $target} {
+        if {[shunted $tables $passives $spec $main $w $middle $count] > $target} {
             set low $middle
         } else {
             set high $middle
         }
     }
     expr {sqrt($low * $high)}
+}
+
+# |Gm| at f0 and tt of the input pair with COUNT segments W by L um across
+# each side of its degeneration
+proc tuning::shunted {tables passives spec main w l count} {
+    set string [chain $passives [dict get $spec corners tt] $w $l $count [omega $spec]]
+    magnitude [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt [parallel [dict get $main z] $string]]
 }
 
 # {w ng} of a device of width W as fingers of FINGER um, at least one

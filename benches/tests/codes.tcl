@@ -21,28 +21,12 @@ proc bench_deck {gm_values {settings {}} {params {}} {deck tune}} {
         set params [file join $::cases codes_bench.param]
     }
     set values [dict merge {cm_offset 0.002 cm_slope 0 gout_code 0 rside 500k} $settings]
-    set handle [open [file join $::root benches $deck.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-
     set assignments {}
     dict for {name value} $values {
         lappend assignments $name=$value
     }
-    set out [list [lindex $lines 0] ".param vdd=3.3 $assignments" \
+    set head [list ".param vdd=3.3 $assignments" \
         [table_func gm_table $gm_values 128 u] ".func trim_table(x) = 1" ".func lead_table(x) = 0" \
         ".include [file join $::cases gm_codes_standin.sp]"]
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.subckt (gm_cell|bias) } $line]} {
-            set inside 1
-        } elseif {$inside} {
-            if {[string match -nocase ".ends*" $line]} {
-                set inside 0
-            }
-        } else {
-            lappend out [string map [list {$ROOT/build/params/bpf.param} $params] $line]
-        }
-    }
-    join $out \n
+    deck_text $deck $head $params
 }

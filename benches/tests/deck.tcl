@@ -19,3 +19,25 @@ proc near {figures name expected tolerance} {
     set value [dict get $figures $name]
     expr {abs($value - $expected) <= $tolerance ? "ok" : "$name = $value, not $expected"}
 }
+
+# The committed deck of BENCH with the lines HEAD after its title, the
+# cells' own subcircuits left out and the parameters read from PARAMS
+proc deck_text {bench head params} {
+    set handle [open [file join $::root benches $bench.sp]]
+    set lines [split [read $handle] \n]
+    close $handle
+    set out [list [lindex $lines 0] {*}$head]
+    set inside 0
+    foreach line [lrange $lines 1 end] {
+        if {[regexp -nocase {^\.subckt (gm_cell|bias) } $line]} {
+            set inside 1
+        } elseif {$inside} {
+            if {[string match -nocase ".ends*" $line]} {
+                set inside 0
+            }
+        } else {
+            lappend out [string map [list {$ROOT/build/params/bpf.param} $params] $line]
+        }
+    }
+    join $out \n
+}

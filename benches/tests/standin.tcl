@@ -18,30 +18,14 @@ proc bench_deck {bench {settings {}} {params {}}} {
     }
     set values [dict merge {vdd 3.3 cubic 0.01 third 8.3333e-6 third_code 0 cmslope 0
         spur 0 spur_hz 10meg} $settings]
-    set handle [open [file join $::root benches $bench.sp]]
-    set lines [split [read $handle] \n]
-    close $handle
-
     set assignments {}
     dict for {name value} $values {
         lappend assignments $name=$value
     }
-    set out [list [lindex $lines 0] ".param $assignments" \
+    set head [list ".param $assignments" \
         ".options reltol=1e-7 trtol=1e6" \
         ".include [file join $::cases gm_standin.sp]"]
-    set inside 0
-    foreach line [lrange $lines 1 end] {
-        if {[regexp -nocase {^\.subckt (gm_cell|bias) } $line]} {
-            set inside 1
-        } elseif {$inside} {
-            if {[string match -nocase ".ends*" $line]} {
-                set inside 0
-            }
-        } else {
-            lappend out [string map [list {$ROOT/build/params/bpf.param} $params] $line]
-        }
-    }
-    join $out \n
+    deck_text $bench $head $params
 }
 
 # the committed parameters with the line of one name replaced, or dropped

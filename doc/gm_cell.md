@@ -225,7 +225,7 @@ The output resistance and the phase error agree with the hand figures within 1% 
 
 The output common-mode error is 5 to 6 mV now, against 0.3 mV for the hand first cut. The short loads copy MPC less exactly at their larger overdrive, and the lower loop transconductance turns the same current error into a larger voltage. It stays a tenth of the cm_error row's 50 mV.
 
-The common-mode swing limit is the differential output at which the output common mode leaves vcm by 50 mV, the limit of the cm_error row. The bench finds it on both sides of zero and prints the smaller. The hand figure lies within 1% at tt. The least figure, 0.94 V at ff_cold, is the cell's largest usable differential output swing. The filter's largest node swing at the SFDR point must stay below it, which is checked once the filter exists (plan:node_swing). The sizer's signal at the SFDR point, 0.173 V a side at ss_hot, is 0.35 V differential.
+The common-mode swing limit is the differential output at which the output common mode leaves vcm by 50 mV, the limit of the cm_error row. The bench finds it on both sides of zero and prints the smaller. The hand figure lies within 1% at tt. The least figure of that cell, 0.94 V at ff_cold, was its largest usable differential output swing; the full cell's is 0.87 V at ff_cold (table of the own rows). The filter's largest node swing at the SFDR point must stay below it, which is checked once the filter exists (plan:node_swing). The sizer's signal at the SFDR point, 0.173 V a side at ss_hot, is 0.35 V differential.
 
 ### IIP3 and noise by hand
 

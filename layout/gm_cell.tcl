@@ -265,7 +265,8 @@ set items [flanked DC [list \
 set y_tie5 [expr {$top + 1.0}]
 lassign [channel_row $items [fitting $items {cmx c1 c2 cmc}] {vcm outp outn} $y_tie5] y_cmfb cmfb_row top
 
-# loads, with the common-mode diodes at the ends
+# loads, with the common-mode diodes at the ends, then the pull-ups of the
+# array's sources, which share the n-well
 set load_items [list \
     [item MPX cmx {cmx vdd}] \
     [item ML1 cmc {outn vdd}] \
@@ -273,13 +274,17 @@ set load_items [list \
     [item MPC cmc {cmc vdd}]]
 set load_items [list [lay::dummy_of [lindex $load_items 0] DL1 vdd] {*}$load_items \
     [lay::dummy_of [lindex $load_items end] DL2 vdd]]
-lassign [channel_row $load_items [fitting $load_items {cmx outn vdd outp cmc}] {cmc cmx} [expr {$top + 1.0}] 0] \
+foreach k $tuned {
+    lappend load_items [item MH$k tune$k [list ta$k vdd]]
+}
+set load_gates [list cmc cmx {*}[lmap k $tuned {string cat tune $k}]]
+lassign [channel_row $load_items [fitting $load_items {cmx outn vdd outp cmc}] $load_gates [expr {$top + 1.0}] 0] \
     y_load load_row
 
 # n-well over the loads and its tap strip
 set load_left [lindex $load_row 0]
 set load_right [lindex $load_row 1]
-set y_tap [expr {$y_load + [lay::gate_top $load_items {cmc cmx}] + 1.6}]
+set y_tap [expr {$y_load + [lay::gate_top $load_items $load_gates] + 1.6}]
 lay::rect hvnsd [expr {$load_left - 0.3}] [expr {$y_tap - 0.5}] [expr {$load_right + 0.3}] [expr {$y_tap + 0.5}]
 lay::rect hvnsc [expr {$load_left}] [expr {$y_tap - 0.15}] [expr {$load_right}] [expr {$y_tap + 0.15}]
 lay::rect metal1 [expr {$load_left - 0.1}] [expr {$y_tap - 0.25}] [expr {$load_right + 0.1}] [expr {$y_tap + 0.25}]

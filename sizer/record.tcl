@@ -12,7 +12,7 @@ namespace eval record {
     variable figures {
         gm_us             {gm     gm_us             share 0.10}
         iip3_dbv          {gmtone iip3_dbv          db    3.0}
-        nef               {gm     vn_nv             share 0.10}
+        nef               {gmnoise vn_nv            share 0.10}
         rout_kohm         {gm     rout_diff_kohm    share 0.10}
         cell_ua           {gm     idd_ua            share 0.10}
         gm_code_min_us    {tune   gm_code_min_us    share 0.10}
@@ -43,9 +43,9 @@ proc record::nef {vn gm_us temp_c} {
 }
 
 # The figures at each corner from FOLDER, the spec folder of a sign-off
-# run that holds BENCH/CORNER/run.log, with the noise turned into the noise
-# excess factor at the corner's temperature, from the dict of TEMPERATURES
-# by corner.
+# run that holds BENCH/CORNER/run.log, with the noise of the gmnoise bench
+# turned into the noise excess factor against the gm bench's Gm at the
+# corner's temperature, from the dict of TEMPERATURES by corner.
 proc record::measured {folder temperatures} {
     variable corners
     variable figures
@@ -64,7 +64,15 @@ proc record::measured {folder temperatures} {
             }
             set value [dict get $printed $name]
             if {$figure eq "nef"} {
-                set value [nef $value [dict get $printed gm_us] [dict get $temperatures $corner]]
+                # against the Gm of the gm bench, whose cell is the same
+                set gm_log [file join $folder gm $corner run.log]
+                if {![dict exists $logs gm]} {
+                    dict set logs gm [log_figures $gm_log]
+                }
+                if {![dict exists $logs gm gm_us]} {
+                    error "$gm_log: no figure gm_us"
+                }
+                set value [nef $value [dict get $logs gm gm_us] [dict get $temperatures $corner]]
             }
             dict set result $corner $figure $value
         }

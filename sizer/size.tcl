@@ -465,6 +465,12 @@ proc size::cell_devices {sizes whole} {
         dict set devices MTA$k [list model sg13_hv_nmos w [dict get $bit tail_w] l [dict get $bit tail_l] ng [dict get $bit tail_ng] m 1]
         dict set devices MSA$k [list model sg13_hv_nmos w [dict get $bit switch_w] l 0.5 ng [dict get $bit switch_ng] m 1]
 
+        # With its tail switched off the pair's sources would be held only
+        # by leakage, so MH pulls them to vdd and the pair off. It shares
+        # the loads' row, whose lanes set its width.
+        lassign [devices::fingers 0.5 1 load] w ng
+        dict set devices MH$k [list model sg13_hv_pmos w $w l 0.5 ng $ng m 1]
+
         # the sink copies the bit's tail scaled by the feedforward share,
         # longer where it would be narrower than half a micron
         set w [expr {[dict get $bit tail_w] * $feedforward}]
@@ -489,6 +495,51 @@ proc size::cell_devices {sizes whole} {
         dict set devices $name [list model sg13_hv_nmos w [dict get $trim tail w] l [dict get $trim tail l] ng [dict get $trim tail ng] m 1]
     }
     return $devices
+}
+
+# Node voltages of the design at CORNER, from the tables at each device's
+# current at the tt codes: the loads' diode below vdd (cmc), whose sinks add
+# to its current, the reference diode (vbn), the trim diodes (vqa, vqb),
+# the quad's tails (qa, qb) a gate-source voltage of its devices below vcm,
+# which follows the sheet resistance of its string, and MP0's diode below
+# vdd (vbp). The benches start Newton from them at tt; from qa and qb at
+# 0 V the extracted cell took ten times the Newton steps.
+proc size::voltages {tables spec passives sizes currents whole corner} {
+    set trim [dict get $whole trim]
+    set code [dict get $trim figures tt code_90]
+    set unit [dict get $trim unit]
+    set tail [dict get $trim tail]
+    set draw [dict get $whole draw]
+    set tuning_code [dict get $whole codes tt]
+    set diode_current [dict get $currents diode]
+    dict for {k current} [dict get $draw bits] {
+        if {($tuning_code >> $k) & 1} {
+            set diode_current [expr {$diode_current + $current * [dict get $draw feedforward]}]
+        }
+    }
+    set diode_w [devices::round_to [expr {[dict get $sizes load_w] / [dict get $whole ratio]}] $tuning::grid]
+    set load [devices::point $tables p load $corner [dict get $sizes load_l] $diode_w $diode_current]
+    set reference [devices::point $tables n tail $corner $devices::unit_l $devices::unit_w [expr {[dict get $spec iref_ua] * 1e-6}]]
+    set a [devices::point $tables n tail $corner [dict get $tail l] [dict get $tail w] \
+        [expr {([dict get $trim fixed_a] + $code) * $unit}]]
+    set b [devices::point $tables n tail $corner [dict get $tail l] [dict get $tail w] \
+        [expr {([dict get $trim fixed_b] + [dict get $trim top] - $code) * $unit}]]
+    set quad_a [devices::point $tables n pair $corner [dict get $trim l] [dict get $trim w] \
+        [expr {([dict get $trim fixed_a] + $code) * $unit / 2.0}]]
+    set quad_b [devices::point $tables n pair $corner [dict get $trim l] [dict get $trim w] \
+        [expr {([dict get $trim fixed_b] + [dict get $trim top] - $code) * $unit / 2.0}]]
+    # vcm follows the sheet resistance of its string
+    set kit [dict get $spec corners $corner]
+    set dt [expr {[dict get $kit temp_c] - 27.0}]
+    set vcm [expr {[dict get $spec vcm_v] * [dict get $passives rsh [dict get $kit res]] / [dict get $passives rsh typ]
+        * (1.0 + [dict get $passives tc1] * $dt + [dict get $passives tc2] * $dt * $dt)}]
+    set diode_units $bias::diode_units
+    set vbp [devices::point $tables p load $corner $bias::unit_l [expr {$diode_units * $bias::unit_w}] \
+        [expr {$diode_units * $unit}]]
+    dict create load_vsg_v [dict get $load vgs_v] vbn_v [dict get $reference vgs_v] \
+        vqa_v [dict get $a vgs_v] vqb_v [dict get $b vgs_v] \
+        qa_v [expr {$vcm - [dict get $quad_a vgs_v]}] qb_v [expr {$vcm - [dict get $quad_b vgs_v]}] \
+        vbp_vsg_v [dict get $vbp vgs_v] vcm_v $vcm
 }
 
 # the sizes section of gm_cell: design values and devices
@@ -667,6 +718,10 @@ proc size::run {spec_path sizes_path {measured {}}} {
         nef [dict get $cell_tt nef] \
         rout_kohm [dict get $cell_tt rout_kohm] \
         ca_pf [dict get $derived ca_cell_pf]]
+    # the nodesets' voltages at tt
+    set voltages [voltages $tables $spec $passives $sizes $cell_currents $whole tt]
+    set cell_values [dict merge $cell_values [dict filter $voltages key load_vsg_v qa_v qb_v]]
+    set bias_voltages [dict filter $voltages key vbn_v vqa_v vqb_v vbp_vsg_v]
 
     set sections [dict create \
         gm_cell [cell_section $origin $cell_values [cell_devices $sizes $whole]] \
@@ -674,7 +729,9 @@ proc size::run {spec_path sizes_path {measured {}}} {
             vcm_units [dict get $whole bias vcm_units] string_kohm [expr {[dict get $whole bias string_ohm] / 1e3}] \
             dac_unit_ua [expr {[dict get $trim unit] * 1e6}] \
             fixed_a_units [dict get $trim fixed_a] fixed_b_units [dict get $trim fixed_b] \
-            idd_ua [expr {[dict get $whole bias current] * 1e6}]] [dict get $whole bias devices]] \
+            idd_ua [expr {[dict get $whole bias current] * 1e6}] \
+            {*}$bias_voltages] \
+            [dict get $whole bias devices]] \
         bpf [section $origin $values] \
         replica [section $origin $replica]]
     set filter [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \

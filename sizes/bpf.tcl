@@ -6,21 +6,24 @@ gm_cell {
         iref_ua 10
         ref_w_um 4
         ref_l_um 2
-        idd_ua 181.642
+        idd_ua 181.363
         tune_code 49
         qtrim_code 13
-        main_steps 72
+        main_steps 74
         iip3_dbv 6.48442
         nef 1.03424
         rout_kohm 798.812
         ca_pf 0.619431
+        load_vsg_v 1.27853
+        qa_v 0.85392
+        qb_v 0.826841
     }
     devices {
-        M1   {model sg13_hv_nmos w 54.62 l 1 ng 18 m 1}
-        M2   {model sg13_hv_nmos w 54.62 l 1 ng 18 m 1}
-        R1   {model rppd w 1 l 20.08 b 0 m 1}
-        R2   {model rppd w 1 l 20.08 b 0 m 1}
-        MT   {model sg13_hv_nmos w 28.56 l 2 ng 18 m 1}
+        M1   {model sg13_hv_nmos w 55.23 l 1 ng 18 m 1}
+        M2   {model sg13_hv_nmos w 55.23 l 1 ng 18 m 1}
+        R1   {model rppd w 1 l 19.86 b 0 m 1}
+        R2   {model rppd w 1 l 19.86 b 0 m 1}
+        MT   {model sg13_hv_nmos w 28.88 l 2 ng 18 m 1}
         ML1  {model sg13_hv_pmos w 10.8 l 1 ng 2 m 1}
         ML2  {model sg13_hv_pmos w 10.8 l 1 ng 2 m 1}
         MC1  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
@@ -29,65 +32,70 @@ gm_cell {
         MC4  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
         MCT1 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
         MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
-        MPC  {model sg13_hv_pmos w 5.24 l 1 ng 1 m 1}
-        MPX  {model sg13_hv_pmos w 5.24 l 1 ng 1 m 1}
-        RXP0A {model rppd w 0.5 l 142.85 b 0 m 1}
-        RXP0B {model rppd w 0.5 l 142.85 b 0 m 1}
-        RXP0C {model rppd w 0.5 l 142.85 b 0 m 1}
-        RXP0D {model rppd w 0.5 l 142.85 b 0 m 1}
+        MPC  {model sg13_hv_pmos w 5.19 l 1 ng 1 m 1}
+        MPX  {model sg13_hv_pmos w 5.19 l 1 ng 1 m 1}
+        RXP0A {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXP0B {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXP0C {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXP0D {model rppd w 0.5 l 145.5 b 0 m 1}
         MXP0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN0A {model rppd w 0.5 l 142.85 b 0 m 1}
-        RXN0B {model rppd w 0.5 l 142.85 b 0 m 1}
-        RXN0C {model rppd w 0.5 l 142.85 b 0 m 1}
-        RXN0D {model rppd w 0.5 l 142.85 b 0 m 1}
+        RXN0A {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXN0B {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXN0C {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXN0D {model rppd w 0.5 l 145.5 b 0 m 1}
         MXN0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXP1A {model rppd w 0.5 l 139.07 b 0 m 1}
-        RXP1B {model rppd w 0.5 l 139.07 b 0 m 1}
+        RXP1A {model rppd w 0.5 l 141.45 b 0 m 1}
+        RXP1B {model rppd w 0.5 l 141.45 b 0 m 1}
         MXP1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN1A {model rppd w 0.5 l 139.07 b 0 m 1}
-        RXN1B {model rppd w 0.5 l 139.07 b 0 m 1}
+        RXN1A {model rppd w 0.5 l 141.45 b 0 m 1}
+        RXN1B {model rppd w 0.5 l 141.45 b 0 m 1}
         MXN1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        MAP2 {model sg13_hv_nmos w 3.03 l 1 ng 1 m 1}
-        RAP2A {model rppd w 0.5 l 91.86 b 0 m 1}
-        RAP2B {model rppd w 0.5 l 91.86 b 0 m 1}
-        MAN2 {model sg13_hv_nmos w 3.03 l 1 ng 1 m 1}
-        RAN2A {model rppd w 0.5 l 91.86 b 0 m 1}
-        RAN2B {model rppd w 0.5 l 91.86 b 0 m 1}
-        MTA2 {model sg13_hv_nmos w 1.59 l 2 ng 1 m 1}
+        MAP2 {model sg13_hv_nmos w 2.99 l 1 ng 1 m 1}
+        RAP2A {model rppd w 0.5 l 93.38 b 0 m 1}
+        RAP2B {model rppd w 0.5 l 93.38 b 0 m 1}
+        MAN2 {model sg13_hv_nmos w 2.99 l 1 ng 1 m 1}
+        RAN2A {model rppd w 0.5 l 93.38 b 0 m 1}
+        RAN2B {model rppd w 0.5 l 93.38 b 0 m 1}
+        MTA2 {model sg13_hv_nmos w 1.56 l 2 ng 1 m 1}
         MSA2 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        MFA2 {model sg13_hv_nmos w 0.5 l 2.6 ng 1 m 1}
+        MH2  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
+        MFA2 {model sg13_hv_nmos w 0.5 l 2.65 ng 1 m 1}
         MSF2 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        MAP3 {model sg13_hv_nmos w 6.07 l 1 ng 2 m 1}
-        RAP3 {model rppd w 0.5 l 91.86 b 0 m 1}
-        MAN3 {model sg13_hv_nmos w 6.07 l 1 ng 2 m 1}
-        RAN3 {model rppd w 0.5 l 91.86 b 0 m 1}
-        MTA3 {model sg13_hv_nmos w 3.17 l 2 ng 2 m 1}
+        MAP3 {model sg13_hv_nmos w 5.97 l 1 ng 2 m 1}
+        RAP3 {model rppd w 0.5 l 93.38 b 0 m 1}
+        MAN3 {model sg13_hv_nmos w 5.97 l 1 ng 2 m 1}
+        RAN3 {model rppd w 0.5 l 93.38 b 0 m 1}
+        MTA3 {model sg13_hv_nmos w 3.12 l 2 ng 2 m 1}
         MSA3 {model sg13_hv_nmos w 1 l 0.5 ng 1 m 1}
-        MFA3 {model sg13_hv_nmos w 0.77 l 2 ng 1 m 1}
+        MH3  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
+        MFA3 {model sg13_hv_nmos w 0.75 l 2 ng 1 m 1}
         MSF3 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        MAP4 {model sg13_hv_nmos w 12.14 l 1 ng 4 m 1}
-        RAP4 {model rppd w 0.5 l 45.79 b 0 m 1}
-        MAN4 {model sg13_hv_nmos w 12.14 l 1 ng 4 m 1}
-        RAN4 {model rppd w 0.5 l 45.79 b 0 m 1}
-        MTA4 {model sg13_hv_nmos w 6.35 l 2 ng 4 m 1}
+        MAP4 {model sg13_hv_nmos w 11.94 l 1 ng 4 m 1}
+        RAP4 {model rppd w 0.5 l 46.56 b 0 m 1}
+        MAN4 {model sg13_hv_nmos w 11.94 l 1 ng 4 m 1}
+        RAN4 {model rppd w 0.5 l 46.56 b 0 m 1}
+        MTA4 {model sg13_hv_nmos w 6.24 l 2 ng 4 m 1}
         MSA4 {model sg13_hv_nmos w 2 l 0.5 ng 1 m 1}
-        MFA4 {model sg13_hv_nmos w 1.54 l 2 ng 1 m 1}
+        MH4  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
+        MFA4 {model sg13_hv_nmos w 1.5 l 2 ng 1 m 1}
         MSF4 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        MAP5 {model sg13_hv_nmos w 24.28 l 1 ng 8 m 1}
-        RAP5 {model rppd w 0.5 l 22.76 b 0 m 1}
-        MAN5 {model sg13_hv_nmos w 24.28 l 1 ng 8 m 1}
-        RAN5 {model rppd w 0.5 l 22.76 b 0 m 1}
-        MTA5 {model sg13_hv_nmos w 12.69 l 2 ng 8 m 1}
+        MAP5 {model sg13_hv_nmos w 23.88 l 1 ng 8 m 1}
+        RAP5 {model rppd w 0.5 l 23.14 b 0 m 1}
+        MAN5 {model sg13_hv_nmos w 23.88 l 1 ng 8 m 1}
+        RAN5 {model rppd w 0.5 l 23.14 b 0 m 1}
+        MTA5 {model sg13_hv_nmos w 12.49 l 2 ng 8 m 1}
         MSA5 {model sg13_hv_nmos w 3.5 l 0.5 ng 1 m 1}
-        MFA5 {model sg13_hv_nmos w 3.08 l 2 ng 1 m 1}
+        MH5  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
+        MFA5 {model sg13_hv_nmos w 3 l 2 ng 1 m 1}
         MSF5 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
-        MAP6 {model sg13_hv_nmos w 48.93 l 1 ng 16 m 1}
-        RAP6 {model rppd w 0.5 l 11.16 b 0 m 1}
-        MAN6 {model sg13_hv_nmos w 48.93 l 1 ng 16 m 1}
-        RAN6 {model rppd w 0.5 l 11.16 b 0 m 1}
-        MTA6 {model sg13_hv_nmos w 25.59 l 2 ng 16 m 1}
+        MAP6 {model sg13_hv_nmos w 48.33 l 1 ng 16 m 1}
+        RAP6 {model rppd w 0.5 l 11.3 b 0 m 1}
+        MAN6 {model sg13_hv_nmos w 48.33 l 1 ng 16 m 1}
+        RAN6 {model rppd w 0.5 l 11.3 b 0 m 1}
+        MTA6 {model sg13_hv_nmos w 25.27 l 2 ng 16 m 1}
         MSA6 {model sg13_hv_nmos w 6.5 l 0.5 ng 1 m 1}
-        MFA6 {model sg13_hv_nmos w 6.2 l 2 ng 1 m 1}
+        MH6  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
+        MFA6 {model sg13_hv_nmos w 6.07 l 2 ng 1 m 1}
         MSF6 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         CQ1  {model cap_cmim w 7 l 7 m 1}
         CQ2  {model cap_cmim w 7 l 7 m 1}
@@ -111,6 +119,10 @@ bias {
         fixed_a_units 16
         fixed_b_units 24
         idd_ua 26.0937
+        vbn_v 0.921553
+        vqa_v 0.90534
+        vqb_v 0.969446
+        vbp_vsg_v 0.845331
     }
     devices {
         MR   {model sg13_hv_nmos w 4 l 2 ng 1 m 1}

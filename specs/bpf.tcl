@@ -42,8 +42,8 @@ tune_bits 7
 tune_low 0.69
 tune_high 1.43
 tune_step_pct 1.5
-tune_margin 0.08
-msb_margin_lsb 0.5
+tune_margin 0.10
+msb_margin_lsb 0.75
 array_r_w_um 0.5
 
 # Q and phase trim: bits of the code, the lag it must reach on each side of

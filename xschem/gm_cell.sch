@@ -6,23 +6,23 @@ S {}
 E {}
 T {device sizes are written by make annotate (sizer/annotate.tcl) from sizes/bpf.tcl; change them there} -300 -640 0 0 0.3 0.3 {}
 T {input pair and degeneration} -40 -320 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=54.62u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 -200 0 0 {name=M1 l=1u w=55.23u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -230 0 1 {name=p_M1_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 -200 0 0 {name=p_M1_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 20 -170 0 1 {name=p_M1_s sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 -200 0 1 {name=p_M1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M2 l=1u w=54.62u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=M2 l=1u w=55.23u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p_M2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_M2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 220 -170 0 1 {name=p_M2_s sig_type=std_logic lab=sn}
 C {lab_pin.sym} 220 -200 0 1 {name=p_M2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R1 w=1u l=20.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 20 -80 0 0 {name=R1 w=1u l=19.86u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 20 -110 0 1 {name=p_R1_p sig_type=std_logic lab=sp}
 C {lab_pin.sym} 20 -50 0 1 {name=p_R1_m sig_type=std_logic lab=tail}
-C {sg13g2_pr/rppd.sym} 220 -80 0 0 {name=R2 w=1u l=20.08u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 220 -80 0 0 {name=R2 w=1u l=19.86u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 220 -110 0 1 {name=p_R2_p sig_type=std_logic lab=sn}
 C {lab_pin.sym} 220 -50 0 1 {name=p_R2_m sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MT l=2u w=28.56u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 40 0 0 {name=MT l=2u w=28.88u ng=18 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 120 10 0 1 {name=p_MT_d sig_type=std_logic lab=tail}
 C {lab_pin.sym} 80 40 0 0 {name=p_MT_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 120 70 0 1 {name=p_MT_s sig_type=std_logic lab=vss}
@@ -39,12 +39,12 @@ C {lab_pin.sym} 180 -420 0 0 {name=p_ML2_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -450 0 1 {name=p_ML2_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=p_ML2_b sig_type=std_logic lab=vdd}
 T {common-mode feedback} 460 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.19u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -390 0 1 {name=p_MPX_d sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 480 -420 0 0 {name=p_MPX_g sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 520 -450 0 1 {name=p_MPX_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -420 0 1 {name=p_MPX_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.24u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.19u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -390 0 1 {name=p_MPC_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 680 -420 0 0 {name=p_MPC_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 720 -450 0 1 {name=p_MPC_s sig_type=std_logic lab=vdd}
@@ -90,26 +90,26 @@ C {iopin.sym} -300 -200 0 0 {name=p_vdd lab=vdd}
 C {iopin.sym} -300 -170 0 0 {name=p_vss lab=vss}
 T {tuning: bits 0 and 1 switch rppd across the degeneration of the input pair, switch at the source end so that an open string leaves no capacitance there; bits 2 to 6 switch degenerated pairs} 1200 -640 0 0 0.3 0.3 {}
 T {bits 2 to 6 also sink their share of the load current from cmc} 1200 600 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -500 0 0 {name=MAP2 l=1u w=3.03u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2000 -500 0 0 {name=MAP2 l=1u w=2.99u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -530 0 1 {name=p_MAP2_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 1980 -500 0 0 {name=p_MAP2_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2020 -470 0 1 {name=p_MAP2_s sig_type=std_logic lab=sap2}
 C {lab_pin.sym} 2020 -500 0 1 {name=p_MAP2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -500 0 0 {name=MAN2 l=1u w=3.03u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2200 -500 0 0 {name=MAN2 l=1u w=2.99u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2220 -530 0 1 {name=p_MAN2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2180 -500 0 0 {name=p_MAN2_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2220 -470 0 1 {name=p_MAN2_s sig_type=std_logic lab=san2}
 C {lab_pin.sym} 2220 -500 0 1 {name=p_MAN2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=RAP2A w=0.5u l=91.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 -380 0 0 {name=RAP2A w=0.5u l=93.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -410 0 1 {name=p_RAP2A_p sig_type=std_logic lab=sap2}
 C {lab_pin.sym} 2020 -350 0 1 {name=p_RAP2A_m sig_type=std_logic lab=rp2_1}
-C {sg13g2_pr/rppd.sym} 2020 -300 0 0 {name=RAP2B w=0.5u l=91.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2020 -300 0 0 {name=RAP2B w=0.5u l=93.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2020 -330 0 1 {name=p_RAP2B_p sig_type=std_logic lab=rp2_1}
 C {lab_pin.sym} 2020 -270 0 1 {name=p_RAP2B_m sig_type=std_logic lab=ta2}
-C {sg13g2_pr/rppd.sym} 2220 -380 0 0 {name=RAN2A w=0.5u l=91.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2220 -380 0 0 {name=RAN2A w=0.5u l=93.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 -410 0 1 {name=p_RAN2A_p sig_type=std_logic lab=san2}
 C {lab_pin.sym} 2220 -350 0 1 {name=p_RAN2A_m sig_type=std_logic lab=rn2_1}
-C {sg13g2_pr/rppd.sym} 2220 -300 0 0 {name=RAN2B w=0.5u l=91.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2220 -300 0 0 {name=RAN2B w=0.5u l=93.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2220 -330 0 1 {name=p_RAN2B_p sig_type=std_logic lab=rn2_1}
 C {lab_pin.sym} 2220 -270 0 1 {name=p_RAN2B_m sig_type=std_logic lab=ta2}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2100 400 0 0 {name=MSA2 l=0.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -117,7 +117,12 @@ C {lab_pin.sym} 2120 370 0 1 {name=p_MSA2_d sig_type=std_logic lab=ta2}
 C {lab_pin.sym} 2080 400 0 0 {name=p_MSA2_g sig_type=std_logic lab=tune2}
 C {lab_pin.sym} 2120 430 0 1 {name=p_MSA2_s sig_type=std_logic lab=ts2}
 C {lab_pin.sym} 2120 400 0 1 {name=p_MSA2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 500 0 0 {name=MTA2 l=2u w=1.59u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2100 280 0 0 {name=MH2 l=0.5u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2120 310 0 1 {name=p_MH2_d sig_type=std_logic lab=ta2}
+C {lab_pin.sym} 2080 280 0 0 {name=p_MH2_g sig_type=std_logic lab=tune2}
+C {lab_pin.sym} 2120 250 0 1 {name=p_MH2_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2120 280 0 1 {name=p_MH2_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2100 500 0 0 {name=MTA2 l=2u w=1.56u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2120 470 0 1 {name=p_MTA2_d sig_type=std_logic lab=ts2}
 C {lab_pin.sym} 2080 500 0 0 {name=p_MTA2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2120 530 0 1 {name=p_MTA2_s sig_type=std_logic lab=vss}
@@ -127,25 +132,25 @@ C {lab_pin.sym} 2320 370 0 1 {name=p_MSF2_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2280 400 0 0 {name=p_MSF2_g sig_type=std_logic lab=tune2}
 C {lab_pin.sym} 2320 430 0 1 {name=p_MSF2_s sig_type=std_logic lab=fs2}
 C {lab_pin.sym} 2320 400 0 1 {name=p_MSF2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=MFA2 l=2.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=MFA2 l=2.65u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 470 0 1 {name=p_MFA2_d sig_type=std_logic lab=fs2}
 C {lab_pin.sym} 2280 500 0 0 {name=p_MFA2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2320 530 0 1 {name=p_MFA2_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2320 500 0 1 {name=p_MFA2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MAP3 l=1u w=6.07u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2400 -500 0 0 {name=MAP3 l=1u w=5.97u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 -530 0 1 {name=p_MAP3_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2380 -500 0 0 {name=p_MAP3_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2420 -470 0 1 {name=p_MAP3_s sig_type=std_logic lab=sap3}
 C {lab_pin.sym} 2420 -500 0 1 {name=p_MAP3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -500 0 0 {name=MAN3 l=1u w=6.07u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2600 -500 0 0 {name=MAN3 l=1u w=5.97u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2620 -530 0 1 {name=p_MAN3_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2580 -500 0 0 {name=p_MAN3_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2620 -470 0 1 {name=p_MAN3_s sig_type=std_logic lab=san3}
 C {lab_pin.sym} 2620 -500 0 1 {name=p_MAN3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2420 -380 0 0 {name=RAP3 w=0.5u l=91.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2420 -380 0 0 {name=RAP3 w=0.5u l=93.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2420 -410 0 1 {name=p_RAP3_p sig_type=std_logic lab=sap3}
 C {lab_pin.sym} 2420 -350 0 1 {name=p_RAP3_m sig_type=std_logic lab=ta3}
-C {sg13g2_pr/rppd.sym} 2620 -380 0 0 {name=RAN3 w=0.5u l=91.86u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2620 -380 0 0 {name=RAN3 w=0.5u l=93.38u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2620 -410 0 1 {name=p_RAN3_p sig_type=std_logic lab=san3}
 C {lab_pin.sym} 2620 -350 0 1 {name=p_RAN3_m sig_type=std_logic lab=ta3}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2500 400 0 0 {name=MSA3 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -153,7 +158,12 @@ C {lab_pin.sym} 2520 370 0 1 {name=p_MSA3_d sig_type=std_logic lab=ta3}
 C {lab_pin.sym} 2480 400 0 0 {name=p_MSA3_g sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2520 430 0 1 {name=p_MSA3_s sig_type=std_logic lab=ts3}
 C {lab_pin.sym} 2520 400 0 1 {name=p_MSA3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MTA3 l=2u w=3.17u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2500 280 0 0 {name=MH3 l=0.5u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 310 0 1 {name=p_MH3_d sig_type=std_logic lab=ta3}
+C {lab_pin.sym} 2480 280 0 0 {name=p_MH3_g sig_type=std_logic lab=tune3}
+C {lab_pin.sym} 2520 250 0 1 {name=p_MH3_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2520 280 0 1 {name=p_MH3_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2500 500 0 0 {name=MTA3 l=2u w=3.12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2520 470 0 1 {name=p_MTA3_d sig_type=std_logic lab=ts3}
 C {lab_pin.sym} 2480 500 0 0 {name=p_MTA3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2520 530 0 1 {name=p_MTA3_s sig_type=std_logic lab=vss}
@@ -163,25 +173,25 @@ C {lab_pin.sym} 2720 370 0 1 {name=p_MSF3_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2680 400 0 0 {name=p_MSF3_g sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2720 430 0 1 {name=p_MSF3_s sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2720 400 0 1 {name=p_MSF3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.77u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.75u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 470 0 1 {name=p_MFA3_d sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2680 500 0 0 {name=p_MFA3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2720 530 0 1 {name=p_MFA3_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2720 500 0 1 {name=p_MFA3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=MAP4 l=1u w=12.14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2800 -500 0 0 {name=MAP4 l=1u w=11.94u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 -530 0 1 {name=p_MAP4_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 2780 -500 0 0 {name=p_MAP4_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 2820 -470 0 1 {name=p_MAP4_s sig_type=std_logic lab=sap4}
 C {lab_pin.sym} 2820 -500 0 1 {name=p_MAP4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -500 0 0 {name=MAN4 l=1u w=12.14u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3000 -500 0 0 {name=MAN4 l=1u w=11.94u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3020 -530 0 1 {name=p_MAN4_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 2980 -500 0 0 {name=p_MAN4_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3020 -470 0 1 {name=p_MAN4_s sig_type=std_logic lab=san4}
 C {lab_pin.sym} 3020 -500 0 1 {name=p_MAN4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 2820 -380 0 0 {name=RAP4 w=0.5u l=45.79u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2820 -380 0 0 {name=RAP4 w=0.5u l=46.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2820 -410 0 1 {name=p_RAP4_p sig_type=std_logic lab=sap4}
 C {lab_pin.sym} 2820 -350 0 1 {name=p_RAP4_m sig_type=std_logic lab=ta4}
-C {sg13g2_pr/rppd.sym} 3020 -380 0 0 {name=RAN4 w=0.5u l=45.79u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3020 -380 0 0 {name=RAN4 w=0.5u l=46.56u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3020 -410 0 1 {name=p_RAN4_p sig_type=std_logic lab=san4}
 C {lab_pin.sym} 3020 -350 0 1 {name=p_RAN4_m sig_type=std_logic lab=ta4}
 C {sg13g2_pr/sg13_hv_nmos.sym} 2900 400 0 0 {name=MSA4 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -189,7 +199,12 @@ C {lab_pin.sym} 2920 370 0 1 {name=p_MSA4_d sig_type=std_logic lab=ta4}
 C {lab_pin.sym} 2880 400 0 0 {name=p_MSA4_g sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 2920 430 0 1 {name=p_MSA4_s sig_type=std_logic lab=ts4}
 C {lab_pin.sym} 2920 400 0 1 {name=p_MSA4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2900 500 0 0 {name=MTA4 l=2u w=6.35u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 2900 280 0 0 {name=MH4 l=0.5u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 2920 310 0 1 {name=p_MH4_d sig_type=std_logic lab=ta4}
+C {lab_pin.sym} 2880 280 0 0 {name=p_MH4_g sig_type=std_logic lab=tune4}
+C {lab_pin.sym} 2920 250 0 1 {name=p_MH4_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 2920 280 0 1 {name=p_MH4_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2900 500 0 0 {name=MTA4 l=2u w=6.24u ng=4 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2920 470 0 1 {name=p_MTA4_d sig_type=std_logic lab=ts4}
 C {lab_pin.sym} 2880 500 0 0 {name=p_MTA4_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2920 530 0 1 {name=p_MTA4_s sig_type=std_logic lab=vss}
@@ -199,25 +214,25 @@ C {lab_pin.sym} 3120 370 0 1 {name=p_MSF4_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3080 400 0 0 {name=p_MSF4_g sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 3120 430 0 1 {name=p_MSF4_s sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3120 400 0 1 {name=p_MSF4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 470 0 1 {name=p_MFA4_d sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3080 500 0 0 {name=p_MFA4_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3120 530 0 1 {name=p_MFA4_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3120 500 0 1 {name=p_MFA4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -500 0 0 {name=MAP5 l=1u w=24.28u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3200 -500 0 0 {name=MAP5 l=1u w=23.88u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3220 -530 0 1 {name=p_MAP5_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3180 -500 0 0 {name=p_MAP5_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3220 -470 0 1 {name=p_MAP5_s sig_type=std_logic lab=sap5}
 C {lab_pin.sym} 3220 -500 0 1 {name=p_MAP5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -500 0 0 {name=MAN5 l=1u w=24.28u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3400 -500 0 0 {name=MAN5 l=1u w=23.88u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 -530 0 1 {name=p_MAN5_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3380 -500 0 0 {name=p_MAN5_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3420 -470 0 1 {name=p_MAN5_s sig_type=std_logic lab=san5}
 C {lab_pin.sym} 3420 -500 0 1 {name=p_MAN5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3220 -380 0 0 {name=RAP5 w=0.5u l=22.76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3220 -380 0 0 {name=RAP5 w=0.5u l=23.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3220 -410 0 1 {name=p_RAP5_p sig_type=std_logic lab=sap5}
 C {lab_pin.sym} 3220 -350 0 1 {name=p_RAP5_m sig_type=std_logic lab=ta5}
-C {sg13g2_pr/rppd.sym} 3420 -380 0 0 {name=RAN5 w=0.5u l=22.76u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3420 -380 0 0 {name=RAN5 w=0.5u l=23.14u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3420 -410 0 1 {name=p_RAN5_p sig_type=std_logic lab=san5}
 C {lab_pin.sym} 3420 -350 0 1 {name=p_RAN5_m sig_type=std_logic lab=ta5}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3300 400 0 0 {name=MSA5 l=0.5u w=3.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -225,7 +240,12 @@ C {lab_pin.sym} 3320 370 0 1 {name=p_MSA5_d sig_type=std_logic lab=ta5}
 C {lab_pin.sym} 3280 400 0 0 {name=p_MSA5_g sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 3320 430 0 1 {name=p_MSA5_s sig_type=std_logic lab=ts5}
 C {lab_pin.sym} 3320 400 0 1 {name=p_MSA5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3300 500 0 0 {name=MTA5 l=2u w=12.69u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3300 280 0 0 {name=MH5 l=0.5u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3320 310 0 1 {name=p_MH5_d sig_type=std_logic lab=ta5}
+C {lab_pin.sym} 3280 280 0 0 {name=p_MH5_g sig_type=std_logic lab=tune5}
+C {lab_pin.sym} 3320 250 0 1 {name=p_MH5_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3320 280 0 1 {name=p_MH5_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3300 500 0 0 {name=MTA5 l=2u w=12.49u ng=8 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3320 470 0 1 {name=p_MTA5_d sig_type=std_logic lab=ts5}
 C {lab_pin.sym} 3280 500 0 0 {name=p_MTA5_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3320 530 0 1 {name=p_MTA5_s sig_type=std_logic lab=vss}
@@ -235,25 +255,25 @@ C {lab_pin.sym} 3520 370 0 1 {name=p_MSF5_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3480 400 0 0 {name=p_MSF5_g sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 3520 430 0 1 {name=p_MSF5_s sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3520 400 0 1 {name=p_MSF5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.08u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 470 0 1 {name=p_MFA5_d sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3480 500 0 0 {name=p_MFA5_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3520 530 0 1 {name=p_MFA5_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 3520 500 0 1 {name=p_MFA5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -500 0 0 {name=MAP6 l=1u w=48.93u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3600 -500 0 0 {name=MAP6 l=1u w=48.33u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3620 -530 0 1 {name=p_MAP6_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 3580 -500 0 0 {name=p_MAP6_g sig_type=std_logic lab=inp}
 C {lab_pin.sym} 3620 -470 0 1 {name=p_MAP6_s sig_type=std_logic lab=sap6}
 C {lab_pin.sym} 3620 -500 0 1 {name=p_MAP6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -500 0 0 {name=MAN6 l=1u w=48.93u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3800 -500 0 0 {name=MAN6 l=1u w=48.33u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3820 -530 0 1 {name=p_MAN6_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 3780 -500 0 0 {name=p_MAN6_g sig_type=std_logic lab=inn}
 C {lab_pin.sym} 3820 -470 0 1 {name=p_MAN6_s sig_type=std_logic lab=san6}
 C {lab_pin.sym} 3820 -500 0 1 {name=p_MAN6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 3620 -380 0 0 {name=RAP6 w=0.5u l=11.16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3620 -380 0 0 {name=RAP6 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3620 -410 0 1 {name=p_RAP6_p sig_type=std_logic lab=sap6}
 C {lab_pin.sym} 3620 -350 0 1 {name=p_RAP6_m sig_type=std_logic lab=ta6}
-C {sg13g2_pr/rppd.sym} 3820 -380 0 0 {name=RAN6 w=0.5u l=11.16u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 3820 -380 0 0 {name=RAN6 w=0.5u l=11.3u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3820 -410 0 1 {name=p_RAN6_p sig_type=std_logic lab=san6}
 C {lab_pin.sym} 3820 -350 0 1 {name=p_RAN6_m sig_type=std_logic lab=ta6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 3700 400 0 0 {name=MSA6 l=0.5u w=6.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -261,7 +281,12 @@ C {lab_pin.sym} 3720 370 0 1 {name=p_MSA6_d sig_type=std_logic lab=ta6}
 C {lab_pin.sym} 3680 400 0 0 {name=p_MSA6_g sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 3720 430 0 1 {name=p_MSA6_s sig_type=std_logic lab=ts6}
 C {lab_pin.sym} 3720 400 0 1 {name=p_MSA6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3700 500 0 0 {name=MTA6 l=2u w=25.59u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 3700 280 0 0 {name=MH6 l=0.5u w=3.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 310 0 1 {name=p_MH6_d sig_type=std_logic lab=ta6}
+C {lab_pin.sym} 3680 280 0 0 {name=p_MH6_g sig_type=std_logic lab=tune6}
+C {lab_pin.sym} 3720 250 0 1 {name=p_MH6_s sig_type=std_logic lab=vdd}
+C {lab_pin.sym} 3720 280 0 1 {name=p_MH6_b sig_type=std_logic lab=vdd}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3700 500 0 0 {name=MTA6 l=2u w=25.27u ng=16 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3720 470 0 1 {name=p_MTA6_d sig_type=std_logic lab=ts6}
 C {lab_pin.sym} 3680 500 0 0 {name=p_MTA6_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3720 530 0 1 {name=p_MTA6_s sig_type=std_logic lab=vss}
@@ -271,7 +296,7 @@ C {lab_pin.sym} 3920 370 0 1 {name=p_MSF6_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3880 400 0 0 {name=p_MSF6_g sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 3920 430 0 1 {name=p_MSF6_s sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3920 400 0 1 {name=p_MSF6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.07u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 470 0 1 {name=p_MFA6_d sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3880 500 0 0 {name=p_MFA6_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3920 530 0 1 {name=p_MFA6_s sig_type=std_logic lab=vss}
@@ -328,16 +353,16 @@ C {ipin.sym} -400 -310 0 0 {name=p_tune3 lab=tune3}
 C {ipin.sym} -400 -280 0 0 {name=p_tune4 lab=tune4}
 C {ipin.sym} -400 -250 0 0 {name=p_tune5 lab=tune5}
 C {ipin.sym} -400 -220 0 0 {name=p_tune6 lab=tune6}
-C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -410 0 1 {name=p_RXP0A_p sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 -350 0 1 {name=p_RXP0A_m sig_type=std_logic lab=xp0_1}
-C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -330 0 1 {name=p_RXP0B_p sig_type=std_logic lab=xp0_1}
 C {lab_pin.sym} 1220 -270 0 1 {name=p_RXP0B_m sig_type=std_logic lab=xp0_2}
-C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -250 0 1 {name=p_RXP0C_p sig_type=std_logic lab=xp0_2}
 C {lab_pin.sym} 1220 -190 0 1 {name=p_RXP0C_m sig_type=std_logic lab=xp0_3}
-C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -170 0 1 {name=p_RXP0D_p sig_type=std_logic lab=xp0_3}
 C {lab_pin.sym} 1220 -110 0 1 {name=p_RXP0D_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MXP0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -345,16 +370,16 @@ C {lab_pin.sym} 1220 370 0 1 {name=p_MXP0_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1180 400 0 0 {name=p_MXP0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1220 430 0 1 {name=p_MXP0_s sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 400 0 1 {name=p_MXP0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -410 0 1 {name=p_RXN0A_p sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 -350 0 1 {name=p_RXN0A_m sig_type=std_logic lab=xn0_1}
-C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -330 0 1 {name=p_RXN0B_p sig_type=std_logic lab=xn0_1}
 C {lab_pin.sym} 1420 -270 0 1 {name=p_RXN0B_m sig_type=std_logic lab=xn0_2}
-C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -250 0 1 {name=p_RXN0C_p sig_type=std_logic lab=xn0_2}
 C {lab_pin.sym} 1420 -190 0 1 {name=p_RXN0C_m sig_type=std_logic lab=xn0_3}
-C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=142.85u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -170 0 1 {name=p_RXN0D_p sig_type=std_logic lab=xn0_3}
 C {lab_pin.sym} 1420 -110 0 1 {name=p_RXN0D_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MXN0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -362,10 +387,10 @@ C {lab_pin.sym} 1420 370 0 1 {name=p_MXN0_d sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1380 400 0 0 {name=p_MXN0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1420 430 0 1 {name=p_MXN0_s sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 400 0 1 {name=p_MXN0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -410 0 1 {name=p_RXP1A_p sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 -350 0 1 {name=p_RXP1A_m sig_type=std_logic lab=xp1_1}
-C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -330 0 1 {name=p_RXP1B_p sig_type=std_logic lab=xp1_1}
 C {lab_pin.sym} 1620 -270 0 1 {name=p_RXP1B_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MXP1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -373,10 +398,10 @@ C {lab_pin.sym} 1620 370 0 1 {name=p_MXP1_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1580 400 0 0 {name=p_MXP1_g sig_type=std_logic lab=tune1}
 C {lab_pin.sym} 1620 430 0 1 {name=p_MXP1_s sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 400 0 1 {name=p_MXP1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -410 0 1 {name=p_RXN1A_p sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 1820 -350 0 1 {name=p_RXN1A_m sig_type=std_logic lab=xn1_1}
-C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=139.07u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -330 0 1 {name=p_RXN1B_p sig_type=std_logic lab=xn1_1}
 C {lab_pin.sym} 1820 -270 0 1 {name=p_RXN1B_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MXN1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}

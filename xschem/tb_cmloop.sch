@@ -101,6 +101,21 @@ C {code_shown.sym} -800 600 0 0 {name=measure only_toplevel=false value="
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 .param ca = 0
 .csparam ca_sized_pf = \{bpf_n1b_ca_pf\}
+
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(outp)=\{gm_cell_vcm_v\} v(outn)=\{gm_cell_vcm_v\} v(cmc)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
+.nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
 .control
 * bit() would read a code outside its bits as another code, so such a code
 * stops the run before any figure
@@ -108,8 +123,6 @@ if tune_code < 0 | tune_code > 127 | tune_code ne floor(tune_code) | qtrim_code 
   echo cmloop bench: tuning code $&tune_code or trim code $&qtrim_code lies outside its 7 or 5 bits
   quit 1
 end
-
-op
 
 * one cell's Ca as the sizer draws it, on a node that one cell drives
 let farads = ca_sized_pf * 1e-12
@@ -129,12 +142,15 @@ print cm_gloop_us
 print cmc_pole_mhz
 print ca_est_pf
 
-* ca from 0 to 4 pF in 0.1 pF steps
-* A ca counts as met only when no larger one peaks more than 0.5 dB, so that a
-* low peak below the unstable range is not taken for the answer.
+* The least Ca that meets the limit, in 0.1 pF from 0 to 4 pF: a Ca counts
+* as met only when no larger one peaks more than 0.5 dB, so that a low peak
+* below the unstable range is not taken for the answer. Ca is stepped by
+* 0.5 pF first; the 0.1 pF steps are taken only above the largest of those
+* that peaks more than 0.5 dB, and the peaking is taken not to rise again
+* between two 0.5 pF steps that both meet the limit.
+set failed = -1
 set step = 0
-set met = 0
-repeat 41
+repeat 9
   let farads = $step * 0.1e-12
   alter cp = $&farads
   alter cn = $&farads
@@ -146,22 +162,47 @@ repeat 41
   let peak_db = 20 * log10(vecmax(zcm) / zcm[0])
   echo ca $&picofarads pF peaking $&peak_db dB
   if peak_db gt 0.5
-    set met = 0
-  else
-    if $met = 0
-      set met = 1
-      set ca_least = \\"$&picofarads\\"
-    end
+    set failed = $step
   end
-
-  let next = $step + 1
-  set step = \\"$&next\\"
+  destroy all
+  let next = $step + 5
+  set step = "$&next"
 end
 
-if $met = 1
-  echo ca_min_pf = $ca_least
-else
+if $failed = 40
   echo ca_min_above_pf = 4
+else
+  if $failed < 0
+    echo ca_min_pf = 0
+  else
+    * the four steps of 0.1 pF above the failed one, from the top down
+    let top = $failed + 5
+    set step = $&top
+    set least = $&top
+    set met = 1
+    repeat 4
+      let next = $step - 1
+      set step = "$&next"
+      if $met = 1
+        let farads = $step * 0.1e-12
+        alter cp = $&farads
+        alter cn = $&farads
+        ac dec 50 10k 2g
+        let picofarads = $step / 10
+        let zcm = mag(v(outp) + v(outn)) / 2
+        let peak_db = 20 * log10(vecmax(zcm) / zcm[0])
+        echo ca $&picofarads pF peaking $&peak_db dB
+        if peak_db gt 0.5
+          set met = 0
+        else
+          set least = $step
+        end
+        destroy all
+      end
+    end
+    let ca_min_pf = $least / 10
+    print ca_min_pf
+  end
 end
 .endc
 "}

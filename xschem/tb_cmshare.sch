@@ -121,69 +121,28 @@ C {lab_pin.sym} 990 200 0 0 {name=l_tune3_990_200 sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 1010 200 0 1 {name=l_tune4_1010_200 sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 1030 200 0 1 {name=l_tune5_1030_200 sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 1050 200 0 1 {name=l_tune6_1050_200 sig_type=std_logic lab=tune6}
-T {the same three cells, each with its own load gates} 200 350 0 0 0.3 0.3 {}
-C {gm_cell.sym} 400 600 0 0 {name=x4}
-C {lab_pin.sym} 280 540 0 0 {name=l_vic_280_540 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 280 580 0 0 {name=l_vic_280_580 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 520 540 0 1 {name=l_sep_520_540 sig_type=std_logic lab=sep}
-C {lab_pin.sym} 520 580 0 1 {name=l_sen_520_580 sig_type=std_logic lab=sen}
-C {lab_pin.sym} 280 640 0 0 {name=l_vbn_280_640 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 280 680 0 0 {name=l_vcm_280_680 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 520 640 0 1 {name=l_sec1_520_640 sig_type=std_logic lab=sec1}
-C {lab_pin.sym} 400 500 0 1 {name=l_vdd_400_500 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 800 0 1 {name=l_0_480_800 sig_type=std_logic lab=0}
-C {lab_pin.sym} 280 720 0 0 {name=l_vqa_280_720 sig_type=std_logic lab=vqa}
-C {lab_pin.sym} 280 760 0 0 {name=l_vqb_280_760 sig_type=std_logic lab=vqb}
-C {lab_pin.sym} 330 800 0 0 {name=l_tune0_330_800 sig_type=std_logic lab=tune0}
-C {lab_pin.sym} 350 800 0 0 {name=l_tune1_350_800 sig_type=std_logic lab=tune1}
-C {lab_pin.sym} 370 800 0 0 {name=l_tune2_370_800 sig_type=std_logic lab=tune2}
-C {lab_pin.sym} 390 800 0 0 {name=l_tune3_390_800 sig_type=std_logic lab=tune3}
-C {lab_pin.sym} 410 800 0 1 {name=l_tune4_410_800 sig_type=std_logic lab=tune4}
-C {lab_pin.sym} 430 800 0 1 {name=l_tune5_430_800 sig_type=std_logic lab=tune5}
-C {lab_pin.sym} 450 800 0 1 {name=l_tune6_450_800 sig_type=std_logic lab=tune6}
-C {gm_cell.sym} 700 600 0 0 {name=x5}
-C {lab_pin.sym} 580 540 0 0 {name=l_vic_580_540 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 580 580 0 0 {name=l_vic_580_580 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 820 540 0 1 {name=l_sep_820_540 sig_type=std_logic lab=sep}
-C {lab_pin.sym} 820 580 0 1 {name=l_sen_820_580 sig_type=std_logic lab=sen}
-C {lab_pin.sym} 580 640 0 0 {name=l_vbn_580_640 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 580 680 0 0 {name=l_vcm_580_680 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 820 640 0 1 {name=l_sec2_820_640 sig_type=std_logic lab=sec2}
-C {lab_pin.sym} 700 500 0 1 {name=l_vdd_700_500 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 780 800 0 1 {name=l_0_780_800 sig_type=std_logic lab=0}
-C {lab_pin.sym} 580 720 0 0 {name=l_vqa_580_720 sig_type=std_logic lab=vqa}
-C {lab_pin.sym} 580 760 0 0 {name=l_vqb_580_760 sig_type=std_logic lab=vqb}
-C {lab_pin.sym} 630 800 0 0 {name=l_tune0_630_800 sig_type=std_logic lab=tune0}
-C {lab_pin.sym} 650 800 0 0 {name=l_tune1_650_800 sig_type=std_logic lab=tune1}
-C {lab_pin.sym} 670 800 0 0 {name=l_tune2_670_800 sig_type=std_logic lab=tune2}
-C {lab_pin.sym} 690 800 0 0 {name=l_tune3_690_800 sig_type=std_logic lab=tune3}
-C {lab_pin.sym} 710 800 0 1 {name=l_tune4_710_800 sig_type=std_logic lab=tune4}
-C {lab_pin.sym} 730 800 0 1 {name=l_tune5_730_800 sig_type=std_logic lab=tune5}
-C {lab_pin.sym} 750 800 0 1 {name=l_tune6_750_800 sig_type=std_logic lab=tune6}
-C {gm_cell.sym} 1000 600 0 0 {name=x6}
-C {lab_pin.sym} 880 540 0 0 {name=l_vic_880_540 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 880 580 0 0 {name=l_vic_880_580 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 1120 540 0 1 {name=l_sep_1120_540 sig_type=std_logic lab=sep}
-C {lab_pin.sym} 1120 580 0 1 {name=l_sen_1120_580 sig_type=std_logic lab=sen}
-C {lab_pin.sym} 880 640 0 0 {name=l_vbn_880_640 sig_type=std_logic lab=vbn}
-C {lab_pin.sym} 880 680 0 0 {name=l_vcm_880_680 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1120 640 0 1 {name=l_sec3_1120_640 sig_type=std_logic lab=sec3}
-C {lab_pin.sym} 1000 500 0 1 {name=l_vdd_1000_500 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 1080 800 0 1 {name=l_0_1080_800 sig_type=std_logic lab=0}
-C {lab_pin.sym} 880 720 0 0 {name=l_vqa_880_720 sig_type=std_logic lab=vqa}
-C {lab_pin.sym} 880 760 0 0 {name=l_vqb_880_760 sig_type=std_logic lab=vqb}
-C {lab_pin.sym} 930 800 0 0 {name=l_tune0_930_800 sig_type=std_logic lab=tune0}
-C {lab_pin.sym} 950 800 0 0 {name=l_tune1_950_800 sig_type=std_logic lab=tune1}
-C {lab_pin.sym} 970 800 0 0 {name=l_tune2_970_800 sig_type=std_logic lab=tune2}
-C {lab_pin.sym} 990 800 0 0 {name=l_tune3_990_800 sig_type=std_logic lab=tune3}
-C {lab_pin.sym} 1010 800 0 1 {name=l_tune4_1010_800 sig_type=std_logic lab=tune4}
-C {lab_pin.sym} 1030 800 0 1 {name=l_tune5_1030_800 sig_type=std_logic lab=tune5}
-C {lab_pin.sym} 1050 800 0 1 {name=l_tune6_1050_800 sig_type=std_logic lab=tune6}
 C {code_shown.sym} -800 1000 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam tune_code = \{gm_cell_tune_code\}
 .csparam qtrim_code = \{gm_cell_qtrim_code\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
+
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(shp)=\{gm_cell_vcm_v\} v(shn)=\{gm_cell_vcm_v\} v(shc)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
+.nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(x2.qa)=\{gm_cell_qa_v\} v(x2.qb)=\{gm_cell_qb_v\}
+.nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
+.nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
 .control
 * bit() would read a code outside its bits as another code, so such a code
 * stops the run before any figure
@@ -194,14 +153,6 @@ end
 
 op
 let shared_cm_error_mv = 1000 * abs((v(shp) + v(shn)) / 2 - v(vcm))
-let split_cm_error_mv = 1000 * abs((v(sep) + v(sen)) / 2 - v(vcm))
-let gates = vector(3)
-let gates[0] = v(sec1)
-let gates[1] = v(sec2)
-let gates[2] = v(sec3)
-let split_gate_spread_mv = 1000 * (vecmax(gates) - vecmin(gates))
 print shared_cm_error_mv
-print split_cm_error_mv
-print split_gate_spread_mv
 .endc
 "}

@@ -221,89 +221,42 @@ C {lab_pin.sym} 700 1530 0 1 {name=l_rcp_700_1530 sig_type=std_logic lab=rcp}
 C {isource.sym} 800 1500 0 0 {name=Irn value="dc 0 ac 1"}
 C {lab_pin.sym} 800 1470 0 1 {name=l_0_800_1470 sig_type=std_logic lab=0}
 C {lab_pin.sym} 800 1530 0 1 {name=l_rcn_800_1530 sig_type=std_logic lab=rcn}
-C {isource.sym} -250 2000 0 0 {name=Iref5 value="\{gm_cell_iref_ua * 1e-6\}"}
-C {lab_pin.sym} -250 1970 0 1 {name=l_0_-250_1970 sig_type=std_logic lab=0}
-C {lab_pin.sym} -250 2030 0 1 {name=l_vbn5_-250_2030 sig_type=std_logic lab=vbn5}
-C {bias.sym} 0 2000 0 0 {name=xb5}
-C {lab_pin.sym} -120 1940 0 0 {name=l_vbn5_-120_1940 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 120 1940 0 1 {name=l_vqa5_120_1940 sig_type=std_logic lab=vqa5}
-C {lab_pin.sym} 120 1980 0 1 {name=l_vqb5_120_1980 sig_type=std_logic lab=vqb5}
-C {lab_pin.sym} 120 2020 0 1 {name=l_vcm5_120_2020 sig_type=std_logic lab=vcm5}
-C {lab_pin.sym} 0 1900 0 1 {name=l_vdd2_0_1900 sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} 0 2140 0 1 {name=l_0_0_2140 sig_type=std_logic lab=0}
-C {lab_pin.sym} -120 1980 0 0 {name=l_qtrim0_-120_1980 sig_type=std_logic lab=qtrim0}
-C {lab_pin.sym} -120 2005 0 0 {name=l_qtrim1_-120_2005 sig_type=std_logic lab=qtrim1}
-C {lab_pin.sym} -120 2030 0 0 {name=l_qtrim2_-120_2030 sig_type=std_logic lab=qtrim2}
-C {lab_pin.sym} -120 2055 0 0 {name=l_qtrim3_-120_2055 sig_type=std_logic lab=qtrim3}
-C {lab_pin.sym} -120 2080 0 0 {name=l_qtrim4_-120_2080 sig_type=std_logic lab=qtrim4}
-C {gm_cell.sym} 400 2000 0 0 {name=x5}
-C {lab_pin.sym} 280 1940 0 0 {name=l_vic_280_1940 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 280 1980 0 0 {name=l_vic_280_1980 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 520 1940 0 1 {name=l_swp_520_1940 sig_type=std_logic lab=swp}
-C {lab_pin.sym} 520 1980 0 1 {name=l_swn_520_1980 sig_type=std_logic lab=swn}
-C {lab_pin.sym} 280 2040 0 0 {name=l_vbn5_280_2040 sig_type=std_logic lab=vbn5}
-C {lab_pin.sym} 280 2080 0 0 {name=l_vcm5_280_2080 sig_type=std_logic lab=vcm5}
-C {lab_pin.sym} 520 2040 0 1 {name=l_cmc5_520_2040 sig_type=std_logic lab=cmc5}
-C {lab_pin.sym} 400 1900 0 1 {name=l_vdd2_400_1900 sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} 480 2200 0 1 {name=l_0_480_2200 sig_type=std_logic lab=0}
-C {lab_pin.sym} 280 2120 0 0 {name=l_vqa5_280_2120 sig_type=std_logic lab=vqa5}
-C {lab_pin.sym} 280 2160 0 0 {name=l_vqb5_280_2160 sig_type=std_logic lab=vqb5}
-C {lab_pin.sym} 330 2200 0 0 {name=l_tune0_330_2200 sig_type=std_logic lab=tune0}
-C {lab_pin.sym} 350 2200 0 0 {name=l_tune1_350_2200 sig_type=std_logic lab=tune1}
-C {lab_pin.sym} 370 2200 0 0 {name=l_tune2_370_2200 sig_type=std_logic lab=tune2}
-C {lab_pin.sym} 390 2200 0 0 {name=l_tune3_390_2200 sig_type=std_logic lab=tune3}
-C {lab_pin.sym} 410 2200 0 1 {name=l_tune4_410_2200 sig_type=std_logic lab=tune4}
-C {lab_pin.sym} 430 2200 0 1 {name=l_tune5_430_2200 sig_type=std_logic lab=tune5}
-C {lab_pin.sym} 450 2200 0 1 {name=l_tune6_450_2200 sig_type=std_logic lab=tune6}
-C {vsource.sym} 700 2000 0 0 {name=Vsw value="0"}
-C {lab_pin.sym} 700 1970 0 1 {name=l_swp_700_1970 sig_type=std_logic lab=swp}
-C {lab_pin.sym} 700 2030 0 1 {name=l_swn_700_2030 sig_type=std_logic lab=swn}
-C {isource.sym} -250 2500 0 0 {name=Iref6 value="\{gm_cell_iref_ua * 1e-6\}"}
-C {lab_pin.sym} -250 2470 0 1 {name=l_0_-250_2470 sig_type=std_logic lab=0}
-C {lab_pin.sym} -250 2530 0 1 {name=l_vbn6_-250_2530 sig_type=std_logic lab=vbn6}
-C {bias.sym} 0 2500 0 0 {name=xb6}
-C {lab_pin.sym} -120 2440 0 0 {name=l_vbn6_-120_2440 sig_type=std_logic lab=vbn6}
-C {lab_pin.sym} 120 2440 0 1 {name=l_vqa6_120_2440 sig_type=std_logic lab=vqa6}
-C {lab_pin.sym} 120 2480 0 1 {name=l_vqb6_120_2480 sig_type=std_logic lab=vqb6}
-C {lab_pin.sym} 120 2520 0 1 {name=l_vcm6_120_2520 sig_type=std_logic lab=vcm6}
-C {lab_pin.sym} 0 2400 0 1 {name=l_vdd2_0_2400 sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} 0 2640 0 1 {name=l_0_0_2640 sig_type=std_logic lab=0}
-C {lab_pin.sym} -120 2480 0 0 {name=l_qtrim0_-120_2480 sig_type=std_logic lab=qtrim0}
-C {lab_pin.sym} -120 2505 0 0 {name=l_qtrim1_-120_2505 sig_type=std_logic lab=qtrim1}
-C {lab_pin.sym} -120 2530 0 0 {name=l_qtrim2_-120_2530 sig_type=std_logic lab=qtrim2}
-C {lab_pin.sym} -120 2555 0 0 {name=l_qtrim3_-120_2555 sig_type=std_logic lab=qtrim3}
-C {lab_pin.sym} -120 2580 0 0 {name=l_qtrim4_-120_2580 sig_type=std_logic lab=qtrim4}
-C {gm_cell.sym} 400 2500 0 0 {name=x6}
-C {lab_pin.sym} 280 2440 0 0 {name=l_noiseinp_280_2440 sig_type=std_logic lab=noiseinp}
-C {lab_pin.sym} 280 2480 0 0 {name=l_vic_280_2480 sig_type=std_logic lab=vic}
-C {lab_pin.sym} 520 2440 0 1 {name=l_noiseoutp_520_2440 sig_type=std_logic lab=noiseoutp}
-C {lab_pin.sym} 520 2480 0 1 {name=l_noiseoutn_520_2480 sig_type=std_logic lab=noiseoutn}
-C {lab_pin.sym} 280 2540 0 0 {name=l_vbn6_280_2540 sig_type=std_logic lab=vbn6}
-C {lab_pin.sym} 280 2580 0 0 {name=l_vcm6_280_2580 sig_type=std_logic lab=vcm6}
-C {lab_pin.sym} 520 2540 0 1 {name=l_cmc6_520_2540 sig_type=std_logic lab=cmc6}
-C {lab_pin.sym} 400 2400 0 1 {name=l_vdd2_400_2400 sig_type=std_logic lab=vdd2}
-C {lab_pin.sym} 480 2700 0 1 {name=l_0_480_2700 sig_type=std_logic lab=0}
-C {lab_pin.sym} 280 2620 0 0 {name=l_vqa6_280_2620 sig_type=std_logic lab=vqa6}
-C {lab_pin.sym} 280 2660 0 0 {name=l_vqb6_280_2660 sig_type=std_logic lab=vqb6}
-C {lab_pin.sym} 330 2700 0 0 {name=l_tune0_330_2700 sig_type=std_logic lab=tune0}
-C {lab_pin.sym} 350 2700 0 0 {name=l_tune1_350_2700 sig_type=std_logic lab=tune1}
-C {lab_pin.sym} 370 2700 0 0 {name=l_tune2_370_2700 sig_type=std_logic lab=tune2}
-C {lab_pin.sym} 390 2700 0 0 {name=l_tune3_390_2700 sig_type=std_logic lab=tune3}
-C {lab_pin.sym} 410 2700 0 1 {name=l_tune4_410_2700 sig_type=std_logic lab=tune4}
-C {lab_pin.sym} 430 2700 0 1 {name=l_tune5_430_2700 sig_type=std_logic lab=tune5}
-C {lab_pin.sym} 450 2700 0 1 {name=l_tune6_450_2700 sig_type=std_logic lab=tune6}
-C {vsource.sym} 700 2500 0 0 {name=Vnoise value="dc 0 ac 1"}
-C {lab_pin.sym} 700 2470 0 1 {name=l_noiseinp_700_2470 sig_type=std_logic lab=noiseinp}
-C {lab_pin.sym} 700 2530 0 1 {name=l_vic_700_2530 sig_type=std_logic lab=vic}
-C {capa.sym} 800 2500 0 0 {name=Cnoise value=1p m=1}
-C {lab_pin.sym} 800 2470 0 1 {name=l_noiseoutp_800_2470 sig_type=std_logic lab=noiseoutp}
-C {lab_pin.sym} 800 2530 0 1 {name=l_noiseoutn_800_2530 sig_type=std_logic lab=noiseoutn}
 C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam gm_design_us = \{gm_cell_gm_us\}
 .csparam tune_code = \{gm_cell_tune_code\}
 .csparam qtrim_code = \{gm_cell_qtrim_code\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
+
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(outp)=\{gm_cell_vcm_v\} v(outn)=\{gm_cell_vcm_v\} v(cmc)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(intp)=\{gm_cell_vcm_v\} v(intn)=\{gm_cell_vcm_v\} v(cmc2)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(rdp)=\{gm_cell_vcm_v\} v(rdn)=\{gm_cell_vcm_v\} v(cmc3)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(rcp)=\{gm_cell_vcm_v\} v(rcn)=\{gm_cell_vcm_v\} v(cmc4)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
+.nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
+.nodeset v(vcm2)=\{gm_cell_vcm_v\} v(vbn2)=\{bias_vbn_v\} v(vqa2)=\{bias_vqa_v\} v(vqb2)=\{bias_vqb_v\}
+.nodeset v(xb2.qb0)=\{qb0_v\} v(xb2.qb1)=\{qb1_v\} v(xb2.qb2)=\{qb2_v\} v(xb2.qb3)=\{qb3_v\} v(xb2.qb4)=\{qb4_v\}
+.nodeset v(vcm3)=\{gm_cell_vcm_v\} v(vbn3)=\{bias_vbn_v\} v(vqa3)=\{bias_vqa_v\} v(vqb3)=\{bias_vqb_v\}
+.nodeset v(xb3.qb0)=\{qb0_v\} v(xb3.qb1)=\{qb1_v\} v(xb3.qb2)=\{qb2_v\} v(xb3.qb3)=\{qb3_v\} v(xb3.qb4)=\{qb4_v\}
+.nodeset v(vcm4)=\{gm_cell_vcm_v\} v(vbn4)=\{bias_vbn_v\} v(vqa4)=\{bias_vqa_v\} v(vqb4)=\{bias_vqb_v\}
+.nodeset v(xb4.qb0)=\{qb0_v\} v(xb4.qb1)=\{qb1_v\} v(xb4.qb2)=\{qb2_v\} v(xb4.qb3)=\{qb3_v\} v(xb4.qb4)=\{qb4_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(x2.qa)=\{gm_cell_qa_v\} v(x2.qb)=\{gm_cell_qb_v\}
+.nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
+.nodeset v(x4.qa)=\{gm_cell_qa_v\} v(x4.qb)=\{gm_cell_qb_v\}
+.nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
+.nodeset v(xb2.vbp)=\{vdd - bias_vbp_vsg_v\}
+.nodeset v(xb3.vbp)=\{vdd - bias_vbp_vsg_v\}
+.nodeset v(xb4.vbp)=\{vdd - bias_vbp_vsg_v\}
 
 * the input common-mode range of gm_cell, over which Gm stays within 2% of
 * its value at vcm at every corner; at ss_hot it is 3.6% low at 2.5 V
@@ -312,10 +265,8 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .csparam cm_low_v = \{cm_low_v\}
 .csparam cm_high_v = \{cm_high_v\}
 
-* At ff_cold the operating point failed on nodes of the switched-off pairs of
-* the tuning array that only leakage holds. rshunt puts 1 fS from every node
-* to ground, far below any conductance that a figure rests on.
-.options rshunt=1e15
+* each ac analysis keeps its operating point
+.options keepopinfo
 .control
 * bit() would read a code outside its bits as another code, so such a code
 * stops the run before any figure
@@ -324,7 +275,30 @@ if tune_code < 0 | tune_code > 127 | tune_code ne floor(tune_code) | qtrim_code 
   quit 1
 end
 
-op
+* x2 integrates into the node capacitance Gm / (2 pi f0). One analysis a
+* decade from 1 kHz to 10 MHz serves Gm, its phase and the phase error at
+* 10 MHz (its fifth point) and the output resistance of x3 and x4 at 1 kHz.
+let farads = gm_design_us * 1e-6 / (2 * pi * 10e6)
+alter cint = $&farads
+ac dec 1 1k 10meg
+let gm_us = 1e6 * mag(i(vmp)[4] - i(vmn)[4]) / 2
+let gm_phase_deg = 180 / pi * cph(i(vmp)[4] - i(vmn)[4])
+let gm_err_pct = 100 * (gm_us / gm_design_us - 1)
+let phase_error_deg = 180 / pi * cph(v(intp)[4] - v(intn)[4]) + 90
+print gm_us
+print gm_phase_deg
+set gm_at_vcm = $&gm_us
+print gm_err_pct
+print phase_error_deg
+
+* 1 A into the outputs of x3 (differential) and x4 (both alike)
+let rout_diff_kohm = mag(v(rdp)[0] - v(rdn)[0]) / 1e3
+let rout_cm_kohm = mag(v(rcp)[0] + v(rcn)[0]) / 2e3
+print rout_diff_kohm
+print rout_cm_kohm
+
+* the operating point that the ac analysis kept
+setplot previous
 let cm_error_mv = 1000 * abs((v(outp) + v(outn)) / 2 - v(vcm))
 let idd_ua = -1e6 * i(vdd)
 let tail_v = v(x1.tail)
@@ -336,69 +310,9 @@ print tail_v
 print cmc_v
 print vcm_v
 set vcm_volts = \\"$&vcm_v\\"
-
-* x2 integrates into the node capacitance Gm / (2 pi f0)
-let farads = gm_design_us * 1e-6 / (2 * pi * 10e6)
-alter cint = $&farads
-ac lin 1 10meg 10meg
-let gm_us = 1e6 * mag(i(vmp) - i(vmn)) / 2
-let gm_phase_deg = 180 / pi * cph(i(vmp) - i(vmn))
-let gm_err_pct = 100 * (gm_us / gm_design_us - 1)
-let phase_error_deg = 180 / pi * cph(v(intp) - v(intn)) + 90
-print gm_us
-print gm_phase_deg
-set gm_at_vcm = $&gm_us
-print gm_err_pct
-print phase_error_deg
-
-* 1 A into the outputs of x3 (differential) and x4 (both alike)
-ac lin 1 1k 1k
-let rout_diff_kohm = mag(v(rdp) - v(rdn)) / 1e3
-let rout_cm_kohm = mag(v(rcp) + v(rcn)) / 2e3
-print rout_diff_kohm
-print rout_cm_kohm
-
-* x5 output forced apart, common mode left to the cell
-dc vsw 0 2.5 0.01
-let swing_error_mv = 1000 * abs((v(swp) + v(swn)) / 2 - v(vcm5))
-meas dc swing_rise when swing_error_mv = 50 cross = 1
-set rise = $&swing_rise
-dc vsw 0 -2.5 -0.01
-let swing_error_mv = 1000 * abs((v(swp) + v(swn)) / 2 - v(vcm5))
-meas dc swing_fall when swing_error_mv = 50 cross = 1
-let fall = abs(swing_fall)
-set fall = $&fall
-* a side that never reaches the limit leaves its variable unset, and no limit is printed
-if $?rise
-  echo cm_swing_rise_v = $rise
-end
-if $?fall
-  echo cm_swing_fall_v = $fall
-end
-if $?rise
-  if $?fall
-    if $rise lt $fall
-      echo cm_swing_limit_v = $rise
-    else
-      echo cm_swing_limit_v = $fall
-    end
-  end
-end
-
-* x6 is driven by one source between its inputs and loaded by a capacitor
-noise v(noiseoutp, noiseoutn) vnoise lin 1 10meg 10meg
-let vn_nv = 1e9 * inoise_spectrum
-print vn_nv
+destroy all
 
 * Vic lifts the input common mode of every cell from the copy of x1's vcm
-foreach level 500 1000 1250 1500 1750 2000 2500 2800
-  let volts = $level / 1000 - $vcm_volts
-  alter vic dc = $&volts
-  ac lin 1 10meg 10meg
-  let gm = 1e6 * mag(i(vmp) - i(vmn)) / 2
-  echo gm_us_in$level = $&gm
-end
-
 foreach end low high
   let volts = cm_\{$end\}_v - $vcm_volts
   alter vic dc = $&volts

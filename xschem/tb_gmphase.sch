@@ -105,6 +105,22 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam supply_v = \{vdd\}
 .csparam tune_code = \{gm_cell_tune_code\}
+.func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
+
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(outp)=\{gm_cell_vcm_v\} v(outn)=\{gm_cell_vcm_v\} v(cmc)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
+.nodeset v(x2.qb0)=\{qb0_v\} v(x2.qb1)=\{qb1_v\} v(x2.qb2)=\{qb2_v\} v(x2.qb3)=\{qb3_v\} v(x2.qb4)=\{qb4_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
 .control
 let rest = tune_code
 foreach bit 0 1 2 3 4 5 6

@@ -107,103 +107,19 @@ C {lab_pin.sym} 1000 -70 0 1 {name=l_lowcapn_1000_-70 sig_type=std_logic lab=low
 C {capa.sym} 1000 0 0 0 {name=Clown value=1u m=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l_lowcapn_1000_-30 sig_type=std_logic lab=lowcapn}
 C {lab_pin.sym} 1000 30 0 1 {name=l_0_1000_30 sig_type=std_logic lab=0}
-T {x2: two tones of tone_high_v a tone} -300 350 0 0 0.3 0.3 {}
-C {isource.sym} -250 600 0 0 {name=Iref2 value="\{gm_cell_iref_ua * 1e-6\}"}
-C {lab_pin.sym} -250 570 0 1 {name=l_0_-250_570 sig_type=std_logic lab=0}
-C {lab_pin.sym} -250 630 0 1 {name=l_vbn2_-250_630 sig_type=std_logic lab=vbn2}
-C {bias.sym} 0 600 0 0 {name=xb2}
-C {lab_pin.sym} -120 540 0 0 {name=l_vbn2_-120_540 sig_type=std_logic lab=vbn2}
-C {lab_pin.sym} 120 540 0 1 {name=l_vqa2_120_540 sig_type=std_logic lab=vqa2}
-C {lab_pin.sym} 120 580 0 1 {name=l_vqb2_120_580 sig_type=std_logic lab=vqb2}
-C {lab_pin.sym} 120 620 0 1 {name=l_vcm2_120_620 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 0 500 0 1 {name=l_vdd_0_500 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 740 0 1 {name=l_0_0_740 sig_type=std_logic lab=0}
-C {lab_pin.sym} -120 580 0 0 {name=l_qtrim0_-120_580 sig_type=std_logic lab=qtrim0}
-C {lab_pin.sym} -120 605 0 0 {name=l_qtrim1_-120_605 sig_type=std_logic lab=qtrim1}
-C {lab_pin.sym} -120 630 0 0 {name=l_qtrim2_-120_630 sig_type=std_logic lab=qtrim2}
-C {lab_pin.sym} -120 655 0 0 {name=l_qtrim3_-120_655 sig_type=std_logic lab=qtrim3}
-C {lab_pin.sym} -120 680 0 0 {name=l_qtrim4_-120_680 sig_type=std_logic lab=qtrim4}
-C {vcvs.sym} 0 900 0 0 {name=Ecm2 value=1}
-C {lab_pin.sym} 0 870 0 1 {name=l_incm2_0_870 sig_type=std_logic lab=incm2}
-C {lab_pin.sym} 0 930 0 1 {name=l_0_0_930 sig_type=std_logic lab=0}
-C {lab_pin.sym} -40 880 0 0 {name=l_vcm2_-40_880 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} -40 920 0 0 {name=l_0_-40_920 sig_type=std_logic lab=0}
-C {gm_cell.sym} 400 600 0 0 {name=x2}
-C {lab_pin.sym} 280 540 0 0 {name=l_highinp_280_540 sig_type=std_logic lab=highinp}
-C {lab_pin.sym} 280 580 0 0 {name=l_highinn_280_580 sig_type=std_logic lab=highinn}
-C {lab_pin.sym} 520 540 0 1 {name=l_highoutp_520_540 sig_type=std_logic lab=highoutp}
-C {lab_pin.sym} 520 580 0 1 {name=l_highoutn_520_580 sig_type=std_logic lab=highoutn}
-C {lab_pin.sym} 280 640 0 0 {name=l_vbn2_280_640 sig_type=std_logic lab=vbn2}
-C {lab_pin.sym} 280 680 0 0 {name=l_vcm2_280_680 sig_type=std_logic lab=vcm2}
-C {lab_pin.sym} 520 640 0 1 {name=l_cmc2_520_640 sig_type=std_logic lab=cmc2}
-C {lab_pin.sym} 400 500 0 1 {name=l_vdd_400_500 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 800 0 1 {name=l_0_480_800 sig_type=std_logic lab=0}
-C {lab_pin.sym} 280 720 0 0 {name=l_vqa2_280_720 sig_type=std_logic lab=vqa2}
-C {lab_pin.sym} 280 760 0 0 {name=l_vqb2_280_760 sig_type=std_logic lab=vqb2}
-C {lab_pin.sym} 330 800 0 0 {name=l_tune0_330_800 sig_type=std_logic lab=tune0}
-C {lab_pin.sym} 350 800 0 0 {name=l_tune1_350_800 sig_type=std_logic lab=tune1}
-C {lab_pin.sym} 370 800 0 0 {name=l_tune2_370_800 sig_type=std_logic lab=tune2}
-C {lab_pin.sym} 390 800 0 0 {name=l_tune3_390_800 sig_type=std_logic lab=tune3}
-C {lab_pin.sym} 410 800 0 1 {name=l_tune4_410_800 sig_type=std_logic lab=tune4}
-C {lab_pin.sym} 430 800 0 1 {name=l_tune5_430_800 sig_type=std_logic lab=tune5}
-C {lab_pin.sym} 450 800 0 1 {name=l_tune6_450_800 sig_type=std_logic lab=tune6}
-C {vsource.sym} 700 500 0 0 {name=Vhighp1 value="sin(0 \{tone_high_v / 2\} 9.8meg)"}
-C {lab_pin.sym} 700 470 0 1 {name=l_highinp_700_470 sig_type=std_logic lab=highinp}
-C {lab_pin.sym} 700 530 0 1 {name=l_highmidp_700_530 sig_type=std_logic lab=highmidp}
-C {vsource.sym} 700 600 0 0 {name=Vhighp2 value="sin(0 \{tone_high_v / 2\} 10.2meg)"}
-C {lab_pin.sym} 700 570 0 1 {name=l_highmidp_700_570 sig_type=std_logic lab=highmidp}
-C {lab_pin.sym} 700 630 0 1 {name=l_incm2_700_630 sig_type=std_logic lab=incm2}
-C {vsource.sym} 800 500 0 0 {name=Vhighn1 value="sin(0 \{-tone_high_v / 2\} 9.8meg)"}
-C {lab_pin.sym} 800 470 0 1 {name=l_highinn_800_470 sig_type=std_logic lab=highinn}
-C {lab_pin.sym} 800 530 0 1 {name=l_highmidn_800_530 sig_type=std_logic lab=highmidn}
-C {vsource.sym} 800 600 0 0 {name=Vhighn2 value="sin(0 \{-tone_high_v / 2\} 10.2meg)"}
-C {lab_pin.sym} 800 570 0 1 {name=l_highmidn_800_570 sig_type=std_logic lab=highmidn}
-C {lab_pin.sym} 800 630 0 1 {name=l_incm2_800_630 sig_type=std_logic lab=incm2}
-C {vsource.sym} 900 500 0 0 {name=Vhighp value="0"}
-C {lab_pin.sym} 900 470 0 1 {name=l_highoutp_900_470 sig_type=std_logic lab=highoutp}
-C {lab_pin.sym} 900 530 0 1 {name=l_highcapp_900_530 sig_type=std_logic lab=highcapp}
-C {capa.sym} 900 600 0 0 {name=Chighp value=1u m=1}
-C {lab_pin.sym} 900 570 0 1 {name=l_highcapp_900_570 sig_type=std_logic lab=highcapp}
-C {lab_pin.sym} 900 630 0 1 {name=l_0_900_630 sig_type=std_logic lab=0}
-C {vsource.sym} 1000 500 0 0 {name=Vhighn value="0"}
-C {lab_pin.sym} 1000 470 0 1 {name=l_highoutn_1000_470 sig_type=std_logic lab=highoutn}
-C {lab_pin.sym} 1000 530 0 1 {name=l_highcapn_1000_530 sig_type=std_logic lab=highcapn}
-C {capa.sym} 1000 600 0 0 {name=Chighn value=1u m=1}
-C {lab_pin.sym} 1000 570 0 1 {name=l_highcapn_1000_570 sig_type=std_logic lab=highcapn}
-C {lab_pin.sym} 1000 630 0 1 {name=l_0_1000_630 sig_type=std_logic lab=0}
-T {x3: two tones of tone_code0_v a tone} -300 950 0 0 0.3 0.3 {}
-C {isource.sym} -250 1200 0 0 {name=Iref3 value="\{gm_cell_iref_ua * 1e-6\}"}
-C {lab_pin.sym} -250 1170 0 1 {name=l_0_-250_1170 sig_type=std_logic lab=0}
-C {lab_pin.sym} -250 1230 0 1 {name=l_vbn3_-250_1230 sig_type=std_logic lab=vbn3}
-C {bias.sym} 0 1200 0 0 {name=xb3}
-C {lab_pin.sym} -120 1140 0 0 {name=l_vbn3_-120_1140 sig_type=std_logic lab=vbn3}
-C {lab_pin.sym} 120 1140 0 1 {name=l_vqa3_120_1140 sig_type=std_logic lab=vqa3}
-C {lab_pin.sym} 120 1180 0 1 {name=l_vqb3_120_1180 sig_type=std_logic lab=vqb3}
-C {lab_pin.sym} 120 1220 0 1 {name=l_vcm3_120_1220 sig_type=std_logic lab=vcm3}
-C {lab_pin.sym} 0 1100 0 1 {name=l_vdd_0_1100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 0 1340 0 1 {name=l_0_0_1340 sig_type=std_logic lab=0}
-C {lab_pin.sym} -120 1180 0 0 {name=l_qtrim0_-120_1180 sig_type=std_logic lab=qtrim0}
-C {lab_pin.sym} -120 1205 0 0 {name=l_qtrim1_-120_1205 sig_type=std_logic lab=qtrim1}
-C {lab_pin.sym} -120 1230 0 0 {name=l_qtrim2_-120_1230 sig_type=std_logic lab=qtrim2}
-C {lab_pin.sym} -120 1255 0 0 {name=l_qtrim3_-120_1255 sig_type=std_logic lab=qtrim3}
-C {lab_pin.sym} -120 1280 0 0 {name=l_qtrim4_-120_1280 sig_type=std_logic lab=qtrim4}
-C {vcvs.sym} 0 1500 0 0 {name=Ecm3 value=1}
-C {lab_pin.sym} 0 1470 0 1 {name=l_incm3_0_1470 sig_type=std_logic lab=incm3}
-C {lab_pin.sym} 0 1530 0 1 {name=l_0_0_1530 sig_type=std_logic lab=0}
-C {lab_pin.sym} -40 1480 0 0 {name=l_vcm3_-40_1480 sig_type=std_logic lab=vcm3}
-C {lab_pin.sym} -40 1520 0 0 {name=l_0_-40_1520 sig_type=std_logic lab=0}
+T {x3: two tones of tone_code0_v a tone at code 0, biased by xb1} -300 950 0 0 0.3 0.3 {}
 C {gm_cell.sym} 400 1200 0 0 {name=x3}
 C {lab_pin.sym} 280 1140 0 0 {name=l_code0inp_280_1140 sig_type=std_logic lab=code0inp}
 C {lab_pin.sym} 280 1180 0 0 {name=l_code0inn_280_1180 sig_type=std_logic lab=code0inn}
 C {lab_pin.sym} 520 1140 0 1 {name=l_code0outp_520_1140 sig_type=std_logic lab=code0outp}
 C {lab_pin.sym} 520 1180 0 1 {name=l_code0outn_520_1180 sig_type=std_logic lab=code0outn}
-C {lab_pin.sym} 280 1240 0 0 {name=l_vbn3_280_1240 sig_type=std_logic lab=vbn3}
-C {lab_pin.sym} 280 1280 0 0 {name=l_vcm3_280_1280 sig_type=std_logic lab=vcm3}
+C {lab_pin.sym} 280 1240 0 0 {name=l_vbn1_280_1240 sig_type=std_logic lab=vbn1}
+C {lab_pin.sym} 280 1280 0 0 {name=l_vcm1_280_1280 sig_type=std_logic lab=vcm1}
 C {lab_pin.sym} 520 1240 0 1 {name=l_cmc3_520_1240 sig_type=std_logic lab=cmc3}
 C {lab_pin.sym} 400 1100 0 1 {name=l_vdd_400_1100 sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 480 1400 0 1 {name=l_0_480_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 280 1320 0 0 {name=l_vqa3_280_1320 sig_type=std_logic lab=vqa3}
-C {lab_pin.sym} 280 1360 0 0 {name=l_vqb3_280_1360 sig_type=std_logic lab=vqb3}
+C {lab_pin.sym} 280 1320 0 0 {name=l_vqa1_280_1320 sig_type=std_logic lab=vqa1}
+C {lab_pin.sym} 280 1360 0 0 {name=l_vqb1_280_1360 sig_type=std_logic lab=vqb1}
 C {lab_pin.sym} 330 1400 0 0 {name=l_0_330_1400 sig_type=std_logic lab=0}
 C {lab_pin.sym} 350 1400 0 0 {name=l_0_350_1400 sig_type=std_logic lab=0}
 C {lab_pin.sym} 370 1400 0 0 {name=l_0_370_1400 sig_type=std_logic lab=0}
@@ -216,13 +132,13 @@ C {lab_pin.sym} 700 1070 0 1 {name=l_code0inp_700_1070 sig_type=std_logic lab=co
 C {lab_pin.sym} 700 1130 0 1 {name=l_code0midp_700_1130 sig_type=std_logic lab=code0midp}
 C {vsource.sym} 700 1200 0 0 {name=Vcode0p2 value="sin(0 \{tone_code0_v / 2\} 10.2meg)"}
 C {lab_pin.sym} 700 1170 0 1 {name=l_code0midp_700_1170 sig_type=std_logic lab=code0midp}
-C {lab_pin.sym} 700 1230 0 1 {name=l_incm3_700_1230 sig_type=std_logic lab=incm3}
+C {lab_pin.sym} 700 1230 0 1 {name=l_incm1_700_1230 sig_type=std_logic lab=incm1}
 C {vsource.sym} 800 1100 0 0 {name=Vcode0n1 value="sin(0 \{-tone_code0_v / 2\} 9.8meg)"}
 C {lab_pin.sym} 800 1070 0 1 {name=l_code0inn_800_1070 sig_type=std_logic lab=code0inn}
 C {lab_pin.sym} 800 1130 0 1 {name=l_code0midn_800_1130 sig_type=std_logic lab=code0midn}
 C {vsource.sym} 800 1200 0 0 {name=Vcode0n2 value="sin(0 \{-tone_code0_v / 2\} 10.2meg)"}
 C {lab_pin.sym} 800 1170 0 1 {name=l_code0midn_800_1170 sig_type=std_logic lab=code0midn}
-C {lab_pin.sym} 800 1230 0 1 {name=l_incm3_800_1230 sig_type=std_logic lab=incm3}
+C {lab_pin.sym} 800 1230 0 1 {name=l_incm1_800_1230 sig_type=std_logic lab=incm1}
 C {vsource.sym} 900 1100 0 0 {name=Vcode0p value="0"}
 C {lab_pin.sym} 900 1070 0 1 {name=l_code0outp_900_1070 sig_type=std_logic lab=code0outp}
 C {lab_pin.sym} 900 1130 0 1 {name=l_code0capp_900_1130 sig_type=std_logic lab=code0capp}
@@ -242,20 +158,31 @@ C {code_shown.sym} 1300 -500 0 0 {name=measure only_toplevel=false value="
 .csparam qtrim_code = \{gm_cell_qtrim_code\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 .param tone_low_v = 0.05
-.param tone_high_v = 0.1
 .param tone_code0_v = tone_low_v
 .csparam tone_low_v = \{tone_low_v\}
-.csparam tone_high_v = \{tone_high_v\}
 .csparam tone_code0_v = \{tone_code0_v\}
+
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(lowoutp)=\{gm_cell_vcm_v\} v(lowoutn)=\{gm_cell_vcm_v\} v(cmc1)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(code0outp)=\{gm_cell_vcm_v\} v(code0outn)=\{gm_cell_vcm_v\} v(cmc3)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
+.nodeset v(vcm1)=\{gm_cell_vcm_v\} v(vbn1)=\{bias_vbn_v\} v(vqa1)=\{bias_vqa_v\} v(vqb1)=\{bias_vqb_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
+.nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
 
 * With the trapezoidal rule the steps of the transient collapsed to tens of
 * picoseconds at ss_hot, and the run did not end in 15 minutes. Gear holds
-* them at the 2 ns limit at every corner. At ff_cold the steps still
-* collapsed in the first nanosecond, at nodes of x3's switched-off array that
-* only leakage holds; rshunt puts 1 fS from every node to ground, which lets
-* the run keep its 2 ns steps and moves the IIP3 at tt and ss_hot by less
-* than 0.001 dB.
-.options method=gear rshunt=1e15
+* them at the 2 ns limit at every corner.
+.options method=gear
 .control
 * bit() would read a code outside its bits as another code, so such a code
 * stops the run before any figure
@@ -264,8 +191,8 @@ if tune_code < 0 | tune_code > 127 | tune_code ne floor(tune_code) | qtrim_code 
   quit 1
 end
 
-* x1 and x2 take two tones of tone_low_v and tone_high_v each (peak,
-* differential) at the tuning code, x3 two of tone_code0_v at code 0. The
+* x1 takes two tones of tone_low_v each (peak, differential) at the tuning
+* code, x3 two of tone_code0_v at code 0, both from the bias cell xb1. The
 * steps stay at the 2 ns limit, so linearize only shifts the samples and adds
 * no products. Its first sample lies before the first saved step and is
 * extrapolated, so the window is the 2500 samples (5 us) before the one at
@@ -276,9 +203,8 @@ let last = length(time) - 2
 let first = last - 2499
 let t = time[first,last]
 let current_low = (i(vlowp)[first,last] - i(vlown)[first,last]) / 2
-let current_high = (i(vhighp)[first,last] - i(vhighn)[first,last]) / 2
 let current_code0 = (i(vcode0p)[first,last] - i(vcode0n)[first,last]) / 2
-foreach level low high code0
+foreach level low code0
   let x = current_\{$level\}
   foreach khz 9400 9800 10000 10200 10600
     let w = 2 * pi * $khz * 1e3
@@ -298,8 +224,7 @@ foreach level low high code0
   end
   if im3 > 100 * residue
     let tone = tone_\{$level\}_v
-    let p3_\{$level\} = 20 * log10(im3)
-    let iip3_\{$level\}_dbv = 20 * log10(tone / sqrt(2)) + 10 * log10(fundamental / im3)
+      let iip3_\{$level\}_dbv = 20 * log10(tone / sqrt(2)) + 10 * log10(fundamental / im3)
     print iip3_\{$level\}_dbv
     set measured_\{$level\}
   else
@@ -311,10 +236,6 @@ if $?measured_low
   let iip3_margin_db = iip3_dbv - iip3_design_dbv
   print iip3_dbv
   print iip3_margin_db
-  if $?measured_high
-    let im3_slope = (p3_high - p3_low) / (20 * log10(tone_high_v / tone_low_v))
-    print im3_slope
-  end
 end
 if $?measured_code0
   let iip3_code0_margin_db = iip3_code0_dbv - iip3_design_dbv

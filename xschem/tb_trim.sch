@@ -53,40 +53,40 @@ C {lab_pin.sym} -100 330 0 1 {name=l_vic_-100_330 sig_type=std_logic lab=vic}
 C {vsource.sym} 0 300 0 0 {name=Vin value="dc 0 ac 0.5 180"}
 C {lab_pin.sym} 0 270 0 1 {name=l_inn_0_270 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 330 0 1 {name=l_vic_0_330 sig_type=std_logic lab=vic}
-C {vsource.sym} -400 600 0 0 {name=Vq0 value="\{vdd * (floor(gm_cell_qtrim_code / 1) - 2 * floor(gm_cell_qtrim_code / 2))\}"}
+C {vsource.sym} -400 600 0 0 {name=Vq0 value="\{vdd * (floor(trim_set / 1) - 2 * floor(trim_set / 2))\}"}
 C {lab_pin.sym} -400 570 0 1 {name=l_qtrim0_-400_570 sig_type=std_logic lab=qtrim0}
 C {lab_pin.sym} -400 630 0 1 {name=l_0_-400_630 sig_type=std_logic lab=0}
-C {vsource.sym} -300 600 0 0 {name=Vq1 value="\{vdd * (floor(gm_cell_qtrim_code / 2) - 2 * floor(gm_cell_qtrim_code / 4))\}"}
+C {vsource.sym} -300 600 0 0 {name=Vq1 value="\{vdd * (floor(trim_set / 2) - 2 * floor(trim_set / 4))\}"}
 C {lab_pin.sym} -300 570 0 1 {name=l_qtrim1_-300_570 sig_type=std_logic lab=qtrim1}
 C {lab_pin.sym} -300 630 0 1 {name=l_0_-300_630 sig_type=std_logic lab=0}
-C {vsource.sym} -200 600 0 0 {name=Vq2 value="\{vdd * (floor(gm_cell_qtrim_code / 4) - 2 * floor(gm_cell_qtrim_code / 8))\}"}
+C {vsource.sym} -200 600 0 0 {name=Vq2 value="\{vdd * (floor(trim_set / 4) - 2 * floor(trim_set / 8))\}"}
 C {lab_pin.sym} -200 570 0 1 {name=l_qtrim2_-200_570 sig_type=std_logic lab=qtrim2}
 C {lab_pin.sym} -200 630 0 1 {name=l_0_-200_630 sig_type=std_logic lab=0}
-C {vsource.sym} -100 600 0 0 {name=Vq3 value="\{vdd * (floor(gm_cell_qtrim_code / 8) - 2 * floor(gm_cell_qtrim_code / 16))\}"}
+C {vsource.sym} -100 600 0 0 {name=Vq3 value="\{vdd * (floor(trim_set / 8) - 2 * floor(trim_set / 16))\}"}
 C {lab_pin.sym} -100 570 0 1 {name=l_qtrim3_-100_570 sig_type=std_logic lab=qtrim3}
 C {lab_pin.sym} -100 630 0 1 {name=l_0_-100_630 sig_type=std_logic lab=0}
-C {vsource.sym} 0 600 0 0 {name=Vq4 value="\{vdd * (floor(gm_cell_qtrim_code / 16) - 2 * floor(gm_cell_qtrim_code / 32))\}"}
+C {vsource.sym} 0 600 0 0 {name=Vq4 value="\{vdd * (floor(trim_set / 16) - 2 * floor(trim_set / 32))\}"}
 C {lab_pin.sym} 0 570 0 1 {name=l_qtrim4_0_570 sig_type=std_logic lab=qtrim4}
 C {lab_pin.sym} 0 630 0 1 {name=l_0_0_630 sig_type=std_logic lab=0}
-C {vsource.sym} -400 800 0 0 {name=Vt0 value="\{vdd * (floor(gm_cell_tune_code / 1) - 2 * floor(gm_cell_tune_code / 2))\}"}
+C {vsource.sym} -400 800 0 0 {name=Vt0 value="\{vdd * (floor(tune_set / 1) - 2 * floor(tune_set / 2))\}"}
 C {lab_pin.sym} -400 770 0 1 {name=l_tune0_-400_770 sig_type=std_logic lab=tune0}
 C {lab_pin.sym} -400 830 0 1 {name=l_0_-400_830 sig_type=std_logic lab=0}
-C {vsource.sym} -300 800 0 0 {name=Vt1 value="\{vdd * (floor(gm_cell_tune_code / 2) - 2 * floor(gm_cell_tune_code / 4))\}"}
+C {vsource.sym} -300 800 0 0 {name=Vt1 value="\{vdd * (floor(tune_set / 2) - 2 * floor(tune_set / 4))\}"}
 C {lab_pin.sym} -300 770 0 1 {name=l_tune1_-300_770 sig_type=std_logic lab=tune1}
 C {lab_pin.sym} -300 830 0 1 {name=l_0_-300_830 sig_type=std_logic lab=0}
-C {vsource.sym} -200 800 0 0 {name=Vt2 value="\{vdd * (floor(gm_cell_tune_code / 4) - 2 * floor(gm_cell_tune_code / 8))\}"}
+C {vsource.sym} -200 800 0 0 {name=Vt2 value="\{vdd * (floor(tune_set / 4) - 2 * floor(tune_set / 8))\}"}
 C {lab_pin.sym} -200 770 0 1 {name=l_tune2_-200_770 sig_type=std_logic lab=tune2}
 C {lab_pin.sym} -200 830 0 1 {name=l_0_-200_830 sig_type=std_logic lab=0}
-C {vsource.sym} -100 800 0 0 {name=Vt3 value="\{vdd * (floor(gm_cell_tune_code / 8) - 2 * floor(gm_cell_tune_code / 16))\}"}
+C {vsource.sym} -100 800 0 0 {name=Vt3 value="\{vdd * (floor(tune_set / 8) - 2 * floor(tune_set / 16))\}"}
 C {lab_pin.sym} -100 770 0 1 {name=l_tune3_-100_770 sig_type=std_logic lab=tune3}
 C {lab_pin.sym} -100 830 0 1 {name=l_0_-100_830 sig_type=std_logic lab=0}
-C {vsource.sym} 0 800 0 0 {name=Vt4 value="\{vdd * (floor(gm_cell_tune_code / 16) - 2 * floor(gm_cell_tune_code / 32))\}"}
+C {vsource.sym} 0 800 0 0 {name=Vt4 value="\{vdd * (floor(tune_set / 16) - 2 * floor(tune_set / 32))\}"}
 C {lab_pin.sym} 0 770 0 1 {name=l_tune4_0_770 sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 0 830 0 1 {name=l_0_0_830 sig_type=std_logic lab=0}
-C {vsource.sym} 100 800 0 0 {name=Vt5 value="\{vdd * (floor(gm_cell_tune_code / 32) - 2 * floor(gm_cell_tune_code / 64))\}"}
+C {vsource.sym} 100 800 0 0 {name=Vt5 value="\{vdd * (floor(tune_set / 32) - 2 * floor(tune_set / 64))\}"}
 C {lab_pin.sym} 100 770 0 1 {name=l_tune5_100_770 sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 100 830 0 1 {name=l_0_100_830 sig_type=std_logic lab=0}
-C {vsource.sym} 200 800 0 0 {name=Vt6 value="\{vdd * (floor(gm_cell_tune_code / 64) - 2 * floor(gm_cell_tune_code / 128))\}"}
+C {vsource.sym} 200 800 0 0 {name=Vt6 value="\{vdd * (floor(tune_set / 64) - 2 * floor(tune_set / 128))\}"}
 C {lab_pin.sym} 200 770 0 1 {name=l_tune6_200_770 sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 200 830 0 1 {name=l_0_200_830 sig_type=std_logic lab=0}
 C {sg13g2_pr/cap_cmim.sym} 700 0 0 0 {name=Cap model=cap_cmim w="\{bpf_cunit_um * 1e-6\}" l="\{bpf_cunit_um * 1e-6\}" m="\{ca_units\}" spiceprefix=X}
@@ -103,6 +103,33 @@ C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 .param ca_units = \{floor(replica_ca_pf * 1000 / bpf_cunit_ff + 0.5)\}
 .param cb_units = \{floor(replica_cb_pf * 1000 / bpf_cunit_ff + 0.5)\}
 .csparam supply_v = \{vdd\}
+
+* The codes on the pins, which the search sets with alterparam and reset,
+* so that the nodesets of the DAC's inverters follow the trim code
+.param trim_set = \{gm_cell_qtrim_code\}
+.param tune_set = \{gm_cell_tune_code\}
+
+* Newton starts from the design's node voltages: every output at vcm, cmc
+* a diode below vdd, the tails of the quad a gate-source voltage below vcm,
+* the bias cell's outputs and MP0's diode, and the inverters of its DAC at
+* the levels of the trim code. Without the inverters' nodesets two of the
+* 32 trim codes fell to gmin stepping at tt, and with them but without the
+* shifts below, trim code 0 did.
+.param qb0_v = \{vdd * (1 - (floor(trim_set / 1) - 2 * floor(trim_set / 2)))\}
+.param qb1_v = \{vdd * (1 - (floor(trim_set / 2) - 2 * floor(trim_set / 4)))\}
+.param qb2_v = \{vdd * (1 - (floor(trim_set / 4) - 2 * floor(trim_set / 8)))\}
+.param qb3_v = \{vdd * (1 - (floor(trim_set / 8) - 2 * floor(trim_set / 16)))\}
+.param qb4_v = \{vdd * (1 - (floor(trim_set / 16) - 2 * floor(trim_set / 32)))\}
+.nodeset v(x2.qb0)=\{qb0_v\} v(x2.qb1)=\{qb1_v\} v(x2.qb2)=\{qb2_v\} v(x2.qb3)=\{qb3_v\} v(x2.qb4)=\{qb4_v\}
+.nodeset v(outp)=\{gm_cell_vcm_v\} v(outn)=\{gm_cell_vcm_v\} v(cmc)=\{vdd - gm_cell_load_vsg_v\}
+* vqa and vqb, and the quad's tails below vcm, move with the log of the
+* DAC's current on each side, about 40 mV an e-fold in moderate inversion,
+* from their design values at the design trim code (31 is the top code)
+.param shift_a = \{0.04 * ln((bias_fixed_a_units + trim_set) / (bias_fixed_a_units + gm_cell_qtrim_code))\}
+.param shift_b = \{0.04 * ln((bias_fixed_b_units + 31 - trim_set) / (bias_fixed_b_units + 31 - gm_cell_qtrim_code))\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v + shift_a\} v(vqb)=\{bias_vqb_v + shift_b\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v - shift_a\} v(x1.qb)=\{gm_cell_qb_v - shift_b\}
+.nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
 .control
 let lag_all = vector(32)
 let gain_all = vector(32)
@@ -146,22 +173,13 @@ else
   end
 end
 echo tune_code = $tune
-let rest = $tune
-foreach bit 0 1 2 3 4 5 6
-  let level = supply_v * (rest - 2 * floor(rest / 2))
-  alter vt$bit dc = $&level
-  let rest = floor(rest / 2)
-end
+alterparam tune_set = $tune
 
 * lag of the output behind the input at each trim code
 set code = 0
 while $code < 32
-  let rest = $code
-  foreach bit 0 1 2 3 4
-    let level = supply_v * (rest - 2 * floor(rest / 2))
-    alter vq$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
+  alterparam trim_set = $code
+  reset
   ac lin 1 10meg 10meg
   let ratio = (v(outp) - v(outn)) / (v(inp) - v(inn))
   let gain_all[$code] = mag(ratio)

@@ -104,34 +104,113 @@ C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
 C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam supply_v = \{vdd\}
-.control
-let gm_all = vector(128)
-let cm_all = vector(128)
+.func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 
-* bit k of the code on tunek
-set code = 0
-while $code < 128
-  let rest = $code
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(outp)=\{gm_cell_vcm_v\} v(outn)=\{gm_cell_vcm_v\} v(cmc)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
+.nodeset v(x2.qb0)=\{qb0_v\} v(x2.qb1)=\{qb1_v\} v(x2.qb2)=\{qb2_v\} v(x2.qb3)=\{qb3_v\} v(x2.qb4)=\{qb4_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
+* each ac analysis keeps its operating point, for the common mode
+.options keepopinfo
+.control
+* Gm is measured at the ten codes that set one bit alone, bits 0 and 1
+* together, none and all, and at code 63, the longest carry. Every code is
+* built from the first ten: bits 0 and 1 as measured together, each higher
+* bit adding what it adds alone, in complex Gm. Codes 63 and 127, built and
+* measured, give the superposition error. The common mode of every code is
+* built from the operating points of the same analyses in the same way.
+let measured = vector(11)
+let measured[0] = 0
+let measured[1] = 1
+let measured[2] = 2
+let measured[3] = 3
+let measured[4] = 4
+let measured[5] = 8
+let measured[6] = 16
+let measured[7] = 32
+let measured[8] = 64
+let measured[9] = 127
+let measured[10] = 63
+let gm_real = vector(11)
+let gm_imag = vector(11)
+let cm_measured = vector(11)
+set index = 0
+while $index < 11
+  let rest = measured[$index]
   foreach bit 0 1 2 3 4 5 6
     let level = supply_v * (rest - 2 * floor(rest / 2))
     alter vt$bit dc = $&level
     let rest = floor(rest / 2)
   end
-  op
-  let cm_all[$code] = abs((v(outp) + v(outn)) / 2 - v(vcm))
   ac lin 1 10meg 10meg
-  let gm_all[$code] = mag(i(vmp) - i(vmn)) / 2
+  let gm = (i(vmp) - i(vmn)) / 2
+  let gm_real[$index] = real(gm)
+  let gm_imag[$index] = imag(gm)
+  setplot previous
+  let cm_measured[$index] = (v(outp) + v(outn)) / 2 - v(vcm)
   destroy all
+  let next = $index + 1
+  set index = $&next
+end
+
+let gm_all = vector(128)
+let cm_all = vector(128)
+set code = 0
+while $code < 128
+  let low = $code - 4 * floor($code / 4)
+  let re = gm_real[low]
+  let im = gm_imag[low]
+  let rest = floor($code / 4)
+  foreach bit 4 5 6 7 8
+    if rest - 2 * floor(rest / 2) > 0
+      let re = re + gm_real[$bit] - gm_real[0]
+      let im = im + gm_imag[$bit] - gm_imag[0]
+    end
+    let rest = floor(rest / 2)
+  end
+  let gm_all[$code] = sqrt(re * re + im * im)
+  let cm = cm_measured[low]
+  let rest = floor($code / 4)
+  foreach bit 4 5 6 7 8
+    if rest - 2 * floor(rest / 2) > 0
+      let cm = cm + cm_measured[$bit] - cm_measured[0]
+    end
+    let rest = floor(rest / 2)
+  end
+  let cm_all[$code] = cm
   let next = $code + 1
   set code = $&next
 end
 
+* codes 0 and 127 as measured
 let gm_code_min_us = 1e6 * gm_all[0]
-let gm_code_max_us = 1e6 * gm_all[127]
-let cm_error_code_mv = 1000 * vecmax(cm_all)
+let gm_code_max_us = 1e6 * sqrt(gm_real[9] * gm_real[9] + gm_imag[9] * gm_imag[9])
+let gm_63_us = 1e6 * sqrt(gm_real[10] * gm_real[10] + gm_imag[10] * gm_imag[10])
 print gm_code_min_us
 print gm_code_max_us
-print cm_error_code_mv
+
+* the built code against the measured one, where they lie furthest apart
+if gm_code_max_us > 0 & gm_63_us > 0
+  let error_top = 100 * (1e6 * gm_all[127] / gm_code_max_us - 1)
+  let error_63 = 100 * (1e6 * gm_all[63] / gm_63_us - 1)
+  let superposition_pct = error_top
+  if abs(error_63) > abs(error_top)
+    let superposition_pct = error_63
+  end
+  print superposition_pct
+else
+  echo no superposition error is printed, as code 63 or 127 gave no Gm
+end
 
 * steps in % of the lower code's Gm
 if vecmin(gm_all) > 0
@@ -144,15 +223,22 @@ else
   echo no step is printed, as a code gave no Gm
 end
 
+* the common mode at the code where it lies furthest from vcm, built or
+* measured, and how far the build lies from codes 63 and 127 as measured
+let cm_error_code_mv = 1000 * max(vecmax(abs(cm_all)), max(abs(cm_measured[9]), abs(cm_measured[10])))
+let cm_superposition_mv = 1000 * max(abs(cm_all[127] - cm_measured[9]), abs(cm_all[63] - cm_measured[10]))
+print cm_error_code_mv
+print cm_superposition_mv
+foreach bit 0 1 2 3 4 5 6
+  alter vt$bit dc = 0
+end
+
 * outputs driven apart at 1 kHz, inputs at rest
 alter vip acmag = 0
 alter vin acmag = 0
 alter vmp acmag = 0.5
 alter vmn acmag = 0.5
 alter vmn acphase = 180
-foreach bit 0 1 2 3 4 5 6
-  alter vt$bit dc = 0
-end
 ac lin 1 1k 1k
 let rout_code_min_kohm = 1e-3 / mag((i(vmp) - i(vmn)) / 2)
 print rout_code_min_kohm

@@ -104,11 +104,29 @@ C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
 C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam supply_v = \{vdd\}
+.func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
+
+* Newton starts from the design's node voltages: every output at vcm,
+* cmc a diode below vdd, the tails of the quad a gate-source voltage below
+* vcm, the bias cell's outputs and MP0's diode, and the inverters of its DAC
+* at the levels of the trim code
+.param qb0_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 0))\}
+.param qb1_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 1))\}
+.param qb2_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 2))\}
+.param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
+.param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
+.nodeset v(outp)=\{gm_cell_vcm_v\} v(outn)=\{gm_cell_vcm_v\} v(cmc)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
+.nodeset v(x2.qb0)=\{qb0_v\} v(x2.qb1)=\{qb1_v\} v(x2.qb2)=\{qb2_v\} v(x2.qb3)=\{qb3_v\} v(x2.qb4)=\{qb4_v\}
+.nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+.nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
 .control
-* The codes that set one bit alone, bits 0 and 1 together, none and all.
-* Every other code is built from them: bits 0 and 1 as measured together,
-* each higher bit adding what it adds alone, in complex Gm.
-let measured = vector(10)
+* The codes that set one bit alone, bits 0 and 1 together, none and all,
+* and code 63, the longest carry. Every other code is built from the first
+* ten: bits 0 and 1 as measured together, each higher bit adding what it
+* adds alone, in complex Gm. Codes 63 and 127, built and measured, give the
+* superposition error.
+let measured = vector(11)
 let measured[0] = 0
 let measured[1] = 1
 let measured[2] = 2
@@ -119,10 +137,11 @@ let measured[6] = 16
 let measured[7] = 32
 let measured[8] = 64
 let measured[9] = 127
-let gm_real = vector(10)
-let gm_imag = vector(10)
+let measured[10] = 63
+let gm_real = vector(11)
+let gm_imag = vector(11)
 set index = 0
-while $index < 10
+while $index < 11
   let rest = measured[$index]
   foreach bit 0 1 2 3 4 5 6
     let level = supply_v * (rest - 2 * floor(rest / 2))
@@ -160,11 +179,23 @@ end
 let gm_code_min_us = 1e6 * gm_all[0]
 let gm_code_max_us = 1e6 * gm_all[127]
 let gm_top_us = 1e6 * sqrt(gm_real[9] * gm_real[9] + gm_imag[9] * gm_imag[9])
-let superposition_pct = 100 * (gm_code_max_us / gm_top_us - 1)
+let gm_63_us = 1e6 * sqrt(gm_real[10] * gm_real[10] + gm_imag[10] * gm_imag[10])
 print gm_code_min_us
 print gm_code_max_us
 print gm_top_us
-print superposition_pct
+
+* the built code against the measured one, where they lie furthest apart
+if gm_top_us > 0 & gm_63_us > 0
+  let error_top = 100 * (gm_code_max_us / gm_top_us - 1)
+  let error_63 = 100 * (1e6 * gm_all[63] / gm_63_us - 1)
+  let superposition_pct = error_top
+  if abs(error_63) > abs(error_top)
+    let superposition_pct = error_63
+  end
+  print superposition_pct
+else
+  echo no superposition error is printed, as code 63 or 127 gave no Gm
+end
 
 * steps in % of the lower code's Gm
 if vecmin(gm_all) > 0

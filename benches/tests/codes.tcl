@@ -30,3 +30,35 @@ proc bench_deck {gm_values {settings {}} {params {}} {deck tune}} {
         ".include [file join $::cases gm_codes_standin.sp]"]
     deck_text $deck $head $params
 }
+
+# Gm in uS of every code for a base and the weights of bits 0 to 6, each
+# bit adding its weight
+proc additive {base weights} {
+    set values {}
+    for {set code 0} {$code < 128} {incr code} {
+        set gm $base
+        for {set k 0} {$k < 7} {incr k} {
+            if {($code >> $k) & 1} {
+                set gm [expr {$gm + [lindex $weights $k]}]
+            }
+        }
+        lappend values $gm
+    }
+    return $values
+}
+
+# the largest and least step of a list, in %
+proc steps {values} {
+    set largest ""
+    set least ""
+    for {set i 1} {$i < [llength $values]} {incr i} {
+        set step [expr {100.0 * ([lindex $values $i] / [lindex $values [expr {$i - 1}]] - 1.0)}]
+        if {$largest eq "" || $step > $largest} {
+            set largest $step
+        }
+        if {$least eq "" || $step < $least} {
+            set least $step
+        }
+    }
+    list $largest $least
+}

@@ -82,42 +82,6 @@ test gm-1.12 {a missing or garbled code gives no figure} -body {
         [dict size [figures [bench_deck gm {} [param_file gm_cell_tune_code ".param gm_cell_tune_code=abc"]]]]
 } -result {0 0 0}
 
-# 0.002 + 0.05 vd^2 + cubic vd^3 = 0.05 at vd = 0.9018 and -1.1110 for cubic 0.01
-test gm-2.1 {swing limit on the rising side} -body {
-    list [near $plain cm_swing_rise_v 0.9018 0.003] [near $plain cm_swing_fall_v 1.1110 0.003] \
-        [near $plain cm_swing_limit_v 0.9018 0.003]
-} -result {ok ok ok}
-
-test gm-2.2 {swing limit on the falling side} -body {
-    set figures [figures [bench_deck gm {cubic -0.01}]]
-    list [near $figures cm_swing_rise_v 1.1110 0.003] [near $figures cm_swing_fall_v 0.9018 0.003] \
-        [near $figures cm_swing_limit_v 0.9018 0.003]
-} -result {ok ok ok}
-
-# with cubic -0.02 the error peaks at 48 mV near +1.67 V and reaches 50 mV at -0.8468 V
-test gm-2.3 {no limit is printed when the common mode never reaches the limit on one side} -body {
-    set figures [figures [bench_deck gm {cubic -0.02}]]
-    list [dict exists $figures cm_swing_rise_v] [near $figures cm_swing_fall_v 0.8468 0.003] \
-        [dict exists $figures cm_swing_limit_v]
-} -result {0 ok 0}
-
-test gm-3.1 {input common-mode sweep} -body {
-    list [near $plain gm_us_in500 99.980 0.01] [near $plain gm_us_in2800 99.980 0.01]
-} -result {ok ok}
-
-# With Gm scaled by 1 + 0.1 (vic - vcm), the levels of the sweep stand
-# against vcm = 1.74706 V, and Gm at vcm itself stays 99.980 uS.
-test gm-3.2 {the sweep sets the input common mode itself, not its distance from vcm} -body {
-    set figures [figures [bench_deck gm {cmslope 0.1}]]
-    list [near $figures gm_us 99.980 0.01] [near $figures gm_us_in500 87.512 0.01] \
-        [near $figures gm_us_in2800 110.507 0.01]
-} -result {ok ok ok}
-
-test gm-3.3 {the input common mode follows vcm at another supply} -body {
-    set figures [figures [bench_deck gm {vdd 3.0 cmslope 0.1}]]
-    list [near $figures gm_us 99.980 0.01] [near $figures gm_us_in1500 99.098 0.01]
-} -result {ok ok}
-
 test gm-3.4 {Gm error at both ends of the input common-mode range} -body {
     list [near $plain gm_err_cm_low_pct -0.020 0.01] [near $plain gm_err_cm_high_pct -0.020 0.01]
 } -result {ok ok}
@@ -145,16 +109,9 @@ test gm-3.6 {each end follows the design value} -body {
         [near $figures gm_err_cm_high_pct [expr {100 * (105.508 / 90 - 1)}] 0.012]
 } -result {ok ok}
 
-# 20 kohm in series with inp and the 1 kohm of the pole carry the signal's
-# own transfer, and the 500 kohm of each output (1 Mohm across the pair)
-# is referred through Gm = 100 uS and the pole's 0.9998 as 100.04 ohm.
-# 4kT (21100.04 ohm) at 27 C is 18.702 nV/rtHz.
-test gm-5.1 {input-referred noise} -body {
-    near $plain vn_nv 18.702 0.187
-} -result ok
-
-test gm-6.1 {the gm bench runs no transient} -body {
-    regexp -line {^\s*tran\s} [bench_deck gm]
-} -result 0
+test gm-6.1 {the gm bench runs no transient, no noise analysis and no sweep} -body {
+    list [regexp -line {^\s*tran\s} [bench_deck gm]] [regexp -line {^\s*noise\s} [bench_deck gm]] \
+        [regexp -line {^\s*dc\s} [bench_deck gm]]
+} -result {0 0 0}
 
 cleanupTests

@@ -4,18 +4,16 @@ set plain [figures [bench_deck gmtone]]
 
 # third = 8.3333e-6 A/V^3 against g1 = 100 uS puts the IIP3 at
 # sqrt(4/3 g1 / g3) = 4 V peak a tone, 9.031 dBV rms. The cubic also lifts
-# the fundamentals by 9/4 g3 A^3, which adds 0.004 dB at 50 mV and 0.010 dB
-# at 100 mV a tone.
-test gmtone-1.1 {IIP3 at both levels and at code 0} -body {
-    list [near $plain iip3_low_dbv 9.031 0.1] [near $plain iip3_high_dbv 9.031 0.1] \
-        [near $plain iip3_code0_dbv 9.031 0.1]
-} -result {ok ok ok}
+# the fundamentals by 9/4 g3 A^3, which adds 0.004 dB at 50 mV a tone.
+test gmtone-1.1 {IIP3 at the tuning code and at code 0} -body {
+    list [near $plain iip3_low_dbv 9.031 0.1] [near $plain iip3_code0_dbv 9.031 0.1]
+} -result {ok ok}
 
-test gmtone-1.2 {IM3 grows three times as fast as the tones} -body {
-    near $plain im3_slope 3.0 0.05
-} -result ok
+test gmtone-1.2 {no second tone level and no slope are printed} -body {
+    list [dict exists $plain iip3_high_dbv] [dict exists $plain im3_slope]
+} -result {0 0}
 
-test gmtone-1.3 {the figure is the lower level's, with its margin over the design value} -body {
+test gmtone-1.3 {the figure is the cell's at the tuning code, with its margin over the design value} -body {
     list [expr {[dict get $plain iip3_dbv] == [dict get $plain iip3_low_dbv]}] \
         [near $plain iip3_margin_db [expr {[dict get $plain iip3_low_dbv] - 8.4}] 1e-4] \
         [near $plain iip3_code0_margin_db [expr {[dict get $plain iip3_code0_dbv] - 8.4}] 1e-4]
@@ -29,11 +27,10 @@ test gmtone-1.4 {both margins follow the design value} -body {
 
 test gmtone-1.5 {a linear cell gives no IIP3} -body {
     set figures [figures [bench_deck gmtone {third 0}]]
-    list [dict exists $figures iip3_low_dbv] [dict exists $figures iip3_high_dbv] \
-        [dict exists $figures iip3_code0_dbv] [dict exists $figures im3_slope] \
+    list [dict exists $figures iip3_low_dbv] [dict exists $figures iip3_code0_dbv] \
         [dict exists $figures iip3_dbv] [dict exists $figures iip3_margin_db] \
         [dict exists $figures iip3_code0_margin_db]
-} -result {0 0 0 0 0 0 0}
+} -result {0 0 0 0 0}
 
 # IM3 at 50 mV a tone reads 7.79e-10 A, so a 10 MHz current of 7.79e-12 A
 # between the outputs stands at the limit of 40 dB below it
@@ -45,27 +42,24 @@ test gmtone-2.1 {IM3 just over 40 dB above the 10 MHz bin} -body {
 
 test gmtone-2.2 {IM3 just under 40 dB above the 10 MHz bin} -body {
     set figures [figures [bench_deck gmtone {spur 7.9e-12}]]
-    list [dict exists $figures iip3_low_dbv] [near $figures iip3_high_dbv 9.031 0.1] \
-        [dict exists $figures im3_slope] [dict exists $figures iip3_dbv] \
+    list [dict exists $figures iip3_low_dbv] [dict exists $figures iip3_dbv] \
         [dict exists $figures iip3_margin_db] [dict exists $figures iip3_code0_dbv] \
         [dict exists $figures iip3_code0_margin_db]
-} -result {0 ok 0 0 0 0 0}
+} -result {0 0 0 0 0}
 
 # With no 10 MHz current the floor is 1e-7 of the fundamentals, and IM3
 # reaches 1e-5 of them at 50 mV a tone for g3 = 5.336e-7 A/V^3. The hand
 # IIP3 for g3 = 5.4e-7 is sqrt(4/3 g1 / g3) = 15.71 V peak, 20.915 dBV rms.
 test gmtone-2.3 {IM3 just over 40 dB above the resolution} -body {
     set figures [figures [bench_deck gmtone {third 5.4e-7}]]
-    list [near $figures iip3_low_dbv 20.915 0.1] [near $figures im3_slope 3.0 0.05] \
-        [near $figures iip3_code0_dbv 20.915 0.1]
-} -result {ok ok ok}
+    list [near $figures iip3_low_dbv 20.915 0.1] [near $figures iip3_code0_dbv 20.915 0.1]
+} -result {ok ok}
 
 test gmtone-2.4 {IM3 just under 40 dB above the resolution} -body {
     set figures [figures [bench_deck gmtone {third 5.27e-7}]]
-    list [dict exists $figures iip3_low_dbv] [dict exists $figures iip3_high_dbv] \
-        [dict exists $figures iip3_margin_db] [dict exists $figures iip3_code0_dbv] \
-        [dict exists $figures iip3_code0_margin_db]
-} -result {0 1 0 0 0}
+    list [dict exists $figures iip3_low_dbv] [dict exists $figures iip3_margin_db] \
+        [dict exists $figures iip3_code0_dbv] [dict exists $figures iip3_code0_margin_db]
+} -result {0 0 0 0}
 
 # A current at 9.4 MHz as large as the IM3 product there, and nearly in phase
 # with it, doubles that product alone. P3 then rises by 3.01 dB and the IIP3
@@ -80,10 +74,9 @@ test gmtone-2.5 {P3 is the mean of the two products} -body {
 # 6.02 dB off the IIP3; a negative one gives the code-0 cell the larger term.
 test gmtone-3.1 {the code-0 cell is the only one at code 0, when it is the more linear} -body {
     set figures [figures [bench_deck gmtone {third_code 5.102e-7}]]
-    list [near $figures iip3_low_dbv 3.010 0.1] [near $figures iip3_high_dbv 3.010 0.1] \
-        [near $figures iip3_code0_dbv 9.031 0.1] \
+    list [near $figures iip3_low_dbv 3.010 0.1] [near $figures iip3_code0_dbv 9.031 0.1] \
         [near $figures iip3_code0_margin_db [expr {[dict get $figures iip3_code0_dbv] - 8.4}] 1e-4]
-} -result {ok ok ok ok}
+} -result {ok ok ok}
 
 test gmtone-3.2 {the code-0 cell is the only one at code 0, when it is the less linear} -body {
     set figures [figures [bench_deck gmtone {third 3.3333e-5 third_code -5.102e-7}]]

@@ -122,7 +122,9 @@ proc failed_rows {figures} {
 
     set failed {}
     foreach row $rows {
-        if {![dict exists $row figure] || ![string match trim.* [dict get $row figure]]} {
+        # the post script's count of fallbacks is no figure of the deck
+        if {![dict exists $row figure] || ![string match trim.* [dict get $row figure]]
+                || [string match *.newton_fallbacks [dict get $row figure]]} {
             continue
         }
         set figure [string range [dict get $row figure] 5 end]

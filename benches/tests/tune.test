@@ -40,7 +40,9 @@ proc failed_rows {figures} {
 
     set failed {}
     foreach row $rows {
-        if {![dict exists $row figure] || ![string match tune.* [dict get $row figure]]} {
+        # the post script's count of fallbacks is no figure of the deck
+        if {![dict exists $row figure] || ![string match tune.* [dict get $row figure]]
+                || [string match *.newton_fallbacks [dict get $row figure]]} {
             continue
         }
         set figure [string range [dict get $row figure] 5 end]
@@ -76,44 +78,84 @@ test tune-1.1 {a list that passes} -body {
         [failed_rows $plain]
 } -result {ok ok ok ok {}}
 
-# 0.6 + 0.536 uS is 1.6% of 71 uS at code 5
+# The bench measures ten codes and builds the others, so the cases below
+# are lists whose bits add (as the ramp does), with one bit changed: bits
+# 0 to 6 of the ramp weigh 0.6, 1.2, 2.4, 4.8, 9.6, 19.2 and 38.4 uS.
+set ramp_weights {0.6 1.2 2.4 4.8 9.6 19.2 38.4}
+
+# bit 2 of 2.9168 uS: code 3 to 4 goes from 69.8 to 70.9168 uS, 1.6%
 test tune-1.2 {one step of 1.6% among the low codes} -body {
-    set figures [figures [bench_deck [ramp 68 0.6 6 0.536]]]
-    list [near $figures gm_step_max_pct 1.6 1e-5] [near $figures gm_step_min_pct 0.416274 1e-5] \
+    set values [additive 68 [lreplace $ramp_weights 2 2 2.9168]]
+    set figures [figures [bench_deck $values]]
+    list [near $figures gm_step_max_pct 1.6 1e-5] [near $figures gm_step_min_pct [lindex [steps $values] 1] 1e-5] \
         [failed_rows $figures]
 } -result {ok ok gm_step}
 
-# 0.6 + 1.6304 uS is 1.6% of 139.4 uS at code 119
+# bit 6 of 39.4928 uS: code 63 to 64 goes from 105.8 to 107.4928 uS, 1.6%
 test tune-1.3 {one step of 1.6% among the high codes} -body {
-    set figures [figures [bench_deck [ramp 68 0.6 120 1.6304]]]
+    set figures [figures [bench_deck [additive 68 [lreplace $ramp_weights 6 6 39.4928]]]]
     list [near $figures gm_step_max_pct 1.6 1e-5] [failed_rows $figures]
 } -result {ok gm_step}
 
-# 0.6 - 0.7396 uS is -0.2% of 69.8 uS at code 3
+# bit 2 of 1.6604 uS: code 3 to 4 goes from 69.8 to 69.6604 uS, -0.2%, and
+# code 7 to 8 from 71.4604 to 72.8 uS, 1.8746%
 test tune-1.4 {one step backwards among the low codes} -body {
-    set figures [figures [bench_deck [ramp 68 0.6 4 -0.7396]]]
-    list [near $figures gm_step_min_pct -0.2 1e-5] [near $figures gm_step_max_pct 0.882353 1e-5] \
+    set figures [figures [bench_deck [additive 68 [lreplace $ramp_weights 2 2 1.6604]]]]
+    list [near $figures gm_step_min_pct -0.2 1e-5] [near $figures gm_step_max_pct 1.874605 1e-5] \
         [failed_rows $figures]
-} -result {ok ok gm_monotonic}
+} -result {ok ok {gm_monotonic gm_step}}
 
-# 0.6 - 0.886 uS is -0.2% of 143 uS at code 125
+# bit 6 of 37.5884 uS: code 63 to 64 goes from 105.8 to 105.5884 uS, -0.2%
 test tune-1.5 {one step backwards among the high codes} -body {
-    set figures [figures [bench_deck [ramp 68 0.6 126 -0.886]]]
-    list [near $figures gm_step_min_pct -0.2 1e-5] [near $figures gm_code_max_us 143.314 1e-4] \
+    set figures [figures [bench_deck [additive 68 [lreplace $ramp_weights 6 6 37.5884]]]]
+    list [near $figures gm_step_min_pct -0.2 1e-5] [near $figures gm_code_max_us 143.3884 1e-4] \
         [failed_rows $figures]
 } -result {ok ok gm_monotonic}
 
-test tune-1.6 {a missing value in the list gives no step and fails} -body {
-    set figures [figures [bench_deck [lreplace [ramp 68 0.6] 50 50 {}]]]
+# code 16 reads 0, so every code with bit 4 is built 77.6 uS short
+test tune-1.6 {a missing value at a measured code gives no step and fails} -body {
+    set figures [figures [bench_deck [lreplace [ramp 68 0.6] 16 16 {}]]]
     list [near $figures gm_code_min_us 68.0 1e-4] [dict exists $figures gm_step_max_pct] \
         [dict exists $figures gm_step_min_pct] [failed_rows $figures]
-} -result {ok 0 0 {gm_monotonic gm_step}}
+} -result {ok 0 0 {gm_monotonic gm_step superposition}}
 
 test tune-1.7 {a list one short leaves code 127 without Gm, and fails} -body {
     set figures [figures [bench_deck [lrange [ramp 68 0.6] 0 126]]]
-    list [near $figures gm_code_max_us 0 1e-6] [dict exists $figures gm_step_max_pct] \
+    list [near $figures gm_code_max_us 0 1e-6] [dict exists $figures superposition_pct] \
         [failed_rows $figures]
-} -result {ok 0 {gm_code_max gm_monotonic gm_step}}
+} -result {ok 0 {gm_code_max superposition}}
+
+# A code that is measured apart from its build: 100 (built / measured - 1)
+# just past 0.1% on either side, at code 127 (built 144.2 uS) and at code
+# 63 (built 105.8 uS), and just inside.
+proc measured_at {code built error} {
+    lreplace [ramp 68 0.6] $code $code [expr {$built / (1.0 + $error / 100.0)}]
+}
+
+test tune-1.8 {superposition error just past its limit at code 127, either side} -body {
+    set above [figures [bench_deck [measured_at 127 144.2 0.101]]]
+    set below [figures [bench_deck [measured_at 127 144.2 -0.101]]]
+    set inside [figures [bench_deck [measured_at 127 144.2 0.099]]]
+    list [near $above superposition_pct 0.101 1e-5] [failed_rows $above] \
+        [near $below superposition_pct -0.101 1e-5] [failed_rows $below] \
+        [near $inside superposition_pct 0.099 1e-5] [failed_rows $inside]
+} -result {ok superposition ok superposition ok {}}
+
+test tune-1.9 {superposition error just past its limit at code 63, either side} -body {
+    set above [figures [bench_deck [measured_at 63 105.8 0.101]]]
+    set below [figures [bench_deck [measured_at 63 105.8 -0.101]]]
+    list [near $above superposition_pct 0.101 1e-5] [failed_rows $above] \
+        [near $below superposition_pct -0.101 1e-5] [failed_rows $below]
+} -result {ok superposition ok superposition}
+
+# the error of larger size is printed, whichever code holds it
+test tune-1.10 {the larger superposition error of codes 63 and 127, in both orders} -body {
+    set values [lreplace [measured_at 127 144.2 0.05] 63 63 [expr {105.8 / (1.0 - 0.0008)}]]
+    set first [figures [bench_deck $values]]
+    set values [lreplace [measured_at 127 144.2 -0.08] 63 63 [expr {105.8 / (1.0 + 0.0005)}]]
+    set second [figures [bench_deck $values]]
+    list [near $first superposition_pct -0.08 1e-5] [near $second superposition_pct -0.08 1e-5]
+} -result {ok ok}
 
 test tune-2.1 {Gm at code 0 just over its limit} -body {
     set figures [figures [bench_deck [ramp 69.1 0.6]]]
@@ -127,8 +169,8 @@ test tune-2.2 {Gm at code 127 just under its limit} -body {
 
 test tune-3.1 {common-mode error at the tuning code where it is largest, code 0} -body {
     set figures [figures [bench_deck [ramp 68 0.6] {cm_offset 0.03 cm_slope -0.0001}]]
-    near $figures cm_error_code_mv 30.0 1e-4
-} -result ok
+    list [near $figures cm_error_code_mv 30.0 1e-4] [near $figures cm_superposition_mv 0.0 1e-6]
+} -result {ok ok}
 
 test tune-3.2 {common-mode error at the tuning code where it is largest, code 127} -body {
     set figures [figures [bench_deck [ramp 68 0.6] {cm_offset -0.002 cm_slope 0.0002}]]
@@ -152,6 +194,6 @@ test tune-4.1 {differential output resistance at both ends of the codes} -body {
 test tune-5.1 {no figure without the design trim code} -body {
     set figures [figures [bench_deck [ramp 68 0.6] {} [param_file gm_cell_qtrim_code]]]
     list [dict size $figures] [failed_rows $figures]
-} -result {0 {cm_error_code gm_code_max gm_code_min gm_monotonic gm_step}}
+} -result {0 {cm_error_code gm_code_max gm_code_min gm_monotonic gm_step superposition}}
 
 cleanupTests

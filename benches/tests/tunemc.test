@@ -6,38 +6,6 @@ set cases [file join $root tests cases]
 
 source [file join [file dirname [file normalize [info script]]] codes.tcl]
 
-# Gm in uS of every code for a base and the weights of bits 0 to 6, each
-# bit adding its weight
-proc additive {base weights} {
-    set values {}
-    for {set code 0} {$code < 128} {incr code} {
-        set gm $base
-        for {set k 0} {$k < 7} {incr k} {
-            if {($code >> $k) & 1} {
-                set gm [expr {$gm + [lindex $weights $k]}]
-            }
-        }
-        lappend values $gm
-    }
-    return $values
-}
-
-# the largest and least step of a list, in %
-proc steps {values} {
-    set largest ""
-    set least ""
-    for {set i 1} {$i < [llength $values]} {incr i} {
-        set step [expr {100.0 * ([lindex $values $i] / [lindex $values [expr {$i - 1}]] - 1.0)}]
-        if {$largest eq "" || $step > $largest} {
-            set largest $step
-        }
-        if {$least eq "" || $step < $least} {
-            set least $step
-        }
-    }
-    list $largest $least
-}
-
 set weights {0.83 1.66 3.32 6.64 13.28 26.56 53.53}
 set plain [additive 60.0 $weights]
 
@@ -76,5 +44,19 @@ test tunemc-1.5 {a code of one bit without Gm gives no steps} -body {
     set figures [figures [bench_deck $values {} {} tunemc]]
     list [dict exists $figures gm_step_max_pct] [dict exists $figures gm_step_min_pct]
 } -result {0 0}
+
+# code 63 read 0.08% low against its build, beside the top code 0.05% high,
+# and the other way round: the error of larger size is printed
+test tunemc-1.6 {the larger superposition error of codes 63 and 127, in both orders} -body {
+    set built63 [lindex $plain 63]
+    set built127 [lindex $plain 127]
+    set values [lreplace $plain 63 63 [expr {$built63 / (1.0 - 0.0008)}]]
+    set values [lreplace $values 127 127 [expr {$built127 / (1.0 + 0.0005)}]]
+    set first [figures [bench_deck $values {} {} tunemc]]
+    set values [lreplace $plain 63 63 [expr {$built63 / (1.0 + 0.0005)}]]
+    set values [lreplace $values 127 127 [expr {$built127 / (1.0 - 0.0008)}]]
+    set second [figures [bench_deck $values {} {} tunemc]]
+    list [near $first superposition_pct -0.08 1e-5] [near $second superposition_pct -0.08 1e-5]
+} -result {ok ok}
 
 cleanupTests

@@ -28,13 +28,6 @@ def run(path):
     return subprocess.run([sys.executable, SCRIPT, path], capture_output=True, text=True)
 
 
-def extblock(path):
-    layout = db.Layout()
-    layout.read(path)
-    # merged() copies the shapes out, so the region outlives the layout
-    return db.Region(layout.top_cell().begin_shapes_rec(layout.layer(111, 0))).merged()
-
-
 class ExtBlockTest(unittest.TestCase):
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
@@ -43,10 +36,17 @@ class ExtBlockTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
+    # The region reads its shapes from the layout, and with klayout 0.30.8
+    # even its merged copy does, so the layout lives as long as the test.
+    def extblock(self):
+        self.layout = db.Layout()
+        self.layout.read(self.path)
+        return db.Region(self.layout.top_cell().begin_shapes_rec(self.layout.layer(111, 0))).merged()
+
     def test_encloses_body_and_heads_by_0_18(self):
         resistor_gds(self.path)
         self.assertEqual(run(self.path).returncode, 0)
-        region = extblock(self.path)
+        region = self.extblock()
         self.assertEqual(region.count(), 1)
         self.assertEqual(region.bbox(), db.Box(-680, -6610, 680, 6610))
 
@@ -54,21 +54,21 @@ class ExtBlockTest(unittest.TestCase):
         resistor_gds(self.path)
         self.assertEqual(run(self.path).returncode, 0)
         gate = db.Region(db.Box(5000, 0, 5130, 2000))
-        self.assertTrue((extblock(self.path) & gate).is_empty())
+        self.assertTrue((self.extblock() & gate).is_empty())
 
     # each block reaches 680 past its stripe's centre, so stripes 1670 apart
     # leave the least space of 0.31 um between their blocks
     def test_joins_blocks_closer_than_the_least_space(self):
         resistor_gds(self.path, beside=1665)
         self.assertEqual(run(self.path).returncode, 0)
-        region = extblock(self.path)
+        region = self.extblock()
         self.assertEqual(region.count(), 1)
         self.assertEqual(region.bbox(), db.Box(-680, -6610, 2345, 6610))
 
     def test_keeps_blocks_at_the_least_space_apart(self):
         resistor_gds(self.path, beside=1670)
         self.assertEqual(run(self.path).returncode, 0)
-        self.assertEqual(extblock(self.path).count(), 2)
+        self.assertEqual(self.extblock().count(), 2)
 
     def test_no_resistor_no_marker(self):
         resistor_gds(self.path, with_marker=False)
@@ -79,7 +79,7 @@ class ExtBlockTest(unittest.TestCase):
         self.assertIn("no rppd", result.stdout)
         with open(self.path, "rb") as handle:
             self.assertEqual(handle.read(), before)
-        self.assertTrue(extblock(self.path).is_empty())
+        self.assertTrue(self.extblock().is_empty())
 
     def test_missing_file_fails(self):
         self.assertNotEqual(run(self.path).returncode, 0)

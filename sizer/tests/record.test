@@ -48,7 +48,7 @@ test record-2.3 {a missing log} -body {
 # a spec folder of a run, every bench's log a copy of CASE
 proc run_folder {case} {
     set folder [makeDirectory run]
-    foreach bench {gm gmtone tune trim} {
+    foreach bench {gm gmnoise gmtone tune trim} {
         foreach corner {tt ss_hot ff_cold} {
             file mkdir [file join $folder $bench $corner]
             file copy -force [file join $::cases $case] [file join $folder $bench $corner run.log]
@@ -66,7 +66,7 @@ test record-2.4 {a run folder without a figure} -setup {
     record::measured $folder {tt 27 ss_hot 85 ff_cold -40}
 } -cleanup {
     removeDirectory run
-} -returnCodes error -match glob -result {*gm/ss_hot/run.log: no figure vn_nv}
+} -returnCodes error -match glob -result {*gm/ss_hot/run.log: no figure rout_diff_kohm}
 
 test record-2.5 {every figure of every bench} -setup {
     set folder [run_folder record_all_tt.out]

@@ -171,7 +171,22 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
         [dict size [dict get $sizes gm_cell devices]] [lrange [dict keys [dict get $sizes gm_cell devices]] 0 14] \
         [dict size [dict get $sizes bias devices]] \
         [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
-} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 83 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
+} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 88 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
+
+# The benches' nodesets against an operating point of the extracted cell
+# with wire resistance at tt (the gmphase deck of signoff sim at code 0,
+# vcm 1.8123 V): the quad's devices stood 0.9093 and 0.9304 V below vcm
+# (qa, qb) and MP0's diode at 0.8268 V; the design values use the tables
+# at the design vcm and currents.
+test size-5.10 {design node voltages of the nodesets} -body {
+    set file [makeFile $sizes_text written.tcl $scratch]
+    set sizes [sizes::read $file]
+    set cell [dict get $sizes gm_cell design]
+    set vcm [dict get $cell vcm_v]
+    list [expr {abs($vcm - [dict get $cell qa_v] - 0.9093) < 0.03}] \
+        [expr {abs($vcm - [dict get $cell qb_v] - 0.9304) < 0.03}] \
+        [expr {abs([dict get $sizes bias design vbp_vsg_v] - 0.8268) < 0.03}]
+} -result {1 1 1}
 
 # every device of the schematics has a size and no size lacks its device
 test size-5.9 {devices of the sizes against the schematics} -body {
@@ -257,12 +272,13 @@ test size-7.5 {an input divider above 1} -body {
 
 # 14 units draw 2.408 mA at the ss_hot code, so just below that the tail
 # drops to 12 units and the cell to 160 uA
-# a tail of 140 uA draws 2.6257 mA at the ss_hot code, one of 120 uA less
+# a tail of 140 uA draws 2.618 mA at the ss_hot code (2.6185 mA to the
+# sizer's rounding), one of 120 uA less
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
-    lmap idd {2.626 2.625} {
+    lmap idd {2.619 2.618} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
-} -result {196.9 181.6}
+} -result {196.6 181.4}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]

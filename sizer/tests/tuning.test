@@ -5,7 +5,9 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root sizer size.tcl]
 set size::quiet 1
 
-set spec [spec::read [file join $root specs bpf.tcl]]
+# The hand values below take a margin of 8% below the step and a top bit
+# half a step ahead, whatever the locked specification keeps.
+set spec [dict replace [spec::read [file join $root specs bpf.tcl]] tune_margin 0.08 msb_margin_lsb 0.5]
 set passives [kit::passives $env(PDK_ROOT)]
 set tables [devices::tables $root]
 
@@ -53,6 +55,11 @@ test tuning-2.5 {tune_high just past the span} -body {
 test tuning-2.6 {a step of 1.6% needs fewer steps in the input pair} -body {
     dict get [tuning::plan [dict replace $spec tune_step_pct 1.6] $factors] main
 } -result 68
+
+# ceil(100 / 1.5 x 1.10) = 74 steps with a margin of 10%
+test tuning-2.7 {a wider margin below the step puts more steps in the input pair} -body {
+    dict get [tuning::plan [dict replace $spec tune_margin 0.10] $factors] main
+} -result 74
 
 # the figures of the code sweep
 test tuning-3.1 {a sweep with one step of 1.6% and one going back} -body {

@@ -26,14 +26,24 @@ Rp outp cmn {rside}
 Rn outn cmn {rside}
 Bout outp outn i = gout_code * v(code) * v(outp, outn)
 Rcmc cmc vss 1k
+* the quad's tails, which the benches' nodesets name
+Rqa qa vss 1meg
+Rqb qb vss 1meg
 .ends
 
 .subckt bias iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
+* MP0's diode, which the benches' nodesets name
+Rvbp vbp vdd 1meg
 Rref iref vss 100k
 Bvcm vcm vss v = v(vdd) * 9 / 17
 Bqa vqa vss v = 0.1 * (u(v(qtrim0) - v(vdd) / 2) + 2 * u(v(qtrim1) - v(vdd) / 2)
 + + 4 * u(v(qtrim2) - v(vdd) / 2) + 8 * u(v(qtrim3) - v(vdd) / 2) + 16 * u(v(qtrim4) - v(vdd) / 2))
 Bqb vqb vss v = 3.1 - v(vqa)
+Binv0 qb0 vss v = v(vdd, vss) - v(qtrim0, vss)
+Binv1 qb1 vss v = v(vdd, vss) - v(qtrim1, vss)
+Binv2 qb2 vss v = v(vdd, vss) - v(qtrim2, vss)
+Binv3 qb3 vss v = v(vdd, vss) - v(qtrim3, vss)
+Binv4 qb4 vss v = v(vdd, vss) - v(qtrim4, vss)
 .ends
 
 * 1.5 fF/um^2

@@ -30,11 +30,22 @@ Gcn outn vss loop vss 200u
 Bdd vdd vss i = 180u + 0.1u * v(code) + 1u * v(vqa) + 0.1u * v(vqb)
 Rtail tail vss 1k
 Rcmc cmc vss 1k
+* the quad's tails, which the benches' nodesets name
+Rqa qa vss 1meg
+Rqb qb vss 1meg
 .ends
 
 * bias: 100 kohm from iref, vcm at 9/17 of the supply, vqa at 10 mV a step
-* of the trim code and vqb at 10 mV a step below code 31
+* of the trim code and vqb at 10 mV a step below code 31, and the inverted
+* trim bits on qb0 to qb4, as the cell's DAC has them
 .subckt bias iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
+* MP0's diode, which the benches' nodesets name
+Rvbp vbp vdd 1meg
+Bqb0 qb0 vss v = v(vdd, vss) - v(qtrim0, vss)
+Bqb1 qb1 vss v = v(vdd, vss) - v(qtrim1, vss)
+Bqb2 qb2 vss v = v(vdd, vss) - v(qtrim2, vss)
+Bqb3 qb3 vss v = v(vdd, vss) - v(qtrim3, vss)
+Bqb4 qb4 vss v = v(vdd, vss) - v(qtrim4, vss)
 Rref iref vss 100k
 Bvcm vcm vss v = 9 / 17 * v(vdd, vss)
 Bvqa vqa vss v = 0.01 * (v(qtrim0) + 2 * v(qtrim1) + 4 * v(qtrim2) + 8 * v(qtrim3) + 16 * v(qtrim4)) / v(vdd, vss)

@@ -19,6 +19,8 @@ The tuning code tune0 to tune6 (3.3 V logic, static) sets the transconductance i
 
 The pairs of bits 2 to 6 share the outputs, the loads and the common-mode amplifier of the input pair. A pair that is off has no tail current, so it adds only the capacitance of its drains. Bits 0 and 1 switch resistance instead of a pair, because a degenerated pair of one or two steps needs 0.3 to 0.4 MΩ in each leg, and the capacitance of that much rppd raised the Gm of such a pair by 15% at 10 MHz in the first cut (a hand deck of the schematic, not kept). A string lowers the degeneration of the input pair by the conductance that adds one or two steps. The switch sits at the source end of its string, so that an open string leaves no capacitance on the source node. Bit 6 leads the sum of the others by half a step, so that mismatch must take away half a step before the code 63 to 64 goes backwards.
 
+A pair whose tail is switched off would have its sources held only by leakage, which left the operating point to gmin stepping at ff_cold. A pMOS pull-up MHk (3.6 um / 0.5 um, gate tunek) therefore ties the tail node of each pair of bits 2 to 6 to vdd while the bit is off, so that the pair's sources sit at vdd and the pair is firmly off; while the bit is on, MHk is off. The pull-ups share the row of the loads.
+
 Every pair that is on adds its tail current to the loads. The loads mirror MPC, whose current is the common-mode amplifier's share at code 0 (ML1 and ML2 carry 2.0 times that share for the input pair and the trim quad). Each bit 2 to 6 therefore also sinks its own share of the loads' current from cmc, through MFAk behind the switch MSFk, so that the amplifier stays at its balance at every code. Without that sink the common mode moved by 0.14 V at code 0 and 0.31 V at the highest code of a first cut (a hand deck, not kept).
 
 ### Q and phase trim
@@ -81,6 +83,7 @@ The sizes below are those of `make size` at commit 38ec38f. Widths are totals ov
 | RAPk, RANk | rppd 0.5 um by 91.86 um (two in series for bit 2), 91.86, 45.79, 22.76, 11.16 um | their degeneration |
 | MTAk | 1.59 um / 2 um per finger, as the pairs | their tails, 4.0 uA for bit 2 to 64.0 uA for bit 6 |
 | MSAk | 0.5 to 6.5 um / 0.5 um | their switches |
+| MHk | 3.6 um / 0.5 um (sg13_hv_pmos), added in this landing | pull-ups of their tail nodes to vdd while the bit is off |
 | MFAk, MSFk | 0.5 um / 2.6 um to 6.2 um / 2 um, switches 0.5 um / 0.5 um | the feedforward sinks on cmc |
 | ML1, ML2 | 10.8 um / 1 um, 2 fingers | loads on cmc |
 | MPC, MPX | 5.24 um / 1 um | diodes of the common-mode amplifier |
@@ -173,21 +176,33 @@ vcm lies 3.5% above its design value at tt, because MN1 sits at 2.4 V of drain a
 
 ## Benches
 
-Each cell of a bench has its own bias cell and its own 10 uA into iref, and the input common mode follows the bias cell's vcm through an ideal voltage-controlled source, as the next cell's input follows a node of the filter.
+Each cell of a bench has its own 10 uA into iref, and the input common mode follows the bias cell's vcm through an ideal voltage-controlled source, as the next cell's input follows a node of the filter. Every cell has its own bias cell, except in gmtone, where the two cells share one (it feeds only gates and the lead resistors RQ, whose signal currents cancel on vcm), and in cmshare, where the three cells share one as the cells of a node of the filter do.
 
 | bench | cells | figures |
 | --- | --- | --- |
-| gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs, x5 with its outputs forced apart, x6 for the noise | Gm and its phase, the phase error, rout, the swing limit, vn_nv, Gm over the input common mode and at both ends of its range |
+| gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs | one ac analysis a decade from 1 kHz to 10 MHz, with the operating point that it keeps: Gm and its phase, the phase error, rout, the supply current and the common-mode error; Gm at both ends of the input common-mode range |
+| gmswing | one cell with its outputs forced apart | the swing limit, from a sweep in 0.1 V steps and one in 0.01 V steps over the tenth where the error first reaches 50 mV |
+| gmnoise | one cell driven from one input, 1 pF across its outputs | vn_nv, on the Sparse solver, as KLU has no noise analysis |
 | gmphase | one cell at the nominal code | gm_us and gm_phase_deg, the same as the gm bench's, on a deck that the fault swap_outputs reruns in seconds |
-| gmtone | two tones at 9.8 and 10.2 MHz, 50 and 100 mV a tone, and at 50 mV with every tuning pin low | IIP3 at both levels, the IM3 slope, the margins |
-| tune | one cell, every code | as the table above |
-| tunemc | one cell, ten codes, 30 mismatch samples | as the table above, and superposition_pct |
+| gmtone | two tones at 9.8 and 10.2 MHz of 50 mV each, at the nominal code and with every tuning pin low | IIP3 of both and their margins |
+| tune | one cell, eleven codes | Gm of codes 0 and 127, the steps of every code built from the ten codes that set one bit alone (with bits 0 and 1 together, none and all), the superposition error at codes 63 and 127, the common mode of every code built in the same way from the operating points of the same analyses, and rout at codes 0 and 127 |
+| tunemc | as tune, without the common mode and rout, over 30 mismatch samples | as tune |
 | trim | one cell on the replica's capacitors | as the table above |
-| cmshare, cmloop | as for the cell before the array | shared_cm_error_mv, cm_peak_db |
+| cmshare | three cells on one node with their load gates joined, over 30 mismatch samples | shared_cm_error_mv |
+| cmloop | one cell on the common capacitance Ca | cm_peak_db, and the least Ca that keeps the peaking within 0.5 dB, from 0.5 pF steps and 0.1 pF steps above the largest 0.5 pF step that peaks more |
+| newton | one cell at codes 0, the design code and 127 | the count of operating points that Newton did not reach alone |
 
-Sign-off now extracts capacitance only (parasitics "c" in signoff/bpf.toml). With wire resistance ("rc") the full cell's extracted netlist held 2239 resistors and the bias cell's 1145, and in a sign-off run of this landing, which was stopped, the gm bench took 24 to 29 minutes a corner, cmloop 8 to 17 and the tune bench reached the 30-minute limit of a run, far past the CI budget. For the cell before the array the wire resistance lowered Gm by 1.5% at tt (99.76 against 98.24 uS), so the figures above may read that much high. The source nodes' capacitance, which sets the cell's phase, is extracted.
+Every bench runs benches/newton.tcl after it, which counts in the run's log the operating points that fell back to gmin stepping, source stepping or the transient op, and prints the count as newton_fallbacks; an own row holds it at 0 for every bench, at every corner and every mismatch sample of the bench. The benches' tests (benches/tests) run every committed deck except cmshare and cmloop in ngspice around stand-in cells of ideal sources and check every figure against hand values, a step of 1.6% and a step that goes backwards in the tune and tunemc benches, a superposition error just past 0.1% on either side at code 63 and at code 127, a trim step just past 0.1° and one backwards, both orders wherever a bench picks a largest or least value, and a missing parameter or value. The cmshare and cmloop decks have no test of their own.
 
-The gm and gmtone decks run with `.options rshunt=1e15`, because the source nodes of a switched-off pair are held only by leakage, and at ff_cold the operating point and the transient did not converge without it. It moved no figure by more than 0.001 dB or 0.001%, against the trapezoidal rule, which converged without it. The benches' tests (benches/tests) run every committed deck in ngspice around stand-in cells of ideal sources and check every figure against hand values, a step of 1.6% and a step that goes backwards in the tune and tunemc benches, a trim step just past 0.1° and one backwards, both orders wherever a bench picks a largest or least value, and a missing parameter or value.
+### Operating points and wire resistance
+
+Sign-off extracts wire resistance and capacitance (parasitics "rc" in signoff/bpf.toml): the full cell's extracted netlist holds 2239 resistors and the bias cell's 1145. Before this landing every operating point of the gm and cmshare benches failed Newton and fell back to dynamic gmin stepping, even on the schematic netlists, and the rc benches ran 8 to over 30 minutes a corner. Three causes were found with counted runs:
+
+- Newton's start. ngspice starts Newton from zero, and the PSP model of the kit limits no step. From there the tails of the trim quad (qa, qb), the diode node of the DAC (vbp), the DAC's inverters and the outputs of the common-mode loop took Newton hundreds of steps or never settled. Every bench now sets nodesets from the design's node voltages, which the sizer writes to sizes/bpf.tcl from its tables at tt: every output at vcm, cmc a diode below vdd, qa and qb a gate-source voltage of the quad below vcm, vbn, vqa, vqb and vbp at their diodes, and the inverters of the DAC at the levels of the trim code (the trim bench sets its codes with alterparam and reset, so that these follow the code). On gmphase's deck at code 0 with wire resistance and nodesets at the solved voltages of every named node, leaving out those of qa and qb took the operating point from 23 Newton steps to 213, and the design's nodesets of this landing take it in 25.
+- Floating sources. A pair of the array whose tail is switched off had its sources held only by leakage; the pull-ups MHk now hold them at vdd, and no deck carries rshunt.
+- The solver. With wire resistance, ngspice's default Sparse solver took 0.42 s a Newton step on the gm deck of seven cells, and KLU 15 to 30 times less in the same runs, so [spice] options sets klu. Some operating points still need a few hundred Newton steps (358 for every operating point of the tune bench at ff_cold, from the nodesets at their tt values), so itl1 is 1000 in place of 100.
+
+The count is chaotic near the limit: in one mismatch sample of cmshare the bias cell alone fell to gmin stepping from the design's vbn of 0.9216 V, and reached its point in a few dozen steps from 0.917 or 0.921 V. The newton rows name every run where that still happens.
 
 ## Hand figures of the cell before the array
 

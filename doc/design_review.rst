@@ -446,3 +446,105 @@ at commit 6841532 unless a row names another run.
        common-mode amplifier, so the rows above move up. plan:views names the
        views of bpf.
      - signoff/pending. Built.
+
+Review of the sign-off's cost and convergence
+---------------------------------------------
+
+These findings come from the CI run of commit c24fcb3 on a clean clone as a
+new user would make it, and from counted ngspice runs of that commit's
+decks. The figures of the covers come from ``signoff run signoff/bpf.toml``
+at commit 0b5788c unless a row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 22 9 25 38
+
+   * - finding
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run, and its state
+   * - S1
+     - Every operating point of the gm and cmshare benches failed Newton and
+       fell back to dynamic gmin stepping, even on the schematic netlists,
+       and the tune bench ran about 20 minutes at ff_cold with its log full
+       of gmin stepping.
+     - serious, because a fallback hides a circuit that Newton cannot settle
+       and costs most of the CI budget
+     - Every bench starts Newton from the design's node voltages, which the
+       sizer writes to sizes/bpf.tcl: the outputs, cmc, the bias cell's
+       outputs, the quad's tails qa and qb, MP0's diode vbp and the DAC's
+       inverters at the trim code (the trim bench sets its codes with
+       alterparam and reset so that these follow). Without qa and qb the
+       extracted cell took ten times the Newton steps.
+     - The post script benches/newton.tcl on every bench, with an own row
+       newton_BENCH at 0 at every corner and mismatch sample, and the
+       newton bench at codes 0, 49 and 127; benches/tests/newton.test with
+       one bit of the bias cell on the kit's models (gmin stepping from a
+       cold start, none from the design's voltages). Every newton row is 0
+       in the run at 0b5788c. Built.
+   * - S2
+     - The sources of an array pair whose tail was switched off were held
+       only by leakage, and the gm and gmtone decks carried
+       ``.options rshunt=1e15`` for them.
+     - serious
+     - The pull-ups MH2 to MH6 hold the tail node of each pair at vdd while
+       its bit is off; no deck carries rshunt.
+     - The newton rows of the gm, gmtone and tune benches at ff_cold, and
+       DRC, LVS and extraction of the cell with the pull-ups. Built.
+   * - S3
+     - Sign-off had moved to capacitance only, because the benches with wire
+       resistance ran 24 to 29 minutes a corner, against the specification's
+       RC extraction.
+     - serious
+     - parasitics "rc"; [spice] options klu (ngspice's Sparse solver took
+       0.42 s a Newton step on the gm deck of seven cells, KLU 15 to 30 times
+       less) and itl1 1000 (some operating points need a few hundred steps).
+       KLU has no noise analysis, so the gmnoise deck switches to Sparse.
+     - The times of every bench with "c" and "rc" in the CI time record, and
+       the whole run at 0b5788c. Built.
+   * - S4
+     - Benches ran more than their rows need: the tune bench 128 codes at
+       every corner, the gm bench eight informational input common modes and
+       two operating points more than its analyses, cmshare a second node of
+       three cells that no row reads, cmloop 41 values of Ca, gmtone a second
+       tone level for the IM3 slope, which no row reads.
+     - minor
+     - The tune bench measures eleven codes and builds the others, with the
+       superposition error as the own rows superposition and
+       superposition_mc (at most 0.1%) and the common mode of every code
+       built the same way; gm keeps the operating point of its one ac
+       analysis, and its swing and noise moved to the gmswing and gmnoise
+       decks; cmshare keeps the shared node; cmloop steps Ca by 0.5 pF and
+       then 0.1 pF; gmtone keeps one tone level, and its cell at code 0 has a deck of its own, gmtone0, so that the fault halve_degeneration reruns one cell.
+       The IM3 slope was 3.05 at tt in the last run that measured it
+       (``signoff sim signoff/bpf.toml gmtone --corner tt`` on the working
+       tree of this landing before the cut).
+     - The benches' tests in benches/tests, among them a superposition error
+       just past 0.1% on either side at codes 63 and 127 and both orders of
+       the two codes; the CPU time of the whole sign-off in the CI time
+       record. The cmshare and cmloop decks have no test of their own. Built.
+   * - S5
+     - ``.ci/run`` failed on a machine whose python3 is not ``$PYTHON_EXE``:
+       with the module klayout 0.30.8 two EXTBlock tests read an empty
+       region, because the region outlived its layout.
+     - serious, for a fresh machine
+     - The tests keep the layout on the test object, and ``.ci/run``
+       prints and checks the version of the klayout module of
+       ``$PYTHON_EXE``, or of python3 when it is unset.
+     - layout/tests/extblock_test.py with klayout 0.30.8 and 0.30.12, and
+       ``.ci/run`` on a clean clone with ``$PYTHON_EXE`` set and unset.
+       Built.
+   * - S6
+     - With wire resistance the steps of the tuning array over mismatch
+       missed their rows at the margins of 38ec38f: one sample stepped back
+       by 0.063% at the code 63 to 64, and two stepped 1.51% and 1.515%.
+     - serious
+     - The tuning margins widen to 10% below the step (74 steps in the
+       input pair) and three quarters of a step for the top bit, which the
+       device stage meets with the same cell. gm_monotonic_mc is met; one
+       sample still steps 1.508% at the low codes, and 12% leaves the cell
+       no span.
+     - The tunemc rows gm_step_mc and gm_monotonic_mc. gm_step_mc is unmet
+       (bpf:spec:gm_step_mc in signoff/pending): the low bits need better
+       matching, which the compact layout of gm_cell is to give.

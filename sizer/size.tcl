@@ -501,8 +501,9 @@ proc size::cell_devices {sizes whole} {
 # current at the tt codes: the loads' diode below vdd (cmc), whose sinks add
 # to its current, the reference diode (vbn), the trim diodes (vqa, vqb),
 # the quad's tails (qa, qb) a gate-source voltage of its devices below vcm,
-# which follows the sheet resistance of its string, and MP0's diode below
-# vdd (vbp). The benches start Newton from them at tt; from qa and qb at
+# which follows the sheet resistance of its string, MP0's diode below vdd
+# (vbp), and the sources and tail of the input pair, which the array's pairs
+# that are on share. The benches start Newton from them at tt; from qa and qb at
 # 0 V the extracted cell took ten times the Newton steps.
 proc size::voltages {tables spec passives sizes currents whole corner} {
     set trim [dict get $whole trim]
@@ -536,10 +537,18 @@ proc size::voltages {tables spec passives sizes currents whole corner} {
     set diode_units $bias::diode_units
     set vbp [devices::point $tables p load $corner $bias::unit_l [expr {$diode_units * $bias::unit_w}] \
         [expr {$diode_units * $unit}]]
+    # the sources of the pair at the design code, a gate-source voltage below
+    # the input common mode at vcm, and its tail R1 lower; the array's pairs
+    # that are on share both, as scaled copies
+    set half [dict get $currents half]
+    set pair [devices::point $tables n pair $corner [dict get $sizes pair_l] [dict get $sizes pair_w] $half]
+    set source [expr {$vcm - [dict get $pair vgs_v]}]
+    set tail_drop [expr {$half * [devices::rppd $passives $kit [dict get $sizes r_w] [dict get $sizes r_l]]}]
     dict create load_vsg_v [dict get $load vgs_v] vbn_v [dict get $reference vgs_v] \
         vqa_v [dict get $a vgs_v] vqb_v [dict get $b vgs_v] \
         qa_v [expr {$vcm - [dict get $quad_a vgs_v]}] qb_v [expr {$vcm - [dict get $quad_b vgs_v]}] \
-        vbp_vsg_v [dict get $vbp vgs_v] vcm_v $vcm
+        vbp_vsg_v [dict get $vbp vgs_v] vcm_v $vcm \
+        source_v $source tail_v [expr {$source - $tail_drop}]
 }
 
 # the sizes section of gm_cell: design values and devices
@@ -720,7 +729,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
         ca_pf [dict get $derived ca_cell_pf]]
     # the nodesets' voltages at tt
     set voltages [voltages $tables $spec $passives $sizes $cell_currents $whole tt]
-    set cell_values [dict merge $cell_values [dict filter $voltages key load_vsg_v qa_v qb_v]]
+    set cell_values [dict merge $cell_values [dict filter $voltages key load_vsg_v qa_v qb_v source_v tail_v]]
     set bias_voltages [dict filter $voltages key vbn_v vqa_v vqb_v vbp_vsg_v]
 
     set sections [dict create \

@@ -17,6 +17,8 @@ gm_cell {
         load_vsg_v 1.27853
         qa_v 0.85392
         qb_v 0.826841
+        source_v 0.843989
+        tail_v 0.656186
     }
     devices {
         M1   {model sg13_hv_nmos w 55.23 l 1 ng 18 m 1}

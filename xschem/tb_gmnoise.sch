@@ -118,6 +118,40 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .nodeset v(x2.qb0)=\{qb0_v\} v(x2.qb1)=\{qb1_v\} v(x2.qb2)=\{qb2_v\} v(x2.qb3)=\{qb3_v\} v(x2.qb4)=\{qb4_v\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
 .nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
+* The array at the design code: the pairs that are on share the sources and
+* the tail of the input pair, those that are off sit at vdd, held by MHk,
+* with their switches' sources and their sinks at 0. From 0 V the pairs
+* that are off took Newton to gmin stepping at ff_cold.
+.param on2 = \{bit(gm_cell_tune_code, 2)\}
+.param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa2_v = \{on2 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts2_v = \{on2 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs2_v = \{on2 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on3 = \{bit(gm_cell_tune_code, 3)\}
+.param ta3_v = \{on3 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa3_v = \{on3 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts3_v = \{on3 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs3_v = \{on3 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on4 = \{bit(gm_cell_tune_code, 4)\}
+.param ta4_v = \{on4 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa4_v = \{on4 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts4_v = \{on4 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs4_v = \{on4 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on5 = \{bit(gm_cell_tune_code, 5)\}
+.param ta5_v = \{on5 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa5_v = \{on5 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts5_v = \{on5 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs5_v = \{on5 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on6 = \{bit(gm_cell_tune_code, 6)\}
+.param ta6_v = \{on6 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa6_v = \{on6 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts6_v = \{on6 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs6_v = \{on6 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.nodeset v(x1.ta2)=\{ta2_v\} v(x1.sap2)=\{sa2_v\} v(x1.san2)=\{sa2_v\} v(x1.ts2)=\{ts2_v\} v(x1.fs2)=\{fs2_v\}
+.nodeset v(x1.ta3)=\{ta3_v\} v(x1.sap3)=\{sa3_v\} v(x1.san3)=\{sa3_v\} v(x1.ts3)=\{ts3_v\} v(x1.fs3)=\{fs3_v\}
+.nodeset v(x1.ta4)=\{ta4_v\} v(x1.sap4)=\{sa4_v\} v(x1.san4)=\{sa4_v\} v(x1.ts4)=\{ts4_v\} v(x1.fs4)=\{fs4_v\}
+.nodeset v(x1.ta5)=\{ta5_v\} v(x1.sap5)=\{sa5_v\} v(x1.san5)=\{sa5_v\} v(x1.ts5)=\{ts5_v\} v(x1.fs5)=\{fs5_v\}
+.nodeset v(x1.ta6)=\{ta6_v\} v(x1.sap6)=\{sa6_v\} v(x1.san6)=\{sa6_v\} v(x1.ts6)=\{ts6_v\} v(x1.fs6)=\{fs6_v\}
 .control
 let rest = tune_code
 foreach bit 0 1 2 3 4 5 6

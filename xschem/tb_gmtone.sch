@@ -107,50 +107,6 @@ C {lab_pin.sym} 1000 -70 0 1 {name=l_lowcapn_1000_-70 sig_type=std_logic lab=low
 C {capa.sym} 1000 0 0 0 {name=Clown value=1u m=1}
 C {lab_pin.sym} 1000 -30 0 1 {name=l_lowcapn_1000_-30 sig_type=std_logic lab=lowcapn}
 C {lab_pin.sym} 1000 30 0 1 {name=l_0_1000_30 sig_type=std_logic lab=0}
-T {x3: two tones of tone_code0_v a tone at code 0, biased by xb1} -300 950 0 0 0.3 0.3 {}
-C {gm_cell.sym} 400 1200 0 0 {name=x3}
-C {lab_pin.sym} 280 1140 0 0 {name=l_code0inp_280_1140 sig_type=std_logic lab=code0inp}
-C {lab_pin.sym} 280 1180 0 0 {name=l_code0inn_280_1180 sig_type=std_logic lab=code0inn}
-C {lab_pin.sym} 520 1140 0 1 {name=l_code0outp_520_1140 sig_type=std_logic lab=code0outp}
-C {lab_pin.sym} 520 1180 0 1 {name=l_code0outn_520_1180 sig_type=std_logic lab=code0outn}
-C {lab_pin.sym} 280 1240 0 0 {name=l_vbn1_280_1240 sig_type=std_logic lab=vbn1}
-C {lab_pin.sym} 280 1280 0 0 {name=l_vcm1_280_1280 sig_type=std_logic lab=vcm1}
-C {lab_pin.sym} 520 1240 0 1 {name=l_cmc3_520_1240 sig_type=std_logic lab=cmc3}
-C {lab_pin.sym} 400 1100 0 1 {name=l_vdd_400_1100 sig_type=std_logic lab=vdd}
-C {lab_pin.sym} 480 1400 0 1 {name=l_0_480_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 280 1320 0 0 {name=l_vqa1_280_1320 sig_type=std_logic lab=vqa1}
-C {lab_pin.sym} 280 1360 0 0 {name=l_vqb1_280_1360 sig_type=std_logic lab=vqb1}
-C {lab_pin.sym} 330 1400 0 0 {name=l_0_330_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 350 1400 0 0 {name=l_0_350_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 370 1400 0 0 {name=l_0_370_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 390 1400 0 0 {name=l_0_390_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 410 1400 0 1 {name=l_0_410_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 430 1400 0 1 {name=l_0_430_1400 sig_type=std_logic lab=0}
-C {lab_pin.sym} 450 1400 0 1 {name=l_0_450_1400 sig_type=std_logic lab=0}
-C {vsource.sym} 700 1100 0 0 {name=Vcode0p1 value="sin(0 \{tone_code0_v / 2\} 9.8meg)"}
-C {lab_pin.sym} 700 1070 0 1 {name=l_code0inp_700_1070 sig_type=std_logic lab=code0inp}
-C {lab_pin.sym} 700 1130 0 1 {name=l_code0midp_700_1130 sig_type=std_logic lab=code0midp}
-C {vsource.sym} 700 1200 0 0 {name=Vcode0p2 value="sin(0 \{tone_code0_v / 2\} 10.2meg)"}
-C {lab_pin.sym} 700 1170 0 1 {name=l_code0midp_700_1170 sig_type=std_logic lab=code0midp}
-C {lab_pin.sym} 700 1230 0 1 {name=l_incm1_700_1230 sig_type=std_logic lab=incm1}
-C {vsource.sym} 800 1100 0 0 {name=Vcode0n1 value="sin(0 \{-tone_code0_v / 2\} 9.8meg)"}
-C {lab_pin.sym} 800 1070 0 1 {name=l_code0inn_800_1070 sig_type=std_logic lab=code0inn}
-C {lab_pin.sym} 800 1130 0 1 {name=l_code0midn_800_1130 sig_type=std_logic lab=code0midn}
-C {vsource.sym} 800 1200 0 0 {name=Vcode0n2 value="sin(0 \{-tone_code0_v / 2\} 10.2meg)"}
-C {lab_pin.sym} 800 1170 0 1 {name=l_code0midn_800_1170 sig_type=std_logic lab=code0midn}
-C {lab_pin.sym} 800 1230 0 1 {name=l_incm1_800_1230 sig_type=std_logic lab=incm1}
-C {vsource.sym} 900 1100 0 0 {name=Vcode0p value="0"}
-C {lab_pin.sym} 900 1070 0 1 {name=l_code0outp_900_1070 sig_type=std_logic lab=code0outp}
-C {lab_pin.sym} 900 1130 0 1 {name=l_code0capp_900_1130 sig_type=std_logic lab=code0capp}
-C {capa.sym} 900 1200 0 0 {name=Ccode0p value=1u m=1}
-C {lab_pin.sym} 900 1170 0 1 {name=l_code0capp_900_1170 sig_type=std_logic lab=code0capp}
-C {lab_pin.sym} 900 1230 0 1 {name=l_0_900_1230 sig_type=std_logic lab=0}
-C {vsource.sym} 1000 1100 0 0 {name=Vcode0n value="0"}
-C {lab_pin.sym} 1000 1070 0 1 {name=l_code0outn_1000_1070 sig_type=std_logic lab=code0outn}
-C {lab_pin.sym} 1000 1130 0 1 {name=l_code0capn_1000_1130 sig_type=std_logic lab=code0capn}
-C {capa.sym} 1000 1200 0 0 {name=Ccode0n value=1u m=1}
-C {lab_pin.sym} 1000 1170 0 1 {name=l_code0capn_1000_1170 sig_type=std_logic lab=code0capn}
-C {lab_pin.sym} 1000 1230 0 1 {name=l_0_1000_1230 sig_type=std_logic lab=0}
 C {code_shown.sym} 1300 -500 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam iip3_design_dbv = \{gm_cell_iip3_dbv\}
@@ -158,9 +114,7 @@ C {code_shown.sym} 1300 -500 0 0 {name=measure only_toplevel=false value="
 .csparam qtrim_code = \{gm_cell_qtrim_code\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 .param tone_low_v = 0.05
-.param tone_code0_v = tone_low_v
 .csparam tone_low_v = \{tone_low_v\}
-.csparam tone_code0_v = \{tone_code0_v\}
 
 * Newton starts from the design's node voltages: every output at vcm,
 * cmc a diode below vdd, the tails of the quad a gate-source voltage below
@@ -172,12 +126,44 @@ C {code_shown.sym} 1300 -500 0 0 {name=measure only_toplevel=false value="
 .param qb3_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 3))\}
 .param qb4_v = \{vdd * (1 - bit(gm_cell_qtrim_code, 4))\}
 .nodeset v(lowoutp)=\{gm_cell_vcm_v\} v(lowoutn)=\{gm_cell_vcm_v\} v(cmc1)=\{vdd - gm_cell_load_vsg_v\}
-.nodeset v(code0outp)=\{gm_cell_vcm_v\} v(code0outn)=\{gm_cell_vcm_v\} v(cmc3)=\{vdd - gm_cell_load_vsg_v\}
 .nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
 .nodeset v(vcm1)=\{gm_cell_vcm_v\} v(vbn1)=\{bias_vbn_v\} v(vqa1)=\{bias_vqa_v\} v(vqb1)=\{bias_vqb_v\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
-.nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
 .nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
+* The array at the design code: the pairs that are on share the sources and
+* the tail of the input pair, those that are off sit at vdd, held by MHk,
+* with their switches' sources and their sinks at 0. From 0 V the pairs
+* that are off took Newton to gmin stepping at ff_cold.
+.param on2 = \{bit(gm_cell_tune_code, 2)\}
+.param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa2_v = \{on2 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts2_v = \{on2 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs2_v = \{on2 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on3 = \{bit(gm_cell_tune_code, 3)\}
+.param ta3_v = \{on3 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa3_v = \{on3 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts3_v = \{on3 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs3_v = \{on3 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on4 = \{bit(gm_cell_tune_code, 4)\}
+.param ta4_v = \{on4 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa4_v = \{on4 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts4_v = \{on4 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs4_v = \{on4 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on5 = \{bit(gm_cell_tune_code, 5)\}
+.param ta5_v = \{on5 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa5_v = \{on5 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts5_v = \{on5 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs5_v = \{on5 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on6 = \{bit(gm_cell_tune_code, 6)\}
+.param ta6_v = \{on6 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa6_v = \{on6 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts6_v = \{on6 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs6_v = \{on6 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.nodeset v(x1.ta2)=\{ta2_v\} v(x1.sap2)=\{sa2_v\} v(x1.san2)=\{sa2_v\} v(x1.ts2)=\{ts2_v\} v(x1.fs2)=\{fs2_v\}
+.nodeset v(x1.ta3)=\{ta3_v\} v(x1.sap3)=\{sa3_v\} v(x1.san3)=\{sa3_v\} v(x1.ts3)=\{ts3_v\} v(x1.fs3)=\{fs3_v\}
+.nodeset v(x1.ta4)=\{ta4_v\} v(x1.sap4)=\{sa4_v\} v(x1.san4)=\{sa4_v\} v(x1.ts4)=\{ts4_v\} v(x1.fs4)=\{fs4_v\}
+.nodeset v(x1.ta5)=\{ta5_v\} v(x1.sap5)=\{sa5_v\} v(x1.san5)=\{sa5_v\} v(x1.ts5)=\{ts5_v\} v(x1.fs5)=\{fs5_v\}
+.nodeset v(x1.ta6)=\{ta6_v\} v(x1.sap6)=\{sa6_v\} v(x1.san6)=\{sa6_v\} v(x1.ts6)=\{ts6_v\} v(x1.fs6)=\{fs6_v\}
 
 * With the trapezoidal rule the steps of the transient collapsed to tens of
 * picoseconds at ss_hot, and the run did not end in 15 minutes. Gear holds
@@ -192,7 +178,7 @@ if tune_code < 0 | tune_code > 127 | tune_code ne floor(tune_code) | qtrim_code 
 end
 
 * x1 takes two tones of tone_low_v each (peak, differential) at the tuning
-* code, x3 two of tone_code0_v at code 0, both from the bias cell xb1. The
+* code; the gmtone0 bench takes the same at code 0. The
 * steps stay at the 2 ns limit, so linearize only shifts the samples and adds
 * no products. Its first sample lies before the first saved step and is
 * extrapolated, so the window is the 2500 samples (5 us) before the one at
@@ -203,8 +189,7 @@ let last = length(time) - 2
 let first = last - 2499
 let t = time[first,last]
 let current_low = (i(vlowp)[first,last] - i(vlown)[first,last]) / 2
-let current_code0 = (i(vcode0p)[first,last] - i(vcode0n)[first,last]) / 2
-foreach level low code0
+foreach level low
   let x = current_\{$level\}
   foreach khz 9400 9800 10000 10200 10600
     let w = 2 * pi * $khz * 1e3
@@ -236,10 +221,6 @@ if $?measured_low
   let iip3_margin_db = iip3_dbv - iip3_design_dbv
   print iip3_dbv
   print iip3_margin_db
-end
-if $?measured_code0
-  let iip3_code0_margin_db = iip3_code0_dbv - iip3_design_dbv
-  print iip3_code0_margin_db
 end
 .endc
 "}

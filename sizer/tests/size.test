@@ -176,8 +176,10 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
 # The benches' nodesets against an operating point of the extracted cell
 # with wire resistance at tt (the gmphase deck of signoff sim at code 0,
 # vcm 1.8123 V): the quad's devices stood 0.9093 and 0.9304 V below vcm
-# (qa, qb) and MP0's diode at 0.8268 V; the design values use the tables
-# at the design vcm and currents.
+# (qa, qb), MP0's diode at 0.8268 V, and the input pair's tail 1.1142 V
+# below vcm (the gm bench of signoff sim at the design code: tail 0.6980 V,
+# vcm 1.8122 V); the design values use the tables at the design vcm and
+# currents.
 test size-5.10 {design node voltages of the nodesets} -body {
     set file [makeFile $sizes_text written.tcl $scratch]
     set sizes [sizes::read $file]
@@ -185,8 +187,9 @@ test size-5.10 {design node voltages of the nodesets} -body {
     set vcm [dict get $cell vcm_v]
     list [expr {abs($vcm - [dict get $cell qa_v] - 0.9093) < 0.03}] \
         [expr {abs($vcm - [dict get $cell qb_v] - 0.9304) < 0.03}] \
-        [expr {abs([dict get $sizes bias design vbp_vsg_v] - 0.8268) < 0.03}]
-} -result {1 1 1}
+        [expr {abs([dict get $sizes bias design vbp_vsg_v] - 0.8268) < 0.03}] \
+        [expr {abs($vcm - [dict get $cell tail_v] - 1.1142) < 0.03}]
+} -result {1 1 1 1}
 
 # every device of the schematics has a size and no size lacks its device
 test size-5.9 {devices of the sizes against the schematics} -body {

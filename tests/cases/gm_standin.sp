@@ -33,6 +33,32 @@ Rcmc cmc vss 1k
 * the quad's tails, which the benches' nodesets name
 Rqa qa vss 1meg
 Rqb qb vss 1meg
+* the array's nodes, which the benches' nodesets name, held at 0
+Rta2 ta2 vss 1meg
+Rsap2 sap2 vss 1meg
+Rsan2 san2 vss 1meg
+Rts2 ts2 vss 1meg
+Rfs2 fs2 vss 1meg
+Rta3 ta3 vss 1meg
+Rsap3 sap3 vss 1meg
+Rsan3 san3 vss 1meg
+Rts3 ts3 vss 1meg
+Rfs3 fs3 vss 1meg
+Rta4 ta4 vss 1meg
+Rsap4 sap4 vss 1meg
+Rsan4 san4 vss 1meg
+Rts4 ts4 vss 1meg
+Rfs4 fs4 vss 1meg
+Rta5 ta5 vss 1meg
+Rsap5 sap5 vss 1meg
+Rsan5 san5 vss 1meg
+Rts5 ts5 vss 1meg
+Rfs5 fs5 vss 1meg
+Rta6 ta6 vss 1meg
+Rsap6 sap6 vss 1meg
+Rsan6 san6 vss 1meg
+Rts6 ts6 vss 1meg
+Rfs6 fs6 vss 1meg
 .ends
 
 * bias: 100 kohm from iref, vcm at 9/17 of the supply, vqa at 10 mV a step

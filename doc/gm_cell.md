@@ -10,14 +10,14 @@ The continuous-time common-mode feedback compares each output with the reference
 
 ### Tuning array
 
-The tuning code tune0 to tune6 (3.3 V logic, static) sets the transconductance in 127 steps. The input pair holds 72 steps of the code's least step, and the nominal code 49 adds the rest, so that the pair that the device stage sizes is the whole cell at that code.
+The tuning code tune0 to tune6 (3.3 V logic, static) sets the transconductance in 127 steps. The input pair holds 74 steps of the code's least step, and the nominal code 49 adds the rest, so that the pair that the device stage sizes is the whole cell at that code.
 
 | bit | circuit | weight in steps |
 | --- | --- | --- |
 | 0, 1 | a string of four (bit 0) or two (bit 1) rppd segments across each degeneration resistor, from the source node through the switch MXP/MXN (gate tune0 or tune1) to the tail node | 1, 2 |
-| 2 to 6 | a copy of the input pair (MAPk, MANk with RAPk, RANk) scaled by its weight, its tail MTAk behind the switch MSAk (gate tunek) | 4, 8, 16, 32, 64.5 |
+| 2 to 6 | a copy of the input pair (MAPk, MANk with RAPk, RANk) scaled by its weight, its tail MTAk behind the switch MSAk (gate tunek) | 4, 8, 16, 32, 64.75 |
 
-The pairs of bits 2 to 6 share the outputs, the loads and the common-mode amplifier of the input pair. A pair that is off has no tail current, so it adds only the capacitance of its drains. Bits 0 and 1 switch resistance instead of a pair, because a degenerated pair of one or two steps needs 0.3 to 0.4 MΩ in each leg, and the capacitance of that much rppd raised the Gm of such a pair by 15% at 10 MHz in the first cut (a hand deck of the schematic, not kept). A string lowers the degeneration of the input pair by the conductance that adds one or two steps. The switch sits at the source end of its string, so that an open string leaves no capacitance on the source node. Bit 6 leads the sum of the others by half a step, so that mismatch must take away half a step before the code 63 to 64 goes backwards.
+The pairs of bits 2 to 6 share the outputs, the loads and the common-mode amplifier of the input pair. A pair that is off has no tail current, so it adds only the capacitance of its drains. Bits 0 and 1 switch resistance instead of a pair, because a degenerated pair of one or two steps needs 0.3 to 0.4 MΩ in each leg, and the capacitance of that much rppd raised the Gm of such a pair by 15% at 10 MHz in the first cut (a hand deck of the schematic, not kept). A string lowers the degeneration of the input pair by the conductance that adds one or two steps. The switch sits at the source end of its string, so that an open string leaves no capacitance on the source node. Bit 6 leads the sum of the others by three quarters of a step, so that mismatch must take away that much before the code 63 to 64 goes backwards. With half a step, as at commit 38ec38f, one of the 30 mismatch samples of the tunemc bench stepped back by 0.063% at that code once wire resistance was extracted (the whole sign-off run of the working tree before commit 0b5788c, the same design files but the margins); the input pair's share went from 72 to 74 steps in the same change, for the largest step over mismatch (1.515% then).
 
 A pair whose tail is switched off would have its sources held only by leakage, which left the operating point to gmin stepping at ff_cold. A pMOS pull-up MHk (3.6 um / 0.5 um, gate tunek) therefore ties the tail node of each pair of bits 2 to 6 to vdd while the bit is off, so that the pair's sources sit at vdd and the pair is firmly off; while the bit is on, MHk is off. The pull-ups share the row of the loads.
 
@@ -69,24 +69,24 @@ The input common-mode range is 1.4 V to 2.3 V. It holds the bias cell's vcm at e
 
 ## Sizes
 
-The sizes below are those of `make size` at commit 38ec38f. Widths are totals over the fingers.
+The sizes below are those of `make size` at commit 0b5788c, whose tuning margins (10% below the step, three quarters of a step for the top bit) are wider than at 38ec38f, as the section Tuning array below tells. Widths are totals over the fingers.
 
 | device | size | role |
 | --- | --- | --- |
-| M1, M2 | 54.62 um / 1 um, 18 fingers | input pair, 72 of the 121 steps of the nominal code |
-| R1, R2 | rppd 1 um by 20.08 um | its degeneration |
-| MT | 28.56 um / 2 um, 18 fingers | its tail, 71.4 uA |
-| RXP0A to D, RXN0A to D | rppd 0.5 um by 142.85 um, four in series a side | bit 0 |
-| RXP1A, B, RXN1A, B | rppd 0.5 um by 139.07 um, two in series a side | bit 1 |
+| M1, M2 | 55.23 um / 1 um, 18 fingers | input pair, 74 of the 123 steps of the nominal code |
+| R1, R2 | rppd 1 um by 19.86 um | its degeneration |
+| MT | 28.88 um / 2 um, 18 fingers | its tail, 72.2 uA |
+| RXP0A to D, RXN0A to D | rppd 0.5 um by 145.5 um, four in series a side | bit 0 |
+| RXP1A, B, RXN1A, B | rppd 0.5 um by 141.45 um, two in series a side | bit 1 |
 | MXP0, MXN0, MXP1, MXN1 | 4 um / 0.5 um | their switches |
-| MAPk, MANk | 3.03 um / 1 um per finger, 1, 2, 4, 8, 16 fingers for bits 2 to 6 | the array's pairs |
-| RAPk, RANk | rppd 0.5 um by 91.86 um (two in series for bit 2), 91.86, 45.79, 22.76, 11.16 um | their degeneration |
-| MTAk | 1.59 um / 2 um per finger, as the pairs | their tails, 4.0 uA for bit 2 to 64.0 uA for bit 6 |
+| MAPk, MANk | 2.99 um / 1 um per finger, 1, 2, 4, 8, 16 fingers for bits 2 to 6 | the array's pairs |
+| RAPk, RANk | rppd 0.5 um by 93.38 um (two in series for bit 2), 93.38, 46.56, 23.14, 11.3 um | their degeneration |
+| MTAk | 1.56 um / 2 um per finger, as the pairs | their tails, 3.9 uA for bit 2 to 63.2 uA for bit 6 |
 | MSAk | 0.5 to 6.5 um / 0.5 um | their switches |
-| MHk | 3.6 um / 0.5 um (sg13_hv_pmos), added in this landing | pull-ups of their tail nodes to vdd while the bit is off |
-| MFAk, MSFk | 0.5 um / 2.6 um to 6.2 um / 2 um, switches 0.5 um / 0.5 um | the feedforward sinks on cmc |
+| MHk | 3.6 um / 0.5 um (sg13_hv_pmos), added at commit 0b5788c | pull-ups of their tail nodes to vdd while the bit is off |
+| MFAk, MSFk | 0.5 um / 2.65 um to 6.07 um / 2 um, switches 0.5 um / 0.5 um | the feedforward sinks on cmc |
 | ML1, ML2 | 10.8 um / 1 um, 2 fingers | loads on cmc |
-| MPC, MPX | 5.24 um / 1 um | diodes of the common-mode amplifier |
+| MPC, MPX | 5.19 um / 1 um | diodes of the common-mode amplifier |
 | MC1 to MC4 | 2.85 um / 2 um | common-mode amplifier pairs |
 | MCT1, MCT2 | 8 um / 2 um | their tails, 20 uA each |
 | CQ1, CQ2 | cmim 7 um by 7 um | lead capacitors |
@@ -94,7 +94,7 @@ The sizes below are those of `make size` at commit 38ec38f. Widths are totals ov
 | MQ1 to MQ4 | 4 um / 1 um | the quad |
 | MQA, MQB | 2 um / 2 um, 2 fingers | its tails |
 
-The cell draws 181.6 uA at the nominal code by the sizer's model (183.8 uA in the sign-off run below at tt). The input pair and the array carry 120 uA at that code, the common-mode amplifier 40 uA, the quad 11.1 uA, and the feedforward sinks of bits 4 and 5 the rest. The sizer took a tail of 12 units rather than the 14 of the cell before the array, because the feedforward and the quad add about 10% to every cell, and 14 units would draw 2.63 mA at the ss_hot code.
+The cell draws 181.4 uA at the nominal code by the sizer's model. The input pair and the array carry 120 uA at that code, the common-mode amplifier 40 uA, the quad 11.1 uA, and the feedforward sinks of bits 4 and 5 the rest. The sizer took a tail of 12 units rather than the 14 of the cell before the array, because the feedforward and the quad add about 10% to every cell, and 14 units would draw 2.63 mA at the ss_hot code.
 
 ## Tuning array
 
@@ -176,15 +176,15 @@ vcm lies 3.5% above its design value at tt, because MN1 sits at 2.4 V of drain a
 
 ## Benches
 
-Each cell of a bench has its own 10 uA into iref, and the input common mode follows the bias cell's vcm through an ideal voltage-controlled source, as the next cell's input follows a node of the filter. Every cell has its own bias cell, except in gmtone, where the two cells share one (it feeds only gates and the lead resistors RQ, whose signal currents cancel on vcm), and in cmshare, where the three cells share one as the cells of a node of the filter do.
+Each cell of a bench has its own 10 uA into iref, and the input common mode follows the bias cell's vcm through an ideal voltage-controlled source, as the next cell's input follows a node of the filter. Every cell has its own bias cell, except x5 and x6 of the gm bench, which share x1's, and the three cells of cmshare, which share one as the cells of a node of the filter do. x5 and x6 and their sources are netlist lines of the gm schematic's code block, not drawn instances.
 
 | bench | cells | figures |
 | --- | --- | --- |
-| gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs | one ac analysis a decade from 1 kHz to 10 MHz, with the operating point that it keeps: Gm and its phase, the phase error, rout, the supply current and the common-mode error; Gm at both ends of the input common-mode range |
+| gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs, x5 and x6 as x1 with the input common mode at 1.4 V and 2.3 V | one ac analysis a decade from 1 kHz to 10 MHz, with the operating point that it keeps: Gm and its phase, the phase error, rout, the supply current and the common-mode error, and Gm at both ends of the input common-mode range |
 | gmswing | one cell with its outputs forced apart | the swing limit, from a sweep in 0.1 V steps and one in 0.01 V steps over the tenth where the error first reaches 50 mV |
 | gmnoise | one cell driven from one input, 1 pF across its outputs | vn_nv, on the Sparse solver, as KLU has no noise analysis |
 | gmphase | one cell at the nominal code | gm_us and gm_phase_deg, the same as the gm bench's, on a deck that the fault swap_outputs reruns in seconds |
-| gmtone | two tones at 9.8 and 10.2 MHz of 50 mV each, at the nominal code and with every tuning pin low | IIP3 of both and their margins |
+| gmtone, gmtone0 | two tones at 9.8 and 10.2 MHz of 50 mV each, at the nominal code (gmtone) and with every tuning pin low (gmtone0), on decks of their own so that the fault halve_degeneration reruns the first alone | IIP3 and its margin |
 | tune | one cell, eleven codes | Gm of codes 0 and 127, the steps of every code built from the ten codes that set one bit alone (with bits 0 and 1 together, none and all), the superposition error at codes 63 and 127, the common mode of every code built in the same way from the operating points of the same analyses, and rout at codes 0 and 127 |
 | tunemc | as tune, without the common mode and rout, over 30 mismatch samples | as tune |
 | trim | one cell on the replica's capacitors | as the table above |

@@ -514,9 +514,11 @@ at commit 0b5788c unless a row names another run.
        superposition error as the own rows superposition and
        superposition_mc (at most 0.1%) and the common mode of every code
        built the same way; gm keeps the operating point of its one ac
-       analysis, and its swing and noise moved to the gmswing and gmnoise
-       decks; cmshare keeps the shared node; cmloop steps Ca by 0.5 pF and
-       then 0.1 pF; gmtone keeps one tone level, and its cell at code 0 has a deck of its own, gmtone0, so that the fault halve_degeneration reruns one cell.
+       analysis, and its swing, noise and input common-mode ends moved to
+       the gmswing, gmnoise and gmcm decks; cmshare keeps the shared
+       node; cmloop steps Ca by 0.5 pF and then 0.1 pF; gmtone keeps one
+       tone level, and its cell at code 0 has a deck of its own, gmtone0,
+       so that the fault halve_degeneration reruns one cell.
        The IM3 slope was 3.05 at tt in the last run that measured it
        (``signoff sim signoff/bpf.toml gmtone --corner tt`` on the working
        tree of this landing before the cut).

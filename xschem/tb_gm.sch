@@ -250,10 +250,6 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .nodeset v(vcm4)=\{gm_cell_vcm_v\} v(vbn4)=\{bias_vbn_v\} v(vqa4)=\{bias_vqa_v\} v(vqb4)=\{bias_vqb_v\}
 .nodeset v(xb4.qb0)=\{qb0_v\} v(xb4.qb1)=\{qb1_v\} v(xb4.qb2)=\{qb2_v\} v(xb4.qb3)=\{qb3_v\} v(xb4.qb4)=\{qb4_v\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
-.nodeset v(lowoutp)=\{gm_cell_vcm_v\} v(lowoutn)=\{gm_cell_vcm_v\} v(cmc5)=\{vdd - gm_cell_load_vsg_v\}
-.nodeset v(x5.qa)=\{gm_cell_qa_v\} v(x5.qb)=\{gm_cell_qb_v\}
-.nodeset v(highoutp)=\{gm_cell_vcm_v\} v(highoutn)=\{gm_cell_vcm_v\} v(cmc6)=\{vdd - gm_cell_load_vsg_v\}
-.nodeset v(x6.qa)=\{gm_cell_qa_v\} v(x6.qb)=\{gm_cell_qb_v\}
 .nodeset v(x2.qa)=\{gm_cell_qa_v\} v(x2.qb)=\{gm_cell_qb_v\}
 .nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
 .nodeset v(x4.qa)=\{gm_cell_qa_v\} v(x4.qb)=\{gm_cell_qb_v\}
@@ -295,16 +291,6 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .nodeset v(x1.ta4)=\{ta4_v\} v(x1.sap4)=\{sa4_v\} v(x1.san4)=\{sa4_v\} v(x1.ts4)=\{ts4_v\} v(x1.fs4)=\{fs4_v\}
 .nodeset v(x1.ta5)=\{ta5_v\} v(x1.sap5)=\{sa5_v\} v(x1.san5)=\{sa5_v\} v(x1.ts5)=\{ts5_v\} v(x1.fs5)=\{fs5_v\}
 .nodeset v(x1.ta6)=\{ta6_v\} v(x1.sap6)=\{sa6_v\} v(x1.san6)=\{sa6_v\} v(x1.ts6)=\{ts6_v\} v(x1.fs6)=\{fs6_v\}
-.nodeset v(x6.ta2)=\{ta2_v\} v(x6.sap2)=\{sa2_v\} v(x6.san2)=\{sa2_v\} v(x6.ts2)=\{ts2_v\} v(x6.fs2)=\{fs2_v\}
-.nodeset v(x6.ta3)=\{ta3_v\} v(x6.sap3)=\{sa3_v\} v(x6.san3)=\{sa3_v\} v(x6.ts3)=\{ts3_v\} v(x6.fs3)=\{fs3_v\}
-.nodeset v(x6.ta4)=\{ta4_v\} v(x6.sap4)=\{sa4_v\} v(x6.san4)=\{sa4_v\} v(x6.ts4)=\{ts4_v\} v(x6.fs4)=\{fs4_v\}
-.nodeset v(x6.ta5)=\{ta5_v\} v(x6.sap5)=\{sa5_v\} v(x6.san5)=\{sa5_v\} v(x6.ts5)=\{ts5_v\} v(x6.fs5)=\{fs5_v\}
-.nodeset v(x6.ta6)=\{ta6_v\} v(x6.sap6)=\{sa6_v\} v(x6.san6)=\{sa6_v\} v(x6.ts6)=\{ts6_v\} v(x6.fs6)=\{fs6_v\}
-.nodeset v(x5.ta2)=\{ta2_v\} v(x5.sap2)=\{sa2_v\} v(x5.san2)=\{sa2_v\} v(x5.ts2)=\{ts2_v\} v(x5.fs2)=\{fs2_v\}
-.nodeset v(x5.ta3)=\{ta3_v\} v(x5.sap3)=\{sa3_v\} v(x5.san3)=\{sa3_v\} v(x5.ts3)=\{ts3_v\} v(x5.fs3)=\{fs3_v\}
-.nodeset v(x5.ta4)=\{ta4_v\} v(x5.sap4)=\{sa4_v\} v(x5.san4)=\{sa4_v\} v(x5.ts4)=\{ts4_v\} v(x5.fs4)=\{fs4_v\}
-.nodeset v(x5.ta5)=\{ta5_v\} v(x5.sap5)=\{sa5_v\} v(x5.san5)=\{sa5_v\} v(x5.ts5)=\{ts5_v\} v(x5.fs5)=\{fs5_v\}
-.nodeset v(x5.ta6)=\{ta6_v\} v(x5.sap6)=\{sa6_v\} v(x5.san6)=\{sa6_v\} v(x5.ts6)=\{ts6_v\} v(x5.fs6)=\{fs6_v\}
 .nodeset v(x2.ta2)=\{ta2_v\} v(x2.sap2)=\{sa2_v\} v(x2.san2)=\{sa2_v\} v(x2.ts2)=\{ts2_v\} v(x2.fs2)=\{fs2_v\}
 .nodeset v(x2.ta3)=\{ta3_v\} v(x2.sap3)=\{sa3_v\} v(x2.san3)=\{sa3_v\} v(x2.ts3)=\{ts3_v\} v(x2.fs3)=\{fs3_v\}
 .nodeset v(x2.ta4)=\{ta4_v\} v(x2.sap4)=\{sa4_v\} v(x2.san4)=\{sa4_v\} v(x2.ts4)=\{ts4_v\} v(x2.fs4)=\{fs4_v\}
@@ -321,33 +307,6 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .nodeset v(x4.ta5)=\{ta5_v\} v(x4.sap5)=\{sa5_v\} v(x4.san5)=\{sa5_v\} v(x4.ts5)=\{ts5_v\} v(x4.fs5)=\{fs5_v\}
 .nodeset v(x4.ta6)=\{ta6_v\} v(x4.sap6)=\{sa6_v\} v(x4.san6)=\{sa6_v\} v(x4.ts6)=\{ts6_v\} v(x4.fs6)=\{fs6_v\}
 
-* the input common-mode range of gm_cell, over which Gm stays within 2% of
-* its value at vcm at every corner; at ss_hot it is 3.6% low at 2.5 V
-.param cm_low_v = 1.4
-.param cm_high_v = 2.3
-.csparam cm_low_v = \{cm_low_v\}
-.csparam cm_high_v = \{cm_high_v\}
-
-* x5 and x6 copy x1 with the input common mode at the two ends of the
-* range, from x1's bias cell and from vdd2, each output into 1 uF, so that
-* one operating point serves every cell: a second and third one with the
-* input of every cell moved fell to gmin stepping at ff_cold
-Vlowcm lowcm 0 \{cm_low_v\}
-Vlowp lowinp lowcm dc 0 ac 0.5
-Vlown lowinn lowcm dc 0 ac 0.5 180
-x5 lowinp lowinn lowoutp lowoutn vbn vcm cmc5 vdd2 0 vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6 gm_cell
-Vlowmp lowoutp lowcapp 0
-Clowp lowcapp 0 1u
-Vlowmn lowoutn lowcapn 0
-Clown lowcapn 0 1u
-Vhighcm highcm 0 \{cm_high_v\}
-Vhighp highinp highcm dc 0 ac 0.5
-Vhighn highinn highcm dc 0 ac 0.5 180
-x6 highinp highinn highoutp highoutn vbn vcm cmc6 vdd2 0 vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6 gm_cell
-Vhighmp highoutp highcapp 0
-Chighp highcapp 0 1u
-Vhighmn highoutn highcapn 0
-Chighn highcapn 0 1u
 
 * each ac analysis keeps its operating point
 .options keepopinfo
@@ -380,16 +339,6 @@ let rout_diff_kohm = mag(v(rdp)[0] - v(rdn)[0]) / 1e3
 let rout_cm_kohm = mag(v(rcp)[0] + v(rcn)[0]) / 2e3
 print rout_diff_kohm
 print rout_cm_kohm
-
-* x5 and x6 at the ends of the input common-mode range, from the same
-* analysis as x1
-foreach end low high
-  let gm_end = 1e6 * mag(i(v\{$end\}mp)[4] - i(v\{$end\}mn)[4]) / 2
-  let gm_err_cm_\{$end\}_pct = 100 * (gm_end / gm_design_us - 1)
-  let gm_cm_\{$end\}_pct = 100 * (gm_end / gm_us - 1)
-  print gm_err_cm_\{$end\}_pct
-  print gm_cm_\{$end\}_pct
-end
 
 * the operating point that the ac analysis kept
 setplot previous

@@ -176,11 +176,12 @@ vcm lies 3.5% above its design value at tt, because MN1 sits at 2.4 V of drain a
 
 ## Benches
 
-Each cell of a bench has its own 10 uA into iref, and the input common mode follows the bias cell's vcm through an ideal voltage-controlled source, as the next cell's input follows a node of the filter. Every cell has its own bias cell, except x5 and x6 of the gm bench, which share x1's, and the three cells of cmshare, which share one as the cells of a node of the filter do. x5 and x6 and their sources are netlist lines of the gm schematic's code block, not drawn instances.
+Each cell of a bench has its own 10 uA into iref, and the input common mode follows the bias cell's vcm through an ideal voltage-controlled source, as the next cell's input follows a node of the filter. Every cell has its own bias cell, except the three cells of cmshare, which share one as the cells of a node of the filter do.
 
 | bench | cells | figures |
 | --- | --- | --- |
-| gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs, x5 and x6 as x1 with the input common mode at 1.4 V and 2.3 V | one ac analysis a decade from 1 kHz to 10 MHz, with the operating point that it keeps: Gm and its phase, the phase error, rout, the supply current and the common-mode error, and Gm at both ends of the input common-mode range |
+| gm | x1 into 1 uF at each output, x2 into 1.59 pF, x3 and x4 with 1 A into the outputs | one ac analysis a decade from 1 kHz to 10 MHz, with the operating point that it keeps: Gm and its phase, the phase error, rout, the supply current and the common-mode error |
+| gmcm | one cell into 1 uF at each output | Gm with the input common mode at vcm, 1.4 V and 2.3 V, one ac analysis each |
 | gmswing | one cell with its outputs forced apart | the swing limit, from a sweep in 0.1 V steps and one in 0.01 V steps over the tenth where the error first reaches 50 mV |
 | gmnoise | one cell driven from one input, 1 pF across its outputs | vn_nv, on the Sparse solver, as KLU has no noise analysis |
 | gmphase | one cell at the nominal code | gm_us and gm_phase_deg, the same as the gm bench's, on a deck that the fault swap_outputs reruns in seconds |

@@ -477,12 +477,15 @@ at commit 0b5788c unless a row names another run.
        inverters at the trim code (the trim bench sets its codes with
        alterparam and reset so that these follow). Without qa and qb the
        extracted cell took ten times the Newton steps.
-     - The post script benches/newton.tcl on every bench, with an own row
-       newton_BENCH at 0 at every corner and mismatch sample, and the
-       newton bench at codes 0, 49 and 127; benches/tests/newton.test with
-       one bit of the bias cell on the kit's models (gmin stepping from a
-       cold start, none from the design's voltages). Every newton row is 0
-       in the run at 0b5788c. Built.
+     - The post script benches/newton.tcl on every bench, and the newton
+       bench at codes 0, 49 and 127 with the own row newton_codes at 0 at
+       every corner; benches/tests/newton.test with one bit of the bias
+       cell on the kit's models (gmin stepping from a cold start, none from
+       the design's voltages). Built. Not met in full: in the whole run at
+       e718196 gmcm at tt and trim at ff_cold each printed one fallback to
+       dynamic gmin stepping, and reruns of the same deck did not repeat
+       it, so the other benches' counts are printed and gate nothing (the
+       gm_cell notes, section Operating points and wire resistance).
    * - S2
      - The sources of an array pair whose tail was switched off were held
        only by leakage, and the gm and gmtone decks carried

@@ -484,7 +484,8 @@ at commit 0b5788c unless a row names another run.
        the design's voltages). Built. Not met in full: in the whole run at
        e718196 gmcm at tt and trim at ff_cold each printed one fallback to
        dynamic gmin stepping, and reruns of the same deck did not repeat
-       it, so the other benches' counts are printed and gate nothing (the
+       it, so the other benches' counts stand in stretch rows, printed and
+       gating nothing (the
        gm_cell notes, section Operating points and wire resistance).
    * - S2
      - The sources of an array pair whose tail was switched off were held

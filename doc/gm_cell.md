@@ -193,7 +193,7 @@ Each cell of a bench has its own 10 uA into iref, and the input common mode foll
 | cmloop | one cell on the common capacitance Ca | cm_peak_db, and the least Ca that keeps the peaking within 0.5 dB, from 0.5 pF steps and 0.1 pF steps above the largest 0.5 pF step that peaks more |
 | newton | one cell at codes 0, the design code and 127 | the count of operating points that Newton did not reach alone |
 
-Every bench runs benches/newton.tcl after it, which counts in the run's log the operating points that fell back to gmin stepping, source stepping or the transient op, and prints the count as newton_fallbacks. The own row newton_codes holds the count of the newton bench at 0 at every corner; the counts of the other benches are printed and gate nothing, for the reason at the end of the next section. The benches' tests (benches/tests) run every committed deck except cmshare and cmloop in ngspice around stand-in cells of ideal sources and check every figure against hand values, a step of 1.6% and a step that goes backwards in the tune and tunemc benches, a superposition error just past 0.1% on either side at code 63 and at code 127, a trim step just past 0.1° and one backwards, both orders wherever a bench picks a largest or least value, and a missing parameter or value. The cmshare and cmloop decks have no test of their own.
+Every bench runs benches/newton.tcl after it, which counts in the run's log the operating points that fell back to gmin stepping, source stepping or the transient op, and prints the count as newton_fallbacks. The own row newton_codes holds the count of the newton bench at 0 at every corner; the counts of the other benches stand in stretch rows newton_BENCH, which are printed and gate nothing, for the reason at the end of the next section. The benches' tests (benches/tests) run every committed deck except cmshare and cmloop in ngspice around stand-in cells of ideal sources and check every figure against hand values, a step of 1.6% and a step that goes backwards in the tune and tunemc benches, a superposition error just past 0.1% on either side at code 63 and at code 127, a trim step just past 0.1° and one backwards, both orders wherever a bench picks a largest or least value, and a missing parameter or value. The cmshare and cmloop decks have no test of their own.
 
 ### Operating points and wire resistance
 

@@ -14,4 +14,28 @@
 | bbd5e4e | 2026-12-22 | 8 cores | 5 min 44 s | 19.2 min | as above |
 | 1e58e79 | 2026-12-22 | 8 cores | 17 min 55 s | 68.8 min | signoff spec 812 s (the gm bench of six cells with their bias cells, the tune bench's 128 codes at three corners, cmshare and tunemc with 30 mismatch samples each, gmtone's transients), faults 194 s (gmtone again for halve_degeneration), make test about 35 s, make specs about 45 s, drc 6 s |
 
-From 1e58e79 on, the extraction is capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
+From 1e58e79 to c24fcb3 the extraction was capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner; from 0b5788c on it is wire resistance and capacitance ("rc") again. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
+
+## The sign-off of gm_cell and the bias cell with wire resistance
+
+The whole `signoff run signoff/bpf.toml` at commit 9cb2476, alone on the 8-core machine, took 329 s of wall time and 23.8 CPU-minutes (user 1380.8 s plus system 44.3 s, by /usr/bin/time), against the 25 CPU-minutes that gm_cell and the bias cell may spend: spec 178 s and faults 150 s of wall time as signoff printed them, extraction 28 s, DRC 6 s, LVS 2 s. In the same run each ngspice run took, from its deck's creation to its log's last write (seconds, tt, ss_hot, ff_cold): gm 17, 7, 22; gmcm 8, 6, 12; gmswing 4, 3, 9; gmnoise 7, 3, 5; gmphase 1, 1, 5; gmtone 58, 56, 60; gmtone0 54, 51, 55; cmloop 29, 32, 43; tune 5, 6, 34; trim 51, 38, 76; newton 2, 2, 8; cmshare 121 and tunemc 229 for their 30 mismatch samples at tt; and for the faults gmtone 50 to 60 a corner (halve_degeneration) and gmphase 1 to 3 (swap_outputs).
+
+One run of each bench at tt, in CPU seconds. Before: commit c24fcb3, with the decks of that commit; the "c" figures are ngspice on the deck that signoff wrote, and the "rc" figures `signoff sim` with parasitics "rc", which include about 39 s of extraction of both cells; both were counted in this landing's work on a copy of c24fcb3, and the runs that reached signoff's 30-minute limit are marked as such. After: commit 9cb2476, `signoff sim` of each bench at tt (cmshare and tunemc one nominal run, `--samples 0`); "c" with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"` (about 3 s of it is extraction and parsing, as the newton bench shows), "rc" from the whole run above.
+
+| bench | before, c | before, rc | after, c | after, rc |
+| --- | --- | --- | --- | --- |
+| gm | 239 | over 1788 (limit) | 15.7 (gm, with the swing, noise and common-mode ends in the three rows below) | 17 |
+| gmcm | | | 5.5 | 8 |
+| gmswing | | | 4.9 | 4 |
+| gmnoise | | | 4.3 | 7 |
+| gmphase | 1.9 | 47 (8 without extraction) | 4.1 | 1 |
+| gmtone (before: three cells) | 102 | 1606 | 20.9 | 58 |
+| gmtone0 | | | 21.9 | 54 |
+| cmshare, one sample | 19 | 455 | 5.1 | 4 (121 for 30) |
+| cmloop | 48 | 980 | 8.5 | 29 |
+| tune | 260 | over 1780 (limit) | 5.5 | 5 |
+| tunemc, one sample | 10 | 217 | 5.7 | 8 (229 for 30) |
+| trim | 36 | 637 | 29.0 | 51 |
+| newton | | | 4.1 | 2 |
+
+The largest costs left are the two-tone transients, 2800 steps of 2 ns each, which the faults run again, and the 30 mismatch samples of tunemc and cmshare. Gm at tt with "rc" is 99.55 uS at −0.96°, against 100.77 uS at −0.88° with "c" (the gm bench at 9cb2476, as above).

@@ -98,6 +98,96 @@ The cell draws 181.4 uA at the nominal code by the sizer's model. The input pair
 
 ## Tuning array
 
+The tune bench measures Gm at codes 0 and 127, at the ten codes that set one bit alone (with bits 0 and 1 together) and at code 63, at each corner, and builds every other code from the ten in complex Gm, each higher bit adding what it adds alone; the common mode of every code is built the same way from the operating points of the same analyses. Codes 63 and 127, built and measured, give the superposition error of the own rows superposition and superposition_mc (at most 0.1%, so that a step of two built codes is off by at most 0.2 points, under half of the least step). The tunemc bench does the same over 30 mismatch samples at tt. Up to commit c24fcb3 the tune bench measured all 128 codes at each corner. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 9cb2476, on the netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"), and the predictions from `make size` at the same commit.
+
+| figure | limit | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold | tt, 30 samples |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Gm at code 0, gm_code_min_us (uS) | at most 69 | 60.16 | 59.46 | 53.33 | 52.81 | 68.35 | 67.63 | 59.11 to 60.07 |
+| Gm at code 127, gm_code_max_us (uS) | at least 143 | 164.02 | 163.61 | 145.44 | 145.38 | 186.32 | 186.12 | 162.58 to 164.89 |
+| largest step, gm_step_max_pct (%) | at most 1.5 | 1.351 | 1.435 | 1.353 | 1.441 | 1.349 | 1.453 | 1.386 to 1.508 |
+| least step, gm_step_min_pct (%) | at least 0 | 0.491 | 0.453 | 0.492 | 0.497 | 0.490 | 0.364 | 0.177 to 0.489 |
+| superposition error, superposition_pct (%) | −0.1 to 0.1 | | 0.023 | | 0.013 | | −0.006 | −0.031 to 0.052 |
+| largest common-mode error over the codes, cm_error_code_mv (mV) | at most 50 | | 11.9 | | 6.9 | | 17.5 | |
+| how far the built common mode lies from codes 63 and 127 as measured, cm_superposition_mv (mV) | | | 3.1 | | 7.0 | | 2.5 | |
+| rout at code 0 and code 127 (kΩ) | | | 798, 375 | | 813, 276 | | 691, 344 | |
+
+The largest steps come from bits 0 to 2 and lie 6 to 8% above the sizer's, which counts the capacitance of the rppd and 15 fF of wiring on every source node but neither the narrow-width effect of the fingers nor the wire resistance. One mismatch sample of 30 steps 1.508%, past the own row gm_step_mc, which stands in signoff/pending: the low codes are set by the shunts of bits 0 and 1 and the one-finger pair of bit 2, whose matching the compact layout is to improve. The margin at code 0 at ff_cold is 1.37 uS (2.0%). A switched-off pair leaves the common mode within the cm_error row at every code (17.5 mV at worst), and the cell's IIP3 with every pair off (gmtone0, iip3_code0_margin_db) is 0.15 dB above its IIP3 at the nominal code at every corner. The output resistance falls with the code, because the loads carry the array's current: 375 kΩ at code 127 at tt, against 798 kΩ at code 0.
+
+## Q and phase trim
+
+The trim follows the Rq/Cq lead of the DECT filter paper (section II), ported to CMOS with a bias current that moves the lead. CQ1 and CQ2 (cmim) differentiate the inputs onto the nodes gp and gn, which RQ1 and RQ2 (rppd) hold at vcm, so that ω RQ CQ is 0.2 at 10 MHz. gp and gn drive a quad: MQ1 and MQ2 into the outputs the way the input pair drives them, with their tail MQA on vqa, and MQ3 and MQ4 the other way round, with their tail MQB on vqb. The quad's current leads the input by nearly 90°, so its net transconductance, which the two tails set, moves the phase of Gm with little change of its magnitude. The zero of the lead Gm (1 + s / ωz) lies at ωz = Gm / (RQ CQ Δg), which moves with the two tail currents.
+
+The 5-bit code qtrim0 to qtrim4 is applied to the bias cell, whose DAC steers a fixed total of 71 units of 0.156 uA (10 uA over 64) between the two tails: (16 + code) units on vqa and (24 + 31 − code) on vqb. Every cell copies these currents 1:1.
+
+### Bias cell
+
+| device | role |
+| --- | --- |
+| MR | diode of the reference: iref (10 uA, sunk) sets the gate voltage of every nMOS tail of every cell |
+| MN1, MP0 | MN1, the twin of MR, copies the reference into the pMOS diode MP0 of 64 DAC units (vbp) |
+| MPA, MPB, MU0 to MU4 | the DAC's pMOS sources, one finger of 0.5 um by 2 um a unit: 16 and 24 fixed units, 1 to 16 units for the bits |
+| MSA0 to 4, MSB0 to 4, MIP0 to 4, MIN0 to 4 | the steering switches and their inverters (3.3 V logic) |
+| MDA, MDB | the diodes that set vqa and vqb |
+| MPV, RVB1 to RVB9, CV | vcm: 32 units into a string of nine equal rppd segments (350 kΩ), decoupled by CV (1 pF) |
+
+vcm is the output common-mode reference of every cell and, because a node of the filter feeds the next cell directly, also the input common mode. It is designed as 1.75 V at tt and follows the sheet resistance of rppd: it falls at ff_cold, where the cell's Gm is highest and a lower input common mode takes some of it back, and rises at ss_hot. Every DAC source and the reference diodes are drawn in fingers of one width with their copies in gm_cell (MR and MN1 one finger of 4 um, MDA and MDB two fingers of 1 um like MQA and MQB), because in a first layout MR drawn as four 1 um fingers put vbn 13 mV low and every tail of the cell 8% short, and a DAC of single fingers of 0.5 to 8 um stepped the lag by 0.10° at bit 0 and by only 0.026° at the code 15 to 16.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| inp, inn | input | differential input, common mode 1.4 V to 2.3 V |
+| outp, outn | output | differential output current; outp rises with inp |
+| vbn | input | gate voltage of the nMOS tails, from the bias cell's iref |
+| vqa, vqb | input | gate voltages of the trim quad's tails, from the bias cell |
+| vcm | input | output common-mode reference, from the bias cell |
+| cmc | inout | load gate node, joined between the cells that share an output node |
+| tune0 to tune6 | input | tuning code, 3.3 V logic |
+| vdd, vss | supply | 3.0 V to 3.6 V, and ground (substrate) |
+
+| bias port | direction | description |
+| --- | --- | --- |
+| iref | inout | 10 uA reference current, sunk; the tails' gate voltage |
+| vqa, vqb | output | gate voltages of the trim quad's tails |
+| vcm | output | common-mode reference |
+| qtrim0 to qtrim4 | input | trim code, 3.3 V logic |
+| vdd, vss | supply | as gm_cell |
+
+The transconductance Gm is defined by the short-circuit output current, Gm = (i(outp) − i(outn)) / 2 per volt of differential input.
+
+The input common-mode range is 1.4 V to 2.3 V. It holds the bias cell's vcm at every corner (1.65 V at ff_cold to 1.98 V at ss_hot in the sign-off run below) with margin. Over it Gm stays within 3% of its value at vcm, which the own rows gm_cm_low and gm_cm_high hold at both ends and every corner. Below about 1.25 V the tail runs out of headroom, and above about 2.5 V at ss_hot the pair leaves saturation.
+
+## Sizes
+
+The sizes below are those of `make size` at commit 0b5788c, whose tuning margins (10% below the step, three quarters of a step for the top bit) are wider than at 38ec38f, as the section Tuning array below tells. Widths are totals over the fingers.
+
+| device | size | role |
+| --- | --- | --- |
+| M1, M2 | 55.23 um / 1 um, 18 fingers | input pair, 74 of the 123 steps of the nominal code |
+| R1, R2 | rppd 1 um by 19.86 um | its degeneration |
+| MT | 28.88 um / 2 um, 18 fingers | its tail, 72.2 uA |
+| RXP0A to D, RXN0A to D | rppd 0.5 um by 145.5 um, four in series a side | bit 0 |
+| RXP1A, B, RXN1A, B | rppd 0.5 um by 141.45 um, two in series a side | bit 1 |
+| MXP0, MXN0, MXP1, MXN1 | 4 um / 0.5 um | their switches |
+| MAPk, MANk | 2.99 um / 1 um per finger, 1, 2, 4, 8, 16 fingers for bits 2 to 6 | the array's pairs |
+| RAPk, RANk | rppd 0.5 um by 93.38 um (two in series for bit 2), 93.38, 46.56, 23.14, 11.3 um | their degeneration |
+| MTAk | 1.56 um / 2 um per finger, as the pairs | their tails, 3.9 uA for bit 2 to 63.2 uA for bit 6 |
+| MSAk | 0.5 to 6.5 um / 0.5 um | their switches |
+| MHk | 3.6 um / 0.5 um (sg13_hv_pmos), added at commit 0b5788c | pull-ups of their tail nodes to vdd while the bit is off |
+| MFAk, MSFk | 0.5 um / 2.65 um to 6.07 um / 2 um, switches 0.5 um / 0.5 um | the feedforward sinks on cmc |
+| ML1, ML2 | 10.8 um / 1 um, 2 fingers | loads on cmc |
+| MPC, MPX | 5.19 um / 1 um | diodes of the common-mode amplifier |
+| MC1 to MC4 | 2.85 um / 2 um | common-mode amplifier pairs |
+| MCT1, MCT2 | 8 um / 2 um | their tails, 20 uA each |
+| CQ1, CQ2 | cmim 7 um by 7 um | lead capacitors |
+| RQ1, RQ2 | rppd 0.5 um by 82.75 um | lead resistors to vcm |
+| MQ1 to MQ4 | 4 um / 1 um | the quad |
+| MQA, MQB | 2 um / 2 um, 2 fingers | its tails |
+
+The cell draws 181.4 uA at the nominal code by the sizer's model. The input pair and the array carry 120 uA at that code, the common-mode amplifier 40 uA, the quad 11.1 uA, and the feedforward sinks of bits 4 and 5 the rest. The sizer took a tail of 12 units rather than the 14 of the cell before the array, because the feedforward and the quad add about 10% to every cell, and 14 units would draw 2.63 mA at the ss_hot code.
+
+## Tuning array
+
 The gm bench runs one cell at the nominal code, the tune bench sweeps all 128 codes at each corner, and the tunemc bench measures the ten codes that set one bit alone (and bits 0 and 1 together, none and all) over 30 mismatch samples at tt and builds every other code from them in complex Gm. Each sample prints, as superposition_pct, how far the built top code lies from the measured one: −0.013% to −0.001% over the 30 samples of the run at commit b7b314d. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 38ec38f, on the netlists that signoff extracts with their capacitance (parasitics "c"), and the predictions from `make size` at the same commit.
 
 | figure | limit | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold | tt, 30 samples |
@@ -117,14 +207,14 @@ The trim bench loads one cell with the replica's capacitors (cmim units of the f
 
 | figure | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| tuning code that tunes the cell to the capacitors | 58 | 58 | 88 | 87 | 32 | 32 |
-| lag at the code that lags most, lag_max_deg (deg) | 91.03 | 90.76 | 91.22 | 90.15 | 91.27 | 91.31 |
-| lag at the code that lags least, lag_min_deg (deg) | 88.67 | 88.59 | 88.95 | 88.14 | 88.87 | 88.98 |
-| largest step, trim_step_max_deg (deg) | 0.088 | 0.078 | 0.082 | 0.072 | 0.088 | 0.084 |
-| least step (deg) | | 0.067 | | 0.062 | | 0.072 |
-| code nearest 90°, qtrim_code_90 | 13 | 10 | 16 | 2 | 16 | 17 |
+| tuning code that tunes the cell to the capacitors | | 60 | | 90 | | 34 |
+| lag at the code that lags most, lag_max_deg (deg) | 91.03 | 90.90 | 91.22 | 90.45 | 91.27 | 91.08 |
+| lag at the code that lags least, lag_min_deg (deg) | 88.66 | 88.75 | 88.94 | 88.46 | 88.87 | 88.77 |
+| largest step, trim_step_max_deg (deg) | 0.088 | 0.078 | 0.082 | 0.072 | 0.088 | 0.083 |
+| least step (deg) | 0.073 | 0.067 | 0.070 | 0.062 | 0.069 | 0.068 |
+| code nearest 90°, qtrim_code_90 | 13 | 12 | 16 | 7 | 16 | 14 |
 
-Every step is a rise of 0.062° to 0.084°, so the own rows trim_step and trim_monotonic are met at every corner. The range reaches 89° at every corner, but 91° only at ff_cold: at tt the cell lags 0.24° short and at ss_hot 0.85° short, so the stretch row phase_lag_max is missed at those corners. The extracted cell leads more than the sizer's model, by 0.3° at tt and 0.9° at ss_hot. The sizer centres the range on the margins that its model leaves at both ends, and with trim_step_deg less 10% it finds no wider range. The architecture's 0.19° that the gain row allows is within the range at every corner (qtrim_code_90), so the filter's trim can be selected; a range of ±1° at ss_hot needs either a wider trim with a finer DAC or a model of the extracted lead, which this landing does not have.
+Every step is a rise of 0.062° to 0.083°, so the own rows trim_step and trim_monotonic are met at every corner. The range reaches 89° at every corner, but 91° only at ff_cold: at tt the cell lags 0.10° short and at ss_hot 0.55° short, so the stretch row phase_lag_max is missed at those corners. The extracted cell leads more than the sizer's model, by 0.1° at tt and 0.5° to 0.8° at ss_hot.The sizer centres the range on the margins that its model leaves at both ends, and with trim_step_deg less 10% it finds no wider range. The architecture's 0.19° that the gain row allows is within the range at every corner (qtrim_code_90), so the filter's trim can be selected; a range of ±1° at ss_hot needs either a wider trim with a finer DAC or a model of the extracted lead, which this landing does not have.
 
 ## Current
 
@@ -152,25 +242,24 @@ The locked specification adds the stretch rows phase_lag_max and phase_lag_min o
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| Gm at 10 MHz at the nominal code, gm_us (uS) | 100.83 | 89.45 | 114.92 |
-| error against 100 uS (%) | 0.83 | −10.55 | 14.92 |
-| phase of Gm (deg) | −0.89 | −0.96 | −0.82 |
-| integrator phase error at trim code 13, phase_error_deg (deg) | 0.05 | 0.06 | 0.24 |
-| rout_diff_kohm (kΩ) | 558 | 519 | 493 |
-| rout_cm_kohm (kΩ) | 9.49 | 10.95 | 8.21 |
-| cm_swing_limit_v (V, differential) | 1.111 | 1.106 | 0.867 |
-| vn_nv at 10 MHz (nV/√Hz) | 20.30 | 23.51 | 16.88 |
-| cell supply current idd_ua (uA) | 183.8 | 182.3 | 186.5 |
-| output common-mode error cm_error_mv (mV) | 3.7 | 2.7 | 10.4 |
-| vcm from the bias cell (V) | 1.812 | 1.984 | 1.648 |
-| Gm at 1.4 V and 2.3 V of input common mode against Gm at vcm (%) | −1.74, +1.10 | −2.67, +0.80 | −0.97, +1.03 |
-| IIP3 at 50 mV a tone, iip3_dbv (dBV) | 7.30 | 8.00 | 6.72 |
-| its margin over the sizer's 6.48 dBV (dB) | 0.82 | 1.52 | 0.24 |
-| IIP3 with every array pair off, margin (dB) | 0.94 | 1.63 | 0.37 |
-| IIP3 at 100 mV a tone (dBV), im3_slope | 7.13, 3.05 | 7.87, 3.04 | 6.52, 3.06 |
+| Gm at 10 MHz at the nominal code, gm_us (uS) | 99.55 | 88.42 | 113.29 |
+| error against 100 uS (%) | −0.45 | −11.58 | 13.29 |
+| phase of Gm (deg) | −0.96 | −1.03 | −0.90 |
+| integrator phase error at trim code 13, phase_error_deg (deg) | −0.02 | −0.01 | 0.16 |
+| rout_diff_kohm (kΩ) | 563 | 518 | 498 |
+| rout_cm_kohm (kΩ) | 9.47 | 10.92 | 8.20 |
+| cm_swing_limit_v (V, differential, gmswing) | 1.111 | 1.102 | 0.865 |
+| vn_nv at 10 MHz (nV/√Hz, gmnoise) | 20.52 | 23.74 | 17.09 |
+| cell supply current idd_ua (uA) | 182.9 | 181.4 | 185.5 |
+| output common-mode error cm_error_mv (mV) | 3.5 | 2.4 | 10.4 |
+| vcm from the bias cell (V) | 1.812 | 1.985 | 1.648 |
+| Gm at 1.4 V and 2.3 V of input common mode against Gm at vcm (%, gmcm) | −1.75, +1.10 | −2.68, +0.80 | −0.97, +1.01 |
+| IIP3 at 50 mV a tone, iip3_dbv (dBV) | 7.41 | 8.10 | 6.86 |
+| its margin over the sizer's 6.48 dBV (dB) | 0.93 | 1.62 | 0.37 |
+| IIP3 with every array pair off, margin (dB, gmtone0) | 1.08 | 1.75 | 0.53 |
 | peaking of the common-mode loop with 0.62 pF of Ca (dB) | 0.20 | 0.18 | 0.22 |
 
-gm_error holds at ff_cold with 0.08 points to spare. The Gm of the cell at one fixed code spreads from −10.6% to +14.9% over the corners, against −12.7% to +11.1% for the cell before the array. In the layout run before the vcm string (commit d150efd, vcm a fixed part of the supply) it was +16.05% at ff_cold: the string lowers vcm, and with it the input common mode, by 0.26 V there. The sizer's device stage found no pair within the current budget whose predicted spread stays inside 13%.
+gm_error holds at ff_cold with 1.7 points to spare. The Gm of the cell at one fixed code spreads from −11.6% to +13.3% over the corners, against −12.7% to +11.1% for the cell before the array. In the layout run before the vcm string (commit d150efd, vcm a fixed part of the supply) it was +16.05% at ff_cold: the string lowers vcm, and with it the input common mode, by 0.26 V there. With wire resistance Gm at tt reads 99.55 uS and its phase −0.96°, against 100.77 uS and −0.88° with capacitance alone (−1.2%; the gm bench of the same commit under `signoff sim` with parasitics "c", as in the CI time record). The IM3 slope is no longer run; it was 3.04 to 3.06 in the run at 38ec38f and 3.05 at tt with wire resistance in a `signoff sim` of the gmtone bench before its second tone level was dropped. The sizer's device stage found no pair within the current budget whose predicted spread stays inside 13%.
 
 vcm lies 3.5% above its design value at tt, because MN1 sits at 2.4 V of drain against MR's 0.9 V. The DAC unit is high by the same share.
 

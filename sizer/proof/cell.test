@@ -11,7 +11,7 @@ lassign [size::run [file join $root specs bpf.tcl] [file join $root sizes bpf.tc
 lassign [record::read_csv [file join $root doc proof figures.csv]] run measured
 lassign [record::judge [dict get $predictions gm_cell] $measured [record::listed [file join $root signoff pending]]] \
     lines unlisted stale
-puts "gm_cell against the gm, gmtone, tune and trim benches of the $run"
+puts "gm_cell against the gm, gmnoise, gmtone, tune and trim benches of the $run"
 puts [join $lines \n]
 
 test proof-5.1 {every figure of gm_cell within its distance of the recorded run, or a listed miss} -body {

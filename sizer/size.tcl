@@ -497,19 +497,19 @@ proc size::cell_devices {sizes whole} {
     return $devices
 }
 
-# Node voltages of the design at CORNER, from the tables at each device's
-# current at the tt codes: the loads' diode below vdd (cmc), whose sinks add
-# to its current, the reference diode (vbn), the trim diodes (vqa, vqb),
-# the quad's tails (qa, qb) a gate-source voltage of its devices below vcm,
-# which follows the sheet resistance of its string, MP0's diode below vdd
-# (vbp), and the sources and tail of the input pair, which the array's pairs
-# that are on share. The benches start Newton from them at tt; from qa and qb at
-# 0 V the extracted cell took ten times the Newton steps.
-proc size::voltages {tables spec passives sizes currents whole corner} {
+# Node voltages of the design at tt, at the tt codes, from the tables at
+# each device's current, for the devices of gm_cell and the bias cell
+# (CELL, BIAS): the loads' diode MPC below vdd (cmc), whose sinks add to its
+# current, the reference diode MR (vbn), the trim diodes MDA and MDB (vqa,
+# vqb), the quad's tails (qa, qb) a gate-source voltage of its devices
+# below vcm, MP0's diode below vdd (vbp), and the sources and tail of the
+# device stage's pair, which the array's pairs that are on share. The
+# benches start Newton from them; from qa and qb at 0 V the extracted cell
+# took ten times the Newton steps.
+proc size::voltages {tables spec passives sizes currents whole cell bias} {
     set trim [dict get $whole trim]
     set code [dict get $trim figures tt code_90]
     set unit [dict get $trim unit]
-    set tail [dict get $trim tail]
     set draw [dict get $whole draw]
     set tuning_code [dict get $whole codes tt]
     set diode_current [dict get $currents diode]
@@ -518,37 +518,29 @@ proc size::voltages {tables spec passives sizes currents whole corner} {
             set diode_current [expr {$diode_current + $current * [dict get $draw feedforward]}]
         }
     }
-    set diode_w [devices::round_to [expr {[dict get $sizes load_w] / [dict get $whole ratio]}] $tuning::grid]
-    set load [devices::point $tables p load $corner [dict get $sizes load_l] $diode_w $diode_current]
-    set reference [devices::point $tables n tail $corner $devices::unit_l $devices::unit_w [expr {[dict get $spec iref_ua] * 1e-6}]]
-    set a [devices::point $tables n tail $corner [dict get $tail l] [dict get $tail w] \
-        [expr {([dict get $trim fixed_a] + $code) * $unit}]]
-    set b [devices::point $tables n tail $corner [dict get $tail l] [dict get $tail w] \
-        [expr {([dict get $trim fixed_b] + [dict get $trim top] - $code) * $unit}]]
-    set quad_a [devices::point $tables n pair $corner [dict get $trim l] [dict get $trim w] \
-        [expr {([dict get $trim fixed_a] + $code) * $unit / 2.0}]]
-    set quad_b [devices::point $tables n pair $corner [dict get $trim l] [dict get $trim w] \
-        [expr {([dict get $trim fixed_b] + [dict get $trim top] - $code) * $unit / 2.0}]]
-    # vcm follows the sheet resistance of its string
-    set kit [dict get $spec corners $corner]
-    set dt [expr {[dict get $kit temp_c] - 27.0}]
-    set vcm [expr {[dict get $spec vcm_v] * [dict get $passives rsh [dict get $kit res]] / [dict get $passives rsh typ]
-        * (1.0 + [dict get $passives tc1] * $dt + [dict get $passives tc2] * $dt * $dt)}]
-    set diode_units $bias::diode_units
-    set vbp [devices::point $tables p load $corner $bias::unit_l [expr {$diode_units * $bias::unit_w}] \
-        [expr {$diode_units * $unit}]]
-    # the sources of the pair at the design code, a gate-source voltage below
-    # the input common mode at vcm, and its tail R1 lower; the array's pairs
-    # that are on share both, as scaled copies
+    set a_current [expr {([dict get $trim fixed_a] + $code) * $unit}]
+    set b_current [expr {([dict get $trim fixed_b] + [dict get $trim top] - $code) * $unit}]
+    set points {}
+    foreach {name type role device current} [list \
+            load p load [dict get $cell MPC] $diode_current \
+            reference n tail [dict get $bias MR] [expr {[dict get $spec iref_ua] * 1e-6}] \
+            a n tail [dict get $bias MDA] $a_current \
+            b n tail [dict get $bias MDB] $b_current \
+            quad_a n pair [dict get $cell MQ1] [expr {$a_current / 2.0}] \
+            quad_b n pair [dict get $cell MQ3] [expr {$b_current / 2.0}] \
+            vbp p load [dict get $bias MP0] [expr {$bias::diode_units * $unit}]] {
+        dict set points $name [dict get [devices::point $tables $type $role tt \
+            [dict get $device l] [dict get $device w] $current] vgs_v]
+    }
+    set vcm [dict get $spec vcm_v]
     set half [dict get $currents half]
-    set pair [devices::point $tables n pair $corner [dict get $sizes pair_l] [dict get $sizes pair_w] $half]
+    set pair [devices::point $tables n pair tt [dict get $sizes pair_l] [dict get $sizes pair_w] $half]
     set source [expr {$vcm - [dict get $pair vgs_v]}]
-    set tail_drop [expr {$half * [devices::rppd $passives $kit [dict get $sizes r_w] [dict get $sizes r_l]]}]
-    dict create load_vsg_v [dict get $load vgs_v] vbn_v [dict get $reference vgs_v] \
-        vqa_v [dict get $a vgs_v] vqb_v [dict get $b vgs_v] \
-        qa_v [expr {$vcm - [dict get $quad_a vgs_v]}] qb_v [expr {$vcm - [dict get $quad_b vgs_v]}] \
-        vbp_vsg_v [dict get $vbp vgs_v] vcm_v $vcm \
-        source_v $source tail_v [expr {$source - $tail_drop}]
+    set tail_drop [expr {$half * [devices::rppd $passives [dict get $spec corners tt] [dict get $sizes r_w] [dict get $sizes r_l]]}]
+    dict create load_vsg_v [dict get $points load] vbn_v [dict get $points reference] \
+        vqa_v [dict get $points a] vqb_v [dict get $points b] \
+        qa_v [expr {$vcm - [dict get $points quad_a]}] qb_v [expr {$vcm - [dict get $points quad_b]}] \
+        vbp_vsg_v [dict get $points vbp] source_v $source tail_v [expr {$source - $tail_drop}]
 }
 
 # the sizes section of gm_cell: design values and devices
@@ -728,12 +720,13 @@ proc size::run {spec_path sizes_path {measured {}}} {
         rout_kohm [dict get $cell_tt rout_kohm] \
         ca_pf [dict get $derived ca_cell_pf]]
     # the nodesets' voltages at tt
-    set voltages [voltages $tables $spec $passives $sizes $cell_currents $whole tt]
+    set cell_devices [cell_devices $sizes $whole]
+    set voltages [voltages $tables $spec $passives $sizes $cell_currents $whole $cell_devices [dict get $whole bias devices]]
     set cell_values [dict merge $cell_values [dict filter $voltages key load_vsg_v qa_v qb_v source_v tail_v]]
     set bias_voltages [dict filter $voltages key vbn_v vqa_v vqb_v vbp_vsg_v]
 
     set sections [dict create \
-        gm_cell [cell_section $origin $cell_values [cell_devices $sizes $whole]] \
+        gm_cell [cell_section $origin $cell_values $cell_devices] \
         bias [cell_section $origin [dict create iref_ua [dict get $spec iref_ua] \
             vcm_units [dict get $whole bias vcm_units] string_kohm [expr {[dict get $whole bias string_ohm] / 1e3}] \
             dac_unit_ua [expr {[dict get $trim unit] * 1e6}] \

@@ -288,9 +288,9 @@ Every bench runs benches/newton.tcl after it, which counts in the run's log the 
 
 Sign-off extracts wire resistance and capacitance (parasitics "rc" in signoff/bpf.toml): the full cell's extracted netlist holds 2239 resistors and the bias cell's 1145. Before this landing every operating point of the gm and cmshare benches failed Newton and fell back to dynamic gmin stepping, even on the schematic netlists, and the rc benches ran 8 to over 30 minutes a corner. Three causes were found with counted runs:
 
-- Newton's start. ngspice starts Newton from zero, and the PSP model of the kit limits no step. From there the tails of the trim quad (qa, qb), the diode node of the DAC (vbp), the DAC's inverters and the outputs of the common-mode loop took Newton hundreds of steps or never settled. Every bench now sets nodesets from the design's node voltages, which the sizer writes to sizes/bpf.tcl from its tables at tt: every output at vcm, cmc a diode below vdd, qa and qb a gate-source voltage of the quad below vcm, vbn, vqa, vqb and vbp at their diodes, and the inverters of the DAC at the levels of the trim code (the trim bench sets its codes with alterparam and reset, so that these follow the code). On gmphase's deck at code 0 with wire resistance and nodesets at the solved voltages of every named node, leaving out those of qa and qb took the operating point from 23 Newton steps to 213, and the design's nodesets of this landing take it in 25.
+- Newton's start. ngspice starts Newton from zero, and the PSP model of the kit limits no step. From there the tails of the trim quad (qa, qb), the diode node of the DAC (vbp), the DAC's inverters and the outputs of the common-mode loop took Newton hundreds of steps or never settled. Every bench now sets nodesets from the design's node voltages, which the sizer writes to sizes/bpf.tcl from its tables at tt: every output at vcm, cmc a diode below vdd, qa and qb a gate-source voltage of the quad below vcm, vbn, vqa, vqb and vbp at their diodes, and the inverters of the DAC at the levels of the trim code (the trim bench sets its codes with alterparam and reset, so that these follow the code). On gmphase's deck at code 0 with wire resistance and nodesets at the solved voltages of every named node, leaving out those of qa and qb took the operating point from 23 Newton steps to 213, and the design's nodesets of this landing take it in 25 (ngspice on the deck and netlist of a `signoff sim signoff/bpf.toml gmphase --corner tt` of the working tree before commit 0b5788c, counted with rusage).
 - Floating sources. A pair of the array whose tail is switched off had its sources held only by leakage; the pull-ups MHk now hold them at vdd, and no deck carries rshunt.
-- The solver. With wire resistance, ngspice's default Sparse solver took 0.42 s a Newton step on the gm deck of seven cells, and KLU 15 to 30 times less in the same runs, so [spice] options sets klu. Some operating points still need a few hundred Newton steps (358 for every operating point of the tune bench at ff_cold, from the nodesets at their tt values), so itl1 is 1000 in place of 100.
+- The solver. With wire resistance, ngspice's default Sparse solver took 0.42 s a Newton step on the gm deck of seven cells, and KLU 15 to 30 times less in the same runs (the gm deck of commit c24fcb3 on a copy of that commit), so [spice] options sets klu. Some operating points still need a few hundred Newton steps (358 for every operating point of the tune bench at ff_cold, from the nodesets at their tt values, in the deck of the whole run at commit 0b5788c), so itl1 is 1000 in place of 100.
 
 The count is chaotic near the limit: in one mismatch sample of cmshare the bias cell alone fell to gmin stepping from the design's vbn of 0.9216 V, and reached its point in a few dozen steps from 0.917 or 0.921 V. It is not even repeatable: in the whole sign-off run at commit e718196 the trim bench at ff_cold fell to dynamic gmin stepping at trim code 8, and gmcm at tt at its low end, while two reruns of that trim run's own deck and netlist (run.sp and cells.spice of the run folder, with signoff's .spiceinit) reached every point by Newton alone; an earlier run of the same trim deck fell back at code 27 instead. Signoff's pending list needs a row to fail in every run, so only the newton bench, which reached its three points directly at every corner in each whole run of this landing, carries a row. In the whole run at commit e718196 every other bench printed 0, except gmcm at tt (1) and trim at ff_cold (1); dynamic gmin stepping ends on the operating point that Newton would reach (the trim's steps moved by at most 0.002° between such runs), so no figure is lost, but the cause of the scatter is not found.
 

@@ -453,7 +453,7 @@ Review of the sign-off's cost and convergence
 These findings come from the CI run of commit c24fcb3 on a clean clone as a
 new user would make it, and from counted ngspice runs of that commit's
 decks. The figures of the covers come from ``signoff run signoff/bpf.toml``
-at commit 0b5788c unless a row names another run.
+at commit 9cb2476 unless a row names another run.
 
 .. list-table::
    :header-rows: 1
@@ -544,13 +544,16 @@ at commit 0b5788c unless a row names another run.
    * - S6
      - With wire resistance the steps of the tuning array over mismatch
        missed their rows at the margins of 38ec38f: one sample stepped back
-       by 0.063% at the code 63 to 64, and two stepped 1.51% and 1.515%.
+       by 0.063% at the code 63 to 64, and two stepped 1.51% and 1.515% (the
+       whole sign-off run of the working tree just before commit 0b5788c,
+       whose design files were those of c24fcb3 with the pull-ups).
      - serious
      - The tuning margins widen to 10% below the step (74 steps in the
        input pair) and three quarters of a step for the top bit, which the
        device stage meets with the same cell. gm_monotonic_mc is met; one
        sample still steps 1.508% at the low codes, and 12% leaves the cell
        no span.
-     - The tunemc rows gm_step_mc and gm_monotonic_mc. gm_step_mc is unmet
+     - The tunemc rows gm_step_mc and gm_monotonic_mc (0.177% to 0.489%).
+       gm_step_mc is unmet
        (bpf:spec:gm_step_mc in signoff/pending): the low bits need better
        matching, which the compact layout of gm_cell is to give.

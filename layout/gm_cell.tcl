@@ -7,6 +7,7 @@ set sizes_path [expr {[info exists env(LAYOUT_SIZES)] ? $env(LAYOUT_SIZES) : "$r
 set out [expr {[info exists env(LAYOUT_OUT)] ? [file normalize $env(LAYOUT_OUT)] : "$root/build"}]
 set sizes [sizes::read $sizes_path]
 set devices [dict get $sizes gm_cell devices]
+set block_height [dict get $sizes gm_cell design string_max_um]
 
 proc known {name} {
     if {![dict exists $::devices $name]} {
@@ -99,23 +100,9 @@ proc channel_row {items lanes gates floor {tie 1}} {
     list $y $extent [expr {$y + [lay::gate_top $items $gates]}]
 }
 
-# A chain of resistor segments from first to last through nodes named
-# base_1, base_2 ...; each segment starts at its lower head, so the chain
-# turns at alternate ends.
-proc chain {names base first last} {
-    set nodes [list $first]
-    for {set k 1} {$k < [llength $names]} {incr k} {
-        lappend nodes ${base}_$k
-    }
-    lappend nodes $last
-    set specs {}
-    foreach name $names k [lsearch -all $names *] {
-        set a [lindex $nodes $k]
-        set b [lindex $nodes [expr {$k + 1}]]
-        set ends [expr {$k % 2 ? [list $b $a] : [list $a $b]}]
-        lappend specs [list $name [size $name w] [size $name l] {*}$ends]
-    }
-    return $specs
+# a string's segments folded in the resistor block
+proc chain {prefix base first last} {
+    lay::fold $::devices [lay::segments $::devices $prefix] $base $first $last $::block_height
 }
 
 # The resistor groups, west to east, each a list of its near nets, at the
@@ -127,9 +114,9 @@ proc resistor_groups {} {
     set groups {}
     foreach {near p n} [list \
             {gp gn} [chain RQ1 qp gp vcm] [chain RQ2 qn gn vcm] \
-            {xp0 xn0} [chain {RXP0A RXP0B RXP0C RXP0D} xp0 xp0 tail] [chain {RXN0A RXN0B RXN0C RXN0D} xn0 xn0 tail] \
-            {xp1 xn1} [chain {RXP1A RXP1B} xp1 xp1 tail] [chain {RXN1A RXN1B} xn1 xn1 tail] \
-            {sap2 san2} [chain {RAP2A RAP2B} rp2 sap2 ta2] [chain {RAN2A RAN2B} rn2 san2 ta2] \
+            {xp0 xn0} [chain RXP0 xp0 xp0 tail] [chain RXN0 xn0 xn0 tail] \
+            {xp1 xn1} [chain RXP1 xp1 xp1 tail] [chain RXN1 xn1 xn1 tail] \
+            {sap2 san2} [chain RAP2 rp2 sap2 ta2] [chain RAN2 rn2 san2 ta2] \
             {sap3 san3} [chain RAP3 rp3 sap3 ta3] [chain RAN3 rn3 san3 ta3] \
             {sap5 san5} [chain RAP5 rp5 sap5 ta5] [chain RAN5 rn5 san5 ta5] \
             {sp sn} [chain R1 rp sp tail] [chain R2 rn sn tail] \
@@ -138,6 +125,23 @@ proc resistor_groups {} {
         lappend groups [list $near [concat [lreverse $p] $n]]
     }
     return $groups
+}
+
+# GROUPS of items packed in order into rows no wider than LIMIT with
+# their dummies; a group is never split
+proc pack {groups limit} {
+    set rows {}
+    set current {}
+    foreach group $groups {
+        set wider [concat $current $group]
+        if {[llength $current] && [row_width [flanked D $wider]] > $limit} {
+            lappend rows $current
+            set current $group
+        } else {
+            set current $wider
+        }
+    }
+    lappend rows $current
 }
 
 proc row_width {items} {
@@ -183,14 +187,20 @@ set tail_items [flanked DT [list \
     [item MQB vqb {qb vss}]]]
 lassign [channel_row $tail_items {} {vbn vqa vqb} $ring_bottom] y_tail tail_row top
 
-# tuning tails, each behind its switch
-set items {}
+# tuning tails, each behind its switch, in rows no wider than the tail row
+set groups {}
 foreach k $tuned {
-    lappend items [item MSA$k tune$k [list ta$k ts$k]] [item MTA$k vbn [list ts$k vss]]
+    lappend groups [list [item MSA$k tune$k [list ta$k ts$k]] [item MTA$k vbn [list ts$k vss]]]
 }
-set y_tie1 [expr {$top + 1.0}]
-lassign [channel_row [flanked DS $items] {} [list vbn {*}[lmap k $tuned {string cat tune $k}]] $y_tie1] \
-    y_switch switch_row top
+set ties {}
+set switch_rows {}
+foreach items [pack $groups [row_width $tail_items]] {
+    set gates [list vbn {*}[lmap item $items { if {[dict get $item gate] eq "vbn"} continue; dict get $item gate }]]
+    set y_tie [expr {$top + 1.0}]
+    lappend ties $y_tie
+    lassign [channel_row [flanked DS[llength $switch_rows] $items] {} $gates $y_tie] - row top
+    lappend switch_rows $row
+}
 
 # the switches of bits 0 and 1 at the end nearest the resistors, then the
 # common-mode sinks behind their switches
@@ -202,6 +212,7 @@ foreach k $tuned {
     lappend items [item MSF$k tune$k [list cmc fs$k]] [item MFA$k vbn [list fs$k vss]]
 }
 set y_tie2 [expr {$top + 1.0}]
+lappend ties $y_tie2
 lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 tune5 tune6} $y_tie2] \
     y_sink sink_row top
 
@@ -211,6 +222,7 @@ lassign [channel_row [flanked DF $items] {} {vbn tune0 tune1 tune2 tune3 tune4 t
 # The sources run in the channel, away from the drains' lanes.
 set items [flanked DP [centroid M1 inp {outn sp} M2 inn {outp sn}]]
 set y_tie3 [expr {$top + 1.0}]
+lappend ties $y_tie3
 lassign [channel_row $items [fitting $items {outn outp}] {inn inp} $y_tie3] y_pair pair_row top
 
 # Tuning pairs and the trim quad on the pair's output lanes, in rows as
@@ -227,21 +239,9 @@ foreach {name gate nets} {MQ1 gp {outn qa} MQ2 gn {outp qa} MQ3 gp {outp qb} MQ4
 lappend groups [list {*}[lmap half $quad {lindex $half 0}] {*}[lreverse [lmap half $quad {lindex $half 1}]]]
 
 set limit [expr {[lindex $pair_row 1] - [lindex $pair_row 0]}]
-set array_groups {}
-set current {}
-foreach group $groups {
-    set wider [concat $current $group]
-    if {[llength $current] && [row_width [flanked DA $wider]] > $limit} {
-        lappend array_groups $current
-        set current $group
-    } else {
-        set current $wider
-    }
-}
-lappend array_groups $current
+set array_groups [pack $groups $limit]
 
 set array_rows {}
-set array_ties {}
 foreach items $array_groups index [lsearch -all $array_groups *] {
     set items [flanked DA$index $items]
     set used {}
@@ -250,7 +250,7 @@ foreach items $array_groups index [lsearch -all $array_groups *] {
     }
     set gates [lmap net {inn inp gp gn} { if {$net ni $used} continue; set net }]
     set y_tie [expr {$top + 1.0}]
-    lappend array_ties $y_tie
+    lappend ties $y_tie
     lassign [channel_row $items [fitting $items {outn outp}] $gates $y_tie] - row top
     lappend array_rows $row
 }
@@ -263,6 +263,7 @@ set items [flanked DC [list \
     [item MC4 vcm {cmc c2}] \
     [item MC3 outn {cmx c2}]]]
 set y_tie5 [expr {$top + 1.0}]
+lappend ties $y_tie5
 lassign [channel_row $items [fitting $items {cmx c1 c2 cmc}] {vcm outp outn} $y_tie5] y_cmfb cmfb_row top
 
 # loads, with the common-mode diodes at the ends, then the pull-ups of the
@@ -297,20 +298,23 @@ foreach tie [lrange $load_row 2 end] {
     lay::rect metal1 [expr {$x - 0.3}] $y [expr {$x + 0.3}] $y_tap
 }
 
-# trim capacitors above the loads, one over the other
-set rows [list $tail_row $switch_row $sink_row $pair_row {*}$array_rows $cmfb_row $load_row]
+# Trim capacitors over the right end of the switch rows, one over the
+# other: their plates lie on metal5 and above, clear of the rows' metal,
+# and the nets under them are static.
+set rows [list $tail_row {*}$switch_rows $sink_row $pair_row {*}$array_rows $cmfb_row $load_row]
 set left [tcl::mathfunc::min {*}[lmap row $rows {lindex $row 0}]]
 set right [tcl::mathfunc::max {*}[lmap row $rows {lindex $row 1}]]
 set cap_w [size CQ1 w]
 set cap_l [size CQ1 l]
-set y_cq2 [expr {$y_tap + 2.0 + $cap_l / 2.0 + 0.6}]
+set x_cap [expr {[tcl::mathfunc::max {*}[lmap row $switch_rows {lindex $row 1}]] - $cap_w / 2.0 - 3.0}]
+set y_cq2 [expr {[lindex $ties 0] + $cap_l / 2.0 + 1.0}]
 set y_cq1 [expr {$y_cq2 + $cap_l + 2.0}]
-lay::capacitor CQ2 $cap_w $cap_l 0 $y_cq2 inn gn
-set cap_pad [lay::capacitor CQ1 $cap_w $cap_l 0 $y_cq1 inp gp]
-set rows_top [expr {$y_cq1 + $cap_l / 2.0 + 0.6}]
+lay::capacitor CQ2 $cap_w $cap_l $x_cap $y_cq2 inn gn
+set cap_pad [lay::capacitor CQ1 $cap_w $cap_l $x_cap $y_cq1 inp gp]
+set rows_top [expr {$y_tap + 1.2}]
 
 # trunk channels beside the rows
-set channel_left [expr {min($left, -$cap_w / 2.0 - 0.6) - 1.2}]
+set channel_left [expr {$left - 1.2}]
 set channel_right [expr {max($right, $cap_pad + 0.4) + 1.2}]
 foreach net $left_trunks i [lsearch -all $left_trunks *] {
     lay::trunk $net [expr {$channel_left - 0.8 * $i}]
@@ -336,11 +340,22 @@ foreach group [resistor_groups] {
             lindex $lane 0
         }]
     }]]
-    lappend groups [list [expr {max($target, $ring_bottom + 2.0) + 1.0}] $specs]
+    # no group reaches above the rows, where its tracks would raise the cell
+    set longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]]
+    set y [expr {min(max($target, $ring_bottom + 2.0) + 1.0, $rows_top - $longest - 2.0)}]
+    if {$y < $ring_bottom + 2.0} {
+        error "the rows are lower than the resistor block's $longest um stripes"
+    }
+    lappend groups [list $y $specs]
 }
 
+# a dummy stripe at each side of the block, like its neighbour
+set stripes [concat {*}[lmap group $groups {lindex $group 1}]]
+set dummies [list \
+    [list DRW [lindex $stripes 0 1] [lindex $stripes 0 2] [lindex $groups 0 0]] \
+    [list DRE [lindex $stripes end 1] [lindex $stripes end 2] [lindex $groups end 0]]]
 set block_width [expr {-$gap}]
-foreach spec [concat {*}[lmap group $groups {lindex $group 1}]] {
+foreach spec [concat $stripes $dummies] {
     set block_width [expr {$block_width + [lindex $spec 1] + $gap}]
 }
 set block_right [expr {$trunks_left - 1.5}]
@@ -352,7 +367,7 @@ set taken {}
 foreach lane [concat {*}[dict values $lay::lanes]] {
     if {[lindex $lane 3] eq "metal5"} { lappend taken [lindex $lane 0] }
 }
-set cursor $block_left
+set cursor [expr {$block_left + [lindex $dummies 0 1] + $gap}]
 set placed {}
 foreach group $groups {
     lassign $group y specs
@@ -388,6 +403,23 @@ foreach group $placed {
 }
 
 set ring_left [expr {$block_left - 1.5}]
+
+# The dummies' heads go to the ring: the west one's straight out, the east
+# one's down a metal1 line beside it, clear of the block's metal2.
+foreach dummy $dummies x [list [expr {$block_left + [lindex $dummies 0 1] / 2.0}] \
+        [expr {$block_right - [lindex $dummies 1 1] / 2.0}]] side {west east} {
+    lassign $dummy name w l y
+    lay::place [lay::resistor $w $l] $name $x [expr {$y + $l / 2.0 + 0.24}]
+    set outer [expr {$side eq "west" ? $ring_left : $x + $w / 2.0 + 0.6}]
+    foreach head [list $y [expr {$y + $l + 0.48}]] {
+        lay::rect metal1 $outer [expr {$head - 0.145}] $x [expr {$head + 0.145}]
+        lay::rect metal2 [expr {$x - 0.2}] [expr {$head - 0.145}] [expr {$x + 0.2}] [expr {$head + 0.145}]
+    }
+    if {$side eq "east"} {
+        lay::rect metal1 [expr {$outer - 0.15}] $ring_bottom [expr {$outer + 0.15}] [expr {$y + $l + 0.48 + 0.145}]
+    }
+}
+
 set ring_right [expr {$channel_right + 0.8 * ([llength $right_trunks] - 1) + 2.0}]
 set ring_top [expr {max($rows_top, $block_top) + 3.0}]
 set ports {inp inn outp outn vbn vcm cmc vdd vqa vqb tune0 tune1 tune2 tune3 tune4 tune5 tune6}
@@ -401,7 +433,7 @@ sg13g2::guard_ring [expr {$ring_right - $ring_left}] [expr {$ring_top - $ring_bo
 
 # Substrate ties under the nMOS rows from the ring's right side, so that no
 # nMOS lies 20 um from a tie (LU.b) however wide the rows grow.
-foreach y_tie [list $y_tie1 $y_tie2 $y_tie3 {*}$array_ties $y_tie5] {
+foreach y_tie $ties {
     lay::tie_strip [expr {$left - 0.8}] $ring_right $y_tie
 }
 

@@ -441,6 +441,52 @@ proc lay::tie_strip {x1 x2 y} {
     rect metal1 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
 }
 
+# the segments of the string PREFIX in DEVICES: PREFIX itself, or PREFIXA,
+# PREFIXB ... in order
+proc lay::segments {devices prefix} {
+    if {[dict exists $devices $prefix]} {
+        return [list $prefix]
+    }
+    set names [lsort [lmap name [dict keys $devices] {
+        if {![regexp {^(.*)[A-Z]$} $name - stem] || $stem ne $prefix} continue
+        set name
+    }]]
+    if {![llength $names]} {
+        error "no device $prefix or ${prefix}A in the sizes"
+    }
+    return $names
+}
+
+# A string of rppd segments NAMES from FIRST to LAST through joints named
+# BASE_1, BASE_2 ..., folded in a block whose stripes are at most HEIGHT um
+# long. Each segment starts at its lower head, so the string turns at
+# alternate ends. Returns a spec {name w l bottom top} a segment.
+proc lay::fold {devices names base first last height} {
+    set nodes [list $first]
+    for {set k 1} {$k < [llength $names]} {incr k} {
+        lappend nodes ${base}_$k
+    }
+    lappend nodes $last
+    set specs {}
+    set k 0
+    foreach name $names {
+        if {![dict exists $devices $name]} {
+            error "no device $name in the sizes"
+        }
+        set w [dict get $devices $name w]
+        set l [dict get $devices $name l]
+        if {$l > $height} {
+            error "$name is $l um long, more than the $height um that the resistor block holds"
+        }
+        set a [lindex $nodes $k]
+        set b [lindex $nodes [expr {$k + 1}]]
+        set ends [expr {$k % 2 ? [list $b $a] : [list $a $b]}]
+        lappend specs [list $name $w $l {*}$ends]
+        incr k
+    }
+    return $specs
+}
+
 # Resistor stripes side by side from x rightwards, gap um apart, with their
 # lower heads at y. A spec is {name w l bottom top}, the nets of the heads.
 # A net of two heads side by side on one level, and not among the nets that
@@ -477,10 +523,14 @@ proc lay::resistors {x y specs gap leaving} {
         }
         if {$partner ne ""} {
             set ox [lindex $partner 1]
-            # in metal2 as well, for the area of the heads' metal2 (M2.d)
+            # in metal2 as well, for the area of the heads' metal2 (M2.d);
+            # the joint's label names the node for the benches' nodesets
             if {$hx < $ox} {
                 rect metal1 $hx [expr {$hy - 0.145}] $ox [expr {$hy + 0.145}]
                 rect metal2 $hx [expr {$hy - 0.145}] $ox [expr {$hy + 0.145}]
+                set mid [expr {($hx + $ox) / 2.0}]
+                box values $mid $hy $mid $hy
+                label $net c metal1
             }
         } elseif {$hy == $y} {
             lappend lower [list $net $hx $hy]

@@ -494,6 +494,11 @@ proc size::cell_devices {sizes whole} {
     foreach name {MQA MQB} {
         dict set devices $name [list model sg13_hv_nmos w [dict get $trim tail w] l [dict get $trim tail l] ng [dict get $trim tail ng] m 1]
     }
+    dict for {name device} $devices {
+        if {[dict get $device model] eq "rppd" && [dict get $device l] > [dict get $tuning string_max_um]} {
+            error "string_max_um: $name is [dict get $device l] um long, more than the resistor block holds"
+        }
+    }
     return $devices
 }
 
@@ -718,7 +723,8 @@ proc size::run {spec_path sizes_path {measured {}}} {
         iip3_dbv [dict get $result corners $least_ip3 iip3_dbv] \
         nef [dict get $cell_tt nef] \
         rout_kohm [dict get $cell_tt rout_kohm] \
-        ca_pf [dict get $derived ca_cell_pf]]
+        ca_pf [dict get $derived ca_cell_pf] \
+        string_max_um [dict get $spec string_max_um]]
     # the nodesets' voltages at tt
     set cell_devices [cell_devices $sizes $whole]
     set voltages [voltages $tables $spec $passives $sizes $cell_currents $whole $cell_devices [dict get $whole bias devices]]

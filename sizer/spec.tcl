@@ -32,6 +32,7 @@ namespace eval spec {
         tune_margin     {number  {0 1}      {1 0}}
         msb_margin_lsb  {number  {0 1}      {4 1}}
         array_r_w_um    {number  {0.5 1}    {10 1}}
+        string_max_um   {number  {5 1}      {1000 1}}
         trim_bits       {integer {2 1}      {8 1}}
         trim_lag_deg    {number  {0 0}      {10 1}}
         trim_step_deg   {number  {0 0}      {1 1}}

@@ -10,9 +10,13 @@ source [file join $here devices.tcl]
 # cut, so they switch an rppd across each degeneration resistor instead.
 
 namespace eval tuning {
-    # rppd segments in series in the array, by bit; the schematic draws
-    # these counts
+    # the least rppd segments in series of a pair's string, by bit, as the
+    # first cut drew them; a longer string takes more, each no longer than
+    # the resistor block holds (string_max_um)
     variable segments {0 4 1 2 2 2}
+
+    # the most segments of one string: the schematic names them A to Z
+    variable segments_max 26
 
     # the fingers of the input pair and of the bits from 2 up are the width
     # of bit 2
@@ -182,6 +186,16 @@ proc tuning::tail {w l count} {
     list [devices::round_to $w $grid] $ng $l
 }
 
+# one more segment for the string of bit K, whose segments are LENGTH um
+proc tuning::more_segments {count k length spec} {
+    variable segments_max
+    if {$count >= $segments_max} {
+        error "string_max_um: the string of bit $k needs more than $segments_max segments\
+            of at most [dict get $spec string_max_um] um ($length um at $count)"
+    }
+    expr {$count + 1}
+}
+
 # Sizes of the array for the device stage's SIZES and CURRENTS and the Gm
 # factors of the corners. Returns the plan, the weights, the input pair's
 # sizes as main, and bits, a dict by bit of its sizes.
@@ -218,12 +232,17 @@ proc tuning::design {tables spec passives sizes currents factors} {
     dict set main z [parallel [chain $passives $tt [dict get $main r_w] [dict get $main r_l] 1 [omega $spec]] $wire]
 
     set array_w [dict get $spec array_r_w_um]
-    set result [dict create plan $plan weights $weights main $main bits {}]
+    set result [dict create plan $plan weights $weights main $main bits {} \
+        string_max_um [dict get $spec string_max_um]]
     for {set k 0} {$k < $bits} {incr k} {
         set weight [lindex $weights $k]
         set count [expr {[dict exists $segments $k] ? [dict get $segments $k] : 1}]
         if {$k < 2} {
             set length [devices::round_to [shunt $tables $passives $spec $main $n $weight $count] 0.01]
+            while {$length > [dict get $spec string_max_um]} {
+                set count [more_segments $count $k $length $spec]
+                set length [devices::round_to [shunt $tables $passives $spec $main $n $weight $count] 0.01]
+            }
             dict set result bits $k [dict create kind shunt weight $weight segments $count r_w $array_w r_l $length \
                 r [expr {$count * [devices::rppd $passives $tt $array_w $length]}]]
             continue
@@ -234,6 +253,10 @@ proc tuning::design {tables spec passives sizes currents factors} {
         lassign [tail [expr {[dict get $sizes tail_w] * $scale}] [dict get $sizes unit_l] $ng] tw tng tl
         set r [expr {$r_nominal / $scale}]
         set length [devices::round_to [devices::rppd_length $passives [expr {$r / $count}] $array_w] 0.01]
+        while {$length > [dict get $spec string_max_um]} {
+            set count [more_segments $count $k $length $spec]
+            set length [devices::round_to [devices::rppd_length $passives [expr {$r / $count}] $array_w] 0.01]
+        }
         set current [expr {[dict get $currents tail] * $scale}]
         set switch_w [round_up [expr {max(0.5, $current * 1e5)}] 0.5]
         dict set result bits $k [dict create kind pair weight $weight segments $count \

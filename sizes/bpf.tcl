@@ -14,6 +14,7 @@ gm_cell {
         nef 1.03424
         rout_kohm 798.812
         ca_pf 0.619431
+        string_max_um 100
         load_vsg_v 1.27853
         qa_v 0.85392
         qb_v 0.826841
@@ -36,21 +37,27 @@ gm_cell {
         MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
         MPC  {model sg13_hv_pmos w 5.19 l 1 ng 1 m 1}
         MPX  {model sg13_hv_pmos w 5.19 l 1 ng 1 m 1}
-        RXP0A {model rppd w 0.5 l 145.5 b 0 m 1}
-        RXP0B {model rppd w 0.5 l 145.5 b 0 m 1}
-        RXP0C {model rppd w 0.5 l 145.5 b 0 m 1}
-        RXP0D {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXP0A {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXP0B {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXP0C {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXP0D {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXP0E {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXP0F {model rppd w 0.5 l 97.03 b 0 m 1}
         MXP0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN0A {model rppd w 0.5 l 145.5 b 0 m 1}
-        RXN0B {model rppd w 0.5 l 145.5 b 0 m 1}
-        RXN0C {model rppd w 0.5 l 145.5 b 0 m 1}
-        RXN0D {model rppd w 0.5 l 145.5 b 0 m 1}
+        RXN0A {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXN0B {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXN0C {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXN0D {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXN0E {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXN0F {model rppd w 0.5 l 97.03 b 0 m 1}
         MXN0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXP1A {model rppd w 0.5 l 141.45 b 0 m 1}
-        RXP1B {model rppd w 0.5 l 141.45 b 0 m 1}
+        RXP1A {model rppd w 0.5 l 94.22 b 0 m 1}
+        RXP1B {model rppd w 0.5 l 94.22 b 0 m 1}
+        RXP1C {model rppd w 0.5 l 94.22 b 0 m 1}
         MXP1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN1A {model rppd w 0.5 l 141.45 b 0 m 1}
-        RXN1B {model rppd w 0.5 l 141.45 b 0 m 1}
+        RXN1A {model rppd w 0.5 l 94.22 b 0 m 1}
+        RXN1B {model rppd w 0.5 l 94.22 b 0 m 1}
+        RXN1C {model rppd w 0.5 l 94.22 b 0 m 1}
         MXN1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
         MAP2 {model sg13_hv_nmos w 2.99 l 1 ng 1 m 1}
         RAP2A {model rppd w 0.5 l 93.38 b 0 m 1}

@@ -37,7 +37,8 @@ divider_share 0.2
 # tuning array: bits of the code, the span of Gm over the codes against the
 # design value at every corner, the largest step, the share of that step
 # kept free for the errors the sizer does not model, the lead of the top
-# bit over the sum of the others, and the width of the array's rppd
+# bit over the sum of the others, the width of the array's rppd, and the
+# longest rppd segment that gm_cell's resistor block holds
 tune_bits 7
 tune_low 0.69
 tune_high 1.43
@@ -45,6 +46,7 @@ tune_step_pct 1.5
 tune_margin 0.10
 msb_margin_lsb 0.75
 array_r_w_um 0.5
+string_max_um 100
 
 # Q and phase trim: bits of the code, the lag it must reach on each side of
 # 90 deg at every corner, its largest step and the share of it kept free,

@@ -353,57 +353,75 @@ C {ipin.sym} -400 -310 0 0 {name=p_tune3 lab=tune3}
 C {ipin.sym} -400 -280 0 0 {name=p_tune4 lab=tune4}
 C {ipin.sym} -400 -250 0 0 {name=p_tune5 lab=tune5}
 C {ipin.sym} -400 -220 0 0 {name=p_tune6 lab=tune6}
-C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -410 0 1 {name=p_RXP0A_p sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 -350 0 1 {name=p_RXP0A_m sig_type=std_logic lab=xp0_1}
-C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -330 0 1 {name=p_RXP0B_p sig_type=std_logic lab=xp0_1}
 C {lab_pin.sym} 1220 -270 0 1 {name=p_RXP0B_m sig_type=std_logic lab=xp0_2}
-C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -250 0 1 {name=p_RXP0C_p sig_type=std_logic lab=xp0_2}
 C {lab_pin.sym} 1220 -190 0 1 {name=p_RXP0C_m sig_type=std_logic lab=xp0_3}
-C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -170 0 1 {name=p_RXP0D_p sig_type=std_logic lab=xp0_3}
-C {lab_pin.sym} 1220 -110 0 1 {name=p_RXP0D_m sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1220 -110 0 1 {name=p_RXP0D_m sig_type=std_logic lab=xp0_4}
+C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=RXP0E w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -90 0 1 {name=p_RXP0E_p sig_type=std_logic lab=xp0_4}
+C {lab_pin.sym} 1220 -30 0 1 {name=p_RXP0E_m sig_type=std_logic lab=xp0_5}
+C {sg13g2_pr/rppd.sym} 1220 20 0 0 {name=RXP0F w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1220 -10 0 1 {name=p_RXP0F_p sig_type=std_logic lab=xp0_5}
+C {lab_pin.sym} 1220 50 0 1 {name=p_RXP0F_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MXP0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=p_MXP0_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1180 400 0 0 {name=p_MXP0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1220 430 0 1 {name=p_MXP0_s sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 400 0 1 {name=p_MXP0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -410 0 1 {name=p_RXN0A_p sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 -350 0 1 {name=p_RXN0A_m sig_type=std_logic lab=xn0_1}
-C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -330 0 1 {name=p_RXN0B_p sig_type=std_logic lab=xn0_1}
 C {lab_pin.sym} 1420 -270 0 1 {name=p_RXN0B_m sig_type=std_logic lab=xn0_2}
-C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -250 0 1 {name=p_RXN0C_p sig_type=std_logic lab=xn0_2}
 C {lab_pin.sym} 1420 -190 0 1 {name=p_RXN0C_m sig_type=std_logic lab=xn0_3}
-C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=145.5u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -170 0 1 {name=p_RXN0D_p sig_type=std_logic lab=xn0_3}
-C {lab_pin.sym} 1420 -110 0 1 {name=p_RXN0D_m sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1420 -110 0 1 {name=p_RXN0D_m sig_type=std_logic lab=xn0_4}
+C {sg13g2_pr/rppd.sym} 1420 -60 0 0 {name=RXN0E w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 -90 0 1 {name=p_RXN0E_p sig_type=std_logic lab=xn0_4}
+C {lab_pin.sym} 1420 -30 0 1 {name=p_RXN0E_m sig_type=std_logic lab=xn0_5}
+C {sg13g2_pr/rppd.sym} 1420 20 0 0 {name=RXN0F w=0.5u l=97.03u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1420 -10 0 1 {name=p_RXN0F_p sig_type=std_logic lab=xn0_5}
+C {lab_pin.sym} 1420 50 0 1 {name=p_RXN0F_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MXN0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 370 0 1 {name=p_MXN0_d sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1380 400 0 0 {name=p_MXN0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1420 430 0 1 {name=p_MXN0_s sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 400 0 1 {name=p_MXN0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=94.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -410 0 1 {name=p_RXP1A_p sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 -350 0 1 {name=p_RXP1A_m sig_type=std_logic lab=xp1_1}
-C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=94.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -330 0 1 {name=p_RXP1B_p sig_type=std_logic lab=xp1_1}
-C {lab_pin.sym} 1620 -270 0 1 {name=p_RXP1B_m sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1620 -270 0 1 {name=p_RXP1B_m sig_type=std_logic lab=xp1_2}
+C {sg13g2_pr/rppd.sym} 1620 -220 0 0 {name=RXP1C w=0.5u l=94.22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1620 -250 0 1 {name=p_RXP1C_p sig_type=std_logic lab=xp1_2}
+C {lab_pin.sym} 1620 -190 0 1 {name=p_RXP1C_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MXP1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=p_MXP1_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1580 400 0 0 {name=p_MXP1_g sig_type=std_logic lab=tune1}
 C {lab_pin.sym} 1620 430 0 1 {name=p_MXP1_s sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 400 0 1 {name=p_MXP1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=94.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -410 0 1 {name=p_RXN1A_p sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 1820 -350 0 1 {name=p_RXN1A_m sig_type=std_logic lab=xn1_1}
-C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=141.45u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=94.22u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -330 0 1 {name=p_RXN1B_p sig_type=std_logic lab=xn1_1}
-C {lab_pin.sym} 1820 -270 0 1 {name=p_RXN1B_m sig_type=std_logic lab=tail}
+C {lab_pin.sym} 1820 -270 0 1 {name=p_RXN1B_m sig_type=std_logic lab=xn1_2}
+C {sg13g2_pr/rppd.sym} 1820 -220 0 0 {name=RXN1C w=0.5u l=94.22u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1820 -250 0 1 {name=p_RXN1C_p sig_type=std_logic lab=xn1_2}
+C {lab_pin.sym} 1820 -190 0 1 {name=p_RXN1C_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MXN1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 1820 370 0 1 {name=p_MXN1_d sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1780 400 0 0 {name=p_MXN1_g sig_type=std_logic lab=tune1}

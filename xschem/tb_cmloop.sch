@@ -115,6 +115,12 @@ C {code_shown.sym} -800 600 0 0 {name=measure only_toplevel=false value="
 .nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
 .nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+* The pair's sources and tail, the tails and the diode of the common-mode
+* amplifier, and the ends of the shunt strings, taken at the tail: code 0
+* at ff_cold needed them once the layout was compacted.
+.nodeset v(x1.sp)=\{gm_cell_source_v\} v(x1.sn)=\{gm_cell_source_v\} v(x1.tail)=\{gm_cell_tail_v\}
+.nodeset v(x1.c1)=\{gm_cell_tail_v\} v(x1.c2)=\{gm_cell_tail_v\} v(x1.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x1.xp0)=\{gm_cell_tail_v\} v(x1.xn0)=\{gm_cell_tail_v\} v(x1.xp1)=\{gm_cell_tail_v\} v(x1.xn1)=\{gm_cell_tail_v\}
 .nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
 * The array at the design code: the pairs that are on share the sources and
 * the tail of the input pair, those that are off sit at vdd, held by MHk,

@@ -250,9 +250,24 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .nodeset v(vcm4)=\{gm_cell_vcm_v\} v(vbn4)=\{bias_vbn_v\} v(vqa4)=\{bias_vqa_v\} v(vqb4)=\{bias_vqb_v\}
 .nodeset v(xb4.qb0)=\{qb0_v\} v(xb4.qb1)=\{qb1_v\} v(xb4.qb2)=\{qb2_v\} v(xb4.qb3)=\{qb3_v\} v(xb4.qb4)=\{qb4_v\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+* The pair's sources and tail, the tails and the diode of the common-mode
+* amplifier, and the ends of the shunt strings, taken at the tail: code 0
+* at ff_cold needed them once the layout was compacted.
+.nodeset v(x1.sp)=\{gm_cell_source_v\} v(x1.sn)=\{gm_cell_source_v\} v(x1.tail)=\{gm_cell_tail_v\}
+.nodeset v(x1.c1)=\{gm_cell_tail_v\} v(x1.c2)=\{gm_cell_tail_v\} v(x1.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x1.xp0)=\{gm_cell_tail_v\} v(x1.xn0)=\{gm_cell_tail_v\} v(x1.xp1)=\{gm_cell_tail_v\} v(x1.xn1)=\{gm_cell_tail_v\}
 .nodeset v(x2.qa)=\{gm_cell_qa_v\} v(x2.qb)=\{gm_cell_qb_v\}
+.nodeset v(x2.sp)=\{gm_cell_source_v\} v(x2.sn)=\{gm_cell_source_v\} v(x2.tail)=\{gm_cell_tail_v\}
+.nodeset v(x2.c1)=\{gm_cell_tail_v\} v(x2.c2)=\{gm_cell_tail_v\} v(x2.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x2.xp0)=\{gm_cell_tail_v\} v(x2.xn0)=\{gm_cell_tail_v\} v(x2.xp1)=\{gm_cell_tail_v\} v(x2.xn1)=\{gm_cell_tail_v\}
 .nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
+.nodeset v(x3.sp)=\{gm_cell_source_v\} v(x3.sn)=\{gm_cell_source_v\} v(x3.tail)=\{gm_cell_tail_v\}
+.nodeset v(x3.c1)=\{gm_cell_tail_v\} v(x3.c2)=\{gm_cell_tail_v\} v(x3.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x3.xp0)=\{gm_cell_tail_v\} v(x3.xn0)=\{gm_cell_tail_v\} v(x3.xp1)=\{gm_cell_tail_v\} v(x3.xn1)=\{gm_cell_tail_v\}
 .nodeset v(x4.qa)=\{gm_cell_qa_v\} v(x4.qb)=\{gm_cell_qb_v\}
+.nodeset v(x4.sp)=\{gm_cell_source_v\} v(x4.sn)=\{gm_cell_source_v\} v(x4.tail)=\{gm_cell_tail_v\}
+.nodeset v(x4.c1)=\{gm_cell_tail_v\} v(x4.c2)=\{gm_cell_tail_v\} v(x4.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x4.xp0)=\{gm_cell_tail_v\} v(x4.xn0)=\{gm_cell_tail_v\} v(x4.xp1)=\{gm_cell_tail_v\} v(x4.xn1)=\{gm_cell_tail_v\}
 .nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
 .nodeset v(xb2.vbp)=\{vdd - bias_vbp_vsg_v\}
 .nodeset v(xb3.vbp)=\{vdd - bias_vbp_vsg_v\}

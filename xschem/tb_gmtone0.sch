@@ -132,6 +132,12 @@ C {code_shown.sym} 1300 -500 0 0 {name=measure only_toplevel=false value="
 .nodeset v(xb1.qb0)=\{qb0_v\} v(xb1.qb1)=\{qb1_v\} v(xb1.qb2)=\{qb2_v\} v(xb1.qb3)=\{qb3_v\} v(xb1.qb4)=\{qb4_v\}
 .nodeset v(vcm1)=\{gm_cell_vcm_v\} v(vbn1)=\{bias_vbn_v\} v(vqa1)=\{bias_vqa_v\} v(vqb1)=\{bias_vqb_v\}
 .nodeset v(x3.qa)=\{gm_cell_qa_v\} v(x3.qb)=\{gm_cell_qb_v\}
+* The pair's sources and tail, the tails and the diode of the common-mode
+* amplifier, and the ends of the shunt strings, taken at the tail: code 0
+* at ff_cold needed them once the layout was compacted.
+.nodeset v(x3.sp)=\{gm_cell_source_v\} v(x3.sn)=\{gm_cell_source_v\} v(x3.tail)=\{gm_cell_tail_v\}
+.nodeset v(x3.c1)=\{gm_cell_tail_v\} v(x3.c2)=\{gm_cell_tail_v\} v(x3.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x3.xp0)=\{gm_cell_tail_v\} v(x3.xn0)=\{gm_cell_tail_v\} v(x3.xp1)=\{gm_cell_tail_v\} v(x3.xn1)=\{gm_cell_tail_v\}
 .nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
 .nodeset v(x3.ta2)=\{vdd\} v(x3.sap2)=\{vdd\} v(x3.san2)=\{vdd\} v(x3.ts2)=0 v(x3.fs2)=0
 .nodeset v(x3.ta3)=\{vdd\} v(x3.sap3)=\{vdd\} v(x3.san3)=\{vdd\} v(x3.ts3)=0 v(x3.fs3)=0

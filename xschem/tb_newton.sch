@@ -68,25 +68,25 @@ C {lab_pin.sym} -100 630 0 1 {name=l_0_-100_630 sig_type=std_logic lab=0}
 C {vsource.sym} 0 600 0 0 {name=Vq4 value="\{vdd * (floor(gm_cell_qtrim_code / 16) - 2 * floor(gm_cell_qtrim_code / 32))\}"}
 C {lab_pin.sym} 0 570 0 1 {name=l_qtrim4_0_570 sig_type=std_logic lab=qtrim4}
 C {lab_pin.sym} 0 630 0 1 {name=l_0_0_630 sig_type=std_logic lab=0}
-C {vsource.sym} -400 800 0 0 {name=Vt0 value="0"}
+C {vsource.sym} -400 800 0 0 {name=Vt0 value="\{vdd * bit(tune_set, 0)\}"}
 C {lab_pin.sym} -400 770 0 1 {name=l_tune0_-400_770 sig_type=std_logic lab=tune0}
 C {lab_pin.sym} -400 830 0 1 {name=l_0_-400_830 sig_type=std_logic lab=0}
-C {vsource.sym} -300 800 0 0 {name=Vt1 value="0"}
+C {vsource.sym} -300 800 0 0 {name=Vt1 value="\{vdd * bit(tune_set, 1)\}"}
 C {lab_pin.sym} -300 770 0 1 {name=l_tune1_-300_770 sig_type=std_logic lab=tune1}
 C {lab_pin.sym} -300 830 0 1 {name=l_0_-300_830 sig_type=std_logic lab=0}
-C {vsource.sym} -200 800 0 0 {name=Vt2 value="0"}
+C {vsource.sym} -200 800 0 0 {name=Vt2 value="\{vdd * bit(tune_set, 2)\}"}
 C {lab_pin.sym} -200 770 0 1 {name=l_tune2_-200_770 sig_type=std_logic lab=tune2}
 C {lab_pin.sym} -200 830 0 1 {name=l_0_-200_830 sig_type=std_logic lab=0}
-C {vsource.sym} -100 800 0 0 {name=Vt3 value="0"}
+C {vsource.sym} -100 800 0 0 {name=Vt3 value="\{vdd * bit(tune_set, 3)\}"}
 C {lab_pin.sym} -100 770 0 1 {name=l_tune3_-100_770 sig_type=std_logic lab=tune3}
 C {lab_pin.sym} -100 830 0 1 {name=l_0_-100_830 sig_type=std_logic lab=0}
-C {vsource.sym} 0 800 0 0 {name=Vt4 value="0"}
+C {vsource.sym} 0 800 0 0 {name=Vt4 value="\{vdd * bit(tune_set, 4)\}"}
 C {lab_pin.sym} 0 770 0 1 {name=l_tune4_0_770 sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 0 830 0 1 {name=l_0_0_830 sig_type=std_logic lab=0}
-C {vsource.sym} 100 800 0 0 {name=Vt5 value="0"}
+C {vsource.sym} 100 800 0 0 {name=Vt5 value="\{vdd * bit(tune_set, 5)\}"}
 C {lab_pin.sym} 100 770 0 1 {name=l_tune5_100_770 sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 100 830 0 1 {name=l_0_100_830 sig_type=std_logic lab=0}
-C {vsource.sym} 200 800 0 0 {name=Vt6 value="0"}
+C {vsource.sym} 200 800 0 0 {name=Vt6 value="\{vdd * bit(tune_set, 6)\}"}
 C {lab_pin.sym} 200 770 0 1 {name=l_tune6_200_770 sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 200 830 0 1 {name=l_0_200_830 sig_type=std_logic lab=0}
 C {vsource.sym} 700 -100 0 0 {name=Vmp value="0"}
@@ -120,18 +120,57 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v\} v(vqb)=\{bias_vqb_v\}
 .nodeset v(x2.qb0)=\{qb0_v\} v(x2.qb1)=\{qb1_v\} v(x2.qb2)=\{qb2_v\} v(x2.qb3)=\{qb3_v\} v(x2.qb4)=\{qb4_v\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v\} v(x1.qb)=\{gm_cell_qb_v\}
+* The pair's sources and tail, the tails and the diode of the common-mode
+* amplifier, and the ends of the shunt strings, taken at the tail: code 0
+* at ff_cold needed them once the layout was compacted.
+.nodeset v(x1.sp)=\{gm_cell_source_v\} v(x1.sn)=\{gm_cell_source_v\} v(x1.tail)=\{gm_cell_tail_v\}
+.nodeset v(x1.c1)=\{gm_cell_tail_v\} v(x1.c2)=\{gm_cell_tail_v\} v(x1.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x1.xp0)=\{gm_cell_tail_v\} v(x1.xn0)=\{gm_cell_tail_v\} v(x1.xp1)=\{gm_cell_tail_v\} v(x1.xn1)=\{gm_cell_tail_v\}
 .nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
+
+* the code on the pins, which the loop sets with alterparam and reset, so
+* that the nodesets of the array follow it
+.param tune_set = 0
+* The array at the code on the pins: the pairs that are on share the
+* sources and the tail of the input pair, those that are off sit at vdd,
+* held by MHk, with their switches' sources and their sinks at 0
+.param on2 = \{bit(tune_set, 2)\}
+.param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa2_v = \{on2 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts2_v = \{on2 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs2_v = \{on2 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on3 = \{bit(tune_set, 3)\}
+.param ta3_v = \{on3 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa3_v = \{on3 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts3_v = \{on3 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs3_v = \{on3 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on4 = \{bit(tune_set, 4)\}
+.param ta4_v = \{on4 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa4_v = \{on4 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts4_v = \{on4 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs4_v = \{on4 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on5 = \{bit(tune_set, 5)\}
+.param ta5_v = \{on5 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa5_v = \{on5 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts5_v = \{on5 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs5_v = \{on5 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on6 = \{bit(tune_set, 6)\}
+.param ta6_v = \{on6 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa6_v = \{on6 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts6_v = \{on6 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs6_v = \{on6 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.nodeset v(x1.ta2)=\{ta2_v\} v(x1.sap2)=\{sa2_v\} v(x1.san2)=\{sa2_v\} v(x1.ts2)=\{ts2_v\} v(x1.fs2)=\{fs2_v\}
+.nodeset v(x1.ta3)=\{ta3_v\} v(x1.sap3)=\{sa3_v\} v(x1.san3)=\{sa3_v\} v(x1.ts3)=\{ts3_v\} v(x1.fs3)=\{fs3_v\}
+.nodeset v(x1.ta4)=\{ta4_v\} v(x1.sap4)=\{sa4_v\} v(x1.san4)=\{sa4_v\} v(x1.ts4)=\{ts4_v\} v(x1.fs4)=\{fs4_v\}
+.nodeset v(x1.ta5)=\{ta5_v\} v(x1.sap5)=\{sa5_v\} v(x1.san5)=\{sa5_v\} v(x1.ts5)=\{ts5_v\} v(x1.fs5)=\{fs5_v\}
+.nodeset v(x1.ta6)=\{ta6_v\} v(x1.sap6)=\{sa6_v\} v(x1.san6)=\{sa6_v\} v(x1.ts6)=\{ts6_v\} v(x1.fs6)=\{fs6_v\}
 .control
 * One operating point at each of codes 0, the design code and 127, each
 * from the nodesets; the bench's post script counts those that Newton did
 * not reach alone.
 foreach code 0 $&tune_code 127
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6
-    let level = supply_v * (rest - 2 * floor(rest / 2))
-    alter vt$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
+  alterparam tune_set = $code
+  reset
   op
   let cm_mv = 1000 * ((v(outp) + v(outn)) / 2 - v(vcm))
   echo newton bench: code $code output common mode $&cm_mv mV from vcm

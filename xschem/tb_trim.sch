@@ -108,6 +108,7 @@ C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 * so that the nodesets of the DAC's inverters follow the trim code
 .param trim_set = \{gm_cell_qtrim_code\}
 .param tune_set = \{gm_cell_tune_code\}
+.func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 
 * Newton starts from the design's node voltages: every output at vcm, cmc
 * a diode below vdd, the tails of the quad a gate-source voltage below vcm,
@@ -129,7 +130,46 @@ C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 .param shift_b = \{0.04 * ln((bias_fixed_b_units + 31 - trim_set) / (bias_fixed_b_units + 31 - gm_cell_qtrim_code))\}
 .nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v + shift_a\} v(vqb)=\{bias_vqb_v + shift_b\}
 .nodeset v(x1.qa)=\{gm_cell_qa_v - shift_a\} v(x1.qb)=\{gm_cell_qb_v - shift_b\}
+* The pair's sources and tail, the tails and the diode of the common-mode
+* amplifier, and the ends of the shunt strings, taken at the tail: code 0
+* at ff_cold needed them once the layout was compacted.
+.nodeset v(x1.sp)=\{gm_cell_source_v\} v(x1.sn)=\{gm_cell_source_v\} v(x1.tail)=\{gm_cell_tail_v\}
+.nodeset v(x1.c1)=\{gm_cell_tail_v\} v(x1.c2)=\{gm_cell_tail_v\} v(x1.cmx)=\{vdd - gm_cell_load_vsg_v\}
+.nodeset v(x1.xp0)=\{gm_cell_tail_v\} v(x1.xn0)=\{gm_cell_tail_v\} v(x1.xp1)=\{gm_cell_tail_v\} v(x1.xn1)=\{gm_cell_tail_v\}
 .nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
+* The array at the code on the pins: the pairs that are on share the
+* sources and the tail of the input pair, those that are off sit at vdd,
+* held by MHk, with their switches' sources and their sinks at 0
+.param on2 = \{bit(tune_set, 2)\}
+.param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa2_v = \{on2 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts2_v = \{on2 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs2_v = \{on2 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on3 = \{bit(tune_set, 3)\}
+.param ta3_v = \{on3 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa3_v = \{on3 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts3_v = \{on3 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs3_v = \{on3 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on4 = \{bit(tune_set, 4)\}
+.param ta4_v = \{on4 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa4_v = \{on4 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts4_v = \{on4 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs4_v = \{on4 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on5 = \{bit(tune_set, 5)\}
+.param ta5_v = \{on5 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa5_v = \{on5 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts5_v = \{on5 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs5_v = \{on5 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.param on6 = \{bit(tune_set, 6)\}
+.param ta6_v = \{on6 > 0.5 ? gm_cell_tail_v : vdd\}
+.param sa6_v = \{on6 > 0.5 ? gm_cell_source_v : vdd\}
+.param ts6_v = \{on6 > 0.5 ? gm_cell_tail_v : 0\}
+.param fs6_v = \{on6 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
+.nodeset v(x1.ta2)=\{ta2_v\} v(x1.sap2)=\{sa2_v\} v(x1.san2)=\{sa2_v\} v(x1.ts2)=\{ts2_v\} v(x1.fs2)=\{fs2_v\}
+.nodeset v(x1.ta3)=\{ta3_v\} v(x1.sap3)=\{sa3_v\} v(x1.san3)=\{sa3_v\} v(x1.ts3)=\{ts3_v\} v(x1.fs3)=\{fs3_v\}
+.nodeset v(x1.ta4)=\{ta4_v\} v(x1.sap4)=\{sa4_v\} v(x1.san4)=\{sa4_v\} v(x1.ts4)=\{ts4_v\} v(x1.fs4)=\{fs4_v\}
+.nodeset v(x1.ta5)=\{ta5_v\} v(x1.sap5)=\{sa5_v\} v(x1.san5)=\{sa5_v\} v(x1.ts5)=\{ts5_v\} v(x1.fs5)=\{fs5_v\}
+.nodeset v(x1.ta6)=\{ta6_v\} v(x1.sap6)=\{sa6_v\} v(x1.san6)=\{sa6_v\} v(x1.ts6)=\{ts6_v\} v(x1.fs6)=\{fs6_v\}
 .control
 let lag_all = vector(32)
 let gain_all = vector(32)
@@ -142,12 +182,8 @@ set gain_high = 0
 while $high - $low > 1
   let middle = floor(($low + $high) / 2)
   set code = $&middle
-  let rest = $code
-  foreach bit 0 1 2 3 4 5 6
-    let level = supply_v * (rest - 2 * floor(rest / 2))
-    alter vt$bit dc = $&level
-    let rest = floor(rest / 2)
-  end
+  alterparam tune_set = $code
+  reset
   ac lin 1 10meg 10meg
   let gain = mag(v(outp) - v(outn)) / mag(v(inp) - v(inn))
   if gain < 1

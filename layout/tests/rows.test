@@ -46,9 +46,11 @@ proc identify {args} {}
 proc select {args} {}
 proc box {values args} { set ::box $args }
 proc paint {layer} { lappend ::painted [list $layer {*}$::box] }
+proc label {text args} { lappend ::labels [list $text {*}$::box] }
 
 proc fresh {} {
     set ::painted {}
+    set ::labels {}
     set lay::lanes [dict create]
     set lay::trunks [dict create]
     set lay::placed [dict create]
@@ -323,10 +325,55 @@ test channel-3 "a plan of y values with first 0 and step 1 puts each track at it
 } -result {{{8.5 -0.2 0.2 metal5}} {{7.0 0.8 1.2 metal5}}}
 
 # stripes 0.5 wide, 0.4 apart: centres at 0.25, 1.15 and 2.05
-test resistors-1 "two heads of a net side by side are joined in metal1" -setup fresh -body {
+test resistors-1 "two heads of a net side by side are joined in metal1 and labelled" -setup fresh -body {
     lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b m}} 0.4 {a b}] lower upper
-    list $lower $upper [painted metal1]
-} -result {{{a 0.25 0} {b 1.15 0}} {} {{0.25 10.335 1.15 10.625}}}
+    list $lower $upper [painted metal1] $::labels
+} -result {{{a 0.25 0} {b 1.15 0}} {} {{0.25 10.335 1.15 10.625}} {{m 0.7 10.48 0.7 10.48}}}
+
+# strings of the sizes: a segment of 20 um, three of 30 and four of 40
+set strings {
+    RS {model rppd w 0.5 l 20 b 0 m 1}
+    ROA {model rppd w 0.5 l 30 b 0 m 1}
+    ROB {model rppd w 0.5 l 30 b 0 m 1}
+    ROC {model rppd w 0.5 l 30 b 0 m 1}
+    REA {model rppd w 0.5 l 40 b 0 m 1}
+    REB {model rppd w 0.5 l 40 b 0 m 1}
+    REC {model rppd w 0.5 l 40 b 0 m 1}
+    RED {model rppd w 0.5 l 40 b 0 m 1}
+    REX1 {model rppd w 0.5 l 40 b 0 m 1}
+}
+
+test segments-1 "one segment is the string's own name" {
+    lay::segments $strings RS
+} RS
+
+test segments-2 "lettered segments in order, not another string's" {
+    lay::segments [dict merge {RED {} REA {}} $strings] RE
+} {REA REB REC RED}
+
+test segments-3 "a string missing from the sizes" -body {
+    lay::segments $strings RZ
+} -returnCodes error -result {no device RZ or RZA in the sizes}
+
+test fold-1 "one segment runs from its first net up to its last" {
+    lay::fold $strings RS rs a b 20
+} {{RS 0.5 20 a b}}
+
+test fold-2 "an odd count turns twice and ends at the top" {
+    lay::fold $strings {ROA ROB ROC} ro a b 30
+} {{ROA 0.5 30 a ro_1} {ROB 0.5 30 ro_2 ro_1} {ROC 0.5 30 ro_2 b}}
+
+test fold-3 "an even count ends at the bottom" {
+    lmap spec [lay::fold $strings {REA REB REC RED} re a b 40] { lrange $spec 3 4 }
+} {{a re_1} {re_2 re_1} {re_2 re_3} {b re_3}}
+
+test fold-4 "a segment just longer than the block is refused by name" -body {
+    lay::fold $strings {REA REB} re a b 39.99
+} -returnCodes error -result {REA is 40 um long, more than the 39.99 um that the resistor block holds}
+
+test fold-5 "a segment missing from the sizes" -body {
+    lay::fold $strings {ROA ROZ} ro a b 30
+} -returnCodes error -result {no device ROZ in the sizes}
 
 test resistors-2 "a net that leaves the block keeps its pins" -setup fresh -body {
     lassign [lay::resistors 0 0 {{RA 0.5 10 a m} {RB 0.5 10 b m}} 0.4 {a b m}] lower upper

@@ -171,7 +171,7 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
         [dict size [dict get $sizes gm_cell devices]] [lrange [dict keys [dict get $sizes gm_cell devices]] 0 14] \
         [dict size [dict get $sizes bias devices]] \
         [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
-} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 88 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
+} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 94 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
 
 # The benches' nodesets against an operating point of the extracted cell
 # with wire resistance at tt (the gmphase deck of signoff sim at code 0,

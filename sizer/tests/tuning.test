@@ -113,7 +113,36 @@ test tuning-4.3 {the array's devices} -body {
     set bits [dict get $design bits]
     list [dict get $bits 0 kind] [dict get $bits 0 segments] [dict get $bits 2 segments] \
         [dict get $bits 6 ng] [dict get $bits 3 ng] [dict get $design main ng]
-} -result {shunt 4 2 16 2 18}
+} -result {shunt 6 2 16 2 18}
+
+# Every segment no longer than the resistor block holds: at 94.8 um bit 0
+# keeps six segments of 94.8 um, at 94.79 it takes a seventh; bit 2 keeps
+# two of 91.56 um at 91.56 and takes three at 91.55, as bit 3 takes two.
+proc counts {max} {
+    set design [tuning::design $::tables [dict replace $::spec string_max_um $max] $::passives $::sizes $::currents $::factors]
+    lmap k {0 1 2 3} { list [dict get $design bits $k segments] [dict get $design bits $k r_l] }
+}
+
+test tuning-4.6 {bit 0's segments just inside the block} -body {
+    lindex [counts 94.8] 0
+} -result {6 94.8}
+
+test tuning-4.7 {bit 0's segments just past the block} -body {
+    lassign [lindex [counts 94.79] 0] count length
+    list $count [expr {$length <= 94.79}]
+} -result {7 1}
+
+test tuning-4.8 {the pairs' strings just inside and just past the block} -body {
+    list [lmap bit [lrange [counts 91.56] 2 3] {lindex $bit 0}] [lmap bit [lrange [counts 91.55] 2 3] {lindex $bit 0}]
+} -result {{2 1} {3 2}}
+
+test tuning-4.9 {a block too short for any count of segments} -body {
+    counts 5
+} -returnCodes error -match glob -result {string_max_um: the string of bit 0 needs more than 26 segments of at most 5 um*}
+
+test tuning-4.10 {a long block keeps the first cut's counts} -body {
+    lmap bit [counts 1000] {lindex $bit 0}
+} -result {4 2 2 1}
 
 # bit 3 is 8 of the 121 steps of the nominal cell: 91.8 x 8 / 121 = 6.07 um,
 # its tail 48 x 8 / 121 = 3.17 um and 120 uA x 8 / 121 = 7.93 uA

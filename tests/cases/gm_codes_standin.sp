@@ -29,6 +29,18 @@ Rcmc cmc vss 1k
 * the quad's tails, which the benches' nodesets name
 Rqa qa vss 1meg
 Rqb qb vss 1meg
+* the pair's sources, the common-mode amplifier's nodes and the shunts'
+* ends, which the benches' nodesets name, held at 0
+Rsp sp vss 1meg
+Rtail tail vss 1meg
+Rsn sn vss 1meg
+Rc1 c1 vss 1meg
+Rc2 c2 vss 1meg
+Rcmx cmx vss 1meg
+Rxp0 xp0 vss 1meg
+Rxn0 xn0 vss 1meg
+Rxp1 xp1 vss 1meg
+Rxn1 xn1 vss 1meg
 * the array's nodes, which the benches' nodesets name, held at 0
 Rta2 ta2 vss 1meg
 Rsap2 sap2 vss 1meg

@@ -1,0 +1,5 @@
+* two rppd segments of 12 um in series from a to b, one short of the folded string
+.subckt fold a b
+XR1 a n1 sub rppd w=0.5u l=12u
+XR2 n1 b sub rppd w=0.5u l=12u
+.ends

@@ -21,9 +21,9 @@ namespace eval bias {
     # below the middle are the upper ones turned about the centre.
     variable source_plan {
         {MPV MPA}
-        {MPB MU4 MP0}
-        {MU3 MU2 MU1 MP0}
-        {MU0 MP0}
+        {MPB MP0}
+        {MU3 MP0}
+        {MU0 MU4 MU2 MU1}
     }
 }
 
@@ -547,7 +547,7 @@ foreach name $stripes {
 }
 set r_cell [lay::resistor $r_width $r_length]
 set head [expr {$r_length / 2.0 + 0.24}]
-set y_stripe0 [expr {$array_bottom - 2.5}]
+set y_stripe0 [expr {$array_bottom - 1.0}]
 proc stripe_y {index} {
     expr {$::y_stripe0 - $index * $::stripe_pitch}
 }

@@ -457,11 +457,13 @@ set array_right [tcl::mathfunc::min {*}[lmap row $source_rows {dict get $row rig
 set array_x2 [tcl::mathfunc::max {*}[lmap row $source_rows {dict get $row x2}]]
 set array_bottom [dict get [lindex $source_rows end] bottom]
 
-# the sources' trunks over the array, inside every row
-set array_trunks {vcm vbp vqa vqb du0 du1 du2 du3 du4}
+# The sources' trunks run over the array, inside every row; vcm's at the
+# left end, where the string's top comes up.
+set array_trunks {vbp vqa vqb du0 du1 du2 du3 du4}
 foreach net $array_trunks i [lsearch -all $array_trunks *] {
     lay::trunk $net [expr {$array_right - 1.0 - 0.8 * $i}]
 }
+lay::trunk vcm [expr {$array_left + 1.0}]
 
 # switches and inverters
 set logic_finger [size MSA0 w]
@@ -533,7 +535,7 @@ foreach net $logic_trunks i [lsearch -all $logic_trunks *] {
 }
 
 # vcm string under the array: nine stripes with a dummy at each end, the
-# chain folded so that stripe k meets stripe k + 1 on the left when k is odd
+# chain folded so that stripe k meets stripe k + 1 on the right when k is odd
 set stripes {}
 for {set k 1} {$k <= 9} {incr k} { lappend stripes RVB$k }
 set last [llength $stripes]
@@ -552,10 +554,10 @@ proc stripe_y {index} {
     expr {$::y_stripe0 - $index * $::stripe_pitch}
 }
 
-set x_vss [expr {[lindex $source_well 0] + 0.2}]
-set head_left [expr {$x_vss + 1.2}]
+set head_left [expr {[lindex $source_well 0] + 0.2}]
 set x_div [expr {$head_left + $head}]
 set head_right [expr {$x_div + $head}]
+set x_vss [expr {$head_right + 0.8}]
 set index 0
 foreach name [concat DV1 $stripes DV2] {
     box values $x_div [stripe_y $index] $x_div [stripe_y $index]
@@ -571,36 +573,31 @@ for {set index 0} {$index <= $last + 1} {incr index} {
     }
 }
 for {set k 1} {$k < $last} {incr k} {
-    set x [expr {$k % 2 ? $head_left : $head_right}]
+    set x [expr {$k % 2 ? $head_right : $head_left}]
     lay::rect metal1 [expr {$x - 0.145}] [stripe_y [expr {$k + 1}]] [expr {$x + 0.145}] [stripe_y $k]
 }
 
-# the string's top runs on metal3 over the string to the vcm trunk
-set x_out [expr {$head_right + 1.0}]
 set y_top [stripe_y 1]
-lay::rect metal1 $head_right [expr {$y_top - 0.15}] [expr {$x_out + 0.2}] [expr {$y_top + 0.15}]
-lay::via 1 3 $x_out $y_top
-lay::strap vcm $y_top [expr {$x_out - 0.3}] [expr {$x_out + 0.3}]
+lay::via 1 3 $head_left $y_top
+lay::strap vcm $y_top [expr {$head_left - 0.3}] [expr {$head_left + 0.3}]
 
-# vss and the dummies to a metal1 bar on the left
+# vss and the dummies to a metal1 bar on the right
 foreach index [list 0 $last [expr {$last + 1}]] {
     set y [stripe_y $index]
-    lay::rect metal1 [expr {$x_vss - 0.15}] [expr {$y - 0.15}] $head_left [expr {$y + 0.15}]
+    lay::rect metal1 $head_right [expr {$y - 0.15}] [expr {$x_vss + 0.15}] [expr {$y + 0.15}]
 }
 foreach index [list 0 [expr {$last + 1}]] {
     set y [stripe_y $index]
     lay::rect metal2 [expr {$head_left - 0.18}] [expr {$y - 0.15}] [expr {$head_right + 0.18}] [expr {$y + 0.15}]
 }
 
-# Reference and trim diodes right of the string, under the inverters. Their
-# lanes run left over the string to the array's trunks, so they stay below
-# the string's top, whose strap runs the same way.
+# reference and trim diodes right of the string, under the inverters
 set n_rows [list \
     reference [list $reference_items {iref} vss {iref vbp}] \
     diodes [list $diode_items {vqa vqb} vss {vqa vqb}]]
 set n_width [bias::widest $n_rows]
-set x_n [expr {max($x_logic, $x_out + 1.0 + $bias::tap_reach + $n_width / 2.0)}]
-set n_top [expr {min([dict get $logic bottom] - 0.6, $y_top - 0.6)}]
+set x_n [expr {max($x_logic, $x_vss + 1.0 + $bias::tap_reach + $n_width / 2.0)}]
+set n_top [expr {[dict get $logic bottom] - 0.6}]
 set n_column [bias::column $n_rows $n_top $x_n]
 set n_x2 [tcl::mathfunc::max {*}[lmap name {reference diodes} {dict get $n_column $name x2}]]
 
@@ -626,10 +623,10 @@ lay::rect via5 [expr {$x_cap_via - 0.31}] [expr {$y_vcm - 0.31}] [expr {$x_cap_v
 lay::strap vcm $y_vcm [expr {$x_cap_via - 0.3}] [expr {$x_cap_via + 0.3}] metal5
 
 # the guard ring round everything
-set ring_left [expr {min([lindex $source_well 0], $x_vss) - 2.0}]
-set ring_right [expr {max([lindex $logic_well 2], $content_right) + 2.0}]
-set ring_bottom [expr {$content_bottom - 2.0}]
-set ring_top [expr {max([lindex $source_well 3], [lindex $logic_well 3]) + 3.0}]
+set ring_left [expr {min([lindex $source_well 0], $head_left - 0.2) - 1.2}]
+set ring_right [expr {max([lindex $logic_well 2], $content_right) + 1.2}]
+set ring_bottom [expr {$content_bottom - 1.2}]
+set ring_top [expr {max([lindex $source_well 3], [lindex $logic_well 3]) + 2.2}]
 set ports {iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
 lay::join_trunks $ports [expr {$ring_top - 1.0}]
 

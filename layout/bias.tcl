@@ -12,7 +12,7 @@ namespace eval bias {
     variable tap_gap 1.0
     variable tap_reach 1.2
     variable lane_drop 1.0
-    variable stripe_pitch 1.5
+    variable stripe_pitch 1.2
     variable bits 5
     variable row_gap 0.6
 

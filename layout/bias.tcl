@@ -270,9 +270,9 @@ proc bias::shares {plan counts} {
     return $units
 }
 
-# Row NUMBER (1 at the top) of the array from the UNITS of its NAMES: each source in two
-# halves mirrored about the row's centre, sources outermost, the first of
-# the plan at the ends; the middle row's centre source whole between them.
+# Row NUMBER (1 at the top) of the array from the UNITS of its NAMES: each
+# source in two halves mirrored about the row's centre, sources outermost,
+# the first name at the ends; the middle row's CENTRE source whole between.
 proc bias::source_row {names units number drains unit {centre ""}} {
     set left {}
     set right {}
@@ -414,7 +414,8 @@ set widest [tcl::mathfunc::max {*}[lmap {r items} $source_items {
 }]]
 for {set r 0} {$r < $row_count} {incr r} {
     set items [dict get $source_items $r]
-    set extra [expr {int(($widest - [bias::width [concat [list $single] $items [list $single]]]) / $pitch + 1e-6)}]
+    set width [bias::width [concat [list $single] $items [list $single]]]
+    set extra [expr {int(($widest - $width) / $pitch + 1e-6)}]
     if {$r == $middle} {
         set extra [expr {$extra - $extra % 2}]
         lassign [list [expr {$extra / 2}] [expr {$extra / 2}]] left right

@@ -62,19 +62,6 @@ proc bias::dummy {name like finger tie {count 1}} {
         w [expr {$finger * $count}] tie $tie
 }
 
-# split NAME into halves that sit mirrored about the centre of a row of
-# UNIT fingers, sources outermost; a device of one finger stays whole
-proc bias::split {name unit gate drain supply} {
-    set total [fingers $name $unit]
-    lassign [halves $total] left right
-    if {$left == 0} {
-        return [list {} [piece $name $total $total $gate [list $supply $drain]]]
-    }
-    set mirrored [expr {$right % 2 ? [list $drain $supply] : [list $supply $drain]}]
-    list [piece $name $left $total $gate [list $supply $drain] a] \
-        [piece $name $right $total $gate $mirrored b]
-}
-
 # NAME in its sized fingers as two halves, the right one mirrored when odd
 # so that sources stay outermost; one finger is no half and stays whole
 proc bias::sized {name gate pair} {

@@ -284,25 +284,6 @@ test fingers-3 "a width under half a unit is still one finger" -setup {
     bias::fingers TEST 0.5
 } -output {*drawn as 1 fingers of 0.2 um*} -match glob -result 1
 
-test split-1 "an odd right half is mirrored, sources outermost" -setup {
-    dict set ::devices TEST {model sg13_hv_pmos w 2.5 l 2}
-} -body {
-    lassign [bias::split TEST 0.5 vbp vqa vdd] left right
-    list [dict get $left nf] [dict get $left columns] [dict get $right nf] [dict get $right columns]
-} -result {2 {vdd vqa vdd} 3 {vqa vdd vqa vdd}}
-
-test split-2 "a device of one finger stays whole" -body {
-    lassign [bias::split MU0 0.5 vbp du0 vdd] left right
-    list $left [dict get $right name] [dict get $right nf] [dict get $right w]
-} -result {{} MU0 1 0.5}
-
-test split-3 "halves carry their share of the width" -setup {
-    dict set ::devices TEST {model sg13_hv_pmos w 8 l 2}
-} -body {
-    lassign [bias::split TEST 0.5 vbp vbp vdd] left right
-    list [dict get $left name] [dict get $left w] [dict get $right name] [dict get $right w]
-} -result {TESTa 4.0 TESTb 4.0}
-
 test row-1 "a column whose net has no lane" -setup {
     dict set ::devices TEST {model sg13_hv_nmos w 1 l 2 ng 1}
 } -body {

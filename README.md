@@ -9,7 +9,7 @@ The first blocks through the whole chain are gm_cell, the filter's transconducto
 | command | what it does |
 | --- | --- |
 | `make` | builds the parameter file, the netlists, the layouts and the check copies of the sizer and the annotator, runs `signoff run signoff/bpf.toml`, then `make proof` |
-| `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures, EXTBlock step, the measurements of the gm, gmcm, gmswing, gmnoise, gmphase, gmtone, gmtone0, tune, tunemc, trim and newton benches on stand-in cells, and the script that counts the operating points that Newton did not reach alone, with one bit of the bias cell on the kit's models) |
+| `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures with a netgen comparison of a folded rppd string, the wiring-capacitance script, EXTBlock step, the measurements of the gm, gmcm, gmswing, gmnoise, gmphase, gmtone, gmtone0, tune, tunemc, trim and newton benches on stand-in cells, and the script that counts the operating points that Newton did not reach alone, with one bit of the bias cell on the kit's models) |
 | `make models` | runs models/sweep.sp at the three locked corners and rewrites the gm/ID tables models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl |
 | `make size` | runs the sizer on specs/bpf.tcl, which rewrites sizes/bpf.tcl and writes build/sizer/predictions.tcl |
 | `make specs` | runs the sizer on the other specifications of tests/cases (spec_*.tcl) and holds each gm_cell it sizes to DRC and LVS |
@@ -17,6 +17,7 @@ The first blocks through the whole chain are gm_cell, the filter's transconducto
 | `make record-proof` | after a whole `signoff run signoff/bpf.toml` on a committed tree, writes the gm bench's figures of that run to doc/proof/figures.csv |
 | `make annotate` | writes the sizes of sizes/bpf.tcl into the device attributes of xschem/*.sch |
 | `make benches` | netlists the testbench schematics over the committed decks in benches/ |
+| `tclsh layout/netcap.tcl NETLIST NET...` | prints the wiring capacitance of each net in an extracted netlist, such as build/signoff/bpf/netlists/gm_cell.spice after a sign-off run |
 | `signoff sim signoff/hand.toml gm_op --schematic` | prints the operating point of gm_cell's devices, which the hand calculations of the gm_cell notes use |
 
 Sizes live in sizes/bpf.tcl only, and the sizer writes the whole file. The annotator copies the device sizes into the schematics, the layout generators and the benches read them directly, and `[[rebuilt]]` entries of signoff/bpf.toml hold the committed tables, sizes, schematics and decks equal to what the tools write now. After a change of the specification, run `make size annotate`; after a change of sizes or of a testbench, run `make annotate benches`; then commit the result.
@@ -30,7 +31,7 @@ Only a `signoff` run whose last line reads SIGNOFF PASS is signed off. SIGNOFF O
 | xschem | 3.4 (3.4.7 here) | machine image; Debian 13 serves only 3.4.4 | on the path; `xschem --version` names V3.4 |
 | ngspice | 45 | machine image; Debian 13 serves only 44.2 | on the path; `ngspice -v` names ngspice-45 |
 | Magic | 8.3 (8.3.629 here) | machine image; Debian 13 has no package | on the path; `magic --version` starts with 8.3 |
-| netgen | 1.5 (1.5.321 here) | machine image, used by signoff | on the path; `netgen -batch quit` opens with Netgen 1.5 |
+| netgen | 1.5 (1.5.321 here) | machine image, used by signoff and by layout/tests/fold.test | on the path; `netgen -batch quit` opens with Netgen 1.5 |
 | KLayout | 0.30 (0.30.8 here), with the kit's decks | machine image; the Python module klayout.db is used from `$PYTHON_EXE` (0.30.12 in /opt/eda/bin/python here), or from python3 when it is unset (0.30.8 here) | on the path; `klayout -v` names KLayout 0.30; the klayout.db module of `$PYTHON_EXE`, or of python3, reports a version 0.30, which `.ci/run` prints |
 | signoff | 1.6 (1.6c here) | machine image; the project's sign-off command | on the path; `signoff --version` names signoff 1.6 |
 | tclsh | 8.6, with its tcltest 2 | Debian package tcl | on the path; the version is not checked |

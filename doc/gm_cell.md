@@ -14,7 +14,7 @@ The tuning code tune0 to tune6 (3.3 V logic, static) sets the transconductance i
 
 | bit | circuit | weight in steps |
 | --- | --- | --- |
-| 0, 1 | a string of four (bit 0) or two (bit 1) rppd segments across each degeneration resistor, from the source node through the switch MXP/MXN (gate tune0 or tune1) to the tail node | 1, 2 |
+| 0, 1 | a string of six (bit 0) or three (bit 1) rppd segments across each degeneration resistor, from the source node through the switch MXP/MXN (gate tune0 or tune1) to the tail node | 1, 2 |
 | 2 to 6 | a copy of the input pair (MAPk, MANk with RAPk, RANk) scaled by its weight, its tail MTAk behind the switch MSAk (gate tunek) | 4, 8, 16, 32, 64.75 |
 
 The pairs of bits 2 to 6 share the outputs, the loads and the common-mode amplifier of the input pair. A pair that is off has no tail current, so it adds only the capacitance of its drains. Bits 0 and 1 switch resistance instead of a pair, because a degenerated pair of one or two steps needs 0.3 to 0.4 MΩ in each leg, and the capacitance of that much rppd raised the Gm of such a pair by 15% at 10 MHz in the first cut (a hand deck of the schematic, not kept). A string lowers the degeneration of the input pair by the conductance that adds one or two steps. The switch sits at the source end of its string, so that an open string leaves no capacitance on the source node. Bit 6 leads the sum of the others by three quarters of a step, so that mismatch must take away that much before the code 63 to 64 goes backwards. With half a step, as at commit 38ec38f, one of the 30 mismatch samples of the tunemc bench stepped back by 0.063% at that code once wire resistance was extracted (the whole sign-off run of the working tree before commit 0b5788c, the same design files but the margins); the input pair's share went from 72 to 74 steps in the same change, for the largest step over mismatch (1.515% then).
@@ -150,26 +150,26 @@ The filter draws at most the specification's 2.5 mA at each corner's code. By th
 | gm_code_min_mc, gm_code_max_mc, gm_step_mc, gm_monotonic_mc | tunemc | as above | tt, 30 mismatch samples |
 | trim_step, trim_monotonic | trim.trim_step_max_deg, trim.trim_step_min_deg | at most 0.1°, at least 0 | every corner |
 
-The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. Every own row is met in the run above.
+The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layout with wire resistance, in which every own row is met; the tuning and trim tables further down are those of the run at commit 9cb2476, on the layout before it.
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| Gm at 10 MHz at the nominal code, gm_us (uS) | 99.55 | 88.42 | 113.29 |
-| error against 100 uS (%) | −0.45 | −11.58 | 13.29 |
-| phase of Gm (deg) | −0.96 | −1.03 | −0.90 |
-| integrator phase error at trim code 13, phase_error_deg (deg) | −0.02 | −0.01 | 0.16 |
-| rout_diff_kohm (kΩ) | 563 | 518 | 498 |
-| rout_cm_kohm (kΩ) | 9.47 | 10.92 | 8.20 |
-| cm_swing_limit_v (V, differential, gmswing) | 1.111 | 1.102 | 0.865 |
-| vn_nv at 10 MHz (nV/√Hz, gmnoise) | 20.52 | 23.74 | 17.09 |
-| cell supply current idd_ua (uA) | 182.9 | 181.4 | 185.5 |
-| output common-mode error cm_error_mv (mV) | 3.5 | 2.4 | 10.4 |
+| Gm at 10 MHz at the nominal code, gm_us (uS) | 99.57 | 88.43 | 113.33 |
+| error against 100 uS (%) | −0.43 | −11.57 | 13.33 |
+| phase of Gm (deg) | −1.03 | −1.11 | −0.96 |
+| integrator phase error at trim code 13, phase_error_deg (deg) | −0.08 | −0.08 | 0.12 |
+| rout_diff_kohm (kΩ) | 563 | 520 | 498 |
+| rout_cm_kohm (kΩ) | 9.45 | 10.91 | 8.19 |
+| cm_swing_limit_v (V, differential, gmswing) | 1.112 | 1.105 | 0.865 |
+| vn_nv at 10 MHz (nV/√Hz, gmnoise) | 20.51 | 23.72 | 17.07 |
+| cell supply current idd_ua (uA) | 182.9 | 181.5 | 185.5 |
+| output common-mode error cm_error_mv (mV) | 3.5 | 2.3 | 10.4 |
 | vcm from the bias cell (V) | 1.812 | 1.985 | 1.648 |
-| Gm at 1.4 V and 2.3 V of input common mode against Gm at vcm (%, gmcm) | −1.75, +1.10 | −2.68, +0.80 | −0.97, +1.01 |
-| IIP3 at 50 mV a tone, iip3_dbv (dBV) | 7.41 | 8.10 | 6.86 |
-| its margin over the sizer's 6.48 dBV (dB) | 0.93 | 1.62 | 0.37 |
-| IIP3 with every array pair off, margin (dB, gmtone0) | 1.08 | 1.75 | 0.53 |
-| peaking of the common-mode loop with 0.62 pF of Ca (dB) | 0.20 | 0.18 | 0.22 |
+| Gm at 1.4 V and 2.3 V of input common mode against Gm at vcm (%, gmcm) | −1.75, +1.34 | −2.68, +0.80 | −0.98, +1.06 |
+| IIP3 at 50 mV a tone, iip3_dbv (dBV) | 7.41 | 8.10 | 6.85 |
+| its margin over the sizer's 6.48 dBV (dB) | 0.92 | 1.61 | 0.37 |
+| IIP3 with every array pair off, margin (dB, gmtone0) | 1.07 | 1.74 | 0.52 |
+| peaking of the common-mode loop with 0.62 pF of Ca (dB) | 0.19 | 0.17 | 0.21 |
 
 gm_error holds at ff_cold with 1.7 points to spare. The Gm of the cell at one fixed code spreads from −11.6% to +13.3% over the corners, against −12.7% to +11.1% for the cell before the array. In the layout run before the vcm string (commit d150efd, vcm a fixed part of the supply) it was +16.05% at ff_cold: the string lowers vcm, and with it the input common mode, by 0.26 V there. With wire resistance Gm at tt reads 99.55 uS and its phase −0.96°, against 100.77 uS and −0.88° with capacitance alone (−1.2%; the gm bench of the same commit under `signoff sim` with parasitics "c", as in the CI time record). The IM3 slope is no longer run; it was 3.04 to 3.06 in the run at 38ec38f and 3.05 at tt with wire resistance in a `signoff sim` of the gmtone bench before its second tone level was dropped. The sizer's device stage found no pair within the current budget whose predicted spread stays inside 13%.
 
@@ -255,13 +255,29 @@ The noise referred to the differential input is NEF × 8kT / Gm with NEF = Gm (R
 
 ## Layout
 
-layout/gm_cell.tcl draws gm_cell from the kit's Magic device generators with the sizes of sizes/bpf.tcl. From bottom to top: the tail row (MQA, MCT1, MT, MCT2, MQB between dummies, on the substrate ring), the row of the array's tails with their switches, the row of feedforward sinks with the switches of bits 0 and 1, the input pair in common centroid (A B B A) with dummies, two rows of the array's pairs and the trim quad (each bit A B B A, the quad MQ1 MQ2 MQ3 MQ4 | MQ4 MQ3 MQ2 MQ1), the common-mode amplifier, the loads with their n-well tap, and CQ1 above CQ2. Every nMOS row sits on its own substrate tie strip, which keeps every nMOS within the 20 um of a tie that the kit's LU.b rule allows. All rppd stripes form one block left of the rows, one group a bit, P mirrored by N, with the near head of each group level with its sources' strap, so that the source nodes stay short: the extracted source nodes of the array carry 7 to 12 fF, sp and sn about 20 fF (capacitance summed from the extracted netlist at the layout's merge, 61cdabc). Nets between rows run on metal4 trunks in channels beside the rows, and the resistor block reaches its trunks on metal5. Ports are labelled on metal in the top cell.
+layout/gm_cell.tcl draws gm_cell from the kit's Magic device generators with the sizes of sizes/bpf.tcl. From bottom to top: the tail row (MQA, MCT1, MT, MCT2, MQB between dummies, on the substrate ring), the array's tails with their switches in two rows no wider than the tail row, the row of feedforward sinks with the switches of bits 0 and 1, the input pair in common centroid (A B B A) with dummies, the rows of the array's pairs and the trim quad (each bit A B B A, the quad MQ1 MQ2 MQ3 MQ4 | MQ4 MQ3 MQ2 MQ1) no wider than the input pair's row, the common-mode amplifier, and the loads with their n-well tap. CQ1 and CQ2 lie over the right end of the switch rows: their plates are on metal5 and above, clear of the rows' metal, and the nets beneath them are static. Every nMOS row sits on its own substrate tie strip, which keeps every nMOS within the 20 um of a tie that the kit's LU.b rule allows. Nets between rows run on metal4 trunks in channels beside the rows.
 
-layout/bias.tcl draws the bias cell: the pMOS sources of the DAC and MPV in one row of 0.5 um unit fingers, each device halved about the row's centre so that all share one centroid, the switches and inverters in their own rows, MR and MN1 and the diodes MDA and MDB (A B B A) in nMOS rows, the vcm string as nine equal stripes with a dummy at each end, and CV.
+The rppd strings form one resistor block left of the trunks, of stripes of one width side by side with a dummy stripe at each side, tied to the ring. Each string is cut into segments no longer than the block holds (string_max_um, 100 um, which the sizer writes to sizes/bpf.tcl), and lay::fold of layout/lib.tcl turns it at alternate ends, so that an even count ends at the bottom and an odd one at the top; a segment longer than the block is refused with its name. The series joints are metal1 between neighbouring heads and carry a label of the joint's net (xp0_1 and so on), so that the extracted netlist names them. Each group of stripes, one a bit with P mirrored by N, sits with its near heads level with its sources' strap in the rows, but never so high that its stripes reach above the rows, and reaches its trunks on metal5.
 
-| cell | area (um²) | run |
+The table compares the layout before the compact one (the whole `signoff run signoff/bpf.toml` at commit 9cb2476, whose GDS is that of commit e843f50) with this one (the whole run at commit 85699b6). The wiring capacitance of a net is the sum of every extracted capacitor with one end on it, from the netlist with wire resistance that signoff extracts (layout/netcap.tcl on build/signoff/bpf/netlists/gm_cell.spice, the one before from the same run on a worktree at commit e843f50).
+
+| figure | before | after |
 | --- | --- | --- |
-| gm_cell | 31583 | the whole `signoff run signoff/bpf.toml` at commit 38ec38f |
-| bias | 25992 | the same |
+| gm_cell bounding box (um) | 160.6 x 195.2 | 143.8 x 143.6 |
+| gm_cell area, signoff's gm_cell.area_um2 (um²) | 31546 | 20802 |
+| bias cell area, bias.area_um2 (um²) | 25992 | 5849 |
+| wiring on sp, sn (fF) | 22.9, 25.1 | 21.8, 23.8 |
+| wiring on sap2, san2 (fF) | 7.8, 8.0 | 17.1, 16.0 |
+| wiring on sap3, san3 (fF) | 9.1, 8.7 | 19.6, 23.5 |
+| wiring on sap4 to san6 (fF) | 9.7 to 14.4 | 9.3 to 13.9 |
+| wiring on xp0, xn0, xp1, xn1 (fF) | 8.9 to 9.4 | 9.2 to 10.6 |
+| Gm at tt, gm_us (uS) | 99.55 | 99.57 |
+| phase of Gm at tt (deg) | −0.96 | −1.03 |
+| integrator phase error at tt, phase_error_deg (deg) | −0.02 | −0.08 |
+| largest step over mismatch, gm_step_mc (%) | 1.508 | 1.498 |
 
-Both cells are clean in DRC, LVS and extraction in the run above. The bias cell's source row of 121 fingers sets its width and leaves about 150 um by 45 um empty beneath it. Magic writes rppd without the EXTBlock layer, so layout/extblock.py adds it to the GDS, 0.18 um round the resistor's poly, and joins it across gaps narrower than its least space.
+gm_cell misses the 12,000 um² that its compact layout was aimed at. The rows are mostly channels: every row carries its tracks beneath it at 0.75 um pitch (2.25 um for the sources' tracks, against their coupling), and the 46 trunks beside the rows take 37 um of the width, as much as the resistor block and more than the widest row of devices. A layout at that target would need the trunks moved over the rows and the channels shared between rows, which this generator does not do. The strings of bits 2 and 3 (93 um segments) no longer reach up to their sources' straps, because their groups stop at the top of the rows, so their sources carry 8 to 15 fF more wiring than before, above the 15 fF that the sizer's trim model counts on each source node. The phase of Gm at tt moved by 0.07°, and the trim's largest lag at tt now lies 0.32° below the sizer's (a listed miss of the proof). The largest step over mismatch fell back under its limit, by 0.002 points.
+
+layout/bias.tcl draws the bias cell compact: the DAC's pMOS sources and MPV in seven rows of 0.5 um unit fingers, each row below the middle the row above it turned about the array's centre, so that every source shares one centroid in x and in y, with MU0 at the centre and a dummy at each row's end; the vcm string under the array as nine equal stripes with a dummy at each side; the switches, inverters, reference and diodes at the right, and CV over them.
+
+Both cells are clean in DRC, LVS and extraction with wire resistance in the run at commit 85699b6. Magic writes rppd without the EXTBlock layer, so layout/extblock.py adds it to the GDS, 0.18 um round the resistor's poly, and joins it across gaps narrower than its least space.

@@ -217,7 +217,7 @@ sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device 
 
 1. Steps and nominal code. The input pair keeps N steps of the code's least step, with N the least whole number above 100 / tune_step_pct times 1 + tune_margin (74 for the locked specification with its margin of 10%; 72 with the 8% that it held up to commit 0b5788c). The device stage's Gm at each corner against tt gives the fastest and slowest corner (ff_cold 1.135, ss_hot 0.888 at tt's code). Of the codes c from 0 to the top, the one whose total N + c leaves the best least margin at both ends, the lowest code under tune_low and the highest above tune_high at every corner, is the nominal code (49). N + c steps are then the device stage's cell.
 2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away that much (three quarters of a step in the locked specification, half a step up to commit 0b5788c) before the code 63 to 64 goes backwards. With wire resistance extracted, one of the 30 mismatch samples of the tunemc bench went backwards by 0.063% there at the old margins, and the largest step reached 1.515%; at 10% and three quarters of a step the device stage keeps the same cell, and 12% would leave it no span.
-3. Bits 0 and 1. Each is a string of rppd segments (four and two) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
+3. Bits 0 and 1. Each is a string of rppd segments (six and three for the locked specification) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
 4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
 5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, then 32, 16, 128 or 256 if none fits) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
 6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
@@ -228,10 +228,18 @@ The device stage checks the headroom of every device at each corner's vcm. Two e
 
 `make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff. spec_10m7.tcl asks trim_x 0.3, because at 250 uS no quad within the search reaches ±1° at 0.2; the sizer then finds the trim only for a tail of 120 uA, far below what the spec's 6 mA would allow, which shows that the trim's search is narrow for cells of large Gm.
 
+### Resistor block
+
+Every rppd string of gm_cell is cut into segments no longer than string_max_um (100 um in specs/bpf.tcl), the height of the stripes that the cell's resistor block holds; the sizer writes it into the gm_cell section for the layout. A shunt string of bit 0 or 1 takes one more segment at a time from its first-cut count (four and two) and is solved again, with every segment's end resistance and capacitance, until its segments fit; a pair's string of bit 2 up is its resistance split into the least count of equal segments that fit (two for bit 2, one above). A string that would need more than 26 segments (the letters of its devices' names) is refused, and so is any other rppd of the cell that is longer than the block. For the locked specification bit 0 takes six segments of 97.03 um in place of four of 145.5 um and bit 1 three of 94.22 um in place of two of 141.45 um (`make size` at commit 58d0d2a); the other strings keep their counts.
+
+### Area of the filter
+
+An estimate from the compact cells and the sizer's capacitor arrays, before any filter layout exists: the filter needs 11 gm_cells and its bias cell, the replica two gm_cells and its own bias cell, 13 x 20802 + 2 x 5849 = 282,100 um² by the areas of the whole sign-off run at commit 85699b6. The capacitors are drawn as arrays of 4.7 um cmim units with a ring of dummies (sizes/bpf.tcl): both Ca of every node, each Cb, and both capacitors of every coupling make 1469 unit places in the filter and 304 in the replica's resonator, which at a pitch of 5.9 um (the unit and 0.6 um of bottom plate each side) take 51,100 um² and 10,600 um². The total is about 344,000 um², 69% of the specification's stretch row of 0.5 mm² for the filter, with the routing between cells, the input path and the guard rings not counted. The bare cmim area of the filter's capacitors without dummies and spacing is the sizer's cap_area_um2 (15,804 um²).
+
 ## Proof
 
 `make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmnoise, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 9cb2476, with wire resistance, whose verdict was OPEN, and its misses (the noise excess factor and the output resistance at every corner, which the sizer predicts for the cell before the array, and the trim's lags at ss_hot) stand in signoff/pending. The filter's rows beside their benches are not built (plan:proof).
 
 ## Tests
 
-The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the device stage (the pair's figures, rppd and cmim by hand, fingers at the lanes' limit, the worst corner and the tightest device in both orders, the headroom just past its limit, the cmim arrays, the hand first cut through the model against its benches, and each refusal), the recording and judging of the proof's figures (distances just inside and past each limit on both sides, a garbled, truncated or unnamed file, listed and unlisted misses), the whole run with its refusals and with measured figures, the ngspice cross-check, and the tuning array and trim (tuning.test and trim.test: the input pair's share and the nominal code by hand, the corners in both orders, tune_high just within and just past the span, the step figures of a list with a step of 1.6% and one going backwards, a garbled, single or zero value, the phase error of the quad by hand, trim_step_deg just above and below the sized trim's step, the DAC unit's fallback, and the vcm string). Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.
+The tcltest files in sizer/tests cover the specification reader (each key missing, a value just past each bound, garbled numbers), the kit reader (against own library files in tests/cases and against the kit), the table reader (own small tables in tests/cases, the committed tables, and gm/ID and current density of one nMOS point against an ngspice operating point within 2%), the synthesis (the prototype, the coupling coefficients and Qe of the n = 4 Butterworth at Q = 10 by hand), the nodal model (a complex solve, an RC node and its noise integral, one resonator's edges, the eighth-order edges near 9.54 and 10.55 MHz and fZH near 11.4 MHz), the equations' limits, the device stage (the pair's figures, rppd and cmim by hand, fingers at the lanes' limit, the worst corner and the tightest device in both orders, the headroom just past its limit, the cmim arrays, the hand first cut through the model against its benches, and each refusal), the recording and judging of the proof's figures (distances just inside and past each limit on both sides, a garbled, truncated or unnamed file, listed and unlisted misses), the whole run with its refusals and with measured figures, the ngspice cross-check, and the tuning array and trim (tuning.test and trim.test: the input pair's share and the nominal code by hand, the strings' segment counts with string_max_um just inside and just past a segment's length for a shunt and for a pair, and a block too short for any count, the corners in both orders, tune_high just within and just past the span, the step figures of a list with a step of 1.6% and one going backwards, a garbled, single or zero value, the phase error of the quad by hand, trim_step_deg just above and below the sized trim's step, the DAC unit's fallback, and the vcm string). Runs at orders 4, 6, 8, 10 and 12 hold the count of solved points constant and the elimination steps to no more than in proportion to the order.

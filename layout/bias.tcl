@@ -12,19 +12,8 @@ namespace eval bias {
     variable tap_gap 1.0
     variable tap_reach 1.2
     variable lane_drop 1.0
-    variable stripe_pitch 1.2
+    variable stripe_pitch 1.5
     variable bits 5
-    variable row_gap 0.6
-
-    # The source array's rows above its middle row, top first, then the
-    # middle row, whose first source sits whole at the centre. The rows
-    # below the middle are the upper ones turned about the centre.
-    variable source_plan {
-        {MPV MPA}
-        {MPB MP0}
-        {MU3 MP0}
-        {MU0 MU4 MU2 MU1}
-    }
 }
 
 proc size {name key} {
@@ -57,9 +46,21 @@ proc bias::piece {name count total gate pair {suffix ""}} {
         w $w gate $gate nets {} columns [lay::columns $pair $count]
 }
 
-proc bias::dummy {name like finger tie {count 1}} {
-    dict create name $name model [size $like model] l [size $like l] nf $count \
-        w [expr {$finger * $count}] tie $tie
+proc bias::dummy {name like finger tie} {
+    dict create name $name model [size $like model] l [size $like l] nf 1 w $finger tie $tie
+}
+
+# split NAME into halves that sit mirrored about the centre of a row of
+# UNIT fingers, sources outermost; a device of one finger stays whole
+proc bias::split {name unit gate drain supply} {
+    set total [fingers $name $unit]
+    lassign [halves $total] left right
+    if {$left == 0} {
+        return [list {} [piece $name $total $total $gate [list $supply $drain]]]
+    }
+    set mirrored [expr {$right % 2 ? [list $drain $supply] : [list $supply $drain]}]
+    list [piece $name $left $total $gate [list $supply $drain] a] \
+        [piece $name $right $total $gate $mirrored b]
 }
 
 # NAME in its sized fingers as two halves, the right one mirrored when odd
@@ -108,10 +109,8 @@ proc bias::largest {items} {
 # lay::mos_row draws them; every diffusion column runs down in metal2 through
 # the SUPPLY tap strip, where the supply's columns and the dummies end, to a
 # metal3 lane of its net below. TOP is the highest edge that the row may
-# reach. With BRIDGE, the x of a via stack left of the row, every lane
-# runs on to it and leaves on metal5. Returns the row's extent, its tap and
-# its lowest edge.
-proc bias::row {top x items gates supply lanes {bridge ""}} {
+# reach. Returns the row's extent, its tap and its lowest edge.
+proc bias::row {top x items gates supply lanes} {
     variable tap_reach
 
     set largest [largest $items]
@@ -170,15 +169,7 @@ proc bias::row {top x items gates supply lanes {bridge ""}} {
             error "row at $y: lane $net reaches no column"
         }
         set xs [dict get $reach $net]
-        set from [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
-        set to [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
-        if {$bridge eq ""} {
-            lay::strap $net $lane_y $from $to
-        } else {
-            lay::rect metal3 [expr {$bridge - 0.3}] [expr {$lane_y - 0.15}] $to [expr {$lane_y + 0.15}]
-            lay::via 3 5 $bridge $lane_y
-            lay::strap $net $lane_y [expr {$bridge - 0.3}] [expr {$bridge + 0.3}] metal5
-        }
+        lay::strap $net $lane_y [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
     }
 
     # the well's supply leaves on metal3 from both ends of the tap, where
@@ -195,134 +186,6 @@ proc bias::row {top x items gates supply lanes {bridge ""}} {
         top [expr {$y + [lay::pad_y $largest] + 0.15}] supply $supply
 }
 
-# Units of each source in each row of PLAN, as a dict by row index and
-# name, from COUNTS, the fingers by name. A unit above the middle row is a
-# finger there and one in its mirror row below; a unit of the middle row
-# is a finger each side of the centre. So every source but the centre one
-# needs an even count. A source of several rows fills the shortest first.
-proc bias::shares {plan counts} {
-    set middle [expr {[llength $plan] - 1}]
-    set centre [lindex $plan $middle 0]
-    set places [dict create]
-    foreach row $plan r [lsearch -all $plan *] {
-        foreach name $row {
-            dict lappend places $name $r
-        }
-    }
-    foreach name [dict keys $counts] {
-        if {![dict exists $places $name]} {
-            error "bias: $name has no row in the source plan"
-        }
-    }
-    if {[llength [dict get $places $centre]] != 1} {
-        error "bias: $centre, the centre source, is planned in more than one row"
-    }
-
-    set units [dict create]
-    set length [lrepeat [llength $plan] 0]
-    dict set units $middle $centre [dict get $counts $centre]
-    lset length $middle [dict get $counts $centre]
-    set single [lmap name [dict keys $places] {
-        if {[llength [dict get $places $name]] > 1} continue; set name
-    }]
-    set several [lmap name [dict keys $places] {
-        if {[llength [dict get $places $name]] == 1} continue; set name
-    }]
-    foreach name [concat $single $several] {
-        if {$name eq $centre} continue
-        if {![dict exists $counts $name]} {
-            error "bias: $name is in the source plan but not among the sources"
-        }
-        set count [dict get $counts $name]
-        if {$count % 2} {
-            error "bias: $name has $count fingers, an odd count; only $centre, at the\
-                centre of the array, keeps its centroid with one"
-        }
-        foreach r [dict get $places $name] {
-            dict set units $r $name 0
-        }
-        for {set k 0} {$k < $count / 2} {incr k} {
-            set best ""
-            foreach r [dict get $places $name] {
-                set grown [expr {[lindex $length $r] + ($r == $middle ? 2 : 1)}]
-                if {$best eq "" || $grown < $least} {
-                    set best $r
-                    set least $grown
-                }
-            }
-            dict set units $best $name [expr {[dict get $units $best $name] + 1}]
-            lset length $best $least
-        }
-    }
-    return $units
-}
-
-# Row NUMBER (1 at the top) of the array from the UNITS of its NAMES: each
-# source in two halves mirrored about the row's centre, sources outermost,
-# the first name at the ends; the middle row's CENTRE source whole between.
-proc bias::source_row {names units number drains unit {centre ""}} {
-    set left {}
-    set right {}
-    foreach name $names {
-        set count [dict get $units $name]
-        if {$count == 0 || $name eq $centre} continue
-        set total [fingers $name $unit]
-        set drain [dict get $drains $name]
-        if {$centre eq ""} {
-            lassign [halves $count] a b
-        } else {
-            lassign [list $count $count] a b
-        }
-        if {$a} {
-            lappend left [piece $name $a $total vbp [list vdd $drain] _${number}a]
-        }
-        set mirrored [expr {$b % 2 ? [list $drain vdd] : [list vdd $drain]}]
-        set right [linsert $right 0 [piece $name $b $total vbp $mirrored _${number}b]]
-    }
-    if {$centre ne ""} {
-        set count [dict get $units $centre]
-        lappend left [piece $centre $count $count vbp [list vdd [dict get $drains $centre]]]
-    }
-    concat $left $right
-}
-
-# ITEMS turned about the array's centre into row NUMBER: the order and
-# every piece's columns reversed, left and right halves swapped
-proc bias::reflect {items number} {
-    lmap item [lreverse $items] {
-        regexp {^(.*)_\d+([ab])$} [dict get $item name] - name side
-        dict set item name ${name}_$number[expr {$side eq "a" ? "b" : "a"}]
-        dict set item columns [lreverse [dict get $item columns]]
-    }
-}
-
-# nets of the drain columns of ITEMS, in order
-proc bias::drains {items supply} {
-    set nets {}
-    foreach item $items {
-        foreach net [dict get $item columns] {
-            if {$net ne $supply && $net ni $nets} { lappend nets $net }
-        }
-    }
-    return $nets
-}
-
-# a row's reach above and below its y, as bias::row draws it
-proc bias::above {items gates} {
-    set largest [largest $items]
-    expr {[lay::pad_y $largest] + 0.8 * ([llength $gates] - 1) + 0.15}
-}
-
-proc bias::below {items lanes} {
-    variable tap_gap
-    variable lane_drop
-    set tap [expr {0.095 + [largest $items] / 2.0 + $tap_gap + 0.5}]
-    if {![llength $lanes]} {
-        return [expr {$tap + 0.5}]
-    }
-    expr {$tap + $lane_drop + ([llength $lanes] - 1) * $lay::lane_pitch + 0.15}
-}
-
 # width of a row of ITEMS as lay::mos_row places them
 proc bias::width {items} {
     set width [expr {-$lay::device_gap}]
@@ -336,14 +199,13 @@ proc bias::widest {rows} {
     tcl::mathfunc::max {*}[lmap {name spec} $rows {width [lindex $spec 0]}]
 }
 
-# ROWS, a list of name and {items gates supply lanes ?bridge?}, one under
-# the other from TOP down, centred on x; a dict of their geometry by name
-# and bottom
+# ROWS, a list of name and {items gates supply lanes}, one under the other
+# from TOP down, centred on x; a dict of their geometry by name and bottom
 proc bias::column {rows top x} {
     set column [dict create]
     foreach {name spec} $rows {
-        lassign $spec items gates supply lanes bridge
-        set row [row $top $x $items $gates $supply $lanes $bridge]
+        lassign $spec items gates supply lanes
+        set row [row $top $x $items $gates $supply $lanes]
         dict set column $name $row
         set top [expr {[dict get $row bottom] - 0.6}]
     }
@@ -364,94 +226,26 @@ cellname create bias
 load bias
 box values 0 0 0 0
 
-# Current sources: equal fingers of the LSB source's width in rows of the
-# plan, the rows below the middle turned about the centre of the array, so
-# that every source has its centroid there in x and in y.
+# Current sources: equal fingers of the LSB source's width, each device
+# halved about the centre so that all share one centroid. The vcm source
+# is outermost and the trim DAC's nearest the centre.
 set unit [size MU0 w]
-set drains {MPV vcm MP0 vbp MPA vqa MPB vqb MU4 du4 MU3 du3 MU2 du2 MU1 du1 MU0 du0}
-set counts [dict create]
-foreach {name drain} $drains {
-    dict set counts $name [bias::fingers $name $unit]
+set left_half {}
+set right_half {}
+foreach {name drain} {MPV vcm MP0 vbp MPA vqa MPB vqb MU4 du4 MU3 du3 MU2 du2 MU1 du1} {
+    lassign [bias::split $name $unit vbp $drain vdd] a b
+    lappend left_half $a
+    set right_half [linsert $right_half 0 $b]
 }
-set plan $bias::source_plan
-set units [bias::shares $plan $counts]
-set middle [expr {[llength $plan] - 1}]
-set row_count [expr {2 * $middle + 1}]
-set source_items [dict create]
-set source_lanes [dict create]
-for {set r 0} {$r < $middle} {incr r} {
-    set mirror [expr {$row_count - 1 - $r}]
-    set items [bias::source_row [lindex $plan $r] [dict get $units $r] [expr {$r + 1}] $drains $unit]
-    dict set source_items $r $items
-    dict set source_items $mirror [bias::reflect $items [expr {$mirror + 1}]]
-    dict set source_lanes $r [bias::drains $items vdd]
-    dict set source_lanes $mirror [bias::drains $items vdd]
-}
-set items [bias::source_row [lindex $plan $middle] [dict get $units $middle] [expr {$middle + 1}] \
-    $drains $unit [lindex $plan $middle 0]]
-dict set source_items $middle $items
-dict set source_lanes $middle [bias::drains $items vdd]
-
-# Dummies end every row, grown so that all rows are as wide as the widest.
-# The middle row's two stay equal, so that it stays centred.
-set pitch [lay::pitch [size MU0 l]]
-set single [bias::dummy DU MU0 $unit vdd]
-set widest [tcl::mathfunc::max {*}[lmap {r items} $source_items {
-    bias::width [concat [list $single] $items [list $single]]
-}]]
-for {set r 0} {$r < $row_count} {incr r} {
-    set items [dict get $source_items $r]
-    set width [bias::width [concat [list $single] $items [list $single]]]
-    set extra [expr {int(($widest - $width) / $pitch + 1e-6)}]
-    if {$r == $middle} {
-        set extra [expr {$extra - $extra % 2}]
-        lassign [list [expr {$extra / 2}] [expr {$extra / 2}]] left right
-    } elseif {$r < $middle} {
-        lassign [list [expr {$extra / 2}] [expr {$extra - $extra / 2}]] left right
-    } else {
-        lassign [list [expr {$extra - $extra / 2}] [expr {$extra / 2}]] left right
-    }
-    set number [expr {$r + 1}]
-    dict set source_items $r [concat [list [bias::dummy DU${number}a MU0 $unit vdd [expr {$left + 1}]]] \
-        $items [list [bias::dummy DU${number}b MU0 $unit vdd [expr {$right + 1}]]]]
-}
-
-# Rows stand at mirrored heights about the middle row, each pair as far
-# apart as the taller of the two needs.
-set above [dict create]
-set below [dict create]
-dict for {r items} $source_items {
-    dict set above $r [bias::above $items {vbp}]
-    dict set below $r [bias::below $items [dict get $source_lanes $r]]
-}
-set heights [dict create $middle 0.0]
-for {set r [expr {$middle - 1}]} {$r >= 0} {incr r -1} {
-    set next [expr {$r + 1}]
-    set step [expr {$bias::row_gap + max([dict get $below $r] + [dict get $above $next], \
-        [dict get $below $next] + [dict get $above $r])}]
-    dict set heights $r [expr {[dict get $heights $next] + $step}]
-    dict set heights [expr {$row_count - 1 - $r}] [expr {-[dict get $heights $r]}]
-}
-set shift [expr {-[dict get $heights 0] - [dict get $above 0]}]
-set source_rows {}
-for {set r 0} {$r < $row_count} {incr r} {
-    set y [expr {[dict get $heights $r] + $shift}]
-    lappend source_rows [bias::row [expr {$y + [dict get $above $r]}] 0 [dict get $source_items $r] \
-        {vbp} vdd [dict get $source_lanes $r]]
-}
-set source_well [bias::well $source_rows]
-set array_left [tcl::mathfunc::max {*}[lmap row $source_rows {dict get $row left}]]
-set array_right [tcl::mathfunc::min {*}[lmap row $source_rows {dict get $row right}]]
-set array_x2 [tcl::mathfunc::max {*}[lmap row $source_rows {dict get $row x2}]]
-set array_bottom [dict get [lindex $source_rows end] bottom]
-
-# The sources' trunks run over the array, inside every row; vcm's at the
-# left end, where the string's top comes up.
-set array_trunks {vbp vqa vqb du0 du1 du2 du3 du4}
-foreach net $array_trunks i [lsearch -all $array_trunks *] {
-    lay::trunk $net [expr {$array_right - 1.0 - 0.8 * $i}]
-}
-lay::trunk vcm [expr {$array_left + 1.0}]
+lassign [bias::split MU0 $unit vbp du0 vdd] - centre
+set source_items [concat \
+    [list [bias::dummy DU1 MU0 $unit vdd]] \
+    [lsearch -all -inline -not $left_half {}] \
+    [list $centre] \
+    $right_half \
+    [list [bias::dummy DU2 MU0 $unit vdd]]]
+set source_row [bias::row 0 0 $source_items {vbp} vdd {vbp vqa vqb du0 du1 du2 du3 du4 vcm}]
+set source_well [bias::well [list $source_row]]
 
 # switches and inverters
 set logic_finger [size MSA0 w]
@@ -498,36 +292,40 @@ if {$diode_a1 eq "" || $diode_b1 eq ""} {
         [bias::dummy_like DD2 MDA]]
 }
 
-# Switches and inverters stand right of the array with a channel between:
-# the supply's trunk, then a via stack a switch lane, from which the lanes
-# run over the array on metal5, because metal3 there is the sources'.
-set x_vdd [expr {$array_x2 + 0.3}]
-lay::trunk vdd $x_vdd
-set x_bridge [expr {$x_vdd + 1.0}]
 set qb {qb0 qb1 qb2 qb3 qb4}
 set qtrim {qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
 set p_rows [list \
-    switch [list $switch_items [concat $qb $qtrim] vdd [concat vqa vqb du0 du1 du2 du3 du4] $x_bridge] \
+    switch [list $switch_items [concat $qb $qtrim] vdd [concat vqa vqb du0 du1 du2 du3 du4]] \
     pull_up [list $pull_up_items $qtrim vdd $qb] \
     pull_down [list $pull_down_items $qtrim vss $qb]]
+set n_rows [list \
+    reference [list $reference_items {iref} vss {iref vbp}] \
+    diodes [list $diode_items {vqa vqb} vss {vqa vqb}]]
+
+# Switches and inverters are right-aligned under the current sources with
+# the trunk channel on their left. The reference and the trim diodes sit
+# under the cap, left of the channel, beside the inverters only: their
+# trunks are the channel's leftmost, so that straps running in from either
+# side never meet.
+set band_top [expr {[dict get $source_row bottom] - 1.5}]
 set logic_width [bias::widest $p_rows]
-set x_logic [expr {$x_bridge + 1.0 + $bias::tap_reach + $logic_width / 2.0}]
-set logic [bias::column $p_rows 0 $x_logic]
+set x_logic [expr {[dict get $source_row right] - 1.0 - $bias::tap_reach - 0.8 - $logic_width / 2.0}]
+set logic [bias::column $p_rows $band_top $x_logic]
 set logic_well [bias::well [list [dict get $logic switch] [dict get $logic pull_up]]]
-lset logic_well 0 [expr {min([lindex $logic_well 0], [lindex $source_well 2])}]
-set logic_x2 [tcl::mathfunc::max {*}[lmap name {switch pull_up pull_down} {dict get $logic $name x2}]]
 
-set logic_trunks {iref qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qb4 qb3 qb2 qb1 qb0}
-foreach net $logic_trunks i [lsearch -all $logic_trunks *] {
-    lay::trunk $net [expr {$x_logic + 4.0 - 0.8 * $i}]
+set trunk_nets {qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qb4 qb3 qb2 qb1 qb0 du4 du3 du2 du1 du0 vdd iref vbp vqb vqa}
+set channel_right [expr {[lindex $logic_well 0] - 1.5}]
+foreach net $trunk_nets i [lsearch -all $trunk_nets *] {
+    lay::trunk $net [expr {$channel_right - 0.8 * $i}]
 }
+set channel_left [expr {$channel_right - 0.8 * ([llength $trunk_nets] - 1) - 0.2}]
 
-# vcm string under the array: nine stripes with a dummy at each end, the
-# chain folded so that stripe k meets stripe k + 1 on the right when k is odd
+# vcm string: nine stripes with a dummy at each end, the chain folded so
+# that stripe k meets stripe k + 1 on the left when k is odd
 set stripes {}
 for {set k 1} {$k <= 9} {incr k} { lappend stripes RVB$k }
 set last [llength $stripes]
-set stripe_pitch $bias::stripe_pitch
+set pitch $bias::stripe_pitch
 set r_length [size RVB1 l]
 set r_width [size RVB1 w]
 foreach name $stripes {
@@ -537,15 +335,31 @@ foreach name $stripes {
 }
 set r_cell [lay::resistor $r_width $r_length]
 set head [expr {$r_length / 2.0 + 0.24}]
-set y_stripe0 [expr {$array_bottom - 1.0}]
+set y_stripe0 [expr {$band_top - 1.0}]
 proc stripe_y {index} {
-    expr {$::y_stripe0 - $index * $::stripe_pitch}
+    expr {$::y_stripe0 - $index * $::pitch}
 }
 
-set head_left [expr {[lindex $source_well 0] + 0.2}]
-set x_div [expr {$head_left + $head}]
-set head_right [expr {$x_div + $head}]
-set x_vss [expr {$head_right + 0.8}]
+# decoupling cap left of the channel, its top just under the sources' band,
+# with its own vcm trunk between it and the string
+set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w [size CV w] l [size CV l]]
+set cap_half [expr {[size CV w] / 2.0 + 0.6}]
+set y_vcm [expr {$band_top - 0.25 - $cap_half}]
+set x_cap_via [expr {$channel_left - 1.5}]
+set x_cap [expr {$x_cap_via - 1.6 - $cap_half}]
+lay::place $cap_cell CV $x_cap $y_vcm
+lay::trunk vcm $x_cap_via
+
+set n_width [bias::widest $n_rows]
+set x_n [expr {$channel_left - 1.5 - $bias::tap_reach - $n_width / 2.0}]
+set n_top [expr {$y_vcm - $cap_half - 1.5}]
+set n_column [bias::column $n_rows $n_top $x_n]
+set x_n_vss [expr {$x_n - $n_width / 2.0 - $bias::tap_reach - 0.6}]
+if {$n_top > [dict get $logic switch bottom] - 0.5} {
+    error "the reference rows reach up beside the switches, whose straps they would cross"
+}
+
+set x_div [expr {$x_cap - $cap_half - 2.5 - $head}]
 set index 0
 foreach name [concat DV1 $stripes DV2] {
     box values $x_div [stripe_y $index] $x_div [stripe_y $index]
@@ -554,6 +368,8 @@ foreach name [concat DV1 $stripes DV2] {
     select clear
     incr index
 }
+set head_left [expr {$x_div - $head}]
+set head_right [expr {$x_div + $head}]
 # the kit's metal2 on each head is below the least metal2 area (M2.d)
 for {set index 0} {$index <= $last + 1} {incr index} {
     foreach x [list $head_left $head_right] {
@@ -561,60 +377,46 @@ for {set index 0} {$index <= $last + 1} {incr index} {
     }
 }
 for {set k 1} {$k < $last} {incr k} {
-    set x [expr {$k % 2 ? $head_right : $head_left}]
+    set x [expr {$k % 2 ? $head_left : $head_right}]
     lay::rect metal1 [expr {$x - 0.145}] [stripe_y [expr {$k + 1}]] [expr {$x + 0.145}] [stripe_y $k]
 }
 
+# The string's top leaves on the right in metal4, which nothing else uses
+# outside the channel: down beside the string to the cap's middle, then
+# along under the cap to its trunk.
+set x_out [expr {$head_right + 1.0}]
 set y_top [stripe_y 1]
-lay::via 1 3 $head_left $y_top
-lay::strap vcm $y_top [expr {$head_left - 0.3}] [expr {$head_left + 0.3}]
+lay::rect metal1 $head_right [expr {$y_top - 0.15}] [expr {$x_out + 0.2}] [expr {$y_top + 0.15}]
+lay::via 1 4 $x_out $y_top
+lay::rect metal4 [expr {$x_out - 0.2}] [expr {min($y_top, $y_vcm) - 0.2}] [expr {$x_out + 0.2}] [expr {max($y_top, $y_vcm) + 0.2}]
+lay::rect metal4 [expr {$x_out - 0.2}] [expr {$y_vcm - 0.2}] [expr {$x_cap_via + 0.2}] [expr {$y_vcm + 0.2}]
+lay::strap vcm $y_vcm [expr {$x_cap_via - 0.3}] [expr {$x_cap_via + 0.3}]
 
-# vss and the dummies to a metal1 bar on the right
+# vss and the dummies to a metal1 bar on the left
+set x_vss [expr {$head_left - 1.2}]
 foreach index [list 0 $last [expr {$last + 1}]] {
     set y [stripe_y $index]
-    lay::rect metal1 $head_right [expr {$y - 0.15}] [expr {$x_vss + 0.15}] [expr {$y + 0.15}]
+    lay::rect metal1 [expr {$x_vss - 0.15}] [expr {$y - 0.15}] $head_left [expr {$y + 0.15}]
 }
 foreach index [list 0 [expr {$last + 1}]] {
     set y [stripe_y $index]
     lay::rect metal2 [expr {$head_left - 0.18}] [expr {$y - 0.15}] [expr {$head_right + 0.18}] [expr {$y + 0.15}]
 }
 
-# reference and trim diodes right of the string, under the inverters
-set n_rows [list \
-    reference [list $reference_items {iref} vss {iref vbp}] \
-    diodes [list $diode_items {vqa vqb} vss {vqa vqb}]]
-set n_width [bias::widest $n_rows]
-set x_n [expr {max($x_logic, $x_vss + 1.0 + $bias::tap_reach + $n_width / 2.0)}]
-set n_top [expr {[dict get $logic bottom] - 0.6}]
-set n_column [bias::column $n_rows $n_top $x_n]
-set n_x2 [tcl::mathfunc::max {*}[lmap name {reference diodes} {dict get $n_column $name x2}]]
-
-# The decoupling cap sits over the inverters and the reference, whose
-# wiring stays below metal5; its top plate reaches the vcm trunk on
-# TopMetal1 and its bottom plate the ring on metal5.
-set cap_cell [magic::gencell_makecell sg13g2::cap_cmim w [size CV w] l [size CV l]]
-set cap_half [expr {[size CV w] / 2.0 + 0.6}]
-set content_right [expr {max($logic_x2, $n_x2)}]
-set x_cap [expr {$content_right - $cap_half}]
-set content_bottom [expr {min([stripe_y [expr {$last + 1}]] - 0.5, [dict get $n_column bottom])}]
-set y_cap [expr {$content_bottom + $cap_half}]
-set bridge_low [expr {[dict get $logic switch bottom] - 0.5}]
-if {$y_cap + $cap_half > $bridge_low} {
-    error "bias: the cap reaches up to the switches' metal5 lanes"
-}
-lay::place $cap_cell CV $x_cap $y_cap
-set x_cap_via [dict get $lay::trunks vcm]
-set y_vcm [expr {$y_cap + $cap_half - 1.5}]
-lay::rect metal6 [expr {$x_cap_via - 0.82}] [expr {$y_vcm - 0.82}] [expr {$x_cap - $cap_half + 3.0}] [expr {$y_vcm + 0.82}]
+# the cap's top plate onto the vcm run: TopMetal1 out of the plate, down
+# through TopVia1 and Via4
+lay::rect metal6 [expr {$x_cap + $cap_half - 3.0}] [expr {$y_vcm - 0.82}] [expr {$x_cap_via + 0.82}] [expr {$y_vcm + 0.82}]
 lay::rect metal5 [expr {$x_cap_via - 0.5}] [expr {$y_vcm - 0.5}] [expr {$x_cap_via + 0.5}] [expr {$y_vcm + 0.5}]
 lay::rect via5 [expr {$x_cap_via - 0.31}] [expr {$y_vcm - 0.31}] [expr {$x_cap_via + 0.31}] [expr {$y_vcm + 0.31}]
-lay::strap vcm $y_vcm [expr {$x_cap_via - 0.3}] [expr {$x_cap_via + 0.3}] metal5
+lay::via 4 5 $x_cap_via $y_vcm
 
 # the guard ring round everything
-set ring_left [expr {min([lindex $source_well 0], $head_left - 0.2) - 1.2}]
-set ring_right [expr {max([lindex $logic_well 2], $content_right) + 1.2}]
-set ring_bottom [expr {$content_bottom - 1.2}]
-set ring_top [expr {max([lindex $source_well 3], [lindex $logic_well 3]) + 2.2}]
+set ring_left [expr {min([lindex $source_well 0], $x_vss) - 2.0}]
+set ring_right [expr {max([lindex $source_well 2], [lindex $logic_well 2]) + 2.0}]
+set bottoms [list [dict get $logic bottom] [dict get $n_column bottom] \
+    [expr {[stripe_y [expr {$last + 1}]] - 0.5}] [expr {$y_vcm - $cap_half}]]
+set ring_bottom [expr {[tcl::mathfunc::min {*}$bottoms] - 2.0}]
+set ring_top [expr {[lindex $source_well 3] + 3.0}]
 set ports {iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4}
 lay::join_trunks $ports [expr {$ring_top - 1.0}]
 
@@ -632,13 +434,16 @@ foreach {x1 y1 x2 y2} [list $ring_left $ring_bottom $ring_right $ring_bottom \
     lay::rect metal1 [expr {$x1 - 0.25}] [expr {$y1 - 0.25}] [expr {$x2 + 0.25}] [expr {$y2 + 0.25}]
 }
 
-# the substrate taps run on into the ring; the string's vss bar and the
-# cap's bottom plate go down to it
-foreach row [list [dict get $logic pull_down] [dict get $n_column reference] [dict get $n_column diodes]] {
-    bias::tap vss [dict get $row y_tap] [dict get $row x2] $ring_right
+# the inverters' substrate tap runs on into the ring; the other n rows'
+# taps, the string's vss bar and the cap's bottom plate go down to it
+bias::tap vss [dict get $logic pull_down y_tap] [dict get $logic pull_down x2] $ring_right
+dict for {name row} [dict remove $n_column bottom] {
+    set y [dict get $row y_tap]
+    lay::rect metal1 [expr {$x_n_vss - 0.15}] [expr {$y - 0.25}] [expr {[dict get $row x1] + 0.3}] [expr {$y + 0.25}]
 }
+lay::rect metal1 [expr {$x_n_vss - 0.15}] $ring_bottom [expr {$x_n_vss + 0.15}] [dict get $n_column reference y_tap]
 lay::rect metal1 [expr {$x_vss - 0.15}] $ring_bottom [expr {$x_vss + 0.15}] [expr {[stripe_y 0] + 0.15}]
-lay::rect metal5 [expr {$x_cap - 1.0}] [expr {$ring_bottom - 0.25}] [expr {$x_cap + 1.0}] [expr {$y_cap - $cap_half + 0.5}]
+lay::rect metal5 [expr {$x_cap - 1.0}] [expr {$ring_bottom - 0.25}] [expr {$x_cap + 1.0}] [expr {$y_vcm - $cap_half + 0.5}]
 foreach dx {-0.5 0.5} {
     lay::via 1 5 [expr {$x_cap + $dx}] $ring_bottom
 }
@@ -651,8 +456,7 @@ lay::rect nwell {*}$logic_well
 set index 1
 foreach net $ports {
     if {$net eq "vss"} {
-        set y [expr {($ring_bottom + $ring_top) / 2.0}]
-        box values [expr {$ring_left - 0.1}] [expr {$y - 0.1}] [expr {$ring_left + 0.1}] [expr {$y + 0.1}]
+        box values [expr {$ring_left - 0.1}] [expr {$y_vcm - 0.1}] [expr {$ring_left + 0.1}] [expr {$y_vcm + 0.1}]
         label vss c metal1
     } else {
         set x [dict get $lay::trunks $net]

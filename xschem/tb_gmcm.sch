@@ -47,10 +47,10 @@ C {lab_pin.sym} -300 270 0 1 {name=l_vic_-300_270 sig_type=std_logic lab=vic}
 C {lab_pin.sym} -300 330 0 1 {name=l_0_-300_330 sig_type=std_logic lab=0}
 C {lab_pin.sym} -340 280 0 0 {name=l_vcm_-340_280 sig_type=std_logic lab=vcm}
 C {lab_pin.sym} -340 320 0 0 {name=l_0_-340_320 sig_type=std_logic lab=0}
-C {vsource.sym} -100 300 0 0 {name=Vip value="dc 0 ac 0.5"}
+C {vsource.sym} -100 300 0 0 {name=Vip value="dc \{cm_shift\} ac 0.5"}
 C {lab_pin.sym} -100 270 0 1 {name=l_inp_-100_270 sig_type=std_logic lab=inp}
 C {lab_pin.sym} -100 330 0 1 {name=l_vic_-100_330 sig_type=std_logic lab=vic}
-C {vsource.sym} 0 300 0 0 {name=Vin value="dc 0 ac 0.5 180"}
+C {vsource.sym} 0 300 0 0 {name=Vin value="dc \{cm_shift\} ac 0.5 180"}
 C {lab_pin.sym} 0 270 0 1 {name=l_inn_0_270 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 0 330 0 1 {name=l_vic_0_330 sig_type=std_logic lab=vic}
 C {vsource.sym} -400 600 0 0 {name=Vq0 value="\{vdd * (floor(gm_cell_qtrim_code / 1) - 2 * floor(gm_cell_qtrim_code / 2))\}"}
@@ -68,25 +68,25 @@ C {lab_pin.sym} -100 630 0 1 {name=l_0_-100_630 sig_type=std_logic lab=0}
 C {vsource.sym} 0 600 0 0 {name=Vq4 value="\{vdd * (floor(gm_cell_qtrim_code / 16) - 2 * floor(gm_cell_qtrim_code / 32))\}"}
 C {lab_pin.sym} 0 570 0 1 {name=l_qtrim4_0_570 sig_type=std_logic lab=qtrim4}
 C {lab_pin.sym} 0 630 0 1 {name=l_0_0_630 sig_type=std_logic lab=0}
-C {vsource.sym} -400 800 0 0 {name=Vt0 value="0"}
+C {vsource.sym} -400 800 0 0 {name=Vt0 value="\{vdd * bit(gm_cell_tune_code, 0)\}"}
 C {lab_pin.sym} -400 770 0 1 {name=l_tune0_-400_770 sig_type=std_logic lab=tune0}
 C {lab_pin.sym} -400 830 0 1 {name=l_0_-400_830 sig_type=std_logic lab=0}
-C {vsource.sym} -300 800 0 0 {name=Vt1 value="0"}
+C {vsource.sym} -300 800 0 0 {name=Vt1 value="\{vdd * bit(gm_cell_tune_code, 1)\}"}
 C {lab_pin.sym} -300 770 0 1 {name=l_tune1_-300_770 sig_type=std_logic lab=tune1}
 C {lab_pin.sym} -300 830 0 1 {name=l_0_-300_830 sig_type=std_logic lab=0}
-C {vsource.sym} -200 800 0 0 {name=Vt2 value="0"}
+C {vsource.sym} -200 800 0 0 {name=Vt2 value="\{vdd * bit(gm_cell_tune_code, 2)\}"}
 C {lab_pin.sym} -200 770 0 1 {name=l_tune2_-200_770 sig_type=std_logic lab=tune2}
 C {lab_pin.sym} -200 830 0 1 {name=l_0_-200_830 sig_type=std_logic lab=0}
-C {vsource.sym} -100 800 0 0 {name=Vt3 value="0"}
+C {vsource.sym} -100 800 0 0 {name=Vt3 value="\{vdd * bit(gm_cell_tune_code, 3)\}"}
 C {lab_pin.sym} -100 770 0 1 {name=l_tune3_-100_770 sig_type=std_logic lab=tune3}
 C {lab_pin.sym} -100 830 0 1 {name=l_0_-100_830 sig_type=std_logic lab=0}
-C {vsource.sym} 0 800 0 0 {name=Vt4 value="0"}
+C {vsource.sym} 0 800 0 0 {name=Vt4 value="\{vdd * bit(gm_cell_tune_code, 4)\}"}
 C {lab_pin.sym} 0 770 0 1 {name=l_tune4_0_770 sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 0 830 0 1 {name=l_0_0_830 sig_type=std_logic lab=0}
-C {vsource.sym} 100 800 0 0 {name=Vt5 value="0"}
+C {vsource.sym} 100 800 0 0 {name=Vt5 value="\{vdd * bit(gm_cell_tune_code, 5)\}"}
 C {lab_pin.sym} 100 770 0 1 {name=l_tune5_100_770 sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 100 830 0 1 {name=l_0_100_830 sig_type=std_logic lab=0}
-C {vsource.sym} 200 800 0 0 {name=Vt6 value="0"}
+C {vsource.sym} 200 800 0 0 {name=Vt6 value="\{vdd * bit(gm_cell_tune_code, 6)\}"}
 C {lab_pin.sym} 200 770 0 1 {name=l_tune6_200_770 sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 200 830 0 1 {name=l_0_200_830 sig_type=std_logic lab=0}
 C {vsource.sym} 700 -100 0 0 {name=Vmp value="0"}
@@ -124,38 +124,38 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 * The pair's sources and tail, the tails and the diode of the common-mode
 * amplifier, and the ends of the shunt strings, taken at the tail: code 0
 * at ff_cold needed them once the layout was compacted.
-.nodeset v(x1.sp)=\{gm_cell_source_v\} v(x1.sn)=\{gm_cell_source_v\} v(x1.tail)=\{gm_cell_tail_v\}
+.nodeset v(x1.sp)=\{gm_cell_source_v + cm_shift\} v(x1.sn)=\{gm_cell_source_v + cm_shift\} v(x1.tail)=\{gm_cell_tail_v + cm_shift\}
 .nodeset v(x1.c1)=\{gm_cell_tail_v\} v(x1.c2)=\{gm_cell_tail_v\} v(x1.cmx)=\{vdd - gm_cell_load_vsg_v\}
-.nodeset v(x1.xp0)=\{gm_cell_tail_v\} v(x1.xn0)=\{gm_cell_tail_v\} v(x1.xp1)=\{gm_cell_tail_v\} v(x1.xn1)=\{gm_cell_tail_v\}
+.nodeset v(x1.xp0)=\{gm_cell_tail_v + cm_shift\} v(x1.xn0)=\{gm_cell_tail_v + cm_shift\} v(x1.xp1)=\{gm_cell_tail_v + cm_shift\} v(x1.xn1)=\{gm_cell_tail_v + cm_shift\}
 .nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
 * The array at the design code: the pairs that are on share the sources and
 * the tail of the input pair, those that are off sit at vdd, held by MHk,
 * with their switches' sources and their sinks at 0. From 0 V the pairs
 * that are off took Newton to gmin stepping at ff_cold.
 .param on2 = \{bit(gm_cell_tune_code, 2)\}
-.param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v : vdd\}
-.param sa2_v = \{on2 > 0.5 ? gm_cell_source_v : vdd\}
-.param ts2_v = \{on2 > 0.5 ? gm_cell_tail_v : 0\}
+.param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v + cm_shift : vdd\}
+.param sa2_v = \{on2 > 0.5 ? gm_cell_source_v + cm_shift : vdd\}
+.param ts2_v = \{on2 > 0.5 ? gm_cell_tail_v + cm_shift : 0\}
 .param fs2_v = \{on2 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
 .param on3 = \{bit(gm_cell_tune_code, 3)\}
-.param ta3_v = \{on3 > 0.5 ? gm_cell_tail_v : vdd\}
-.param sa3_v = \{on3 > 0.5 ? gm_cell_source_v : vdd\}
-.param ts3_v = \{on3 > 0.5 ? gm_cell_tail_v : 0\}
+.param ta3_v = \{on3 > 0.5 ? gm_cell_tail_v + cm_shift : vdd\}
+.param sa3_v = \{on3 > 0.5 ? gm_cell_source_v + cm_shift : vdd\}
+.param ts3_v = \{on3 > 0.5 ? gm_cell_tail_v + cm_shift : 0\}
 .param fs3_v = \{on3 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
 .param on4 = \{bit(gm_cell_tune_code, 4)\}
-.param ta4_v = \{on4 > 0.5 ? gm_cell_tail_v : vdd\}
-.param sa4_v = \{on4 > 0.5 ? gm_cell_source_v : vdd\}
-.param ts4_v = \{on4 > 0.5 ? gm_cell_tail_v : 0\}
+.param ta4_v = \{on4 > 0.5 ? gm_cell_tail_v + cm_shift : vdd\}
+.param sa4_v = \{on4 > 0.5 ? gm_cell_source_v + cm_shift : vdd\}
+.param ts4_v = \{on4 > 0.5 ? gm_cell_tail_v + cm_shift : 0\}
 .param fs4_v = \{on4 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
 .param on5 = \{bit(gm_cell_tune_code, 5)\}
-.param ta5_v = \{on5 > 0.5 ? gm_cell_tail_v : vdd\}
-.param sa5_v = \{on5 > 0.5 ? gm_cell_source_v : vdd\}
-.param ts5_v = \{on5 > 0.5 ? gm_cell_tail_v : 0\}
+.param ta5_v = \{on5 > 0.5 ? gm_cell_tail_v + cm_shift : vdd\}
+.param sa5_v = \{on5 > 0.5 ? gm_cell_source_v + cm_shift : vdd\}
+.param ts5_v = \{on5 > 0.5 ? gm_cell_tail_v + cm_shift : 0\}
 .param fs5_v = \{on5 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
 .param on6 = \{bit(gm_cell_tune_code, 6)\}
-.param ta6_v = \{on6 > 0.5 ? gm_cell_tail_v : vdd\}
-.param sa6_v = \{on6 > 0.5 ? gm_cell_source_v : vdd\}
-.param ts6_v = \{on6 > 0.5 ? gm_cell_tail_v : 0\}
+.param ta6_v = \{on6 > 0.5 ? gm_cell_tail_v + cm_shift : vdd\}
+.param sa6_v = \{on6 > 0.5 ? gm_cell_source_v + cm_shift : vdd\}
+.param ts6_v = \{on6 > 0.5 ? gm_cell_tail_v + cm_shift : 0\}
 .param fs6_v = \{on6 > 0.5 ? vdd - gm_cell_load_vsg_v : 0\}
 .nodeset v(x1.ta2)=\{ta2_v\} v(x1.sap2)=\{sa2_v\} v(x1.san2)=\{sa2_v\} v(x1.ts2)=\{ts2_v\} v(x1.fs2)=\{fs2_v\}
 .nodeset v(x1.ta3)=\{ta3_v\} v(x1.sap3)=\{sa3_v\} v(x1.san3)=\{sa3_v\} v(x1.ts3)=\{ts3_v\} v(x1.fs3)=\{fs3_v\}
@@ -164,6 +164,10 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .nodeset v(x1.ta6)=\{ta6_v\} v(x1.sap6)=\{sa6_v\} v(x1.san6)=\{sa6_v\} v(x1.ts6)=\{ts6_v\} v(x1.fs6)=\{fs6_v\}
 * the input common-mode range of gm_cell, over which Gm stays within 2% of
 * its value at vcm at every corner; at ss_hot it is 3.6% low at 2.5 V
+* the input common mode above the copy of vcm, which the ends set with
+* alterparam and reset, so that the nodesets of the pair's sources, its
+* tail and the array follow it
+.param cm_shift = 0
 .param cm_low_v = 1.4
 .param cm_high_v = 2.3
 .csparam cm_low_v = \{cm_low_v\}
@@ -171,13 +175,6 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 * each ac analysis keeps its operating point
 .options keepopinfo
 .control
-let rest = tune_code
-foreach bit 0 1 2 3 4 5 6
-  let level = supply_v * (rest - 2 * floor(rest / 2))
-  alter vt$bit dc = $&level
-  let rest = floor(rest / 2)
-end
-
 * Gm with the input common mode at vcm, then at the two ends of the range;
 * Vip and Vin lift the input common mode from the copy of vcm
 ac lin 1 10meg 10meg
@@ -189,8 +186,8 @@ set vcm_volts = \\"$&vcm_v\\"
 destroy all
 foreach end low high
   let volts = cm_\{$end\}_v - $vcm_volts
-  alter vip dc = $&volts
-  alter vin dc = $&volts
+  alterparam cm_shift = $&volts
+  reset
   ac lin 1 10meg 10meg
   let gm_err_cm_\{$end\}_pct = 100 * (1e6 * mag(i(vmp) - i(vmn)) / 2 / gm_design_us - 1)
   let gm_cm_\{$end\}_pct = 100 * (1e6 * mag(i(vmp) - i(vmn)) / 2 / $gm_at_vcm - 1)

@@ -39,25 +39,15 @@ proc sizes_with {name w} {
     makeFile $text sizes.tcl
 }
 
-# the schematic name of a drawn piece: the sources' pieces end in their row
-# and side, the others' halves in a letter
-proc device_of {name} {
-    if {[dict exists $::devices $name]} {
-        return $name
-    }
-    if {[regsub {_\d+[ab]$} $name {} device]} {
-        return $device
-    }
-    string range $name 0 end-1
-}
-
 # every drawn device of the bias cell by its schematic name, with the
 # width summed over its pieces
 proc drawn_sizes {} {
     set found [dict create]
     dict for {name item} $lay::placed {
         if {[dict exists $item tie]} continue
-        set name [device_of $name]
+        if {![dict exists $::devices $name]} {
+            set name [string range $name 0 end-1]
+        }
         set w [expr {[dict get $item w] + ([dict exists $found $name] ? [dict get $found $name w] : 0)}]
         dict set found $name [dict create model [dict get $item model] w $w l [dict get $item l]]
     }
@@ -119,107 +109,47 @@ test generate-3 "the current sources share one finger, the LSB's width" -body {
 proc source_pieces {} {
     set pieces [lmap {name item} $lay::placed {
         if {![regexp {^(MP|MU|DU)} $name]} continue
-        list $name [dict get $item x] [dict get $item nf] \
-            [expr {[dict exists $item columns] ? [dict get $item columns] : {}}] [dict get $item y]
+        list $name [dict get $item x] [dict get $item nf] [expr {[dict exists $item columns] ? [dict get $item columns] : {}}]
     }]
     lsort -real -index 1 $pieces
 }
 
-# the rows of the array from the top, each a list of its pieces from the left
-proc source_rows {} {
-    set rows [dict create]
-    foreach piece [source_pieces] {
-        dict lappend rows [lindex $piece 4] $piece
-    }
-    lmap y [lsort -real -decreasing [dict keys $rows]] { dict get $rows $y }
-}
-
-# the sources, and those whose centroid is off MU0's in x or in y
-proc off_centre {} {
-    lassign [lsearch -inline -index 0 [source_pieces] MU0] - x0 - - y0
+test sources-1 "every current source centred on the row, the vcm source with them" -body {
+    generate $committed
+    set centre [lindex [lsearch -inline -index 0 [source_pieces] MU0] 1]
     set weights [dict create]
     set moments [dict create]
     foreach piece [source_pieces] {
-        lassign $piece name x nf - y
+        lassign $piece name x nf
         if {[string match DU* $name]} continue
-        set name [device_of $name]
+        if {![dict exists $::devices $name]} {
+            set name [string range $name 0 end-1]
+        }
         dict incr weights $name $nf
-        if {![dict exists $moments $name]} { dict set moments $name {0 0} }
-        lassign [dict get $moments $name] mx my
-        dict set moments $name [list [expr {$mx + $x * $nf}] [expr {$my + $y * $nf}]]
+        dict set moments $name [expr {([dict exists $moments $name] ? [dict get $moments $name] : 0) + $x * $nf}]
     }
     set off {}
     dict for {name count} $weights {
-        lassign [dict get $moments $name] mx my
-        if {abs($mx / $count - $x0) > 1e-6 || abs($my / $count - $y0) > 1e-6} { lappend off $name }
+        if {abs([dict get $moments $name] / $count - $centre) > 1e-6} { lappend off $name }
     }
     list [lsort [dict keys $weights]] $off
-}
-
-test sources-1 "every current source centred on the array in x and in y, the vcm source with them" -body {
-    generate $committed
-    off_centre
 } -output * -match glob -result {{MP0 MPA MPB MPV MU0 MU1 MU2 MU3 MU4} {}}
 
-test sources-2 "the vcm source in unit fingers, at the ends of the outermost rows only, its drains on vcm" -body {
+test sources-2 "the vcm source in unit fingers, outermost, its drains on vcm" -body {
     generate $committed
-    set rows [source_rows]
-    set ends [lmap row [list [lindex $rows 0] [lindex $rows end]] {
-        lmap piece [concat [lrange $row 0 1] [lrange $row end-1 end]] {
-            regsub {_?\d+([ab])$} [lindex $piece 0] {\1}
-        }
-    }]
-    set inner [lsearch -all -glob [concat {*}[lmap row [lrange $rows 1 end-1] {
-        lmap piece $row { lindex $piece 0 }
-    }]] MPV*]
+    set pieces [source_pieces]
     set nets {}
     set count 0
-    foreach piece [source_pieces] {
+    foreach piece $pieces {
         lassign $piece name - nf columns
         if {[string match MPV* $name]} {
             incr count $nf
             lappend nets {*}$columns
         }
     }
-    list $ends $inner $count [lsort -unique $nets]
-} -output * -match glob -result {{{DUa MPVa MPVb DUb} {DUa MPVa MPVb DUb}} {} 32 {vcm vdd}}
-
-test sources-4 "an odd number of rows, a dummy at both ends of each, those below the middle mirroring those above" -body {
-    generate $committed
-    set rows [source_rows]
-    set ends [lsort -unique [lmap row $rows {
-        list [string match DU* [lindex $row 0 0]] [string match DU* [lindex $row end 0]]
-    }]]
-    set mirrored {}
-    set count [llength $rows]
-    for {set r 0} {$r < $count / 2} {incr r} {
-        set upper [lmap piece [lrange [lindex $rows $r] 1 end-1] {
-            list [device_of [lindex $piece 0]] [lindex $piece 2] [lindex $piece 3]
-        }]
-        set lower [lmap piece [lreverse [lrange [lindex $rows end-$r] 1 end-1]] {
-            list [device_of [lindex $piece 0]] [lindex $piece 2] [lreverse [lindex $piece 3]]
-        }]
-        lappend mirrored [expr {$upper eq $lower}]
-    }
-    list [expr {$count % 2}] $ends [lsort -unique $mirrored]
-} -output * -match glob -result {1 {{1 1}} 1}
-
-test sources-5 "a count that does not split evenly over its rows still places every finger about the centre" -body {
-    generate [sizes_with MP0 33]
-    list [mismatches] [off_centre]
-} -output * -match glob -result {{} {{MP0 MPA MPB MPV MU0 MU1 MU2 MU3 MU4} {}}}
-
-test sources-6 "an odd count away from the centre is refused, naming the source" -body {
-    generate [sizes_with MPA 8.5]
-} -returnCodes error -match glob -result {bias: MPA has 17 fingers, an odd count*}
-
-test shares-1 "a source planned in two rows fills the shorter first" -body {
-    bias::shares {{A B} {C B}} {A 4 B 6 C 1}
-} -result {1 {C 1 B 1} 0 {A 2 B 2}}
-
-test shares-2 "a source missing from the plan" -body {
-    bias::shares {{A} {C}} {A 4 B 6 C 1}
-} -returnCodes error -result {bias: B has no row in the source plan}
+    list [lmap piece [concat [lrange $pieces 0 1] [lrange $pieces end-1 end]] { lindex $piece 0 }] \
+        $count [lsort -unique $nets]
+} -output * -match glob -result {{DU1 MPVa MPVb DU2} 32 {vcm vdd}}
 
 test sources-3 "the vcm source missing from the bias section" -body {
     set text [sizes::read $committed]
@@ -283,6 +213,25 @@ test fingers-3 "a width under half a unit is still one finger" -setup {
 } -body {
     bias::fingers TEST 0.5
 } -output {*drawn as 1 fingers of 0.2 um*} -match glob -result 1
+
+test split-1 "an odd right half is mirrored, sources outermost" -setup {
+    dict set ::devices TEST {model sg13_hv_pmos w 2.5 l 2}
+} -body {
+    lassign [bias::split TEST 0.5 vbp vqa vdd] left right
+    list [dict get $left nf] [dict get $left columns] [dict get $right nf] [dict get $right columns]
+} -result {2 {vdd vqa vdd} 3 {vqa vdd vqa vdd}}
+
+test split-2 "a device of one finger stays whole" -body {
+    lassign [bias::split MU0 0.5 vbp du0 vdd] left right
+    list $left [dict get $right name] [dict get $right nf] [dict get $right w]
+} -result {{} MU0 1 0.5}
+
+test split-3 "halves carry their share of the width" -setup {
+    dict set ::devices TEST {model sg13_hv_pmos w 8 l 2}
+} -body {
+    lassign [bias::split TEST 0.5 vbp vbp vdd] left right
+    list [dict get $left name] [dict get $left w] [dict get $right name] [dict get $right w]
+} -result {TESTa 4.0 TESTb 4.0}
 
 test row-1 "a column whose net has no lane" -setup {
     dict set ::devices TEST {model sg13_hv_nmos w 1 l 2 ng 1}

@@ -21,7 +21,9 @@ From 1e58e79 to c24fcb3 the extraction was capacitance only (parasitics "c"), be
 
 The whole `signoff run signoff/bpf.toml` at commit 9cb2476, alone on the 8-core machine, took 329 s of wall time and 23.8 CPU-minutes (user 1380.8 s plus system 44.3 s, by /usr/bin/time), against the 25 CPU-minutes that gm_cell and the bias cell may spend: spec 178 s and faults 150 s of wall time as signoff printed them, extraction 28 s, DRC 6 s, LVS 2 s. In the same run each ngspice run took, from its deck's creation to its log's last write (seconds, tt, ss_hot, ff_cold): gm 17, 7, 22; gmcm 8, 6, 12; gmswing 4, 3, 9; gmnoise 7, 3, 5; gmphase 1, 1, 5; gmtone 58, 56, 60; gmtone0 54, 51, 55; cmloop 29, 32, 43; tune 5, 6, 34; trim 51, 38, 76; newton 2, 2, 8; cmshare 121 and tunemc 229 for their 30 mismatch samples at tt; and for the faults gmtone 50 to 60 a corner (halve_degeneration) and gmphase 1 to 3 (swap_outputs).
 
-The whole run at commit 85699b6, on the compact layouts of gm_cell and the bias cell and with the nodesets that follow the code on the pins, took 290 s of wall time and 24.3 CPU-minutes (user 1412.9 s plus system 46.1 s, by the shell's time): spec 168 s and faults 127 s as signoff printed them. A whole run of the working tree before commit 58d0d2a, with the compact gm_cell but the old bias cell and without the nodesets of the newton, tune and trim benches' codes, took 441 s and 29.2 CPU-minutes, spec 329 s, because the tune and trim benches fell to gmin stepping at ff_cold (8 and 33 operating points).
+The whole run at commit 85699b6, on the compact layouts of gm_cell and the bias cell (the bias cell went back to its one-row layout at commit 9618b9f) and with the nodesets that follow the code on the pins, took 290 s of wall time and 24.3 CPU-minutes (user 1412.9 s plus system 46.1 s, by the shell's time): spec 168 s and faults 127 s as signoff printed them. A whole run of the working tree before commit 58d0d2a, with the compact gm_cell but the old bias cell and without the nodesets of the newton, tune and trim benches' codes, took 441 s and 29.2 CPU-minutes, spec 329 s, because the tune and trim benches fell to gmin stepping at ff_cold (8 and 33 operating points).
+
+The whole run at commit 9618b9f, with the compact gm_cell and the one-row bias cell, took 277 s of wall time and 23.0 CPU-minutes (user 1336.0 s plus system 45.1 s): spec 154 s as signoff printed it.
 
 One run of each bench at tt, in CPU seconds. Before: commit c24fcb3, with the decks of that commit; the "c" figures are ngspice on the deck that signoff wrote, and the "rc" figures `signoff sim` with parasitics "rc", which include about 39 s of extraction of both cells; both were counted in this landing's work on a copy of c24fcb3, and the runs that reached signoff's 30-minute limit are marked as such. After: commit 9cb2476, `signoff sim` of each bench at tt (cmshare and tunemc one nominal run, `--samples 0`); "c" with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"` (about 3 s of it is extraction and parsing, as the newton bench shows), "rc" from the whole run above.
 

@@ -150,7 +150,7 @@ The filter draws at most the specification's 2.5 mA at each corner's code. By th
 | gm_code_min_mc, gm_code_max_mc, gm_step_mc, gm_monotonic_mc | tunemc | as above | tt, 30 mismatch samples |
 | trim_step, trim_monotonic | trim.trim_step_max_deg, trim.trim_step_min_deg | at most 0.1°, at least 0 | every corner |
 
-The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layout with wire resistance, in which every own row is met; the tuning and trim tables further down are those of the run at commit 9cb2476, on the layout before it.
+The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layouts of both cells with wire resistance, in which every own row is met (gm_step_mc misses by 0.008 points in the run at commit 9618b9f, with the one-row bias cell, as signoff/pending says); the tuning and trim tables further down are those of the run at commit 9cb2476, on the layout before it.
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -205,6 +205,8 @@ Sign-off extracts wire resistance and capacitance (parasitics "rc" in signoff/bp
 - The solver. With wire resistance, ngspice's default Sparse solver took 0.42 s a Newton step on the gm deck of seven cells, and KLU 15 to 30 times less in the same runs (the gm deck of commit c24fcb3 on a copy of that commit), so [spice] options sets klu. Some operating points still need a few hundred Newton steps (358 for every operating point of the tune bench at ff_cold, from the nodesets at their tt values, in the deck of the whole run at commit 0b5788c), so itl1 is 1000 in place of 100.
 
 The count is chaotic near the limit: in one mismatch sample of cmshare the bias cell alone fell to gmin stepping from the design's vbn of 0.9216 V, and reached its point in a few dozen steps from 0.917 or 0.921 V. It is not even repeatable: in the whole sign-off run at commit e718196 the trim bench at ff_cold fell to dynamic gmin stepping at trim code 8, and gmcm at tt at its low end, while two reruns of that trim run's own deck and netlist (run.sp and cells.spice of the run folder, with signoff's .spiceinit) reached every point by Newton alone; an earlier run of the same trim deck fell back at code 27 instead. Signoff's pending list needs a row to fail in every run, so only the newton bench, which reached its three points directly at every corner in each whole run of this landing, carries a row. In the whole run at commit e718196 every other bench printed 0, except gmcm at tt (1) and trim at ff_cold (1); dynamic gmin stepping ends on the operating point that Newton would reach (the trim's steps moved by at most 0.002° between such runs), so no figure is lost, but the cause of the scatter is not found.
+
+Part of the scatter comes from the extraction itself: two runs of signoff's resistance extraction script on one GDS of gm_cell (magic's extresist, in two folders under /tmp) gave netlists that differ in the numbering of the subnodes of a net, so each run hands ngspice another node order. With the compact layout the newton bench fell to gmin stepping at code 0 at ff_cold; a copy of its deck reached the point in 109 Newton steps once the pair's sources and tail, the tails and diode of the common-mode amplifier (c1, c2, cmx) or the ends and joints of the shunt strings had nodesets; every bench now sets the first two groups and the ends of the shunt strings. The newton, tune and trim benches set their tuning codes with alterparam and reset, so that the array's nodesets follow the code on the pins, and gmcm sets its input common mode the same way, so that the nodesets of the sources, the tail and the array follow it. The joints of the rppd strings carry labels in the layout, so that the extracted netlist names them.
 
 ## Hand figures of the cell before the array
 
@@ -265,7 +267,7 @@ The table compares the layout before the compact one (the whole `signoff run sig
 | --- | --- | --- |
 | gm_cell bounding box (um) | 160.6 x 195.2 | 143.8 x 143.6 |
 | gm_cell area, signoff's gm_cell.area_um2 (um²) | 31546 | 20802 |
-| bias cell area, bias.area_um2 (um²) | 25992 | 5849 |
+| bias cell area, bias.area_um2 (um²) | 25992 | 25992 (5849 in the runs at 85699b6 and c086001) |
 | wiring on sp, sn (fF) | 22.9, 25.1 | 21.8, 23.8 |
 | wiring on sap2, san2 (fF) | 7.8, 8.0 | 17.1, 16.0 |
 | wiring on sap3, san3 (fF) | 9.1, 8.7 | 19.6, 23.5 |
@@ -274,10 +276,12 @@ The table compares the layout before the compact one (the whole `signoff run sig
 | Gm at tt, gm_us (uS) | 99.55 | 99.57 |
 | phase of Gm at tt (deg) | −0.96 | −1.03 |
 | integrator phase error at tt, phase_error_deg (deg) | −0.02 | −0.08 |
-| largest step over mismatch, gm_step_mc (%) | 1.508 | 1.498 |
+| largest step over mismatch, gm_step_mc (%) | 1.508 | 1.508 in the run at 9618b9f, 1.498 in the run at 85699b6 |
 
-gm_cell misses the 12,000 um² that its compact layout was aimed at. The rows are mostly channels: every row carries its tracks beneath it at 0.75 um pitch (2.25 um for the sources' tracks, against their coupling), and the 46 trunks beside the rows take 37 um of the width, as much as the resistor block and more than the widest row of devices. A layout at that target would need the trunks moved over the rows and the channels shared between rows, which this generator does not do. The strings of bits 2 and 3 (93 um segments) no longer reach up to their sources' straps, because their groups stop at the top of the rows, so their sources carry 8 to 15 fF more wiring than before, above the 15 fF that the sizer's trim model counts on each source node. The phase of Gm at tt moved by 0.07°, and the trim's largest lag at tt now lies 0.32° below the sizer's (a listed miss of the proof). The largest step over mismatch fell back under its limit, by 0.002 points.
+gm_cell misses the 12,000 um² that its compact layout was aimed at. The rows are mostly channels: every row carries its tracks beneath it at 0.75 um pitch (2.25 um for the sources' tracks, against their coupling), and the 46 trunks beside the rows take 37 um of the width, as much as the resistor block and more than the widest row of devices. A layout at that target would need the trunks moved over the rows and the channels shared between rows, which this generator does not do. The strings of bits 2 and 3 (93 um segments) no longer reach up to their sources' straps, because their groups stop at the top of the rows, so their sources carry 8 to 15 fF more wiring than before, above the 15 fF that the sizer's trim model counts on each source node. The phase of Gm at tt moved by 0.07°, and the trim's largest lag at tt now lies 0.32° below the sizer's (a listed miss of the proof). The largest step over mismatch stays 0.008 points over its limit in mismatch sample 16 (the run at commit 9618b9f, with the one-row bias cell); the run at 85699b6, with the compact bias cell, read 1.498%, because another netlist changes the order of ngspice's mismatch draws.
 
-layout/bias.tcl draws the bias cell compact: the DAC's pMOS sources and MPV in seven rows of 0.5 um unit fingers, each row below the middle the row above it turned about the array's centre, so that every source shares one centroid in x and in y, with MU0 at the centre and a dummy at each row's end; the vcm string under the array as nine equal stripes with a dummy at each side; the switches, inverters, reference and diodes at the right, and CV over them.
+layout/bias.tcl draws the bias cell: the pMOS sources of the DAC and MPV in one row of 0.5 um unit fingers, each device halved about the row's centre so that all share one centroid, the switches and inverters in their own rows, MR and MN1 and the diodes MDA and MDB (A B B A) in nMOS rows, the vcm string as nine equal stripes with a dummy at each end, and CV. Its source row of 121 fingers sets its width and leaves about 150 um by 45 um empty beneath it.
+
+A compact bias cell of 102.4 x 56.3 um (5849 um², clean in DRC, LVS and extraction) was drawn at commit 984e9d4: the sources in seven rows, each row below the middle the row above it turned about the array's centre, the string under them and CV over the logic. It stood in the whole runs at commits 85699b6 and c086001 and was taken out again, because in the second of them the gm bench's operating point failed Newton, gmin stepping, source stepping and the transient op at all three corners, so that gm_error had no value. On that run's netlists a deck of one gm_cell and one bias cell at the design code fell to gmin stepping with the compact bias cell and reached its point in 25 Newton steps with the bias cell of commit e843f50 put in its place, while the newton bench's deck of the same two cells reached it alone; the compact cell's extraction holds 321 wire resistors over 100 kΩ (250 on vdd, from the n-well under its seven source rows) against 61 in the one-row cell. Its layout waits until the operating points of the benches no longer depend on the extraction's node order.
 
 Both cells are clean in DRC, LVS and extraction with wire resistance in the run at commit 85699b6. Magic writes rppd without the EXTBlock layer, so layout/extblock.py adds it to the GDS, 0.18 um round the resistor's poly, and joins it across gaps narrower than its least space.

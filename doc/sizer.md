@@ -234,7 +234,7 @@ Every rppd string of gm_cell is cut into segments no longer than string_max_um (
 
 ### Area of the filter
 
-An estimate from the compact cells and the sizer's capacitor arrays, before any filter layout exists: the filter needs 11 gm_cells and its bias cell, the replica two gm_cells and its own bias cell, 13 x 20802 + 2 x 5849 = 282,100 um² by the areas of the whole sign-off run at commit 85699b6. The capacitors are drawn as arrays of 4.7 um cmim units with a ring of dummies (sizes/bpf.tcl): both Ca of every node, each Cb, and both capacitors of every coupling make 1469 unit places in the filter and 304 in the replica's resonator, which at a pitch of 5.9 um (the unit and 0.6 um of bottom plate each side) take 51,100 um² and 10,600 um². The total is about 344,000 um², 69% of the specification's stretch row of 0.5 mm² for the filter, with the routing between cells, the input path and the guard rings not counted. The bare cmim area of the filter's capacitors without dummies and spacing is the sizer's cap_area_um2 (15,804 um²).
+An estimate from the cells and the sizer's capacitor arrays, before any filter layout exists: the filter needs 11 gm_cells and its bias cell, the replica two gm_cells and its own bias cell, 13 x 20802 + 2 x 25992 = 322,400 um² by the areas of the whole sign-off run at commit 85699b6 for gm_cell and at commit e843f50 for the bias cell (2 x 5849 um² with the compact bias cell of commit 984e9d4, which the gm cell notes describe). The capacitors are drawn as arrays of 4.7 um cmim units with a ring of dummies (sizes/bpf.tcl): both Ca of every node, each Cb, and both capacitors of every coupling make 1469 unit places in the filter and 304 in the replica's resonator, which at a pitch of 5.9 um (the unit and 0.6 um of bottom plate each side) take 51,100 um² and 10,600 um². The total is about 384,000 um² (344,000 um² with the compact bias cell), 77% of the specification's stretch row of 0.5 mm² for the filter, with the routing between cells, the input path and the guard rings not counted. The bare cmim area of the filter's capacitors without dummies and spacing is the sizer's cap_area_um2 (15,804 um²).
 
 ## Proof
 

@@ -340,12 +340,10 @@ foreach group [resistor_groups] {
             lindex $lane 0
         }]
     }]]
-    # no group reaches above the rows, where its tracks would raise the cell
+    # no group reaches above the rows, where its tracks would raise the
+    # cell, unless its stripes are taller than the rows
     set longest [tcl::mathfunc::max {*}[lmap spec $specs {lindex $spec 2}]]
-    set y [expr {min(max($target, $ring_bottom + 2.0) + 1.0, $rows_top - $longest - 2.0)}]
-    if {$y < $ring_bottom + 2.0} {
-        error "the rows are lower than the resistor block's $longest um stripes"
-    }
+    set y [expr {max(min(max($target, $ring_bottom + 2.0) + 1.0, $rows_top - $longest - 2.0), $ring_bottom + 2.0)}]
     lappend groups [list $y $specs]
 }
 

@@ -10,10 +10,10 @@ source [file join $here devices.tcl]
 # cut, so they switch an rppd across each degeneration resistor instead.
 
 namespace eval tuning {
-    # the least rppd segments in series of a pair's string, by bit, as the
-    # first cut drew them; a longer string takes more, each no longer than
+    # the least rppd segments in series of a string, by bit, as the
+    # schematic draws them; a longer string takes more, each no longer than
     # the resistor block holds (string_max_um)
-    variable segments {0 4 1 2 2 2}
+    variable segments {0 6 1 3 2 2}
 
     # the most segments of one string: the schematic names them A to Z
     variable segments_max 26

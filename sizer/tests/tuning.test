@@ -140,9 +140,9 @@ test tuning-4.9 {a block too short for any count of segments} -body {
     counts 5
 } -returnCodes error -match glob -result {string_max_um: the string of bit 0 needs more than 26 segments of at most 5 um*}
 
-test tuning-4.10 {a long block keeps the first cut's counts} -body {
+test tuning-4.10 {a long block keeps the counts that the schematic draws} -body {
     lmap bit [counts 1000] {lindex $bit 0}
-} -result {4 2 2 1}
+} -result {6 3 2 1}
 
 # bit 3 is 8 of the 121 steps of the nominal cell: 91.8 x 8 / 121 = 6.07 um,
 # its tail 48 x 8 / 121 = 3.17 um and 120 uA x 8 / 121 = 7.93 uA

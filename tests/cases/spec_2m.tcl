@@ -45,7 +45,7 @@ tune_step_pct 1.5
 tune_margin 0.08
 msb_margin_lsb 0.5
 array_r_w_um 0.5
-string_max_um 100
+string_max_um 420
 
 # Q and phase trim: bits of the code, the lag it must reach on each side of
 # 90 deg at every corner, its largest step and the share of it kept free,

@@ -217,7 +217,7 @@ sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device 
 
 1. Steps and nominal code. The input pair keeps N steps of the code's least step, with N the least whole number above 100 / tune_step_pct times 1 + tune_margin (74 for the locked specification with its margin of 10%; 72 with the 8% that it held up to commit 0b5788c). The device stage's Gm at each corner against tt gives the fastest and slowest corner (ff_cold 1.135, ss_hot 0.888 at tt's code). Of the codes c from 0 to the top, the one whose total N + c leaves the best least margin at both ends, the lowest code under tune_low and the highest above tune_high at every corner, is the nominal code (49). N + c steps are then the device stage's cell.
 2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away that much (three quarters of a step in the locked specification, half a step up to commit 0b5788c) before the code 63 to 64 goes backwards. With wire resistance extracted, one of the 30 mismatch samples of the tunemc bench went backwards by 0.063% there at the old margins, and the largest step reached 1.515%; at 10% and three quarters of a step the device stage keeps the same cell, and 12% would leave it no span.
-3. Bits 0 and 1. Each is a string of rppd segments (six and three for the locked specification) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
+3. Bits 0 and 1. Each is a string of rppd segments (six and three) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
 4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
 5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, then 32, 16, 128 or 256 if none fits) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
 6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
@@ -230,7 +230,7 @@ The device stage checks the headroom of every device at each corner's vcm. Two e
 
 ### Resistor block
 
-Every rppd string of gm_cell is cut into segments no longer than string_max_um (100 um in specs/bpf.tcl), the height of the stripes that the cell's resistor block holds; the sizer writes it into the gm_cell section for the layout. A shunt string of bit 0 or 1 takes one more segment at a time from its first-cut count (four and two) and is solved again, with every segment's end resistance and capacitance, until its segments fit; a pair's string of bit 2 up is its resistance split into the least count of equal segments that fit (two for bit 2, one above). A string that would need more than 26 segments (the letters of its devices' names) is refused, and so is any other rppd of the cell that is longer than the block. For the locked specification bit 0 takes six segments of 97.03 um in place of four of 145.5 um and bit 1 three of 94.22 um in place of two of 141.45 um (`make size` at commit 58d0d2a); the other strings keep their counts.
+Every rppd string of gm_cell is cut into segments no longer than string_max_um (100 um in specs/bpf.tcl), the height of the stripes that the cell's resistor block holds; the sizer writes it into the gm_cell section for the layout. A shunt string of bit 0 or 1 takes one more segment at a time from the count that the schematic draws (six and three) and is solved again, with every segment's end resistance and capacitance, until its segments fit; a pair's string of bit 2 up is its resistance split into the least count of equal segments that fit, from the drawn count (two for bit 2, one above). A string that would need more than 26 segments (the letters of its devices' names) is refused, and so is any other rppd of the cell that is longer than the block. For the locked specification bit 0 has six segments of 97.03 um in place of the four of 145.5 um of commit e843f50, and bit 1 three of 94.22 um in place of two of 141.45 um (`make size`). The other specifications of tests/cases hold longer strings and set string_max_um to 420 and 120 um, the length of their RQ, which the cell draws in one segment.
 
 ### Area of the filter
 

@@ -14,6 +14,7 @@
 | bbd5e4e | 2026-12-22 | 8 cores | 5 min 44 s | 19.2 min | as above |
 | 1e58e79 | 2026-12-22 | 8 cores | 17 min 55 s | 68.8 min | signoff spec 812 s (the gm bench of six cells with their bias cells, the tune bench's 128 codes at three corners, cmshare and tunemc with 30 mismatch samples each, gmtone's transients), faults 194 s (gmtone again for halve_degeneration), make test about 35 s, make specs about 45 s, drc 6 s |
 | 75f0498 | 2026-12-22 | 8 cores | 10 min 9 s and 9 min 48 s | 30.6 min and 29.3 min | two clean clones run at the same time, one with `$PYTHON_EXE` set (klayout module 0.30.12 of /opt/eda/bin/python3) and one with it unset (python3, here pyenv's 3.11.7, also 0.30.12); signoff spec 341 s and 331 s, faults, make test, make specs; SIGNOFF OPEN in both. The layout's Python tests pass with /usr/bin/python3's module 0.30.8 too, run apart from CI |
+| 27a9f3b | 2026-12-22 | 8 cores | 6 min 31 s | 27.5 min | a clean clone with `$PYTHON_EXE` set; the whole sign-off of the compact gm_cell and the one-row bias cell with wire resistance (spec and faults), then `make specs` |
 
 From 1e58e79 to c24fcb3 the extraction was capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner; from 0b5788c on it is wire resistance and capacitance ("rc") again. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
 

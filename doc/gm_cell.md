@@ -259,7 +259,7 @@ The noise referred to the differential input is NEF × 8kT / Gm with NEF = Gm (R
 
 layout/gm_cell.tcl draws gm_cell from the kit's Magic device generators with the sizes of sizes/bpf.tcl. From bottom to top: the tail row (MQA, MCT1, MT, MCT2, MQB between dummies, on the substrate ring), the array's tails with their switches in two rows no wider than the tail row, the row of feedforward sinks with the switches of bits 0 and 1, the input pair in common centroid (A B B A) with dummies, the rows of the array's pairs and the trim quad (each bit A B B A, the quad MQ1 MQ2 MQ3 MQ4 | MQ4 MQ3 MQ2 MQ1) no wider than the input pair's row, the common-mode amplifier, and the loads with their n-well tap. CQ1 and CQ2 lie over the right end of the switch rows: their plates are on metal5 and above, clear of the rows' metal, and the nets beneath them are static. Every nMOS row sits on its own substrate tie strip, which keeps every nMOS within the 20 um of a tie that the kit's LU.b rule allows. Nets between rows run on metal4 trunks in channels beside the rows.
 
-The rppd strings form one resistor block left of the trunks, of stripes of one width side by side with a dummy stripe at each side, tied to the ring. Each string is cut into segments no longer than the block holds (string_max_um, 100 um, which the sizer writes to sizes/bpf.tcl), and lay::fold of layout/lib.tcl turns it at alternate ends, so that an even count ends at the bottom and an odd one at the top; a segment longer than the block is refused with its name. The series joints are metal1 between neighbouring heads and carry a label of the joint's net (xp0_1 and so on), so that the extracted netlist names them. Each group of stripes, one a bit with P mirrored by N, sits with its near heads level with its sources' strap in the rows, but never so high that its stripes reach above the rows, and reaches its trunks on metal5.
+The rppd strings form one resistor block left of the trunks, of stripes of one width side by side with a dummy stripe at each side, tied to the ring. Each string is cut into segments no longer than the block holds (string_max_um, 100 um, which the sizer writes to sizes/bpf.tcl), and lay::fold of layout/lib.tcl turns it at alternate ends, so that an even count ends at the bottom and an odd one at the top; a segment longer than the block is refused with its name. The series joints are metal1 between neighbouring heads and carry a label of the joint's net (xp0_1 and so on), so that the extracted netlist names them. Each group of stripes, one a bit with P mirrored by N, sits with its near heads level with its sources' strap in the rows, but never so high that its stripes reach above the rows (a group taller than the rows starts on the ring), and reaches its trunks on metal5.
 
 The table compares the layout before the compact one (the whole `signoff run signoff/bpf.toml` at commit 9cb2476, whose GDS is that of commit e843f50) with this one (the whole run at commit 85699b6). The wiring capacitance of a net is the sum of every extracted capacitor with one end on it, from the netlist with wire resistance that signoff extracts (layout/netcap.tcl on build/signoff/bpf/netlists/gm_cell.spice, the one before from the same run on a worktree at commit e843f50).
 

@@ -407,14 +407,14 @@ set ring_left [expr {$block_left - 1.5}]
 foreach dummy $dummies x [list [expr {$block_left + [lindex $dummies 0 1] / 2.0}] \
         [expr {$block_right - [lindex $dummies 1 1] / 2.0}]] side {west east} {
     lassign $dummy name w l y
-    lay::place [lay::resistor $w $l] $name $x [expr {$y + $l / 2.0 + 0.24}]
+    set top [lay::stripe $name $w $l $x $y]
     set outer [expr {$side eq "west" ? $ring_left : $x + $w / 2.0 + 0.6}]
-    foreach head [list $y [expr {$y + $l + 0.48}]] {
+    foreach head [list $y $top] {
         lay::rect metal1 $outer [expr {$head - 0.145}] $x [expr {$head + 0.145}]
         lay::rect metal2 [expr {$x - 0.2}] [expr {$head - 0.145}] [expr {$x + 0.2}] [expr {$head + 0.145}]
     }
     if {$side eq "east"} {
-        lay::rect metal1 [expr {$outer - 0.15}] $ring_bottom [expr {$outer + 0.15}] [expr {$y + $l + 0.48 + 0.145}]
+        lay::rect metal1 [expr {$outer - 0.15}] $ring_bottom [expr {$outer + 0.15}] [expr {$top + 0.145}]
     }
 }
 

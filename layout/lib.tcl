@@ -487,6 +487,13 @@ proc lay::fold {devices names base first last height} {
     return $specs
 }
 
+# one rppd stripe centred on x with its lower head at y; returns the y of
+# its upper head
+proc lay::stripe {name w l x y} {
+    place [resistor $w $l] $name $x [expr {$y + $l / 2.0 + 0.24}]
+    expr {$y + $l + 0.48}
+}
+
 # Resistor stripes side by side from x rightwards, gap um apart, with their
 # lower heads at y. A spec is {name w l bottom top}, the nets of the heads.
 # A net of two heads side by side on one level, and not among the nets that
@@ -499,8 +506,7 @@ proc lay::resistors {x y specs gap leaving} {
         lassign $spec name w l bottom top
         set cx [expr {$cursor + $w / 2.0}]
         set cursor [expr {$cursor + $w + $gap}]
-        place [resistor $w $l] $name $cx [expr {$y + $l / 2.0 + 0.24}]
-        lappend heads [list $bottom $cx $y $w] [list $top $cx [expr {$y + $l + 0.48}] $w]
+        lappend heads [list $bottom $cx $y $w] [list $top $cx [stripe $name $w $l $cx $y] $w]
     }
 
     set count [dict create]

@@ -103,7 +103,6 @@ C {lab_pin.sym} 800 -30 0 1 {name=l_on_800_-30 sig_type=std_logic lab=on}
 C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
 C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
-.csparam supply_v = \{vdd\}
 .csparam tune_code = \{gm_cell_tune_code\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 

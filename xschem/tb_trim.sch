@@ -102,7 +102,6 @@ C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .param ca_units = \{floor(replica_ca_pf * 1000 / bpf_cunit_ff + 0.5)\}
 .param cb_units = \{floor(replica_cb_pf * 1000 / bpf_cunit_ff + 0.5)\}
-.csparam supply_v = \{vdd\}
 
 * The codes on the pins, which the search sets with alterparam and reset,
 * so that the nodesets of the DAC's inverters follow the trim code

@@ -238,7 +238,7 @@ An estimate from the cells and the sizer's capacitor arrays, before any filter l
 
 ## Proof
 
-`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmnoise, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 9cb2476, with wire resistance, whose verdict was OPEN, and its misses (the noise excess factor and the output resistance at every corner, which the sizer predicts for the cell before the array, and the trim's lags at ss_hot) stand in signoff/pending. The filter's rows beside their benches are not built (plan:proof).
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmnoise, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 9618b9f, with wire resistance, the compact gm_cell and the one-row bias cell. Its verdict was FAIL for two reasons: gm_step_mc, whose pending row had been taken out after the run at 85699b6, and the proof's own planted fault, because the record at the time was that of commit 9cb2476. Both were mended in the next commit. Its misses stand in signoff/pending: the noise excess factor and the output resistance at every corner, which the sizer predicts for the cell before the array, the trim's lags at ss_hot, and the trim's largest lag at tt. The filter's rows beside their benches are not built (plan:proof).
 
 ## Tests
 

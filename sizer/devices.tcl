@@ -453,7 +453,9 @@ proc devices::design {tables spec passives units peak ca_max} {
         if {[llength $refusals]} {
             error "M1: no length and overdrive of the pair keeps every device $headroom V above vdsat with [format %.3f $peak] V of signal ([lindex $refusals end])"
         }
-        error "M1: no length and overdrive of the pair gives a loop gain (gm + gmb) R of at least [dict get $spec loop_min] for [dict get $spec gm_us] uS"
+        # the one refusal that a smaller Gm mends; the search reads its code
+        return -code error -errorcode {SIZER GM_HIGH} \
+            "M1: no length and overdrive of the pair gives a loop gain (gm + gmb) R of at least [dict get $spec loop_min] for [dict get $spec gm_us] uS"
     }
     dict set best currents $currents
     return $best

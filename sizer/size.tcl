@@ -1,5 +1,5 @@
 set here [file dirname [file normalize [info script]]]
-foreach part {spec kit filter sfdr devices tuning trim bias} {
+foreach part {spec kit filter sfdr devices tuning trim bias search} {
     source [file join $here $part.tcl]
 }
 
@@ -12,6 +12,9 @@ namespace eval size {
     # steps of bw/25 outward from the centre when looking for fZL and fZH
     variable return_steps 200
     variable quiet 0
+    # the whole cells that size::accept accepted, by {gm units peak}: the
+    # result of size::cell
+    variable accepted {}
 }
 
 proc size::stage {name text} {
@@ -26,23 +29,30 @@ proc size::worst_corner {figures figure which} {
     devices::worst $figures $figure $which
 }
 
-# At every corner the tuning code scales every cell by CODE, so that gm/C
-# is back at its design value, while the termination string, plain rppd,
-# follows only the sheet resistance and temperature. STRING is what is left
-# of its conductance against the scaled cells.
-proc size::corner_factors {spec passives} {
+# At every corner the cmim factor CAP of the corner and STRING, what is
+# left of the termination string's conductance against cells that the
+# tuning code has scaled by CAP, so that gm/C is back at its design value:
+# the string, plain rppd, follows only the sheet resistance and temperature.
+proc size::passive_factors {spec passives} {
     set factors {}
     dict for {name corner} [dict get $spec corners] {
         set cap [expr {[dict get $passives carea [dict get $corner cap]] / [dict get $passives carea typ]}]
         set dt [expr {[dict get $corner temp_c] - 27.0}]
         set resistance [expr {[dict get $passives rsh [dict get $corner res]] / [dict get $passives rsh typ]
             * (1.0 + [dict get $passives tc1] * $dt + [dict get $passives tc2] * $dt * $dt)}]
-        set code [expr {$cap * [dict get $spec gm_us] / [dict get $corner gm_us]}]
-        dict set factors $name [dict create cap $cap code $code \
+        dict set factors $name [dict create cap $cap \
             string [expr {1.0 / ($resistance * $cap)}] \
             temp_k [expr {[dict get $corner temp_c] + 273.15}]]
     }
     return $factors
+}
+
+# passive_factors with the CODE that scales every cell at each corner of
+# the derived SPEC, whose corners carry the cell's Gm
+proc size::corner_factors {spec passives} {
+    dict map {name factor} [passive_factors $spec $passives] {
+        dict set factor code [expr {[dict get $factor cap] * [dict get $spec gm_us] / [dict get $spec corners $name gm_us]}]
+    }
 }
 
 # Supply current of the filter at each corner's code (corner -> code), in
@@ -247,10 +257,11 @@ proc size::derive {spec cell} {
 }
 
 # The cell with the largest pair tail, an even count of reference units,
-# that keeps the filter within idd_max_ma at the worst corner's code.
-# Returns the device stage's result, the derived spec, the corner factors
-# and currents, the worst corner, and the whole cell (size::whole).
-proc size::cell {spec passives tables peak ca_max} {
+# that keeps the filter within idd_max_ma at the worst corner's code; with
+# TAILS, a list of unit counts, the first of them that does. Returns the
+# device stage's result, the derived spec, the corner factors and currents,
+# the worst corner, and the whole cell (size::whole).
+proc size::cell {spec passives tables peak ca_max {tails {}}} {
     set cells [expr {[dict get $spec order] + 3}]
     set iref [dict get $spec iref_ua]
     set budget [expr {[dict get $spec idd_max_ma] * 1e3 - [dict get $spec bias_ua]}]
@@ -260,7 +271,12 @@ proc size::cell {spec passives tables peak ca_max} {
     }]]
     set least ""
     set refused {}
-    for {set units [expr {2 * int($budget / $cells / $iref / 2.0)}]} {$units >= 2} {incr units -2} {
+    if {![llength $tails]} {
+        for {set units [expr {2 * int($budget / $cells / $iref / 2.0)}]} {$units >= 2} {incr units -2} {
+            lappend tails $units
+        }
+    }
+    foreach units $tails {
         # the code is at least the cmim factor where Gm is at its design value
         set tail [expr {$units * $iref}]
         if {$cells * ($cmfb + $tail * max($cap, 1.0)) > $budget} {
@@ -580,6 +596,77 @@ proc size::corners {design derived factors currents} {
     return $corners
 }
 
+# The resonators' frequency and the input divider's ratio that centre the
+# filter of RAW (resonators at f0) at f0 with 0 dB of gain, from the model
+# at the corner of FACTOR (passive_factors)
+proc size::centre {spec raw factor} {
+    set f0 [expr {[dict get $spec f0_mhz] * 1e6}]
+    set circuit [filter::circuit [at_corner $raw [dict get $factor string] [dict get $factor temp_k]]]
+    set band [nodal::passband $circuit {*}[scan_range $spec]]
+    set gain [nodal::gain $circuit [dict get $band centre] [dict get $circuit output]]
+    list [expr {$f0 * $f0 / [dict get $band centre]}] [expr {[dict get $raw in_ratio] / $gain}]
+}
+
+# What the search needs of the filter stage, which does not depend on Gm:
+# every admittance of the model scales with it, so its shape, fZL, fZH and
+# the noise that the terminations and the input add to equation 2 are
+# those of any Gm. SPEC carries the Gm of RAW. Returns the resonators'
+# frequency, the input ratio, the typical cmim area per um2, the largest
+# cmim factor, and by corner the noise of the cells at NEF 1 and of the
+# strings, each over that of the resonators' cells at NEF 1, fZL and fZH in
+# Hz and the temperature.
+proc size::terms {spec passives raw} {
+    variable noise_intervals
+    set factors [passive_factors $spec $passives]
+    lassign [centre $spec $raw [dict get $factors tt]] fres in_ratio
+    set design [design $spec $fres $in_ratio]
+    set corners {}
+    set cap 0.0
+    dict for {name factor} $factors {
+        set figures [analyse [at_corner $design [dict get $factor string] [dict get $factor temp_k]] $spec]
+        # The noise of the cells grows with their NEF and that of the
+        # strings does not: at NEF 1 the band holds cells + strings, at NEF 0
+        # the strings alone, so the excess at any NEF is
+        # 10 log (cells + strings / NEF) over the resonators' share.
+        set low [expr {1e6 * [dict get $figures f0_mhz] - 0.5e6 * [dict get $spec bw_mhz]}]
+        set high [expr {1e6 * [dict get $figures f0_mhz] + 0.5e6 * [dict get $spec bw_mhz]}]
+        set totals {}
+        foreach nef {1.0 0.0} {
+            set groups [nodal::noise [filter::circuit [at_corner $design [dict get $factor string] [dict get $factor temp_k] $nef]] \
+                $low $high $noise_intervals]
+            set total 0.0
+            dict for {group power} $groups {
+                set total [expr {$total + $power}]
+            }
+            lappend totals $total
+            if {$nef == 1.0} {
+                set resonators [dict get $groups resonators]
+            }
+        }
+        lassign $totals all strings
+        dict set corners $name [dict create cells [expr {($all - $strings) / $resonators}] strings [expr {$strings / $resonators}] \
+            fzl [expr {[dict get $figures fzl_mhz] * 1e6}] fzh [expr {[dict get $figures fzh_mhz] * 1e6}] \
+            temp_k [dict get $factor temp_k]]
+        set cap [expr {max($cap, [dict get $factor cap])}]
+    }
+    dict create fres $fres in_ratio $in_ratio carea [dict get $passives carea typ] cap $cap corners $corners
+}
+
+# The whole cell of SPEC (with gm_us) with a tail of UNITS at a signal of
+# PEAK: {current_ma MA}, the filter's current at the worst corner's code,
+# when it keeps the filter within idd_max_ma, else {reason TEXT}. Every
+# accepted cell is kept in the variable accepted for size::run.
+proc size::accept {passives tables spec units peak} {
+    variable accepted
+    set raw [design $spec [expr {[dict get $spec f0_mhz] * 1e6}] {}]
+    if {[catch {cell $spec $passives $tables $peak [expr {0.98 * [ca_limit $raw]}] [list $units]} result]} {
+        return [list reason $result]
+    }
+    dict set accepted [list [dict get $spec gm_us] $units $peak] $result
+    lassign $result - - - currents worst
+    list current_ma [dict get $currents $worst]
+}
+
 # Size the filter of SPEC_PATH. Returns the texts of the sizes file and the
 # predictions, and writes nothing. MEASURED, figures of gm_cell by corner
 # as record::read_csv gives them, replaces the device stage's Gm, NEF and
@@ -602,6 +689,22 @@ proc size::run {spec_path sizes_path {measured {}}} {
 
     set prototype [filter::prototype $n]
     stage prototype "Butterworth g = [join [lmap g $prototype {format %.4f $g}] {, }]"
+
+    # Without gm_us the search chooses Gm and the tail (sizer/search.tcl)
+    variable accepted
+    set accepted {}
+    set tails {}
+    set peak 0.2
+    if {![dict exists $spec gm_us]} {
+        set reference [dict replace $spec gm_us $search::reference]
+        set terms [terms $reference $passives [design $reference $f0 {}]]
+        set found [search::run $tables $spec $passives $terms [list size::accept $passives $tables]]
+        dict set spec gm_us [dict get $found gm_us]
+        set tails [list [dict get $found units]]
+        set peak [dict get $found peak]
+        set tried [lsort -integer -unique [lmap point [dict get $found points] {dict get $point units}]]
+        stage search "Gm [dict get $found gm_us] uS and a tail of [expr {[dict get $found units] * [dict get $spec iref_ua]}] uA after $search::count device-stage evaluations (at most $search::limit) over tails of [join $tried {, }] units; SFDR [format %.2f [dict get $found sfdr_db]] dB [dict get $found side] the band at [dict get $found corner]"
+    }
     set raw [design $spec $f0 {}]
     stage coupling "k = [join [lmap k [dict get $raw k] {format %.5f $k}] {, }], Qe = [format %.4f [dict get $raw qe]]"
     set termination [dict get $raw termination]
@@ -610,15 +713,15 @@ proc size::run {spec_path sizes_path {measured {}}} {
     # filter's noise, so the cell is sized again with the signal that the
     # first pass predicts when its devices lack the headroom for it.
     set ca_max [expr {0.98 * [ca_limit $raw]}]
-    set peak 0.2
     foreach pass {1 2} {
-        lassign [cell $spec $passives $tables $peak $ca_max] result derived factors currents worst whole
-        set tt [dict get $factors tt]
-        set circuit [filter::circuit [at_corner $raw [dict get $tt string] [dict get $tt temp_k]]]
-        set band [nodal::passband $circuit {*}[scan_range $spec]]
-        set gain [nodal::gain $circuit [dict get $band centre] [dict get $circuit output]]
-        set in_ratio [expr {[dict get $raw in_ratio] / $gain}]
-        set fres [expr {$f0 * $f0 / [dict get $band centre]}]
+        set key [list [dict get $spec gm_us] [lindex $tails 0] $peak]
+        if {[llength $tails] && [dict exists $accepted $key]} {
+            # the search's whole cell of this point
+            lassign [dict get $accepted $key] result derived factors currents worst whole
+        } else {
+            lassign [cell $spec $passives $tables $peak $ca_max $tails] result derived factors currents worst whole
+        }
+        lassign [centre $spec $raw [dict get $factors tt]] fres in_ratio
         set design [design $derived $fres $in_ratio]
         set corners [corners $design $derived $factors $currents]
         set needed [dict get $corners [worst_corner $corners signal_peak_v greatest] signal_peak_v]
@@ -681,7 +784,8 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set target [expr {[dict get $corners $low ip3_pn_needed_db] + [dict get $spec sfdr_margin_db]}]
     set short [expr {$target - [dict get $corners $low ip3_pn_db]}]
     set verdict [expr {$short > 0 ? [format "short by %.2f dB" $short] : [format "%.2f dB to spare" [expr {-$short}]]}]
-    stage sfdr "[format %.2f [dict get $corners $low sfdr_db]] dB at $low; IP3 - PN [format %.2f [dict get $corners $low ip3_pn_db]] dB against [format %.2f $target] dB for [dict get $spec sfdr_min_db] dB plus [dict get $spec sfdr_margin_db] dB, $verdict"
+    set below [worst_corner $corners sfdr_low_db least]
+    stage sfdr "[format %.2f [dict get $corners $low sfdr_db]] dB above the band at $low; IP3 - PN [format %.2f [dict get $corners $low ip3_pn_db]] dB against [format %.2f $target] dB for [dict get $spec sfdr_min_db] dB plus [dict get $spec sfdr_margin_db] dB, $verdict; [format %.2f [dict get $corners $below sfdr_low_db]] dB below the band at $below"
 
     set origin "written by sizer/size.tcl from $spec_path"
     set values [dict create f0_mhz [dict get $spec f0_mhz] bw_mhz [dict get $spec bw_mhz] \
@@ -745,7 +849,8 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set filter [dict create fres_mhz [expr {$fres / 1e6}] c0_pf [expr {[dict get $design c0] * 1e12}] \
         qe [dict get $design qe] cap_area_um2 $area \
         idd_ma [dict get $currents $worst] power_mw [expr {[dict get $currents $worst] * [dict get $spec vdd_v]}] \
-        sfdr_worst_db [dict get $corners $low sfdr_db] ip3_pn_short_db $short \
+        sfdr_worst_db [dict get $corners $low sfdr_db] sfdr_low_worst_db [dict get $corners $below sfdr_low_db] \
+        ip3_pn_short_db $short \
         signal_peak_v $needed headroom_least_v $margin]
     set cell_corners [dict map {name figures} [dict get $result corners] {dict remove $figures merit}]
     dict for {name figures} [dict get $whole tuned] {

@@ -43,6 +43,9 @@ namespace eval spec {
         vcm_ua          {number  {0 0}      {100 1}}
         vcm_cap_pf      {number  {0 1}      {10 1}}
     }
+    # keys that a specification may leave out: without gm_us the sizer
+    # searches Gm and the tail current
+    variable optional {gm_us}
     variable corner_keys {
         temp_c  {number  {-55 1}  {150 1}}
         vdd_v   {number  {0 0}    {3.6 1}}
@@ -148,6 +151,7 @@ proc spec::check_corners {corners vcm_v} {
 # other than blanks is # are comments.
 proc spec::read {path} {
     variable keys
+    variable optional
     set kept {}
     foreach line [split [sizes::read_text $path] \n] {
         if {![regexp {^\s*#} $line]} {
@@ -158,7 +162,7 @@ proc spec::read {path} {
     sizes::check_dict $path $spec
 
     foreach key [dict keys $keys] {
-        if {![dict exists $spec $key]} {
+        if {![dict exists $spec $key] && $key ni $optional} {
             error "$path: $key: missing"
         }
     }
@@ -172,7 +176,9 @@ proc spec::read {path} {
     }
     if {[catch {
         dict for {key range} $keys {
-            check_value $key [dict get $spec $key] {*}$range
+            if {[dict exists $spec $key]} {
+                check_value $key [dict get $spec $key] {*}$range
+            }
         }
         check_relations $spec
         check_corners [dict get $spec corners] [dict get $spec vcm_v]

@@ -17,8 +17,11 @@ namespace eval trim {
     # mirrored into a pMOS diode of 16 units
     variable dividers {64 32 16 128 256}
 
-    # quad lengths and widths tried, and the range of the fixed units,
-    # tried in steps of three
+    # quad lengths and widths tried, and the range of the mean F of the two
+    # counts of fixed units, tried in steps of one: the bias cell lays the
+    # DAC's fixed sources out as two mirrored halves about its row's centre,
+    # which keeps their centroid there only for an even count of fingers, so
+    # both counts F + d and F - d are even, d of the parity of F
     variable lengths {0.5 1 2}
     variable widths {2 3 4 6 8 12 16}
     variable fixed {2 24}
@@ -93,10 +96,10 @@ proc trim::design {tables spec passives base caps} {
                     lappend refusals "$w/$l um: outside the tables"
                     continue
                 }
-                for {set f $least_fixed} {$f <= $most_fixed} {incr f 3} {
+                for {set f $least_fixed} {$f <= $most_fixed} {incr f} {
                     # A range too narrow at some corner, or steps well past
                     # the most, stays so at any offset.
-                    set even [evaluate $spec $base $corners $f $f $top]
+                    set even [evaluate $spec $base $corners [expr {$f - $f % 2}] [expr {$f + $f % 2}] $top]
                     if {[dict get $even span] < 2.0 * [dict get $spec trim_lag_deg] || [dict get $even largest] > 1.2 * $most} {
                         continue
                     }
@@ -144,19 +147,22 @@ proc trim::corners {tables spec passives l w unit count omega cq rq_w rq_l caps}
 }
 
 # The range with fixed units F + d and F - d whose margins at both ends are
-# equal, by bisection of d, with its fixed units
+# nearest equal, by bisection of d in steps of two from the parity of F, so
+# that both counts are even, with its fixed units
 proc trim::centred {spec base corners f top} {
-    set low [expr {1 - $f}]
-    set high [expr {$f - 1}]
-    set trial [evaluate $spec $base $corners [expr {$f + $high}] [expr {$f - $high}] $top]
-    set first [evaluate $spec $base $corners [expr {$f + $low}] [expr {$f - $low}] $top]
+    set p [expr {$f % 2}]
+    set reach [expr {($f - 2 - $p) / 2}]
+    set low [expr {-$reach}]
+    set high $reach
+    set trial [evaluate $spec $base $corners [expr {$f + 2 * $high + $p}] [expr {$f - 2 * $high - $p}] $top]
+    set first [evaluate $spec $base $corners [expr {$f + 2 * $low + $p}] [expr {$f - 2 * $low - $p}] $top]
     if {[dict get $first balance] >= 0} {
         set high $low
         set trial $first
     } elseif {[dict get $trial balance] >= 0} {
         while {$high - $low > 1} {
             set middle [expr {($low + $high) / 2}]
-            set centred [evaluate $spec $base $corners [expr {$f + $middle}] [expr {$f - $middle}] $top]
+            set centred [evaluate $spec $base $corners [expr {$f + 2 * $middle + $p}] [expr {$f - 2 * $middle - $p}] $top]
             if {[dict get $centred balance] >= 0} {
                 set high $middle
                 set trial $centred
@@ -165,7 +171,7 @@ proc trim::centred {spec base corners f top} {
             }
         }
     }
-    dict merge $trial [dict create fixed_a [expr {$f + $high}] fixed_b [expr {$f - $high}]]
+    dict merge $trial [dict create fixed_a [expr {$f + 2 * $high + $p}] fixed_b [expr {$f - 2 * $high - $p}]]
 }
 
 # The trim range at every corner for fixed units FIXED_A and FIXED_B: the

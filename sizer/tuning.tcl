@@ -13,7 +13,7 @@ namespace eval tuning {
     # the least rppd segments in series of a string, by bit, as the
     # schematic draws them; a longer string takes more, each no longer than
     # the resistor block holds (string_max_um)
-    variable segments {0 6 1 3 2 2}
+    variable segments {0 7 1 3 2 2}
 
     # the most segments of one string: the schematic names them A to Z
     variable segments_max 26

@@ -1,31 +1,31 @@
 gm_cell {
     origin {written by sizer/size.tcl from specs/bpf.tcl}
     design {
-        gm_us 100
+        gm_us 97.5
         vcm_v 1.75
         iref_ua 10
         ref_w_um 4
         ref_l_um 2
-        idd_ua 181.363
+        idd_ua 176.751
         tune_code 49
         qtrim_code 13
         main_steps 74
-        iip3_dbv 6.48442
-        nef 1.03424
-        rout_kohm 798.812
+        iip3_dbv 6.81607
+        nef 1.04809
+        rout_kohm 814.754
         ca_pf 0.619431
         string_max_um 100
-        load_vsg_v 1.27853
-        qa_v 0.85392
-        qb_v 0.826841
+        load_vsg_v 1.26478
+        qa_v 0.947938
+        qb_v 0.929641
         source_v 0.843989
-        tail_v 0.656186
+        tail_v 0.649829
     }
     devices {
         M1   {model sg13_hv_nmos w 55.23 l 1 ng 18 m 1}
         M2   {model sg13_hv_nmos w 55.23 l 1 ng 18 m 1}
-        R1   {model rppd w 1 l 19.86 b 0 m 1}
-        R2   {model rppd w 1 l 19.86 b 0 m 1}
+        R1   {model rppd w 1 l 20.54 b 0 m 1}
+        R2   {model rppd w 1 l 20.54 b 0 m 1}
         MT   {model sg13_hv_nmos w 28.88 l 2 ng 18 m 1}
         ML1  {model sg13_hv_pmos w 10.8 l 1 ng 2 m 1}
         ML2  {model sg13_hv_pmos w 10.8 l 1 ng 2 m 1}
@@ -35,85 +35,87 @@ gm_cell {
         MC4  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
         MCT1 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
         MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
-        MPC  {model sg13_hv_pmos w 5.19 l 1 ng 1 m 1}
-        MPX  {model sg13_hv_pmos w 5.19 l 1 ng 1 m 1}
-        RXP0A {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXP0B {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXP0C {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXP0D {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXP0E {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXP0F {model rppd w 0.5 l 97.03 b 0 m 1}
+        MPC  {model sg13_hv_pmos w 5.55 l 1 ng 1 m 1}
+        MPX  {model sg13_hv_pmos w 5.55 l 1 ng 1 m 1}
+        RXP0A {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXP0B {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXP0C {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXP0D {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXP0E {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXP0F {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXP0G {model rppd w 0.5 l 87.11 b 0 m 1}
         MXP0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN0A {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXN0B {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXN0C {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXN0D {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXN0E {model rppd w 0.5 l 97.03 b 0 m 1}
-        RXN0F {model rppd w 0.5 l 97.03 b 0 m 1}
+        RXN0A {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0B {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0C {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0D {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0E {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0F {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0G {model rppd w 0.5 l 87.11 b 0 m 1}
         MXN0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXP1A {model rppd w 0.5 l 94.22 b 0 m 1}
-        RXP1B {model rppd w 0.5 l 94.22 b 0 m 1}
-        RXP1C {model rppd w 0.5 l 94.22 b 0 m 1}
+        RXP1A {model rppd w 0.5 l 98.24 b 0 m 1}
+        RXP1B {model rppd w 0.5 l 98.24 b 0 m 1}
+        RXP1C {model rppd w 0.5 l 98.24 b 0 m 1}
         MXP1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN1A {model rppd w 0.5 l 94.22 b 0 m 1}
-        RXN1B {model rppd w 0.5 l 94.22 b 0 m 1}
-        RXN1C {model rppd w 0.5 l 94.22 b 0 m 1}
+        RXN1A {model rppd w 0.5 l 98.24 b 0 m 1}
+        RXN1B {model rppd w 0.5 l 98.24 b 0 m 1}
+        RXN1C {model rppd w 0.5 l 98.24 b 0 m 1}
         MXN1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
         MAP2 {model sg13_hv_nmos w 2.99 l 1 ng 1 m 1}
-        RAP2A {model rppd w 0.5 l 93.38 b 0 m 1}
-        RAP2B {model rppd w 0.5 l 93.38 b 0 m 1}
+        RAP2A {model rppd w 0.5 l 96.56 b 0 m 1}
+        RAP2B {model rppd w 0.5 l 96.56 b 0 m 1}
         MAN2 {model sg13_hv_nmos w 2.99 l 1 ng 1 m 1}
-        RAN2A {model rppd w 0.5 l 93.38 b 0 m 1}
-        RAN2B {model rppd w 0.5 l 93.38 b 0 m 1}
+        RAN2A {model rppd w 0.5 l 96.56 b 0 m 1}
+        RAN2B {model rppd w 0.5 l 96.56 b 0 m 1}
         MTA2 {model sg13_hv_nmos w 1.56 l 2 ng 1 m 1}
         MSA2 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MH2  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA2 {model sg13_hv_nmos w 0.5 l 2.65 ng 1 m 1}
+        MFA2 {model sg13_hv_nmos w 0.5 l 2.5 ng 1 m 1}
         MSF2 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP3 {model sg13_hv_nmos w 5.97 l 1 ng 2 m 1}
-        RAP3 {model rppd w 0.5 l 93.38 b 0 m 1}
+        RAP3 {model rppd w 0.5 l 96.56 b 0 m 1}
         MAN3 {model sg13_hv_nmos w 5.97 l 1 ng 2 m 1}
-        RAN3 {model rppd w 0.5 l 93.38 b 0 m 1}
+        RAN3 {model rppd w 0.5 l 96.56 b 0 m 1}
         MTA3 {model sg13_hv_nmos w 3.12 l 2 ng 2 m 1}
         MSA3 {model sg13_hv_nmos w 1 l 0.5 ng 1 m 1}
         MH3  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA3 {model sg13_hv_nmos w 0.75 l 2 ng 1 m 1}
+        MFA3 {model sg13_hv_nmos w 0.8 l 2 ng 1 m 1}
         MSF3 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP4 {model sg13_hv_nmos w 11.94 l 1 ng 4 m 1}
-        RAP4 {model rppd w 0.5 l 46.56 b 0 m 1}
+        RAP4 {model rppd w 0.5 l 48.14 b 0 m 1}
         MAN4 {model sg13_hv_nmos w 11.94 l 1 ng 4 m 1}
-        RAN4 {model rppd w 0.5 l 46.56 b 0 m 1}
+        RAN4 {model rppd w 0.5 l 48.14 b 0 m 1}
         MTA4 {model sg13_hv_nmos w 6.24 l 2 ng 4 m 1}
         MSA4 {model sg13_hv_nmos w 2 l 0.5 ng 1 m 1}
         MH4  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA4 {model sg13_hv_nmos w 1.5 l 2 ng 1 m 1}
+        MFA4 {model sg13_hv_nmos w 1.6 l 2 ng 1 m 1}
         MSF4 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP5 {model sg13_hv_nmos w 23.88 l 1 ng 8 m 1}
-        RAP5 {model rppd w 0.5 l 23.14 b 0 m 1}
+        RAP5 {model rppd w 0.5 l 23.93 b 0 m 1}
         MAN5 {model sg13_hv_nmos w 23.88 l 1 ng 8 m 1}
-        RAN5 {model rppd w 0.5 l 23.14 b 0 m 1}
+        RAN5 {model rppd w 0.5 l 23.93 b 0 m 1}
         MTA5 {model sg13_hv_nmos w 12.49 l 2 ng 8 m 1}
         MSA5 {model sg13_hv_nmos w 3.5 l 0.5 ng 1 m 1}
         MH5  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA5 {model sg13_hv_nmos w 3 l 2 ng 1 m 1}
+        MFA5 {model sg13_hv_nmos w 3.21 l 2 ng 1 m 1}
         MSF5 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP6 {model sg13_hv_nmos w 48.33 l 1 ng 16 m 1}
-        RAP6 {model rppd w 0.5 l 11.3 b 0 m 1}
+        RAP6 {model rppd w 0.5 l 11.69 b 0 m 1}
         MAN6 {model sg13_hv_nmos w 48.33 l 1 ng 16 m 1}
-        RAN6 {model rppd w 0.5 l 11.3 b 0 m 1}
+        RAN6 {model rppd w 0.5 l 11.69 b 0 m 1}
         MTA6 {model sg13_hv_nmos w 25.27 l 2 ng 16 m 1}
         MSA6 {model sg13_hv_nmos w 6.5 l 0.5 ng 1 m 1}
         MH6  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA6 {model sg13_hv_nmos w 6.07 l 2 ng 1 m 1}
+        MFA6 {model sg13_hv_nmos w 6.49 l 2 ng 1 m 1}
         MSF6 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         CQ1  {model cap_cmim w 7 l 7 m 1}
         CQ2  {model cap_cmim w 7 l 7 m 1}
         RQ1  {model rppd w 0.5 l 82.75 b 0 m 1}
         RQ2  {model rppd w 0.5 l 82.75 b 0 m 1}
-        MQ1  {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
-        MQ2  {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
-        MQ3  {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
-        MQ4  {model sg13_hv_nmos w 4 l 1 ng 1 m 1}
+        MQ1  {model sg13_hv_nmos w 12 l 1 ng 2 m 1}
+        MQ2  {model sg13_hv_nmos w 12 l 1 ng 2 m 1}
+        MQ3  {model sg13_hv_nmos w 12 l 1 ng 2 m 1}
+        MQ4  {model sg13_hv_nmos w 12 l 1 ng 2 m 1}
         MQA  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
         MQB  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
     }
@@ -122,23 +124,23 @@ bias {
     origin {written by sizer/size.tcl from specs/bpf.tcl}
     design {
         iref_ua 10
-        vcm_units 32
+        vcm_units 64
         string_kohm 350
-        dac_unit_ua 0.15625
+        dac_unit_ua 0.078125
         fixed_a_units 16
-        fixed_b_units 24
-        idd_ua 26.0937
+        fixed_b_units 26
+        idd_ua 15.7031
         vbn_v 0.921553
-        vqa_v 0.90534
-        vqb_v 0.969446
-        vbp_vsg_v 0.845331
+        vqa_v 0.808108
+        vqb_v 0.863394
+        vbp_vsg_v 0.773994
     }
     devices {
         MR   {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
-        MN1  {model sg13_hv_nmos w 4 l 2 ng 1 m 1}
+        MN1  {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
         MP0  {model sg13_hv_pmos w 32 l 2 ng 64 m 1}
         MPA  {model sg13_hv_pmos w 8 l 2 ng 16 m 1}
-        MPB  {model sg13_hv_pmos w 12 l 2 ng 24 m 1}
+        MPB  {model sg13_hv_pmos w 13 l 2 ng 26 m 1}
         MU0  {model sg13_hv_pmos w 0.5 l 2 ng 1 m 1}
         MSA0 {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
         MSB0 {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
@@ -166,7 +168,7 @@ bias {
         MIN4 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MDA  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
         MDB  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
-        MPV  {model sg13_hv_pmos w 16 l 2 ng 32 m 1}
+        MPV  {model sg13_hv_pmos w 32 l 2 ng 64 m 1}
         RVB1 {model rppd w 0.5 l 75.41 b 0 m 1}
         RVB2 {model rppd w 0.5 l 75.41 b 0 m 1}
         RVB3 {model rppd w 0.5 l 75.41 b 0 m 1}
@@ -185,82 +187,82 @@ bpf {
         f0_mhz 10
         bw_mhz 1
         order 8
-        gm_us 100
+        gm_us 97.5
         fres_mhz 9.96591
-        c0_pf 1.59699
+        c0_pf 1.55707
         qe 7.65367
         term_ratio 0.104525
         in_ratio 0.261314
-        term_ra_kohm 171.342
-        term_rb_kohm 20
-        in_ra_kohm 141.341
-        in_rb_kohm 50.0003
+        term_ra_kohm 175.735
+        term_rb_kohm 20.5128
+        in_ra_kohm 144.966
+        in_rb_kohm 51.2823
         n1_ca_pf 1.85829
-        n1_cb_pf 0.533556
+        n1_cb_pf 0.496989
         n1b_ca_pf 0.619431
-        n1b_cb_pf 1.28728
+        n1b_cb_pf 1.24735
         n2_ca_pf 0.619431
-        n2_cb_pf 1.06656
+        n2_cb_pf 1.03215
         n2b_ca_pf 0.619431
-        n2b_cb_pf 1.28728
+        n2b_cb_pf 1.24735
         n3_ca_pf 0.619431
-        n3_cb_pf 1.06656
+        n3_cb_pf 1.03215
         n3b_ca_pf 0.619431
-        n3b_cb_pf 1.28728
+        n3b_cb_pf 1.24735
         n4_ca_pf 1.23886
-        n4_cb_pf 0.843272
+        n4_cb_pf 0.806704
         n4b_ca_pf 0.619431
-        n4b_cb_pf 1.28728
-        c12_pf 0.268581
-        c23_pf 0.172857
-        c34_pf 0.268581
-        cap_area_um2 15804.4
-        cunit_um 4.7
-        cunit_ff 33.887
-        n1_ca_units 55
+        n4b_cb_pf 1.24735
+        c12_pf 0.261867
+        c23_pf 0.168536
+        c34_pf 0.261867
+        cap_area_um2 15579.6
+        cunit_um 4.65
+        cunit_ff 33.1777
+        n1_ca_units 56
         n1_ca_rows 7
         n1_ca_columns 8
-        n1_ca_dummies 35
-        n1_cb_units 16
+        n1_ca_dummies 34
+        n1_cb_units 15
         n1_cb_rows 4
         n1_cb_columns 4
-        n1_cb_dummies 20
-        n1b_ca_units 18
+        n1_cb_dummies 21
+        n1b_ca_units 19
         n1b_ca_rows 4
         n1b_ca_columns 5
-        n1b_ca_dummies 24
+        n1b_ca_dummies 23
         n1b_cb_units 38
         n1b_cb_rows 6
         n1b_cb_columns 7
         n1b_cb_dummies 34
-        n2_ca_units 18
+        n2_ca_units 19
         n2_ca_rows 4
         n2_ca_columns 5
-        n2_ca_dummies 24
+        n2_ca_dummies 23
         n2_cb_units 31
         n2_cb_rows 6
         n2_cb_columns 6
         n2_cb_dummies 33
-        n2b_ca_units 18
+        n2b_ca_units 19
         n2b_ca_rows 4
         n2b_ca_columns 5
-        n2b_ca_dummies 24
+        n2b_ca_dummies 23
         n2b_cb_units 38
         n2b_cb_rows 6
         n2b_cb_columns 7
         n2b_cb_dummies 34
-        n3_ca_units 18
+        n3_ca_units 19
         n3_ca_rows 4
         n3_ca_columns 5
-        n3_ca_dummies 24
+        n3_ca_dummies 23
         n3_cb_units 31
         n3_cb_rows 6
         n3_cb_columns 6
         n3_cb_dummies 33
-        n3b_ca_units 18
+        n3b_ca_units 19
         n3b_ca_rows 4
         n3b_ca_columns 5
-        n3b_ca_dummies 24
+        n3b_ca_dummies 23
         n3b_cb_units 38
         n3b_cb_rows 6
         n3b_cb_columns 7
@@ -269,14 +271,14 @@ bpf {
         n4_ca_rows 6
         n4_ca_columns 7
         n4_ca_dummies 35
-        n4_cb_units 25
+        n4_cb_units 24
         n4_cb_rows 5
         n4_cb_columns 5
-        n4_cb_dummies 24
-        n4b_ca_units 18
+        n4_cb_dummies 25
+        n4b_ca_units 19
         n4b_ca_rows 4
         n4b_ca_columns 5
-        n4b_ca_dummies 24
+        n4b_ca_dummies 23
         n4b_cb_units 38
         n4b_cb_rows 6
         n4b_cb_columns 7
@@ -299,8 +301,8 @@ replica {
     origin {written by sizer/size.tcl from specs/bpf.tcl}
     design {
         fres_mhz 9.96591
-        c0_pf 1.59699
+        c0_pf 1.55707
         ca_pf 0.619431
-        cb_pf 1.28728
+        cb_pf 1.24735
     }
 }

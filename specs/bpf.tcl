@@ -8,10 +8,10 @@ tone_offset_mhz 2.0
 sfdr_min_db 45.0
 sfdr_margin_db 2.0
 
-# transconductor: Gm, the nMOS reference unit that every current source
+# transconductor: the nMOS reference unit that every current source
 # copies, the common-mode amplifier's tail in units, and the choices the
-# device stage works within
-gm_us 100.0
+# device stage works within; without gm_us the sizer chooses Gm and the
+# tail current
 iref_ua 10.0
 cmfb_units 2
 vcm_v 1.75

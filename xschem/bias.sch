@@ -11,7 +11,7 @@ C {lab_pin.sym} 20 -230 0 1 {name=p_MR_d sig_type=std_logic lab=iref}
 C {lab_pin.sym} -20 -200 0 0 {name=p_MR_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 20 -170 0 1 {name=p_MR_s sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 -200 0 1 {name=p_MR_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN1 l=2u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 -200 0 0 {name=MN1 l=2u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 -230 0 1 {name=p_MN1_d sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 180 -200 0 0 {name=p_MN1_g sig_type=std_logic lab=iref}
 C {lab_pin.sym} 220 -170 0 1 {name=p_MN1_s sig_type=std_logic lab=vss}
@@ -27,7 +27,7 @@ C {lab_pin.sym} 420 -390 0 1 {name=p_MPA_d sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 380 -420 0 0 {name=p_MPA_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -450 0 1 {name=p_MPA_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -420 0 1 {name=p_MPA_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=12u ng=24 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=13u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -390 0 1 {name=p_MPB_d sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 540 -420 0 0 {name=p_MPB_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -450 0 1 {name=p_MPB_s sig_type=std_logic lab=vdd}
@@ -209,7 +209,7 @@ C {ipin.sym} -300 -310 0 0 {name=p_qtrim1 lab=qtrim1}
 C {ipin.sym} -300 -280 0 0 {name=p_qtrim2 lab=qtrim2}
 C {ipin.sym} -300 -250 0 0 {name=p_qtrim3 lab=qtrim3}
 C {ipin.sym} -300 -220 0 0 {name=p_qtrim4 lab=qtrim4}
-C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MPV l=2u w=16u ng=32 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 250 0 0 {name=MPV l=2u w=32u ng=64 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 320 280 0 1 {name=p_MPV_d sig_type=std_logic lab=vcm}
 C {lab_pin.sym} 280 250 0 0 {name=p_MPV_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 320 220 0 1 {name=p_MPV_s sig_type=std_logic lab=vdd}

@@ -128,6 +128,8 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 
 * the code on the pins, which the loops set with alterparam and reset, so
 * that the nodesets of the array follow it
+* the design Gm, against which the rows on the span of the codes are read
+.csparam gm_design_us = \{gm_cell_gm_us\}
 .param tune_set = 0
 * The array at the code on the pins: the pairs that are on share the
 * sources and the tail of the input pair, those that are off sit at vdd,
@@ -238,6 +240,10 @@ let gm_code_max_us = 1e6 * sqrt(gm_real[9] * gm_real[9] + gm_imag[9] * gm_imag[9
 let gm_63_us = 1e6 * sqrt(gm_real[10] * gm_real[10] + gm_imag[10] * gm_imag[10])
 print gm_code_min_us
 print gm_code_max_us
+let gm_code_min_ratio = gm_code_min_us / gm_design_us
+let gm_code_max_ratio = gm_code_max_us / gm_design_us
+print gm_code_min_ratio
+print gm_code_max_ratio
 
 * the built code against the measured one, where they lie furthest apart
 if gm_code_max_us > 0 & gm_63_us > 0

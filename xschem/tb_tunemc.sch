@@ -104,6 +104,8 @@ C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
 C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam supply_v = \{vdd\}
+* the design Gm, against which the rows on the span of the codes are read
+.csparam gm_design_us = \{gm_cell_gm_us\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}
 
 * Newton starts from the design's node voltages: every output at vcm,
@@ -189,6 +191,10 @@ let gm_63_us = 1e6 * sqrt(gm_real[10] * gm_real[10] + gm_imag[10] * gm_imag[10])
 print gm_code_min_us
 print gm_code_max_us
 print gm_top_us
+let gm_code_min_ratio = gm_code_min_us / gm_design_us
+let gm_top_ratio = gm_top_us / gm_design_us
+print gm_code_min_ratio
+print gm_top_ratio
 
 * the built code against the measured one, where they lie furthest apart
 if gm_top_us > 0 & gm_63_us > 0

@@ -148,8 +148,8 @@ test sources-2 "the vcm source in unit fingers, outermost, its drains on vcm" -b
         }
     }
     list [lmap piece [concat [lrange $pieces 0 1] [lrange $pieces end-1 end]] { lindex $piece 0 }] \
-        $count [lsort -unique $nets]
-} -output * -match glob -result {{DU1 MPVa MPVb DU2} 32 {vcm vdd}}
+        [expr {$count == [dict get [sizes::read $committed] bias design vcm_units]}] [lsort -unique $nets]
+} -output * -match glob -result {{DU1 MPVa MPVb DU2} 1 {vcm vdd}}
 
 test sources-3 "the vcm source missing from the bias section" -body {
     set text [sizes::read $committed]

@@ -5,7 +5,9 @@ set root [file dirname [file dirname [file dirname [file normalize [info script]
 source [file join $root sizer size.tcl]
 set size::quiet 1
 
-set spec [spec::read [file join $root specs bpf.tcl]]
+# the stages at the hand first cut's 100 uS, which their hand values take;
+# the locked specification leaves Gm to the search
+set spec [dict replace [spec::read [file join $root specs bpf.tcl]] gm_us 100.0]
 set passives [kit::passives $env(PDK_ROOT)]
 set tables [devices::tables $root]
 

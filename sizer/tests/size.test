@@ -7,7 +7,10 @@ source [file join $root sizer size.tcl]
 set size::quiet 1
 
 set spec_path [file join $root specs bpf.tcl]
-set base [spec::read $spec_path]
+# The tests that change the specification size the hand first cut's
+# 100 uS, as the locked specification did before the search chose Gm; the
+# run of the locked specification itself (size-5) searches.
+set base [dict replace [spec::read $spec_path] gm_us 100.0]
 set scratch [makeDirectory size]
 
 proc spec_file {changes} {
@@ -171,7 +174,7 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
         [dict size [dict get $sizes gm_cell devices]] [lrange [dict keys [dict get $sizes gm_cell devices]] 0 14] \
         [dict size [dict get $sizes bias devices]] \
         [dict get $sizes bpf design fres_mhz] [dict get $sizes replica design fres_mhz]
-} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 94 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
+} -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 96 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
 
 # The benches' nodesets against an operating point of the extracted cell
 # with wire resistance at tt (the gmphase deck of signoff sim at code 0,
@@ -204,16 +207,17 @@ test size-5.9 {devices of the sizes against the schematics} -body {
 } -result {1 1}
 
 # Resonator 2 carries C0 less both couplings, k12 and k23 of C0, and its
-# one cell's Ca; drawn couplings are twice the differential value:
-#   C0  = 100 uS / (2 pi 9.96591 MHz) = 1.59699 pF
-#   Cb2 = 1.59699 (1 - 0.0840896 - 0.0541196) - Ca / 2 = 1.37628 pF - Ca / 2
-#   C12 = 2 x 0.0840896 x 1.59699 = 0.268581 pF
+# one cell's Ca; drawn couplings are twice the differential value. At the
+# 97.5 uS that the search chooses:
+#   C0  = 97.5 uS / (2 pi 9.96591 MHz) = 1.55707 pF
+#   Cb2 = 1.55707 (1 - 0.0840896 - 0.0541196) - Ca / 2 = 1.34187 pF - Ca / 2
+#   C12 = 2 x 0.0840896 x 1.55707 = 0.261867 pF
 test size-5.6 {capacitors of resonator 2} -body {
     set design [dict get $sizes_text bpf design]
     set ca [dict get $sizes_text gm_cell design ca_pf]
-    list [dict get $design c0_pf] [expr {abs([dict get $design n2_cb_pf] - (1.37628 - $ca / 2.0)) < 2e-5}] \
+    list [dict get $design c0_pf] [expr {abs([dict get $design n2_cb_pf] - (1.34187 - $ca / 2.0)) < 2e-5}] \
         [dict get $design n2_ca_pf] [dict get $design c12_pf]
-} -result [list 1.59699 1 [dict get $sizes_text gm_cell design ca_pf] 0.268581]
+} -result [list 1.55707 1 [dict get $sizes_text gm_cell design ca_pf] 0.261867]
 
 test size-5.7 {the printed table holds a row a figure and a column a corner} -body {
     set lines [split $table \n]
@@ -225,9 +229,12 @@ test size-5.8 {predictions are a dict of the filter and the corners} -body {
 } -result {origin filter tt ss_hot ff_cold gm_cell}
 
 # The run counts solved points; the whole sizer stays far below what a
-# search over the filter's parameters would need.
+# search over the filter's parameters would need. The search of Gm solves
+# the filter once at a reference Gm, whose shape it keeps for every point,
+# which doubles the count: 5954 points in the run at the commit that added
+# it, against 2854 before.
 test size-5.9 {solved points of one run} -body {
-    expr {$nodal::solves > 0 && $nodal::solves < 4000}
+    expr {$nodal::solves > 0 && $nodal::solves < 6500}
 } -result 1
 
 # The work grows no faster than the order: the count of solved frequency

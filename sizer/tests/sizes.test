@@ -16,7 +16,7 @@ proc inline {text} {
 # accepted
 test sizes-1.1 {the real sizes read back} -body {
     dict get [sizes::read [file join $root sizes bpf.tcl]] gm_cell design gm_us
-} -result 100
+} -result 97.5
 
 test sizes-1.2 {a section without devices and an unknown key pass} -body {
     set sizes [case sizes_filter.tcl]

@@ -57,10 +57,23 @@ test spec-1.13 {a corner's supply just above vcm_v} -body {
 # missing and unknown keys
 set number 0
 foreach key [concat [dict keys $spec::keys] corners] {
+    if {$key in $spec::optional} {
+        continue
+    }
     test spec-2.[incr number] "$key missing" -body {
         variant [list $key -]
     } -returnCodes error -match glob -result "*variant.tcl: $key: missing"
 }
+
+# gm_us may be left out, for the sizer's search, and is held to its bounds
+# when given
+test spec-2.40 {gm_us left out} -body {
+    dict exists [variant {gm_us -}] gm_us
+} -result 0
+
+test spec-2.41 {gm_us given} -body {
+    dict get [variant {gm_us 80.5}] gm_us
+} -result 80.5
 
 test spec-3.1 {missing file} -body {
     spec::read [file join $root specs no_such.tcl]

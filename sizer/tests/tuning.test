@@ -7,7 +7,9 @@ set size::quiet 1
 
 # The hand values below take a margin of 8% below the step and a top bit
 # half a step ahead, whatever the locked specification keeps.
-set spec [dict replace [spec::read [file join $root specs bpf.tcl]] tune_margin 0.08 msb_margin_lsb 0.5]
+# The array is sized at the hand first cut's 100 uS, which the locked
+# specification leaves to the search.
+set spec [dict replace [spec::read [file join $root specs bpf.tcl]] tune_margin 0.08 msb_margin_lsb 0.5 gm_us 100.0]
 set passives [kit::passives $env(PDK_ROOT)]
 set tables [devices::tables $root]
 
@@ -97,9 +99,12 @@ set design [tuning::design $tables $spec $passives $sizes $currents $factors]
 set codes [tuning::codes $tables $passives $spec $design tt]
 set step [expr {[lindex $codes 0] / [dict get $design plan main]}]
 
+# The segments' lengths lie on a grid of 0.01 um: each of bit 1's three
+# segments of 92.24 um is up to 0.005 um (5e-5 of the string) off its
+# solved value.
 test tuning-4.1 {bits 0 and 1 add one and two steps at tt} -body {
-    list [near [expr {([lindex $codes 1] - [lindex $codes 0]) / $step}] 1.0 1e-4] \
-        [near [expr {([lindex $codes 2] - [lindex $codes 0]) / $step}] 2.0 1e-4]
+    list [near [expr {([lindex $codes 1] - [lindex $codes 0]) / $step}] 1.0 2e-4] \
+        [near [expr {([lindex $codes 2] - [lindex $codes 0]) / $step}] 2.0 2e-4]
 } -result {1 1}
 
 # the pairs are scaled copies, and the capacitance of their rppd moves them
@@ -113,24 +118,25 @@ test tuning-4.3 {the array's devices} -body {
     set bits [dict get $design bits]
     list [dict get $bits 0 kind] [dict get $bits 0 segments] [dict get $bits 2 segments] \
         [dict get $bits 6 ng] [dict get $bits 3 ng] [dict get $design main ng]
-} -result {shunt 6 2 16 2 18}
+} -result {shunt 7 2 16 2 18}
 
-# Every segment no longer than the resistor block holds: at 94.8 um bit 0
-# keeps six segments of 94.8 um, at 94.79 it takes a seventh; bit 2 keeps
-# two of 91.56 um at 91.56 and takes three at 91.55, as bit 3 takes two.
+# Every segment no longer than the resistor block holds: at 81.24 um bit 0
+# keeps the seven segments of 81.24 um that the schematic draws, at 81.23
+# it takes an eighth; bit 2 keeps two of 91.56 um at 91.56 and takes three
+# at 91.55, as bit 3 takes two.
 proc counts {max} {
     set design [tuning::design $::tables [dict replace $::spec string_max_um $max] $::passives $::sizes $::currents $::factors]
     lmap k {0 1 2 3} { list [dict get $design bits $k segments] [dict get $design bits $k r_l] }
 }
 
 test tuning-4.6 {bit 0's segments just inside the block} -body {
-    lindex [counts 94.8] 0
-} -result {6 94.8}
+    lindex [counts 81.24] 0
+} -result {7 81.24}
 
 test tuning-4.7 {bit 0's segments just past the block} -body {
-    lassign [lindex [counts 94.79] 0] count length
-    list $count [expr {$length <= 94.79}]
-} -result {7 1}
+    lassign [lindex [counts 81.23] 0] count length
+    list $count [expr {$length <= 81.23}]
+} -result {8 1}
 
 test tuning-4.8 {the pairs' strings just inside and just past the block} -body {
     list [lmap bit [lrange [counts 91.56] 2 3] {lindex $bit 0}] [lmap bit [lrange [counts 91.55] 2 3] {lindex $bit 0}]
@@ -142,7 +148,7 @@ test tuning-4.9 {a block too short for any count of segments} -body {
 
 test tuning-4.10 {a long block keeps the counts that the schematic draws} -body {
     lmap bit [counts 1000] {lindex $bit 0}
-} -result {6 3 2 1}
+} -result {7 3 2 1}
 
 # bit 3 is 8 of the 121 steps of the nominal cell: 91.8 x 8 / 121 = 6.07 um,
 # its tail 48 x 8 / 121 = 3.17 um and 120 uA x 8 / 121 = 7.93 uA

@@ -245,7 +245,12 @@ proc search::whole {check spec at} {
         return -code error -errorcode {SEARCH LIMIT} "the search stopped at its limit of $limit device-stage evaluations (search::limit)"
     }
     incr count
-    {*}$check [dict replace $spec gm_us [dict get $at gm_us]] [dict get $at units] [dict get $at peak]
+    set answer [{*}$check [dict replace $spec gm_us [dict get $at gm_us]] [dict get $at units] [dict get $at peak]]
+    if {[catch {dict size $answer}] || !([dict exists $answer current_ma] && [string is double -strict [dict get $answer current_ma]]
+            || [dict exists $answer reason])} {
+        error "search: the whole-cell check of [dict get $at gm_us] uS and [dict get $at units] units answered \"$answer\", neither a current_ma nor a reason"
+    }
+    return $answer
 }
 
 # The point of SPEC (without gm_us) of least current that meets the target.

@@ -105,6 +105,12 @@ C {code_shown.sym} 1100 -100 0 0 {name=measure only_toplevel=false value="
 
 * The codes on the pins, which the search sets with alterparam and reset,
 * so that the nodesets of the DAC's inverters follow the trim code
+* The steps of the codes are a few hundredths of a degree and about 1.4%
+* of Gm: at the default tolerances an operating point converged within
+* reltol 1e-3 moved one trim step at ff_cold from 0.069 to 0.102 deg and one
+* tuning step from 1.472% to 1.509% (the decks of the whole sign-off run at
+* the commit that set these), so every code is solved to tighter ones.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 .param trim_set = \{gm_cell_qtrim_code\}
 .param tune_set = \{gm_cell_tune_code\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}

@@ -104,6 +104,12 @@ C {lab_pin.sym} 800 30 0 1 {name=l_0_800_30 sig_type=std_logic lab=0}
 C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .include $ROOT/build/params/bpf.param
 .csparam supply_v = \{vdd\}
+* The steps of the codes are a few hundredths of a degree and about 1.4%
+* of Gm: at the default tolerances an operating point converged within
+* reltol 1e-3 moved one trim step at ff_cold from 0.069 to 0.102 deg and one
+* tuning step from 1.472% to 1.509% (the decks of the whole sign-off run at
+* the commit that set these), so every code is solved to tighter ones.
+.options reltol=1e-6 abstol=1e-15 vntol=1e-9
 * the design Gm, against which the rows on the span of the codes are read
 .csparam gm_design_us = \{gm_cell_gm_us\}
 .func bit(code, k) \{floor(code / pow(2, k)) - 2 * floor(code / pow(2, k + 1))\}

@@ -83,9 +83,10 @@ test trim-2.5 {a lag the trim cannot reach} -body {
     trim::design $tables [dict replace $spec trim_lag_deg 3.0] $passives $base $caps
 } -returnCodes error -match glob -result {trim_step_deg: no quad * reaches 3 deg *}
 
-test trim-2.6 {a finer unit where the first cannot fit} -body {
+# the next unit in order (iref over 32) fits
+test trim-2.6 {another unit where the first cannot fit} -body {
     set again [trim::design $tables [dict replace $spec trim_step_deg [expr {$limit * 0.999}]] $passives $base $caps]
-    expr {[dict get $again divider] > 64 && [dict get $again largest] <= $limit * 0.999 * 0.9}
+    expr {[dict get $again divider] != 64 && [dict get $again largest] <= $limit * 0.999 * 0.9}
 } -result 1
 
 # bias cell: 5 uA of vcm string is 32 units of 10 uA / 64, and 1.75 V at

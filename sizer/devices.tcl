@@ -409,6 +409,7 @@ proc devices::design {tables spec passives units peak ca_max} {
     set gm_target [expr {[dict get $spec gm_us] * 1e-6}]
     set best ""
     set refusals {}
+    set phased {}
     foreach l [models::lengths [dict get $tables n]] {
         dict set sizes pair_l $l
         foreach vov [grid {*}$devices::pair_vov] {
@@ -440,6 +441,7 @@ proc devices::design {tables spec passives units peak ca_max} {
             set lagging [worst $corners phase_error_deg least]
             if {[dict get $corners $leading phase_error_deg] > [dict get $spec phase_max_deg]
                     || [dict get $corners $lagging phase_error_deg] < -[dict get $spec phase_max_deg]} {
+                lappend phased "$l um, vov [format %.2f $vov] V: [format %.2f [dict get $corners $leading phase_error_deg]] to [format %.2f [dict get $corners $lagging phase_error_deg]] deg"
                 continue
             }
             set low [worst $corners merit least]
@@ -452,6 +454,9 @@ proc devices::design {tables spec passives units peak ca_max} {
     if {$best eq ""} {
         if {[llength $refusals]} {
             error "M1: no length and overdrive of the pair keeps every device $headroom V above vdsat with [format %.3f $peak] V of signal ([lindex $refusals end])"
+        }
+        if {[llength $phased]} {
+            error "M1: no length and overdrive of the pair keeps the phase error within phase_max_deg ([dict get $spec phase_max_deg] deg) at every corner ([lindex $phased end])"
         }
         # the one refusal that a smaller Gm mends; the search reads its code
         return -code error -errorcode {SIZER GM_HIGH} \

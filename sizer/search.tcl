@@ -13,7 +13,7 @@
 
 namespace eval search {
     # most device-stage evaluations of one search
-    variable limit 64
+    variable limit 96
     # halvings of the span of Gm at one tail for the device stage, and of
     # the span between its least Gm and its greatest that meets the target
     # for the whole cell
@@ -254,10 +254,11 @@ proc search::whole {check spec at} {
 }
 
 # The point of SPEC (without gm_us) of least current that meets the target.
-# 1. The least tail whose least Gm (least_gm) meets it, by bisection over
-#    the even unit counts within idd_max_ma: more tail gives more SFDR, and
-#    each two units of tail add more current to the filter than any choice
-#    of Gm at one tail moves it.
+# 1. The least tail whose least Gm (least_gm) meets it, the even unit counts
+#    within idd_max_ma tried upward: each two units of tail add more current
+#    to the filter than any choice of Gm at one tail moves it. (The device
+#    stage's headroom does not grow with the tail everywhere, so a tail is
+#    not skipped by bisection.)
 # 2. At that tail, the greatest Gm that meets it (most_gm).
 # 3. The whole cell at whole_points values of Gm from the first to the
 #    second: CHECK, a command prefix called with the spec with gm_us, the
@@ -302,30 +303,11 @@ proc search::run {tables spec passives terms check} {
 proc search::walk {tables spec passives terms check tails points refusals} {
     variable whole_points
     upvar 1 $points tried $refusals refused
-    set least {}
-    # tails[low] does not meet the target, tails[high] does
-    set low -1
-    set high [llength $tails]
-    while {$high - $low > 1} {
-        set i [expr {($low + $high) / 2}]
-        set at [least_gm $tables $spec $passives $terms [lindex $tails $i] tried]
-        if {$at ne "" && [dict get $at status] eq "ok"} {
-            set high $i
-            dict set least $i $at
-        } else {
-            set low $i
+    foreach units $tails {
+        set bottom [least_gm $tables $spec $passives $terms $units tried]
+        if {$bottom eq "" || [dict get $bottom status] ne "ok"} {
+            continue
         }
-    }
-    for {set i $high} {$i < [llength $tails]} {incr i} {
-        set units [lindex $tails $i]
-        if {![dict exists $least $i]} {
-            set at [least_gm $tables $spec $passives $terms $units tried]
-            if {$at eq "" || [dict get $at status] ne "ok"} {
-                continue
-            }
-            dict set least $i $at
-        }
-        set bottom [dict get $least $i]
         set top [most_gm $tables $spec $passives $terms $units $bottom tried]
         # the whole cell at whole_points values of Gm from the least to the
         # greatest that meets the target, evenly on a log scale

@@ -173,7 +173,6 @@ proc search::evaluate {tables spec passives terms gm units} {
 # no room for a larger Gm, and that bound over span. Appends every point
 # tried to the variable POINTS of the caller; returns the point or "".
 proc search::least_gm {tables spec passives terms units points} {
-    variable steps
     variable span
     upvar 1 $points tried
     set high [on_grid [bound $tables $spec $units]]
@@ -189,24 +188,14 @@ proc search::least_gm {tables spec passives terms units points} {
     if {[dict get $at gm] eq "high"} {
         return ""
     }
-    set found ""
-    for {set i 0} {$i < $steps} {incr i} {
-        set middle [on_grid [expr {sqrt($low * $high)}]]
-        if {$middle <= $low || $middle >= $high} {
-            break
-        }
-        set at [evaluate $tables $spec $passives $terms $middle $units]
-        lappend tried $at
-        if {[dict get $at status] eq "refused" && [dict get $at gm] eq "low"} {
-            set low $middle
-        } else {
-            set high $middle
-            if {[dict get $at status] ne "refused"} {
-                set found $at
-            }
+    lassign [bisect $tables $spec $passives $terms $units $low $high \
+        {apply {{at} {expr {[dict get $at status] eq "refused" && [dict get $at gm] eq "low"}}}} tried] - highs
+    foreach at [lreverse $highs] {
+        if {[dict get $at status] ne "refused"} {
+            return $at
         }
     }
-    return $found
+    return ""
 }
 
 # The greatest Gm on the grid at a tail of UNITS whose point still meets
@@ -214,11 +203,23 @@ proc search::least_gm {tables spec passives terms units points} {
 # to the loop-gain bound, since the SFDR falls as Gm rises. Appends every
 # point tried to the variable POINTS of the caller.
 proc search::most_gm {tables spec passives terms units from points} {
+    upvar 1 $points tried
+    lassign [bisect $tables $spec $passives $terms $units [dict get $from gm_us] [on_grid [bound $tables $spec $units]] \
+        {apply {{at} {expr {[dict get $at status] eq "ok"}}}} tried] lows
+    expr {[llength $lows] ? [lindex $lows end] : $from}
+}
+
+# steps halvings on a log scale of the span of Gm from LOW to HIGH uS at a
+# tail of UNITS, on the grid. BELOW, a command prefix, answers 1 for a
+# point below the edge sought, which becomes the lower end, and 0 for one
+# above it. Appends every point to the variable POINTS of the caller and
+# returns the points that became the lower end and those that became the
+# upper end, each in the order tried.
+proc search::bisect {tables spec passives terms units low high below points} {
     variable steps
     upvar 1 $points tried
-    set low [dict get $from gm_us]
-    set found $from
-    set high [on_grid [bound $tables $spec $units]]
+    set lows {}
+    set highs {}
     for {set i 0} {$i < $steps} {incr i} {
         set middle [on_grid [expr {sqrt($low * $high)}]]
         if {$middle <= $low || $middle >= $high} {
@@ -226,14 +227,15 @@ proc search::most_gm {tables spec passives terms units from points} {
         }
         set at [evaluate $tables $spec $passives $terms $middle $units]
         lappend tried $at
-        if {[dict get $at status] eq "ok"} {
+        if {[{*}$below $at]} {
             set low $middle
-            set found $at
+            lappend lows $at
         } else {
             set high $middle
+            lappend highs $at
         }
     }
-    return $found
+    list $lows $highs
 }
 
 # CHECK of the point AT, counted as a device-stage evaluation: {current_ma

@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 2854 frequency points, a number fixed by the grid and step counts below. Three runs of `tclsh sizer/size.tcl` at commit 38ec38f took 2.4 to 3.1 s each on this machine while a sign-off run used its other cores, the reading of the two tables included. That is over the 2 s that the architecture's Budgets section allows a sizer run; the trim's search (about a third of the run) and the device stage's tries of three tails are most of it.
+A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Runs of `tclsh sizer/size.tcl` at commit 9bc4410 took 14.7 s for the locked specification (72 device-stage evaluations of the search), 4.6 s and 10.1 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, while a clean-clone CI run used other cores of this machine, the reading of the two tables included. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is written down here as a miss of that budget: the device stage (about 0.1 s an evaluation) and the whole cell's trim search (0.5 to 1 s a check) take most of it. With gm_us given a run takes about 3 s, as before the search.
 
 ## Specification
 
@@ -34,7 +34,7 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | tone_offset_mhz | MHz | above bw/2, below f0/2 | Δf of the two-tone test (f1 = f0 ± Δf, f2 = f0 ± 2Δf) |
 | sfdr_min_db | dB | above 0, at most 120 | SFDR target |
 | sfdr_margin_db | dB | 0 to 20 | margin asked for over the target at the worst corner |
-| gm_us | uS | 1 to 10000 | design transconductance of every cell |
+| gm_us | uS | 1 to 10000, optional | design transconductance of every cell; without it the sizer chooses Gm and the tail (section Transconductance and tail), as the locked specification asks |
 | iref_ua | uA | above 0, at most 1000 | reference current of the bias, the unit of every nMOS current source (4 um by 2 um) |
 | cmfb_units | | 1 to 100 | tail of each common-mode amplifier pair, in units |
 | vcm_v | V | above 0, below vdd_v | output common mode, also the input common mode of the next cell |
@@ -103,9 +103,33 @@ The noise power PN follows equation 2 of "Realization of a 10 MHz integrated bip
 
 At each corner the tuning code scales every cell by the factor that brings gm/C back to its design value, (cap corner factor) × gm_us / corner gm_us. The rppd strings of the terminations do not follow the code. They follow only the sheet resistance and temperature of rppd, so their share of the termination conductance is off by 1 / (resistance factor × cap factor) at a corner, and the model is solved again with that error. The noise is taken at the corner's temperature, with the device stage's noise excess factor of that corner, and so is the IIP3. The supply current at a corner is that of 2n + 3 cells at the corner's code and the bias cell (section Tuning array, trim and bias cell, step 8).
 
+## Transconductance and tail
+
+Without gm_us in the specification, sizer/search.tcl chooses the transconductance and the tail current of a cell before the sizer goes on as for a given gm_us. The rule: of the points that meet sfdr_min_db plus sfdr_margin_db at the worst corner on both sides of the band (equations 3 and 4) within idd_max_ma, the one of least supply current, and of equal currents the one of least capacitor area. IP3 - PN grows as I0² (1 + gm R) / (gm NEF) (the architecture's Sizer section): at one tail a smaller Gm buys SFDR until the device stage runs out of headroom, common capacitance or phase, and more tail buys SFDR at every Gm.
+
+The filter stage is solved once, at a reference Gm of 100 uS: every admittance of the model scales with Gm, so the filter's shape, fZL, fZH and the noise of the terminations are those of any Gm. The model's noise of the cells at NEF 1 and that of the strings are kept apart, so that PN at a point is equation 2 at its Gm, temperature and NEF plus 10 log (cells + strings / NEF) over the resonators' share. The search then works in three steps.
+
+1. Tails. The even unit counts of the reference whose filter current, 2n + 3 cells at the largest cmim factor's code and the bias allowance, stays within idd_max_ma are tried upward. At each, the least Gm that the device stage accepts is found by bisection on a log scale, five halvings between the loop-gain bound (the pair at its least overdrive with loop_min, where no larger Gm can be had) and an eighth of it. A refusal of the loop gain lowers the upper end, every other refusal (headroom, common capacitance, phase) raises the lower end. Each point is sized again at the signal of its own SFDR point when its devices lack the headroom for it, as a run with gm_us does. The first tail whose least Gm meets the target is taken: each two units of tail add more current to the filter than any choice of Gm at one tail moves it. The tails are walked one by one, not bisected, because the device stage's headroom does not grow with the tail everywhere (spec_2m.tcl meets the target at 2 units and at no Gm of 4 to 8 units).
+2. The greatest Gm of that tail that still meets the target, by five more halvings up to the loop-gain bound.
+3. The whole cell (tuning array, trim, bias cell and the filter's current at every corner's code, as size::cell sizes it) at five values of Gm from the first to the second, evenly on a log scale. Its strings refuse the smaller Gm (bit 0 would need more than 26 segments at 73.5 uS and 12 units) and its trim refuses some values in between, so the whole cell is the judge. Of the accepted points the least current wins, of equal currents the least capacitor area (search::pick); when none is accepted the next tail up is tried.
+
+Every device-stage evaluation counts, a whole-cell check as one, and the count is printed on the stage line `size: search`. The search stops at search::limit (96) evaluations. When no point meets the target, or the count runs out, the run is refused: it exits 1, writes nothing, and names the best SFDR of the points tried with its Gm, tail and current, the tail that the target would need by IP3 - PN growing as the tail squared (1.5 times the SFDR short, in dB), and the whole cells that were refused with their reasons.
+
+The chosen points (`tclsh sizer/size.tcl` at commit 9bc4410; the two copies of tests/cases without their gm_us line, in a scratch folder):
+
+| specification | chosen Gm, tail | evaluations | SFDR above, below (dB, worst corner) | current at the worst code (mA) | cmim without dummies (um²) |
+| --- | --- | --- | --- | --- | --- |
+| specs/bpf.tcl | 97.5 uS, 120 uA | 72 | 48.03, 47.02 (ss_hot) | 2.348 | 15,580 |
+| spec_2m.tcl without gm_us | 41.5 uS, 20 uA | 19 | 49.15, 49.97 (ss_hot) | 0.609 | 11,752 |
+| spec_10m7.tcl without gm_us | 53.0 uS, 40 uA | 44 | 51.22, 50.41 (tt) | 1.008 | 5,690 |
+
+For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS draws 2.351 mA and 97.5 uS 2.348 mA, which wins (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at their least tail with SFDR to spare, at 24% and 17% of their budgets.
+
+The tests (sizer/tests/search.test) use stand-ins for the whole-cell check (every point accepted at a current of the tail, every point refused, and an answer that is neither) so that the search's own steps are judged: the choice between equal currents in both orders and between unequal ones in both orders, a garbled or missing figure, the loop-gain bound by hand from the tables, the search's SFDR against the filter stage solved again at the point's own Gm (a second calculation, within 1e-6 dB), the worst corner and side in both orders, a budget that just holds the least tail meeting the target and one 1 uA below it (refused, naming the best figure), the count just at and just past its bound, and a given gm_us kept without a search. At orders 4, 8 and 12 the most that the search can spend falls with the order (14, 8 and 5 tails fit the budget), but the count of one run follows the tail where the target is met: 29, 52 and 41 evaluations with every whole cell accepted. That order 8 counts more than order 4 is a listed miss of the issue's wish that the count not grow with the order; search-4.4 pins it.
+
 ## Design point
 
-The full transconductor of this landing (`make size` at commit 38ec38f) has a tail of 120 uA at the nominal code rather than 140 uA, because its feedforward sinks, its quad and the bias cell add about 10% to every cell. At ss_hot it predicts IP3 - PN 73.74 dB against the 71.38 dB needed for 45 dB plus the 2 dB margin, 2.36 dB to spare, an SFDR of 47.91 dB above the band and 46.90 dB below it, and 2.410 mA at the ss_hot code (78). At tt the SFDR is 48.04 and 47.03 dB, and at ff_cold 48.43 and 47.43 dB.
+The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, an SFDR of 48.03 dB above the band and 47.02 dB below it, and 2.348 mA at the ss_hot code (78). The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
 
 The rest of this section is the design point of the cell before the array. The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 
@@ -199,7 +223,7 @@ In the committed tables (`make models` at commit b08824f), at tt, L = 1 um, vds 
 
 sizer/devices.tcl sizes gm_cell from the tables of models/ (next section), the kit's rppd and cmim parameters and the specification. It keeps the cell's topology (the gm_cell notes, section Circuit) and the rows of its layout, and works in this order.
 
-1. Currents. Every nMOS current source is a whole number of units of the 4 um by 2 um reference at iref_ua. The pair's tail is the largest even number of units that the steps below can size and for which the filter's supply current at the worst corner's code stays within idd_max_ma. The common-mode amplifier pairs take cmfb_units each, and MPC and MPX carry the reference halves of both pairs.
+1. Currents. Every nMOS current source is a whole number of units of the 4 um by 2 um reference at iref_ua. With gm_us given, the pair's tail is the largest even number of units that the steps below can size and for which the filter's supply current at the worst corner's code stays within idd_max_ma; without it, the tail that the search chose. The common-mode amplifier pairs take cmfb_units each, and MPC and MPX carry the reference halves of both pairs.
 2. Common-mode amplifier. Its devices (at sense_l_um) take the widest overdrive that leaves every corner headroom_v of vds above vdsat for their tails, with the common mode of the sensed output down by half the signal.
 3. Loads. For each length of the tables, longest first, the loads take the widest overdrive whose vdsat leaves headroom_v at every corner with the output up by the signal, and MPC and MPX are the loads scaled to their current. The common-mode loop then has the transconductance gloop = (gm_ML / gm_MPC) gm_MC on each output and its pole at gm_MPC over the gate capacitance of cmc (both loads and MPC, from cgg, plus 25 fF of wiring). The common capacitance that one cell needs is 1.8 gloop / 2π f_pole, the factor and the wiring being those that match this model to the cmloop bench of the hand first cut (2.2 to 2.3 pF, and 24 to 30 MHz, in the CI run at commit 32ff827). The first length whose need, times ca_margin, fits the node that holds the least Ca a cell (node 1 with three cells) is taken, and that product becomes the cell's Ca.
 4. Pair. For each length of the tables and each overdrive from 0.06 to 0.40 V at tt the pair's width follows from its current (fingers of at most 10 um, a multiple of four for the common-centroid row), R from Gm = gm / (2 (1 + (gm + gmb) R)), and the rppd length from R with the kit's end resistance and width delta. A candidate is dropped when its loop gain is below loop_min, when a device has less than headroom_v at a corner, or when the cell's phase error as an integrator into Gm / (2π f0), the lead of its finite gain less the lag of Gm, exceeds phase_max_deg in either sign at a corner. Of the rest the sizer takes the one whose least IIP3 - 10 log NEF over the corners is greatest.
@@ -217,9 +241,9 @@ sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device 
 
 1. Steps and nominal code. The input pair keeps N steps of the code's least step, with N the least whole number above 100 / tune_step_pct times 1 + tune_margin (74 for the locked specification with its margin of 10%; 72 with the 8% that it held up to commit 0b5788c). The device stage's Gm at each corner against tt gives the fastest and slowest corner (ff_cold 1.135, ss_hot 0.888 at tt's code). Of the codes c from 0 to the top, the one whose total N + c leaves the best least margin at both ends, the lowest code under tune_low and the highest above tune_high at every corner, is the nominal code (49). N + c steps are then the device stage's cell.
 2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away that much (three quarters of a step in the locked specification, half a step up to commit 0b5788c) before the code 63 to 64 goes backwards. With wire resistance extracted, one of the 30 mismatch samples of the tunemc bench went backwards by 0.063% there at the old margins, and the largest step reached 1.515%; at 10% and three quarters of a step the device stage keeps the same cell, and 12% would leave it no span.
-3. Bits 0 and 1. Each is a string of rppd segments (six and three) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
+3. Bits 0 and 1. Each is a string of rppd segments (seven and three) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
 4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
-5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, then 32, 16, 128 or 256 if none fits) and fixed units F (2 to 24 in steps of three), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d found by bisection so that the margins beyond trim_lag_deg at both ends are equal over the corners. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
+5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, then 32, 16, 128 or 256 if none fits) and mean fixed units F (2 to 24 in steps of one), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d of the parity of F found by bisection in steps of two so that the margins beyond trim_lag_deg at both ends are nearest equal over the corners: both counts are even, because the bias cell lays each fixed source out as two mirrored halves about its row's centre, which holds their centroid there only for an even count (at 97.5 uS the trim of odd steps chose 15 and 25 units, which put the centroids of MPA and MPB off the row's centre; the trim of even counts chose 16 and 26). A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
 6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
 7. Loads and feedforward. At code 0 the loads carry the input pair's and the quad's current from the diode's share of the common-mode amplifier, which sets the ratio r of the loads to MPC and MPX. Each pair bit sinks its tail over 2r from cmc through its own switch, so that the amplifier stays at its balance over the codes.
 8. Current. A cell draws its input pair, the common-mode amplifier, the quad and the tails of the pair bits that each corner's code turns on with their feedforward. The filter's current at each corner is 2n + 3 cells and the bias cell, and the device stage's search for the largest tail runs with this model.
@@ -230,15 +254,15 @@ The device stage checks the headroom of every device at each corner's vcm. Two e
 
 ### Resistor block
 
-Every rppd string of gm_cell is cut into segments no longer than string_max_um (100 um in specs/bpf.tcl), the height of the stripes that the cell's resistor block holds; the sizer writes it into the gm_cell section for the layout. A shunt string of bit 0 or 1 takes one more segment at a time from the count that the schematic draws (six and three) and is solved again, with every segment's end resistance and capacitance, until its segments fit; a pair's string of bit 2 up is its resistance split into the least count of equal segments that fit, from the drawn count (two for bit 2, one above). A string that would need more than 26 segments (the letters of its devices' names) is refused, and so is any other rppd of the cell that is longer than the block. For the locked specification bit 0 has six segments of 97.03 um in place of the four of 145.5 um of commit e843f50, and bit 1 three of 94.22 um in place of two of 141.45 um (`make size`). The other specifications of tests/cases hold longer strings and set string_max_um to 420 and 120 um, the length of their RQ, which the cell draws in one segment.
+Every rppd string of gm_cell is cut into segments no longer than string_max_um (100 um in specs/bpf.tcl), the height of the stripes that the cell's resistor block holds; the sizer writes it into the gm_cell section for the layout. A shunt string of bit 0 or 1 takes one more segment at a time from the count that the schematic draws (seven and three) and is solved again, with every segment's end resistance and capacitance, until its segments fit; a pair's string of bit 2 up is its resistance split into the least count of equal segments that fit, from the drawn count (two for bit 2, one above). A string that would need more than 26 segments (the letters of its devices' names) is refused, and so is any other rppd of the cell that is longer than the block. For the locked specification at 97.5 uS bit 0 has seven segments of 87.11 um (six of 97.03 um at 100 uS, four of 145.5 um at commit e843f50), bit 1 three of 98.24 um and bit 2 two of 96.56 um (`make size` at commit 9bc4410); the schematic draws seven segments for bit 0 since the search moved the cell to 97.5 uS. The other specifications of tests/cases hold longer strings and set string_max_um to 420 and 120 um, the length of their RQ, which the cell draws in one segment.
 
 ### Area of the filter
 
-An estimate from the cells and the sizer's capacitor arrays, before any filter layout exists: the filter needs 11 gm_cells and its bias cell, the replica two gm_cells and its own bias cell, 13 x 20802 + 2 x 25992 = 322,400 um² by the areas of the whole sign-off run at commit 85699b6 for gm_cell and at commit e843f50 for the bias cell (2 x 5849 um² with the compact bias cell of commit 984e9d4, which the gm cell notes describe). The capacitors are drawn as arrays of 4.7 um cmim units with a ring of dummies (sizes/bpf.tcl): both Ca of every node, each Cb, and both capacitors of every coupling make 1469 unit places in the filter and 304 in the replica's resonator, which at a pitch of 5.9 um (the unit and 0.6 um of bottom plate each side) take 51,100 um² and 10,600 um². The total is about 384,000 um² (344,000 um² with the compact bias cell), 77% of the specification's stretch row of 0.5 mm² for the filter, with the routing between cells, the input path and the guard rings not counted. The bare cmim area of the filter's capacitors without dummies and spacing is the sizer's cap_area_um2 (15,804 um²).
+An estimate from the cells and the sizer's capacitor arrays, before any filter layout exists: the filter needs 11 gm_cells and its bias cell, the replica two gm_cells and its own bias cell, 13 x 21730 + 2 x 30908 = 344,300 um² by the areas of the whole sign-off run at commit 886f2ea (97.5 uS). The bias cell grew from 25,992 um² at 100 uS because the trim's DAC unit went from iref over 64 to iref over 128, and its vcm source with it from 32 to 64 fingers; with the compact bias cell of commit 984e9d4 (5849 um² at 100 uS, which the gm cell notes describe) the cells would take about 294,000 um². The capacitors are drawn as arrays of 4.65 um cmim units with a ring of dummies (sizes/bpf.tcl): both Ca of every node, each Cb, and both capacitors of every coupling make 1469 unit places in the filter and 304 in the replica's resonator, which at a pitch of 5.85 um (the unit and 0.6 um of bottom plate each side) take 50,300 um² and 10,400 um². The total is about 405,000 um², 81% of the specification's stretch row of 0.5 mm² for the filter, with the routing between cells, the input path and the guard rings not counted. The bare cmim area of the filter's capacitors without dummies and spacing is the sizer's cap_area_um2 (15,580 um²).
 
 ## Proof
 
-`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmnoise, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 9618b9f, with wire resistance, the compact gm_cell and the one-row bias cell. Its verdict was FAIL for two reasons: gm_step_mc, whose pending row had been taken out after the run at 85699b6, and the proof's own planted fault, because the record at the time was that of commit 9cb2476. Both were mended in the next commit. Its misses stand in signoff/pending: the noise excess factor and the output resistance at every corner, which the sizer predicts for the cell before the array, the trim's lags at ss_hot, and the trim's largest lag at tt. The filter's rows beside their benches are not built (plan:proof).
+`make proof` runs sizer/proof/equations.test, which holds equations 2, 3 and 4 at fixed points against hand calculations written out in the file, within 0.1 dB and without a simulation. Equation 3 is held at f1 = f0 - 2 MHz and f0 - 3 MHz, equation 4 at f1 = f0 + 2 MHz, and the IP3 - PN that equation 4 needs for 45 dB at fZH = 11.4 MHz is 69.52 dB, the figure of finding B1 of the design review of the architecture. tests/faults/drop_eq3_6db.patch removes the 6 dB term of equation 3, and its `[[fault]]` entry in signoff/bpf.toml expects `make proof` to fail and name the equation-3 case. The second part, sizer/proof/cell.test, runs the sizer on specs/bpf.tcl and prints its Gm, IIP3, NEF, output resistance and current of gm_cell, the Gm at the lowest and highest tuning code, the largest step of the code, the lag at both ends of the trim and the trim's largest step at every corner beside the figures of the gm, gmnoise, gmtone, tune and trim benches in doc/proof/figures.csv, with the distance. A figure more than 10% away (IIP3: 3 dB, the largest steps: 20%, the lags: 0.3°) is a miss. A miss must have a row proof:gm_cell:FIGURE:CORNER in signoff/pending, and such a row must go once the figure is met, or the test fails. `make record-proof` writes figures.csv from build/signoff/bpf after a whole `signoff run signoff/bpf.toml` on a tree equal to its commit, and names that commit and the run's verdict in its first line (sizer/record.tcl). The run recorded now is the whole run at commit 886f2ea, with wire resistance and the cell of 97.5 uS that the search chose. Its verdict was FAIL only because the proof's own planted fault could not be judged: `make proof` failed without the fault, because the record at the time was that of the 100 uS cell (commit 9618b9f); the record was then written from this run. Its misses stand in signoff/pending: the noise excess factor and the output resistance at every corner, which the sizer predicts for the cell before the array, the trim's largest lag at tt and ss_hot and its least lag at ss_hot, and the trim's largest step at ss_hot, where the sizer's 0.0777° lies 24% above the bench's 0.0626°. The filter's rows beside their benches are not built (plan:proof).
 
 ## Tests
 

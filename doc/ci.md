@@ -15,6 +15,7 @@
 | 1e58e79 | 2026-12-22 | 8 cores | 17 min 55 s | 68.8 min | signoff spec 812 s (the gm bench of six cells with their bias cells, the tune bench's 128 codes at three corners, cmshare and tunemc with 30 mismatch samples each, gmtone's transients), faults 194 s (gmtone again for halve_degeneration), make test about 35 s, make specs about 45 s, drc 6 s |
 | 75f0498 | 2026-12-22 | 8 cores | 10 min 9 s and 9 min 48 s | 30.6 min and 29.3 min | two clean clones run at the same time, one with `$PYTHON_EXE` set (klayout module 0.30.12 of /opt/eda/bin/python3) and one with it unset (python3, here pyenv's 3.11.7, also 0.30.12); signoff spec 341 s and 331 s, faults, make test, make specs; SIGNOFF OPEN in both. The layout's Python tests pass with /usr/bin/python3's module 0.30.8 too, run apart from CI |
 | 27a9f3b | 2026-12-22 | 8 cores | 6 min 31 s | 27.5 min | a clean clone with `$PYTHON_EXE` set; the whole sign-off of the compact gm_cell and the one-row bias cell with wire resistance (spec and faults), then `make specs` |
+| 9bc4410 | 2026-12-22 | 8 cores | 10 min 46 s | 36.0 min | a clean clone with `$PYTHON_EXE` set, while sizer runs and their tests used other cores; the cell of 97.5 uS that the search chose; `make test` about 2.5 min (the search's tests 50 to 70 s, the sizer's run of the locked specification in size.test and the proof about 15 s each); SIGNOFF OPEN with the three faults caught; the stretch row newton_tunemc counted 11 fallbacks in mismatch sample 28 |
 
 From 1e58e79 to c24fcb3 the extraction was capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner; from 0b5788c on it is wire resistance and capacitance ("rc") again. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
 
@@ -25,6 +26,8 @@ The whole `signoff run signoff/bpf.toml` at commit 9cb2476, alone on the 8-core 
 The whole run at commit 85699b6, on the compact layouts of gm_cell and the bias cell (the bias cell went back to its one-row layout at commit 9618b9f) and with the nodesets that follow the code on the pins, took 290 s of wall time and 24.3 CPU-minutes (user 1412.9 s plus system 46.1 s, by the shell's time): spec 168 s and faults 127 s as signoff printed them. A whole run of the working tree before commit 58d0d2a, with the compact gm_cell but the old bias cell and without the nodesets of the newton, tune and trim benches' codes, took 441 s and 29.2 CPU-minutes, spec 329 s, because the tune and trim benches fell to gmin stepping at ff_cold (8 and 33 operating points).
 
 The whole run at commit 9618b9f, with the compact gm_cell and the one-row bias cell, took 277 s of wall time and 23.0 CPU-minutes (user 1336.0 s plus system 45.1 s): spec 154 s as signoff printed it.
+
+The whole run at commit 886f2ea, the cell of 97.5 uS with every code of the tune, tunemc and trim benches solved to reltol 1e-6, abstol 1e-15 and vntol 1e-9, alone on the machine (a second run of the same tree), took 438 s of wall time and 31.8 CPU-minutes (user 1853.1 s plus system 55.7 s, by /usr/bin/time): over the 25 CPU-minutes that the architecture's Budgets section allows the sign-off of gm_cell and the bias cell, a listed miss. From each deck's creation to its log's last write, summed over its corners or samples (s): tunemc 525 (one sample, 28, took 128 s with 11 fallbacks, the others 6 to 26 s), cmshare 217, trim 209, gmtone0 186, gmtone 183, cmloop 143, tune 60, gm 32, gmswing 23, newton 20, gmnoise 19, gmcm 14, gmphase 5; faults 136 s as signoff printed it. The tighter tolerances cost no time of their own: a deck of mismatch sample 1 of tunemc took 10.0 s of CPU with them and 10.2 s without, sample 28 137.7 s and 135.1 s, and the trim deck at ff_cold 56.7 s and 59.0 s. The extra time against the 23.0 CPU-minutes of the run at 9618b9f (100 uS) is not taken apart here; the bench times above are all above those of the run at 9cb2476 (the table below), the 30 samples of tunemc most.
 
 One run of each bench at tt, in CPU seconds. Before: commit c24fcb3, with the decks of that commit; the "c" figures are ngspice on the deck that signoff wrote, and the "rc" figures `signoff sim` with parasitics "rc", which include about 39 s of extraction of both cells; both were counted in this landing's work on a copy of c24fcb3, and the runs that reached signoff's 30-minute limit are marked as such. After: commit 9cb2476, `signoff sim` of each bench at tt (cmshare and tunemc one nominal run, `--samples 0`); "c" with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"` (about 3 s of it is extraction and parsing, as the newton bench shows), "rc" from the whole run above.
 

@@ -2,7 +2,7 @@
 
 lahar-gmc is a sizing tool written in Tcl and the analog blocks that prove it, on IHP SG13G2 with the 3.3 V devices (sg13_hv_nmos, sg13_hv_pmos, rppd, cap_cmim). The blocks are an eighth-order gm-C Butterworth band-pass filter at 10 MHz for an IF receiver, ported to CMOS from "Realization of a 10 MHz integrated bipolar DECT band-pass filter" (section II), and its input path, a 4:1 multiplexer of T-switches behind protected analog pads.
 
-The first blocks through the whole chain are gm_cell, the filter's transconductor with its 7-bit tuning array and its 5-bit Q and phase trim, and the bias cell that feeds it: xschem schematics, netlists made by xschem in batch mode, Magic Tcl layouts, and sign-off of DRC, LVS, extraction and benches on the netlists extracted with their wire resistance and capacitance (parasitics "rc") at the three locked corners. Their design is described in the gm_cell notes. The sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and the cmim arrays, sizes every device of gm_cell and the bias cell from the kit's gm/ID tables, and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
+The first blocks through the whole chain are gm_cell, the filter's transconductor with its 7-bit tuning array and its 5-bit Q and phase trim, and the bias cell that feeds it: xschem schematics, netlists made by xschem in batch mode, Magic Tcl layouts, and sign-off of DRC, LVS, extraction and benches on the netlists extracted with their wire resistance and capacitance (parasitics "rc") at the three locked corners. Their design is described in the gm_cell notes. The sizer turns specs/bpf.tcl into the resonator, coupling, termination and divider values of the filter and the cmim arrays, chooses the transconductance and the tail current of the cell (the point of least supply current that meets the SFDR target on both sides of the band), sizes every device of gm_cell and the bias cell from the kit's gm/ID tables, and predicts every row of the locked table at each corner, as the sizer notes describe. Everything else of the plan is listed in signoff/pending.
 
 ## Commands
 

@@ -12,6 +12,8 @@ source [file join [file dirname $here] layout lib.tcl]
 
 namespace eval devices {
     variable pi 3.14159265358979
+    variable points
+    array set points {}
 
     # bias points of the tables, {vds vbs}, pMOS as magnitudes
     variable bias {
@@ -50,8 +52,11 @@ proc devices::round_to {value step} {
     expr {double([format %.6g [expr {$step * round($value / $step)}]])}
 }
 
-# one table per device type, read once
+# one table per device type, read once; the points kept from tables read
+# before go with them
 proc devices::tables {root} {
+    variable points
+    array unset points
     dict create \
         n [models::read [file join $root models sg13_hv_nmos.tbl]] \
         p [models::read [file join $root models sg13_hv_pmos.tbl]]
@@ -64,9 +69,16 @@ proc devices::look {tables type role corner l column by value} {
     models::lookup [dict get $tables $type] $corner $l $vds $vbs $column $by $value
 }
 
-# operating point of a device of width W carrying ID
+# operating point of a device of width W carrying ID; the device stage asks
+# for the same loads and sources at every candidate pair, so points are kept
+# by table, bias point and size
 proc devices::point {tables type role corner l w id} {
     variable bias
+    variable points
+    set key [list [dict get $tables $type path] $role $corner $l $w $id]
+    if {[info exists points($key)]} {
+        return $points($key)
+    }
     lassign [dict get $bias $role] vds vbs
     set point [models::row [dict get $tables $type] $corner $l $vds $vbs id_w_ua [expr {$id * 1e6 / $w}]]
     dict set point id $id
@@ -75,7 +87,7 @@ proc devices::point {tables type role corner l w id} {
     foreach {name column} {gm gm_id gmb gmb_id gds gds_id} {
         dict set point $name [expr {[dict get $point $column] * $id}]
     }
-    return $point
+    set points($key) $point
 }
 
 # W as {w ng} on the layout grid, fingers a multiple of STEP, no finger

@@ -15,6 +15,15 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance}
 }
 
+# a point asked for again comes from the kept ones and equals a fresh one
+test devices-0.1 {a kept operating point} -body {
+    set first [devices::point $tables n pair tt 1 91.8 60e-6]
+    set kept [devices::point $tables n pair tt 1 91.8 60e-6]
+    array unset devices::points
+    set fresh [devices::point $tables n pair tt 1 91.8 60e-6]
+    list [expr {$kept eq $first}] [expr {$fresh eq $first}] [expr {[devices::point $tables n pair tt 1 91.8 70e-6] ne $first}]
+} -result {1 1 1}
+
 # A pair at 70 uA with gm 0.84 mS, gmb 0.17 mS, gm2/ID 100 /V2, gm3/ID
 # 300 /V3 and R = 3171 ohm:
 #   T  = 1.01 mS x 3171 = 3.20271, Gm = 0.84 mS / (2 x 4.20271) = 99.9355 uS

@@ -1,15 +1,6 @@
-# The search of a cell's transconductance and tail current, for a
-# specification without gm_us. IP3 - PN of the filter grows as
-# I0^2 (1 + gm R) / (gm NEF): at one tail a smaller Gm buys SFDR until the
-# device stage runs out of headroom, common capacitance or phase, and more
-# tail buys SFDR at every Gm. So the search walks the tails upward from two
-# reference units, and at each tail bisects Gm (on a log scale) for the
-# least Gm that the device stage accepts, where the SFDR of that tail is
-# highest. The first tail whose point meets sfdr_min_db plus sfdr_margin_db
-# at the worst corner on both sides of the band, and whose whole cell the
-# caller accepts within idd_max_ma, is the point of least supply current;
-# among the points of that tail that meet the target the least capacitor
-# area wins.
+# IP3 - PN of the filter grows as I0^2 (1 + gm R) / (gm NEF): at one tail
+# a smaller Gm buys SFDR until the device stage runs out of headroom,
+# common capacitance or phase, and more tail buys SFDR at every Gm.
 
 namespace eval search {
     # most device-stage evaluations of one search

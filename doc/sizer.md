@@ -109,7 +109,7 @@ Without gm_us in the specification, sizer/search.tcl chooses the transconductanc
 
 The filter stage is solved once, at a reference Gm of 100 uS: every admittance of the model scales with Gm, so the filter's shape, fZL, fZH and the noise of the terminations are those of any Gm. The model's noise of the cells at NEF 1 and that of the strings are kept apart, so that PN at a point is equation 2 at its Gm, temperature and NEF plus 10 log (cells + strings / NEF) over the resonators' share. The search then works in three steps.
 
-1. Tails. The even unit counts of the reference whose filter current, 2n + 3 cells at the largest cmim factor's code and the bias allowance, stays within idd_max_ma are tried upward. At each, the least Gm that the device stage accepts is found by bisection on a log scale, five halvings between the loop-gain bound (the pair at its least overdrive with loop_min, where no larger Gm can be had) and an eighth of it. A refusal of the loop gain lowers the upper end, every other refusal (headroom, common capacitance, phase) raises the lower end. Each point is sized again at the signal of its own SFDR point when its devices lack the headroom for it, as a run with gm_us does. The first tail whose least Gm meets the target is taken: each two units of tail add more current to the filter than any choice of Gm at one tail moves it. The tails are walked one by one, not bisected, because the device stage's headroom does not grow with the tail everywhere (spec_2m.tcl meets the target at 2 units and at no Gm of 4 to 8 units).
+1. Tails. The even unit counts of the reference whose filter current, 2n + 3 cells at the largest cmim factor's code and the bias allowance, stays within idd_max_ma are tried upward. At each, the least Gm that the device stage accepts is found by bisection on a log scale, five halvings between the loop-gain bound (the pair at its least overdrive with loop_min, where no larger Gm can be had) and an eighth of it. A refusal of the loop gain lowers the upper end, every other refusal (headroom, common capacitance, phase) raises the lower end. Each point is sized again at the signal of its own SFDR point when its devices lack the headroom for it, as a run with gm_us does. The first tail whose least Gm meets the target is taken: each two units of tail add more current to the filter than any choice of Gm at one tail moves it. The tails are walked one by one, not bisected, because the device stage's headroom does not grow with the tail everywhere (the copy of spec_2m.tcl without gm_us meets the target at 2 units, and at 4 to 8 units the device stage refused every Gm that the bisection tried).
 2. The greatest Gm of that tail that still meets the target, by five more halvings up to the loop-gain bound.
 3. The whole cell (tuning array, trim, bias cell and the filter's current at every corner's code, as size::cell sizes it) at five values of Gm from the first to the second, evenly on a log scale. Its strings refuse the smaller Gm (bit 0 would need more than 26 segments at 73.5 uS and 12 units) and its trim refuses some values in between, so the whole cell is the judge. Of the accepted points the least current wins, of equal currents the least capacitor area (search::pick); when none is accepted the next tail up is tried.
 

@@ -16,6 +16,7 @@
 | 75f0498 | 2026-12-22 | 8 cores | 10 min 9 s and 9 min 48 s | 30.6 min and 29.3 min | two clean clones run at the same time, one with `$PYTHON_EXE` set (klayout module 0.30.12 of /opt/eda/bin/python3) and one with it unset (python3, here pyenv's 3.11.7, also 0.30.12); signoff spec 341 s and 331 s, faults, make test, make specs; SIGNOFF OPEN in both. The layout's Python tests pass with /usr/bin/python3's module 0.30.8 too, run apart from CI |
 | 27a9f3b | 2026-12-22 | 8 cores | 6 min 31 s | 27.5 min | a clean clone with `$PYTHON_EXE` set; the whole sign-off of the compact gm_cell and the one-row bias cell with wire resistance (spec and faults), then `make specs` |
 | 9bc4410 | 2026-12-22 | 8 cores | 10 min 46 s | 36.0 min | a clean clone with `$PYTHON_EXE` set, while sizer runs and their tests used other cores; the cell of 97.5 uS that the search chose; `make test` about 2.5 min (the search's tests 50 to 70 s, the sizer's run of the locked specification in size.test and the proof about 15 s each); SIGNOFF OPEN with the three faults caught; the stretch row newton_tunemc counted 11 fallbacks in mismatch sample 28 |
+| 5e172bf | 2026-12-23 | 8 cores | 9 min 16 s | 34.4 min | a clean clone with `$PYTHON_EXE` set, alone on the machine; as above, with the device stage's operating points kept; SIGNOFF OPEN with the three faults caught; fallbacks in the stretch rows of cmshare (sample 24) and trim (tt) only |
 
 From 1e58e79 to c24fcb3 the extraction was capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner; from 0b5788c on it is wire resistance and capacitance ("rc") again. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
 

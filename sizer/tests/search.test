@@ -162,8 +162,8 @@ test search-4.3 {a search count just past its bound} -setup {
 # order 4 meets it at 4 units after 29 evaluations, order 8 at 10 units
 # after 52, and order 12 at no tail after 41 (the runs at the commit that
 # made the tails a linear scan). That the count at order 8 exceeds the one
-# at order 4 is a listed miss of the issue's wish that the count not grow
-# with the order, which the third result pins.
+# at order 4 is a listed miss, since the count of a search should not grow
+# with the order; the third result pins it.
 test search-4.4 {orders 4, 8 and 12} -body {
     set most {}
     set counts {}

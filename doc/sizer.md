@@ -123,9 +123,9 @@ The chosen points (`tclsh sizer/size.tcl` at commit 9bc4410; the two copies of t
 | spec_2m.tcl without gm_us | 41.5 uS, 20 uA | 19 | 49.15, 49.97 (ss_hot) | 0.609 | 11,752 |
 | spec_10m7.tcl without gm_us | 53.0 uS, 40 uA | 44 | 51.22, 50.41 (tt) | 1.008 | 5,690 |
 
-For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS draws 2.351 mA and 97.5 uS 2.348 mA, which wins (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at their least tail with SFDR to spare, at 24% and 17% of their budgets.
+For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS draws 2.351 mA and 97.5 uS 2.348 mA, which wins (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at 2 and 4 units with SFDR to spare, at 24% and 17% of their budgets (the whole cells of spec_10m7.tcl at 2 units were refused).
 
-The tests (sizer/tests/search.test) use stand-ins for the whole-cell check (every point accepted at a current of the tail, every point refused, and an answer that is neither) so that the search's own steps are judged: the choice between equal currents in both orders and between unequal ones in both orders, a garbled or missing figure, the loop-gain bound by hand from the tables, the search's SFDR against the filter stage solved again at the point's own Gm (a second calculation, within 1e-6 dB), the worst corner and side in both orders, a budget that just holds the least tail meeting the target and one 1 uA below it (refused, naming the best figure), the count just at and just past its bound, and a given gm_us kept without a search. At orders 4, 8 and 12 the most that the search can spend falls with the order (14, 8 and 5 tails fit the budget), but the count of one run follows the tail where the target is met: 29, 52 and 41 evaluations with every whole cell accepted. That order 8 counts more than order 4 is a listed miss of the issue's wish that the count not grow with the order; search-4.4 pins it.
+The tests (sizer/tests/search.test) use stand-ins for the whole-cell check (every point accepted at a current of the tail, every point refused, and an answer that is neither) so that the search's own steps are judged: the choice between equal currents in both orders and between unequal ones in both orders, a garbled or missing figure, the loop-gain bound by hand from the tables, the search's SFDR against the filter stage solved again at the point's own Gm (a second calculation, within 1e-6 dB), the worst corner and side in both orders, a budget that just holds the least tail meeting the target and one 1 uA below it (refused, naming the best figure), the count just at and just past its bound, and a given gm_us kept without a search. At orders 4, 8 and 12 the most that the search can spend falls with the order (14, 8 and 5 tails fit the budget), but the count of one run follows the tail where the target is met: 29, 52 and 41 evaluations with every whole cell accepted. That order 8 counts more than order 4 is a listed miss, since the count of a search should not grow with the order; search-4.4 pins it.
 
 ## Design point
 

@@ -72,9 +72,10 @@ proc search::on_grid {gm} {
     expr {double([format %.6g [expr {$grid * floor($gm / $grid + 1e-9)}]])}
 }
 
-# The filter's current in mA for a tail of UNITS, as size::cell bounds it
-# before the whole cell is known: every cell at the largest cmim factor's
-# code, and the bias cell's allowance
+# The filter's current in mA for a tail of UNITS before the whole cell is
+# known: every cell at the largest cmim factor's code (the code is at least
+# the cmim factor where Gm is at its design value), and the bias cell's
+# allowance. size::cell skips a tail above it too.
 proc search::current {spec cap units} {
     set cells [expr {[dict get $spec order] + 3}]
     set iref [dict get $spec iref_ua]

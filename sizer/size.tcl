@@ -265,7 +265,6 @@ proc size::cell {spec passives tables peak ca_max {tails {}}} {
     set cells [expr {[dict get $spec order] + 3}]
     set iref [dict get $spec iref_ua]
     set budget [expr {[dict get $spec idd_max_ma] * 1e3 - [dict get $spec bias_ua]}]
-    set cmfb [expr {2 * [dict get $spec cmfb_units] * $iref}]
     set cap [tcl::mathfunc::max {*}[lmap {name corner} [dict get $spec corners] {
         expr {[dict get $passives carea [dict get $corner cap]] / [dict get $passives carea typ]}
     }]]
@@ -277,9 +276,7 @@ proc size::cell {spec passives tables peak ca_max {tails {}}} {
         }
     }
     foreach units $tails {
-        # the code is at least the cmim factor where Gm is at its design value
-        set tail [expr {$units * $iref}]
-        if {$cells * ($cmfb + $tail * max($cap, 1.0)) > $budget} {
+        if {[search::current $spec $cap $units] > [dict get $spec idd_max_ma]} {
             continue
         }
         # a tail that the devices cannot carry gives way to a smaller one

@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Runs of `tclsh sizer/size.tcl` on this machine with nothing else running took 11.3 to 16.2 s for the locked specification (72 device-stage evaluations of the search), 7.6 s and 15.4 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, and 2.9 s for spec_2m.tcl with its gm_us, the reading of the two tables included; times of one run vary by about half from run to run here. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is a listed miss of that budget. In a profiled run of 12.3 s the trim's search took 7.3 s (10,514 evaluations of the trim over the three whole cells that reached it, its mean fixed units being tried in steps of one) and the device stage 2.1 s for its 72 evaluations, whose operating points are kept by table, bias point and size (devices::point), which halved its time.
+A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Runs of `tclsh sizer/size.tcl` at commit 5e172bf on this machine with nothing else running took 11.3 to 16.2 s for the locked specification (72 device-stage evaluations of the search), 7.6 s and 15.4 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, and 2.9 s for spec_2m.tcl with its gm_us, the reading of the two tables included; times of one run vary by about half from run to run here. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is a listed miss of that budget. In a profiled run of 12.3 s at the same commit the trim's search took 7.3 s (10,514 evaluations of the trim over the three whole cells that reached it, its mean fixed units being tried in steps of one) and the device stage 2.1 s for its 72 evaluations, whose operating points are kept by table, bias point and size (devices::point), which halved its time.
 
 ## Specification
 

@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 XSCHEM := xschem --rcfile xschem/xschemrc --tcl 'set undo_type memory' -n -s -q -x
 
 CELLS := gm_cell bias
-BENCHES := gm gmcm gmswing gmphase gmnoise gmtone gmtone0 cmshare cmloop tune tunemc trim newton
+BENCHES := gm gmcm gmswing gmphase gmnoise gmtone gmtone0 cmshare cmloop tune tunemc trim newton reson
 SIZES := sizes/bpf.tcl
 SPEC := specs/bpf.tcl
 SIZER := $(addprefix sizer/,size.tcl spec.tcl kit.tcl filter.tcl nodal.tcl sfdr.tcl sizes.tcl models.tcl devices.tcl tuning.tcl trim.tcl bias.tcl) $(wildcard models/*.tbl)

@@ -526,7 +526,7 @@ proc size::cell_devices {sizes whole} {
 # took ten times the Newton steps.
 proc size::voltages {tables spec passives sizes currents whole cell bias} {
     set trim [dict get $whole trim]
-    set code [dict get $trim figures tt code_90]
+    set code [dict get $trim figures tt code_lossless]
     set unit [dict get $trim unit]
     set draw [dict get $whole draw]
     set tuning_code [dict get $whole codes tt]
@@ -819,7 +819,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
         iref_ua [dict get $spec iref_ua] ref_w_um $devices::unit_w ref_l_um $devices::unit_l \
         idd_ua $cell_ua \
         tune_code $tt_code \
-        qtrim_code [dict get $trim figures tt code_90] \
+        qtrim_code [dict get $trim figures tt code_lossless] \
         main_steps [dict get $tuning plan main] \
         iip3_dbv [dict get $result corners $least_ip3 iip3_dbv] \
         nef [dict get $cell_tt nef] \
@@ -855,7 +855,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
         dict set cell_corners $name cell_ua $cell_ua
     }
     dict for {name figures} [dict get $trim figures] {
-        foreach key {lag_max_deg lag_min_deg step_max_deg step_min_deg code_90} {
+        foreach key {lag_max_deg lag_min_deg step_max_deg step_min_deg code_90 code_lossless} {
             dict set cell_corners $name trim_$key [dict get $figures $key]
         }
     }

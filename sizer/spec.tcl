@@ -35,6 +35,7 @@ namespace eval spec {
         string_max_um   {number  {5 1}      {1000 1}}
         trim_bits       {integer {2 1}      {8 1}}
         trim_lag_deg    {number  {0 0}      {10 1}}
+        trim_lead_deg   {number  {-5 1}     {5 1}}
         trim_step_deg   {number  {0 0}      {1 1}}
         trim_x          {number  {0 0}      {1 1}}
         trim_gm_pct     {number  {0 0}      {10 1}}

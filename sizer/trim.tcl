@@ -7,7 +7,9 @@ source [file join $here tuning.tcl]
 # current leads the input by nearly 90 deg, so the net transconductance of
 # the quad moves the phase of Gm, and the trim code steers a fixed total
 # between the two tails: I_A = (FA + code) units, I_B = (FB + top - code),
-# with FA and FB apart by what centres the range on 90 deg.
+# with FA and FB apart by what centres the range on the lag at which a
+# resonator of two cells is lossless: 90 deg plus trim_lead_deg, the lead
+# that the extracted resonator shows beyond this model of one cell.
 # The lead is (gA - gB) x / (1 + y^2) against Gm, with x = omega RQ CQ and
 # y = omega RQ (CQ + Cgs of two gates).
 
@@ -15,7 +17,7 @@ namespace eval trim {
 
     # the DAC's unit is the reference over one of these, from a share of it
     # mirrored into a pMOS diode of 16 units
-    variable dividers {64 32 16 128 256}
+    variable dividers {256 128 64 32 16}
 
     # quad lengths and widths tried, and the range of the mean F of the two
     # counts of fixed units, tried in steps of one: the bias cell lays the
@@ -24,7 +26,7 @@ namespace eval trim {
     # both counts F + d and F - d are even, d of the parity of F
     variable lengths {0.5 1 2}
     variable widths {2 3 4 6 8 12 16}
-    variable fixed {2 24}
+    variable fixed {2 48}
 
     # gm and cgg of the quad's devices by corner, width and current, kept
     # across the device stage's tries
@@ -121,7 +123,7 @@ proc trim::design {tables spec passives base caps} {
         }
     }
     set tried [lsort -unique $refusals]
-    error "trim_step_deg: no quad from [lindex $widths 0] to [lindex $widths end] um wide and [lindex $lengths 0] to [lindex $lengths end] um long with $least_fixed to $most_fixed fixed units of the reference over [join $dividers {, }] reaches [format %.3g [dict get $spec trim_lag_deg]] deg on both sides of 90 at every corner in steps of at most [dict get $spec trim_step_deg] deg, moving Gm by at most [dict get $spec trim_gm_pct]%[expr {[llength $tried] ? " ([join $tried {; }])" : ""}]"
+    error "trim_step_deg: no quad from [lindex $widths 0] to [lindex $widths end] um wide and [lindex $lengths 0] to [lindex $lengths end] um long with $least_fixed to $most_fixed fixed units of the reference over [join $dividers {, }] reaches [format %.3g [dict get $spec trim_lag_deg]] deg on both sides of the lossless resonator's [format %.3g [expr {90.0 + [dict get $spec trim_lead_deg]}]] at every corner in steps of at most [dict get $spec trim_step_deg] deg, moving Gm by at most [dict get $spec trim_gm_pct]%[expr {[llength $tried] ? " ([join $tried {; }])" : ""}]"
 }
 
 # The quad of W/L um at every corner (corner -> its gm table, x, y and the
@@ -176,11 +178,15 @@ proc trim::centred {spec base corners f top} {
 
 # The trim range at every corner for fixed units FIXED_A and FIXED_B: the
 # figures by corner, the largest step, whether every corner reaches the lag
-# on both sides in rising steps within trim_margin of the most, the least
-# margin beyond the lag at either end, the lead end's least margin less the
-# lag end's, and the narrowest range
+# on both sides of the lossless resonator in rising steps within
+# trim_margin of the most, the least margin beyond the lag at either end,
+# the lead end's least margin less the lag end's, and the narrowest range.
+# The lags of the figures are those of one cell into its capacitors, as
+# the trim bench measures them; code_lossless is the code nearest the
+# resonator's zero loss.
 proc trim::evaluate {spec base corners fixed_a fixed_b top} {
     set lag [dict get $spec trim_lag_deg]
+    set lead [dict get $spec trim_lead_deg]
     set most [expr {[dict get $spec trim_step_deg] * (1.0 - [dict get $spec trim_margin])}]
     set fits 1
     set largest 0.0
@@ -211,16 +217,17 @@ proc trim::evaluate {spec base corners fixed_a fixed_b top} {
         if {$span eq "" || $high - $low < $span} {
             set span [expr {$high - $low}]
         }
-        if {$lagging eq "" || -$lag - $low < $lagging} {
-            set lagging [expr {-$lag - $low}]
+        if {$lagging eq "" || -$lag - $low - $lead < $lagging} {
+            set lagging [expr {-$lag - $low - $lead}]
         }
-        if {$leading eq "" || $high - $lag < $leading} {
-            set leading [expr {$high - $lag}]
+        if {$leading eq "" || $high + $lead - $lag < $leading} {
+            set leading [expr {$high + $lead - $lag}]
         }
         set largest [expr {max($largest, $step_max)}]
         dict set figures $name [dict create lag_max_deg [expr {90.0 - $low}] lag_min_deg [expr {90.0 - $high}] \
             step_max_deg $step_max step_min_deg $step_min gm_change_pct $change \
             code_90 [lindex [nodal::pick [lmap e $errors {expr {abs($e)}}] least] 0] \
+            code_lossless [lindex [nodal::pick [lmap e $errors {expr {abs($e + $lead)}}] least] 0] \
             x [dict get $corner x]]
     }
     set margin [expr {min($lagging, $leading)}]

@@ -49,13 +49,21 @@ array_r_w_um 0.5
 string_max_um 100
 
 # Q and phase trim: bits of the code, the lag it must reach on each side of
-# 90 deg at every corner, its largest step and the share of it kept free,
-# the most it may move |Gm| over its range, the lead network's omega Rq Cq
-# at f0, and the side of its cmim
+# the lossless resonator at every corner, its largest step and the share of
+# it kept free, the most it may move |Gm| over its range, the lead network's
+# omega Rq Cq at f0, and the side of its cmim
 trim_bits 5
 trim_lag_deg 1.0
+# A resonator of two extracted cells at its own tuning code leads this much
+# more than the model of one cell at the code that tunes it alone: the
+# resonator bench at the three corners, the mean of the model's phase error
+# at each corner's lossless code. Most of it is the layout's wiring on the
+# source nodes of the small bits and the reverse path of the capacitance
+# between each cell's inputs and outputs, which one cell into capacitors
+# reads as a lag and a resonator does not.
+trim_lead_deg 1.5
 trim_step_deg 0.1
-trim_margin 0.1
+trim_margin 0.05
 trim_gm_pct 1.5
 trim_x 0.2
 trim_cq_um 7

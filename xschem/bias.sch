@@ -22,12 +22,12 @@ C {lab_pin.sym} 180 -420 0 0 {name=p_MP0_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 220 -450 0 1 {name=p_MP0_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=p_MP0_b sig_type=std_logic lab=vdd}
 T {trim DAC: fixed parts and five binary bits steered to vqa when qtrimk is high} 400 -640 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 400 -420 0 0 {name=MPA l=2u w=8u ng=16 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 -420 0 0 {name=MPA l=2u w=7u ng=14 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -390 0 1 {name=p_MPA_d sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 380 -420 0 0 {name=p_MPA_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -450 0 1 {name=p_MPA_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -420 0 1 {name=p_MPA_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=13u ng=26 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=39u ng=78 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -390 0 1 {name=p_MPB_d sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 540 -420 0 0 {name=p_MPB_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -450 0 1 {name=p_MPB_s sig_type=std_logic lab=vdd}

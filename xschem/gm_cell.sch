@@ -39,12 +39,12 @@ C {lab_pin.sym} 180 -420 0 0 {name=p_ML2_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -450 0 1 {name=p_ML2_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=p_ML2_b sig_type=std_logic lab=vdd}
 T {common-mode feedback} 460 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -390 0 1 {name=p_MPX_d sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 480 -420 0 0 {name=p_MPX_g sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 520 -450 0 1 {name=p_MPX_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -420 0 1 {name=p_MPX_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.55u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -390 0 1 {name=p_MPC_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 680 -420 0 0 {name=p_MPC_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 720 -450 0 1 {name=p_MPC_s sig_type=std_logic lab=vdd}
@@ -132,7 +132,7 @@ C {lab_pin.sym} 2320 370 0 1 {name=p_MSF2_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2280 400 0 0 {name=p_MSF2_g sig_type=std_logic lab=tune2}
 C {lab_pin.sym} 2320 430 0 1 {name=p_MSF2_s sig_type=std_logic lab=fs2}
 C {lab_pin.sym} 2320 400 0 1 {name=p_MSF2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=MFA2 l=2.5u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 500 0 0 {name=MFA2 l=2.6u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 470 0 1 {name=p_MFA2_d sig_type=std_logic lab=fs2}
 C {lab_pin.sym} 2280 500 0 0 {name=p_MFA2_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2320 530 0 1 {name=p_MFA2_s sig_type=std_logic lab=vss}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 2720 370 0 1 {name=p_MSF3_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2680 400 0 0 {name=p_MSF3_g sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2720 430 0 1 {name=p_MSF3_s sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2720 400 0 1 {name=p_MSF3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.8u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.76u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 470 0 1 {name=p_MFA3_d sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2680 500 0 0 {name=p_MFA3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2720 530 0 1 {name=p_MFA3_s sig_type=std_logic lab=vss}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 3120 370 0 1 {name=p_MSF4_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3080 400 0 0 {name=p_MSF4_g sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 3120 430 0 1 {name=p_MSF4_s sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3120 400 0 1 {name=p_MSF4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.53u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 470 0 1 {name=p_MFA4_d sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3080 500 0 0 {name=p_MFA4_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3120 530 0 1 {name=p_MFA4_s sig_type=std_logic lab=vss}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 3520 370 0 1 {name=p_MSF5_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3480 400 0 0 {name=p_MSF5_g sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 3520 430 0 1 {name=p_MSF5_s sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3520 400 0 1 {name=p_MSF5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.21u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.05u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 470 0 1 {name=p_MFA5_d sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3480 500 0 0 {name=p_MFA5_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3520 530 0 1 {name=p_MFA5_s sig_type=std_logic lab=vss}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 3920 370 0 1 {name=p_MSF6_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3880 400 0 0 {name=p_MSF6_g sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 3920 430 0 1 {name=p_MSF6_s sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3920 400 0 1 {name=p_MSF6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.49u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.18u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 470 0 1 {name=p_MFA6_d sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3880 500 0 0 {name=p_MFA6_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3920 530 0 1 {name=p_MFA6_s sig_type=std_logic lab=vss}
@@ -314,22 +314,22 @@ C {lab_pin.sym} -280 450 0 1 {name=p_RQ1_m sig_type=std_logic lab=vcm}
 C {sg13g2_pr/rppd.sym} -180 420 0 0 {name=RQ2 w=0.5u l=82.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 390 0 1 {name=p_RQ2_p sig_type=std_logic lab=gn}
 C {lab_pin.sym} -180 450 0 1 {name=p_RQ2_m sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MQ1 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MQ1 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=p_MQ1_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 300 0 0 {name=p_MQ1_g sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 330 0 1 {name=p_MQ1_s sig_type=std_logic lab=qa}
 C {lab_pin.sym} 20 300 0 1 {name=p_MQ1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 300 0 0 {name=MQ2 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 300 0 0 {name=MQ2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 270 0 1 {name=p_MQ2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 130 300 0 0 {name=p_MQ2_g sig_type=std_logic lab=gn}
 C {lab_pin.sym} 170 330 0 1 {name=p_MQ2_s sig_type=std_logic lab=qa}
 C {lab_pin.sym} 170 300 0 1 {name=p_MQ2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MQ3 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MQ3 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=p_MQ3_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 280 300 0 0 {name=p_MQ3_g sig_type=std_logic lab=gp}
 C {lab_pin.sym} 320 330 0 1 {name=p_MQ3_s sig_type=std_logic lab=qb}
 C {lab_pin.sym} 320 300 0 1 {name=p_MQ3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=MQ4 l=1u w=12u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=MQ4 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 270 0 1 {name=p_MQ4_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 430 300 0 0 {name=p_MQ4_g sig_type=std_logic lab=gn}
 C {lab_pin.sym} 470 330 0 1 {name=p_MQ4_s sig_type=std_logic lab=qb}

@@ -41,3 +41,43 @@ proc deck_text {bench head params} {
     }
     join $out \n
 }
+
+# the rows of signoff/bpf.toml and its limits on the figures of BENCH that
+# fail, or whose figure is missing
+proc bench_failed_rows {bench figures} {
+    set rows {}
+    foreach file {signoff/bpf.limits.toml signoff/bpf.toml} {
+        set handle [open [file join $::root $file]]
+        set row {}
+        foreach line [split [read $handle] \n] {
+            if {[string match {\[\[*} $line]} {
+                lappend rows $row
+                set row {}
+            } elseif {[regexp {^(name|figure|min|max) = "?([^"]*)"?$} $line -> key value]} {
+                dict set row $key $value
+            }
+        }
+        lappend rows $row
+        close $handle
+    }
+
+    set failed {}
+    foreach row $rows {
+        # the post script's count of fallbacks is no figure of the deck
+        if {![dict exists $row figure] || ![string match $bench.* [dict get $row figure]]
+                || [string match *.newton_fallbacks [dict get $row figure]]} {
+            continue
+        }
+        set figure [string range [dict get $row figure] [string length $bench.] end]
+        if {![dict exists $figures $figure]} {
+            lappend failed [dict get $row name]
+            continue
+        }
+        set value [dict get $figures $figure]
+        if {([dict exists $row min] && $value < [dict get $row min])
+                || ([dict exists $row max] && $value > [dict get $row max])} {
+            lappend failed [dict get $row name]
+        }
+    }
+    lsort $failed
+}

@@ -47,14 +47,37 @@ set base {tt -0.364 ss_hot -0.430 ff_cold -0.304}
 set caps {tt 1.0 ss_hot 1.1 ff_cold 0.9}
 set design [trim::design $tables $spec $passives $base $caps]
 
-test trim-2.1 {every corner reaches the lag on both sides in rising steps} -body {
+# the lossless resonator lies trim_lead_deg of lag beyond 90 deg in the
+# model of one cell
+set target [expr {90.0 + [dict get $spec trim_lead_deg]}]
+set most [expr {[dict get $spec trim_step_deg] * (1.0 - [dict get $spec trim_margin])}]
+test trim-2.1 {every corner reaches the lag on both sides of the lossless resonator in rising steps} -body {
     set fits {}
     dict for {name figures} [dict get $design figures] {
-        lappend fits [expr {[dict get $figures lag_max_deg] >= 91.0 && [dict get $figures lag_min_deg] <= 89.0
-            && [dict get $figures step_max_deg] <= 0.09 && [dict get $figures step_min_deg] > 0}]
+        lappend fits [expr {[dict get $figures lag_max_deg] >= $target + 1.0 && [dict get $figures lag_min_deg] <= $target - 1.0
+            && [dict get $figures step_max_deg] <= $most && [dict get $figures step_min_deg] > 0}]
     }
     return $fits
 } -result {1 1 1}
+
+# the code nearest the lossless resonator lies on the lagging side of the
+# code nearest 90 deg of one cell, by at most trim_lead_deg over the least
+# step and a code (code_90 may stop at the end of the range)
+test trim-2.7 {the design code lags more than the code of 90 deg} -body {
+    set figures [dict get $design figures tt]
+    set apart [expr {[dict get $figures code_90] - [dict get $figures code_lossless]}]
+    list [expr {$apart > 0}] [expr {$apart <= [dict get $spec trim_lead_deg] / [dict get $figures step_min_deg] + 1}]
+} -result {1 1}
+
+test trim-2.8 {no lead gives back the target of 90 deg} -body {
+    set plain [trim::design $tables [dict replace $spec trim_lead_deg 0.0] $passives $base $caps]
+    set fits {}
+    dict for {name figures} [dict get $plain figures] {
+        lappend fits [expr {[dict get $figures lag_max_deg] >= 91.0 && [dict get $figures lag_min_deg] <= 89.0
+            && [dict get $figures code_lossless] == [dict get $figures code_90]}]
+    }
+    list {*}$fits [expr {[dict get $plain fixed_b] - [dict get $plain fixed_a] < [dict get $design fixed_b] - [dict get $design fixed_a]}]
+} -result {1 1 1 1}
 
 test trim-2.2 {the corners in another order give the same quad} -body {
     set other [trim::design $tables $spec $passives {ff_cold -0.304 tt -0.364 ss_hot -0.430} {ff_cold 0.9 ss_hot 1.1 tt 1.0}]
@@ -77,25 +100,34 @@ test trim-2.4 {trim_step_deg just below the design's step refuses with one unit}
     trim::design $tables [dict replace $spec trim_step_deg [expr {$limit * 0.999}]] $passives $base $caps
 } -cleanup {
     set trim::dividers $dividers
-} -returnCodes error -match glob -result {trim_step_deg: no quad from * reaches 1 deg on both sides of 90 at every corner in steps of at most *}
+} -returnCodes error -match glob -result {trim_step_deg: no quad from * reaches 1 deg on both sides of the lossless resonator's 91.5 at every corner in steps of at most *}
 
 test trim-2.5 {a lag the trim cannot reach} -body {
     trim::design $tables [dict replace $spec trim_lag_deg 3.0] $passives $base $caps
 } -returnCodes error -match glob -result {trim_step_deg: no quad * reaches 3 deg *}
 
-# the next unit in order (iref over 32) fits
-test trim-2.6 {another unit where the first cannot fit} -body {
-    set again [trim::design $tables [dict replace $spec trim_step_deg [expr {$limit * 0.999}]] $passives $base $caps]
-    expr {[dict get $again divider] != 64 && [dict get $again largest] <= $limit * 0.999 * 0.9}
-} -result 1
+# the DAC's units are tried from the least current up: the design takes
+# the first that fits, and with that one alone left out the next
+test trim-2.6 {the next unit where the first cannot fit} -setup {
+    set dividers $trim::dividers
+} -body {
+    set first [dict get $design divider]
+    set trim::dividers [lsearch -all -inline -not $dividers $first]
+    set again [trim::design $tables $spec $passives $base $caps]
+    list [expr {[lsearch $dividers $first] >= 0}] \
+        [expr {[dict get $again divider] != $first}] \
+        [expr {[lsearch $dividers [dict get $again divider]] > [lsearch $dividers $first]}]
+} -cleanup {
+    set trim::dividers $dividers
+} -result {1 1 1}
 
-# bias cell: 5 uA of vcm string is 32 units of 10 uA / 64, and 1.75 V at
-# 5 uA is 350 kohm, nine segments of 38.89 kohm
+# bias cell: 5 uA of vcm string is 64 units of 10 uA / 128, and 1.75 V
+# at 5 uA is 350 kohm, nine segments of 38.89 kohm
 set cell [bias::design $spec $passives $design]
 test trim-3.1 {the vcm string} -body {
     list [dict get $cell vcm_units] [format %.1f [expr {[dict get $cell string_ohm] / 1e3}]] \
         [dict get $cell devices MPV ng] [dict get $cell devices MPV w] [llength [lsearch -all [dict keys [dict get $cell devices]] RVB*]]
-} -result {32 350.0 32 16.0 9}
+} -result {64 350.0 64 32.0 9}
 
 test trim-3.2 {a string segment of a ninth of the string} -body {
     set segment [devices::rppd $passives [dict get $spec corners tt] 0.5 [dict get $cell devices RVB1 l]]
@@ -106,10 +138,10 @@ test trim-3.3 {a vcm current of less than half a unit still draws one} -body {
     dict get [bias::design [dict replace $spec vcm_ua 0.05] $passives $design] vcm_units
 } -result 1
 
-# 64 units of 10 uA / 64 in MP0, the DAC's fixed units and 31 bits, and 32
-# units in MPV
+# 64 units of 10 uA / 128 in MP0, the DAC's fixed units and 31 bits, and
+# 64 units in MPV
 test trim-3.4 {the bias cell's current} -body {
-    set expected [expr {(64 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 32) * 10e-6 / 64}]
+    set expected [expr {(64 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 64) * 10e-6 / 128}]
     list [near [dict get $cell current] $expected 1e-12] [dict get $cell devices MU4 ng] [dict get $cell devices MU4 w]
 } -result {1 16 8.0}
 

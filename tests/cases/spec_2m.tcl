@@ -53,6 +53,9 @@ string_max_um 420
 # at f0, and the side of its cmim
 trim_bits 5
 trim_lag_deg 1.0
+# no resonator of this cell has been simulated, so the trim is centred on
+# one cell's 90 deg
+trim_lead_deg 0.0
 trim_step_deg 0.1
 trim_margin 0.1
 trim_gm_pct 1.5

@@ -24,18 +24,19 @@ set wr_singlescale
 set wr_vecnames
 
 * bias points, magnitudes for the pMOS: nMOS input pair, tails and mirrors,
-* common-mode amplifier pairs, then pMOS loads and their diodes
-set device_list = ( sg13_hv_nmos sg13_hv_nmos sg13_hv_nmos sg13_hv_pmos )
-set instance_list = ( n.xn.nsg13_hv_nmos n.xn.nsg13_hv_nmos n.xn.nsg13_hv_nmos n.xp.nsg13_hv_pmos )
-set vds_list = ( 1.0 0.6 1.3 1.3 )
-set vbs_list = ( -0.8 0 -0.65 0 )
+* common-mode amplifier pairs, then pMOS loads and their diodes, and the
+* trim DAC's pMOS switches, whose sources sit about 2 V below their body
+set device_list = ( sg13_hv_nmos sg13_hv_nmos sg13_hv_nmos sg13_hv_pmos sg13_hv_pmos )
+set instance_list = ( n.xn.nsg13_hv_nmos n.xn.nsg13_hv_nmos n.xn.nsg13_hv_nmos n.xp.nsg13_hv_pmos n.xp.nsg13_hv_pmos )
+set vds_list = ( 1.0 0.6 1.3 1.3 0.5 )
+set vbs_list = ( -0.8 0 -0.65 0 -2.0 )
 
 set blocks = 0
 foreach length 0.5 1 2 4
   alterparam length = $length
   reset
 
-  foreach k 1 2 3 4
+  foreach k 1 2 3 4 5
     set device = $device_list[$k]
     set instance = $instance_list[$k]
     set vds = $vds_list[$k]

@@ -21,6 +21,7 @@ namespace eval devices {
         tail  {0.6 0}
         sense {1.3 -0.65}
         load  {1.3 0}
+        switch {0.5 -2.0}
     }
 
     # the nMOS reference of the benches and the bias cell: every nMOS current

@@ -520,8 +520,9 @@ proc size::cell_devices {sizes whole} {
 # (CELL, BIAS): the loads' diode MPC below vdd (cmc), whose sinks add to its
 # current, the reference diode MR (vbn), the trim diodes MDA and MDB (vqa,
 # vqb), the quad's tails (qa, qb) a gate-source voltage of its devices
-# below vcm, MP0's diode below vdd (vbp), and the sources and tail of the
-# device stage's pair, which the array's pairs that are on share. The
+# below vcm, MP0's diode below vdd (vbp), the DAC's unit sources (du0
+# up), and the sources and tail of the device stage's pair, which the
+# array's pairs that are on share. The
 # benches start Newton from them; from qa and qb at 0 V the extracted cell
 # took ten times the Newton steps.
 proc size::voltages {tables spec passives sizes currents whole cell bias} {
@@ -550,15 +551,24 @@ proc size::voltages {tables spec passives sizes currents whole cell bias} {
         dict set points $name [dict get [devices::point $tables $type $role tt \
             [dict get $device l] [dict get $device w] $current] vgs_v]
     }
+    # the DAC's unit sources du0 up sit a gate-source voltage of the switch
+    # that is on above 0 V, the switch carrying its bit's units with its
+    # body at vdd; no resistor reaches them
+    set sources {}
+    for {set k 0} {(1 << $k) <= [dict get $trim top]} {incr k} {
+        set switch [dict get $bias MSA$k]
+        dict set sources du${k}_v [dict get [devices::point $tables p switch tt \
+            [dict get $switch l] [dict get $switch w] [expr {(1 << $k) * $unit}]] vgs_v]
+    }
     set vcm [dict get $spec vcm_v]
     set half [dict get $currents half]
     set pair [devices::point $tables n pair tt [dict get $sizes pair_l] [dict get $sizes pair_w] $half]
     set source [expr {$vcm - [dict get $pair vgs_v]}]
     set tail_drop [expr {$half * [devices::rppd $passives [dict get $spec corners tt] [dict get $sizes r_w] [dict get $sizes r_l]]}]
-    dict create load_vsg_v [dict get $points load] vbn_v [dict get $points reference] \
+    dict merge [dict create load_vsg_v [dict get $points load] vbn_v [dict get $points reference] \
         vqa_v [dict get $points a] vqb_v [dict get $points b] \
         qa_v [expr {$vcm - [dict get $points quad_a]}] qb_v [expr {$vcm - [dict get $points quad_b]}] \
-        vbp_vsg_v [dict get $points vbp] source_v $source tail_v [expr {$source - $tail_drop}]
+        vbp_vsg_v [dict get $points vbp] source_v $source tail_v [expr {$source - $tail_drop}]] $sources
 }
 
 # the sizes section of gm_cell: design values and devices
@@ -830,7 +840,7 @@ proc size::run {spec_path sizes_path {measured {}}} {
     set cell_devices [cell_devices $sizes $whole]
     set voltages [voltages $tables $spec $passives $sizes $cell_currents $whole $cell_devices [dict get $whole bias devices]]
     set cell_values [dict merge $cell_values [dict filter $voltages key load_vsg_v qa_v qb_v source_v tail_v]]
-    set bias_voltages [dict filter $voltages key vbn_v vqa_v vqb_v vbp_vsg_v]
+    set bias_voltages [dict filter $voltages key vbn_v vqa_v vqb_v vbp_vsg_v du*_v]
 
     set sections [dict create \
         gm_cell [cell_section $origin $cell_values $cell_devices] \

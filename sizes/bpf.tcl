@@ -134,6 +134,11 @@ bias {
         vqa_v 0.799726
         vqb_v 0.995134
         vbp_vsg_v 0.773994
+        du0_v 1.29252
+        du1_v 1.32724
+        du2_v 1.36936
+        du3_v 1.42282
+        du4_v 1.49234
     }
     devices {
         MR   {model sg13_hv_nmos w 4 l 2 ng 1 m 1}

@@ -155,6 +155,9 @@ C {code_shown.sym} -800 1000 0 0 {name=measure only_toplevel=false value="
 .nodeset v(x3.c1)=\{gm_cell_tail_v\} v(x3.c2)=\{gm_cell_tail_v\} v(x3.cmx)=\{vdd - gm_cell_load_vsg_v\}
 .nodeset v(x3.xp0)=\{gm_cell_tail_v\} v(x3.xn0)=\{gm_cell_tail_v\} v(x3.xp1)=\{gm_cell_tail_v\} v(x3.xn1)=\{gm_cell_tail_v\}
 .nodeset v(xb1.vbp)=\{vdd - bias_vbp_vsg_v\}
+* the DAC's unit sources, which no resistor reaches: without these some
+* extractions left Newton to run away from them
+.nodeset v(xb1.du0)=\{bias_du0_v\} v(xb1.du1)=\{bias_du1_v\} v(xb1.du2)=\{bias_du2_v\} v(xb1.du3)=\{bias_du3_v\} v(xb1.du4)=\{bias_du4_v\}
 * The array at the design code: the pairs that are on share the sources and
 * the tail of the input pair, those that are off sit at vdd, held by MHk,
 * with their switches' sources and their sinks at 0. From 0 V the pairs

@@ -272,6 +272,12 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .nodeset v(xb2.vbp)=\{vdd - bias_vbp_vsg_v\}
 .nodeset v(xb3.vbp)=\{vdd - bias_vbp_vsg_v\}
 .nodeset v(xb4.vbp)=\{vdd - bias_vbp_vsg_v\}
+* the DAC's unit sources, which no resistor reaches: without these some
+* extractions left Newton to run away from them
+.nodeset v(xb1.du0)=\{bias_du0_v\} v(xb1.du1)=\{bias_du1_v\} v(xb1.du2)=\{bias_du2_v\} v(xb1.du3)=\{bias_du3_v\} v(xb1.du4)=\{bias_du4_v\}
+.nodeset v(xb2.du0)=\{bias_du0_v\} v(xb2.du1)=\{bias_du1_v\} v(xb2.du2)=\{bias_du2_v\} v(xb2.du3)=\{bias_du3_v\} v(xb2.du4)=\{bias_du4_v\}
+.nodeset v(xb3.du0)=\{bias_du0_v\} v(xb3.du1)=\{bias_du1_v\} v(xb3.du2)=\{bias_du2_v\} v(xb3.du3)=\{bias_du3_v\} v(xb3.du4)=\{bias_du4_v\}
+.nodeset v(xb4.du0)=\{bias_du0_v\} v(xb4.du1)=\{bias_du1_v\} v(xb4.du2)=\{bias_du2_v\} v(xb4.du3)=\{bias_du3_v\} v(xb4.du4)=\{bias_du4_v\}
 * The array at the design code: the pairs that are on share the sources and
 * the tail of the input pair, those that are off sit at vdd, held by MHk,
 * with their switches' sources and their sinks at 0. From 0 V the pairs

@@ -147,6 +147,9 @@ C {code_shown.sym} 1100 -500 0 0 {name=measure only_toplevel=false value="
 .param shift_b = \{0.04 * ln((bias_fixed_b_units + 31 - trim_set) / (bias_fixed_b_units + 31 - gm_cell_qtrim_code))\}
 .nodeset v(vcm)=\{gm_cell_vcm_v\} v(vbn)=\{bias_vbn_v\} v(vqa)=\{bias_vqa_v + shift_a\} v(vqb)=\{bias_vqb_v + shift_b\}
 .nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
+* the DAC's unit sources, which no resistor reaches: without these some
+* extractions left Newton to run away from them
+.nodeset v(x2.du0)=\{bias_du0_v\} v(x2.du1)=\{bias_du1_v\} v(x2.du2)=\{bias_du2_v\} v(x2.du3)=\{bias_du3_v\} v(x2.du4)=\{bias_du4_v\}
 .param on2 = \{bit(tune_set, 2)\}
 .param ta2_v = \{on2 > 0.5 ? gm_cell_tail_v : vdd\}
 .param sa2_v = \{on2 > 0.5 ? gm_cell_source_v : vdd\}

@@ -125,6 +125,9 @@ C {code_shown.sym} 1000 -100 0 0 {name=measure only_toplevel=false value="
 .nodeset v(x1.c1)=\{gm_cell_tail_v\} v(x1.c2)=\{gm_cell_tail_v\} v(x1.cmx)=\{vdd - gm_cell_load_vsg_v\}
 .nodeset v(x1.xp0)=\{gm_cell_tail_v\} v(x1.xn0)=\{gm_cell_tail_v\} v(x1.xp1)=\{gm_cell_tail_v\} v(x1.xn1)=\{gm_cell_tail_v\}
 .nodeset v(x2.vbp)=\{vdd - bias_vbp_vsg_v\}
+* the DAC's unit sources, which no resistor reaches: without these some
+* extractions left Newton to run away from them
+.nodeset v(x2.du0)=\{bias_du0_v\} v(x2.du1)=\{bias_du1_v\} v(x2.du2)=\{bias_du2_v\} v(x2.du3)=\{bias_du3_v\} v(x2.du4)=\{bias_du4_v\}
 
 * the code on the pins, which the loops set with alterparam and reset, so
 * that the nodesets of the array follow it

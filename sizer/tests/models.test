@@ -167,7 +167,7 @@ set pmos [models::read [file join $root models sg13_hv_pmos.tbl]]
 test models-6.1 {every corner, length and bias point} -body {
     list [dict get $nmos device] [models::corners $nmos] [models::lengths $nmos] [models::points $nmos] \
         [dict get $pmos device] [models::corners $pmos] [models::lengths $pmos] [models::points $pmos]
-} -result {sg13_hv_nmos {tt ss_hot ff_cold} {0.5 1 2 4} {{0.6 0} {1 -0.8} {1.3 -0.65}} sg13_hv_pmos {tt ss_hot ff_cold} {0.5 1 2 4} {{1.3 0}}}
+} -result {sg13_hv_nmos {tt ss_hot ff_cold} {0.5 1 2 4} {{0.6 0} {1 -0.8} {1.3 -0.65}} sg13_hv_pmos {tt ss_hot ff_cold} {0.5 1 2 4} {{0.5 -2} {1.3 0}}}
 
 test models-6.2 {moderate inversion of the input pair in range at every corner and length} -body {
     set missing {}
@@ -220,5 +220,32 @@ test models-7.2 {id_w_ua at vov 0.15 V within 2% of ngspice} -body {
     set table [models::lookup $nmos tt 1 1.0 -0.8 id_w_ua vov_v 0.15]
     expr {abs($table / $id_w_ua - 1) < 0.02}
 } -result 1
+
+# The trim DAC's switch that is on: a pMOS of 1 um by 0.5 um, gate at 0 V,
+# body at 3.3 V, drain at 0.8 V (vqa), fed 0.625 uA (bit 3) into its
+# source. The table's switch point (vds 0.5 V, source 2 V below the body)
+# gives the source voltage that the sizer writes for the benches' nodesets;
+# it reads 1.423 V here against 1.391 V from ngspice.
+test models-7.3 {the DAC switch's source voltage within 50 mV of ngspice} -body {
+    set tech [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set deck [list "sg13_hv_pmos switch of the trim DAC against the table" \
+        ".lib [file join $tech models cornerMOShv.lib] mos_tt" ".temp 27" \
+        "Vbody b 0 3.3" "Vdrain d 0 0.8" "Iunit 0 s 0.625u" \
+        "XP d 0 s b sg13_hv_pmos w=1u l=0.5u ng=1" \
+        ".control" "pre_osdi [file join $tech osdi psp103.osdi]" \
+        "pre_osdi [file join $tech osdi psp103_nqs.osdi]" "set num_threads=1" "op" \
+        "echo source \$&v(s)" ".endc" ".end"]
+    set folder [makeDirectory models_switch]
+    set path [makeFile [join $deck \n] op.sp $folder]
+    set start [pwd]
+    cd $folder
+    set failed [catch {exec ngspice -b $path 2>@1} output]
+    cd $start
+    if {$failed || ![regexp -line {^source (\S+)$} $output -> source]} {
+        error "ngspice gave no operating point:\n$output"
+    }
+    set table [models::lookup $pmos tt 0.5 0.5 -2.0 vgs_v id_w_ua 0.625]
+    list [expr {abs($table - $source) < 0.05}] [expr {$source > 1.0 && $source < 1.8}]
+} -result {1 1}
 
 cleanupTests

@@ -72,6 +72,12 @@ Rfs6 fs6 vss 1meg
 .subckt bias iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
 * MP0's diode, which the benches' nodesets name
 Rvbp vbp vdd 1meg
+* the DAC's unit sources, which the benches' nodesets name
+Rdu0 du0 vss 1meg
+Rdu1 du1 vss 1meg
+Rdu2 du2 vss 1meg
+Rdu3 du3 vss 1meg
+Rdu4 du4 vss 1meg
 Rref iref vss 100k
 Bvcm vcm vss v = v(vdd) * 9 / 17
 Bqa vqa vss v = 0.1 * (u(v(qtrim0) - v(vdd) / 2) + 2 * u(v(qtrim1) - v(vdd) / 2)

@@ -78,6 +78,12 @@ Rfs6 fs6 vss 1meg
 .subckt bias iref vqa vqb vcm vdd vss qtrim0 qtrim1 qtrim2 qtrim3 qtrim4
 * MP0's diode, which the benches' nodesets name
 Rvbp vbp vdd 1meg
+* the DAC's unit sources, which the benches' nodesets name
+Rdu0 du0 vss 1meg
+Rdu1 du1 vss 1meg
+Rdu2 du2 vss 1meg
+Rdu3 du3 vss 1meg
+Rdu4 du4 vss 1meg
 Bqb0 qb0 vss v = v(vdd, vss) - v(qtrim0, vss)
 Bqb1 qb1 vss v = v(vdd, vss) - v(qtrim1, vss)
 Bqb2 qb2 vss v = v(vdd, vss) - v(qtrim2, vss)

@@ -63,14 +63,15 @@ finding repeats another one.
      - The shared script also selects the trim on the replica, with 5 bits in
        steps of at most 0.1°.
      - The trim bench (gm_cell on the replica's capacitors, the tuning code
-       found by bisection, all 32 trim codes) and the own rows trim_step (at
-       most 0.1°) and trim_monotonic are built and met at every corner in
-       the whole sign-off run at commit 38ec38f: steps of 0.062° to 0.084°.
-       The stretch row phase_lag_max (91°) is missed at tt (90.76°) and
-       ss_hot (90.15°); phase_lag_min (89°) is met. The gain row at every
-       corner comes with the filter schematic, the replica and the shared
-       tuning script, which are not built (bpf:spec:gain,
-       plan:tuning_script).
+       found by bisection, all 32 trim codes) with the own rows trim_step (at
+       most 0.1°) and trim_monotonic, and the reson bench (two cells in
+       anti-parallel on the same capacitors) with the own rows reson_lag_end,
+       reson_lead_end, reson_seam_lag and reson_seam_lead, which hold the
+       resonator's lossless point inside the trim's range. Built and met at
+       every corner (the gm_cell notes, section Q and phase trim, name the
+       run). The gain row at every corner comes with the filter schematic,
+       the replica and the shared tuning script, which are not built
+       (bpf:spec:gain, plan:tuning_script).
    * - O4
      - The Cb fault could miss f0, and its patch never reached the schematic.
        A 20% cut in resonator 1 or 4 leaves f0 at 10.00 to 10.02 MHz. The
@@ -115,9 +116,9 @@ finding repeats another one.
      - The trim is selected per corner and sample (O3). The settle bench
        applies a differential impulse, and an own binding row holds the
        ring-down decay.
-     - The trim that the shared script will select is built and its
-       range contains the cell's zero phase error at every corner (the trim
-       bench's qtrim_code_90, run at commit 38ec38f). The settle bench with
+     - The trim that the shared script will select is built, and its
+       range contains the lossless point of a resonator of two extracted
+       cells at every corner (the reson bench, row G12). The settle bench with
        its ring-down row at every corner comes with the filter schematic, the
        replica and the shared tuning script. Neither is built
        (plan:bench_settle, plan:row_ring_decay).
@@ -446,6 +447,12 @@ at commit 6841532 unless a row names another run.
        common-mode amplifier, so the rows above move up. plan:views names the
        views of bpf.
      - signoff/pending. Built.
+   * - G12
+     - The trim's range missed the lossless point of two extracted cells in
+       a resonator at every corner.
+     - serious
+     - Trim centred on 90° plus trim_lead_deg.
+     - The reson rows, met; gm_step now misses (pending).
 
 Review of the sign-off's cost and convergence
 ---------------------------------------------

@@ -9,7 +9,7 @@ The first blocks through the whole chain are gm_cell, the filter's transconducto
 | command | what it does |
 | --- | --- |
 | `make` | builds the parameter file, the netlists, the layouts and the check copies of the sizer and the annotator, runs `signoff run signoff/bpf.toml`, then `make proof` |
-| `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures with a netgen comparison of a folded rppd string, the wiring-capacitance script, EXTBlock step, the measurements of the gm, gmcm, gmswing, gmnoise, gmphase, gmtone, gmtone0, tune, tunemc, trim and newton benches on stand-in cells, and the script that counts the operating points that Newton did not reach alone, with one bit of the bias cell on the kit's models) |
+| `make test` | runs the unit tests of the project's own code (the sizer with its ngspice cross-check, sizes reader, parameter generator, annotator, layout procedures with a netgen comparison of a folded rppd string, the wiring-capacitance script, EXTBlock step, the measurements of the gm, gmcm, gmswing, gmnoise, gmphase, gmtone, gmtone0, tune, tunemc, trim, reson and newton benches on stand-in cells, and the script that counts the operating points that Newton did not reach alone, with one bit of the bias cell on the kit's models) |
 | `make models` | runs models/sweep.sp at the three locked corners and rewrites the gm/ID tables models/sg13_hv_nmos.tbl and models/sg13_hv_pmos.tbl |
 | `make size` | runs the sizer on specs/bpf.tcl, which rewrites sizes/bpf.tcl and writes build/sizer/predictions.tcl |
 | `make specs` | runs the sizer on the other specifications of tests/cases (spec_*.tcl) and holds each gm_cell it sizes to DRC and LVS |

@@ -30,6 +30,8 @@ The whole run at commit 9618b9f, with the compact gm_cell and the one-row bias c
 
 The whole run at commit 886f2ea, the cell of 97.5 uS with every code of the tune, tunemc and trim benches solved to reltol 1e-6, abstol 1e-15 and vntol 1e-9, alone on the machine (a second run of the same tree), took 438 s of wall time and 31.8 CPU-minutes (user 1853.1 s plus system 55.7 s, by /usr/bin/time): over the 25 CPU-minutes that the architecture's Budgets section allows the sign-off of gm_cell and the bias cell, a listed miss. From each deck's creation to its log's last write, summed over its corners or samples (s): tunemc 525 (one sample, 28, took 128 s with 11 fallbacks, the others 6 to 26 s), cmshare 217, trim 209, gmtone0 186, gmtone 183, cmloop 143, tune 60, gm 32, gmswing 23, newton 20, gmnoise 19, gmcm 14, gmphase 5; faults 136 s as signoff printed it. The tighter tolerances cost no time of their own: a deck of mismatch sample 1 of tunemc took 10.0 s of CPU with them and 10.2 s without, sample 28 137.7 s and 135.1 s, and the trim deck at ff_cold 56.7 s and 59.0 s. The extra time against the 23.0 CPU-minutes of the run at 9618b9f (100 uS) is not taken apart here; the bench times above are all above those of the run at 9cb2476 (the table below), the 30 samples of tunemc most.
 
+The whole run at commit 6ce98ce, with the trim centred on the resonator, the reson bench and the nodesets of the DAC's unit sources, alone on the machine, took 553 s of wall time and 39.2 CPU-minutes (user 2310.7 s plus system 42.2 s, by /usr/bin/time): spec 293 s and faults 259 s as signoff printed them, over the 25 CPU-minutes of the Budgets section, a listed miss (open:signoff_time). From each deck's creation to its log's last write, summed over its corners or samples (s): gmtone0 379, gmtone 350, tunemc 266, trim 216, reson 215, cmloop 176, cmshare 124, tune 66, gm 36, gmcm 21, newton 18, gmswing 18, gmnoise 10, gmphase 8. No bench fell back from Newton, and tunemc's 30 samples took half of their time at 886f2ea. A run of the tree of commit 6b62c01 took 34 min 20 s of wall time, because the gm bench at ff_cold ran into signoff's 30-minute limit (the gm_cell notes, section Operating points and wire resistance).
+
 One run of each bench at tt, in CPU seconds. Before: commit c24fcb3, with the decks of that commit; the "c" figures are ngspice on the deck that signoff wrote, and the "rc" figures `signoff sim` with parasitics "rc", which include about 39 s of extraction of both cells; both were counted in this landing's work on a copy of c24fcb3, and the runs that reached signoff's 30-minute limit are marked as such. After: commit 9cb2476, `signoff sim` of each bench at tt (cmshare and tunemc one nominal run, `--samples 0`); "c" with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"` (about 3 s of it is extraction and parsing, as the newton bench shows), "rc" from the whole run above.
 
 | bench | before, c | before, rc | after, c | after, rc |

@@ -6,39 +6,43 @@ gm_cell is the transconductor of the filter. Every transconductor of the filter 
 
 The locked specification no longer gives gm_us: the sizer's search (the sizer notes, section Transconductance and tail) chose 97.5 uS and a tail of 120 uA at commit c14725c, the point of least supply current that meets the SFDR target on both sides of the band; the 100 uS of the cell before met it above the band only. The tail, the input pair and the loads are those of the 100 uS cell; the rest moved with Gm:
 
-| device | 100 uS (commit 173ab07) | 97.5 uS (commit 9bc4410) |
+| device | 100 uS (commit 173ab07) | 97.5 uS (commit 6ce98ce) |
 | --- | --- | --- |
 | R1, R2 | rppd 1 um by 19.86 um | 1 um by 20.54 um |
 | bit 0, bit 1 strings | six of 97.03 um, three of 94.22 um | seven of 87.11 um, three of 98.24 um |
 | RAP2, RAP3, RAP4 to RAP6 | 93.38 um (two for bit 2), 93.38, 46.56, 23.14, 11.3 um | 96.56 um (two for bit 2), 96.56, 48.14, 23.93, 11.69 um |
-| quad MQ1 to MQ4 | 4 um / 1 um | 12 um / 1 um, two fingers |
-| trim DAC | 16 and 24 fixed units of 0.156 uA (iref over 64) | 16 and 26 fixed units of 0.078 uA (iref over 128), both even |
+| quad MQ1 to MQ4 | 4 um / 1 um | 6 um / 0.5 um |
+| trim DAC | 16 and 24 fixed units of 0.156 uA (iref over 64) | 14 and 78 fixed units of 0.078 uA (iref over 128), both even |
 | vcm source of the bias cell | 32 fingers of the DAC unit | 64 fingers |
-| design trim code | 13 | 13 |
-| cell current at the nominal code (sizer) | 181.4 uA | 176.8 uA |
-| filter current at the ss_hot code (sizer) | 2.404 mA | 2.348 mA |
-| area of gm_cell, of the bias cell (signoff) | 20,802 um², 25,992 um² | 21,730 um², 30,908 um² |
+| design trim code | 13 (nearest 90° of one cell) | 13 (nearest the lossless resonator) |
+| cell current at the nominal code (sizer) | 181.4 uA | 180.1 uA |
+| current of 11 cells and the bias cell at the sizer's ss_hot code | 2.404 mA | 2.384 mA |
+| area of gm_cell, of the bias cell (signoff) | 20,802 um², 25,992 um² | 21,480 um², 38,138 um² |
 
-The own rows of the whole `signoff run signoff/bpf.toml` at commit 886f2ea (wire resistance, every code of the tune, tunemc and trim benches solved to reltol 1e-6): every one is met at tt, ss_hot and ff_cold except gm_step_mc, which stays open in signoff/pending (1.5015% in mismatch sample 16); the two faults of the cells (halved degeneration, swapped outputs) were caught, and the proof's own fault (the 6 dB term of equation 3 dropped) could not be judged, because `make proof` failed without it until its record was written from this run. The span rows are read as parts of the design Gm (tune_low and tune_high of the specification), since the design Gm is the sizer's choice.
+The quad and the DAC changed at commit 6b62c01, when the trim was centred on the lossless resonator (section Q and phase trim). The own rows of the whole `signoff run signoff/bpf.toml` at commit 6ce98ce (wire resistance, every code of the tune, tunemc, trim and reson benches solved to reltol 1e-6, alone on the machine) are met at tt, ss_hot and ff_cold except gm_step and gm_step_mc, which stand in signoff/pending. The two faults of the cells (halved degeneration, swapped outputs) were caught. The proof's own fault could not be judged in that run, because `make proof` failed without it until its record was written from the run. The span rows are read as parts of the design Gm (tune_low and tune_high of the specification), since the design Gm is the sizer's choice.
 
 | row | limit | worst value (corner) | all values |
 | --- | --- | --- | --- |
-| gm_error | ±15% | 13.50% (ff_cold) | −11.64 to 13.50 |
-| cm_error | ≤ 50 mV | 11.25 mV (ff_cold) | 0.75 to 11.25 |
-| gm_phase | ±45° | −1.16° (ss_hot) | −1.16 to −0.97 |
-| gm_cm_low, gm_cm_high | ±3% | −2.74% (ss_hot), 1.07% (tt) | −2.74 to −1.19, 0.97 to 1.07 |
-| gm_iip3, gm_iip3_code0 | ≥ −3 dB | 0.39 dB, 0.54 dB (ff_cold) | 0.39 to 1.69, 0.54 to 1.88 |
-| shared_cm_error | ≤ 50 mV | 14.63 mV (tt sample 9) | 30 samples from 0.10 |
-| cm_peaking | ≤ 0.5 dB | 0.25 dB (ff_cold) | 0.20 to 0.25 |
-| gm_code_min, gm_code_max | ≤ 0.69, ≥ 1.43 of the design Gm | 0.677 (ff_cold), 1.454 (ss_hot) | 0.527 to 0.677, 1.454 to 1.865 |
-| gm_step, gm_monotonic | ≤ 1.5%, ≥ 0 | 1.472% (ff_cold), 0.360% | 1.459 to 1.472 |
-| cm_error_code | ≤ 50 mV | 18.12 mV (ff_cold) | 9.22 to 18.12 |
-| superposition | ±0.1% | −0.012% (ff_cold) | |
-| gm_code_min_mc, gm_code_max_mc | ≤ 0.69, ≥ 1.43 | 0.600, 1.624 (tt, 30 samples) | |
-| gm_step_mc | ≤ 1.5% | 1.5015% (sample 16), open | 1.419 to 1.5015 |
-| gm_monotonic_mc, superposition_mc | ≥ 0, ±0.1% | 0.245%, −0.014% | |
-| trim_step, trim_monotonic | ≤ 0.1°, ≥ 0 | 0.0764° (ff_cold), 0.0564° | 0.063 to 0.076 |
+| gm_error | ±15% | −13.03% (ss_hot) | −13.03 to 12.36 |
+| cm_error | ≤ 50 mV | 12.39 mV (ff_cold) | 1.77 to 12.39 |
+| gm_phase | ±45° | −3.52° (ss_hot) | −3.52 to −3.04 |
+| gm_cm_low, gm_cm_high | ±3% | −2.78% (ss_hot), 1.18% (ff_cold) | −2.78 to −1.18, 0.79 to 1.18 |
+| gm_iip3, gm_iip3_code0 | ≥ −3 dB | 0.45 dB, 0.63 dB (ff_cold) | 0.45 to 1.82, 0.63 to 1.98 |
+| shared_cm_error | ≤ 50 mV | 14.16 mV (tt sample 7) | 30 samples from 0.62 |
+| cm_peaking | ≤ 0.5 dB | 0.21 dB (ff_cold) | 0.16 to 0.21 |
+| gm_code_min, gm_code_max | ≤ 0.69, ≥ 1.43 of the design Gm | 0.667 (ff_cold), 1.440 (ss_hot) | 0.515 to 0.667, 1.440 to 1.853 |
+| gm_step, gm_monotonic | ≤ 1.5%, ≥ 0 | 1.570% (ss_hot), missed; 0.398% | 1.539 to 1.570 |
+| cm_error_code | ≤ 50 mV | 19.55 mV (ff_cold) | 7.62 to 19.55 |
+| superposition | ±0.1% | −0.008% (ff_cold) | |
+| gm_code_min_mc, gm_code_max_mc | ≤ 0.69, ≥ 1.43 | 0.589, 1.610 (tt, 30 samples) | |
+| gm_step_mc | ≤ 1.5% | 1.598% (sample 21), missed | 1.510 to 1.598 |
+| gm_monotonic_mc, superposition_mc | ≥ 0, ±0.1% | 0.336%, −0.009% | |
+| trim_step, trim_monotonic | ≤ 0.1°, ≥ 0 | 0.0985° (ff_cold), 0.0619° (ss_hot) | 0.073 to 0.098 |
+| reson_lag_end, reson_lead_end | ≤ 0.5, ≥ 0 trim steps | −8.17 (ss_hot), 9.33 (ff_cold) | −21.67 to −8.17, 9.33 to 22.83 |
+| reson_seam_lag, reson_seam_lead | ≤ 0.5, ≥ 0 trim steps | −4.71 (ss_hot), 1.85 (ff_cold) | −11.16 to −4.71, 1.85 to 10.08 |
 | newton_codes | 0 | 0 | |
+
+gm_step and gm_step_mc miss because the steps are taken at the design trim code, which is now the code where the resonator is lossless. There the quad's net lag current, a part of which is in phase with the input, takes about 1 uS from every code, and the relative step at the low codes grows (1.459% to 1.472% at the design code of commit 50e4c49, 29 codes short of the lossless resonator). A 12/1 um quad with 4 and 54 fixed units read 1.519% at tt at its own lossless code (a `signoff sim` of the tune bench on a worktree of that trial), so the cost comes with a lossless resonator and not with this DAC. The input pair cannot take more steps at 97.5 uS, because code 0 at ff_cold must stay under 0.69 of the design Gm. The larger quad current also raised the cell's input noise at 10 MHz from 20.5 to 23.4 nV/√Hz at tt (gmnoise, runs at 886f2ea and 6ce98ce), and the short quad lowered the output resistance at the design code from 623 to 383 kΩ at tt.
 
 Before the tolerance of the step benches was tightened, the whole run at commit c14725c (the same cell) read gm_step 1.509% at ff_cold and trim_step 0.1015° at ff_cold. A deck of that run's trim bench at ff_cold showed every step near 0.07° but one of 0.1015° at code 12 to 13, and the same deck with reltol 1e-6, abstol 1e-15 and vntol 1e-9 read 0.069° there and 0.0764° at most; its tune deck read 1.472% in place of 1.509% at the code 3 to 4. The jumps came from operating points converged within the default reltol of 1e-3, not from the cell. The stretch rows phase_lag_max and phase_lag_min read 90.12° (ss_hot) and 89.07° (ff_cold) and stay open.
 
@@ -67,112 +71,50 @@ Every pair that is on adds its tail current to the loads. The loads mirror MPC, 
 
 ### Q and phase trim
 
-The trim follows the Rq/Cq lead of the DECT filter paper (section II), ported to CMOS with a bias current that moves the lead. CQ1 and CQ2 (cmim) differentiate the inputs onto the nodes gp and gn, which RQ1 and RQ2 (rppd) hold at vcm, so that ω RQ CQ is 0.2 at 10 MHz. gp and gn drive a quad: MQ1 and MQ2 into the outputs the way the input pair drives them, with their tail MQA on vqa, and MQ3 and MQ4 the other way round, with their tail MQB on vqb. The quad's current leads the input by nearly 90°, so its net transconductance, which the two tails set, moves the phase of Gm with little change of its magnitude. The zero of the lead Gm (1 + s / ωz) lies at ωz = Gm / (RQ CQ Δg), which moves with the two tail currents.
-
-The 5-bit code qtrim0 to qtrim4 is applied to the bias cell, whose DAC steers a fixed total of 73 units of 0.078 uA (10 uA over 128) between the two tails: (16 + code) units on vqa and (26 + 31 − code) on vqb (71 units of 0.156 uA, 16 and 24 fixed, in the 100 uS cell). Every cell copies these currents 1:1.
-
-### Bias cell
-
-| device | role |
-| --- | --- |
-| MR | diode of the reference: iref (10 uA, sunk) sets the gate voltage of every nMOS tail of every cell |
-| MN1, MP0 | MN1, the twin of MR, copies the reference into the pMOS diode MP0 of 64 DAC units (vbp) |
-| MPA, MPB, MU0 to MU4 | the DAC's pMOS sources, one finger of 0.5 um by 2 um a unit: 16 and 24 fixed units, 1 to 16 units for the bits |
-| MSA0 to 4, MSB0 to 4, MIP0 to 4, MIN0 to 4 | the steering switches and their inverters (3.3 V logic) |
-| MDA, MDB | the diodes that set vqa and vqb |
-| MPV, RVB1 to RVB9, CV | vcm: 32 units into a string of nine equal rppd segments (350 kΩ), decoupled by CV (1 pF) |
-
-vcm is the output common-mode reference of every cell and, because a node of the filter feeds the next cell directly, also the input common mode. It is designed as 1.75 V at tt and follows the sheet resistance of rppd: it falls at ff_cold, where the cell's Gm is highest and a lower input common mode takes some of it back, and rises at ss_hot. Every DAC source and the reference diodes are drawn in fingers of one width with their copies in gm_cell (MR and MN1 one finger of 4 um, MDA and MDB two fingers of 1 um like MQA and MQB), because in a first layout MR drawn as four 1 um fingers put vbn 13 mV low and every tail of the cell 8% short, and a DAC of single fingers of 0.5 to 8 um stepped the lag by 0.10° at bit 0 and by only 0.026° at the code 15 to 16.
-
-## Ports
-
-| port | direction | description |
-| --- | --- | --- |
-| inp, inn | input | differential input, common mode 1.4 V to 2.3 V |
-| outp, outn | output | differential output current; outp rises with inp |
-| vbn | input | gate voltage of the nMOS tails, from the bias cell's iref |
-| vqa, vqb | input | gate voltages of the trim quad's tails, from the bias cell |
-| vcm | input | output common-mode reference, from the bias cell |
-| cmc | inout | load gate node, joined between the cells that share an output node |
-| tune0 to tune6 | input | tuning code, 3.3 V logic |
-| vdd, vss | supply | 3.0 V to 3.6 V, and ground (substrate) |
-
-| bias port | direction | description |
-| --- | --- | --- |
-| iref | inout | 10 uA reference current, sunk; the tails' gate voltage |
-| vqa, vqb | output | gate voltages of the trim quad's tails |
-| vcm | output | common-mode reference |
-| qtrim0 to qtrim4 | input | trim code, 3.3 V logic |
-| vdd, vss | supply | as gm_cell |
-
-The transconductance Gm is defined by the short-circuit output current, Gm = (i(outp) − i(outn)) / 2 per volt of differential input.
-
-The input common-mode range is 1.4 V to 2.3 V. It holds the bias cell's vcm at every corner (1.65 V at ff_cold to 1.98 V at ss_hot in the sign-off run below) with margin. Over it Gm stays within 3% of its value at vcm, which the own rows gm_cm_low and gm_cm_high hold at both ends and every corner. Below about 1.25 V the tail runs out of headroom, and above about 2.5 V at ss_hot the pair leaves saturation.
-
-## Sizes
-
-The sizes below are those of `make size` at commit 0b5788c, whose tuning margins (10% below the step, three quarters of a step for the top bit) are wider than at 38ec38f, as the section Tuning array below tells. Widths are totals over the fingers.
-
-| device | size | role |
-| --- | --- | --- |
-| M1, M2 | 55.23 um / 1 um, 18 fingers | input pair, 74 of the 123 steps of the nominal code |
-| R1, R2 | rppd 1 um by 19.86 um | its degeneration |
-| MT | 28.88 um / 2 um, 18 fingers | its tail, 72.2 uA |
-| RXP0A to D, RXN0A to D | rppd 0.5 um by 145.5 um, four in series a side | bit 0 |
-| RXP1A, B, RXN1A, B | rppd 0.5 um by 141.45 um, two in series a side | bit 1 |
-| MXP0, MXN0, MXP1, MXN1 | 4 um / 0.5 um | their switches |
-| MAPk, MANk | 2.99 um / 1 um per finger, 1, 2, 4, 8, 16 fingers for bits 2 to 6 | the array's pairs |
-| RAPk, RANk | rppd 0.5 um by 93.38 um (two in series for bit 2), 93.38, 46.56, 23.14, 11.3 um | their degeneration |
-| MTAk | 1.56 um / 2 um per finger, as the pairs | their tails, 3.9 uA for bit 2 to 63.2 uA for bit 6 |
-| MSAk | 0.5 to 6.5 um / 0.5 um | their switches |
-| MHk | 3.6 um / 0.5 um (sg13_hv_pmos), added at commit 0b5788c | pull-ups of their tail nodes to vdd while the bit is off |
-| MFAk, MSFk | 0.5 um / 2.65 um to 6.07 um / 2 um, switches 0.5 um / 0.5 um | the feedforward sinks on cmc |
-| ML1, ML2 | 10.8 um / 1 um, 2 fingers | loads on cmc |
-| MPC, MPX | 5.19 um / 1 um | diodes of the common-mode amplifier |
-| MC1 to MC4 | 2.85 um / 2 um | common-mode amplifier pairs |
-| MCT1, MCT2 | 8 um / 2 um | their tails, 20 uA each |
-| CQ1, CQ2 | cmim 7 um by 7 um | lead capacitors |
-| RQ1, RQ2 | rppd 0.5 um by 82.75 um | lead resistors to vcm |
-| MQ1 to MQ4 | 4 um / 1 um | the quad |
-| MQA, MQB | 2 um / 2 um, 2 fingers | its tails |
-
-The cell draws 181.4 uA at the nominal code by the sizer's model. The input pair and the array carry 120 uA at that code, the common-mode amplifier 40 uA, the quad 11.1 uA, and the feedforward sinks of bits 4 and 5 the rest. The sizer took a tail of 12 units rather than the 14 of the cell before the array, because the feedforward and the quad add about 10% to every cell, and 14 units would draw 2.63 mA at the ss_hot code.
-
-## Tuning array
-
-The tune bench measures Gm at codes 0 and 127, at the ten codes that set one bit alone (with bits 0 and 1 together) and at code 63, at each corner, and builds every other code from the ten in complex Gm, each higher bit adding what it adds alone; the common mode of every code is built the same way from the operating points of the same analyses. Codes 63 and 127, built and measured, give the superposition error of the own rows superposition and superposition_mc (at most 0.1%, so that a step of two built codes is off by at most 0.2 points, under half of the least step). The tunemc bench does the same over 30 mismatch samples at tt. Up to commit c24fcb3 the tune bench measured all 128 codes at each corner. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 9cb2476, on the netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"), and the predictions from `make size` at the same commit.
-
-| figure | limit | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold | tt, 30 samples |
-| --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Gm at code 0, gm_code_min_us (uS) | at most 69 | 60.16 | 59.46 | 53.33 | 52.81 | 68.35 | 67.63 | 59.11 to 60.07 |
-| Gm at code 127, gm_code_max_us (uS) | at least 143 | 164.02 | 163.61 | 145.44 | 145.38 | 186.32 | 186.12 | 162.58 to 164.89 |
-| largest step, gm_step_max_pct (%) | at most 1.5 | 1.351 | 1.435 | 1.353 | 1.441 | 1.349 | 1.453 | 1.386 to 1.508 |
-| least step, gm_step_min_pct (%) | at least 0 | 0.491 | 0.453 | 0.492 | 0.497 | 0.490 | 0.364 | 0.177 to 0.489 |
-| superposition error, superposition_pct (%) | −0.1 to 0.1 | | 0.023 | | 0.013 | | −0.006 | −0.031 to 0.052 |
-| largest common-mode error over the codes, cm_error_code_mv (mV) | at most 50 | | 11.9 | | 6.9 | | 17.5 | |
-| how far the built common mode lies from codes 63 and 127 as measured, cm_superposition_mv (mV) | | | 3.1 | | 7.0 | | 2.5 | |
-| rout at code 0 and code 127 (kΩ) | | | 798, 375 | | 813, 276 | | 691, 344 | |
-
-The largest steps come from bits 0 to 2 and lie 6 to 8% above the sizer's, which counts the capacitance of the rppd and 15 fF of wiring on every source node but neither the narrow-width effect of the fingers nor the wire resistance. One mismatch sample of 30 steps 1.508%, past the own row gm_step_mc, which stands in signoff/pending: the low codes are set by the shunts of bits 0 and 1 and the one-finger pair of bit 2, whose matching the compact layout is to improve. The margin at code 0 at ff_cold is 1.37 uS (2.0%). A switched-off pair leaves the common mode within the cm_error row at every code (17.5 mV at worst), and the cell's IIP3 with every pair off (gmtone0, iip3_code0_margin_db) is 0.15 dB above its IIP3 at the nominal code at every corner. The output resistance falls with the code, because the loads carry the array's current: 375 kΩ at code 127 at tt, against 798 kΩ at code 0.
-
-## Q and phase trim
-
-The trim bench loads one cell with the replica's capacitors (cmim units of the filter, 59 units of Ca on each output and 88 of Cb across), finds by bisection the tuning code whose integrator gain at 10 MHz is nearest 1, and at that code sweeps the 32 trim codes.
+The trim bench loads one cell with the replica's capacitors, drawn as whole cmim units of the filter (19 units of 33.18 fF of Ca on each output and 38 of Cb across, from the replica's 0.619 pF and 1.247 pF), finds by bisection the tuning code whose integrator gain at 10 MHz is nearest 1, and at that code sweeps the 32 trim codes. The figures come from the whole `signoff run signoff/bpf.toml` at commit 6ce98ce, the predictions from `make size` at the same commit.
 
 | figure | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| tuning code that tunes the cell to the capacitors | | 60 | | 90 | | 34 |
-| lag at the code that lags most, lag_max_deg (deg) | 91.03 | 90.90 | 91.22 | 90.45 | 91.27 | 91.08 |
-| lag at the code that lags least, lag_min_deg (deg) | 88.66 | 88.75 | 88.94 | 88.46 | 88.87 | 88.77 |
-| largest step, trim_step_max_deg (deg) | 0.088 | 0.078 | 0.082 | 0.072 | 0.088 | 0.083 |
-| least step (deg) | 0.073 | 0.067 | 0.070 | 0.062 | 0.069 | 0.068 |
-| code nearest 90°, qtrim_code_90 | 13 | 12 | 16 | 7 | 16 | 14 |
+| tuning code that tunes the cell to the capacitors | | 62 | | 93 | | 35 |
+| lag at the code that lags most, lag_max_deg (deg) | 92.55 | 91.98 | 92.74 | 91.38 | 92.95 | 92.67 |
+| lag at the code that lags least, lag_min_deg (deg) | 90.10 | 89.66 | 90.42 | 89.32 | 90.38 | 89.93 |
+| largest step, trim_step_max_deg (deg) | 0.085 | 0.083 | 0.081 | 0.073 | 0.091 | 0.098 |
+| least step (deg) | 0.074 | 0.070 | 0.069 | 0.062 | 0.076 | 0.082 |
+| code nearest 90°, qtrim_code_90 | 31 | 26 | 31 | 20 | 31 | 30 |
 
-Every step is a rise of 0.062° to 0.083°, so the own rows trim_step and trim_monotonic are met at every corner. The range reaches 89° at every corner, but 91° only at ff_cold: at tt the cell lags 0.10° short and at ss_hot 0.55° short, so the stretch row phase_lag_max is missed at those corners. The extracted cell leads more than the sizer's model, by 0.1° at tt and 0.5° to 0.8° at ss_hot.The sizer centres the range on the margins that its model leaves at both ends, and with trim_step_deg less 10% it finds no wider range. The architecture's 0.19° that the gain row allows is within the range at every corner (qtrim_code_90), so the filter's trim can be selected; a range of ±1° at ss_hot needs either a wider trim with a finer DAC or a model of the extracted lead, which this landing does not have.
+Every step is a rise of 0.062° to 0.098°, so the own rows trim_step and trim_monotonic are met at every corner, with 1.5% to spare at ff_cold, where the bench's largest step lies 7.5% above the model's. One cell into capacitors reaches 91° at every corner (the stretch row phase_lag_max) and 89° at none (phase_lag_min), because the range is centred on the lag at which a resonator of two cells is lossless, not on one cell's 90°.
+
+A resonator differs from one cell into capacitors in two ways. The capacitance from each cell's inputs to its outputs (the input devices' gate-drain overlap and the wiring between the input and output nets) adds a lag to one cell driven from an ideal source, but in a resonator the same capacitance also couples the next node back, and a network of capacitors dissipates nothing, so that lag does not make the resonator lossless. And the next cell's input, through the Rq/Cq lead, loads each node with a conductance. The sizer's model of one cell leaves out part of the extracted cell's lead as well (the trim bench lags 0.3° to 1.4° less than predicted), so the trim is centred on 90° plus trim_lead_deg, a lead measured on the resonator (the sizer notes, section Tuning array, trim and bias cell, step 5).
+
+The reson bench puts two extracted cells in anti-parallel (x1 from node 1 to node 2, x3 back with its inputs crossed) on the replica's capacitors at each node, with one bias cell, and drives node 1 with 1 nA of differential AC current. It finds the tuning code by bisection on the sign of node 1's susceptance at the replica's frequency (9.966 MHz) at the design trim code, and at that code reads the resonator's loss 1/Q = 2 G / (f0 dB/df) of node 1's admittance, where the susceptance rises through zero (a sweep of 201 points from 6 to 16 MHz), at trim codes 0 and 31. It does the same at tuning codes 63 and 64, where every lower bit hands over to the top one: the array's small bits lead more than bit 6, so the lossless trim code jumps by about 18 codes between them. Each loss is given in mean trim steps of its code, (1/Q at 31 − 1/Q at 0) / 31. The own rows reson_lag_end and reson_seam_lag hold the loss at the end that lags most to at most half a step, reson_lead_end and reson_seam_lead the loss at the other end to at least zero.
+
+| figure | tt | ss_hot | ff_cold |
+| --- | --- | --- | --- |
+| tuning code of the resonator | 77 | 110 | 49 |
+| 1/Q at trim code 0, loss_trim0 | −0.0342 | −0.0165 | −0.0565 |
+| 1/Q at trim code 31, loss_trim31 | 0.0357 | 0.0461 | 0.0243 |
+| lossless trim code, lossless_code (sizer's prediction) | 15.1 (13) | 8.2 (16) | 21.7 (17) |
+| lagging end, lag_end_steps | −15.15 | −8.17 | −21.67 |
+| leading end, lead_end_steps | 15.85 | 22.83 | 9.33 |
+| codes 63 and 64, seam_lag_steps, seam_lead_steps | −9.47, 4.06 | −4.71, 10.08 | −11.16, 1.85 |
+
+The seam at code 64 at ff_cold leaves the least margin, 1.85 steps. On the cell of commit 50e4c49, whose range was centred on one cell's 90°, the same resonator was lossy at every trim code at every corner (1/Q at trim code 0 of 0.0092 at tt, 0.0188 at ss_hot and 0.0239 at ff_cold in decks of this bench's circuit).
+
+The crossings of the ranges were run outside CI with `signoff sim` of the reson bench on a configuration of their corners (not committed) at commit 6b62c01, whose gm_cell and bias cell are those of 6ce98ce. Every row holds:
+
+| crossing | tuning code | lossless trim code | lagging end, leading end | seam, lagging and leading end |
+| --- | --- | --- | --- | --- |
+| slow, 3.0 V, −40 °C, wcs passives | 98 | 24.0 | −23.99, 7.01 | −12.72, 4.91 |
+| fast, 3.6 V, 85 °C, bcs passives | 60 | 15.2 | −15.23, 15.78 | −6.00, 3.02 |
+| fast, 3.0 V, 85 °C, bcs passives | 60 | 13.7 | −13.69, 17.31 | −4.43, 4.45 |
+| slow, 3.0 V, 85 °C, bcs passives | 63 | 3.8 | −3.80, 27.20 | −3.80, 5.07 |
+| fast, 3.6 V, −40 °C, wcs passives | 93 | 18.7 | −18.69, 12.31 | −14.96, 2.91 |
+
+At the slow, cold, low-supply crossing nine operating points fell to gmin stepping, which ended on points that give the figures above; that run predates the nodesets of the DAC's unit sources. The trim bench's rows were not run at the crossings.
 
 ## Current
 
-The filter draws at most the specification's 2.5 mA at each corner's code. By the sizer's model 11 cells and the bias cell draw 2.410 mA at the ss_hot code (78), 96% of the limit; a cell there draws 216.8 uA, 8.7% of the 2.5 mA, and the bias cell 26.1 uA. No filter is built yet, so the row itself is not measured (bpf:spec:idd).
+By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells and the bias cell draw 2.384 mA at its ss_hot code (78), 95% of the specification's 2.5 mA; a cell at the nominal code draws 180.1 uA (`make size` at commit 6ce98ce). The filter's own codes are higher (the reson bench's resonator of two cells on the replica's capacitors tunes to code 77 at tt against the sizer's 49), and its current is not known until it is built (bpf:spec:idd).
 
 ## Own rows
 
@@ -186,13 +128,15 @@ The filter draws at most the specification's 2.5 mA at each corner's code. By th
 | gm_iip3_code0 | gmtone.iip3_code0_margin_db | at least −3 dB | every corner |
 | shared_cm_error | cmshare.shared_cm_error_mv | at most 50 mV | tt, 30 mismatch samples |
 | cm_peaking | cmloop.cm_peak_db | at most 0.5 dB | every corner |
-| gm_code_min, gm_code_max | tune.gm_code_min_us, tune.gm_code_max_us | at most 69 uS, at least 143 uS | every corner |
+| gm_code_min, gm_code_max | tune.gm_code_min_ratio, tune.gm_code_max_ratio | at most 0.69, at least 1.43 of the design Gm | every corner |
 | gm_step, gm_monotonic | tune.gm_step_max_pct, tune.gm_step_min_pct | at most 1.5%, at least 0 | every corner |
 | cm_error_code | tune.cm_error_code_mv | at most 50 mV | every corner |
 | gm_code_min_mc, gm_code_max_mc, gm_step_mc, gm_monotonic_mc | tunemc | as above | tt, 30 mismatch samples |
 | trim_step, trim_monotonic | trim.trim_step_max_deg, trim.trim_step_min_deg | at most 0.1°, at least 0 | every corner |
+| reson_lag_end, reson_lead_end | reson.lag_end_steps, reson.lead_end_steps | at most 0.5, at least 0 trim steps | every corner |
+| reson_seam_lag, reson_seam_lead | reson.seam_lag_steps, reson.seam_lead_steps | at most 0.5, at least 0 trim steps | every corner |
 
-The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layouts of both cells with wire resistance, in which every own row is met (gm_step_mc misses by 0.008 points in the run at commit 9618b9f, with the one-row bias cell, as signoff/pending says); the tuning and trim tables further down are those of the run at commit 9cb2476, on the layout before it.
+The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layouts of both cells with wire resistance, in which every own row is met (gm_step_mc misses by 0.008 points in the run at commit 9618b9f, with the one-row bias cell, as signoff/pending says); the tuning table further down is that of the run at commit 9cb2476, on the layout before it, and the trim's tables are those of the run at commit 6ce98ce.
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
@@ -231,24 +175,25 @@ Each cell of a bench has its own 10 uA into iref, and the input common mode foll
 | gmtone, gmtone0 | two tones at 9.8 and 10.2 MHz of 50 mV each, at the nominal code (gmtone) and with every tuning pin low (gmtone0), on decks of their own so that the fault halve_degeneration reruns the first alone | IIP3 and its margin |
 | tune | one cell, eleven codes | Gm of codes 0 and 127, the steps of every code built from the ten codes that set one bit alone (with bits 0 and 1 together, none and all), the superposition error at codes 63 and 127, the common mode of every code built in the same way from the operating points of the same analyses, and rout at codes 0 and 127 |
 | tunemc | as tune, without the common mode and rout, over 30 mismatch samples | as tune |
-| trim | one cell on the replica's capacitors | as the table above |
+| trim | one cell on the replica's capacitors | the lags and steps of the trim (section Q and phase trim) |
+| reson | two cells in anti-parallel on the replica's capacitors, one bias cell | 1/Q at both ends of the trim at the tuning code that it finds and at codes 63 and 64 (section Q and phase trim) |
 | cmshare | three cells on one node with their load gates joined, over 30 mismatch samples | shared_cm_error_mv |
 | cmloop | one cell on the common capacitance Ca | cm_peak_db, and the least Ca that keeps the peaking within 0.5 dB, from 0.5 pF steps and 0.1 pF steps above the largest 0.5 pF step that peaks more |
 | newton | one cell at codes 0, the design code and 127 | the count of operating points that Newton did not reach alone |
 
-Every bench runs benches/newton.tcl after it, which counts in the run's log the operating points that fell back to gmin stepping, source stepping or the transient op, and prints the count as newton_fallbacks. The own row newton_codes holds the count of the newton bench at 0 at every corner; the counts of the other benches stand in stretch rows newton_BENCH, which are printed and gate nothing, for the reason at the end of the next section. The benches' tests (benches/tests) run every committed deck except cmshare and cmloop in ngspice around stand-in cells of ideal sources and check every figure against hand values, a step of 1.6% and a step that goes backwards in the tune and tunemc benches, a superposition error just past 0.1% on either side at code 63 and at code 127, a trim step just past 0.1° and one backwards, both orders wherever a bench picks a largest or least value, and a missing parameter or value. The cmshare and cmloop decks have no test of their own.
+Every bench runs benches/newton.tcl after it, which counts in the run's log the operating points that fell back to gmin stepping, source stepping or the transient op, and prints the count as newton_fallbacks. The own row newton_codes holds the count of the newton bench at 0 at every corner; the counts of the other benches stand in stretch rows newton_BENCH, which are printed and gate nothing, for the reason at the end of the next section. The benches' tests (benches/tests) run every committed deck except cmshare and cmloop in ngspice around stand-in cells of ideal sources and check every figure against hand values, a step of 1.6% and a step that goes backwards in the tune and tunemc benches, a superposition error just past 0.1% on either side at code 63 and at code 127, a trim step just past 0.1° and one backwards, a resonator loss just past half a step at the lagging end and just below zero at the leading end (the resonator's 1/Q against a hand solution of two stand-in cells), both orders wherever a bench picks a largest or least value, and a missing parameter or value. The cmshare and cmloop decks have no test of their own.
 
 ### Operating points and wire resistance
 
 Sign-off extracts wire resistance and capacitance (parasitics "rc" in signoff/bpf.toml): the full cell's extracted netlist holds 2239 resistors and the bias cell's 1145. Before this landing every operating point of the gm and cmshare benches failed Newton and fell back to dynamic gmin stepping, even on the schematic netlists, and the rc benches ran 8 to over 30 minutes a corner. Three causes were found with counted runs:
 
-- Newton's start. ngspice starts Newton from zero, and the PSP model of the kit limits no step. From there the tails of the trim quad (qa, qb), the diode node of the DAC (vbp), the DAC's inverters and the outputs of the common-mode loop took Newton hundreds of steps or never settled. Every bench now sets nodesets from the design's node voltages, which the sizer writes to sizes/bpf.tcl from its tables at tt: every output at vcm, cmc a diode below vdd, qa and qb a gate-source voltage of the quad below vcm, vbn, vqa, vqb and vbp at their diodes, and the inverters of the DAC at the levels of the trim code (the trim bench sets its codes with alterparam and reset, so that these follow the code). On gmphase's deck at code 0 with wire resistance and nodesets at the solved voltages of every named node, leaving out those of qa and qb took the operating point from 23 Newton steps to 213, and the design's nodesets of this landing take it in 25 (ngspice on the deck and netlist of a `signoff sim signoff/bpf.toml gmphase --corner tt` of the working tree before commit 0b5788c, counted with rusage).
+- Newton's start. ngspice starts Newton from zero, and the PSP model of the kit limits no step. From there the tails of the trim quad (qa, qb), the diode node of the DAC (vbp), the DAC's inverters and the outputs of the common-mode loop took Newton hundreds of steps or never settled. Every bench now sets nodesets from the design's node voltages, which the sizer writes to sizes/bpf.tcl from its tables at tt: every output at vcm, cmc a diode below vdd, qa and qb a gate-source voltage of the quad below vcm, vbn, vqa, vqb and vbp at their diodes, the DAC's unit sources du0 to du4 a gate-source voltage of their switch above 0 V (read from a pMOS table with the source 2 V below the body), and the inverters of the DAC at the levels of the trim code (the trim bench sets its codes with alterparam and reset, so that these follow the code). On gmphase's deck at code 0 with wire resistance and nodesets at the solved voltages of every named node, leaving out those of qa and qb took the operating point from 23 Newton steps to 213, and the design's nodesets of this landing take it in 25 (ngspice on the deck and netlist of a `signoff sim signoff/bpf.toml gmphase --corner tt` of the working tree before commit 0b5788c, counted with rusage).
 - Floating sources. A pair of the array whose tail is switched off had its sources held only by leakage; the pull-ups MHk now hold them at vdd, and no deck carries rshunt.
 - The solver. With wire resistance, ngspice's default Sparse solver took 0.42 s a Newton step on the gm deck of seven cells, and KLU 15 to 30 times less in the same runs (the gm deck of commit c24fcb3 on a copy of that commit), so [spice] options sets klu. Some operating points still need a few hundred Newton steps (358 for every operating point of the tune bench at ff_cold, from the nodesets at their tt values, in the deck of the whole run at commit 0b5788c), so itl1 is 1000 in place of 100.
 
 The count is chaotic near the limit: in one mismatch sample of cmshare the bias cell alone fell to gmin stepping from the design's vbn of 0.9216 V, and reached its point in a few dozen steps from 0.917 or 0.921 V. It is not even repeatable: in the whole sign-off run at commit e718196 the trim bench at ff_cold fell to dynamic gmin stepping at trim code 8, and gmcm at tt at its low end, while two reruns of that trim run's own deck and netlist (run.sp and cells.spice of the run folder, with signoff's .spiceinit) reached every point by Newton alone; an earlier run of the same trim deck fell back at code 27 instead. Signoff's pending list needs a row to fail in every run, so only the newton bench, which reached its three points directly at every corner in each whole run of this landing, carries a row. In the whole run at commit e718196 every other bench printed 0, except gmcm at tt (1) and trim at ff_cold (1); dynamic gmin stepping ends on the operating point that Newton would reach (the trim's steps moved by at most 0.002° between such runs), so no figure is lost, but the cause of the scatter is not found.
 
-Part of the scatter comes from the extraction itself: two runs of signoff's resistance extraction script on one GDS of gm_cell (magic's extresist, in two folders under /tmp) gave netlists that differ in the numbering of the subnodes of a net, so each run hands ngspice another node order. With the compact layout the newton bench fell to gmin stepping at code 0 at ff_cold; a copy of its deck reached the point in 109 Newton steps once the pair's sources and tail, the tails and diode of the common-mode amplifier (c1, c2, cmx) or the ends and joints of the shunt strings had nodesets; every bench now sets the first two groups and the ends of the shunt strings. The newton, tune and trim benches set their tuning codes with alterparam and reset, so that the array's nodesets follow the code on the pins, and gmcm sets its input common mode the same way, so that the nodesets of the sources, the tail and the array follow it. The joints of the rppd strings carry labels in the layout, so that the extracted netlist names them.
+Part of the scatter comes from the extraction itself: two runs of signoff's resistance extraction script on one GDS of gm_cell (magic's extresist, in two folders under /tmp) gave netlists that differ in the numbering of the subnodes of a net, so each run hands ngspice another node order. With the compact layout the newton bench fell to gmin stepping at code 0 at ff_cold; a copy of its deck reached the point in 109 Newton steps once the pair's sources and tail, the tails and diode of the common-mode amplifier (c1, c2, cmx) or the ends and joints of the shunt strings had nodesets; every bench now sets the first two groups and the ends of the shunt strings. The newton, tune and trim benches set their tuning codes with alterparam and reset, so that the array's nodesets follow the code on the pins, and gmcm sets its input common mode the same way, so that the nodesets of the sources, the tail and the array follow it. The joints of the rppd strings carry labels in the layout, so that the extracted netlist names them. In the whole run at commit 6b62c01 the gm bench at ff_cold failed Newton, gmin stepping and source stepping and ran past signoff's 30 minutes on one extraction, while the run before it on another extraction of the same tree reached the point alone. The DAC's unit sources du0 to du4, which no resistor reaches and whose switch that is on works near threshold, had no nodeset; a copy of that deck with them reached its point by Newton alone, and in the whole run at commit 6ce98ce every bench counted no fallback at any corner or sample.
 
 ## Hand figures of the cell before the array
 

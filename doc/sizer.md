@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Runs of `tclsh sizer/size.tcl` at commit 5e172bf on this machine with nothing else running took 11.3 to 16.2 s for the locked specification (72 device-stage evaluations of the search), 7.6 s and 15.4 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, and 2.9 s for spec_2m.tcl with its gm_us, the reading of the two tables included; times of one run vary by about half from run to run here. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is a listed miss of that budget. In a profiled run of 12.3 s at the same commit the trim's search took 7.3 s (10,514 evaluations of the trim over the three whole cells that reached it, its mean fixed units being tried in steps of one) and the device stage 2.1 s for its 72 evaluations, whose operating points are kept by table, bias point and size (devices::point), which halved its time.
+A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Two runs of `tclsh sizer/size.tcl` at commit 6ce98ce on this machine with nothing else running took 36.5 and 41.9 s for the locked specification (72 device-stage evaluations of the search), against 11.3 to 16.2 s at commit 5e172bf, before the trim tried every DAC unit from iref over 256 up and mean fixed units up to 48. At 5e172bf the runs took, 7.6 s and 15.4 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, and 2.9 s for spec_2m.tcl with its gm_us, the reading of the two tables included; times of one run vary by about half from run to run here. The times of those other specifications were not taken again at 6ce98ce. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is a listed miss of that budget. In a profiled run of 12.3 s at commit 5e172bf the trim's search took 7.3 s (10,514 evaluations of the trim over the three whole cells that reached it, its mean fixed units being tried in steps of one) and the device stage 2.1 s for its 72 evaluations, whose operating points are kept by table, bias point and size (devices::point), which halved its time.
 
 ## Specification
 
@@ -54,7 +54,8 @@ specs/bpf.tcl is a Tcl dict. Lines that start with `#` are comments.
 | msb_margin_lsb | | 0 to 4 | steps by which the top bit leads the sum of the others |
 | array_r_w_um | um | 0.5 to 10 | width of the rppd of the tuning array, the trim and the bias cell |
 | trim_bits | | 2 to 8 | bits of the trim code |
-| trim_lag_deg | deg | above 0, at most 10 | lag and lead about 90° that the trim must reach at every corner |
+| trim_lag_deg | deg | above 0, at most 10 | lag and lead about the lossless resonator's lag (90° plus trim_lead_deg) that the trim must reach at every corner |
+| trim_lead_deg | deg | −5 to 5 | lead of a resonator of two extracted cells at its own tuning code beyond the model of one cell at the code that tunes it alone; the trim is centred on 90° plus this |
 | trim_step_deg | deg | above 0, at most 1 | largest step of the lag between neighbouring trim codes |
 | trim_margin | | 0 to below 1 | part of trim_step_deg that the sized trim leaves free |
 | trim_gm_pct | % | above 0, at most 10 | most change of Gm over the trim's range |
@@ -119,17 +120,17 @@ The chosen points (`tclsh sizer/size.tcl` at commit 9bc4410; the two copies of t
 
 | specification | chosen Gm, tail | evaluations | SFDR above, below (dB, worst corner) | current at the worst code (mA) | cmim without dummies (um²) |
 | --- | --- | --- | --- | --- | --- |
-| specs/bpf.tcl | 97.5 uS, 120 uA | 72 | 48.03, 47.02 (ss_hot) | 2.348 | 15,580 |
+| specs/bpf.tcl (at commit 6ce98ce) | 97.5 uS, 120 uA | 72 | 48.03, 47.02 (ss_hot) | 2.384 | 15,580 |
 | spec_2m.tcl without gm_us | 41.5 uS, 20 uA | 19 | 49.15, 49.97 (ss_hot) | 0.609 | 11,752 |
 | spec_10m7.tcl without gm_us | 53.0 uS, 40 uA | 44 | 51.22, 50.41 (tt) | 1.008 | 5,690 |
 
-For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS draws 2.351 mA and 97.5 uS 2.348 mA, which wins (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at 2 and 4 units with SFDR to spare, at 24% and 17% of their budgets (the whole cells of spec_10m7.tcl at 2 units were refused).
+For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS drew 2.351 mA and 97.5 uS 2.348 mA at commit 9bc4410, which won; at commit 6ce98ce the search again takes 97.5 uS, at 2.384 mA with the trim centred on the resonator (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at 2 and 4 units with SFDR to spare, at 24% and 17% of their budgets (the whole cells of spec_10m7.tcl at 2 units were refused).
 
 The tests (sizer/tests/search.test) use stand-ins for the whole-cell check (every point accepted at a current of the tail, every point refused, and an answer that is neither) so that the search's own steps are judged: the choice between equal currents in both orders and between unequal ones in both orders, a garbled or missing figure, the loop-gain bound by hand from the tables, the search's SFDR against the filter stage solved again at the point's own Gm (a second calculation, within 1e-6 dB), the worst corner and side in both orders, a budget that just holds the least tail meeting the target and one 1 uA below it (refused, naming the best figure), the count just at and just past its bound, and a given gm_us kept without a search. At orders 4, 8 and 12 the most that the search can spend falls with the order (14, 8 and 5 tails fit the budget), but the count of one run follows the tail where the target is met: 29, 52 and 41 evaluations with every whole cell accepted. That order 8 counts more than order 4 is a listed miss, since the count of a search should not grow with the order; search-4.4 pins it.
 
 ## Design point
 
-The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, an SFDR of 48.03 dB above the band and 47.02 dB below it, and 2.348 mA at the ss_hot code (78). The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
+The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, an SFDR of 48.03 dB above the band and 47.02 dB below it, and 2.348 mA at the ss_hot code (78); since the trim was centred on the resonator (commit 6b62c01) its quad and DAC take that to 2.384 mA. The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
 
 The rest of this section is the design point of the cell before the array. The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 
@@ -243,14 +244,14 @@ sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device 
 2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away that much (three quarters of a step in the locked specification, half a step up to commit 0b5788c) before the code 63 to 64 goes backwards. With wire resistance extracted, one of the 30 mismatch samples of the tunemc bench went backwards by 0.063% there at the old margins, and the largest step reached 1.515%; at 10% and three quarters of a step the device stage keeps the same cell, and 12% would leave it no span.
 3. Bits 0 and 1. Each is a string of rppd segments (seven and three) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
 4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
-5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 64, then 32, 16, 128 or 256 if none fits) and mean fixed units F (2 to 24 in steps of one), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. The fixed units are split F + d and F − d, with d of the parity of F found by bisection in steps of two so that the margins beyond trim_lag_deg at both ends are nearest equal over the corners: both counts are even, because the bias cell lays each fixed source out as two mirrored halves about its row's centre, which holds their centroid there only for an even count (at 97.5 uS the trim of odd steps chose 15 and 25 units, which put the centroids of MPA and MPB off the row's centre; the trim of even counts chose 16 and 26). A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin, and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins, and the code whose error is nearest zero at tt is the design trim code.
+5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 256, then 128, 64, 32 and 16, so that the least current that fits is taken) and mean fixed units F (2 to 48 in steps of one), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. This is the model of one cell into capacitors. A resonator of two extracted cells leads more than it: the reson bench found the resonator lossless only where the model gives one cell 1.3° to 2.3° of lag beyond 90° at the corners' own tuning codes (on the cell of commit 50e4c49), partly the wiring on the source nodes of the small bits, which the model's 15 fF undercounts. The trim is therefore centred on 90° plus trim_lead_deg, 1.5° in the locked specification, the mean of those three corners. The fixed units are split F + d and F − d, with d of the parity of F found by bisection in steps of two so that the margins beyond trim_lag_deg on both sides of that lag are nearest equal over the corners: both counts are even, because the bias cell lays each fixed source out as two mirrored halves about its row's centre, which holds their centroid there only for an even count. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin (5% in the locked specification; with 10% no quad fits once the range is centred on the resonator, and the model's largest step lay 6% to 24% above the trim bench's in the runs at commits 9cb2476 and 886f2ea, but 7.5% below it at ff_cold in the run at 6ce98ce, 0.091° against 0.098°), and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins. The code whose error plus trim_lead_deg is nearest zero at tt is the design trim code (code_lossless of the predictions); code_90, the code of one cell's 90°, is printed beside it for the trim bench.
 6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
 7. Loads and feedforward. At code 0 the loads carry the input pair's and the quad's current from the diode's share of the common-mode amplifier, which sets the ratio r of the loads to MPC and MPX. Each pair bit sinks its tail over 2r from cmc through its own switch, so that the amplifier stays at its balance over the codes.
 8. Current. A cell draws its input pair, the common-mode amplifier, the quad and the tails of the pair bits that each corner's code turns on with their feedforward. The filter's current at each corner is 2n + 3 cells and the bias cell, and the device stage's search for the largest tail runs with this model.
 
 The device stage checks the headroom of every device at each corner's vcm. Two errors found by simulation are in the model now. The quad's drains lower the output resistance of the cell, which the first trim model left out, and its range came out 0.8° more of a lead than predicted. The bits of the first trim DAC were single fingers of widths 0.5 to 8 um, and the narrow finger of bit 0 carried about a third more than its share, so every step of bit 0 moved the lag by 0.1° and the code 15 to 16 by only 0.026° (a hand deck of the schematic at tt, not kept). Every DAC source is now whole units of one finger.
 
-`make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff. spec_10m7.tcl asks trim_x 0.3, because at 250 uS no quad within the search reaches ±1° at 0.2; the sizer then finds the trim only for a tail of 120 uA, far below what the spec's 6 mA would allow, which shows that the trim's search is narrow for cells of large Gm.
+`make specs` runs the sizer on the other specifications of tests/cases (spec_10m7.tcl, order 6 at 10.7 MHz and 300 kHz with Gm 250 uS, and spec_2m.tcl, order 4 at 2 MHz and 400 kHz with Gm 40 uS), annotates a copy of the schematic, netlists it, lays out the cell with those sizes and holds it to DRC and LVS with signoff. spec_10m7.tcl asks trim_x 0.3, because at 250 uS no quad within the search reaches ±1° at 0.2; the sizer then finds the trim only for a tail of 160 uA (`make specs` at commit 6ce98ce), far below what the spec's 6 mA would allow, which shows that the trim's search is narrow for cells of large Gm. Neither spec_10m7.tcl nor spec_2m.tcl has had a resonator of its cell simulated, so both keep trim_lead_deg at 0.
 
 ### Resistor block
 

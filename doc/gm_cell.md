@@ -58,6 +58,8 @@ The continuous-time common-mode feedback compares each output with the reference
 
 The tuning code tune0 to tune6 (3.3 V logic, static) sets the transconductance in 127 steps. The input pair holds 74 steps of the code's least step, and the nominal code 49 adds the rest, so that the pair that the device stage sizes is the whole cell at that code.
 
+The tuning and trim codes are static pins. They hold only at the temperature and supply at which they were selected, and the tuning script must select them again when either moves.
+
 | bit | circuit | weight in steps |
 | --- | --- | --- |
 | 0, 1 | a string of six (bit 0) or three (bit 1) rppd segments across each degeneration resistor, from the source node through the switch MXP/MXN (gate tune0 or tune1) to the tail node | 1, 2 |
@@ -70,6 +72,96 @@ A pair whose tail is switched off would have its sources held only by leakage, w
 Every pair that is on adds its tail current to the loads. The loads mirror MPC, whose current is the common-mode amplifier's share at code 0 (ML1 and ML2 carry 2.0 times that share for the input pair and the trim quad). Each bit 2 to 6 therefore also sinks its own share of the loads' current from cmc, through MFAk behind the switch MSFk, so that the amplifier stays at its balance at every code. Without that sink the common mode moved by 0.14 V at code 0 and 0.31 V at the highest code of a first cut (a hand deck, not kept).
 
 ### Q and phase trim
+
+The trim follows the Rq/Cq lead of the DECT filter paper (section II), ported to CMOS with a bias current that moves the lead. CQ1 and CQ2 (cmim) differentiate the inputs onto the nodes gp and gn, which RQ1 and RQ2 (rppd) hold at vcm, so that ω RQ CQ is 0.2 at 10 MHz. gp and gn drive a quad: MQ1 and MQ2 into the outputs the way the input pair drives them, with their tail MQA on vqa, and MQ3 and MQ4 the other way round, with their tail MQB on vqb. The quad's current leads the input by nearly 90°, so its net transconductance, which the two tails set, moves the phase of Gm. The zero of the lead Gm (1 + s / ωz) lies at ωz = Gm / (RQ CQ Δg), which moves with the two tail currents. Because ω RQ (CQ + 2 Cgs) of the quad is not zero, a part of the quad's current is in phase with the input: a net lag of the quad also takes some in-phase Gm from every tuning code (section Q and phase trim below).
+
+The 5-bit code qtrim0 to qtrim4 is applied to the bias cell, whose DAC steers a fixed total of 123 units of 0.078 uA (10 uA over 128) between the two tails: (14 + code) units on vqa and (78 + 31 − code) on vqb. Every cell copies these currents 1:1. The range is centred on the lag at which a resonator of two extracted cells is lossless, not on 90° of one cell into capacitors (section Q and phase trim below).
+
+### Bias cell
+
+| device | role |
+| --- | --- |
+| MR | diode of the reference: iref (10 uA, sunk) sets the gate voltage of every nMOS tail of every cell |
+| MN1, MP0 | MN1, the twin of MR, copies the reference into the pMOS diode MP0 of 64 DAC units (vbp) |
+| MPA, MPB, MU0 to MU4 | the DAC's pMOS sources, one finger of 0.5 um by 2 um a unit: 14 and 78 fixed units, 1 to 16 units for the bits |
+| MSA0 to 4, MSB0 to 4, MIP0 to 4, MIN0 to 4 | the steering switches and their inverters (3.3 V logic) |
+| MDA, MDB | the diodes that set vqa and vqb |
+| MPV, RVB1 to RVB9, CV | vcm: 32 units into a string of nine equal rppd segments (350 kΩ), decoupled by CV (1 pF) |
+
+vcm is the output common-mode reference of every cell and, because a node of the filter feeds the next cell directly, also the input common mode. It is designed as 1.75 V at tt and follows the sheet resistance of rppd: it falls at ff_cold, where the cell's Gm is highest and a lower input common mode takes some of it back, and rises at ss_hot. Every DAC source and the reference diodes are drawn in fingers of one width with their copies in gm_cell (MR and MN1 one finger of 4 um, MDA and MDB two fingers of 1 um like MQA and MQB), because in a first layout MR drawn as four 1 um fingers put vbn 13 mV low and every tail of the cell 8% short, and a DAC of single fingers of 0.5 to 8 um stepped the lag by 0.10° at bit 0 and by only 0.026° at the code 15 to 16.
+
+## Ports
+
+| port | direction | description |
+| --- | --- | --- |
+| inp, inn | input | differential input, common mode 1.4 V to 2.3 V |
+| outp, outn | output | differential output current; outp rises with inp |
+| vbn | input | gate voltage of the nMOS tails, from the bias cell's iref |
+| vqa, vqb | input | gate voltages of the trim quad's tails, from the bias cell |
+| vcm | input | output common-mode reference, from the bias cell |
+| cmc | inout | load gate node, joined between the cells that share an output node |
+| tune0 to tune6 | input | tuning code, 3.3 V logic |
+| vdd, vss | supply | 3.0 V to 3.6 V, and ground (substrate) |
+
+| bias port | direction | description |
+| --- | --- | --- |
+| iref | inout | 10 uA reference current, sunk; the tails' gate voltage |
+| vqa, vqb | output | gate voltages of the trim quad's tails |
+| vcm | output | common-mode reference |
+| qtrim0 to qtrim4 | input | trim code, 3.3 V logic |
+| vdd, vss | supply | as gm_cell |
+
+The transconductance Gm is defined by the short-circuit output current, Gm = (i(outp) − i(outn)) / 2 per volt of differential input.
+
+The input common-mode range is 1.4 V to 2.3 V. It holds the bias cell's vcm at every corner (1.65 V at ff_cold to 1.98 V at ss_hot in the sign-off run below) with margin. Over it Gm stays within 3% of its value at vcm, which the own rows gm_cm_low and gm_cm_high hold at both ends and every corner. Below about 1.25 V the tail runs out of headroom, and above about 2.5 V at ss_hot the pair leaves saturation.
+
+## Sizes
+
+The sizes below are those of `make size` at commit 0b5788c, whose tuning margins (10% below the step, three quarters of a step for the top bit) are wider than at 38ec38f, as the section Tuning array below tells. Widths are totals over the fingers.
+
+| device | size | role |
+| --- | --- | --- |
+| M1, M2 | 55.23 um / 1 um, 18 fingers | input pair, 74 of the 123 steps of the nominal code |
+| R1, R2 | rppd 1 um by 19.86 um | its degeneration |
+| MT | 28.88 um / 2 um, 18 fingers | its tail, 72.2 uA |
+| RXP0A to D, RXN0A to D | rppd 0.5 um by 145.5 um, four in series a side | bit 0 |
+| RXP1A, B, RXN1A, B | rppd 0.5 um by 141.45 um, two in series a side | bit 1 |
+| MXP0, MXN0, MXP1, MXN1 | 4 um / 0.5 um | their switches |
+| MAPk, MANk | 2.99 um / 1 um per finger, 1, 2, 4, 8, 16 fingers for bits 2 to 6 | the array's pairs |
+| RAPk, RANk | rppd 0.5 um by 93.38 um (two in series for bit 2), 93.38, 46.56, 23.14, 11.3 um | their degeneration |
+| MTAk | 1.56 um / 2 um per finger, as the pairs | their tails, 3.9 uA for bit 2 to 63.2 uA for bit 6 |
+| MSAk | 0.5 to 6.5 um / 0.5 um | their switches |
+| MHk | 3.6 um / 0.5 um (sg13_hv_pmos), added at commit 0b5788c | pull-ups of their tail nodes to vdd while the bit is off |
+| MFAk, MSFk | 0.5 um / 2.65 um to 6.07 um / 2 um, switches 0.5 um / 0.5 um | the feedforward sinks on cmc |
+| ML1, ML2 | 10.8 um / 1 um, 2 fingers | loads on cmc |
+| MPC, MPX | 5.19 um / 1 um | diodes of the common-mode amplifier |
+| MC1 to MC4 | 2.85 um / 2 um | common-mode amplifier pairs |
+| MCT1, MCT2 | 8 um / 2 um | their tails, 20 uA each |
+| CQ1, CQ2 | cmim 7 um by 7 um | lead capacitors |
+| RQ1, RQ2 | rppd 0.5 um by 82.75 um | lead resistors to vcm |
+| MQ1 to MQ4 | 4 um / 1 um | the quad |
+| MQA, MQB | 2 um / 2 um, 2 fingers | its tails |
+
+The cell draws 181.4 uA at the nominal code by the sizer's model. The input pair and the array carry 120 uA at that code, the common-mode amplifier 40 uA, the quad 11.1 uA, and the feedforward sinks of bits 4 and 5 the rest. The sizer took a tail of 12 units rather than the 14 of the cell before the array, because the feedforward and the quad add about 10% to every cell, and 14 units would draw 2.63 mA at the ss_hot code.
+
+## Tuning array
+
+The tune bench measures Gm at codes 0 and 127, at the ten codes that set one bit alone (with bits 0 and 1 together) and at code 63, at each corner, and builds every other code from the ten in complex Gm, each higher bit adding what it adds alone; the common mode of every code is built the same way from the operating points of the same analyses. Codes 63 and 127, built and measured, give the superposition error of the own rows superposition and superposition_mc (at most 0.1%, so that a step of two built codes is off by at most 0.2 points, under half of the least step). The tunemc bench does the same over 30 mismatch samples at tt. Up to commit c24fcb3 the tune bench measured all 128 codes at each corner. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 9cb2476, on the netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"), and the predictions from `make size` at the same commit.
+
+| figure | limit | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold | tt, 30 samples |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| Gm at code 0, gm_code_min_us (uS) | at most 69 | 60.16 | 59.46 | 53.33 | 52.81 | 68.35 | 67.63 | 59.11 to 60.07 |
+| Gm at code 127, gm_code_max_us (uS) | at least 143 | 164.02 | 163.61 | 145.44 | 145.38 | 186.32 | 186.12 | 162.58 to 164.89 |
+| largest step, gm_step_max_pct (%) | at most 1.5 | 1.351 | 1.435 | 1.353 | 1.441 | 1.349 | 1.453 | 1.386 to 1.508 |
+| least step, gm_step_min_pct (%) | at least 0 | 0.491 | 0.453 | 0.492 | 0.497 | 0.490 | 0.364 | 0.177 to 0.489 |
+| superposition error, superposition_pct (%) | −0.1 to 0.1 | | 0.023 | | 0.013 | | −0.006 | −0.031 to 0.052 |
+| largest common-mode error over the codes, cm_error_code_mv (mV) | at most 50 | | 11.9 | | 6.9 | | 17.5 | |
+| how far the built common mode lies from codes 63 and 127 as measured, cm_superposition_mv (mV) | | | 3.1 | | 7.0 | | 2.5 | |
+| rout at code 0 and code 127 (kΩ) | | | 798, 375 | | 813, 276 | | 691, 344 | |
+
+The largest steps come from bits 0 to 2 and lie 6 to 8% above the sizer's, which counts the capacitance of the rppd and 15 fF of wiring on every source node but neither the narrow-width effect of the fingers nor the wire resistance. One mismatch sample of 30 steps 1.508%, past the own row gm_step_mc, which stands in signoff/pending: the low codes are set by the shunts of bits 0 and 1 and the one-finger pair of bit 2, whose matching the compact layout is to improve. The margin at code 0 at ff_cold is 1.37 uS (2.0%). A switched-off pair leaves the common mode within the cm_error row at every code (17.5 mV at worst), and the cell's IIP3 with every pair off (gmtone0, iip3_code0_margin_db) is 0.15 dB above its IIP3 at the nominal code at every corner. The output resistance falls with the code, because the loads carry the array's current: 375 kΩ at code 127 at tt, against 798 kΩ at code 0.
+
+## Q and phase trim
 
 The trim bench loads one cell with the replica's capacitors, drawn as whole cmim units of the filter (19 units of 33.18 fF of Ca on each output and 38 of Cb across, from the replica's 0.619 pF and 1.247 pF), finds by bisection the tuning code whose integrator gain at 10 MHz is nearest 1, and at that code sweeps the 32 trim codes. The figures come from the whole `signoff run signoff/bpf.toml` at commit 6ce98ce, the predictions from `make size` at the same commit.
 
@@ -100,7 +192,7 @@ The reson bench puts two extracted cells in anti-parallel (x1 from node 1 to nod
 
 The seam at code 64 at ff_cold leaves the least margin, 1.85 steps. On the cell of commit 50e4c49, whose range was centred on one cell's 90°, the same resonator was lossy at every trim code at every corner (1/Q at trim code 0 of 0.0092 at tt, 0.0188 at ss_hot and 0.0239 at ff_cold in decks of this bench's circuit).
 
-The crossings of the ranges were run outside CI with `signoff sim` of the reson bench on a configuration of their corners (not committed) at commit 6b62c01, whose gm_cell and bias cell are those of 6ce98ce. Every row holds:
+The crossings of the ranges were run outside CI with `signoff sim` of the reson bench on a configuration of their corners (not committed), on the working tree that became commit 6b62c01, whose gm_cell and bias cell are drawn as at 6ce98ce. Every row holds:
 
 | crossing | tuning code | lossless trim code | lagging end, leading end | seam, lagging and leading end |
 | --- | --- | --- | --- | --- |

@@ -130,7 +130,7 @@ The tests (sizer/tests/search.test) use stand-ins for the whole-cell check (ever
 
 ## Design point
 
-The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, an SFDR of 48.03 dB above the band and 47.02 dB below it, and 2.348 mA at the ss_hot code (78); since the trim was centred on the resonator (commit 6b62c01) its quad and DAC take that to 2.384 mA. The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
+The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, and an SFDR of 48.03 dB above the band and 47.02 dB below it. By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells and the bias cell draw 2.348 mA at its ss_hot code (78), and 2.384 mA since the trim was centred on the resonator (commit 6b62c01); the filter's own codes are higher, and its current is not known until it is built. The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
 
 The rest of this section is the design point of the cell before the array. The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 

@@ -16,7 +16,8 @@ source [file join $here tuning.tcl]
 namespace eval trim {
 
     # the DAC's unit is the reference over one of these, from a share of it
-    # mirrored into a pMOS diode of 16 units
+    # mirrored into a pMOS diode of 16 units; the smallest unit is tried
+    # first, so that the least current that fits is taken
     variable dividers {256 128 64 32 16}
 
     # quad lengths and widths tried, and the range of the mean F of the two

@@ -17,6 +17,7 @@
 | 27a9f3b | 2026-12-22 | 8 cores | 6 min 31 s | 27.5 min | a clean clone with `$PYTHON_EXE` set; the whole sign-off of the compact gm_cell and the one-row bias cell with wire resistance (spec and faults), then `make specs` |
 | 9bc4410 | 2026-12-22 | 8 cores | 10 min 46 s | 36.0 min | a clean clone with `$PYTHON_EXE` set, while sizer runs and their tests used other cores; the cell of 97.5 uS that the search chose; `make test` about 2.5 min (the search's tests 50 to 70 s, the sizer's run of the locked specification in size.test and the proof about 15 s each); SIGNOFF OPEN with the three faults caught; the stretch row newton_tunemc counted 11 fallbacks in mismatch sample 28 |
 | 5e172bf | 2026-12-23 | 8 cores | 9 min 16 s | 34.4 min | a clean clone with `$PYTHON_EXE` set, alone on the machine; as above, with the device stage's operating points kept; SIGNOFF OPEN with the three faults caught; fallbacks in the stretch rows of cmshare (sample 24) and trim (tt) only |
+| 4b2f016 | 2026-12-23 | 8 cores | 19 min 29 s | 61.3 min | a clean clone with `$PYTHON_EXE` set, alone on the machine; the trim centred on the resonator and the reson bench; signoff spec 393 s and faults 309 s as signoff printed them; SIGNOFF OPEN with the three faults caught and no fallback from Newton in any bench; the sizer's runs, now 36 to 42 s each for the locked specification, take a larger share in `make test`, `make views` and `make specs`, which this run did not time apart |
 
 From 1e58e79 to c24fcb3 the extraction was capacitance only (parasitics "c"), because with wire resistance the full cell's benches ran 5 to 29 minutes a corner; from 0b5788c on it is wire resistance and capacitance ("rc") again. The wall times of the checks are those that signoff printed in that run. On a 2-core machine the CPU time stays the same and the wall time grows to roughly the CPU time over two.
 

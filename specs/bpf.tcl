@@ -55,12 +55,11 @@ string_max_um 100
 trim_bits 5
 trim_lag_deg 1.0
 # A resonator of two extracted cells at its own tuning code leads this much
-# more than the model of one cell at the code that tunes it alone: the
-# resonator bench at the three corners, the mean of the model's phase error
-# at each corner's lossless code. Most of it is the layout's wiring on the
-# source nodes of the small bits and the reverse path of the capacitance
-# between each cell's inputs and outputs, which one cell into capacitors
-# reads as a lag and a resonator does not.
+# more than the model of one cell at the code that tunes it alone: the mean
+# over the three corners of the model's phase error at each corner's
+# lossless code, from the resonator bench's circuit on the cells of commit
+# 50e4c49. The model leaves out part of the extracted cell's lead, among it
+# wiring on the small bits' source nodes beyond the 15 fF that it counts.
 trim_lead_deg 1.5
 trim_step_deg 0.1
 trim_margin 0.05

@@ -284,8 +284,9 @@ test size-7.5 {an input divider above 1} -body {
 } -result {1 {size: bw_mhz: an input divider of ratio 1.93 would be needed for 0 dB; the external Q 1.04 of order 12 at this bandwidth is too low} 0}
 
 # at 100 uS a tail of 140 uA draws 2.6560 mA at the ss_hot code, one of
-# 120 uA 2.3860 mA (size::cell at the commit that centred the trim on the
-# lossless resonator), so the tail drops to 12 units just below 2.6560 mA
+# 120 uA 2.3860 mA (size::cell at commit 6b62c01, which centred the trim
+# on the lossless resonator), so the tail drops to 12 units just below
+# 2.6560 mA
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
     lmap idd {2.657 2.655} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]

@@ -190,7 +190,7 @@ The reson bench puts two extracted cells in anti-parallel (x1 from node 1 to nod
 | leading end, lead_end_steps | 15.85 | 22.83 | 9.33 |
 | codes 63 and 64, seam_lag_steps, seam_lead_steps | −9.47, 4.06 | −4.71, 10.08 | −11.16, 1.85 |
 
-The seam at code 64 at ff_cold leaves the least margin, 1.85 steps. On the cell of commit 50e4c49, whose range was centred on one cell's 90°, the same resonator was lossy at every trim code at every corner (1/Q at trim code 0 of 0.0092 at tt, 0.0188 at ss_hot and 0.0239 at ff_cold in decks of this bench's circuit).
+The seam at code 64 at ff_cold leaves the least margin, 1.85 steps. On the cell of commit 50e4c49, whose range was centred on one cell's 90°, the same resonator was lossy at every trim code at every corner (1/Q at trim code 0 of 0.0092 at tt, 0.0188 at ss_hot and 0.0239 at ff_cold, in uncommitted decks of this bench's circuit on the extracted cells of that commit, with the tuning code found by the same bisection).
 
 The crossings of the ranges were run outside CI with `signoff sim` of the reson bench on a configuration of their corners (not committed), on the working tree that became commit 6b62c01, whose gm_cell and bias cell are drawn as at 6ce98ce. Every row holds:
 

@@ -156,10 +156,8 @@ box values 0 0 0 0
 
 # Trunks of the nets that the resistor block serves run in the channel
 # between the block and the rows, the others right of the rows. The
-# sources whose straps in the rows run longest have the trunks nearest;
-# those of sp and sn, the longest, each have one beside them that runs
-# elsewhere. The capacitors' metal5 runs west to gp and gn past the
-# sources' trunks, and the block's metal5 keeps clear of it. On the right
+# capacitors' metal5 runs west to gp and gn past the sources' trunks, and
+# the block's metal5 keeps clear of it. On the right
 # the outputs lie between the inputs, and those between vqa and vbn,
 # static and as long, so that each half sees the mirror of the other.
 set tuned {2 3 4 5 6}
@@ -169,7 +167,16 @@ set sources {sap6 sp san6 sn sap4 san4 sap5 san5 sap3 san3 sap2 san2 xp0 xn0 xp1
 # each other, and their coupling adds to the load of those nodes, so a
 # channel that carries them has three times the usual pitch.
 set source_pitch [expr {3 * $lay::lane_pitch}]
-set left_trunks [list {*}$sources gp gn vcm tail {*}[lmap k $tuned {string cat ta $k}]]
+# The sources' trunks lie in two mirrored groups, the P half's and the N
+# half's, with the tail between them, so that no source's trunk runs
+# beside one of the other half: a coupling between two nets that swing
+# apart loads each of them twice (gp and gn coupled by 18.3 fF side by
+# side at commit 26be288, 6.3 fF in the groups, capacitance-only
+# extraction). Within a group every source follows the same input, so a
+# coupling between them carries little. The quad's gates, at the outer
+# ends, each lie beside their own half.
+set left_trunks [list gp sap6 sp sap4 sap5 sap3 sap2 xp0 xp1 tail xn1 xn0 san2 san3 san5 san4 sn san6 gn \
+    vcm {*}[lmap k $tuned {string cat ta $k}]]
 set right_trunks {vdd vqa inp outp outn inn vbn cmc cmx c1 c2 qa qb vqb \
     tune0 tune1 tune2 tune3 tune4 tune5 tune6}
 set sides [dict create]
@@ -228,9 +235,16 @@ lassign [channel_row $items [fitting $items {outn outp}] {inn inp} $y_tie3] y_pa
 # Tuning pairs and the trim quad on the pair's output lanes, in rows as
 # wide as the input pair's, each group whole in one row; the top lane,
 # outp, lies beside the gate strap of its own half.
+# A pair of one finger a side lies as two whole fingers, A B: its fingers
+# stay the width of the others', which halves would narrow, and the sum of
+# its two sides, its weight in the code, keeps no gradient to first order.
 set groups {}
 foreach k $tuned {
-    lappend groups [centroid MAP$k inp [list outn sap$k] MAN$k inn [list outp san$k]]
+    if {[size MAP$k ng] == 1} {
+        lappend groups [list [item MAP$k inp [list outn sap$k]] [item MAN$k inn [list outp san$k]]]
+    } else {
+        lappend groups [centroid MAP$k inp [list outn sap$k] MAN$k inn [list outp san$k]]
+    }
 }
 set quad {}
 foreach {name gate nets} {MQ1 gp {outn qa} MQ2 gn {outp qa} MQ3 gp {outp qb} MQ4 gn {outn qb}} {

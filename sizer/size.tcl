@@ -72,28 +72,20 @@ proc size::currents {spec draw codes} {
     }
 }
 
-# The whole cell from the device stage's RESULT: the tuning array, the
-# trim, the bias cell, the diodes of the loads for the array's range, each
-# corner's code (its Gm nearest the design value times the cmim factor)
-# with the figures of the code sweep, and the currents of CURRENTS' model.
-proc size::whole {tables spec passives result factors} {
-    set sizes [dict get $result sizes]
-    set currents [dict get $result currents]
-    set corners [dict get $result corners]
-    set gm_tt [dict get $corners tt gm_us]
-    set gm_factors [dict map {name figures} $corners {expr {[dict get $figures gm_us] / $gm_tt}}]
-    set tuning [tuning::design $tables $spec $passives $sizes $currents $gm_factors]
-    set caps [dict map {name factor} $factors {dict get $factor cap}]
-
-    # Each corner's code, its Gm nearest the design value times the cmim
-    # factor, with the figures of the code sweep. The node capacitors of
-    # the filter do not yet leave room for the cells' own capacitance, so
-    # one cell on the node's capacitors alone tunes to a higher code.
+# Each corner's code of the array TUNING (corner -> code), its Gm nearest
+# the design value times the cmim factor, the code of one cell alone on
+# the node's capacitors, and the figures of the code sweep, with the quad's
+# complex Gm QUADS (corner -> {real imaginary}) in every code; and the
+# cell's phase error at each corner's code alone (BASE, without the quad,
+# which the trim adds). The node capacitors of the filter do not yet leave
+# room for the cells' own capacitance, so one cell on the node's
+# capacitors alone tunes to a higher code.
+proc size::tuned {tables spec passives tuning factors corners quads} {
     set codes {}
     set alones {}
     set tuned {}
     dict for {name factor} $factors {
-        set values [tuning::codes $tables $passives $spec $tuning $name]
+        set values [tuning::codes $tables $passives $spec $tuning $name [dict get $quads $name]]
         set code [tuning::nearest $values [expr {[dict get $spec gm_us] * 1e-6 * [dict get $factor cap]}]]
         set alone [tuning::nearest $values [tuning::tuned $spec [dict get $factor cap]]]
         set steps [tuning::steps $values]
@@ -103,7 +95,6 @@ proc size::whole {tables spec passives result factors} {
             gm_code_min_us [expr {1e6 * [dict get $steps first]}] gm_code_max_us [expr {1e6 * [dict get $steps last]}] \
             gm_step_max_pct [dict get $steps step_max_pct] gm_step_min_pct [dict get $steps step_min_pct]]
     }
-
     # The trim starts from the device stage's phase error, to which the
     # capacitance of the rppd and the wiring of the array add a lead, at
     # the code that tunes one cell with its own capacitance to the node's
@@ -113,7 +104,35 @@ proc size::whole {tables spec passives result factors} {
         lassign [tuning::gm_at $tables $passives $spec $tuning $name [dict get $alones $name]] real imaginary
         dict set base $name [expr {[dict get $figures phase_error_deg] + atan2($imaginary, $real) * 180.0 / $devices::pi}]
     }
-    set trim [trim::design $tables $spec $passives $base $caps]
+    dict create codes $codes tuned $tuned base $base
+}
+
+# The whole cell from the device stage's RESULT: the tuning array, the
+# trim, the bias cell, the diodes of the loads for the array's range, each
+# corner's code (its Gm nearest the design value times the cmim factor)
+# with the figures of the code sweep, and the currents of CURRENTS' model.
+# The array and the trim are sized twice: the first trim gives the quad's
+# complex Gm at its design code, with which the strings of bits 0 and 1
+# are sized again and every code is read, and the trim is sized again on
+# that array.
+proc size::whole {tables spec passives result factors} {
+    set sizes [dict get $result sizes]
+    set currents [dict get $result currents]
+    set corners [dict get $result corners]
+    set gm_tt [dict get $corners tt gm_us]
+    set gm_factors [dict map {name figures} $corners {expr {[dict get $figures gm_us] / $gm_tt}}]
+    set caps [dict map {name factor} $factors {dict get $factor cap}]
+    set quads [dict map {name factor} $factors {list 0.0 0.0}]
+    foreach pass {1 2} {
+        set tuning [tuning::design $tables $spec $passives $sizes $currents $gm_factors [dict get $quads tt]]
+        set sweep [tuned $tables $spec $passives $tuning $factors $corners $quads]
+        set trim [trim::design $tables $spec $passives [dict get $sweep base] $caps]
+        if {$pass == 1} {
+            set quads [trim::gm $tables $spec $passives $trim $caps [dict get $trim figures tt code_lossless]]
+        }
+    }
+    set codes [dict get $sweep codes]
+    set tuned [dict get $sweep tuned]
     set bias [bias::design $spec $passives $trim]
 
     # At code 0 the loads carry the input pair and the quad from the

@@ -238,3 +238,28 @@ proc trim::evaluate {spec base corners fixed_a fixed_b top} {
     dict create fits $fits largest $largest margin $margin balance [expr {$leading - $lagging}] span $span \
         gm_change_pct $gm_change figures $figures
 }
+
+# The quad's complex Gm at f0 at trim CODE for the trim TRIM of design,
+# by corner ({real imaginary} in S): the net (gA - gB) / 2 times
+# x y / (1 + y^2) in phase with the input and x / (1 + y^2) leading it.
+# A net lag, I_B above I_A, takes the in-phase part from every tuning code.
+proc trim::gm {tables spec passives trim caps code} {
+    set top [dict get $trim top]
+    if {![string is integer -strict $code] || $code < 0 || $code > $top} {
+        error "trim::gm: code \"$code\" is not one of 0 to $top"
+    }
+    set count [expr {[dict get $trim fixed_a] + [dict get $trim fixed_b] + $top}]
+    set corners [corners $tables $spec $passives [dict get $trim l] [dict get $trim w] [dict get $trim unit] $count \
+        [tuning::omega $spec] [dict get $trim cq] [dict get $trim rq_w] [dict get $trim rq_l] $caps]
+    if {$corners eq ""} {
+        error "trim::gm: the quad of [dict get $trim w]/[dict get $trim l] um lies outside the tables"
+    }
+    dict map {name corner} $corners {
+        set x [dict get $corner x]
+        set y [dict get $corner y]
+        lassign [dict get $corner table [expr {[dict get $trim fixed_a] + $code}]] a
+        lassign [dict get $corner table [expr {[dict get $trim fixed_b] + $top - $code}]] b
+        set net [expr {($a - $b) / 2.0}]
+        list [expr {$net * $x * $y / (1.0 + $y * $y)}] [expr {$net * $x / (1.0 + $y * $y)}]
+    }
+}

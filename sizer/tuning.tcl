@@ -131,24 +131,28 @@ proc tuning::omega {spec} {
 }
 
 # The rppd segment whose string of COUNT across each degeneration of the
-# input pair adds WEIGHT steps to |Gm| at f0 and tt; a step is the pair's
-# |Gm| over N. Returns its length in um.
-proc tuning::shunt {tables passives spec main n weight count} {
+# input pair adds WEIGHT steps of STEP (in S) to |Gm| at f0 and tt, with
+# the trim quad's complex Gm QUAD at tt added to the pair's, as the cell
+# has it at its design trim code. The strings lead the pair, and the quad's
+# net lag turns Gm the other way, so a string adds less to |Gm| with the
+# quad than without it. N, the input pair's share in steps, bounds the
+# search. Returns the length in um.
+proc tuning::shunt {tables passives spec main n weight count step {quad {0.0 0.0}}} {
     set w [dict get $spec array_r_w_um]
     set z [dict get $main z]
-    set base [magnitude [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt $z]]
-    set target [expr {$base * (1.0 + $weight / double($n))}]
+    set base [magnitude [add [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt $z] $quad]]
+    set target [expr {$base + $weight * $step}]
     # the longest string tried is 20 N times the degeneration, where a
     # step of its DC resistance would be a twentieth of one
     set low 1.0
     set high [devices::rppd_length $passives [expr {20.0 * $n * [lindex $z 0] / $count}] $w]
-    if {[shunted $tables $passives $spec $main $w $high $count] > $target
-            || [shunted $tables $passives $spec $main $w $low $count] <= $target} {
+    if {[shunted $tables $passives $spec $main $w $high $count $quad] > $target
+            || [shunted $tables $passives $spec $main $w $low $count $quad] <= $target} {
         error "tune_bits: no string of rppd across the degeneration gives a step of $weight"
     }
     for {set i 0} {$i < 60} {incr i} {
         set middle [expr {sqrt($low * $high)}]
-        if {[shunted $tables $passives $spec $main $w $middle $count] > $target} {
+        if {[shunted $tables $passives $spec $main $w $middle $count $quad] > $target} {
             set low $middle
         } else {
             set high $middle
@@ -158,10 +162,10 @@ proc tuning::shunt {tables passives spec main n weight count} {
 }
 
 # |Gm| at f0 and tt of the input pair with COUNT segments W by L um across
-# each side of its degeneration
-proc tuning::shunted {tables passives spec main w l count} {
+# each side of its degeneration, with the complex Gm QUAD added
+proc tuning::shunted {tables passives spec main w l count {quad {0.0 0.0}}} {
     set string [chain $passives [dict get $spec corners tt] $w $l $count [omega $spec]]
-    magnitude [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt [parallel [dict get $main z] $string]]
+    magnitude [add [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] tt [parallel [dict get $main z] $string]] $quad]
 }
 
 # {w ng} of a device of width W as fingers of FINGER um, at least one
@@ -197,9 +201,10 @@ proc tuning::more_segments {count k length spec} {
 }
 
 # Sizes of the array for the device stage's SIZES and CURRENTS and the Gm
-# factors of the corners. Returns the plan, the weights, the input pair's
-# sizes as main, and bits, a dict by bit of its sizes.
-proc tuning::design {tables spec passives sizes currents factors} {
+# factors of the corners, the strings sized with the trim quad's complex Gm
+# QUAD at tt. Returns the plan, the weights, the input pair's sizes as
+# main, bits, a dict by bit of its sizes, and the quad.
+proc tuning::design {tables spec passives sizes currents factors {quad {0.0 0.0}}} {
     variable segments
     variable unit_bit
     variable grid
@@ -233,15 +238,30 @@ proc tuning::design {tables spec passives sizes currents factors} {
 
     set array_w [dict get $spec array_r_w_um]
     set result [dict create plan $plan weights $weights main $main bits {} \
-        string_max_um [dict get $spec string_max_um]]
+        string_max_um [dict get $spec string_max_um] quad $quad]
+    # The pairs first. The strings of bits 0 and 1 then add steps of a
+    # quarter of what bit 2 adds to |Gm| with the quad at tt, so that the
+    # low codes step evenly into the pairs; |Gm| of the input pair over N
+    # differs from it by the capacitance of bit 2's rppd and wiring.
+    set order {}
     for {set k 0} {$k < $bits} {incr k} {
+        lappend order $k
+    }
+    set order [concat [lrange $order 2 end] [lrange $order 0 1]]
+    foreach k $order {
         set weight [lindex $weights $k]
         set count [expr {[dict exists $segments $k] ? [dict get $segments $k] : 1}]
         if {$k < 2} {
-            set length [devices::round_to [shunt $tables $passives $spec $main $n $weight $count] 0.01]
+            if {$k == 0} {
+                set first [magnitude [add [gm_at $tables $passives $spec $result tt 0] $quad]]
+                set unit [magnitude [add [gm_at $tables $passives $spec $result tt [expr {1 << $unit_bit}]] $quad]]
+                set step [expr {($unit - $first) / [lindex $weights $unit_bit]}]
+                dict set result step $step
+            }
+            set length [devices::round_to [shunt $tables $passives $spec $main $n $weight $count $step $quad] 0.01]
             while {$length > [dict get $spec string_max_um]} {
                 set count [more_segments $count $k $length $spec]
-                set length [devices::round_to [shunt $tables $passives $spec $main $n $weight $count] 0.01]
+                set length [devices::round_to [shunt $tables $passives $spec $main $n $weight $count $step $quad] 0.01]
             }
             dict set result bits $k [dict create kind shunt weight $weight segments $count r_w $array_w r_l $length \
                 r [expr {$count * [devices::rppd $passives $tt $array_w $length]}]]
@@ -264,24 +284,30 @@ proc tuning::design {tables spec passives sizes currents factors} {
             id [expr {[dict get $currents half] * $scale}] \
             switch_w $switch_w switch_ng [expr {int(ceil($switch_w / $devices::finger_max))}]]
     }
+    set bits_in_order {}
+    for {set k 0} {$k < $bits} {incr k} {
+        dict set bits_in_order $k [dict get $result bits $k]
+    }
+    dict set result bits $bits_in_order
     return $result
 }
 
 # |Gm| at f0 and CORNER of every code from 0 to the top, in S, for the
 # array of DESIGN: the input pair with the strings of the bits that are on
 # across its degeneration, plus the scaled pairs, each with the capacitance
-# of its rppd and of its source wiring.
-proc tuning::codes {tables passives spec design corner} {
+# of its rppd and of its source wiring, plus the complex Gm QUAD of the
+# trim quad at that corner.
+proc tuning::codes {tables passives spec design corner {quad {0.0 0.0}}} {
     set count [dict size [dict get $design bits]]
     set codes {}
     for {set code 0} {$code < (1 << $count)} {incr code} {
-        lappend codes [magnitude [gm_at $tables $passives $spec $design $corner $code]]
+        lappend codes [magnitude [add [gm_at $tables $passives $spec $design $corner $code] $quad]]
     }
     return $codes
 }
 
-# complex Gm of CODE at f0 and CORNER; the wiring of each source node
-# shunts its degeneration
+# complex Gm of the array at CODE at f0 and CORNER, without the quad; the
+# wiring of each source node shunts its degeneration
 proc tuning::gm_at {tables passives spec design corner code} {
     variable source_wire
     set omega [omega $spec]

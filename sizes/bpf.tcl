@@ -6,8 +6,8 @@ gm_cell {
         iref_ua 10
         ref_w_um 4
         ref_l_um 2
-        idd_ua 180.083
-        tune_code 49
+        idd_ua 179.412
+        tune_code 50
         qtrim_code 13
         main_steps 74
         iip3_dbv 6.81607
@@ -15,9 +15,9 @@ gm_cell {
         rout_kohm 814.754
         ca_pf 0.619431
         string_max_um 100
-        load_vsg_v 1.27501
-        qa_v 0.976227
-        qb_v 0.918897
+        load_vsg_v 1.27308
+        qa_v 0.962908
+        qb_v 0.91163
         source_v 0.843989
         tail_v 0.649829
     }
@@ -35,31 +35,31 @@ gm_cell {
         MC4  {model sg13_hv_nmos w 2.85 l 2 ng 1 m 1}
         MCT1 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
         MCT2 {model sg13_hv_nmos w 8 l 2 ng 1 m 1}
-        MPC  {model sg13_hv_pmos w 5.28 l 1 ng 1 m 1}
-        MPX  {model sg13_hv_pmos w 5.28 l 1 ng 1 m 1}
-        RXP0A {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXP0B {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXP0C {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXP0D {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXP0E {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXP0F {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXP0G {model rppd w 0.5 l 87.11 b 0 m 1}
+        MPC  {model sg13_hv_pmos w 5.33 l 1 ng 1 m 1}
+        MPX  {model sg13_hv_pmos w 5.33 l 1 ng 1 m 1}
+        RXP0A {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXP0B {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXP0C {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXP0D {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXP0E {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXP0F {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXP0G {model rppd w 0.5 l 84.85 b 0 m 1}
         MXP0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN0A {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXN0B {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXN0C {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXN0D {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXN0E {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXN0F {model rppd w 0.5 l 87.11 b 0 m 1}
-        RXN0G {model rppd w 0.5 l 87.11 b 0 m 1}
+        RXN0A {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXN0B {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXN0C {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXN0D {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXN0E {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXN0F {model rppd w 0.5 l 84.85 b 0 m 1}
+        RXN0G {model rppd w 0.5 l 84.85 b 0 m 1}
         MXN0 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXP1A {model rppd w 0.5 l 98.24 b 0 m 1}
-        RXP1B {model rppd w 0.5 l 98.24 b 0 m 1}
-        RXP1C {model rppd w 0.5 l 98.24 b 0 m 1}
+        RXP1A {model rppd w 0.5 l 97.89 b 0 m 1}
+        RXP1B {model rppd w 0.5 l 97.89 b 0 m 1}
+        RXP1C {model rppd w 0.5 l 97.89 b 0 m 1}
         MXP1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
-        RXN1A {model rppd w 0.5 l 98.24 b 0 m 1}
-        RXN1B {model rppd w 0.5 l 98.24 b 0 m 1}
-        RXN1C {model rppd w 0.5 l 98.24 b 0 m 1}
+        RXN1A {model rppd w 0.5 l 97.89 b 0 m 1}
+        RXN1B {model rppd w 0.5 l 97.89 b 0 m 1}
+        RXN1C {model rppd w 0.5 l 97.89 b 0 m 1}
         MXN1 {model sg13_hv_nmos w 4 l 0.5 ng 1 m 1}
         MAP2 {model sg13_hv_nmos w 2.99 l 1 ng 1 m 1}
         RAP2A {model rppd w 0.5 l 96.56 b 0 m 1}
@@ -79,7 +79,7 @@ gm_cell {
         MTA3 {model sg13_hv_nmos w 3.12 l 2 ng 2 m 1}
         MSA3 {model sg13_hv_nmos w 1 l 0.5 ng 1 m 1}
         MH3  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA3 {model sg13_hv_nmos w 0.76 l 2 ng 1 m 1}
+        MFA3 {model sg13_hv_nmos w 0.77 l 2 ng 1 m 1}
         MSF3 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP4 {model sg13_hv_nmos w 11.94 l 1 ng 4 m 1}
         RAP4 {model rppd w 0.5 l 48.14 b 0 m 1}
@@ -88,7 +88,7 @@ gm_cell {
         MTA4 {model sg13_hv_nmos w 6.24 l 2 ng 4 m 1}
         MSA4 {model sg13_hv_nmos w 2 l 0.5 ng 1 m 1}
         MH4  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA4 {model sg13_hv_nmos w 1.53 l 2 ng 1 m 1}
+        MFA4 {model sg13_hv_nmos w 1.54 l 2 ng 1 m 1}
         MSF4 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP5 {model sg13_hv_nmos w 23.88 l 1 ng 8 m 1}
         RAP5 {model rppd w 0.5 l 23.93 b 0 m 1}
@@ -97,7 +97,7 @@ gm_cell {
         MTA5 {model sg13_hv_nmos w 12.49 l 2 ng 8 m 1}
         MSA5 {model sg13_hv_nmos w 3.5 l 0.5 ng 1 m 1}
         MH5  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA5 {model sg13_hv_nmos w 3.05 l 2 ng 1 m 1}
+        MFA5 {model sg13_hv_nmos w 3.08 l 2 ng 1 m 1}
         MSF5 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         MAP6 {model sg13_hv_nmos w 48.33 l 1 ng 16 m 1}
         RAP6 {model rppd w 0.5 l 11.69 b 0 m 1}
@@ -106,16 +106,16 @@ gm_cell {
         MTA6 {model sg13_hv_nmos w 25.27 l 2 ng 16 m 1}
         MSA6 {model sg13_hv_nmos w 6.5 l 0.5 ng 1 m 1}
         MH6  {model sg13_hv_pmos w 3.6 l 0.5 ng 1 m 1}
-        MFA6 {model sg13_hv_nmos w 6.18 l 2 ng 1 m 1}
+        MFA6 {model sg13_hv_nmos w 6.24 l 2 ng 1 m 1}
         MSF6 {model sg13_hv_nmos w 0.5 l 0.5 ng 1 m 1}
         CQ1  {model cap_cmim w 7 l 7 m 1}
         CQ2  {model cap_cmim w 7 l 7 m 1}
         RQ1  {model rppd w 0.5 l 82.75 b 0 m 1}
         RQ2  {model rppd w 0.5 l 82.75 b 0 m 1}
-        MQ1  {model sg13_hv_nmos w 6 l 0.5 ng 1 m 1}
-        MQ2  {model sg13_hv_nmos w 6 l 0.5 ng 1 m 1}
-        MQ3  {model sg13_hv_nmos w 6 l 0.5 ng 1 m 1}
-        MQ4  {model sg13_hv_nmos w 6 l 0.5 ng 1 m 1}
+        MQ1  {model sg13_hv_nmos w 16 l 1 ng 2 m 1}
+        MQ2  {model sg13_hv_nmos w 16 l 1 ng 2 m 1}
+        MQ3  {model sg13_hv_nmos w 16 l 1 ng 2 m 1}
+        MQ4  {model sg13_hv_nmos w 16 l 1 ng 2 m 1}
         MQA  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
         MQB  {model sg13_hv_nmos w 2 l 2 ng 2 m 1}
     }
@@ -128,11 +128,11 @@ bias {
         string_kohm 350
         dac_unit_ua 0.078125
         fixed_a_units 14
-        fixed_b_units 78
-        idd_ua 19.6094
+        fixed_b_units 68
+        idd_ua 18.8281
         vbn_v 0.921553
         vqa_v 0.799726
-        vqb_v 0.995134
+        vqb_v 0.973885
         vbp_vsg_v 0.773994
         du0_v 1.29252
         du1_v 1.32724
@@ -145,7 +145,7 @@ bias {
         MN1  {model sg13_hv_nmos w 2 l 2 ng 1 m 1}
         MP0  {model sg13_hv_pmos w 32 l 2 ng 64 m 1}
         MPA  {model sg13_hv_pmos w 7 l 2 ng 14 m 1}
-        MPB  {model sg13_hv_pmos w 39 l 2 ng 78 m 1}
+        MPB  {model sg13_hv_pmos w 34 l 2 ng 68 m 1}
         MU0  {model sg13_hv_pmos w 0.5 l 2 ng 1 m 1}
         MSA0 {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}
         MSB0 {model sg13_hv_pmos w 1 l 0.5 ng 1 m 1}

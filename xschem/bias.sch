@@ -27,7 +27,7 @@ C {lab_pin.sym} 420 -390 0 1 {name=p_MPA_d sig_type=std_logic lab=vqa}
 C {lab_pin.sym} 380 -420 0 0 {name=p_MPA_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 420 -450 0 1 {name=p_MPA_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 420 -420 0 1 {name=p_MPA_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=39u ng=78 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 560 -420 0 0 {name=MPB l=2u w=34u ng=68 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 580 -390 0 1 {name=p_MPB_d sig_type=std_logic lab=vqb}
 C {lab_pin.sym} 540 -420 0 0 {name=p_MPB_g sig_type=std_logic lab=vbp}
 C {lab_pin.sym} 580 -450 0 1 {name=p_MPB_s sig_type=std_logic lab=vdd}

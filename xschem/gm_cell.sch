@@ -39,12 +39,12 @@ C {lab_pin.sym} 180 -420 0 0 {name=p_ML2_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 220 -450 0 1 {name=p_ML2_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 220 -420 0 1 {name=p_ML2_b sig_type=std_logic lab=vdd}
 T {common-mode feedback} 460 -520 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -420 0 0 {name=MPX l=1u w=5.33u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 520 -390 0 1 {name=p_MPX_d sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 480 -420 0 0 {name=p_MPX_g sig_type=std_logic lab=cmx}
 C {lab_pin.sym} 520 -450 0 1 {name=p_MPX_s sig_type=std_logic lab=vdd}
 C {lab_pin.sym} 520 -420 0 1 {name=p_MPX_b sig_type=std_logic lab=vdd}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.28u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -420 0 0 {name=MPC l=1u w=5.33u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X}
 C {lab_pin.sym} 720 -390 0 1 {name=p_MPC_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 680 -420 0 0 {name=p_MPC_g sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 720 -450 0 1 {name=p_MPC_s sig_type=std_logic lab=vdd}
@@ -173,7 +173,7 @@ C {lab_pin.sym} 2720 370 0 1 {name=p_MSF3_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 2680 400 0 0 {name=p_MSF3_g sig_type=std_logic lab=tune3}
 C {lab_pin.sym} 2720 430 0 1 {name=p_MSF3_s sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2720 400 0 1 {name=p_MSF3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.76u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 2700 500 0 0 {name=MFA3 l=2u w=0.77u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 2720 470 0 1 {name=p_MFA3_d sig_type=std_logic lab=fs3}
 C {lab_pin.sym} 2680 500 0 0 {name=p_MFA3_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 2720 530 0 1 {name=p_MFA3_s sig_type=std_logic lab=vss}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 3120 370 0 1 {name=p_MSF4_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3080 400 0 0 {name=p_MSF4_g sig_type=std_logic lab=tune4}
 C {lab_pin.sym} 3120 430 0 1 {name=p_MSF4_s sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3120 400 0 1 {name=p_MSF4_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.53u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3100 500 0 0 {name=MFA4 l=2u w=1.54u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3120 470 0 1 {name=p_MFA4_d sig_type=std_logic lab=fs4}
 C {lab_pin.sym} 3080 500 0 0 {name=p_MFA4_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3120 530 0 1 {name=p_MFA4_s sig_type=std_logic lab=vss}
@@ -255,7 +255,7 @@ C {lab_pin.sym} 3520 370 0 1 {name=p_MSF5_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3480 400 0 0 {name=p_MSF5_g sig_type=std_logic lab=tune5}
 C {lab_pin.sym} 3520 430 0 1 {name=p_MSF5_s sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3520 400 0 1 {name=p_MSF5_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.05u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3500 500 0 0 {name=MFA5 l=2u w=3.08u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3520 470 0 1 {name=p_MFA5_d sig_type=std_logic lab=fs5}
 C {lab_pin.sym} 3480 500 0 0 {name=p_MFA5_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3520 530 0 1 {name=p_MFA5_s sig_type=std_logic lab=vss}
@@ -296,7 +296,7 @@ C {lab_pin.sym} 3920 370 0 1 {name=p_MSF6_d sig_type=std_logic lab=cmc}
 C {lab_pin.sym} 3880 400 0 0 {name=p_MSF6_g sig_type=std_logic lab=tune6}
 C {lab_pin.sym} 3920 430 0 1 {name=p_MSF6_s sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3920 400 0 1 {name=p_MSF6_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.18u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 3900 500 0 0 {name=MFA6 l=2u w=6.24u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 3920 470 0 1 {name=p_MFA6_d sig_type=std_logic lab=fs6}
 C {lab_pin.sym} 3880 500 0 0 {name=p_MFA6_g sig_type=std_logic lab=vbn}
 C {lab_pin.sym} 3920 530 0 1 {name=p_MFA6_s sig_type=std_logic lab=vss}
@@ -314,22 +314,22 @@ C {lab_pin.sym} -280 450 0 1 {name=p_RQ1_m sig_type=std_logic lab=vcm}
 C {sg13g2_pr/rppd.sym} -180 420 0 0 {name=RQ2 w=0.5u l=82.75u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} -180 390 0 1 {name=p_RQ2_p sig_type=std_logic lab=gn}
 C {lab_pin.sym} -180 450 0 1 {name=p_RQ2_m sig_type=std_logic lab=vcm}
-C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MQ1 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 0 300 0 0 {name=MQ1 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=p_MQ1_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} -20 300 0 0 {name=p_MQ1_g sig_type=std_logic lab=gp}
 C {lab_pin.sym} 20 330 0 1 {name=p_MQ1_s sig_type=std_logic lab=qa}
 C {lab_pin.sym} 20 300 0 1 {name=p_MQ1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 150 300 0 0 {name=MQ2 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 150 300 0 0 {name=MQ2 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 170 270 0 1 {name=p_MQ2_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 130 300 0 0 {name=p_MQ2_g sig_type=std_logic lab=gn}
 C {lab_pin.sym} 170 330 0 1 {name=p_MQ2_s sig_type=std_logic lab=qa}
 C {lab_pin.sym} 170 300 0 1 {name=p_MQ2_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MQ3 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 300 0 0 {name=MQ3 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 320 270 0 1 {name=p_MQ3_d sig_type=std_logic lab=outp}
 C {lab_pin.sym} 280 300 0 0 {name=p_MQ3_g sig_type=std_logic lab=gp}
 C {lab_pin.sym} 320 330 0 1 {name=p_MQ3_s sig_type=std_logic lab=qb}
 C {lab_pin.sym} 320 300 0 1 {name=p_MQ3_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=MQ4 l=0.5u w=6u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_hv_nmos.sym} 450 300 0 0 {name=MQ4 l=1u w=16u ng=2 m=1 model=sg13_hv_nmos spiceprefix=X}
 C {lab_pin.sym} 470 270 0 1 {name=p_MQ4_d sig_type=std_logic lab=outn}
 C {lab_pin.sym} 430 300 0 0 {name=p_MQ4_g sig_type=std_logic lab=gn}
 C {lab_pin.sym} 470 330 0 1 {name=p_MQ4_s sig_type=std_logic lab=qb}
@@ -353,22 +353,22 @@ C {ipin.sym} -400 -310 0 0 {name=p_tune3 lab=tune3}
 C {ipin.sym} -400 -280 0 0 {name=p_tune4 lab=tune4}
 C {ipin.sym} -400 -250 0 0 {name=p_tune5 lab=tune5}
 C {ipin.sym} -400 -220 0 0 {name=p_tune6 lab=tune6}
-C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -380 0 0 {name=RXP0A w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -410 0 1 {name=p_RXP0A_p sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 -350 0 1 {name=p_RXP0A_m sig_type=std_logic lab=xp0_1}
-C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -300 0 0 {name=RXP0B w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -330 0 1 {name=p_RXP0B_p sig_type=std_logic lab=xp0_1}
 C {lab_pin.sym} 1220 -270 0 1 {name=p_RXP0B_m sig_type=std_logic lab=xp0_2}
-C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -220 0 0 {name=RXP0C w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -250 0 1 {name=p_RXP0C_p sig_type=std_logic lab=xp0_2}
 C {lab_pin.sym} 1220 -190 0 1 {name=p_RXP0C_m sig_type=std_logic lab=xp0_3}
-C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -140 0 0 {name=RXP0D w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -170 0 1 {name=p_RXP0D_p sig_type=std_logic lab=xp0_3}
 C {lab_pin.sym} 1220 -110 0 1 {name=p_RXP0D_m sig_type=std_logic lab=xp0_4}
-C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=RXP0E w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 -60 0 0 {name=RXP0E w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -90 0 1 {name=p_RXP0E_p sig_type=std_logic lab=xp0_4}
 C {lab_pin.sym} 1220 -30 0 1 {name=p_RXP0E_m sig_type=std_logic lab=xp0_5}
-C {sg13g2_pr/rppd.sym} 1220 20 0 0 {name=RXP0F w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 20 0 0 {name=RXP0F w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 -10 0 1 {name=p_RXP0F_p sig_type=std_logic lab=xp0_5}
 C {lab_pin.sym} 1220 50 0 1 {name=p_RXP0F_m sig_type=std_logic lab=xp0_6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1200 400 0 0 {name=MXP0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -376,22 +376,22 @@ C {lab_pin.sym} 1220 370 0 1 {name=p_MXP0_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1180 400 0 0 {name=p_MXP0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1220 430 0 1 {name=p_MXP0_s sig_type=std_logic lab=xp0}
 C {lab_pin.sym} 1220 400 0 1 {name=p_MXP0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -380 0 0 {name=RXN0A w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -410 0 1 {name=p_RXN0A_p sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 -350 0 1 {name=p_RXN0A_m sig_type=std_logic lab=xn0_1}
-C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -300 0 0 {name=RXN0B w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -330 0 1 {name=p_RXN0B_p sig_type=std_logic lab=xn0_1}
 C {lab_pin.sym} 1420 -270 0 1 {name=p_RXN0B_m sig_type=std_logic lab=xn0_2}
-C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -220 0 0 {name=RXN0C w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -250 0 1 {name=p_RXN0C_p sig_type=std_logic lab=xn0_2}
 C {lab_pin.sym} 1420 -190 0 1 {name=p_RXN0C_m sig_type=std_logic lab=xn0_3}
-C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -140 0 0 {name=RXN0D w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -170 0 1 {name=p_RXN0D_p sig_type=std_logic lab=xn0_3}
 C {lab_pin.sym} 1420 -110 0 1 {name=p_RXN0D_m sig_type=std_logic lab=xn0_4}
-C {sg13g2_pr/rppd.sym} 1420 -60 0 0 {name=RXN0E w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 -60 0 0 {name=RXN0E w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -90 0 1 {name=p_RXN0E_p sig_type=std_logic lab=xn0_4}
 C {lab_pin.sym} 1420 -30 0 1 {name=p_RXN0E_m sig_type=std_logic lab=xn0_5}
-C {sg13g2_pr/rppd.sym} 1420 20 0 0 {name=RXN0F w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 20 0 0 {name=RXN0F w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 -10 0 1 {name=p_RXN0F_p sig_type=std_logic lab=xn0_5}
 C {lab_pin.sym} 1420 50 0 1 {name=p_RXN0F_m sig_type=std_logic lab=xn0_6}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1400 400 0 0 {name=MXN0 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -399,13 +399,13 @@ C {lab_pin.sym} 1420 370 0 1 {name=p_MXN0_d sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1380 400 0 0 {name=p_MXN0_g sig_type=std_logic lab=tune0}
 C {lab_pin.sym} 1420 430 0 1 {name=p_MXN0_s sig_type=std_logic lab=xn0}
 C {lab_pin.sym} 1420 400 0 1 {name=p_MXN0_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=98.24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -380 0 0 {name=RXP1A w=0.5u l=97.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -410 0 1 {name=p_RXP1A_p sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 -350 0 1 {name=p_RXP1A_m sig_type=std_logic lab=xp1_1}
-C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=98.24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -300 0 0 {name=RXP1B w=0.5u l=97.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -330 0 1 {name=p_RXP1B_p sig_type=std_logic lab=xp1_1}
 C {lab_pin.sym} 1620 -270 0 1 {name=p_RXP1B_m sig_type=std_logic lab=xp1_2}
-C {sg13g2_pr/rppd.sym} 1620 -220 0 0 {name=RXP1C w=0.5u l=98.24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1620 -220 0 0 {name=RXP1C w=0.5u l=97.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1620 -250 0 1 {name=p_RXP1C_p sig_type=std_logic lab=xp1_2}
 C {lab_pin.sym} 1620 -190 0 1 {name=p_RXP1C_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1600 400 0 0 {name=MXP1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -413,13 +413,13 @@ C {lab_pin.sym} 1620 370 0 1 {name=p_MXP1_d sig_type=std_logic lab=sp}
 C {lab_pin.sym} 1580 400 0 0 {name=p_MXP1_g sig_type=std_logic lab=tune1}
 C {lab_pin.sym} 1620 430 0 1 {name=p_MXP1_s sig_type=std_logic lab=xp1}
 C {lab_pin.sym} 1620 400 0 1 {name=p_MXP1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=98.24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -380 0 0 {name=RXN1A w=0.5u l=97.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -410 0 1 {name=p_RXN1A_p sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 1820 -350 0 1 {name=p_RXN1A_m sig_type=std_logic lab=xn1_1}
-C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=98.24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -300 0 0 {name=RXN1B w=0.5u l=97.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -330 0 1 {name=p_RXN1B_p sig_type=std_logic lab=xn1_1}
 C {lab_pin.sym} 1820 -270 0 1 {name=p_RXN1B_m sig_type=std_logic lab=xn1_2}
-C {sg13g2_pr/rppd.sym} 1820 -220 0 0 {name=RXN1C w=0.5u l=98.24u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1820 -220 0 0 {name=RXN1C w=0.5u l=97.89u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1820 -250 0 1 {name=p_RXN1C_p sig_type=std_logic lab=xn1_2}
 C {lab_pin.sym} 1820 -190 0 1 {name=p_RXN1C_m sig_type=std_logic lab=tail}
 C {sg13g2_pr/sg13_hv_nmos.sym} 1800 400 0 0 {name=MXN1 l=0.5u w=4u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X}
@@ -427,9 +427,9 @@ C {lab_pin.sym} 1820 370 0 1 {name=p_MXN1_d sig_type=std_logic lab=sn}
 C {lab_pin.sym} 1780 400 0 0 {name=p_MXN1_g sig_type=std_logic lab=tune1}
 C {lab_pin.sym} 1820 430 0 1 {name=p_MXN1_s sig_type=std_logic lab=xn1}
 C {lab_pin.sym} 1820 400 0 1 {name=p_MXN1_b sig_type=std_logic lab=vss}
-C {sg13g2_pr/rppd.sym} 1220 100 0 0 {name=RXP0G w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1220 100 0 0 {name=RXP0G w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1220 70 0 1 {name=p_RXP0G_p sig_type=std_logic lab=xp0_6}
 C {lab_pin.sym} 1220 130 0 1 {name=p_RXP0G_m sig_type=std_logic lab=tail}
-C {sg13g2_pr/rppd.sym} 1420 100 0 0 {name=RXN0G w=0.5u l=87.11u model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1420 100 0 0 {name=RXN0G w=0.5u l=84.85u model=rppd body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1420 70 0 1 {name=p_RXN0G_p sig_type=std_logic lab=xn0_6}
 C {lab_pin.sym} 1420 130 0 1 {name=p_RXN0G_m sig_type=std_logic lab=tail}

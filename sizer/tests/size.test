@@ -177,24 +177,26 @@ test size-5.5 {the sizes text reads back, every section written by the sizer} -b
 } -match glob -result {{gm_cell bias bpf replica} {{written by sizer/size.tcl from *specs/bpf.tcl}} 96 {M1 M2 R1 R2 MT ML1 ML2 MC1 MC2 MC3 MC4 MCT1 MCT2 MPC MPX} 43 9.96591 9.96591}
 
 # The benches' nodesets against an operating point of the extracted cell
-# with wire resistance at tt: the gmphase deck of the whole sign-off run at
-# commit c14725c (97.5 uS), run again with an op at the design codes and
-# the voltages printed. The quad's devices stood 0.8476 and 0.8622 V below
-# vcm (qa, qb), MP0's diode at 0.7584 V, and the input pair's tail 1.1240 V
-# below vcm; the design values use the tables at the design vcm and
-# currents. The quad of this cell, 12/1 um at 1.1 and 1.6 uA a device, lies
-# deep in weak inversion at a body bias that the tables do not hold, and
-# its design values lie 46 and 42 mV from the operating point: a listed
-# miss, which the result below pins, so that a better model changes it.
+# with wire resistance at tt: the gmphase deck of a whole sign-off run of
+# the design files of the commit that drew bit 2 in whole fingers and sized
+# the strings against it (97.5 uS, a 16/1 um quad), run again with an op
+# at the design codes and the voltages printed. The quad's devices stood
+# 0.8367 and 0.8780 V below vcm (qa, qb), MP0's diode at 0.7585 V, and the
+# input pair's tail 1.1205 V below vcm; the design values use the tables
+# at the design vcm and currents. The quad, at 1.05 and 3.36 uA a device,
+# lies deep in weak inversion at a body bias that the tables do not hold,
+# and its design values lie 50 and 40 mV from the operating point: a
+# listed miss, which the result below pins, so that a better model
+# changes it.
 test size-5.10 {design node voltages of the nodesets} -body {
     set file [makeFile $sizes_text written.tcl $scratch]
     set sizes [sizes::read $file]
     set cell [dict get $sizes gm_cell design]
     set vcm [dict get $cell vcm_v]
-    list [expr {abs($vcm - [dict get $cell qa_v] - 0.8476) < 0.03}] \
-        [expr {abs($vcm - [dict get $cell qb_v] - 0.8622) < 0.03}] \
-        [expr {abs([dict get $sizes bias design vbp_vsg_v] - 0.7584) < 0.03}] \
-        [expr {abs($vcm - [dict get $cell tail_v] - 1.1240) < 0.03}]
+    list [expr {abs($vcm - [dict get $cell qa_v] - 0.8367) < 0.03}] \
+        [expr {abs($vcm - [dict get $cell qb_v] - 0.8780) < 0.03}] \
+        [expr {abs([dict get $sizes bias design vbp_vsg_v] - 0.7585) < 0.03}] \
+        [expr {abs($vcm - [dict get $cell tail_v] - 1.1205) < 0.03}]
 } -result {0 0 1 1}
 
 # every device of the schematics has a size and no size lacks its device
@@ -283,15 +285,15 @@ test size-7.5 {an input divider above 1} -body {
         [spec_file {order 12 bw_mhz 5.0 tone_offset_mhz 3.0 idd_max_ma 5}]] [file exists $out]
 } -result {1 {size: bw_mhz: an input divider of ratio 1.93 would be needed for 0 dB; the external Q 1.04 of order 12 at this bandwidth is too low} 0}
 
-# at 100 uS a tail of 140 uA draws 2.6560 mA at the ss_hot code, one of
-# 120 uA 2.3860 mA (size::cell at commit 6b62c01, which centred the trim
-# on the lossless resonator), so the tail drops to 12 units just below
-# 2.6560 mA
+# at 100 uS a tail of 140 uA draws 2.6499 mA at the ss_hot code, one of
+# 120 uA 2.3845 mA (size::run of the working tree that sized the strings
+# with the trim quad's Gm), so the tail drops to 12 units just below
+# 2.6499 mA
 test size-7.6 {the specification's idd just above and just below the draw of a 140 uA tail} -body {
-    lmap idd {2.657 2.655} {
+    lmap idd {2.651 2.649} {
         format %.1f [dict get [lindex [size::run [spec_file [list idd_max_ma $idd]] [file join $scratch none.tcl]] 0] gm_cell design idd_ua]
     }
-} -result {200.0 180.2}
+} -result {199.4 180.1}
 
 test size-7.7 {missing specification} -body {
     size --out [file join $scratch refused.tcl] [file join $scratch no_such.tcl]

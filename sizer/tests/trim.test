@@ -124,6 +124,44 @@ test trim-2.6 {the next unit where the first cannot fit} -setup {
 # bias cell: 5 uA of vcm string is 64 units of 10 uA / 128, and 1.75 V
 # at 5 uA is 350 kohm, nine segments of 38.89 kohm
 set cell [bias::design $spec $passives $design]
+# The quad's complex Gm at a trim code: I_A = F + code and I_B = F + 31 -
+# code units, so with equal fixed units the net steering changes sign
+# between codes 15 and 16; in phase and leading parts stand in the ratio y
+# of the corner, and the quadrature part is the net times x / (1 + y^2).
+set even [dict merge $design {fixed_a 20 fixed_b 20}]
+set quads15 [trim::gm $tables $spec $passives $even $caps 15]
+set quads16 [trim::gm $tables $spec $passives $even $caps 16]
+test trim-4.1 {the quad's net changes sign where the steering crosses} -body {
+    lmap name {tt ss_hot ff_cold} {
+        lassign [dict get $quads15 $name] r15 i15
+        lassign [dict get $quads16 $name] r16 i16
+        list [expr {$r15 < 0 && $i15 < 0}] [expr {$r16 > 0 && $i16 > 0}]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test trim-4.2 {in phase over quadrature is y, the quadrature the net times x over 1 + y^2} -body {
+    set corners [trim::corners $tables $spec $passives [dict get $design l] [dict get $design w] [dict get $design unit] [expr {[dict get $design fixed_a] + [dict get $design fixed_b] + 31}] \
+        [tuning::omega $spec] [dict get $design cq] [dict get $design rq_w] [dict get $design rq_l] $caps]
+    set quads [trim::gm $tables $spec $passives $design $caps 0]
+    lmap name {tt ss_hot ff_cold} {
+        lassign [dict get $quads $name] real imaginary
+        set corner [dict get $corners $name]
+        set x [dict get $corner x]
+        set y [dict get $corner y]
+        lassign [dict get $corner table [dict get $design fixed_a]] a
+        lassign [dict get $corner table [expr {[dict get $design fixed_b] + 31}]] b
+        list [near [expr {$real / $imaginary}] $y 1e-9] \
+            [near $imaginary [expr {($a - $b) / 2.0 * $x / (1.0 + $y * $y)}] 1e-15]
+    }
+} -result {{1 1} {1 1} {1 1}}
+
+test trim-4.3 {a code outside the range or garbled} -body {
+    lmap code {32 -1 x 1.5} {
+        catch {trim::gm $tables $spec $passives $design $caps $code} message
+        set message
+    }
+} -result {{trim::gm: code "32" is not one of 0 to 31} {trim::gm: code "-1" is not one of 0 to 31} {trim::gm: code "x" is not one of 0 to 31} {trim::gm: code "1.5" is not one of 0 to 31}}
+
 test trim-3.1 {the vcm string} -body {
     list [dict get $cell vcm_units] [format %.1f [expr {[dict get $cell string_ohm] / 1e3}]] \
         [dict get $cell devices MPV ng] [dict get $cell devices MPV w] [llength [lsearch -all [dict keys [dict get $cell devices]] RVB*]]

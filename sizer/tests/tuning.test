@@ -101,11 +101,13 @@ set step [expr {[lindex $codes 0] / [dict get $design plan main]}]
 
 # The segments' lengths lie on a grid of 0.01 um: each of bit 1's three
 # segments of 92.24 um is up to 0.005 um (5e-5 of the string) off its
-# solved value.
-test tuning-4.1 {bits 0 and 1 add one and two steps at tt} -body {
-    list [near [expr {([lindex $codes 1] - [lindex $codes 0]) / $step}] 1.0 2e-4] \
-        [near [expr {([lindex $codes 2] - [lindex $codes 0]) / $step}] 2.0 2e-4]
-} -result {1 1}
+# solved value. A step of the strings is a quarter of what bit 2 adds.
+set quarter [expr {([lindex $codes 4] - [lindex $codes 0]) / 4.0}]
+test tuning-4.1 {bits 0 and 1 add one and two quarters of bit 2 at tt} -body {
+    list [near [expr {([lindex $codes 1] - [lindex $codes 0]) / $quarter}] 1.0 2e-4] \
+        [near [expr {([lindex $codes 2] - [lindex $codes 0]) / $quarter}] 2.0 2e-4] \
+        [near [dict get $design step] $quarter 1e-12]
+} -result {1 1 1}
 
 # the pairs are scaled copies, and the capacitance of their rppd moves them
 # by less than a percent at 10 MHz
@@ -120,22 +122,24 @@ test tuning-4.3 {the array's devices} -body {
         [dict get $bits 6 ng] [dict get $bits 3 ng] [dict get $design main ng]
 } -result {shunt 7 2 16 2 18}
 
-# Every segment no longer than the resistor block holds: at 81.24 um bit 0
-# keeps the seven segments of 81.24 um that the schematic draws, at 81.23
-# it takes an eighth; bit 2 keeps two of 91.56 um at 91.56 and takes three
-# at 91.55, as bit 3 takes two.
+# Every segment no longer than the resistor block holds. Below 91.56 um
+# bit 2 takes three segments, which moves the quarter of it that the
+# strings step by: at 80.95 um bit 0 keeps the seven segments that the
+# schematic draws, at 80.95 um, and at 80.94 it takes an eighth; bit 2
+# keeps two of 91.56 um at 91.56 and takes three at 91.55, as bit 3 takes
+# two.
 proc counts {max} {
     set design [tuning::design $::tables [dict replace $::spec string_max_um $max] $::passives $::sizes $::currents $::factors]
     lmap k {0 1 2 3} { list [dict get $design bits $k segments] [dict get $design bits $k r_l] }
 }
 
 test tuning-4.6 {bit 0's segments just inside the block} -body {
-    lindex [counts 81.24] 0
-} -result {7 81.24}
+    lindex [counts 80.95] 0
+} -result {7 80.95}
 
 test tuning-4.7 {bit 0's segments just past the block} -body {
-    lassign [lindex [counts 81.23] 0] count length
-    list $count [expr {$length <= 81.23}]
+    lassign [lindex [counts 80.94] 0] count length
+    list $count [expr {$length <= 80.94}]
 } -result {8 1}
 
 test tuning-4.8 {the pairs' strings just inside and just past the block} -body {
@@ -144,11 +148,39 @@ test tuning-4.8 {the pairs' strings just inside and just past the block} -body {
 
 test tuning-4.9 {a block too short for any count of segments} -body {
     counts 5
-} -returnCodes error -match glob -result {string_max_um: the string of bit 0 needs more than 26 segments of at most 5 um*}
+} -returnCodes error -match glob -result {string_max_um: the string of bit 2 needs more than 26 segments of at most 5 um*}
 
 test tuning-4.10 {a long block keeps the counts that the schematic draws} -body {
     lmap bit [counts 1000] {lindex $bit 0}
 } -result {7 3 2 1}
+
+# The strings sized with a quad of -1 - 6j uS at tt, as the cell's trim
+# quad takes about that at its design code: with the same quad in every
+# code, bits 0 and 1 add one and two quarters of what bit 2 adds.
+# The strings lead the pair and the quad lags it, so a string adds less to
+# |Gm| with the quad, and bit 0's takes shorter segments to add its step.
+set lagging {-1e-6 -6e-6}
+set quad_design [tuning::design $tables $spec $passives $sizes $currents $factors $lagging]
+set quad_codes [tuning::codes $tables $passives $spec $quad_design tt $lagging]
+set quad_step [expr {([lindex $quad_codes 4] - [lindex $quad_codes 0]) / 4.0}]
+test tuning-4.11 {with the quad, bits 0 and 1 add one and two quarters of bit 2 in |Gm| with the quad} -body {
+    list [near [expr {([lindex $quad_codes 1] - [lindex $quad_codes 0]) / $quad_step}] 1.0 2e-4] \
+        [near [expr {([lindex $quad_codes 2] - [lindex $quad_codes 0]) / $quad_step}] 2.0 2e-4] \
+        [dict get $quad_design quad]
+} -result {1 1 {-1e-6 -6e-6}}
+
+test tuning-4.12 {a lagging quad shortens bit 0's segments; a leading one lengthens them} -body {
+    set leading [tuning::design $tables $spec $passives $sizes $currents $factors {-1e-6 6e-6}]
+    list [expr {[dict get $quad_design bits 0 r_l] < [dict get $design bits 0 r_l]}] \
+        [expr {[dict get $leading bits 0 r_l] > [dict get $design bits 0 r_l]}]
+} -result {1 1}
+
+# |Gm| of code 0 with the quad is that of the array's complex Gm plus the
+# quad's, by hand from gm_at
+test tuning-4.13 {the quad adds to every code in complex Gm} -body {
+    lassign [tuning::gm_at $tables $passives $spec $quad_design tt 0] real imaginary
+    near [lindex $quad_codes 0] [expr {hypot($real - 1e-6, $imaginary - 6e-6)}] 1e-12
+} -result 1
 
 # bit 3 is 8 of the 121 steps of the nominal cell: 91.8 x 8 / 121 = 6.07 um,
 # its tail 48 x 8 / 121 = 3.17 um and 120 uA x 8 / 121 = 7.93 uA

@@ -336,7 +336,7 @@ The noise referred to the differential input is NEF × 8kT / Gm with NEF = Gm (R
 
 ## Layout
 
-layout/gm_cell.tcl draws gm_cell from the kit's Magic device generators with the sizes of sizes/bpf.tcl. From bottom to top: the tail row (MQA, MCT1, MT, MCT2, MQB between dummies, on the substrate ring), the array's tails with their switches in two rows no wider than the tail row, the row of feedforward sinks with the switches of bits 0 and 1, the input pair in common centroid (A B B A) with dummies, the rows of the array's pairs and the trim quad (each bit A B B A, the quad MQ1 MQ2 MQ3 MQ4 | MQ4 MQ3 MQ2 MQ1) no wider than the input pair's row, the common-mode amplifier, and the loads with their n-well tap. CQ1 and CQ2 lie over the right end of the switch rows: their plates are on metal5 and above, clear of the rows' metal, and the nets beneath them are static. Every nMOS row sits on its own substrate tie strip, which keeps every nMOS within the 20 um of a tie that the kit's LU.b rule allows. Nets between rows run on metal4 trunks in channels beside the rows.
+layout/gm_cell.tcl draws gm_cell from the kit's Magic device generators with the sizes of sizes/bpf.tcl. From bottom to top: the tail row (MQA, MCT1, MT, MCT2, MQB between dummies, on the substrate ring), the array's tails with their switches in two rows no wider than the tail row, the row of feedforward sinks with the switches of bits 0 and 1, the input pair in common centroid (A B B A) with dummies, the rows of the array's pairs and the trim quad (each bit A B B A, bit 2, of one finger a side, A B in whole fingers, the quad MQ1 MQ2 MQ3 MQ4 | MQ4 MQ3 MQ2 MQ1) no wider than the input pair's row, the common-mode amplifier, and the loads with their n-well tap. CQ1 and CQ2 lie over the right end of the switch rows: their plates are on metal5 and above, clear of the rows' metal, and the nets beneath them are static. Every nMOS row sits on its own substrate tie strip, which keeps every nMOS within the 20 um of a tie that the kit's LU.b rule allows. Nets between rows run on metal4 trunks in channels beside the rows. Left of the rows the sources' trunks lie in two mirrored groups, the P half's and the N half's, with the tail's trunk between them and the quad's gates gp and gn at the outer ends, so that no trunk of one half runs beside one of the other: a coupling between two nets that swing apart loads each of them twice. Beside each other, gp and gn had coupled by 18.3 fF and sap2 and san2 by 8.0 fF; in the groups they couple by 6.3 and 1.8 fF (sums of the extracted capacitors, capacitance-only extraction, at commit 26be288 and on the working tree after it).
 
 The rppd strings form one resistor block left of the trunks, of stripes of one width side by side with a dummy stripe at each side, tied to the ring. Each string is cut into segments no longer than the block holds (string_max_um, 100 um, which the sizer writes to sizes/bpf.tcl), and lay::fold of layout/lib.tcl turns it at alternate ends, so that an even count ends at the bottom and an odd one at the top; a segment longer than the block is refused with its name. The series joints are metal1 between neighbouring heads and carry a label of the joint's net (xp0_1 and so on), so that the extracted netlist names them. Each group of stripes, one a bit with P mirrored by N, sits with its near heads level with its sources' strap in the rows, but never so high that its stripes reach above the rows (a group taller than the rows starts on the ring), and reaches its trunks on metal5.
 

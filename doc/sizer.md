@@ -241,10 +241,10 @@ Every finger must hold the lanes of its layout row (lay::finger_min of layout/li
 sizer/tuning.tcl, sizer/trim.tcl and sizer/bias.tcl turn the cell of the device stage, which is the whole cell at the nominal code, into the cell with its array, its trim and its bias cell (the gm_cell notes, sections Tuning array, Q and phase trim and Bias cell).
 
 1. Steps and nominal code. The input pair keeps N steps of the code's least step, with N the least whole number above 100 / tune_step_pct times 1 + tune_margin (74 for the locked specification with its margin of 10%; 72 with the 8% that it held up to commit 0b5788c). The device stage's Gm at each corner against tt gives the fastest and slowest corner (ff_cold 1.135, ss_hot 0.888 at tt's code). Of the codes c from 0 to the top, the one whose total N + c leaves the best least margin at both ends, the lowest code under tune_low and the highest above tune_high at every corner, is the nominal code (49). N + c steps are then the device stage's cell.
-2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The top bit leads the others by msb_margin_lsb, so that mismatch must take away that much (three quarters of a step in the locked specification, half a step up to commit 0b5788c) before the code 63 to 64 goes backwards. With wire resistance extracted, one of the 30 mismatch samples of the tunemc bench went backwards by 0.063% there at the old margins, and the largest step reached 1.515%; at 10% and three quarters of a step the device stage keeps the same cell, and 12% would leave it no span.
-3. Bits 0 and 1. Each is a string of rppd segments (seven and three) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt rises by one and two steps. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
-4. Codes. At every corner |Gm| of all codes is the sum of the input pair, with the strings of the bits that are on across its degeneration, and the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout). From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
-5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 256, then 128, 64, 32 and 16, so that the least current that fits is taken) and mean fixed units F (2 to 48 in steps of one), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. This is the model of one cell into capacitors. A resonator of two extracted cells leads more than it: uncommitted decks of the reson bench's circuit on the extracted cells of commit 50e4c49 found the resonator lossless only where the model gives one cell 1.3° to 2.3° of lag beyond 90° at the corners' own tuning codes, partly the wiring on the source nodes of the small bits, which the model's 15 fF undercounts. The trim is therefore centred on 90° plus trim_lead_deg, 1.5° in the locked specification, the mean of those three corners. The fixed units are split F + d and F − d, with d of the parity of F found by bisection in steps of two so that the margins beyond trim_lag_deg on both sides of that lag are nearest equal over the corners: both counts are even, because the bias cell lays each fixed source out as two mirrored halves about its row's centre, which holds their centroid there only for an even count. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin (5% in the locked specification; with 10% no quad fits once the range is centred on the resonator, and the model's largest step lay 6% to 24% above the trim bench's in the runs at commits 9cb2476 and 886f2ea, but 7.5% below it at ff_cold in the run at 6ce98ce, 0.091° against 0.098°), and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins. The code whose error plus trim_lead_deg is nearest zero at tt is the design trim code (code_lossless of the predictions); code_90, the code of one cell's 90°, is printed beside it for the trim bench.
+2. Bits 2 up. Each is a copy of the input pair scaled by its weight over N + c: width, tail and current in proportion, the rppd in inverse proportion, at array_r_w_um. Every finger of the pairs of the array, and of the input pair, is the width of bit 2's, and the tails follow in the same counts down to fingers of 1 um (a tail under 0.5 um keeps its W/L at 0.5 um with a longer gate), because bit 2 drawn as one finger beside the wider fingers of the others read 5% strong at ff_cold in the extracted cell and stepped 1.57% at the code 3 to 4 (the tunemc bench, capacitance-only extraction, at commit 61cdabc). The layout draws a pair of one finger a side, bit 2's, as two whole fingers rather than as four halves in common centroid: in halves of 1.50 um bit 2 added 3.286 uS to code 0 at tt against 3.234 uS in whole fingers, and the step at the code 3 to 4 fell from 1.541% to 1.456% (the tune bench at tt with wire resistance on two working trees after commit 26be288). The top bit leads the others by msb_margin_lsb, so that mismatch must take away that much (three quarters of a step in the locked specification, half a step up to commit 0b5788c) before the code 63 to 64 goes backwards. With wire resistance extracted, one of the 30 mismatch samples of the tunemc bench went backwards by 0.063% there at the old margins, and the largest step reached 1.515%; at 10% and three quarters of a step the device stage keeps the same cell, and 12% would leave it no span.
+3. Bits 0 and 1. Each is a string of rppd segments (seven and three) across each degeneration resistor of the input pair, behind a switch at the source end. The string's length is found by bisection so that |Gm| at f0 and tt, with the trim quad's complex Gm at the design trim code added (step 5), rises by one and two quarters of what bit 2 adds to it, so that the low codes step evenly into the pairs. The strings lead the pair and the quad's net lag turns Gm the other way, so a string adds less to |Gm| with the quad than without it. Sized as one and two steps of the input pair's |Gm| over N without the quad, the strings handed over to bit 2 in a step of 1.15 steps at tt on the extracted cell (the tune bench at commit 26be288: 0.912 against 0.792 uS at the code 3 to 4), and the cell missed gm_step at every corner. The impedance of a string is that of its segments with half of each segment's capacitance to the body at either end, the kit's area and edge capacitance (cax and cpx of the rppd subcircuit, the head length included). Without that capacitance a string of 0.39 MΩ read 15% strong at 10 MHz in the first cut.
+4. Codes. At every corner |Gm| of all codes is that of the sum of the input pair, with the strings of the bits that are on across its degeneration, the pairs of the bits that are on, each with its complex degeneration and 15 fF of wiring on its source node (tuning::source_wire, from the extraction of the layout), and the trim quad's complex Gm at the design trim code. From that list come gm_code_min_us, gm_code_max_us, the largest and least step, and the code nearest gm_us times the corner's cmim factor, the code that centres the resonator. The node capacitors of the filter do not yet leave room for the cells' own capacitance, so one cell on the replica's capacitors tunes to a higher code: the sizer adds 0.12 pF between the outputs (tuning::output_cap, from the same extraction) for that code, at which the trim is judged.
+5. Trim. CQ is a square cmim of trim_cq_um, RQ the rppd that makes ω RQ CQ equal to trim_x at f0 and tt. For each quad length (0.5, 1 and 2 um), width (2 to 16 um), DAC unit (iref over 256, then 128, 64, 32 and 16, so that the least current that fits is taken) and mean fixed units F (2 to 48 in steps of one), the phase error at each trim code and corner is the device stage's phase error, plus the lead of the array's complex Gm at that corner's code (step 4), plus the lead atan(Δg x / (1 + y²) / (Gm + Δg x y / (1 + y²))) of the quad, with Δg half the difference of the two pairs' gm at I_A and I_B, x = ω RQ CQ and y = ω RQ (CQ + 2 Cgs) at the corner, plus the lead (gds_A + gds_B) / 2 / Gm that the quad's drains add to the outputs. Gm is gm_us times the corner's cmim factor, the Gm that the tuning gives the cell at that corner. This is the model of one cell into capacitors. A resonator of two extracted cells leads more than it: uncommitted decks of the reson bench's circuit on the extracted cells of commit 50e4c49 found the resonator lossless only where the model gives one cell 1.3° to 2.3° of lag beyond 90° at the corners' own tuning codes, partly the wiring on the source nodes of the small bits, which the model's 15 fF undercounts. The trim is therefore centred on 90° plus trim_lead_deg, 1.5° in the locked specification, the mean of those three corners. The fixed units are split F + d and F − d, with d of the parity of F found by bisection in steps of two so that the margins beyond trim_lag_deg on both sides of that lag are nearest equal over the corners: both counts are even, because the bias cell lays each fixed source out as two mirrored halves about its row's centre, which holds their centroid there only for an even count. A candidate must reach trim_lag_deg on both sides at every corner, rise at every step by at most trim_step_deg less trim_margin (5% in the locked specification; with 10% no quad fits once the range is centred on the resonator, and the model's largest step lay 6% to 24% above the trim bench's in the runs at commits 9cb2476 and 886f2ea, but 7.5% below it at ff_cold in the run at 6ce98ce, 0.091° against 0.098°), and move |Gm| by at most trim_gm_pct. Of those the one with the smallest largest step wins. The code whose error plus trim_lead_deg is nearest zero at tt is the design trim code (code_lossless of the predictions); code_90, the code of one cell's 90°, is printed beside it for the trim bench. Steps 3 to 5 run twice: the first trim, sized on an array whose strings and codes leave the quad out, gives the quad's complex Gm at every corner at its design trim code, Δg x y / (1 + y²) in phase and Δg x / (1 + y²) leading; with it the strings are sized again, every code is read again, and the trim is sized again on that array.
 6. Bias cell. The DAC's pMOS unit is 0.5 um by 2 um, one finger a unit, from a diode of 64 units that carries 64 units of current through MN1, the twin of MR at the first DAC unit. MPV drives the units nearest vcm_ua into nine equal rppd segments whose string gives vcm_v at tt, so that vcm follows the sheet resistance (1.56 V at ff_cold and 1.95 V at ss_hot by the kit's corners and temperature coefficients).
 7. Loads and feedforward. At code 0 the loads carry the input pair's and the quad's current from the diode's share of the common-mode amplifier, which sets the ratio r of the loads to MPC and MPX. Each pair bit sinks its tail over 2r from cmc through its own switch, so that the amplifier stays at its balance over the codes.
 8. Current. A cell draws its input pair, the common-mode amplifier, the quad and the tails of the pair bits that each corner's code turns on with their feedforward. The filter's current at each corner is 2n + 3 cells and the bias cell, and the device stage's search for the largest tail runs with this model.

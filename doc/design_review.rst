@@ -448,11 +448,12 @@ at commit 6841532 unless a row names another run.
        views of bpf.
      - signoff/pending. Built.
    * - G12
-     - The trim's range missed the lossless point of two extracted cells in
-       a resonator at every corner.
+     - The trim missed the lossless point of two extracted cells in a
+       resonator at every corner.
      - serious
-     - Trim centred on 90° plus trim_lead_deg.
-     - The reson rows, met; gm_step now misses (pending).
+     - Trim centred on 90° plus trim_lead_deg; bit 2 in whole fingers;
+       strings stepped against it with the quad.
+     - The reson rows and gm_step, met.
 
 Review of the sign-off's cost and convergence
 ---------------------------------------------
@@ -561,6 +562,7 @@ at commit 9cb2476 unless a row names another run.
        sample still steps 1.508% at the low codes, and 12% leaves the cell
        no span.
      - The tunemc rows gm_step_mc and gm_monotonic_mc (0.177% to 0.489%).
-       gm_step_mc is unmet
-       (bpf:spec:gm_step_mc in signoff/pending): the low bits need better
-       matching, which the compact layout of gm_cell is to give.
+       gm_step_mc was unmet at these margins; it is met since commit
+       f6869ed drew bit 2 in whole fingers and stepped the strings against
+       it (1.433% at most over the 30 samples in the whole run at that
+       commit).

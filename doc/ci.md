@@ -33,6 +33,8 @@ The whole run at commit 886f2ea, the cell of 97.5 uS with every code of the tune
 
 The whole run at commit 6ce98ce, with the trim centred on the resonator, the reson bench and the nodesets of the DAC's unit sources, alone on the machine, took 553 s of wall time and 39.2 CPU-minutes (user 2310.7 s plus system 42.2 s, by /usr/bin/time): spec 293 s and faults 259 s as signoff printed them, over the 25 CPU-minutes of the Budgets section, a listed miss (open:signoff_time). From each deck's creation to its log's last write, summed over its corners or samples (s): gmtone0 379, gmtone 350, tunemc 266, trim 216, reson 215, cmloop 176, cmshare 124, tune 66, gm 36, gmcm 21, newton 18, gmswing 18, gmnoise 10, gmphase 8. No bench fell back from Newton, and tunemc's 30 samples took half of their time at 886f2ea. A run of the tree of commit 6b62c01 took 34 min 20 s of wall time, because the gm bench at ff_cold ran into signoff's 30-minute limit (the gm_cell notes, section Operating points and wire resistance).
 
+The whole run at commit f6869ed, with bit 2 in whole fingers, the strings sized with the quad and a 16/1 um quad, took 470 s of wall time and 34.9 CPU-minutes (user 2054.2 s plus system 40.1 s, by /usr/bin/time), with a `signoff sim` of three benches at one crossing running beside it for part of the time; that is still over the 25 CPU-minutes of the Budgets section (open:signoff_time).
+
 One run of each bench at tt, in CPU seconds. Before: commit c24fcb3, with the decks of that commit; the "c" figures are ngspice on the deck that signoff wrote, and the "rc" figures `signoff sim` with parasitics "rc", which include about 39 s of extraction of both cells; both were counted in this landing's work on a copy of c24fcb3, and the runs that reached signoff's 30-minute limit are marked as such. After: commit 9cb2476, `signoff sim` of each bench at tt (cmshare and tunemc one nominal run, `--samples 0`); "c" with signoff/bpf.toml copied to build/bpf_c.toml with `parasitics = "c"` (about 3 s of it is extraction and parsing, as the newton bench shows), "rc" from the whole run above.
 
 | bench | before, c | before, rc | after, c | after, rc |

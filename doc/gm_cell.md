@@ -6,43 +6,43 @@ gm_cell is the transconductor of the filter. Every transconductor of the filter 
 
 The locked specification no longer gives gm_us: the sizer's search (the sizer notes, section Transconductance and tail) chose 97.5 uS and a tail of 120 uA at commit c14725c, the point of least supply current that meets the SFDR target on both sides of the band; the 100 uS of the cell before met it above the band only. The tail, the input pair and the loads are those of the 100 uS cell; the rest moved with Gm:
 
-| device | 100 uS (commit 173ab07) | 97.5 uS (commit 6ce98ce) |
+| device | 100 uS (commit 173ab07) | 97.5 uS (commit f6869ed) |
 | --- | --- | --- |
 | R1, R2 | rppd 1 um by 19.86 um | 1 um by 20.54 um |
-| bit 0, bit 1 strings | six of 97.03 um, three of 94.22 um | seven of 87.11 um, three of 98.24 um |
+| bit 0, bit 1 strings | six of 97.03 um, three of 94.22 um | seven of 84.85 um, three of 97.89 um |
 | RAP2, RAP3, RAP4 to RAP6 | 93.38 um (two for bit 2), 93.38, 46.56, 23.14, 11.3 um | 96.56 um (two for bit 2), 96.56, 48.14, 23.93, 11.69 um |
-| quad MQ1 to MQ4 | 4 um / 1 um | 6 um / 0.5 um |
-| trim DAC | 16 and 24 fixed units of 0.156 uA (iref over 64) | 14 and 78 fixed units of 0.078 uA (iref over 128), both even |
+| quad MQ1 to MQ4 | 4 um / 1 um | 16 um / 1 um, 2 fingers |
+| trim DAC | 16 and 24 fixed units of 0.156 uA (iref over 64) | 14 and 68 fixed units of 0.078 uA (iref over 128), both even |
 | vcm source of the bias cell | 32 fingers of the DAC unit | 64 fingers |
 | design trim code | 13 (nearest 90° of one cell) | 13 (nearest the lossless resonator) |
-| cell current at the nominal code (sizer) | 181.4 uA | 180.1 uA |
-| current of 11 cells and the bias cell at the sizer's ss_hot code | 2.404 mA | 2.384 mA |
-| area of gm_cell, of the bias cell (signoff) | 20,802 um², 25,992 um² | 21,480 um², 38,138 um² |
+| cell current at the nominal code (sizer) | 181.4 uA | 179.4 uA |
+| current of 11 cells and the bias cell at the sizer's ss_hot code | 2.404 mA | 2.431 mA |
+| area of gm_cell, of the bias cell (signoff) | 20,802 um², 25,992 um² | 21,963 um², 36,692 um² |
 
-The quad and the DAC changed at commit 6b62c01, when the trim was centred on the lossless resonator (section Q and phase trim). The own rows of the whole `signoff run signoff/bpf.toml` at commit 6ce98ce (wire resistance, every code of the tune, tunemc, trim and reson benches solved to reltol 1e-6, alone on the machine) are met at tt, ss_hot and ff_cold except gm_step and gm_step_mc, which stand in signoff/pending. The two faults of the cells (halved degeneration, swapped outputs) were caught. The proof's own fault could not be judged in that run, because `make proof` failed without it until its record was written from the run. The span rows are read as parts of the design Gm (tune_low and tune_high of the specification), since the design Gm is the sizer's choice.
+The quad and the DAC changed at commit 6b62c01, when the trim was centred on the lossless resonator (section Q and phase trim), and again at commit f6869ed, when the strings of bits 0 and 1 were sized with the quad's Gm against bit 2 (section Tuning array). The own rows of the whole `signoff run signoff/bpf.toml` at commit f6869ed (wire resistance, every code of the tune, tunemc, trim and reson benches solved to reltol 1e-6) are met at tt, ss_hot and ff_cold. The two faults of the cells (halved degeneration, swapped outputs) and the proof's own fault were caught. The span rows are read as parts of the design Gm (tune_low and tune_high of the specification), since the design Gm is the sizer's choice.
 
 | row | limit | worst value (corner) | all values |
 | --- | --- | --- | --- |
-| gm_error | ±15% | −13.03% (ss_hot) | −13.03 to 12.36 |
-| cm_error | ≤ 50 mV | 12.39 mV (ff_cold) | 1.77 to 12.39 |
-| gm_phase | ±45° | −3.52° (ss_hot) | −3.52 to −3.04 |
-| gm_cm_low, gm_cm_high | ±3% | −2.78% (ss_hot), 1.18% (ff_cold) | −2.78 to −1.18, 0.79 to 1.18 |
-| gm_iip3, gm_iip3_code0 | ≥ −3 dB | 0.45 dB, 0.63 dB (ff_cold) | 0.45 to 1.82, 0.63 to 1.98 |
-| shared_cm_error | ≤ 50 mV | 14.16 mV (tt sample 7) | 30 samples from 0.62 |
-| cm_peaking | ≤ 0.5 dB | 0.21 dB (ff_cold) | 0.16 to 0.21 |
+| gm_error | ±15% | 13.39% (ff_cold) | −12.26 to 13.39 |
+| cm_error | ≤ 50 mV | 12.11 mV (ff_cold) | 1.62 to 12.11 |
+| gm_phase | ±45° | −2.93° (ss_hot) | −2.93 to −2.33 |
+| gm_cm_low, gm_cm_high | ±3% | −2.77% (ss_hot), 1.07% (tt) | −2.77 to −1.18, 0.99 to 1.07 |
+| gm_iip3, gm_iip3_code0 | ≥ −3 dB | 0.26 dB, 0.51 dB (ff_cold) | 0.26 to 1.72, 0.51 to 2.10 |
+| shared_cm_error | ≤ 50 mV | 14.70 mV (tt sample 1) | 30 samples from 0.24 |
+| cm_peaking | ≤ 0.5 dB | 0.28 dB (ff_cold) | 0.22 to 0.28 |
 | gm_code_min, gm_code_max | ≤ 0.69, ≥ 1.43 of the design Gm | 0.667 (ff_cold), 1.440 (ss_hot) | 0.515 to 0.667, 1.440 to 1.853 |
-| gm_step, gm_monotonic | ≤ 1.5%, ≥ 0 | 1.570% (ss_hot), missed; 0.398% | 1.539 to 1.570 |
-| cm_error_code | ≤ 50 mV | 19.55 mV (ff_cold) | 7.62 to 19.55 |
-| superposition | ±0.1% | −0.008% (ff_cold) | |
-| gm_code_min_mc, gm_code_max_mc | ≤ 0.69, ≥ 1.43 | 0.589, 1.610 (tt, 30 samples) | |
-| gm_step_mc | ≤ 1.5% | 1.598% (sample 21), missed | 1.510 to 1.598 |
-| gm_monotonic_mc, superposition_mc | ≥ 0, ±0.1% | 0.336%, −0.009% | |
-| trim_step, trim_monotonic | ≤ 0.1°, ≥ 0 | 0.0985° (ff_cold), 0.0619° (ss_hot) | 0.073 to 0.098 |
-| reson_lag_end, reson_lead_end | ≤ 0.5, ≥ 0 trim steps | −8.17 (ss_hot), 9.33 (ff_cold) | −21.67 to −8.17, 9.33 to 22.83 |
-| reson_seam_lag, reson_seam_lead | ≤ 0.5, ≥ 0 trim steps | −4.71 (ss_hot), 1.85 (ff_cold) | −11.16 to −4.71, 1.85 to 10.08 |
+| gm_step, gm_monotonic | ≤ 1.5%, ≥ 0 | 1.451% (ss_hot), 0.443% (ff_cold) | 1.395 to 1.451 |
+| cm_error_code | ≤ 50 mV | 18.95 mV (ff_cold) | 7.96 to 18.95 |
+| superposition | ±0.1% | 0.014% (ss_hot) | |
+| gm_code_min_mc, gm_code_max_mc | ≤ 0.69, ≥ 1.43 | 0.586, 1.613 (tt, 30 samples) | |
+| gm_step_mc | ≤ 1.5% | 1.433% (sample 9) | 1.385 to 1.433 |
+| gm_monotonic_mc, superposition_mc | ≥ 0, ±0.1% | 0.341%, 0.011% | |
+| trim_step, trim_monotonic | ≤ 0.1°, ≥ 0 | 0.0820° (ff_cold), 0.0556° (ss_hot) | 0.067 to 0.082 |
+| reson_lag_end, reson_lead_end | ≤ 0.5, ≥ 0 trim steps | −6.57 (ss_hot), 9.99 (ff_cold) | −21.01 to −6.57, 9.99 to 24.43 |
+| reson_seam_lag, reson_seam_lead | ≤ 0.5, ≥ 0 trim steps | −9.40 (ss_hot), 1.79 (ff_cold) | −13.46 to −9.40, 1.79 to 9.04 |
 | newton_codes | 0 | 0 | |
 
-gm_step and gm_step_mc miss because the steps are taken at the design trim code, which is now the code where the resonator is lossless. There the quad's net lag current, a part of which is in phase with the input, takes about 1 uS from every code, and the relative step at the low codes grows (1.459% to 1.472% at the design code of commit 50e4c49, 29 codes short of the lossless resonator). A 12/1 um quad with 4 and 54 fixed units read 1.519% at tt at its own lossless code (a `signoff sim` of the tune bench on a worktree of that trial), so the cost comes with a lossless resonator and not with this DAC. The input pair cannot take more steps at 97.5 uS, because code 0 at ff_cold must stay under 0.69 of the design Gm. The larger quad current also raised the cell's input noise at 10 MHz from 20.5 to 23.4 nV/√Hz at tt (gmnoise, runs at 886f2ea and 6ce98ce), and the short quad lowered the output resistance at the design code from 623 to 383 kΩ at tt.
+In that run the gm bench fell once to dynamic gmin stepping at each corner (the stretch row newton_gm), where the run of the same design files before it had counted none; open:operating_points in signoff/pending keeps it. The cell's input noise at 10 MHz is 22.2 nV/√Hz at tt (gmnoise), against 20.5 before the trim's quad was sized to centre the resonator (the run at 886f2ea), and the output resistance at the design code 567 kΩ at tt.
 
 Before the tolerance of the step benches was tightened, the whole run at commit c14725c (the same cell) read gm_step 1.509% at ff_cold and trim_step 0.1015° at ff_cold. A deck of that run's trim bench at ff_cold showed every step near 0.07° but one of 0.1015° at code 12 to 13, and the same deck with reltol 1e-6, abstol 1e-15 and vntol 1e-9 read 0.069° there and 0.0764° at most; its tune deck read 1.472% in place of 1.509% at the code 3 to 4. The jumps came from operating points converged within the default reltol of 1e-3, not from the cell. The stretch rows phase_lag_max and phase_lag_min read 90.12° (ss_hot) and 89.07° (ff_cold) and stay open.
 
@@ -75,7 +75,7 @@ Every pair that is on adds its tail current to the loads. The loads mirror MPC, 
 
 The trim follows the Rq/Cq lead of the DECT filter paper (section II), ported to CMOS with a bias current that moves the lead. CQ1 and CQ2 (cmim) differentiate the inputs onto the nodes gp and gn, which RQ1 and RQ2 (rppd) hold at vcm, so that ω RQ CQ is 0.2 at 10 MHz. gp and gn drive a quad: MQ1 and MQ2 into the outputs the way the input pair drives them, with their tail MQA on vqa, and MQ3 and MQ4 the other way round, with their tail MQB on vqb. The quad's current leads the input by nearly 90°, so its net transconductance, which the two tails set, moves the phase of Gm. The zero of the lead Gm (1 + s / ωz) lies at ωz = Gm / (RQ CQ Δg), which moves with the two tail currents. Because ω RQ (CQ + 2 Cgs) of the quad is not zero, a part of the quad's current is in phase with the input: a net lag of the quad also takes some in-phase Gm from every tuning code (section Q and phase trim below).
 
-The 5-bit code qtrim0 to qtrim4 is applied to the bias cell, whose DAC steers a fixed total of 123 units of 0.078 uA (10 uA over 128) between the two tails: (14 + code) units on vqa and (78 + 31 − code) on vqb. Every cell copies these currents 1:1. The range is centred on the lag at which a resonator of two extracted cells is lossless, not on 90° of one cell into capacitors (section Q and phase trim below).
+The 5-bit code qtrim0 to qtrim4 is applied to the bias cell, whose DAC steers a fixed total of 113 units of 0.078 uA (10 uA over 128) between the two tails: (14 + code) units on vqa and (68 + 31 − code) on vqb. Every cell copies these currents 1:1. The range is centred on the lag at which a resonator of two extracted cells is lossless, not on 90° of one cell into capacitors (section Q and phase trim below).
 
 ### Bias cell
 
@@ -83,7 +83,7 @@ The 5-bit code qtrim0 to qtrim4 is applied to the bias cell, whose DAC steers a 
 | --- | --- |
 | MR | diode of the reference: iref (10 uA, sunk) sets the gate voltage of every nMOS tail of every cell |
 | MN1, MP0 | MN1, the twin of MR, copies the reference into the pMOS diode MP0 of 64 DAC units (vbp) |
-| MPA, MPB, MU0 to MU4 | the DAC's pMOS sources, one finger of 0.5 um by 2 um a unit: 14 and 78 fixed units, 1 to 16 units for the bits |
+| MPA, MPB, MU0 to MU4 | the DAC's pMOS sources, one finger of 0.5 um by 2 um a unit: 14 and 68 fixed units, 1 to 16 units for the bits |
 | MSA0 to 4, MSB0 to 4, MIP0 to 4, MIN0 to 4 | the steering switches and their inverters (3.3 V logic) |
 | MDA, MDB | the diodes that set vqa and vqb |
 | MPV, RVB1 to RVB9, CV | vcm: 32 units into a string of nine equal rppd segments (350 kΩ), decoupled by CV (1 pF) |
@@ -146,35 +146,35 @@ The cell draws 181.4 uA at the nominal code by the sizer's model. The input pair
 
 ## Tuning array
 
-The tune bench measures Gm at codes 0 and 127, at the ten codes that set one bit alone (with bits 0 and 1 together) and at code 63, at each corner, and builds every other code from the ten in complex Gm, each higher bit adding what it adds alone; the common mode of every code is built the same way from the operating points of the same analyses. Codes 63 and 127, built and measured, give the superposition error of the own rows superposition and superposition_mc (at most 0.1%, so that a step of two built codes is off by at most 0.2 points, under half of the least step). The tunemc bench does the same over 30 mismatch samples at tt. Up to commit c24fcb3 the tune bench measured all 128 codes at each corner. The figures of the tables on this page come from the whole `signoff run signoff/bpf.toml` at commit 9cb2476, on the netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"), and the predictions from `make size` at the same commit.
+The tune bench measures Gm at codes 0 and 127, at the ten codes that set one bit alone (with bits 0 and 1 together) and at code 63, at each corner, and builds every other code from the ten in complex Gm, each higher bit adding what it adds alone; the common mode of every code is built the same way from the operating points of the same analyses. Codes 63 and 127, built and measured, give the superposition error of the own rows superposition and superposition_mc (at most 0.1%, so that a step of two built codes is off by at most 0.2 points, under half of the least step). The tunemc bench does the same over 30 mismatch samples at tt. Up to commit c24fcb3 the tune bench measured all 128 codes at each corner. The figures of the table below come from the whole `signoff run signoff/bpf.toml` at commit f6869ed, on the netlists that signoff extracts with wire resistance and capacitance (parasitics "rc"), and the predictions from `make size` at the same commit.
 
 | figure | limit | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold | tt, 30 samples |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| Gm at code 0, gm_code_min_us (uS) | at most 69 | 60.16 | 59.46 | 53.33 | 52.81 | 68.35 | 67.63 | 59.11 to 60.07 |
-| Gm at code 127, gm_code_max_us (uS) | at least 143 | 164.02 | 163.61 | 145.44 | 145.38 | 186.32 | 186.12 | 162.58 to 164.89 |
-| largest step, gm_step_max_pct (%) | at most 1.5 | 1.351 | 1.435 | 1.353 | 1.441 | 1.349 | 1.453 | 1.386 to 1.508 |
-| least step, gm_step_min_pct (%) | at least 0 | 0.491 | 0.453 | 0.492 | 0.497 | 0.490 | 0.364 | 0.177 to 0.489 |
-| superposition error, superposition_pct (%) | −0.1 to 0.1 | | 0.023 | | 0.013 | | −0.006 | −0.031 to 0.052 |
-| largest common-mode error over the codes, cm_error_code_mv (mV) | at most 50 | | 11.9 | | 6.9 | | 17.5 | |
-| how far the built common mode lies from codes 63 and 127 as measured, cm_superposition_mv (mV) | | | 3.1 | | 7.0 | | 2.5 | |
-| rout at code 0 and code 127 (kΩ) | | | 798, 375 | | 813, 276 | | 691, 344 | |
+| Gm at code 0, gm_code_min_us (uS) | at most 67.3 | 57.81 | 56.86 | 50.94 | 50.19 | 65.98 | 65.07 | 56.36 to 57.09 |
+| Gm at code 127, gm_code_max_us (uS) | at least 139.4 | 158.96 | 158.4 | 140.60 | 140.4 | 180.91 | 180.7 | 157.2 to 159.3 |
+| largest step, gm_step_max_pct (%) | at most 1.5 | 1.364 | 1.395 | 1.369 | 1.451 | 1.365 | 1.408 | 1.385 to 1.433 |
+| least step, gm_step_min_pct (%) | at least 0 | 0.497 | 0.499 | 0.494 | 0.498 | 0.500 | 0.443 | 0.341 to 0.504 |
+| superposition error, superposition_pct (%) | −0.1 to 0.1 | | 0.007 | | 0.014 | | 0.002 | 0.003 to 0.011 |
+| largest common-mode error over the codes, cm_error_code_mv (mV) | at most 50 | | 11.8 | | 8.0 | | 18.9 | |
+| how far the built common mode lies from codes 63 and 127 as measured, cm_superposition_mv (mV) | | | 3.2 | | 7.0 | | 2.5 | |
+| rout at code 0 and code 127 (kΩ) | | | 808, 379 | | 828, 280 | | 694, 347 | |
 
-The largest steps come from bits 0 to 2 and lie 6 to 8% above the sizer's, which counts the capacitance of the rppd and 15 fF of wiring on every source node but neither the narrow-width effect of the fingers nor the wire resistance. One mismatch sample of 30 steps 1.508%, past the own row gm_step_mc, which stands in signoff/pending: the low codes are set by the shunts of bits 0 and 1 and the one-finger pair of bit 2, whose matching the compact layout is to improve. The margin at code 0 at ff_cold is 1.37 uS (2.0%). A switched-off pair leaves the common mode within the cm_error row at every code (17.5 mV at worst), and the cell's IIP3 with every pair off (gmtone0, iip3_code0_margin_db) is 0.15 dB above its IIP3 at the nominal code at every corner. The output resistance falls with the code, because the loads carry the array's current: 375 kΩ at code 127 at tt, against 798 kΩ at code 0.
+The largest step lies at the code 3 to 4, where the strings of bits 0 and 1 hand over to the pair of bit 2, and 2% (tt) to 6% (ss_hot) above the sizer's, which counts the capacitance of the rppd and 15 fF of wiring on every source node but not the wire resistance, which takes 1.5% from code 0 at tt. Three things set that handover, as decks of the tune bench with the real and imaginary Gm of every code printed showed at commit 26be288, where the step read 0.912 uS against 0.792 uS at tt. Bit 2, one finger a side, was drawn as two halves of 1.50 um for its common centroid, narrower than every other finger of the array, and read 1.6% strong; it is now drawn A B in whole fingers. The strings lead the pair (bit 0's step by about 36°) while the quad's net lag turns Gm about 6° the other way at code 0, so a string adds less to |Gm| than to its real part, and the sizer now sizes the strings with the quad's Gm. And the strings now step by a quarter of bit 2's |Gm|, not by the input pair's over N (the sizer notes, section Tuning array, trim and bias cell). The margin at code 0 at ff_cold is 2.2 uS (3.3%). A switched-off pair leaves the common mode within the cm_error row at every code (18.9 mV at worst), and the output resistance falls with the code, because the loads carry the array's current: 379 kΩ at code 127 at tt, against 808 kΩ at code 0.
 
 ## Q and phase trim
 
-The trim bench loads one cell with the replica's capacitors, drawn as whole cmim units of the filter (19 units of 33.18 fF of Ca on each output and 38 of Cb across, from the replica's 0.619 pF and 1.247 pF), finds by bisection the tuning code whose integrator gain at 10 MHz is nearest 1, and at that code sweeps the 32 trim codes. The figures come from the whole `signoff run signoff/bpf.toml` at commit 6ce98ce, the predictions from `make size` at the same commit.
+The trim bench loads one cell with the replica's capacitors, drawn as whole cmim units of the filter (19 units of 33.18 fF of Ca on each output and 38 of Cb across, from the replica's 0.619 pF and 1.247 pF), finds by bisection the tuning code whose integrator gain at 10 MHz is nearest 1, and at that code sweeps the 32 trim codes. The figures come from the whole `signoff run signoff/bpf.toml` at commit f6869ed, the predictions from `make size` at the same commit.
 
 | figure | tt, predicted | tt | ss_hot, predicted | ss_hot | ff_cold, predicted | ff_cold |
 | --- | --- | --- | --- | --- | --- | --- |
-| tuning code that tunes the cell to the capacitors | | 62 | | 93 | | 35 |
-| lag at the code that lags most, lag_max_deg (deg) | 92.55 | 91.98 | 92.74 | 91.38 | 92.95 | 92.67 |
-| lag at the code that lags least, lag_min_deg (deg) | 90.10 | 89.66 | 90.42 | 89.32 | 90.38 | 89.93 |
-| largest step, trim_step_max_deg (deg) | 0.085 | 0.083 | 0.081 | 0.073 | 0.091 | 0.098 |
-| least step (deg) | 0.074 | 0.070 | 0.069 | 0.062 | 0.076 | 0.082 |
-| code nearest 90°, qtrim_code_90 | 31 | 26 | 31 | 20 | 31 | 30 |
+| tuning code that tunes the cell to the capacitors | | 63 | | 93 | | 35 |
+| lag at the code that lags most, lag_max_deg (deg) | 92.52 | 91.74 | 92.61 | 91.50 | 92.84 | 92.23 |
+| lag at the code that lags least, lag_min_deg (deg) | 90.19 | 89.72 | 90.43 | 89.64 | 90.36 | 90.02 |
+| largest step, trim_step_max_deg (deg) | 0.083 | 0.073 | 0.075 | 0.067 | 0.091 | 0.082 |
+| least step (deg) | 0.071 | 0.060 | 0.065 | 0.056 | 0.070 | 0.064 |
+| code nearest 90°, qtrim_code_90 | 31 | 26 | 31 | 25 | 31 | 31 |
 
-Every step is a rise of 0.062° to 0.098°, so the own rows trim_step and trim_monotonic are met at every corner, with 1.5% to spare at ff_cold, where the bench's largest step lies 7.5% above the model's. One cell into capacitors reaches 91° at every corner (the stretch row phase_lag_max) and 89° at none (phase_lag_min), because the range is centred on the lag at which a resonator of two cells is lossless, not on one cell's 90°.
+Every step is a rise of 0.056° to 0.082°, so the own rows trim_step and trim_monotonic are met at every corner, with 18% to spare at ff_cold. One cell into capacitors reaches 91° at every corner (the stretch row phase_lag_max) and 89° at none (phase_lag_min), because the range is centred on the lag at which a resonator of two cells is lossless, not on one cell's 90°.
 
 A resonator differs from one cell into capacitors in two ways. The capacitance from each cell's inputs to its outputs (the input devices' gate-drain overlap and the wiring between the input and output nets) adds a lag to one cell driven from an ideal source, but in a resonator the same capacitance also couples the next node back, and a network of capacitors dissipates nothing, so that lag does not make the resonator lossless. And the next cell's input, through the Rq/Cq lead, loads each node with a conductance. The sizer's model of one cell leaves out part of the extracted cell's lead as well (the trim bench lags 0.3° to 1.4° less than predicted), so the trim is centred on 90° plus trim_lead_deg, a lead measured on the resonator (the sizer notes, section Tuning array, trim and bias cell, step 5).
 
@@ -182,31 +182,31 @@ The reson bench puts two extracted cells in anti-parallel (x1 from node 1 to nod
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |
-| tuning code of the resonator | 77 | 110 | 49 |
-| 1/Q at trim code 0, loss_trim0 | −0.0342 | −0.0165 | −0.0565 |
-| 1/Q at trim code 31, loss_trim31 | 0.0357 | 0.0461 | 0.0243 |
-| lossless trim code, lossless_code (sizer's prediction) | 15.1 (13) | 8.2 (16) | 21.7 (17) |
-| lagging end, lag_end_steps | −15.15 | −8.17 | −21.67 |
-| leading end, lead_end_steps | 15.85 | 22.83 | 9.33 |
-| codes 63 and 64, seam_lag_steps, seam_lead_steps | −9.47, 4.06 | −4.71, 10.08 | −11.16, 1.85 |
+| tuning code of the resonator | 78 | 111 | 49 |
+| 1/Q at trim code 0, loss_trim0 | −0.0397 | −0.0120 | −0.0442 |
+| 1/Q at trim code 31, loss_trim31 | 0.0213 | 0.0446 | 0.0210 |
+| lossless trim code, lossless_code (sizer's prediction) | 20.2 (13) | 6.6 (15) | 21.0 (16) |
+| lagging end, lag_end_steps | −20.19 | −6.57 | −21.01 |
+| leading end, lead_end_steps | 10.81 | 24.43 | 9.99 |
+| codes 63 and 64, seam_lag_steps, seam_lead_steps | −13.46, 3.27 | −9.40, 9.04 | −13.08, 1.79 |
 
-The seam at code 64 at ff_cold leaves the least margin, 1.85 steps. On the cell of commit 50e4c49, whose range was centred on one cell's 90°, the same resonator was lossy at every trim code at every corner (1/Q at trim code 0 of 0.0092 at tt, 0.0188 at ss_hot and 0.0239 at ff_cold, in uncommitted decks of this bench's circuit on the extracted cells of that commit, with the tuning code found by the same bisection).
+The seam at code 64 at ff_cold leaves the least margin, 1.79 steps (1.85 with the 6/0.5 um quad of commit 6ce98ce). On the cell of commit 50e4c49, whose range was centred on one cell's 90°, the same resonator was lossy at every trim code at every corner (1/Q at trim code 0 of 0.0092 at tt, 0.0188 at ss_hot and 0.0239 at ff_cold, in uncommitted decks of this bench's circuit on the extracted cells of that commit, with the tuning code found by the same bisection).
 
-The crossings of the ranges were run outside CI with `signoff sim` of the reson bench on a configuration of their corners (not committed), on the working tree that became commit 6b62c01, whose gm_cell and bias cell are drawn as at 6ce98ce. Every row holds:
+The crossings of the ranges were run outside CI with `signoff sim` of the reson, trim and tune benches on a configuration of their corners (not committed), on the design files of commit f6869ed. Every reson row holds:
 
-| crossing | tuning code | lossless trim code | lagging end, leading end | seam, lagging and leading end |
-| --- | --- | --- | --- | --- |
-| slow, 3.0 V, −40 °C, wcs passives | 98 | 24.0 | −23.99, 7.01 | −12.72, 4.91 |
-| fast, 3.6 V, 85 °C, bcs passives | 60 | 15.2 | −15.23, 15.78 | −6.00, 3.02 |
-| fast, 3.0 V, 85 °C, bcs passives | 60 | 13.7 | −13.69, 17.31 | −4.43, 4.45 |
-| slow, 3.0 V, 85 °C, bcs passives | 63 | 3.8 | −3.80, 27.20 | −3.80, 5.07 |
-| fast, 3.6 V, −40 °C, wcs passives | 93 | 18.7 | −18.69, 12.31 | −14.96, 2.91 |
+| crossing | tuning code | lossless trim code | lagging end, leading end | seam, lagging and leading end | gm_step (%) | trim_step (deg) |
+| --- | --- | --- | --- | --- | --- | --- |
+| slow, 3.0 V, −40 °C, wcs passives | 97 | 19.9 | −19.88, 11.12 | −13.29, 5.83 | 1.468 | 91.2, a broken point |
+| fast, 3.6 V, 85 °C, bcs passives | 60 | 22.1 | −22.09, 8.91 | −12.50, 1.15 | 1.570, missed | 0.062 |
+| fast, 3.0 V, 85 °C, bcs passives | 60 | 20.4 | −20.43, 10.57 | −10.85, 2.75 | 1.572, missed | 0.061 |
+| slow, 3.0 V, 85 °C, bcs passives | 64 | 27.5 | −27.50, 3.50 | −10.15, 3.50 | 1.602, missed | 0.058 |
+| fast, 3.6 V, −40 °C, wcs passives | 93 | 19.3 | −19.28, 11.72 | −16.11, 3.24 | 1.485 | 0.094 |
 
-At the slow, cold, low-supply crossing nine operating points fell to gmin stepping, which ended on points that give the figures above; that run predates the nodesets of the DAC's unit sources. The trim bench's rows were not run at the crossings.
+At the slow, cold, low-supply crossing 13 operating points of the reson and trim benches and 7 of the tune bench fell to gmin stepping; the trim bench's step of 91.2° there is one such point, not a property of the cell, and the reson figures of that row stand on such points too. gm_step misses at the three crossings with 85 °C and bcs passives, where rppd is least and the array's steps are largest against code 0; plan:corner_crossings in signoff/pending keeps both.
 
 ## Current
 
-By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells and the bias cell draw 2.384 mA at its ss_hot code (78), 95% of the specification's 2.5 mA; a cell at the nominal code draws 180.1 uA (`make size` at commit 6ce98ce). The filter's own codes are higher (the reson bench's resonator of two cells on the replica's capacitors tunes to code 77 at tt against the sizer's 49), and its current is not known until it is built (bpf:spec:idd).
+By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells and the bias cell draw 2.431 mA at its ss_hot code (80), 97% of the specification's 2.5 mA; a cell at the nominal code draws 179.4 uA (`make size` at commit f6869ed). The filter's own codes are higher (the reson bench's resonator of two cells on the replica's capacitors tunes to code 78 at tt against the sizer's 50), and its current is not known until it is built (bpf:spec:idd).
 
 ## Own rows
 
@@ -228,7 +228,7 @@ By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells
 | reson_lag_end, reson_lead_end | reson.lag_end_steps, reson.lead_end_steps | at most 0.5, at least 0 trim steps | every corner |
 | reson_seam_lag, reson_seam_lead | reson.seam_lag_steps, reson.seam_lead_steps | at most 0.5, at least 0 trim steps | every corner |
 
-The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layouts of both cells with wire resistance, in which every own row is met (gm_step_mc misses by 0.008 points in the run at commit 9618b9f, with the one-row bias cell, as signoff/pending says); the tuning table further down is that of the run at commit 9cb2476, on the layout before it, and the trim's tables are those of the run at commit 6ce98ce.
+The locked specification adds the stretch rows phase_lag_max and phase_lag_min on the trim bench. The table below comes from the whole `signoff run signoff/bpf.toml` at commit 85699b6, on the compact layouts of both cells with wire resistance, in which every own row was met (gm_step_mc missed by 0.008 points in the run at commit 9618b9f, with the one-row bias cell); the tuning and trim tables above are those of the run at commit f6869ed.
 
 | figure | tt | ss_hot | ff_cold |
 | --- | --- | --- | --- |

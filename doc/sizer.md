@@ -18,7 +18,7 @@ The cmim capacitance per area and the rppd sheet resistance at the typ, bcs and 
 
 A specification with a missing or unknown key, a value that is not a plain decimal number, or a value out of range is refused with a message that names the key. The run then exits with status 1 and writes nothing. The same holds for a supply current limit (idd_max_ma) below what the cells draw at the worst corner's code, for a filter whose input divider would need a ratio above 1, for a capacitor that no cmim unit draws within cap_error, and for a cell that the device stage cannot size. The last message names the device, the corner where it applies and the largest tail that was tried.
 
-A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Two runs of `tclsh sizer/size.tcl` at commit 6ce98ce on this machine with nothing else running took 36.5 and 41.9 s for the locked specification (72 device-stage evaluations of the search), against 11.3 to 16.2 s at commit 5e172bf, before the trim tried every DAC unit from iref over 256 up and mean fixed units up to 48. At 5e172bf the runs took, 7.6 s and 15.4 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, and 2.9 s for spec_2m.tcl with its gm_us, the reading of the two tables included; times of one run vary by about half from run to run here. The times of those other specifications were not taken again at 6ce98ce. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is a listed miss of that budget. In a profiled run of 12.3 s at commit 5e172bf the trim's search took 7.3 s (10,514 evaluations of the trim over the three whole cells that reached it, its mean fixed units being tried in steps of one) and the device stage 2.1 s for its 72 evaluations, whose operating points are kept by table, bias point and size (devices::point), which halved its time.
+A run of the locked specification solves the nodal model at 5954 frequency points, a number fixed by the grid and step counts below: the search of Gm (section Transconductance and tail) solves the filter once more, at a reference Gm. Two runs of `tclsh sizer/size.tcl` at commit 6ce98ce on this machine with nothing else running took 36.5 and 41.9 s for the locked specification (72 device-stage evaluations of the search), against 11.3 to 16.2 s at commit 5e172bf, before the trim tried every DAC unit from iref over 256 up and mean fixed units up to 48. At 5e172bf the runs took, 7.6 s and 15.4 s for the copies of spec_2m.tcl and spec_10m7.tcl without gm_us, and 2.9 s for spec_2m.tcl with its gm_us, the reading of the two tables included; times of one run vary by about half from run to run here. The times of those other specifications were not taken again at 6ce98ce. Two runs at commit f6869ed, which sizes the array and the trim twice (section Tuning array, trim and bias cell), took 20.9 and 20.7 s for the locked specification with nothing else running, on the machine of that session; the other specifications were not timed there. That is far over the 2 s that the architecture's Budgets section allows a sizer run, and is a listed miss of that budget. In a profiled run of 12.3 s at commit 5e172bf the trim's search took 7.3 s (10,514 evaluations of the trim over the three whole cells that reached it, its mean fixed units being tried in steps of one) and the device stage 2.1 s for its 72 evaluations, whose operating points are kept by table, bias point and size (devices::point), which halved its time.
 
 ## Specification
 
@@ -120,17 +120,17 @@ The chosen points (`tclsh sizer/size.tcl` at commit 9bc4410; the two copies of t
 
 | specification | chosen Gm, tail | evaluations | SFDR above, below (dB, worst corner) | current at the worst code (mA) | cmim without dummies (um²) |
 | --- | --- | --- | --- | --- | --- |
-| specs/bpf.tcl (at commit 6ce98ce) | 97.5 uS, 120 uA | 72 | 48.03, 47.02 (ss_hot) | 2.384 | 15,580 |
+| specs/bpf.tcl (at commit f6869ed) | 97.5 uS, 120 uA | 72 | 48.03, 47.02 (ss_hot) | 2.431 | 15,580 |
 | spec_2m.tcl without gm_us | 41.5 uS, 20 uA | 19 | 49.15, 49.97 (ss_hot) | 0.609 | 11,752 |
 | spec_10m7.tcl without gm_us | 53.0 uS, 40 uA | 44 | 51.22, 50.41 (tt) | 1.008 | 5,690 |
 
-For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS drew 2.351 mA and 97.5 uS 2.348 mA at commit 9bc4410, which won; at commit 6ce98ce the search again takes 97.5 uS, at 2.384 mA with the trim centred on the resonator (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at 2 and 4 units with SFDR to spare, at 24% and 17% of their budgets (the whole cells of spec_10m7.tcl at 2 units were refused).
+For the locked specification the whole cells at 12 units and 67 and 73.5 uS were refused by their strings and the one at 88.5 uS by its trim; of the two accepted, 80.5 uS drew 2.351 mA and 97.5 uS 2.348 mA at commit 9bc4410, which won; at commit 6ce98ce the search again took 97.5 uS, at 2.384 mA with the trim centred on the resonator, and at commit f6869ed, at 2.431 mA with the strings sized with the quad and a 16/1 um quad (against 2.404 mA at the 100 uS of the cell before, whose SFDR below the band, 46.86 dB at ss_hot, misses the 47 dB that the target asks on both sides). At 10 units the device stage meets the target from 63 to 70.5 uS, and every whole cell there is refused by the string of bit 0. The currents of the accepted points at one tail differ only by the trim's quad and DAC (a few uA a cell), so the choice among them is sensitive to the search's grid: with four halvings in place of five the same rule chose 86 uS. The two specifications of tests/cases keep their gm_us, so that `make specs` lays out the cells of a given Gm; without it both meet the target at 2 and 4 units with SFDR to spare, at 24% and 17% of their budgets (the whole cells of spec_10m7.tcl at 2 units were refused).
 
 The tests (sizer/tests/search.test) use stand-ins for the whole-cell check (every point accepted at a current of the tail, every point refused, and an answer that is neither) so that the search's own steps are judged: the choice between equal currents in both orders and between unequal ones in both orders, a garbled or missing figure, the loop-gain bound by hand from the tables, the search's SFDR against the filter stage solved again at the point's own Gm (a second calculation, within 1e-6 dB), the worst corner and side in both orders, a budget that just holds the least tail meeting the target and one 1 uA below it (refused, naming the best figure), the count just at and just past its bound, and a given gm_us kept without a search. At orders 4, 8 and 12 the most that the search can spend falls with the order (14, 8 and 5 tails fit the budget), but the count of one run follows the tail where the target is met: 29, 52 and 41 evaluations with every whole cell accepted. That order 8 counts more than order 4 is a listed miss, since the count of a search should not grow with the order; search-4.4 pins it.
 
 ## Design point
 
-The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, and an SFDR of 48.03 dB above the band and 47.02 dB below it. By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells and the bias cell draw 2.348 mA at its ss_hot code (78), and 2.384 mA since the trim was centred on the resonator (commit 6b62c01); the filter's own codes are higher, and its current is not known until it is built. The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
+The search chooses 97.5 uS and a tail of 120 uA for the locked specification (`make size` at commit 9bc4410). At ss_hot the sizer predicts IP3 - PN 73.92 dB against the 71.38 dB needed for 45 dB above the band plus the 2 dB margin, 2.54 dB to spare, and an SFDR of 48.03 dB above the band and 47.02 dB below it. By the sizer's model, whose node capacitance leaves out the cells' own, 11 cells and the bias cell draw 2.348 mA at its ss_hot code (78), 2.384 mA once the trim was centred on the resonator (commit 6b62c01), and 2.431 mA at its ss_hot code (80) since commit f6869ed; the filter's own codes are higher, and its current is not known until it is built. The full transconductor at 100 uS before it (`make size` at commit 38ec38f) predicted 47.91 and 46.90 dB at ss_hot and 2.410 mA: it met the target above the band only, which is all that the sizer checked then.
 
 The rest of this section is the design point of the cell before the array. The table is the output of `make size` at commit 2f7572e, for the locked specification with gm_cell as the device stage sizes it (100 uS, a tail of 140 uA, 180 uA a cell).
 

@@ -45,22 +45,31 @@ proc trim::point {tables corner l w id} {
     return $cache($key)
 }
 
-# Phase error of the cell at every trim code, in deg, and |Gm| against its
-# value without the quad, for a quad whose one-device gm and gds are
-# GM_TABLE (a dict by current in units). The quad's drains add their gds
-# to the outputs, which leads like any loss of the integrator.
-proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
+# The quad's complex Gm at trim CODE, {real imaginary} in S, and the mean
+# gds of its two pairs, for the one-device gm and gds GM_TABLE (a dict by
+# current in units): the net (gA - gB) / 2 times x y / (1 + y^2) in phase
+# with the input and x / (1 + y^2) leading it. A net lag, I_B above I_A,
+# takes the in-phase part from every tuning code.
+proc trim::quad {gm_table fixed_a fixed_b top code x y} {
+    lassign [dict get $gm_table [expr {$fixed_a + $code}]] a gds_a
+    lassign [dict get $gm_table [expr {$fixed_b + $top - $code}]] b gds_b
+    set net [expr {($a - $b) / 2.0}]
     set quadrature [expr {$x / (1.0 + $y * $y)}]
     set in_phase [expr {$x * $y / (1.0 + $y * $y)}]
+    list [expr {$net * $in_phase}] [expr {$net * $quadrature}] [expr {($gds_a + $gds_b) / 2.0}]
+}
+
+# Phase error of the cell at every trim code, in deg, and |Gm| against its
+# value without the quad, for a quad whose one-device gm and gds are
+# GM_TABLE. The quad's drains add their gds to the outputs, which leads
+# like any loss of the integrator.
+proc trim::errors {base gm_table fixed_a fixed_b top x y gm_tuned} {
     set errors {}
     set gains {}
     for {set code 0} {$code <= $top} {incr code} {
-        lassign [dict get $gm_table [expr {$fixed_a + $code}]] a gds_a
-        lassign [dict get $gm_table [expr {$fixed_b + $top - $code}]] b gds_b
-        set net [expr {($a - $b) / 2.0}]
-        set real [expr {$gm_tuned + $net * $in_phase}]
-        set imaginary [expr {$net * $quadrature}]
-        set output [expr {atan(($gds_a + $gds_b) / 2.0 / $gm_tuned)}]
+        lassign [quad $gm_table $fixed_a $fixed_b $top $code $x $y] in_phase imaginary gds
+        set real [expr {$gm_tuned + $in_phase}]
+        set output [expr {atan($gds / $gm_tuned)}]
         lappend errors [expr {$base + 180.0 / $devices::pi * (atan2($imaginary, $real) + $output)}]
         lappend gains [expr {hypot($real, $imaginary) / $gm_tuned}]
     }
@@ -240,9 +249,7 @@ proc trim::evaluate {spec base corners fixed_a fixed_b top} {
 }
 
 # The quad's complex Gm at f0 at trim CODE for the trim TRIM of design,
-# by corner ({real imaginary} in S): the net (gA - gB) / 2 times
-# x y / (1 + y^2) in phase with the input and x / (1 + y^2) leading it.
-# A net lag, I_B above I_A, takes the in-phase part from every tuning code.
+# by corner ({real imaginary} in S), as trim::quad gives it
 proc trim::gm {tables spec passives trim caps code} {
     set top [dict get $trim top]
     if {![string is integer -strict $code] || $code < 0 || $code > $top} {
@@ -255,11 +262,7 @@ proc trim::gm {tables spec passives trim caps code} {
         error "trim::gm: the quad of [dict get $trim w]/[dict get $trim l] um lies outside the tables"
     }
     dict map {name corner} $corners {
-        set x [dict get $corner x]
-        set y [dict get $corner y]
-        lassign [dict get $corner table [expr {[dict get $trim fixed_a] + $code}]] a
-        lassign [dict get $corner table [expr {[dict get $trim fixed_b] + $top - $code}]] b
-        set net [expr {($a - $b) / 2.0}]
-        list [expr {$net * $x * $y / (1.0 + $y * $y)}] [expr {$net * $x / (1.0 + $y * $y)}]
+        lrange [quad [dict get $corner table] [dict get $trim fixed_a] [dict get $trim fixed_b] $top $code \
+            [dict get $corner x] [dict get $corner y]] 0 1
     }
 }

@@ -244,11 +244,10 @@ proc tuning::design {tables spec passives sizes currents factors {quad {0.0 0.0}
     # low codes step evenly into the pairs; |Gm| of the input pair over N
     # differs from it by the capacitance of bit 2's rppd and wiring.
     set order {}
-    for {set k 0} {$k < $bits} {incr k} {
+    for {set k 2} {$k < $bits} {incr k} {
         lappend order $k
     }
-    set order [concat [lrange $order 2 end] [lrange $order 0 1]]
-    foreach k $order {
+    foreach k [concat $order {0 1}] {
         set weight [lindex $weights $k]
         set count [expr {[dict exists $segments $k] ? [dict get $segments $k] : 1}]
         if {$k < 2} {
@@ -324,8 +323,9 @@ proc tuning::gm_at {tables passives spec design corner code} {
         }
     }
     set gm [pair_gm $tables [dict get $main l] [dict get $main w] [dict get $main id] $corner $degeneration]
-    for {set k 2} {$k < [dict size $bits]} {incr k} {
-        if {!(($code >> $k) & 1)} {
+    # by key, so that an array whose strings are not sized yet is read too
+    foreach k [dict keys $bits] {
+        if {$k < 2 || !(($code >> $k) & 1)} {
             continue
         }
         set bit [dict get $bits $k]

@@ -124,6 +124,28 @@ test trim-2.6 {the next unit where the first cannot fit} -setup {
 # bias cell: 5 uA of vcm string is 64 units of 10 uA / 128, and 1.75 V
 # at 5 uA is 350 kohm, nine segments of 38.89 kohm
 set cell [bias::design $spec $passives $design]
+test trim-3.1 {the vcm string} -body {
+    list [dict get $cell vcm_units] [format %.1f [expr {[dict get $cell string_ohm] / 1e3}]] \
+        [dict get $cell devices MPV ng] [dict get $cell devices MPV w] [llength [lsearch -all [dict keys [dict get $cell devices]] RVB*]]
+} -result {64 350.0 64 32.0 9}
+
+test trim-3.2 {a string segment of a ninth of the string} -body {
+    set segment [devices::rppd $passives [dict get $spec corners tt] 0.5 [dict get $cell devices RVB1 l]]
+    expr {abs($segment * 9 / [dict get $cell string_ohm] - 1.0) < 2e-4}
+} -result 1
+
+test trim-3.3 {a vcm current of less than half a unit still draws one} -body {
+    dict get [bias::design [dict replace $spec vcm_ua 0.05] $passives $design] vcm_units
+} -result 1
+
+# 64 units of 10 uA / 128 in MP0, the DAC's fixed units and 31 bits, and
+# 64 units in MPV
+test trim-3.4 {the bias cell's current} -body {
+    set expected [expr {(64 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 64) * 10e-6 / 128}]
+    list [near [dict get $cell current] $expected 1e-12] [dict get $cell devices MU4 ng] [dict get $cell devices MU4 w]
+} -result {1 16 8.0}
+
+
 # The quad's complex Gm at a trim code: I_A = F + code and I_B = F + 31 -
 # code units, so with equal fixed units the net steering changes sign
 # between codes 15 and 16; in phase and leading parts stand in the ratio y
@@ -161,26 +183,5 @@ test trim-4.3 {a code outside the range or garbled} -body {
         set message
     }
 } -result {{trim::gm: code "32" is not one of 0 to 31} {trim::gm: code "-1" is not one of 0 to 31} {trim::gm: code "x" is not one of 0 to 31} {trim::gm: code "1.5" is not one of 0 to 31}}
-
-test trim-3.1 {the vcm string} -body {
-    list [dict get $cell vcm_units] [format %.1f [expr {[dict get $cell string_ohm] / 1e3}]] \
-        [dict get $cell devices MPV ng] [dict get $cell devices MPV w] [llength [lsearch -all [dict keys [dict get $cell devices]] RVB*]]
-} -result {64 350.0 64 32.0 9}
-
-test trim-3.2 {a string segment of a ninth of the string} -body {
-    set segment [devices::rppd $passives [dict get $spec corners tt] 0.5 [dict get $cell devices RVB1 l]]
-    expr {abs($segment * 9 / [dict get $cell string_ohm] - 1.0) < 2e-4}
-} -result 1
-
-test trim-3.3 {a vcm current of less than half a unit still draws one} -body {
-    dict get [bias::design [dict replace $spec vcm_ua 0.05] $passives $design] vcm_units
-} -result 1
-
-# 64 units of 10 uA / 128 in MP0, the DAC's fixed units and 31 bits, and
-# 64 units in MPV
-test trim-3.4 {the bias cell's current} -body {
-    set expected [expr {(64 + [dict get $design fixed_a] + [dict get $design fixed_b] + 31 + 64) * 10e-6 / 128}]
-    list [near [dict get $cell current] $expected 1e-12] [dict get $cell devices MU4 ng] [dict get $cell devices MU4 w]
-} -result {1 16 8.0}
 
 cleanupTests

@@ -123,11 +123,11 @@ test tuning-4.3 {the array's devices} -body {
 } -result {shunt 7 2 16 2 18}
 
 # Every segment no longer than the resistor block holds. Below 91.56 um
-# bit 2 takes three segments, which moves the quarter of it that the
-# strings step by: at 80.95 um bit 0 keeps the seven segments that the
-# schematic draws, at 80.95 um, and at 80.94 it takes an eighth; bit 2
-# keeps two of 91.56 um at 91.56 and takes three at 91.55, as bit 3 takes
-# two.
+# bit 2 takes three segments, which moves the quarter of bit 2 that the
+# strings step by. With a block of 80.95 um bit 0 keeps the seven segments
+# that the schematic draws, each 80.95 um long, and with 80.94 um it takes
+# an eighth; bit 2 keeps two of 91.56 um at 91.56 and takes three at
+# 91.55, as bit 3 takes two.
 proc counts {max} {
     set design [tuning::design $::tables [dict replace $::spec string_max_um $max] $::passives $::sizes $::currents $::factors]
     lmap k {0 1 2 3} { list [dict get $design bits $k segments] [dict get $design bits $k r_l] }
